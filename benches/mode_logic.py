@@ -1,0 +1,65 @@
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+BUILD = ROOT / "build"
+
+
+class LogicError(RuntimeError):
+    pass
+
+
+def figure(text, name):
+    found = re.findall(rf"(?m)^{name} = (\d+)\s*$", text)
+    if len(found) != 1:
+        raise LogicError(f"the output has {len(found)} lines '{name} = n'")
+    return int(found[0])
+
+
+def verdict(text, passed, failed):
+    last = [line for line in text.splitlines() if line.strip()][-1:] or [""]
+    if last[0] not in (passed, failed):
+        raise LogicError(f"the output does not end in {passed} or {failed}")
+    return last[0] == passed
+
+
+def bench_figures(text):
+    failures = figure(text, "failures")
+    if verdict(text, "BENCH PASS", "BENCH FAIL") != (failures == 0):
+        raise LogicError("the verdict disagrees with the failure count")
+    return failures
+
+
+def reset_figures(text):
+    unknown = figure(text, "reset_unknown_bits")
+    if verdict(text, "RESET PASS", "RESET FAIL") != (unknown == 0):
+        raise LogicError("the verdict disagrees with the count of unknown bits")
+    return unknown
+
+
+def run_tool(command, folder, timeout):
+    try:
+        done = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise LogicError(f"{command[0]} ran past {timeout} s") from None
+    return done.stdout + done.stderr
+
+
+def run(ctx):
+    bench = BUILD / "model" / "logic_bench"
+    if not bench.is_file():
+        raise LogicError(f"{bench} is missing: run make first")
+    text = run_tool([str(bench), str(ROOT / "tests/cases/model_tt_plan.txt")], ctx.dir, 600)
+    (ctx.dir / "logic_bench.log").write_text(text)
+    print("\n".join(line for line in text.splitlines() if line.startswith("missed")))
+    print(f"failures = {bench_figures(text)}")
+
+    sources = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
+    compiled = ctx.dir / "reset_tb.vvp"
+    text = run_tool(["iverilog", "-g2012", "-o", str(compiled), str(ROOT / "tests/logic/reset_tb.sv"), *sources], ctx.dir, 120)
+    if not compiled.is_file():
+        raise LogicError(f"iverilog failed: {text[:300]}")
+    text = run_tool(["vvp", "-n", str(compiled)], ctx.dir, 120)
+    (ctx.dir / "reset_tb.log").write_text(text)
+    print(f"reset_unknown_bits = {reset_figures(text)}")

@@ -1,0 +1,386 @@
+import math
+import os
+import shutil
+from pathlib import Path
+
+import numpy as np
+
+import measure
+import spice
+
+ROOT = Path(__file__).resolve().parents[1]
+COSIM = ROOT / "build" / "cosim"
+
+REF_PERIOD = 4e-9
+N_RATIO = 16
+DEFAULT_STEP = 9
+PHASE_ERROR = 60e-12
+SETTLE_CYCLES = 150
+TRAN_CYCLES = 10
+LOCK_BAND = 30e-12
+LOCK_HOLD = 200e-9
+
+# bits of the control words, in the dco's port order
+COARSE = [f"coarse_t{i}" for i in range(31)]
+FINE = [f"fine{i}" for i in range(5)]
+NSEL = [f"n_sel{i}" for i in range(5)]
+
+
+class LoopError(RuntimeError):
+    pass
+
+
+def word(band, fine, step=DEFAULT_STEP):
+    return band * (32 - step) + fine
+
+
+def bits(band, fine):
+    levels = {name: i < band for i, name in enumerate(COARSE)}
+    levels |= {name: bool(fine >> i & 1) for i, name in enumerate(FINE)}
+    return levels
+
+
+def driver(name, node, points):
+    """A control bit as a logic gate would drive it: real edges through an output resistance and the bus wire."""
+    pwl = " ".join(f"{t:.6g} {v}" for t, v in points)
+    return (f"v{name} {name}_src 0 pwl({pwl})\n"
+            f"r{name} {name}_src {node} {{2k*rscale}}\n"
+            f"c{name} {node} 0 {{0.5f*cscale*wscale}}\n")
+
+
+def level_points(schedule, edge=20e-12):
+    """schedule: [(time, high)] from t = 0; a PWL of full-swing levels with 20 ps edges."""
+    points, last = [], None
+    for time, high in schedule:
+        value = "{vdd}" if high else "0"
+        if last is None:
+            points.append((0.0, value))
+        elif high != last:
+            points += [(time, "{vdd}" if last else "0"), (time + edge, value)]
+        last = high
+    return points
+
+
+def dco_stepped_deck(codes, windows, start, record):
+    """The dco, loaded by mmd and the spine's input, stepped through codes; each code holds one window."""
+    schedule = {name: [] for name in COARSE + FINE}
+    time = start
+    for (band, fine), window in zip(codes, windows):
+        for name, high in bits(band, fine).items():
+            schedule[name].append((time - 100e-12 if time == start else time, high))
+        time += window
+    lines = [".options method=trap", "vsup vdd 0 {vdd}"]
+    for name in COARSE + FINE:
+        lines.append(driver(name, name, level_points([(0.0, schedule[name][0][1])] + schedule[name])))
+    lines.append(driver("dco_en", "dco_en", level_points([(0.0, False), (start - 50e-12, True)])))
+    lines.append(driver("div_rst", "div_rst", level_points([(0.0, True)])))
+    lines.append("xdco dco_en " + " ".join(COARSE + FINE) + " dco_clk vdd 0 dco")
+    lines.append("cdco_clk dco_clk 0 {1f*cscale*wscale}")
+    lines.append("xmmd dco_clk " + " ".join(f"nsel{i}" for i in range(5)) + " div_rst fb vdd 0 mmd")
+    lines += [f"vnsel{i} nsel{i} 0 {{{'vdd' if N_RATIO >> i & 1 else 0}}}" for i in range(5)]
+    lines.append("cfb fb 0 {0.5f*cscale*wscale}")
+    lines.append("xspine dco_clk 0 leaf0 leaf1 leaf2 leaf3 vdd 0 spine")
+    lines += [f"cleaf{i} leaf{i} 0 {{10f*cscale*wscale}}" for i in range(4)]
+    lines.append(f".tran 2p {time:.6g}")
+    lines.append(f".control\nrun\nwrdata {record} v(dco_clk)\n.endc")
+    return "\n".join(lines), time
+
+
+def estimate_period(band, fine):
+    # plan targets at tt; they only size the windows, and a window too short fails the measurement
+    return 760e-12 - band * 19e-12 - fine * 0.8e-12
+
+
+def dco_periods(ctx, name, codes, vdd):
+    windows = [max(3.2 * estimate_period(*code), 0.7e-9) for code in codes]
+    start = 1e-9
+    body, stop = dco_stepped_deck(codes, windows, start, "dco.txt")
+    spice.run(ctx, name, body)
+    time, (clock,) = spice.read_wrdata(ctx.dir / name / "dco.txt", 1)
+    rises = measure.crossings(time, clock, vdd / 2, "rise")
+    out, begin = [], start
+    for code, window in zip(codes, windows):
+        inside = rises[(rises > begin + 0.3 * window) & (rises <= begin + window)]
+        if inside.size < 2:
+            raise LoopError(f"{name}: code {code} gave {inside.size} edges in its window")
+        out.append(inside[-1] - inside[-2])
+        begin += window
+    return np.array(out)
+
+
+def near_lock(ctx):
+    """Band and fine code nearest N x T = 4 ns, with T(c, 0) and T(c, 31) of that band and its neighbours."""
+    target = REF_PERIOD / N_RATIO
+    tops = dco_periods(ctx, "band_tops", [(band, 31) for band in range(32)], ctx.vdd)
+    print("band_top_periods_ps = " + " ".join(f"{p * 1e12:.1f}" for p in tops))
+    if np.any(np.diff(tops) >= 0):
+        raise LoopError("T(c, 31) does not fall with the band")
+    candidates = [band for band in range(32) if tops[band] <= target]
+    if not candidates or tops[0] < target:
+        raise LoopError(f"the dco does not reach {target * 1e12:.0f} ps at this corner")
+    band = max(1, min(30, candidates[0]))
+    bands = [band - 1, band, band + 1]
+    bottoms = dco_periods(ctx, "band_bottoms", [(b, 0) for b in bands], ctx.vdd)
+    fit = {b: (bottom, tops[b]) for b, bottom in zip(bands, bottoms)}
+    best = None
+    for b in bands:
+        low, high = (0, 31) if b == 0 else (DEFAULT_STEP, 31)
+        for f in range(low, high + 1):
+            period = fit[b][0] + (fit[b][1] - fit[b][0]) * f / 31
+            if best is None or abs(period - target) < abs(best[2] - target):
+                best = (b, f, period)
+    if abs(best[2] - target) > 2e-12:
+        raise LoopError(f"no code near lock in bands {bands}: best {best}")
+    return best[0], best[1], fit
+
+
+def latencies(ctx, band, fine):
+    """DCO start delay after dco_en and divider delay after the N-th dco_clk edge, on transistors."""
+    release, enable = 1e-9, 5e-9
+    lines = [".options method=trap", "vsup vdd 0 {vdd}"]
+    for name, high in bits(band, fine).items():
+        lines.append(driver(name, name, level_points([(0.0, high)])))
+    lines.append(driver("dco_en", "dco_en", level_points([(0.0, False), (enable, True)])))
+    lines.append(driver("div_rst", "div_rst", level_points([(0.0, True), (release, False)])))
+    lines.append("xdco dco_en " + " ".join(COARSE + FINE) + " dco_clk vdd 0 dco")
+    lines.append("cdco_clk dco_clk 0 {1f*cscale*wscale}")
+    lines.append("xmmd dco_clk " + " ".join(f"nsel{i}" for i in range(5)) + " div_rst fb vdd 0 mmd")
+    lines += [f"vnsel{i} nsel{i} 0 {{{'vdd' if N_RATIO >> i & 1 else 0}}}" for i in range(5)]
+    lines.append("cfb fb 0 {0.5f*cscale*wscale}")
+    lines.append("xspine dco_clk 0 leaf0 leaf1 leaf2 leaf3 vdd 0 spine")
+    lines += [f"cleaf{i} leaf{i} 0 {{10f*cscale*wscale}}" for i in range(4)]
+    stop = enable + (N_RATIO + 3) * REF_PERIOD / N_RATIO * 1.1 + 0.3e-9
+    lines.append(f".tran 1p {stop:.6g}")
+    lines.append(".control\nrun\nwrdata start.txt v(dco_en) v(dco_clk) v(fb)\n.endc")
+    spice.run(ctx, "start", "\n".join(lines))
+    time, (en, clock, fb) = spice.read_wrdata(ctx.dir / "start" / "start.txt", 3)
+    half = ctx.vdd / 2
+    t_en = measure.crossings(time, en, half, "rise")
+    clock_rises = measure.crossings(time, clock, half, "rise")
+    fb_rises = measure.crossings(time, fb, half, "rise")
+    if t_en.size != 1 or clock_rises.size < N_RATIO + 1 or fb_rises.size < 1:
+        raise LoopError("the start run gave too few edges")
+    start = clock_rises[0] - t_en[0]
+    divider = fb_rises[0] - clock_rises[N_RATIO - 1]
+    if not (0 < start < 200e-12 and 0 < divider < 200e-12):
+        raise LoopError(f"start delay {start} or divider delay {divider} out of range")
+    return t_en[0], start, divider
+
+
+def reference(points_shift, shift_after):
+    """The 250 MHz reference from outside the tile: 40 ps edges, shifted by points_shift after shift_after."""
+    edges, time, high = [(0.0, 0)], 1e-9, False
+    stop = 2e-6
+    while time < stop:
+        at = time + (points_shift if time > shift_after else 0.0)
+        edges += [(at, 0), (at + 40e-12, "{vdd}")]
+        edges += [(at + REF_PERIOD / 2, "{vdd}"), (at + REF_PERIOD / 2 + 40e-12, 0)]
+        time += REF_PERIOD
+    return "vref_src ref_src 0 pwl(" + " ".join(f"{t:.9g} {v}" for t, v in edges) + ")\n" \
+           "rref ref_src ref_in {1k*rscale}\ncref_in ref_in 0 {0.15f*cscale*wscale}\n"
+
+
+BRIDGES = """.model adcb adc_bridge(in_low={vdd/2-1m} in_high={vdd/2+1m} rise_delay=1f fall_delay=1f)
+.model dacb dac_bridge(out_low=0 out_high={vdd} t_rise=20p t_fall=20p)
+"""
+
+
+def link_cosim(ctx, run, name):
+    built = COSIM / f"{name}.vvp"
+    if not built.is_file():
+        raise LoopError(f"{built} is missing: run make first")
+    folder = ctx.dir / run
+    folder.mkdir(parents=True, exist_ok=True)
+    local = folder / f"{name}.vvp"
+    local.unlink(missing_ok=True)
+    shutil.copy(built, local)
+
+
+def write_par(path, lines):
+    Path(path).write_text("".join(f"{key} {index} {value:.6g}\n" for key, index, value in lines))
+
+
+def settle_deck(shift, shift_after, stop):
+    lines = [".options method=trap", "vsup vdd 0 {vdd}", reference(shift, shift_after), BRIDGES,
+             ".model settle d_cosim simulation=\"ivlng\" sim_args=[\"./loop_settle.vvp\"] delay=1e-15",
+             "xrx ref_in ref vdd 0 refrx",
+             "cref ref 0 {2f*cscale*wscale}",
+             "xpd ref fb_n 0 cal_n clr_n early early_b vdd 0 bbpd",
+             "cearly early 0 {0.5f*cscale*wscale}",
+             "cearly_b early_b 0 {0.5f*cscale*wscale}",
+             "aadc [ref early] [ref_d early_d] adcb",
+             "acosim [ref_d early_d] [fb_d cal_d clr_d locked_d divrst_d dcoen_d] settle",
+             "adac [fb_d cal_d clr_d locked_d] [fb_s cal_s clr_s locked_a] dacb",
+             "rfb fb_s fb_n {1k*rscale}", "cfb fb_n 0 {0.5f*cscale*wscale}",
+             "rcal cal_s cal_n {2k*rscale}", "ccal cal_n 0 {0.5f*cscale*wscale}",
+             "rclr clr_s clr_n {2k*rscale}", "cclr clr_n 0 {0.5f*cscale*wscale}",
+             "rlocked locked_a 0 1meg",
+             f".tran 1p {stop:.6g}",
+             ".control\nrun\nwrdata settle.txt v(ref) v(fb_n) v(locked_a)\n.endc"]
+    return "\n".join(lines)
+
+
+def phase_errors(time, ref, fb, vdd):
+    """fb's rising edge minus ref's, at each ref edge that has an fb edge within half a period."""
+    ref_rises = measure.crossings(time, ref, vdd / 2, "rise")
+    fb_rises = measure.crossings(time, fb, vdd / 2, "rise")
+    if fb_rises.size == 0:
+        raise LoopError("fb never rose")
+    offsets = measure.nearest_offsets(ref_rises, fb_rises)
+    keep = np.abs(offsets) < REF_PERIOD / 2
+    return ref_rises[keep], offsets[keep]
+
+
+def lock_time(times, errors, locked_times, locked, vdd, band=LOCK_BAND, hold=LOCK_HOLD):
+    """Time from the first compare to lock: the error stays within the band and the lock flag high to the end."""
+    if times.size < 3:
+        raise LoopError("too few compared edges")
+    outside = np.nonzero(np.abs(errors) > band)[0]
+    if outside.size and outside[-1] + 1 >= times.size:
+        raise LoopError("the phase error is outside the band at the end of the run")
+    settled = times[outside[-1] + 1] if outside.size else times[0]
+    flag = locked >= vdd / 2
+    if not flag[-1]:
+        raise LoopError("the lock flag is low at the end of the run")
+    low = np.nonzero(~flag)[0]
+    flagged = locked_times[low[-1] + 1] if low.size else locked_times[0]
+    lock = max(settled, flagged)
+    if times[-1] - lock < hold:
+        raise LoopError(f"lock held only {(times[-1] - lock) * 1e9:.0f} ns to the end of the run")
+    return lock - times[0]
+
+
+def check_cosim_log(folder):
+    log = (folder / "run.log").read_text()
+    for bad in ("loop_settle:", "preset_writer:"):
+        if bad in log:
+            raise LoopError(log[log.index(bad):].split("\n")[0])
+
+
+def settle(ctx, fit, start, divider, preset, shift, first_compare):
+    run = "settle" if shift is not None else "settle_probe"
+    link_cosim(ctx, run, "loop_settle")
+    folder = ctx.dir / run
+    par = [("start", 0, start * 1e12), ("div", 0, divider * 1e12)]
+    for band, (bottom, top) in fit.items():
+        par += [("t0", band, bottom * 1e12), ("t31", band, top * 1e12)]
+    write_par(folder / "loop_settle.par", par)
+    write_par(folder / "preset.par", [("n", N_RATIO, 0), ("preset", preset, 0)])
+    stop = (SETTLE_CYCLES if shift is not None else 14) * REF_PERIOD
+    spice.run(ctx, run, settle_deck(shift or 0.0, first_compare - REF_PERIOD / 2, stop))
+    check_cosim_log(folder)
+    time, (ref, fb, locked) = spice.read_wrdata(folder / "settle.txt", 3)
+    times, errors = phase_errors(time, ref, fb, ctx.vdd)
+    return time, times, errors, locked
+
+
+LOGIC_OUT = COARSE + FINE + ["dco_en", "cal_mode", "pd_clear"] + NSEL + ["div_rst", "out_en"]
+SUPPLIES = ("rx", "pd", "dco", "mmd", "spine")
+
+
+def tran_deck(shift, shift_after, stop):
+    pins = {name: f"{name}_n" for name in LOGIC_OUT}
+    lines = [".options method=trap"]
+    lines += [f"vdd_{block} vdd_{block} 0 {{vdd}}" for block in SUPPLIES]
+    lines += [reference(shift, shift_after), BRIDGES,
+              ".model tran d_cosim simulation=\"ivlng\" sim_args=[\"./loop_tran.vvp\"] delay=1e-15",
+              "xrx ref_in ref vdd_rx 0 refrx",
+              "cref ref 0 {2f*cscale*wscale}",
+              "xpd ref fb 0 cal_mode_n pd_clear_n early early_b vdd_pd 0 bbpd",
+              "cearly early 0 {0.5f*cscale*wscale}",
+              "cearly_b early_b 0 {0.5f*cscale*wscale}",
+              "xdco dco_en_n " + " ".join(pins[name] for name in COARSE + FINE) + " dco_clk vdd_dco 0 dco",
+              "cdco_clk dco_clk 0 {1f*cscale*wscale}",
+              "xmmd dco_clk " + " ".join(pins[name] for name in NSEL) + " div_rst_n fb vdd_mmd 0 mmd",
+              "cfb fb 0 {0.5f*cscale*wscale}",
+              "xspine dco_clk out_en_n leaf0 leaf1 leaf2 leaf3 vdd_spine 0 spine"]
+    lines += [f"cleaf{i} leaf{i} 0 {{10f*cscale*wscale}}" for i in range(4)]
+    lines.append("aadc [ref early fb] [ref_d early_d fb_d] adcb")
+    digital = [f"{name}_d" for name in LOGIC_OUT]
+    lines.append(f"acosim [ref_d early_d fb_d] [{' '.join(digital)} locked_d] tran")
+    lines.append(f"adac [{' '.join(digital)} locked_d] [{' '.join(f'{name}_s' for name in LOGIC_OUT)} locked_a] dacb")
+    for name in LOGIC_OUT:
+        lines.append(f"r{name} {name}_s {pins[name]} {{2k*rscale}}")
+        lines.append(f"c{name} {pins[name]} 0 {{0.5f*cscale*wscale}}")
+    lines.append("rlocked locked_a 0 1meg")
+    lines.append(f".tran 1p {stop:.6g}")
+    probes = " ".join(["v(ref)", "v(fb)", "v(dco_clk)", "v(dco_en_n)"] + [f"i(vdd_{block})" for block in SUPPLIES])
+    lines.append(f".control\nrun\nwrdata tran.txt {probes}\n.endc")
+    return "\n".join(lines)
+
+
+def cycle_counts(clock_rises, fb_rises):
+    """dco_clk rising edges in each fb period (after one fb edge, up to and including the next)."""
+    if fb_rises.size < 2:
+        raise LoopError("fewer than two fb edges")
+    return np.array([measure.edges_between(clock_rises, a, b) for a, b in zip(fb_rises[:-1], fb_rises[1:])])
+
+
+def correction(errors):
+    """Phase error removed: the first error's size less the largest of the last three."""
+    if errors.size < 4:
+        raise LoopError("too few compared edges for a correction")
+    return abs(errors[0]) - np.max(np.abs(errors[-3:]))
+
+
+def transistor_run(ctx, preset, shift, first_time):
+    run = "tran"
+    link_cosim(ctx, run, "loop_tran")
+    folder = ctx.dir / run
+    write_par(folder / "preset.par", [("n", N_RATIO, 0), ("preset", preset, 0)])
+    stop = first_time + (TRAN_CYCLES + 0.5) * REF_PERIOD
+    spice.run(ctx, run, tran_deck(shift, first_time - REF_PERIOD / 2, stop), minutes=35)
+    check_cosim_log(folder)
+    time, (ref, fb, clock, enable, *currents) = spice.read_wrdata(folder / "tran.txt", 4 + len(SUPPLIES))
+    times, errors = phase_errors(time, ref, fb, ctx.vdd)
+    if times.size < TRAN_CYCLES:
+        raise LoopError(f"only {times.size} compared edges in the transistor run")
+    half = ctx.vdd / 2
+    clock_rises = measure.crossings(time, clock, half, "rise")
+    fb_rises = measure.crossings(time, fb, half, "rise")
+    counts = cycle_counts(clock_rises, fb_rises)
+    count_errors = int(np.count_nonzero(counts != N_RATIO))
+    locked_periods = np.diff(clock_rises[clock_rises >= times[0] - REF_PERIOD])
+    period_pp = np.ptp(locked_periods)
+    window = (stop - 5 * REF_PERIOD, stop)
+    power = {block: measure.supply_power(time, current, ctx.vdd, *window)
+             for block, current in zip(SUPPLIES, currents)}
+    return times, errors, counts, count_errors, period_pp, power
+
+
+def run(ctx):
+    band, fine, fit = near_lock(ctx)
+    preset = word(band, fine)
+    print(f"lock_band = {band}\nlock_fine = {fine}\npreset_word = {preset}")
+    t_enable, start, divider = latencies(ctx, band, fine)
+    print(f"dco_start_ps = {start * 1e12:.2f}\ndiv_delay_ps = {divider * 1e12:.2f}")
+
+    # probe: where the first compare falls with no shift, so that the shift gives the 60 ps error
+    _, times, errors, _ = settle(ctx, fit, start, divider, preset, None, 0.0)
+    first_time, first_error = times[0], errors[0]
+    shift = first_error - PHASE_ERROR
+    print(f"settle_first_error_ps = {first_error * 1e12:.2f}\nref_shift_ps = {shift * 1e12:.2f}")
+
+    # settling run: behavioural dco and divider, transistor refrx and bbpd
+    time, times, errors, locked = settle(ctx, fit, start, divider, preset, shift, first_time)
+    if abs(errors[0] - PHASE_ERROR) > 5e-12:
+        raise LoopError(f"the settling run started at {errors[0] * 1e12:.1f} ps, not 60 ps")
+    lock = lock_time(times, errors, time, locked, ctx.vdd)
+    print(f"settle_start_error_ps = {errors[0] * 1e12:.2f}")
+    print("settle_errors_ps = " + " ".join(f"{e * 1e12:.1f}" for e in errors[:20]))
+    print(f"lock_ns = {lock * 1e9:.2f}")
+
+    # ten reference cycles with every block on transistors, from the same code and error
+    times, errors, counts, count_errors, period_pp, power = transistor_run(ctx, preset, shift, first_time)
+    if abs(errors[0] - PHASE_ERROR) > 10e-12:
+        raise LoopError(f"the transistor run started at {errors[0] * 1e12:.1f} ps, not 60 ps")
+    print(f"tran_start_error_ps = {errors[0] * 1e12:.2f}")
+    print("tran_errors_ps = " + " ".join(f"{e * 1e12:.1f}" for e in errors))
+    print("tran_counts = " + " ".join(str(c) for c in counts))
+    print(f"count_errors = {count_errors}")
+    print(f"correction_ps = {correction(errors) * 1e12:.2f}")
+    print(f"period_pp_ps = {period_pp * 1e12:.2f}")
+    for block, value in power.items():
+        print(f"{block}_power_mw = {value * 1e3:.4f}")
+    analog = sum(power[block] for block in ("rx", "pd", "dco", "mmd"))
+    print(f"analog_power_mw = {analog * 1e3:.4f}")

@@ -1,0 +1,275 @@
+import numpy as np
+
+import measure
+import spice
+
+CYCLE = 500e-12
+CLOCK_START = 300e-12
+SOURCE_EDGE = 20e-12
+REF_IN_EDGE = 40e-12
+REF_IN_OHMS = 100.0
+SPAN = 40e-12
+POINTS = 16
+ROUNDS = 3
+REF_PERIOD = 4e-9
+POWER_CYCLES = 4
+RESOLVE_SKEWS = (-0.1e-12, -0.01e-12, 0.01e-12, 0.1e-12)
+
+MODES = {
+    # mode: (cal_mode, clock pin, data pin)
+    "normal": (0, "ref", "fb"),
+    "cal": (1, "fb", "rep_div"),
+}
+
+# the detector, its receiver and the loads of the nets around them
+LOADS = """
+vblk vblk 0 {vdd}
+vdrv vdrv 0 {vdd}
+vcal cal_mode 0 {cal}
+vclear clear 0 pwl(0 {vdd} 150p {vdd} 170p 0)
+
+rin ref_src ref_in {ohms*rscale}
+cin ref_in 0 {0.5f*cscale}
+xrefrx ref_in ref vblk 0 refrx
+xbbpd ref fb rep_div cal_mode clear early early_b vblk 0 bbpd
+
+nnfbd fb fb_src 0 0 nmos_lvt nfin=2 l=20n
+npfbd fb fb_src vdrv vdrv pmos_lvt nfin=2 l=20n
+nnrpd rep_div rep_src 0 0 nmos_lvt nfin=2 l=20n
+nprpd rep_div rep_src vdrv vdrv pmos_lvt nfin=2 l=20n
+
+cref ref 0 {2.0f*cscale*wscale}
+cfb fb 0 {1.0f*cscale*wscale}
+crep rep_div 0 {1.0f*cscale*wscale}
+cearly early 0 {1.0f*cscale*wscale}
+cearly_b early_b 0 {0.5f*cscale*wscale}
+
+nnrefpin ref_pin ref 0 0 nmos_lvt nfin=2 l=20n
+nprefpin ref_pin ref vdrv vdrv pmos_lvt nfin=2 l=20n
+nnfbpin fb_pin fb 0 0 nmos_lvt nfin=1 l=20n
+npfbpin fb_pin fb vdrv vdrv pmos_lvt nfin=1 l=20n
+nnearlypin early_pin early 0 0 nmos_lvt nfin=1 l=20n
+npearlypin early_pin early vdrv vdrv pmos_lvt nfin=1 l=20n
+cpins ref_pin 0 0.5f
+cfbpin fb_pin 0 0.5f
+cearlypin early_pin 0 0.5f
+"""
+
+
+def pulses(rises, width, edge, vdd, invert=False):
+    """PWL text for pulses of the given width starting at each rise time, ramps of length edge."""
+    low, high = (vdd, 0.0) if invert else (0.0, vdd)
+    points = [(0.0, low)]
+    for rise in sorted(rises):
+        if rise - edge / 2 <= points[-1][0]:
+            raise ValueError("pulses overlap or start before zero")
+        points += [(rise - edge / 2, low), (rise + edge / 2, high),
+                   (rise + width - edge / 2, high), (rise + width + edge / 2, low)]
+    return "pwl(" + " ".join(f"{t:.6e} {v:g}" for t, v in points) + ")"
+
+
+def still(vdd, invert=False):
+    return f"dc {vdd if invert else 0.0:g}"
+
+
+def stimulus(mode, clock_times, data_times, width, vdd, ref_idle=True):
+    """Sources for one run: the clock and data edges at the driver inputs of the chosen mode."""
+    cal, clock_pin, data_pin = MODES[mode]
+    sources = {"ref": still(vdd), "fb": still(vdd, invert=True), "rep_div": still(vdd, invert=True)}
+    sources[clock_pin] = pulses(clock_times, width, REF_IN_EDGE if clock_pin == "ref" else SOURCE_EDGE,
+                                vdd, invert=clock_pin != "ref")
+    sources[data_pin] = pulses(data_times, width, SOURCE_EDGE, vdd, invert=True)
+    return "\n".join([
+        f".param cal={cal * vdd:g} ohms={REF_IN_OHMS:g}",
+        f"vref_src ref_src 0 {sources['ref']}",
+        f"vfb_src fb_src 0 {sources['fb']}",
+        f"vrep_src rep_src 0 {sources['rep_div']}",
+    ])
+
+
+def decision(t, early, early_b, when, vdd):
+    """The latched decision at time when: 1 for early, 0 for late; a level that is not full raises."""
+    t, early = np.asarray(t, float), np.asarray(early, float)
+    early_b = np.asarray(early_b, float)
+    if t.size < 2 or early.size != t.size or early_b.size != t.size:
+        raise measure.MeasureError("decision waveform is empty or ragged")
+    if not t[0] <= when <= t[-1]:
+        raise measure.MeasureError(f"no waveform at {when:g} s")
+    high, low = 0.9 * vdd, 0.1 * vdd
+    q, q_b = np.interp(when, t, early), np.interp(when, t, early_b)
+    if q > high and q_b < low:
+        return 1
+    if q < low and q_b > high:
+        return 0
+    raise measure.MeasureError(f"no full decision at {when:g} s (early {q:.3f} V, early_b {q_b:.3f} V)")
+
+
+def flip(skews, decisions):
+    """Bracket (last early skew, first late skew) of decisions sorted by skew; raises unless monotone."""
+    order = np.argsort(skews)
+    skews, decisions = np.asarray(skews, float)[order], np.asarray(decisions)[order]
+    if skews.size < 2 or not set(decisions.tolist()) <= {0, 1}:
+        raise measure.MeasureError("decisions must be 0 or 1, at least two of them")
+    if decisions[0] != 1 or decisions[-1] != 0:
+        raise measure.MeasureError("the span does not bracket the offset")
+    changes = np.nonzero(np.diff(decisions))[0]
+    if changes.size != 1:
+        raise measure.MeasureError(f"decisions change {changes.size} times across the span")
+    index = changes[0]
+    return skews[index], skews[index + 1]
+
+
+def bisect(decide, low, high, points=POINTS, rounds=ROUNDS):
+    """Narrow [low, high] around the skew at which decide() turns from early to late.
+
+    decide(skews) returns one decision for each skew. The first round includes both ends, so a span
+    that misses the offset fails, and each later round spreads its points inside the last bracket.
+    Returns the final bracket and every (skew, decision) tried.
+    """
+    if not low < high:
+        raise ValueError("low must be below high")
+    tried = []
+    skews = list(np.linspace(low, high, points))
+    for _ in range(rounds):
+        decisions = list(decide(skews))
+        if len(decisions) != len(skews):
+            raise measure.MeasureError("decide returned the wrong number of decisions")
+        tried += list(zip(skews, decisions))
+        low, high = flip([s for s, _ in tried], [d for _, d in tried])
+        skews = list(np.linspace(low, high, points + 2)[1:-1])
+    return (low, high), tried
+
+
+def interleave(count):
+    """An order of count points in which neighbours in skew are rarely neighbours in time."""
+    return sorted(range(count), key=lambda i: (int(f"{i:016b}"[::-1], 2), i))
+
+
+class Detector:
+    """Runs of the detector in one mode: a train of decisions, one per cycle."""
+
+    def __init__(self, ctx, mode, extra=""):
+        self.ctx, self.mode, self.extra = ctx, mode, extra
+        self.runs = 0
+
+    def train(self, skews, cycle=CYCLE, tag="train"):
+        vdd = self.ctx.vdd
+        clocks = [CLOCK_START + k * cycle for k in range(len(skews) + 1)]
+        # the first cycle is a spare so that every counted decision follows a real one
+        data = [clocks[0] - 30e-12] + [c + s for c, s in zip(clocks[1:], skews)]
+        stop = clocks[-1] + cycle
+        _, clock_pin, data_pin = MODES[self.mode]
+        body = "\n".join([
+            stimulus(self.mode, clocks, data, cycle / 2, vdd),
+            LOADS, self.extra,
+            ".options method=trap",
+            ".control",
+            f"tran 0.5p {stop:.6e} 0 1p",
+            f"wrdata wave.txt v({clock_pin}) v({data_pin}) v(early) v(early_b) v(xbbpd.sa_p) v(xbbpd.sa_n)",
+            ".endc",
+        ])
+        name = f"{self.mode}_{tag}_{self.runs}"
+        self.runs += 1
+        spice.run(self.ctx, name, body)
+        t, (clock, data_wave, early, early_b, sa_p, sa_n) = spice.read_wrdata(self.ctx.dir / name / "wave.txt", 6)
+        level = vdd / 2
+        clock_edges = measure.crossings(t, clock, level, "rise")
+        data_edges = measure.crossings(t, data_wave, level, "rise")
+        if clock_edges.size != len(clocks) or data_edges.size != len(data):
+            raise measure.MeasureError(f"{name}: {clock_edges.size} clock and {data_edges.size} data edges, "
+                                       f"expected {len(clocks)}")
+        results = []
+        for k in range(1, len(clocks)):
+            when = clocks[k] + 0.8 * cycle
+            results.append({
+                "skew": data_edges[k] - clock_edges[k],
+                "early": decision(t, early, early_b, when, vdd),
+                "resolve": resolve_time(t, sa_p, sa_n, clock_edges[k], clock_edges[k] + cycle / 2, vdd),
+            })
+        return results
+
+    def offset(self, span=SPAN):
+        """Offset by bisection: the pin skew (data minus clock) at which early turns to late."""
+        pin_skews = {}
+
+        def decide(skews):
+            order = interleave(len(skews))
+            results = self.train([skews[i] for i in order], tag="bisect")
+            out = [None] * len(skews)
+            for i, result in zip(order, results):
+                out[i] = result["early"]
+                pin_skews[skews[i]] = result["skew"]
+            return out
+
+        (low, high), _ = bisect(decide, -span, span)
+        return 0.5 * (pin_skews[low] + pin_skews[high]), low, high
+
+
+def resolve_time(t, sa_p, sa_n, start, end, vdd):
+    """Time from start until one strongarm output has fallen to 10% of vdd, before end."""
+    t, sa_p, sa_n = np.asarray(t, float), np.asarray(sa_p, float), np.asarray(sa_n, float)
+    inside = (t >= start) & (t <= end)
+    low = np.minimum(sa_p, sa_n)
+    falls = measure.crossings(t[inside], low[inside], 0.1 * vdd, "fall")
+    if falls.size == 0:
+        raise measure.MeasureError(f"the strongarm did not decide between {start:g} and {end:g} s")
+    return falls[0] - start
+
+
+def power_run(ctx):
+    """Normal mode at the reference rate: receiver and detector delay and power, decisions alternating."""
+    vdd = ctx.vdd
+    clocks = [CLOCK_START + k * REF_PERIOD for k in range(POWER_CYCLES + 1)]
+    lead = 40e-12
+    data = [c + (-lead if k % 2 == 0 else lead) for k, c in enumerate(clocks)]
+    stop = clocks[-1] + REF_PERIOD
+    body = "\n".join([
+        stimulus("normal", clocks, data, REF_PERIOD / 2, vdd),
+        LOADS,
+        ".options method=trap",
+        ".control",
+        f"tran 0.5p {stop:.6e} 0 1p",
+        "wrdata wave.txt v(ref_in) v(ref) v(early) v(early_b) i(vblk) v(fb)",
+        ".endc",
+    ])
+    spice.run(ctx, "power", body)
+    t, (ref_in, ref, early, early_b, current, fb) = spice.read_wrdata(ctx.dir / "power" / "wave.txt", 6)
+    level = vdd / 2
+    in_rise, in_fall = measure.crossings(t, ref_in, level, "rise"), measure.crossings(t, ref_in, level, "fall")
+    out_rise, out_fall = measure.crossings(t, ref, level, "rise"), measure.crossings(t, ref, level, "fall")
+    count = len(clocks)
+    for name, edges in (("ref_in rises", in_rise), ("ref_in falls", in_fall), ("ref rises", out_rise),
+                        ("ref falls", out_fall)):
+        if edges.size != count:
+            raise measure.MeasureError(f"power run: {edges.size} {name}, expected {count}")
+    refrx_delay = max(np.max(out_rise - in_rise), np.max(out_fall - in_fall))
+
+    pd_delay = []
+    for k in range(1, count):
+        want = 1 if k % 2 == 0 else 0
+        got = decision(t, early, early_b, out_rise[k] + REF_PERIOD / 2, vdd)
+        if got != want:
+            raise measure.MeasureError(f"power run: cycle {k} decided {got}, expected {want}")
+        wave = early if want else early_b
+        settle = measure.crossings(t, wave, level, "rise")
+        after = settle[(settle > out_rise[k]) & (settle < out_rise[k] + REF_PERIOD / 2)]
+        if after.size != 1:
+            raise measure.MeasureError(f"power run: cycle {k} has {after.size} output edges")
+        pd_delay.append(after[0] - out_rise[k])
+    power = measure.supply_power(t, current, vdd, out_rise[1], out_rise[-1])
+    return {"refrx_delay_ps": refrx_delay * 1e12, "pd_delay_ps": max(pd_delay) * 1e12, "pd_power_mw": power * 1e3}
+
+
+def run(ctx):
+    figures = power_run(ctx)
+    for mode in MODES:
+        detector = Detector(ctx, mode)
+        offset, low, high = detector.offset()
+        figures[f"offset_{mode}_ps"] = offset * 1e12
+        centre = 0.5 * (low + high)
+        results = detector.train([centre + s for s in RESOLVE_SKEWS], cycle=2 * CYCLE, tag="resolve")
+        figures[f"resolve_{mode}_ps"] = max(r["resolve"] for r in results) * 1e12
+    figures["offset_ps"] = max(abs(figures["offset_normal_ps"]), abs(figures["offset_cal_ps"]))
+    figures["resolve_ps"] = max(figures["resolve_normal_ps"], figures["resolve_cal_ps"])
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}")

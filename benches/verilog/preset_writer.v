@@ -1,0 +1,79 @@
+`timescale 1ps/1fs
+// Reset, then N, the preset word and preset mode, one register write a cycle.
+// N and the word come from preset.par in the run folder: lines "n <N> 0" and "preset <word> 0".
+// Reset, the writes and the walk to the preset band run on a 50 ps setup clock while the DCO is
+// stopped, to save transistor time; the logic is handed to ref, between edges of both clocks,
+// once it is ready to release the divider, so that every release and decision is on ref.
+module preset_writer (
+    input  wire        ref_clk,
+    input  wire        ready,
+    output wire        logic_clk,
+    output reg         rst_n,
+    output reg         reg_we,
+    output reg  [3:0]  reg_addr,
+    output reg  [15:0] reg_wdata
+);
+    integer n_ratio, preset_word, file, status, number;
+    reg [8*16-1:0] key;
+    real unused;
+
+    initial begin
+        rst_n = 1'b0;
+        reg_we = 1'b0;
+        reg_addr = 4'd0;
+        reg_wdata = 16'd0;
+        n_ratio = -1;
+        preset_word = -1;
+        file = $fopen("preset.par", "r");
+        if (file == 0) begin
+            $display("preset_writer: preset.par is missing");
+            $finish;
+        end
+        while (!$feof(file)) begin
+            status = $fscanf(file, "%s %d %f\n", key, number, unused);
+            if (status != 3) begin
+                $display("preset_writer: unparsed line in preset.par");
+                $finish;
+            end
+            if (key == "n") n_ratio = number;
+            else if (key == "preset") preset_word = number;
+            else begin
+                $display("preset_writer: unknown key in preset.par");
+                $finish;
+            end
+        end
+        $fclose(file);
+        if (n_ratio < 8 || n_ratio > 16 || preset_word < 0) begin
+            $display("preset_writer: preset.par lacks n or preset");
+            $finish;
+        end
+    end
+
+    reg setup_clk = 1'b0;
+    reg frozen = 1'b0;
+    reg handed = 1'b0;
+    integer cycle = 0;
+
+    // the setup clock stops low as soon as the logic is ready, and the logic waits for ref
+    initial
+        while (!frozen) begin
+            #25 setup_clk = 1'b1;
+            #25 setup_clk = 1'b0;
+            if (cycle > 8 && ready) frozen = 1'b1;
+        end
+    always @(negedge ref_clk)
+        if (frozen) handed = 1'b1;
+    assign logic_clk = handed ? ref_clk : setup_clk;
+
+    always @(negedge setup_clk) begin
+        cycle <= cycle + 1;
+        reg_we <= 1'b0;
+        case (cycle)
+            2: rst_n <= 1'b1;
+            4: begin reg_we <= 1'b1; reg_addr <= 4'h0; reg_wdata <= n_ratio[15:0]; end
+            5: begin reg_we <= 1'b1; reg_addr <= 4'h5; reg_wdata <= preset_word[15:0]; end
+            6: begin reg_we <= 1'b1; reg_addr <= 4'h6; reg_wdata <= 16'h0002; end
+            default: ;
+        endcase
+    end
+endmodule

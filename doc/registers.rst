@@ -1,0 +1,134 @@
+Logic registers
+===============
+
+The logic (``adpll_logic``) is controlled through a synchronous register interface on
+``ref_clk``. A write is taken at the rising edge where ``reg_we`` is high. Reads are
+combinational, so ``reg_rdata`` shows the register selected by ``reg_addr`` in the same cycle.
+Bits not listed read as zero, as do addresses 0xE and 0xF.
+
+Register map
+------------
+
+======= ============== ====== ====== ======= ==================================================
+Address Name           Bits   Access Reset   Function
+======= ============== ====== ====== ======= ==================================================
+0x0     N              4:0    RW     16      Feedback division ratio. Values below 8 are stored
+                                             as 8 and values above 16 as 16. A write restarts
+                                             acquisition.
+0x1     KP             3:0    RW     1       Proportional gain in code LSB per decision.
+0x2     KI             2:0    RW     4       Integral gain of 2^-KI LSB per decision. Values 5
+                                             to 7 turn the integral path off.
+0x3     STEP_MARGIN    4:0    RW     1       Margin m added to y to give the calibrated Step.
+0x4     DEFAULT_STEP   4:0    RW     9       Step used in preset mode and whenever no valid
+                                             calibration is held.
+0x5     PRESET_CODE    9:0    RW     0       Code word at which preset mode starts tracking.
+0x6     CONTROL        2:0    RW     0       Calibration request, preset mode and hold, as
+                                             listed below.
+0x7     STATUS         5:0    RO     0       Calibration, lock and sequencer state, as listed
+                                             below.
+0x8     X              4:0    RO     0       Replica fine code found by the first pass.
+0x9     Y              4:0    RO     0       Main fine code at band K+1 found by the second
+                                             pass.
+0xA     STEP           4:0    RO     9       Step in use.
+0xB     CODE           9:0    RO     0       Code word applied to the DCO. Valid while
+                                             tracking.
+0xC     BAND           4:0    RO     0       Band c driven on ``coarse_t``.
+0xD     FINE           4:0    RO     0       Fine code f driven on ``fine``.
+======= ============== ====== ====== ======= ==================================================
+
+The fields of CONTROL and STATUS are as follows.
+
+======== ==== ====== ===================== ===================================================
+Register Bits Access Field                 Function
+======== ==== ====== ===================== ===================================================
+CONTROL  0    W      CAL_REQUEST           Writing 1 starts a calibration. Reads as 0.
+CONTROL  1    RW     PRESET                Track from PRESET_CODE and skip calibration and
+                                           acquisition.
+CONTROL  2    RW     HOLD                  Freeze the code word and the lock detector.
+STATUS   0    RO     CALIBRATED            The last calibration has finished.
+STATUS   1    RO     CAL_FAILED            The last calibration failed.
+STATUS   2    RO     LOCKED                Same as the ``locked`` output.
+STATUS   3    W1C    LOSS_SEEN             Lock was lost since the bit was last cleared.
+STATUS   5:4  RO     STATE                 0 calibrate, 1 acquire, 2 preset start, 3 track.
+======== ==== ====== ===================== ===================================================
+
+The reset values of DEFAULT_STEP and STEP follow the parameter ``DEFAULT_STEP`` (9). The
+replica's band K is the parameter ``REPLICA_BAND`` (20).
+
+Code word
+---------
+
+The code word is linear in frequency. Band 0 holds fine codes 0 to 31, and every higher band
+adds 32 - Step codes, so the word of (c, f) is c (32 - Step) + f and the highest word is
+31 (33 - Step). Step is latched when acquisition or preset mode starts, so a register write
+never moves the map under a running loop.
+
+The map has hysteresis. Within a band the fine code may take any value from 0 to 31, and the
+band changes only when the word leaves that range. A word that rises past f = 31 moves to
+band c + 1 at f = Step, and a word that falls below f = 0 moves to band c - 1 at
+f = 31 - Step. A word that dithers by one LSB at a band edge therefore stays in one band. The
+map follows at most one band per reference cycle.
+
+Sequencing
+----------
+
+After reset the logic calibrates the crossing, turns the replica off, acquires, tracks and,
+once locked, sets ``out_en``. A write of N, a loss of lock or a calibration request clears
+``out_en`` at once and restarts acquisition. A calibration request runs a calibration first. A
+write of N during calibration is applied when acquisition starts.
+
+Setting PRESET aborts whatever is running and starts tracking from PRESET_CODE with
+DEFAULT_STEP and without the gear shift. In preset mode a write of N, a write of PRESET_CODE or
+a loss of lock restarts from PRESET_CODE. Clearing PRESET starts acquisition, after a
+calibration if none has finished. HOLD stops the code word, the integral path, the lock
+detector and the gear counter, and ``out_en`` keeps its level.
+
+If the replica already leads at x = 0, never leads by x = 31, or the second pass does the same
+at y = 0 or y = 31, CAL_FAILED is set and the loop locks with DEFAULT_STEP. The calibrated Step
+is y + STEP_MARGIN, limited to 31.
+
+Lock is declared at the 32nd tracking decision after the start of tracking, or after the last
+run of eight equal decisions. Once locked, eight equal decisions in a row are a loss of lock.
+
+Timing
+------
+
+Edges are rising edges of ``ref_clk``, counted from the release edge r at which ``dco_en``
+rises. A restart is taken at edge E. The oscillators stop at E + 1, ``pd_clear`` is asserted
+and ``n_sel`` and ``cal_mode`` change at E + 2, and the first trial code is set at E + 3,
+so that r = E + 4.
+
+================== ========================================================================
+Edge               Calibration trial (five cycles)
+================== ========================================================================
+r - 1              Trial codes on ``coarse_t``, ``fine`` and ``rep_fine``. ``div_rst`` low.
+r                  ``dco_en`` and ``rep_en`` high, ``pd_clear`` low.
+r + 2              ``early`` sampled into a two-flop synchroniser. Oscillators stopped,
+                   ``div_rst`` high.
+r + 3              ``pd_clear`` high.
+r + 4              Decision used, next trial codes set, ``div_rst`` low (next r - 1).
+================== ========================================================================
+
+================== ========================================================================
+Edge               Acquisition trial (eleven cycles)
+================== ========================================================================
+r - 1              Trial code set. ``div_rst`` low and the fb window released.
+r                  ``dco_en`` high.
+r + 8              Window flag sampled into a two-flop synchroniser. Except after the last
+                   trial, ``dco_en`` low and ``div_rst`` high.
+r + 9              ``pd_clear`` high and the fb window cleared.
+r + 10             Decision used. The next trial code is set (next r - 1), or after the
+                   tenth trial the result is loaded and tracking starts.
+================== ========================================================================
+
+The search sets the five band bits first, with the fine code at 0, and then the five fine
+bits. A set window flag (eight fb edges before the eighth reference edge) clears the bit on
+trial. Acquisition takes 113 cycles (452 ns) from E to the start of tracking. Note that the
+window counts fb edges from the release, so a delay between ``dco_en`` and the first
+``dco_clk`` rising edge of t0 biases the result by about t0 / (8 N Tf) LSB.
+
+While tracking, the detector's decision at edge n is sampled on the falling edge n + 1/2 and
+the new code is registered on ``coarse_t`` and ``fine`` at edge n + 1. The first tracking
+update is at r + 11 after acquisition and at r + 2 in preset mode. The gear shift (Kp = 4,
+Ki = 2^-1) covers the first 16 updates after acquisition. ``locked`` rises at the edge that
+takes the 32nd good decision, and ``out_en`` follows one cycle later.

@@ -1,0 +1,52 @@
+#pragma once
+
+#include <array>
+#include <cstdint>
+
+#include "params.h"
+
+constexpr int kBands = 32;
+constexpr int kFineBits = 5;
+constexpr int kFineMax = 31;
+
+struct DividerConfig {
+    double delay_ps;      // input rising edge to output edge
+    int start_extra;      // first output after ratio + start_extra counted edges from release
+    int high_cycles;      // counted edges for which the output stays high
+    double fmax_ghz;      // an edge closer than 1/fmax to the last counted one is lost
+};
+
+struct LoopConfig {
+    double ref_period_ps;
+    double refrx_delay_ps;
+    double ref_jitter_ps;
+
+    std::array<double, kBands> period_fine0_ps;
+    std::array<double, kBands> period_fine31_ps;
+    std::array<double, kFineBits> fine_weight;
+    double dco_start_ps;
+    double dco_jitter_ps;
+
+    int replica_band;
+    double replica_fine0_ps;
+    double replica_fine31_ps;
+    double replica_start_ps;
+
+    DividerConfig mmd;
+    DividerConfig div16;
+
+    double pd_delay_ps;
+    double pd_offset_normal_ps;
+    double pd_offset_cal_ps;
+    double pd_noise_ps;
+
+    double logic_delay_ps;
+    uint64_t seed;
+
+    static LoopConfig from(const Params &params);
+    void validate() const;
+
+    double period(int band, int fine) const;
+    double replica_period(int fine) const;
+    double fine_step(int band) const { return (period_fine0_ps[band] - period_fine31_ps[band]) / kFineMax; }
+};

@@ -1,0 +1,180 @@
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <exception>
+#include <stdexcept>
+#include <string>
+
+#include "config.h"
+#include "registers.h"
+#include "runs.h"
+
+namespace {
+
+double argument(const char *text) {
+    char *end = nullptr;
+    double value = std::strtod(text, &end);
+    if (end == text || *end != '\0' || !std::isfinite(value))
+        throw std::invalid_argument(std::string("not a number: ") + text);
+    return value;
+}
+
+int count_argument(const char *text) {
+    double value = argument(text);
+    if (value != std::floor(value) || value < 1 || value > 1000)
+        throw std::invalid_argument(std::string("not a count from 1 to 1000: ") + text);
+    return static_cast<int>(value);
+}
+
+void figure(const char *name, double value) { std::printf("%s = %.6g\n", name, value); }
+
+int run_cold(const LoopConfig &config) {
+    Loop loop(config);
+    ColdStart result = cold_start(loop);
+    if (!result.locked) {
+        std::fprintf(stderr, "cold start: no lock\n");
+        return 2;
+    }
+    if (loop.replica_band_errors()) {
+        std::fprintf(stderr, "cold start: calibration runs at a band other than replica_band = %d\n",
+                     config.replica_band);
+        return 2;
+    }
+    figure("calibration_ns", result.calibration_ns);
+    figure("last_trial_ns", result.last_trial_ns);
+    figure("lock_ns", result.lock_ns);
+    figure("cal_x", result.x);
+    figure("cal_y", result.y);
+    figure("cal_step", result.step);
+    figure("cal_failed", (result.status & reg::status_cal_failed) ? 1 : 0);
+    figure("cold_phase_rms_ps", result.phase_rms_ps);
+    figure("miscounts", loop.miscounts());
+    figure("thermometer_errors", loop.thermometer_errors());
+    return 0;
+}
+
+int run_relock(const LoopConfig &config, int phases) {
+    Extremes times, periods;
+    int failures = 0, worst_from = 0, worst_to = 0;
+    for (int from = 8; from <= 16; ++from)
+        for (int to = 8; to <= 16; ++to) {
+            if (from == to)
+                continue;
+            Extremes pair;
+            for (int phase = 0; phase < phases; ++phase) {
+                Relock result = relock(config, from, to, phase, phases);
+                if (!result.locked || std::isnan(result.phase_rms_ps)) {
+                    std::fprintf(stderr, "relock %d to %d at phase %d: no lock that holds\n", from, to, phase);
+                    ++failures;
+                    continue;
+                }
+                pair.add(result.relock_ns);
+                periods.add(result.min_period_ps);
+            }
+            if (pair.count == 0)
+                continue;
+            std::printf("relock_%d_%d_ns = %.1f\n", from, to, pair.max);
+            if (pair.max > times.max) {
+                worst_from = from;
+                worst_to = to;
+            }
+            times.add(pair.max);
+            times.add(pair.min);
+        }
+    figure("relock_runs", 72 * phases);
+    figure("relock_failures", failures);
+    if (failures)
+        return 2;
+    figure("relock_ns", times.max);
+    figure("relock_worst_from", worst_from);
+    figure("relock_worst_to", worst_to);
+    figure("relock_fastest_ns", times.min);
+    figure("min_period_ps", periods.min);
+    return 0;
+}
+
+int run_step(const LoopConfig &config, double step_ps) {
+    StepResponse result = step_response(config, step_ps, 40);
+    figure("step_ps", result.step_ps);
+    for (size_t k = 0; k < result.errors_ps.size(); ++k) {
+        char name[32];
+        std::snprintf(name, sizeof name, "phase_%02zu_ps", k);
+        figure(name, result.errors_ps[k]);
+    }
+    figure("step_lost_lock", result.lost_lock);
+    figure("first_reversal_cycle", result.reversal);
+    figure("slew_ps_per_cycle", result.slew_ps);
+    figure("locked_sigma_ps", result.sigma_ps);
+    figure("fine_step_ps", result.fine_step_ps);
+    figure("loop_gain", result.loop_gain);
+    figure("bandwidth_mhz", result.bandwidth_mhz);
+
+    // the same step at every phase of the limit cycle, both ways
+    int lost = 0, runs = 0;
+    for (int delay = 0; delay < 16; ++delay)
+        for (double sign : {1.0, -1.0}) {
+            lost += step_response(config, sign * step_ps, 16, 96 + delay).lost_lock;
+            ++runs;
+        }
+    figure("step_runs", runs);
+    figure("step_lost_lock_runs", lost);
+    return 0;
+}
+
+int run_preset(const LoopConfig &config, int word, double initial_ps) {
+    PresetResponse result = preset_response(config, word, initial_ps, 40);
+    figure("preset_word", result.word);
+    figure("preset_band", result.band);
+    figure("preset_fine", result.fine);
+    figure("initial_ps", result.initial_ps);
+    for (size_t k = 0; k < result.errors_ps.size(); ++k) {
+        char name[32];
+        std::snprintf(name, sizeof name, "phase_%02zu_ps", k);
+        figure(name, result.errors_ps[k]);
+    }
+    figure("first_reversal_cycle", result.reversal);
+    figure("slew_ps_per_cycle", result.slew_ps);
+    if (!result.locked) {
+        std::fprintf(stderr, "preset run: no lock\n");
+        return 2;
+    }
+    figure("preset_lock_ns", result.lock_ns);
+    return 0;
+}
+
+int usage() {
+    std::fprintf(stderr, "usage: adpll_model cold|relock|step|preset|all PARAMS [phases | step_ps | word initial_ps]\n");
+    return 2;
+}
+
+} // namespace
+
+int main(int argc, char **argv) {
+    if (argc < 3)
+        return usage();
+    std::string mode = argv[1];
+    try {
+        LoopConfig config = LoopConfig::from(Params::load(argv[2]));
+        if (mode == "cold")
+            return run_cold(config);
+        if (mode == "relock")
+            return run_relock(config, argc > 3 ? count_argument(argv[3]) : 16);
+        if (mode == "step")
+            return run_step(config, argc > 3 ? argument(argv[3]) : 60.0);
+        if (mode == "preset")
+            return run_preset(config, argc > 3 ? static_cast<int>(argument(argv[3])) : -1,
+                              argc > 4 ? argument(argv[4]) : 60.0);
+        if (mode == "all") {
+            int status = run_cold(config);
+            if (status == 0)
+                status = run_relock(config, 16);
+            if (status == 0)
+                status = run_step(config, 60.0);
+            return status;
+        }
+        return usage();
+    } catch (const std::exception &error) {
+        std::fprintf(stderr, "adpll_model: %s\n", error.what());
+        return 1;
+    }
+}

@@ -1,0 +1,216 @@
+#include "runs.h"
+
+#include <algorithm>
+#include <cmath>
+#include <stdexcept>
+
+#include "analysis.h"
+#include "registers.h"
+
+namespace {
+
+double last_change(const std::vector<Change> &changes, int value, double before) {
+    double time = std::nan("");
+    for (const Change &change : changes)
+        if (change.value == value && change.time_ps <= before)
+            time = change.time_ps;
+    return time;
+}
+
+} // namespace
+
+std::vector<double> locked_errors(Loop &loop, int cycles) {
+    double from = loop.now();
+    loop.run_cycles(cycles);
+    return loop.phase_errors(from, loop.now() - loop.config().ref_period_ps);
+}
+
+bool holds_lock(const std::vector<double> &errors, double limit_ps) {
+    if (errors.empty())
+        return false;
+    for (double error : errors)
+        if (std::isnan(error) || std::fabs(error) > limit_ps)
+            return false;
+    return true;
+}
+
+ColdStart cold_start(Loop &loop, double timeout_ns) {
+    ColdStart result;
+    loop.start();
+    double origin = loop.now();
+    result.locked = loop.run_until_locked(timeout_ns * 1000);
+    if (!result.locked)
+        return result;
+    double lock = loop.now();
+    result.lock_ns = (lock - origin) / 1000;
+    result.calibration_ns = (last_change(loop.cal_mode_changes(), 0, lock) - origin) / 1000;
+    result.last_trial_ns = (last_change(loop.dco_en_changes(), 1, lock) - origin) / 1000;
+
+    result.status = loop.read_register(reg::status);
+    result.x = loop.read_register(reg::cal_x);
+    result.y = loop.read_register(reg::cal_y);
+    result.step = loop.read_register(reg::step);
+    result.phase_rms_ps = rms(locked_errors(loop, 64));
+    return result;
+}
+
+Relock relock(const LoopConfig &config, int from, int to, int phase, int phases) {
+    LoopConfig varied = config;
+    varied.seed = config.seed + static_cast<uint64_t>(phase);
+    Loop loop(varied);
+    Relock result;
+    result.from = from;
+    result.to = to;
+    result.phase = phase;
+
+    // vary the reference phase against reset and the dither state at the write
+    loop.start(4, config.ref_period_ps * phase / std::max(phases, 1));
+    if (!loop.run_until_locked(20e6))
+        throw std::runtime_error("no lock at N = 16 before the relock run");
+    if (from != 16) {
+        loop.write_register(reg::n_ratio, from);
+        if (!loop.run_until_locked(20e6))
+            throw std::runtime_error("no lock at N = " + std::to_string(from) + " before the relock run");
+    }
+    loop.run_cycles(32 + 5 * phase);
+
+    loop.clear_ungated();
+    double write = loop.write_register(reg::n_ratio, to);
+    result.locked = loop.run_until_locked(10e6);
+    if (!result.locked)
+        return result;
+    result.relock_ns = relock_time(loop.locked_changes(), write) / 1000;
+    if (std::isnan(result.relock_ns)) {
+        result.locked = false;
+        return result;
+    }
+    std::vector<double> errors = locked_errors(loop, 64);
+    result.phase_rms_ps = holds_lock(errors, config.ref_period_ps / 4) ? rms(errors) : std::nan("");
+    result.min_period_ps = loop.ungated().min;
+    return result;
+}
+
+StepResponse step_response(const LoopConfig &config, double step_ps, int cycles, int settle_cycles) {
+    Loop loop(config);
+    StepResponse result;
+    result.step_ps = step_ps;
+    ColdStart start = cold_start(loop);
+    if (!start.locked)
+        throw std::runtime_error("no lock at N = 16 before the phase step");
+    if (loop.applied().n_sel != 16)
+        throw std::runtime_error("phase step expects N = 16");
+    loop.run_cycles(settle_cycles);
+
+    // the step lands on the next reference edge
+    double period = config.ref_period_ps;
+    loop.ref_phase_step(step_ps);
+    double from = loop.now();
+    loop.run_cycles(cycles + 1);
+    result.errors_ps = loop.phase_errors(from, loop.now() - period);
+    result.errors_ps.resize(std::min<size_t>(result.errors_ps.size(), cycles));
+    for (const Change &decision : loop.decisions())
+        if (decision.time_ps >= from && decision.value < 2 &&
+            result.decisions.size() < result.errors_ps.size())
+            result.decisions.push_back(decision.value);
+    result.reversal = first_reversal(result.decisions);
+    int slew_cycles = result.reversal > 0 ? result.reversal : 0;
+    if (slew_cycles >= 2)
+        result.slew_ps = (result.errors_ps[slew_cycles - 1] - result.errors_ps[0]) / (slew_cycles - 1);
+
+    for (const Change &change : loop.locked_changes())
+        result.lost_lock |= change.time_ps > from && !change.value;
+
+    // linearise about the locked state that follows
+    if (!loop.run_until_locked(10e6))
+        throw std::runtime_error("no lock after the phase step");
+    loop.run_cycles(64);
+    std::vector<double> settled = locked_errors(loop, 512);
+    if (!holds_lock(settled, period / 4))
+        throw std::runtime_error("lock does not hold after the phase step");
+    double mean = 0;
+    for (double error : settled)
+        mean += error / settled.size();
+    std::vector<double> centred;
+    for (double error : settled)
+        centred.push_back(error - mean);
+    result.sigma_ps = rms(centred);
+    result.fine_step_ps = config.fine_step(loop.band());
+    result.kp = loop.read_register(reg::kp);
+    result.ki = reg::ki_lsb(loop.read_register(reg::ki));
+    LinearLoop linear{16.0, result.fine_step_ps, result.kp, result.ki, result.sigma_ps, period};
+    result.loop_gain = linear.gain() * result.kp;
+    result.bandwidth_mhz = linear.bandwidth_hz() / 1e6;
+    return result;
+}
+
+void preset_code(int word, int step, int &band, int &fine) {
+    int span = 32 - step;
+    band = 0;
+    while (word - band * span > kFineMax && band < kBands - 1)
+        ++band;
+    fine = std::min(word - band * span, kFineMax);
+}
+
+PresetResponse preset_response(const LoopConfig &config, int word, double initial_ps, int cycles) {
+    Loop loop(config);
+    PresetResponse result;
+    result.initial_ps = initial_ps;
+    loop.start();
+    loop.run_cycles(4);
+    int step = loop.read_register(reg::default_step);
+    double period = config.ref_period_ps;
+
+    if (word < 0) {
+        double best = INFINITY;
+        for (int candidate = 0; candidate < 1024; ++candidate) {
+            int band, fine;
+            preset_code(candidate, step, band, fine);
+            double error = std::fabs(config.period(band, fine) - period / 16);
+            if (error < best) {
+                best = error;
+                word = candidate;
+            }
+        }
+    }
+    result.word = word;
+    loop.write_register(reg::preset_code, word);
+    loop.write_register(reg::control, reg::control_preset);
+
+    // wait for the release of the DCO at the preset code
+    double limit = loop.now() + 64 * period;
+    while (!loop.applied().dco_en || loop.applied().cal_mode) {
+        if (loop.now() > limit)
+            throw std::runtime_error("no DCO release in preset mode");
+        loop.run_until(loop.now() + 10);
+    }
+    double release = loop.dco_en_changes().back().time_ps;
+    result.band = loop.band();
+    result.fine = loop.applied().fine;
+    if (loop.applied().n_sel != 16)
+        throw std::runtime_error("preset run expects N = 16");
+
+    // move the reference so that the first fb edge lands initial_ps after its ref edge
+    double code_period = config.period(result.band, result.fine);
+    double first_fb = release + config.dco_start_ps + (15 + config.mmd.start_extra) * code_period + config.mmd.delay_ps;
+    double next = loop.next_ref_edge();
+    double paired = next + std::round((first_fb - next) / period) * period;
+    if (paired < next)
+        throw std::runtime_error("first fb edge before the next reference edge");
+    loop.ref_phase_step(first_fb - initial_ps - paired);
+    double from = loop.next_ref_edge() - period / 4;
+
+    loop.run_cycles(cycles + 1);
+    result.errors_ps = loop.phase_errors(from, loop.now() - period);
+    result.errors_ps.resize(std::min<size_t>(result.errors_ps.size(), cycles));
+    for (const Change &decision : loop.decisions())
+        if (decision.time_ps >= from && decision.value < 2 && result.decisions.size() < result.errors_ps.size())
+            result.decisions.push_back(decision.value);
+    result.reversal = first_reversal(result.decisions);
+    if (result.reversal >= 2)
+        result.slew_ps = (result.errors_ps[result.reversal - 1] - result.errors_ps[0]) / (result.reversal - 1);
+
+    result.locked = loop.applied().locked || loop.run_until_locked(10e6);
+    if (result.locked)
+        result.lock_ns = (loop.locked_changes().back().time_ps - release) / 1000;
+    return result;
+}

@@ -1,0 +1,67 @@
+#pragma once
+
+#include <string>
+#include <vector>
+
+#include "config.h"
+#include "loop.h"
+
+struct ColdStart {
+    bool locked = false;
+    double calibration_ns = 0;
+    double last_trial_ns = 0;
+    double lock_ns = 0;
+    int status = 0;
+    int x = 0, y = 0, step = 0;
+    double phase_rms_ps = 0;
+};
+
+struct Relock {
+    int from = 0, to = 0, phase = 0;
+    bool locked = false;
+    double relock_ns = 0;
+    double min_period_ps = 0;
+    double phase_rms_ps = 0;
+};
+
+struct StepResponse {
+    double step_ps = 0;
+    std::vector<double> errors_ps;     // from the first stepped reference edge
+    std::vector<int> decisions;        // early at the same edges
+    int reversal = -1;
+    bool lost_lock = false;
+    double slew_ps = 0;
+    double sigma_ps = 0;
+    double fine_step_ps = 0;
+    double kp = 0, ki = 0;
+    double loop_gain = 0;
+    double bandwidth_mhz = 0;
+};
+
+struct PresetResponse {
+    int word = 0;
+    int band = 0, fine = 0;
+    double initial_ps = 0;
+    std::vector<double> errors_ps;     // from the first compared fb edge
+    std::vector<int> decisions;
+    int reversal = -1;
+    double slew_ps = 0;
+    bool locked = false;
+    double lock_ns = 0;                // from the DCO release
+};
+
+// times in ns from the release of reset
+ColdStart cold_start(Loop &loop, double timeout_ns = 20000);
+// locks at `from`, waits, writes `to` and follows the relock
+Relock relock(const LoopConfig &config, int from, int to, int phase, int phases);
+StepResponse step_response(const LoopConfig &config, double step_ps, int cycles, int settle_cycles = 96);
+// tracking from a preset code word at N = 16, the first fb edge initial_ps after its ref edge
+// (a negative word picks the one nearest 250 ps)
+PresetResponse preset_response(const LoopConfig &config, int word, double initial_ps, int cycles);
+// band and fine that a preset word settles to, walking up one band a cycle from band 0
+void preset_code(int word, int step, int &band, int &fine);
+
+// locked phase error at the detector over the next cycles; NaN where fb is missing
+std::vector<double> locked_errors(Loop &loop, int cycles);
+// every cycle has its fb edge within limit_ps of ref
+bool holds_lock(const std::vector<double> &errors, double limit_ps);

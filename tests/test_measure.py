@@ -1,0 +1,108 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+
+import measure  # noqa: E402
+import spice  # noqa: E402
+
+
+def square(period, duty, cycles, step=1e-13, delay=0.0, vdd=0.7, edge=5e-12):
+    t = np.arange(0, cycles * period, step)
+    phase = np.mod(t - delay, period)
+    high = duty * period
+    v = np.clip(np.minimum(phase / edge, (high - phase) / edge + 1), 0, 1)
+    v = np.where(phase < high + edge, v, 0.0) * vdd
+    return t, v
+
+
+def test_periods_known_answer():
+    t, v = square(250e-12, 0.5, 10)
+    p = measure.periods(t, v, 0.35)
+    assert p.size == 9
+    assert np.allclose(p, 250e-12, atol=1e-15)
+
+
+def test_rise_and_fall_are_not_swapped():
+    t, v = square(200e-12, 0.3, 4, delay=20e-12, edge=2e-12)
+    rises, falls = measure.crossings(t, v, 0.35, "rise"), measure.crossings(t, v, 0.35, "fall")
+    assert rises[0] == pytest.approx(21e-12, abs=0.2e-12)
+    assert falls[0] == pytest.approx(20e-12 + 60e-12 + 1e-12, abs=0.3e-12)
+
+
+def test_duty_known_answer():
+    t, v = square(250e-12, 0.3, 6, edge=2e-12)
+    assert np.allclose(measure.duty(t, v, 0.35), 0.3, atol=0.002)
+
+
+def test_worst_picks_both_orders():
+    assert measure.worst([1.0, 3.0], "max") == 3.0
+    assert measure.worst([3.0, 1.0], "max") == 3.0
+    assert measure.worst([1.0, 3.0], "min") == 1.0
+    assert measure.worst([3.0, 1.0], "min") == 1.0
+
+
+def test_nearest_offsets_sign():
+    assert measure.nearest_offsets([10.0], [9.0, 15.0])[0] == pytest.approx(-1.0)
+    assert measure.nearest_offsets([10.0], [5.0, 12.0])[0] == pytest.approx(2.0)
+
+
+def test_supply_power_known_answer():
+    t = np.linspace(0, 1e-9, 101)
+    i = -np.full_like(t, 1e-3)
+    assert measure.supply_power(t, i, 0.7, 0, 1e-9) == pytest.approx(0.7e-3, rel=1e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.supply_power(t, i, 0.7, 0, 2e-9)
+
+
+@pytest.mark.parametrize("t, v", [([], []), ([0, 1, 2], [0, 1]), ([0, 2, 1], [0, 1, 0]), ([0, 1], [0, float("nan")])])
+def test_garbled_series_fail(t, v):
+    with pytest.raises(measure.MeasureError):
+        measure.crossings(t, v, 0.5, "rise")
+
+
+def test_no_edges_fail():
+    with pytest.raises(measure.MeasureError):
+        measure.periods([0, 1, 2], [0, 0, 0], 0.5)
+    with pytest.raises(measure.MeasureError):
+        measure.crossings([0, 1], [0, 1], 0.5, "up")
+
+
+def test_log_checks():
+    good = "tpd = 1.5e-12 targ= 1\nTotal analysis time (seconds) = 1\n"
+    spice.check(good, "x")
+    assert spice.measures(good, ["tpd"]) == {"tpd": 1.5e-12}
+    with pytest.raises(spice.SimError):
+        spice.check("tpd = 1\n", "x")
+    with pytest.raises(spice.SimError):
+        spice.check("Error: timestep too small\nTotal analysis time\n", "x")
+    with pytest.raises(spice.SimError):
+        spice.measures("meas tran tpd failed!\ntpd = 1.0\n", ["tpd"])
+    with pytest.raises(spice.SimError):
+        spice.measures(good, ["tdel"])
+
+
+def test_wrdata_garbled(tmp_path):
+    path = tmp_path / "w.txt"
+    path.write_text("0 1 0\n1 2 1\n")
+    with pytest.raises(spice.SimError):
+        spice.read_wrdata(path)
+    with pytest.raises(spice.SimError):
+        spice.read_wrdata(tmp_path / "missing.txt")
+    path.write_text("0 1 0 3\n1 2 1 4\n")
+    time, (a, b) = spice.read_wrdata(path)
+    assert list(b) == [3, 4]
+
+
+def test_wrdata_repeated_and_backward_time(tmp_path):
+    path = tmp_path / "w.txt"
+    path.write_text("0 0 0 0\n1 1 1 1\n1 1 1 2\n2 2 2 3\n")
+    time, (a, b) = spice.read_wrdata(path, 2)
+    assert list(time) == [0, 1, 2]
+    assert list(b) == [0, 2, 3]
+    path.write_text("0 0\n2 1\n1 2\n")
+    with pytest.raises(spice.SimError):
+        spice.read_wrdata(path)

@@ -1,0 +1,29 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+
+import mode_logic  # noqa: E402
+
+
+def test_bench_pass_and_fail():
+    assert mode_logic.bench_figures("case a ok\nfailures = 0\nBENCH PASS\n") == 0
+    assert mode_logic.bench_figures("missed b\nfailures = 2\nBENCH FAIL\n") == 2
+
+
+@pytest.mark.parametrize("text", ["failures = 0\n", "failures = 1\nBENCH PASS\n", "failures = 0\nBENCH FAIL\n",
+                                  "failures = x\nBENCH PASS\n", "", "failures = 0\nfailures = 0\nBENCH PASS\n"])
+def test_bench_garbled(text):
+    with pytest.raises(mode_logic.LogicError):
+        mode_logic.bench_figures(text)
+
+
+def test_reset():
+    assert mode_logic.reset_figures("reset_unknown_bits = 0\nRESET PASS\n") == 0
+    assert mode_logic.reset_figures("reset_unknown_bits = 5\nRESET FAIL\n") == 5
+    with pytest.raises(mode_logic.LogicError):
+        mode_logic.reset_figures("reset_unknown_bits = 5\nRESET PASS\n")
+    with pytest.raises(mode_logic.LogicError):
+        mode_logic.reset_figures("RESET PASS\n")
