@@ -17,7 +17,7 @@ DEFAULT_STEP = 9
 PHASE_ERROR = 60e-12
 SETTLE_CYCLES = 150
 TRAN_CYCLES = 10
-LOCK_BAND = 30e-12
+LOCK_SLEWS = 3
 LOCK_HOLD = 200e-9
 
 # bits of the control words, in the dco's port order
@@ -180,7 +180,7 @@ def reference(points_shift, shift_after):
            "rref ref_src ref_in {1k*rscale}\ncref_in ref_in 0 {0.15f*cscale*wscale}\n"
 
 
-BRIDGES = """.model adcb adc_bridge(in_low={vdd/2-1m} in_high={vdd/2+1m} rise_delay=1f fall_delay=1f)
+BRIDGES = """.model adcb adc_bridge(in_low={vdd/2-50m} in_high={vdd/2+50m} rise_delay=1f fall_delay=1f)
 .model dacb dac_bridge(out_low=0 out_high={vdd} t_rise=20p t_fall=20p)
 """
 
@@ -215,7 +215,7 @@ def settle_deck(shift, shift_after, stop):
              "rcal cal_s cal_n {2k*rscale}", "ccal cal_n 0 {0.5f*cscale*wscale}",
              "rclr clr_s clr_n {2k*rscale}", "cclr clr_n 0 {0.5f*cscale*wscale}",
              "rlocked locked_a 0 1meg",
-             f".tran 1p {stop:.6g}",
+             f".tran 1p {stop:.6g} 0 2p",
              ".control\nrun\nwrdata settle.txt v(ref) v(fb_n) v(locked_a)\n.endc"]
     return "\n".join(lines)
 
@@ -231,13 +231,13 @@ def phase_errors(time, ref, fb, vdd):
     return ref_rises[keep], offsets[keep]
 
 
-def lock_time(times, errors, locked_times, locked, vdd, band=LOCK_BAND, hold=LOCK_HOLD):
-    """Time from the first compare to lock: the error stays within the band and the lock flag high to the end."""
+def lock_time(times, errors, locked_times, locked, vdd, window, hold=LOCK_HOLD):
+    """Time from the first compare to lock: the error stays within the window and the lock flag high to the end."""
     if times.size < 3:
         raise LoopError("too few compared edges")
-    outside = np.nonzero(np.abs(errors) > band)[0]
+    outside = np.nonzero(np.abs(errors) > window)[0]
     if outside.size and outside[-1] + 1 >= times.size:
-        raise LoopError("the phase error is outside the band at the end of the run")
+        raise LoopError("the phase error is outside the window at the end of the run")
     settled = times[outside[-1] + 1] if outside.size else times[0]
     flag = locked >= vdd / 2
     if not flag[-1]:
@@ -351,7 +351,7 @@ def transistor_run(ctx, preset, shift, first_time):
 def run(ctx):
     band, fine, fit = near_lock(ctx)
     preset = word(band, fine)
-    print(f"lock_band = {band}\nlock_fine = {fine}\npreset_word = {preset}")
+    print(f"preset_band = {band}\npreset_fine = {fine}\npreset_word = {preset}")
     t_enable, start, divider = latencies(ctx, band, fine)
     print(f"dco_start_ps = {start * 1e12:.2f}\ndiv_delay_ps = {divider * 1e12:.2f}")
 
@@ -365,7 +365,11 @@ def run(ctx):
     time, times, errors, locked = settle(ctx, fit, start, divider, preset, shift, first_time)
     if abs(errors[0] - PHASE_ERROR) > 5e-12:
         raise LoopError(f"the settling run started at {errors[0] * 1e12:.1f} ps, not 60 ps")
-    lock = lock_time(times, errors, time, locked, ctx.vdd)
+    # the band is three decision slews at this corner: one LSB moves the phase by N x Tf a cycle
+    fine_step = np.mean([(bottom - top) / 31 for bottom, top in fit.values()])
+    window = LOCK_SLEWS * N_RATIO * fine_step
+    print(f"lock_window_ps = {window * 1e12:.2f}")
+    lock = lock_time(times, errors, time, locked, ctx.vdd, window)
     print(f"settle_start_error_ps = {errors[0] * 1e12:.2f}")
     print("settle_errors_ps = " + " ".join(f"{e * 1e12:.1f}" for e in errors[:20]))
     print(f"lock_ns = {lock * 1e9:.2f}")

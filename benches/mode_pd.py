@@ -1,3 +1,5 @@
+import concurrent.futures
+
 import numpy as np
 
 import measure
@@ -6,7 +8,7 @@ import spice
 CYCLE = 500e-12
 CLOCK_START = 300e-12
 SOURCE_EDGE = 20e-12
-REF_IN_EDGE = 40e-12
+REF_IN_EDGE = 50e-12
 REF_IN_OHMS = 100.0
 SPAN = 40e-12
 POINTS = 16
@@ -14,6 +16,7 @@ ROUNDS = 3
 REF_PERIOD = 4e-9
 POWER_CYCLES = 4
 RESOLVE_SKEWS = (-0.1e-12, -0.01e-12, 0.01e-12, 0.1e-12)
+RESOLVE_CYCLE = 1e-9
 
 MODES = {
     # mode: (cal_mode, clock pin, data pin)
@@ -24,33 +27,38 @@ MODES = {
 # the detector, its receiver and the loads of the nets around them
 LOADS = """
 vblk vblk 0 {vdd}
+vrx vrx 0 {vdd}
 vdrv vdrv 0 {vdd}
 vcal cal_mode 0 {cal}
 vclear clear 0 pwl(0 {vdd} 150p {vdd} 170p 0)
 
 rin ref_src ref_in {ohms*rscale}
 cin ref_in 0 {0.5f*cscale}
-xrefrx ref_in ref vblk 0 refrx
+xrefrx ref_in ref vrx 0 refrx
 xbbpd ref fb rep_div cal_mode clear early early_b vblk 0 bbpd
 
+* divider output stages
 nnfbd fb fb_src 0 0 nmos_lvt nfin=2 l=20n
 npfbd fb fb_src vdrv vdrv pmos_lvt nfin=2 l=20n
 nnrpd rep_div rep_src 0 0 nmos_lvt nfin=2 l=20n
 nprpd rep_div rep_src vdrv vdrv pmos_lvt nfin=2 l=20n
 
+* wires
+* fb, rep_div and early have no stated wire load, so 1 fF each is assumed
 cref ref 0 {2.0f*cscale*wscale}
 cfb fb 0 {1.0f*cscale*wscale}
 crep rep_div 0 {1.0f*cscale*wscale}
 cearly early 0 {1.0f*cscale*wscale}
 cearly_b early_b 0 {0.5f*cscale*wscale}
 
+* logic input pins
 nnrefpin ref_pin ref 0 0 nmos_lvt nfin=2 l=20n
 nprefpin ref_pin ref vdrv vdrv pmos_lvt nfin=2 l=20n
 nnfbpin fb_pin fb 0 0 nmos_lvt nfin=1 l=20n
 npfbpin fb_pin fb vdrv vdrv pmos_lvt nfin=1 l=20n
 nnearlypin early_pin early 0 0 nmos_lvt nfin=1 l=20n
 npearlypin early_pin early vdrv vdrv pmos_lvt nfin=1 l=20n
-cpins ref_pin 0 0.5f
+crefpin ref_pin 0 0.5f
 cfbpin fb_pin 0 0.5f
 cearlypin early_pin 0 0.5f
 """
@@ -72,7 +80,7 @@ def still(vdd, invert=False):
     return f"dc {vdd if invert else 0.0:g}"
 
 
-def stimulus(mode, clock_times, data_times, width, vdd, ref_idle=True):
+def stimulus(mode, clock_times, data_times, width, vdd):
     """Sources for one run: the clock and data edges at the driver inputs of the chosen mode."""
     cal, clock_pin, data_pin = MODES[mode]
     sources = {"ref": still(vdd), "fb": still(vdd, invert=True), "rep_div": still(vdd, invert=True)}
@@ -124,17 +132,20 @@ def bisect(decide, low, high, points=POINTS, rounds=ROUNDS):
 
     decide(skews) returns one decision for each skew. The first round includes both ends, so a span
     that misses the offset fails, and each later round spreads its points inside the last bracket.
-    Returns the final bracket and every (skew, decision) tried.
+    Points are asked for out of order, so that a detector with memory shows up as a decision that
+    is not monotone in skew. Returns the final bracket and every (skew, decision) tried.
     """
     if not low < high:
         raise ValueError("low must be below high")
     tried = []
     skews = list(np.linspace(low, high, points))
     for _ in range(rounds):
-        decisions = list(decide(skews))
-        if len(decisions) != len(skews):
+        order = interleave(len(skews))
+        asked = [skews[i] for i in order]
+        decisions = list(decide(asked))
+        if len(decisions) != len(asked):
             raise measure.MeasureError("decide returned the wrong number of decisions")
-        tried += list(zip(skews, decisions))
+        tried += list(zip(asked, decisions))
         low, high = flip([s for s, _ in tried], [d for _, d in tried])
         skews = list(np.linspace(low, high, points + 2)[1:-1])
     return (low, high), tried
@@ -193,13 +204,10 @@ class Detector:
         pin_skews = {}
 
         def decide(skews):
-            order = interleave(len(skews))
-            results = self.train([skews[i] for i in order], tag="bisect")
-            out = [None] * len(skews)
-            for i, result in zip(order, results):
-                out[i] = result["early"]
-                pin_skews[skews[i]] = result["skew"]
-            return out
+            results = self.train(skews, tag="bisect")
+            for skew, result in zip(skews, results):
+                pin_skews[skew] = result["skew"]
+            return [result["early"] for result in results]
 
         (low, high), _ = bisect(decide, -span, span)
         return 0.5 * (pin_skews[low] + pin_skews[high]), low, high
@@ -229,11 +237,11 @@ def power_run(ctx):
         ".options method=trap",
         ".control",
         f"tran 0.5p {stop:.6e} 0 1p",
-        "wrdata wave.txt v(ref_in) v(ref) v(early) v(early_b) i(vblk) v(fb)",
+        "wrdata wave.txt v(ref_in) v(ref) v(early) v(early_b) i(vblk) i(vrx)",
         ".endc",
     ])
     spice.run(ctx, "power", body)
-    t, (ref_in, ref, early, early_b, current, fb) = spice.read_wrdata(ctx.dir / "power" / "wave.txt", 6)
+    t, (ref_in, ref, early, early_b, current, rx_current) = spice.read_wrdata(ctx.dir / "power" / "wave.txt", 6)
     level = vdd / 2
     in_rise, in_fall = measure.crossings(t, ref_in, level, "rise"), measure.crossings(t, ref_in, level, "fall")
     out_rise, out_fall = measure.crossings(t, ref, level, "rise"), measure.crossings(t, ref, level, "fall")
@@ -257,19 +265,26 @@ def power_run(ctx):
             raise measure.MeasureError(f"power run: cycle {k} has {after.size} output edges")
         pd_delay.append(after[0] - out_rise[k])
     power = measure.supply_power(t, current, vdd, out_rise[1], out_rise[-1])
-    return {"refrx_delay_ps": refrx_delay * 1e12, "pd_delay_ps": max(pd_delay) * 1e12, "pd_power_mw": power * 1e3}
+    rx_power = measure.supply_power(t, rx_current, vdd, out_rise[1], out_rise[-1])
+    return {"refrx_delay_ps": refrx_delay * 1e12, "pd_delay_ps": max(pd_delay) * 1e12,
+            "refrx_power_mw": rx_power * 1e3, "pd_power_mw": (power + rx_power) * 1e3}
+
+
+def mode_figures(ctx, mode):
+    detector = Detector(ctx, mode)
+    offset, low, high = detector.offset()
+    centre = 0.5 * (low + high)
+    results = detector.train([centre + s for s in RESOLVE_SKEWS], cycle=RESOLVE_CYCLE, tag="resolve")
+    return {f"offset_{mode}_ps": offset * 1e12, f"resolve_{mode}_ps": max(r["resolve"] for r in results) * 1e12}
 
 
 def run(ctx):
-    figures = power_run(ctx)
-    for mode in MODES:
-        detector = Detector(ctx, mode)
-        offset, low, high = detector.offset()
-        figures[f"offset_{mode}_ps"] = offset * 1e12
-        centre = 0.5 * (low + high)
-        results = detector.train([centre + s for s in RESOLVE_SKEWS], cycle=2 * CYCLE, tag="resolve")
-        figures[f"resolve_{mode}_ps"] = max(r["resolve"] for r in results) * 1e12
-    figures["offset_ps"] = max(abs(figures["offset_normal_ps"]), abs(figures["offset_cal_ps"]))
-    figures["resolve_ps"] = max(figures["resolve_normal_ps"], figures["resolve_cal_ps"])
-    for name, value in figures.items():
-        print(f"{name} = {value:.4g}")
+    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, ctx.workers)) as pool:
+        jobs = [pool.submit(power_run, ctx)] + [pool.submit(mode_figures, ctx, mode) for mode in MODES]
+        figures = {}
+        for job in jobs:
+            figures.update(job.result())
+    figures["resolve_ps"] = max(figures.pop(f"resolve_{mode}_ps") for mode in MODES)
+    for name in ("offset_normal_ps", "offset_cal_ps", "pd_delay_ps", "resolve_ps", "refrx_delay_ps",
+                 "refrx_power_mw", "pd_power_mw"):
+        print(f"{name} = {figures[name]:.4g}")

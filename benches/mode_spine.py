@@ -6,15 +6,15 @@ import measure
 import spice
 
 PERIOD = 250e-12
-STEP = 0.5e-12
+STEP = 1e-12
 OPEN_AT = 1.337e-9
 OPEN_CYCLES = 14
 MEASURED_CYCLES = 8
 TOGGLE_CYCLES = 6
 TOGGLES = 16
+SETTLE_CYCLES = 3.5
 SEEDS = range(1, 11)
 SIGMA_MIN_DEVICE = 0.015
-LEAVES = ("leaf0", "leaf1", "leaf2", "leaf3")
 
 
 def leaf_duty(t, leaves, level, start, end):
@@ -79,6 +79,27 @@ def min_pulse(t, v, vdd, start, end):
     return measure.worst(widths, "min")
 
 
+def gate_pulses(t, v, level, toggles, period, settle):
+    """Rising edges in each open interval (toggles alternate open, close, ...) up to settle after the
+    close, and stray rising edges while closed, from settle after a close to the next open."""
+    if len(toggles) < 2 or len(toggles) % 2:
+        raise measure.MeasureError("toggles must come in open and close pairs")
+    if np.any(np.diff(toggles) <= settle):
+        raise measure.MeasureError("toggles are closer than the settling time")
+    rises = measure.crossings(t, v, level, "rise")
+    t = np.asarray(t, dtype=float)
+    if t[-1] < toggles[-1] + settle:
+        raise measure.MeasureError("the run ends before the last close has settled")
+    counts, stray = [], 0
+    closes = [t[0] - period] + list(toggles[1::2])
+    opens = list(toggles[0::2]) + [t[-1]]
+    for close, following in zip(closes, opens):
+        stray += measure.edges_between(rises, close + settle, following)
+    for start, close in zip(toggles[0::2], toggles[1::2]):
+        counts.append(measure.edges_between(rises, start, close + settle))
+    return counts, stray
+
+
 def spine_devices(log):
     """(name, nfin, l) of every transistor inside the spine instance, from a runnable listing."""
     devices = []
@@ -113,7 +134,7 @@ def offsets(devices, seed):
             for name, nfin, length in devices]
 
 
-def bench(ctx, out_en, stop, control="", listing=False):
+def testbench(ctx, out_en, stop, control="", listing=False):
     vdd = ctx.vdd
     half = PERIOD / 2
     return f"""
@@ -157,7 +178,7 @@ def step_pwl(times, vdd, edge=20e-12):
 
 def open_run(ctx, name, control="", listing=False):
     stop = OPEN_AT + OPEN_CYCLES * PERIOD
-    return name, bench(ctx, step_pwl([OPEN_AT], ctx.vdd), stop, control, listing)
+    return name, testbench(ctx, step_pwl([OPEN_AT], ctx.vdd), stop, control, listing)
 
 
 def toggle_times():
@@ -175,9 +196,9 @@ def read_open(ctx, name):
 
 def run(ctx):
     level = ctx.vdd / 2
-    nominal, toggled = open_run(ctx, "nominal", listing=True), None
+    nominal = open_run(ctx, "nominal", listing=True)
     times = toggle_times()
-    toggled = ("gate", bench(ctx, step_pwl(times, ctx.vdd), times[-1] + TOGGLE_CYCLES * PERIOD))
+    toggled = ("gate", testbench(ctx, step_pwl(times, ctx.vdd), times[-1] + TOGGLE_CYCLES * PERIOD))
     logs = spice.run_many(ctx, [nominal, toggled])
 
     t, clk, leaves, current, start, stop = read_open(ctx, "nominal")
@@ -195,25 +216,36 @@ def run(ctx):
 
     t, (clk, *rest) = spice.read_wrdata(ctx.dir / "gate" / "waves.txt", 6)
     pulses = [min_pulse(t, v, ctx.vdd, times[0] - PERIOD, t[-1]) for v in rest[:4]]
+    counts, stray = [], 0
+    for v in rest[:4]:
+        opened, extra = gate_pulses(t, v, level, times, PERIOD, SETTLE_CYCLES * PERIOD)
+        counts += opened
+        stray += extra
     print(f"gate_min_pulse_ps = {measure.worst(pulses, 'min') * 1e12:.3f}")
+    print(f"gate_open_pulses_min = {int(measure.worst(counts, 'min'))}")
+    print(f"gate_open_pulses_max = {int(measure.worst(counts, 'max'))}")
+    print(f"gate_stray_pulses = {stray}")
 
     devices = spine_devices(logs[0])
     print(f"spine_transistors = {len(devices)}")
+    # offsets go on the spine's own transistors only, by alter because the netlist is read
+    # unchanged; two of them are read back
     jobs = []
     for seed in SEEDS:
         shifts = offsets(devices, seed)
         lines = [f"alter @{name}[delvtrand] = {shift:.6e}" for name, shift in shifts]
-        lines.append(f"let delvt_check = @{shifts[0][0]}[delvtrand]")
-        lines.append("print delvt_check")
+        lines += [f"let delvt_first = @{shifts[0][0]}[delvtrand]", f"let delvt_last = @{shifts[-1][0]}[delvtrand]",
+                  "print delvt_first", "print delvt_last"]
         jobs.append(open_run(ctx, f"seed{seed}", "\n".join(lines)))
     logs = spice.run_many(ctx, jobs)
 
     lows, highs, skews = [], [], []
-    for seed, log, (_, body) in zip(SEEDS, logs, jobs):
-        expected = offsets(devices, seed)[0][1]
-        check = spice.measures(log, ["delvt_check"])["delvt_check"]
-        if not np.isclose(check, expected, rtol=1e-4, atol=1e-9):
-            raise spice.SimError(f"seed {seed}: delvtrand reads back {check}, not {expected}")
+    for seed, log in zip(SEEDS, logs):
+        shifts = offsets(devices, seed)
+        back = spice.measures(log, ["delvt_first", "delvt_last"])
+        for (name, shift), read in zip((shifts[0], shifts[-1]), back.values()):
+            if not np.isclose(read, shift, rtol=1e-4, atol=1e-9):
+                raise spice.SimError(f"seed {seed}: {name} reads back delvtrand {read}, not {shift}")
         t, clk, leaves, current, start, stop = read_open(ctx, f"seed{seed}")
         low, high = duty_range(leaf_duty(t, leaves, level, start, stop))
         lows.append(low)

@@ -14,12 +14,14 @@ Nnck2 clk clk_b vss vss nmos_lvt nfin=4 l=20n $ 4 fins: strongarm tail and reset
 Npck2 clk clk_b vdd vdd pmos_lvt nfin=4 l=20n $ 4 fins: strongarm tail and resets
 
 * complementary data
-Nnd1 dat_b dat_mux vss vss nmos_lvt nfin=1 l=20n $ 1 fin: sets the data delay against the clock path and aperture
-Npd1 dat_b dat_mux vdd vdd pmos_lvt nfin=1 l=20n $ 1 fin: sets the data delay against the clock path and aperture
+* dat_n trails dat_p by one stage, and the data delay is set against the clock path and the
+* strongarm's aperture rather than matched to the clock path, so that the offset is near zero
+Nnd1 dat_b dat_mux vss vss nmos_lvt nfin=1 l=20n $ 1 fin: sets the offset near zero
+Npd1 dat_b dat_mux vdd vdd pmos_lvt nfin=1 l=20n $ 1 fin: sets the offset near zero
 Nnd2 dat_p dat_b vss vss nmos_lvt nfin=2 l=20n $ 2 fins: drives one input device
 Npd2 dat_p dat_b vdd vdd pmos_lvt nfin=2 l=20n $ 2 fins: drives one input device
-Nnd3 dat_m dat_b vss vss nmos_lvt nfin=2 l=20n $ 2 fins: drives one input device
-Npd3 dat_m dat_b vdd vdd pmos_lvt nfin=2 l=20n $ 2 fins: drives one input device
+Nnd3 dat_m dat_b vss vss nmos_lvt nfin=2 l=20n $ 2 fins: same load on dat_b as Nnd2
+Npd3 dat_m dat_b vdd vdd pmos_lvt nfin=2 l=20n $ 2 fins: same load on dat_b as Npd2
 Nnd4 dat_n dat_m vss vss nmos_lvt nfin=2 l=20n $ 2 fins: drives one input device
 Npd4 dat_n dat_m vdd vdd pmos_lvt nfin=2 l=20n $ 2 fins: drives one input device
 

@@ -153,3 +153,46 @@ def test_offset_sigma_scales_with_area():
     assert large.std() == pytest.approx(0.015 / np.sqrt(8), rel=0.05)
     assert mode_spine.offsets(devices, 7) == mode_spine.offsets(devices, 7)
     assert mode_spine.offsets(devices, 7) != mode_spine.offsets(devices, 8)
+
+
+def gated_clock(toggles, latency, t_end):
+    """Leaf wave of a gate that passes whole clock cycles from latency after each open to latency after
+    each close."""
+    edges = []
+    for start, close in zip(toggles[0::2], toggles[1::2]):
+        first = np.ceil((start + latency) / PERIOD) * PERIOD
+        last = np.ceil((close + latency) / PERIOD) * PERIOD
+        for rise in np.arange(first, last - 1e-15, PERIOD):
+            edges += [rise, rise + PERIOD / 2]
+    return pulses(edges, t_end)
+
+
+def test_gate_pulses_known_answer():
+    toggles = [0.51e-9, 2.02e-9, 3.53e-9, 5.04e-9]
+    t, v = gated_clock(toggles, 2 * PERIOD, 6.5e-9)
+    counts, stray = mode_spine.gate_pulses(t, v, VDD / 2, toggles, PERIOD, 3.5 * PERIOD)
+    assert counts == [6, 6]
+    assert stray == 0
+
+
+def test_gate_pulses_stray_and_short_open_in_both_orders():
+    toggles = [0.51e-9, 2.02e-9, 3.53e-9, 5.04e-9]
+    t, v = gated_clock(toggles, 2 * PERIOD, 6.5e-9)
+    late = (t > 3.0e-9) & (t < 3.1e-9)
+    stray_wave = np.where(late, VDD, v)
+    counts, stray = mode_spine.gate_pulses(t, stray_wave, VDD / 2, toggles, PERIOD, 3.5 * PERIOD)
+    assert stray == 1
+    for blank in ((1.2e-9, 1.95e-9), (4.2e-9, 4.95e-9)):
+        cut = np.where((t > blank[0]) & (t < blank[1]), 0.0, v)
+        counts, _ = mode_spine.gate_pulses(t, cut, VDD / 2, toggles, PERIOD, 3.5 * PERIOD)
+        assert min(counts) == 3 and max(counts) == 6
+
+
+def test_gate_pulses_bad_toggles_fail():
+    t, v = clock(0.5, cycles=30)
+    with pytest.raises(measure.MeasureError):
+        mode_spine.gate_pulses(t, v, VDD / 2, [1e-9, 2e-9, 3e-9], PERIOD, 3.5 * PERIOD)
+    with pytest.raises(measure.MeasureError):
+        mode_spine.gate_pulses(t, v, VDD / 2, [1e-9, 1.5e-9], PERIOD, 3.5 * PERIOD)
+    with pytest.raises(measure.MeasureError):
+        mode_spine.gate_pulses(t, v, VDD / 2, [1e-9, 7e-9], PERIOD, 3.5 * PERIOD)

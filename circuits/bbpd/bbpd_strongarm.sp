@@ -8,15 +8,15 @@ Nninp dp inp cs vss nmos_lvt nfin=4 l=20n $ 4 fins: input offset, and the load t
 Nninn dn inn cs vss nmos_lvt nfin=4 l=20n $ 4 fins: matches Nninp
 Nnbridge dp vdd dn vss nmos_lvt nfin=1 l=20n $ 1 fin: enough to finish regeneration, small against the input pair
 Nnlatp outp outn dp vss nmos_lvt nfin=2 l=20n $ 2 fins: regeneration
-Nnlatn outn outp dn vss nmos_lvt nfin=2 l=20n $ 2 fins: matches Nlatp
+Nnlatn outn outp dn vss nmos_lvt nfin=2 l=20n $ 2 fins: matches Nnlatp
 Nplatp outp outn vdd vdd pmos_lvt nfin=2 l=20n $ 2 fins: regeneration
-Nplatn outn outp vdd vdd pmos_lvt nfin=2 l=20n $ 2 fins: matches Platp
+Nplatn outn outp vdd vdd pmos_lvt nfin=2 l=20n $ 2 fins: matches Nplatp
 
 * reset
 Npresp outp clk vdd vdd pmos_lvt nfin=1 l=20n $ 1 fin: half a reference period to reset
-Npresn outn clk vdd vdd pmos_lvt nfin=1 l=20n $ 1 fin: matches Presp
+Npresn outn clk vdd vdd pmos_lvt nfin=1 l=20n $ 1 fin: matches Npresp
 Npresdp dp clk vdd vdd pmos_lvt nfin=1 l=20n $ 1 fin: clears the last decision from dp
-Npresdn dn clk vdd vdd pmos_lvt nfin=1 l=20n $ 1 fin: matches Presdp
+Npresdn dn clk vdd vdd pmos_lvt nfin=1 l=20n $ 1 fin: matches Npresdp
 
 Ccs cs vss {0.15f*cscale*wscale}
 Cdp dp vss {0.15f*cscale*wscale}

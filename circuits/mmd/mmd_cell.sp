@@ -11,7 +11,7 @@ Nxa_np xa p xa3 vss nmos_lvt nfin=1 l=20n $ 1 fin: static select next to the out
 Nxa_nm xa3 m vss vss nmos_lvt nfin=1 l=20n $ 1 fin: discharges one gate node
 Xffa clk xa rst a vdd vss tspc_set
 
-* m takes mod_in and a; both come in inverted, so m is high for one cycle only and never glitches
+* m is mod_in and a, stored true because a tspc output that stays high through a clock rise dips
 Nab_p ab a vdd vdd pmos_lvt nfin=1 l=20n $ 1 fin: drives two gates
 Nab_n ab a vss vss nmos_lvt nfin=1 l=20n $ 1 fin: drives two gates
 Nxm_pa xm1 ab vdd vdd pmos_lvt nfin=1 l=20n $ 1 fin: charges one gate node

@@ -14,8 +14,8 @@ Nslave_n m2 cp s1 vss nmos_lvt nfin=1 l=20n $ 1 fin: loads only the output inver
 Nslave_p m2 cn s1 vdd pmos_lvt nfin=1 l=20n $ 1 fin: loads only the output inverter
 Nq_n q s1 vss vss nmos_lvt nfin=1 l=20n $ 1 fin: drives one gate input
 Nq_p q s1 vdd vdd pmos_lvt nfin=1 l=20n $ 1 fin: drives one gate input
-Nqb_n qb q vss vss nmos_lvt nfin=1 l=20n $ 1 fin: keeper, also the enable to the gate
-Nqb_p qb q vdd vdd pmos_lvt nfin=1 l=20n $ 1 fin: keeper, also the enable to the gate
+Nqb_n qb q vss vss nmos_lvt nfin=1 l=20n $ 1 fin: keeper, also an output
+Nqb_p qb q vdd vdd pmos_lvt nfin=1 l=20n $ 1 fin: keeper, also an output
 Nshold_n qb cn s1 vss nmos_lvt nfin=1 l=20n $ 1 fin: keeper
 Nshold_p qb cp s1 vdd pmos_lvt nfin=1 l=20n $ 1 fin: keeper
 

@@ -1,0 +1,182 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+
+import measure  # noqa: E402
+import mode_pd  # noqa: E402
+
+VDD = 0.7
+
+
+def threshold_detector(offset, calls=None):
+    """A perfect detector: early while the data leads the clock by more than the offset."""
+    def decide(skews):
+        if calls is not None:
+            calls.append(list(skews))
+        return [1 if s < offset else 0 for s in skews]
+    return decide
+
+
+# bisection
+
+@pytest.mark.parametrize("offset", [-13.7e-12, -0.31e-12, 0.0, 2.9e-12, 39e-12])
+def test_bisect_finds_known_offset(offset):
+    (low, high), tried = mode_pd.bisect(threshold_detector(offset), -40e-12, 40e-12)
+    assert low < offset <= high
+    assert high - low < 0.03e-12
+    assert len(tried) == mode_pd.POINTS * mode_pd.ROUNDS
+
+
+def test_bisect_sign_is_data_minus_clock():
+    # data that must lead by 5 ps gives a negative offset, not a positive one
+    (low, high), _ = mode_pd.bisect(threshold_detector(-5e-12), -40e-12, 40e-12)
+    assert 0.5 * (low + high) == pytest.approx(-5e-12, abs=0.02e-12)
+
+
+def test_bisect_first_round_holds_both_ends():
+    calls = []
+    mode_pd.bisect(threshold_detector(1e-12, calls), -8e-12, 8e-12)
+    assert min(calls[0]) == -8e-12 and max(calls[0]) == 8e-12
+    assert all(-8e-12 < s < 8e-12 for call in calls[1:] for s in call)
+
+
+@pytest.mark.parametrize("offset", [-50e-12, 45e-12])
+def test_bisect_fails_when_span_misses_offset(offset):
+    with pytest.raises(measure.MeasureError):
+        mode_pd.bisect(threshold_detector(offset), -40e-12, 40e-12)
+
+
+def test_bisect_fails_on_hysteresis():
+    # a detector that repeats its last decision near the threshold is not monotone in skew
+    state = {"last": 1}
+
+    def decide(skews):
+        out = []
+        for s in skews:
+            band = 0.5e-12 if state["last"] else -0.5e-12
+            state["last"] = 1 if s < band else 0
+            out.append(state["last"])
+        return out
+
+    with pytest.raises(measure.MeasureError):
+        mode_pd.bisect(decide, -4e-12, 4e-12, points=16, rounds=2)
+
+
+def test_bisect_fails_on_short_answer():
+    with pytest.raises(measure.MeasureError):
+        mode_pd.bisect(lambda skews: [1] * (len(skews) - 1), -1e-12, 1e-12)
+
+
+def test_bisect_rejects_empty_span():
+    with pytest.raises(ValueError):
+        mode_pd.bisect(threshold_detector(0.0), 1e-12, 1e-12)
+
+
+def test_flip_is_independent_of_order():
+    skews = [3.0, -1.0, 0.5, 2.0, -2.0]
+    decisions = [0, 1, 1, 0, 1]
+    assert mode_pd.flip(skews, decisions) == (0.5, 2.0)
+    assert mode_pd.flip(skews[::-1], decisions[::-1]) == (0.5, 2.0)
+
+
+@pytest.mark.parametrize("decisions", [[1, 0, 1, 0], [1, 1, 2, 0], [0, 0, 0, 0], [1, 1, 1, 1]])
+def test_flip_rejects_bad_decisions(decisions):
+    with pytest.raises(measure.MeasureError):
+        mode_pd.flip([0.0, 1.0, 2.0, 3.0], decisions)
+
+
+def test_interleave_is_a_permutation_that_splits_neighbours():
+    order = mode_pd.interleave(16)
+    assert sorted(order) == list(range(16))
+    assert order[:2] == [0, 8]
+
+
+# decision reading
+
+def latch_waves(change, early_after):
+    t = np.linspace(0, 1e-9, 1001)
+    rising = np.clip((t - change) / 10e-12, 0, 1)
+    early = VDD * (rising if early_after else 1 - rising)
+    return t, early, VDD - early
+
+
+def test_decision_reads_early():
+    t, early, early_b = latch_waves(200e-12, early_after=True)
+    assert mode_pd.decision(t, early, early_b, 150e-12, VDD) == 0
+    assert mode_pd.decision(t, early, early_b, 400e-12, VDD) == 1
+
+
+def test_decision_reads_late():
+    t, early, early_b = latch_waves(200e-12, early_after=False)
+    assert mode_pd.decision(t, early, early_b, 150e-12, VDD) == 1
+    assert mode_pd.decision(t, early, early_b, 400e-12, VDD) == 0
+
+
+def test_decision_swapped_outputs_read_the_other_way():
+    t, early, early_b = latch_waves(200e-12, early_after=True)
+    assert mode_pd.decision(t, early_b, early, 400e-12, VDD) == 0
+
+
+def test_decision_fails_midway():
+    t, early, early_b = latch_waves(200e-12, early_after=True)
+    with pytest.raises(measure.MeasureError):
+        mode_pd.decision(t, early, early_b, 205e-12, VDD)
+
+
+def test_decision_fails_when_both_outputs_agree():
+    t = np.linspace(0, 1e-9, 11)
+    high = np.full(t.size, VDD)
+    with pytest.raises(measure.MeasureError):
+        mode_pd.decision(t, high, high, 500e-12, VDD)
+
+
+def test_decision_fails_outside_the_run():
+    t, early, early_b = latch_waves(200e-12, early_after=True)
+    with pytest.raises(measure.MeasureError):
+        mode_pd.decision(t, early, early_b, 2e-9, VDD)
+
+
+def test_decision_fails_on_ragged_input():
+    t, early, early_b = latch_waves(200e-12, early_after=True)
+    with pytest.raises(measure.MeasureError):
+        mode_pd.decision(t, early[:-1], early_b, 400e-12, VDD)
+
+
+# resolution time
+
+@pytest.mark.parametrize("side", [0, 1])
+def test_resolve_time_known_answer_either_side(side):
+    t = np.linspace(0, 500e-12, 5001)
+    falling = VDD * np.clip(1 - (t - 130e-12) / 20e-12, 0, 1)
+    staying = np.full(t.size, 0.6)
+    waves = (falling, staying) if side == 0 else (staying, falling)
+    # the output reaches 10% of vdd 18 ps into its 20 ps ramp
+    assert mode_pd.resolve_time(t, *waves, 100e-12, 400e-12, VDD) == pytest.approx(48e-12, abs=0.1e-12)
+
+
+def test_resolve_time_fails_without_decision():
+    t = np.linspace(0, 500e-12, 501)
+    stuck = np.full(t.size, 0.4)
+    with pytest.raises(measure.MeasureError):
+        mode_pd.resolve_time(t, stuck, stuck, 100e-12, 400e-12, VDD)
+
+
+# stimulus
+
+def test_pulses_known_points():
+    text = mode_pd.pulses([100e-12], 50e-12, 20e-12, VDD)
+    values = [float(x) for x in text[4:-1].split()]
+    times, levels = values[0::2], values[1::2]
+    assert times == pytest.approx([0, 90e-12, 110e-12, 140e-12, 160e-12])
+    assert levels == [0, 0, VDD, VDD, 0]
+
+
+def test_pulses_inverted_and_overlapping():
+    text = mode_pd.pulses([100e-12], 50e-12, 20e-12, VDD, invert=True)
+    assert text.startswith("pwl(0.000000e+00 0.7 ")
+    with pytest.raises(ValueError):
+        mode_pd.pulses([100e-12, 140e-12], 50e-12, 20e-12, VDD)
