@@ -10,6 +10,9 @@ class LogicError(RuntimeError):
     pass
 
 
+FINISH = re.compile(r"^\S+:\d+: \$finish called at \d+")
+
+
 def figure(text, name):
     found = re.findall(rf"(?m)^{name} = (\d+)\s*$", text)
     if len(found) != 1:
@@ -18,7 +21,11 @@ def figure(text, name):
 
 
 def verdict(text, passed, failed):
-    last = [line for line in text.splitlines() if line.strip()][-1:] or [""]
+    # vvp reports its own $finish after the bench's last line
+    lines = [line for line in text.splitlines() if line.strip() and not FINISH.search(line)]
+    if sum(line in (passed, failed) for line in lines) != 1:
+        raise LogicError(f"the output has no single {passed} or {failed}")
+    last = lines[-1:] or [""]
     if last[0] not in (passed, failed):
         raise LogicError(f"the output does not end in {passed} or {failed}")
     return last[0] == passed

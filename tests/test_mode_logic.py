@@ -27,3 +27,10 @@ def test_reset():
         mode_logic.reset_figures("reset_unknown_bits = 5\nRESET PASS\n")
     with pytest.raises(mode_logic.LogicError):
         mode_logic.reset_figures("RESET PASS\n")
+
+
+def test_reset_with_finish_note():
+    text = "reset_unknown_bits = 0\nRESET PASS\n/x/reset_tb.sv:90: $finish called at 164500 (1ps)\n"
+    assert mode_logic.reset_figures(text) == 0
+    with pytest.raises(mode_logic.LogicError):
+        mode_logic.reset_figures("reset_unknown_bits = 0\nRESET PASS\nRESET FAIL\n")
