@@ -1,3 +1,5 @@
+import re
+
 import numpy as np
 
 import measure
@@ -56,6 +58,27 @@ def divider_counts(clock_rises, fb_rises, release):
 
 def count_errors(start, counts, ratio):
     return int(start != ratio) + int(np.count_nonzero(np.asarray(counts) != ratio))
+
+
+def device_census(log, instance, clock_node):
+    """Transistor count of an instance and the fins whose gate is clock_node, from a runnable listing."""
+    count, fins = 0, 0
+    prefix = f"n.{instance}."
+    for line in log.lower().splitlines():
+        words = line.split()
+        if not words or not words[0].startswith(prefix):
+            continue
+        if len(words) < 6 or not any(re.fullmatch(r"[np]mos_\w+", word) for word in words):
+            raise measure.MeasureError(f"unexpected device line: {line.strip()[:120]}")
+        nfin = re.search(r"\bnfin\s*=\s*([\d.]+)", line)
+        if not nfin:
+            raise measure.MeasureError(f"{words[0]} has no nfin")
+        count += 1
+        if words[2] == clock_node:
+            fins += int(round(float(nfin[1])))
+    if count == 0:
+        raise measure.MeasureError(f"the listing holds no transistor of {instance}")
+    return count, fins
 
 
 def level_cycles(t, v, level, clock_rises, start, end):
@@ -146,7 +169,7 @@ def fb_load(name, net):
             + f"c{name}_wire {net} 0 {{1.0f*cscale*wscale}}\n")
 
 
-def bench(ctx, ratio, clock, release, stop, step, with_replica=False, power=False):
+def bench(ctx, ratio, clock, release, stop, step, with_replica=False, power=False, listing=False):
     vdd = ctx.vdd
     lines = [f"vsrc vdd_src 0 {vdd}", f"vdut vdd_dut 0 {vdd}", f"vclk clk_in 0 {clock}",
              clock_chain("clk", "clk_in", "dco_clk"),
@@ -166,7 +189,7 @@ def bench(ctx, ratio, clock, release, stop, step, with_replica=False, power=Fals
         lines += [f"vrep vdd_rep 0 {vdd}", clock_chain("rep", "clk_in", "rep_clk"),
                   "xrep rep_clk div_rst rep_div vdd_rep 0 div16", fb_load("repload", "rep_div")]
         vectors += " v(rep_clk) v(rep_div)"
-    lines += [".options method=trap rshunt=1e10", ".control", f"tran {step:.3g} {stop:.6e} 0 {step:.3g}",
+    lines += [".options method=trap rshunt=1e10", ".control", "listing runnable" if listing else "", f"tran {step:.3g} {stop:.6e} 0 {step:.3g}",
               f"wrdata waves.txt {vectors}", ".endc"]
     return "\n".join(lines)
 
@@ -182,7 +205,8 @@ def count_job(ctx, ratio, frequency, level, stopped):
         release = RELEASE
         clock, end = clock_pwl([period] * edges, level, RELEASE + EDGE + stopped, ctx.vdd)
     replica = ratio == 16
-    return f"count{ratio}", bench(ctx, ratio, clock, release, end, COUNT_STEP, with_replica=replica, power=replica)
+    return f"count{ratio}", bench(ctx, ratio, clock, release, end, COUNT_STEP, with_replica=replica, power=replica,
+                                  listing=replica)
 
 
 def sweep_job(ctx, ratio):
@@ -228,10 +252,10 @@ def run(ctx):
     level = ctx.vdd / 2
     jobs = [count_job(ctx, ratio, frequency, mode, stopped) for ratio, frequency, mode, stopped in COUNT_RUNS]
     jobs += [sweep_job(ctx, ratio) for ratio in SWEEP_RATIOS]
-    spice.run_many(ctx, jobs)
+    logs = spice.run_many(ctx, jobs)
 
     errors, delays, high_min, low_min = 0, {}, [], []
-    for ratio, frequency, _, _ in COUNT_RUNS:
+    for log, (ratio, frequency, _, _) in zip(logs, COUNT_RUNS):
         replica = ratio == 16
         t, vectors = read_run(ctx, f"count{ratio}", 7 if replica else 3)
         clk, fb, rst = vectors[:3]
@@ -248,6 +272,8 @@ def run(ctx):
         low_min.append(low)
         print(f"div_start_n{ratio}_edges = {start}")
         if replica:
+            transistors, clock_fins = device_census(log, "xdut", "dco_pin")
+            rep_transistors, rep_clock_fins = device_census(log, "xrep", "rep_clk")
             current, pin = vectors[3], vectors[4]
             rep_clk, rep_div = vectors[5], vectors[6]
             power = measure.supply_power(t, current, ctx.vdd, fb_rises[0], fb_rises[COUNT_PERIODS])
@@ -256,6 +282,7 @@ def run(ctx):
             rep_start, rep_counts, rep_delay = divider_counts(rep_rises, measure.crossings(t, rep_div, level, "rise"),
                                                               release)
             errors += count_errors(rep_start, rep_counts, 16)
+            print(f"div16_start_edges = {rep_start}")
 
     print(f"div_count_errors = {errors}")
     print(f"div_delay_ps = {delays[16] * 1e12:.2f}")
@@ -267,6 +294,10 @@ def run(ctx):
     print(f"div_low_min_cycles = {min(low_min)}")
     print(f"div_power_mw = {power * 1e3:.4f}")
     print(f"div_clk_cap_ff = {capacitance * 1e15:.3f}")
+    print(f"div_clk_fins = {clock_fins}")
+    print(f"div_transistors = {transistors}")
+    print(f"div16_clk_fins = {rep_clock_fins}")
+    print(f"div16_transistors = {rep_transistors}")
 
     limits = []
     for ratio in SWEEP_RATIOS:

@@ -1,5 +1,3 @@
-import math
-import os
 import shutil
 from pathlib import Path
 
@@ -7,58 +5,22 @@ import numpy as np
 
 import measure
 import spice
+from drive import COARSE, DEFAULT_STEP, FINE, NSEL, bits, driver, level_points, word
 
 ROOT = Path(__file__).resolve().parents[1]
 COSIM = ROOT / "build" / "cosim"
 
 REF_PERIOD = 4e-9
 N_RATIO = 16
-DEFAULT_STEP = 9
 PHASE_ERROR = 60e-12
 SETTLE_CYCLES = 150
 TRAN_CYCLES = 10
 LOCK_SLEWS = 3
 LOCK_HOLD = 200e-9
 
-# bits of the control words, in the dco's port order
-COARSE = [f"coarse_t{i}" for i in range(31)]
-FINE = [f"fine{i}" for i in range(5)]
-NSEL = [f"n_sel{i}" for i in range(5)]
-
 
 class LoopError(RuntimeError):
     pass
-
-
-def word(band, fine, step=DEFAULT_STEP):
-    return band * (32 - step) + fine
-
-
-def bits(band, fine):
-    levels = {name: i < band for i, name in enumerate(COARSE)}
-    levels |= {name: bool(fine >> i & 1) for i, name in enumerate(FINE)}
-    return levels
-
-
-def driver(name, node, points):
-    """A control bit as a logic gate would drive it: real edges through an output resistance and the bus wire."""
-    pwl = " ".join(f"{t:.6g} {v}" for t, v in points)
-    return (f"v{name} {name}_src 0 pwl({pwl})\n"
-            f"r{name} {name}_src {node} {{2k*rscale}}\n"
-            f"c{name} {node} 0 {{0.5f*cscale*wscale}}\n")
-
-
-def level_points(schedule, edge=20e-12):
-    """schedule: [(time, high)] from t = 0; a PWL of full-swing levels with 20 ps edges."""
-    points, last = [], None
-    for time, high in schedule:
-        value = "{vdd}" if high else "0"
-        if last is None:
-            points.append((0.0, value))
-        elif high != last:
-            points += [(time, "{vdd}" if last else "0"), (time + edge, value)]
-        last = high
-    return points
 
 
 def dco_stepped_deck(codes, windows, start, record):

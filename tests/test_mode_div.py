@@ -171,3 +171,27 @@ def test_clock_source_edges():
     assert end == pytest.approx(1.375e-9)
     text, _ = mode_div.clock_pwl([250e-12], "high", 1e-9, VDD)
     assert float(re.findall(r"[-+\d.e]+", text[4:-1])[1]) == VDD
+
+
+LISTING = """
+* runnable listing
+n.xdut.xcell1.nxa_clk xdut.xcell1.xa dco_pin xdut.xcell1.xa2 vdd_dut pmos_lvt nfin=1 l=20n
+n.xdut.xcell1.xffa.nqclk xdut.a1 dco_pin xdut.xcell1.xffa.f 0 nmos_lvt nfin=2 l=20n
+n.xdut.xcell1.nxa_na xdut.xcell1.xa xdut.a1 0 0 nmos_lvt nfin=3 l=20n
+n.xrep.xcell1.nxa_clk xrep.xcell1.xa rep_clk xrep.xcell1.xa2 vdd_rep pmos_lvt nfin=4 l=20n
+n.xsrc1_n clk_mid clk_in 0 0 nmos_lvt nfin=2 l=20n
+"""
+
+
+def test_device_census_known_answer():
+    assert mode_div.device_census(LISTING, "xdut", "dco_pin") == (3, 3)
+    assert mode_div.device_census(LISTING, "xrep", "rep_clk") == (1, 4)
+
+
+def test_device_census_fails_on_a_missing_or_garbled_listing():
+    with pytest.raises(measure.MeasureError):
+        mode_div.device_census("", "xdut", "dco_pin")
+    with pytest.raises(measure.MeasureError):
+        mode_div.device_census("n.xdut.n1 a b c d nokit nfin=1 l=20n\n", "xdut", "dco_pin")
+    with pytest.raises(measure.MeasureError):
+        mode_div.device_census("n.xdut.n1 a dco_pin c d nmos_lvt l=20n\n", "xdut", "dco_pin")

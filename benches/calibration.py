@@ -1,0 +1,131 @@
+import re
+from pathlib import Path
+
+import numpy as np
+
+import measure
+import spice
+from drive import COARSE, FINE, bits, driver, level_points
+
+ROOT = Path(__file__).resolve().parents[1]
+STEP_MARGIN = 1
+REF_PERIOD = 4e-9
+RELEASE = 0.6e-9
+DIVIDER_LEAD = 0.4e-9
+READ_AFTER = 2 * REF_PERIOD
+TRIAL_LIMIT = 8
+
+
+class CalibrationError(RuntimeError):
+    pass
+
+
+def replica_band(path=ROOT / "rtl/adpll_logic.sv"):
+    """K, the band below the replica's: the logic's REPLICA_BAND, which the replica netlist must hold."""
+    found = re.findall(r"REPLICA_BAND\s*=\s*5'd(\d+)", Path(path).read_text())
+    if len(found) != 1:
+        raise CalibrationError("REPLICA_BAND is not set once in the logic")
+    return int(found[0])
+
+
+def trial_deck(main, replica_fine, stop, vdd_probe="early.txt"):
+    """One calibration trial on transistors: dividers leave reset, both oscillators start together on one edge,
+    bbpd in calibration mode is clocked by fb and samples rep_div."""
+    lines = [".options method=trap", "vsup vdd 0 {vdd}"]
+    for name, high in bits(*main).items():
+        lines.append(driver(name, name, level_points([(0.0, high)])))
+    for i in range(5):
+        lines.append(driver(f"rep_fine{i}", f"rep_fine{i}", level_points([(0.0, bool(replica_fine >> i & 1))])))
+    start = [(0.0, False), (RELEASE, True)]
+    lines.append(driver("dco_en", "dco_en", level_points(start)))
+    lines.append(driver("rep_en", "rep_en", level_points(start)))
+    lines.append(driver("div_rst", "div_rst", level_points([(0.0, True), (RELEASE - DIVIDER_LEAD, False)])))
+    lines.append(driver("pd_clear", "pd_clear", level_points([(0.0, True), (RELEASE, False)])))
+    lines.append(driver("cal_mode", "cal_mode", level_points([(0.0, True)])))
+    lines += [f"vnsel{i} nsel{i} 0 {{{'vdd' if 16 >> i & 1 else 0}}}" for i in range(5)]
+    lines += ["vref_src ref_src 0 pwl(0 0 {0} 0 {1} {{vdd}})".format(RELEASE - 40e-12, RELEASE),
+              "rref ref_src ref_in {1k*rscale}", "cref_in ref_in 0 {0.15f*cscale*wscale}",
+              "xrx ref_in ref vdd 0 refrx", "cref ref 0 {2f*cscale*wscale}",
+              "xdco dco_en " + " ".join(COARSE + FINE) + " dco_clk vdd 0 dco",
+              "cdco_clk dco_clk 0 {1f*cscale*wscale}",
+              "xmmd dco_clk nsel0 nsel1 nsel2 nsel3 nsel4 div_rst fb vdd 0 mmd",
+              "cfb fb 0 {0.5f*cscale*wscale}",
+              "xspine dco_clk 0 leaf0 leaf1 leaf2 leaf3 vdd 0 spine"]
+    lines += [f"cleaf{i} leaf{i} 0 {{10f*cscale*wscale}}" for i in range(4)]
+    lines += ["xrep rep_en rep_fine0 rep_fine1 rep_fine2 rep_fine3 rep_fine4 rep_clk vdd 0 dco_replica",
+              "xdiv rep_clk div_rst rep_div vdd 0 div16",
+              "crep_div rep_div 0 {0.5f*cscale*wscale}",
+              "xpd ref fb rep_div cal_mode pd_clear early early_b vdd 0 bbpd",
+              "cearly early 0 {0.5f*cscale*wscale}", "cearly_b early_b 0 {0.5f*cscale*wscale}",
+              f".tran 1p {stop:.6g}",
+              f".control\nrun\nwrdata {vdd_probe} v(fb) v(rep_div) v(early) v(early_b)\n.endc"]
+    return "\n".join(lines)
+
+
+def read_decision(time, fb, rep_div, early, early_b, vdd):
+    """The detector's decision after the first compared edges, with the edge times; fails on an unresolved output."""
+    half = vdd / 2
+    fb_rises = measure.crossings(time, fb, half, "rise")
+    rep_rises = measure.crossings(time, rep_div, half, "rise")
+    if fb_rises.size == 0 or rep_rises.size == 0:
+        raise CalibrationError("a divider gave no edge in the trial")
+    compared = max(fb_rises[0], rep_rises[0])
+    if compared > RELEASE + READ_AFTER - 0.5e-9:
+        raise CalibrationError(f"the compared edge came {(compared - RELEASE) * 1e9:.2f} ns after release, "
+                               "too late for the logic's read on the second reference edge")
+    if time[-1] < compared + 0.3e-9:
+        raise CalibrationError("the trial ended before the decision settled")
+    final = early[-1], early_b[-1]
+    high, low = 0.8 * vdd, 0.2 * vdd
+    if final[0] > high and final[1] < low:
+        leads = True
+    elif final[0] < low and final[1] > high:
+        leads = False
+    else:
+        raise CalibrationError(f"the detector did not resolve: early {final[0]:.3f} V, early_b {final[1]:.3f} V")
+    return leads, fb_rises[0] - RELEASE, rep_rises[0] - RELEASE
+
+
+def boundary(decide, predicted, wanted, limit=TRIAL_LIMIT):
+    """Smallest code in 0..31 whose decision is wanted, for a decision that changes once with the code.
+    decide(codes) returns {code: decision}. Trials start at the prediction and its neighbour below and
+    walk toward the change. None means no change in 0..31: wanted already at 0, or never by 31."""
+    known = {}
+    high = max(1, min(31, predicted))
+    low = high - 1
+    while True:
+        asked = [code for code in (low, high) if code not in known]
+        if len(known) + len(asked) > limit:
+            raise CalibrationError(f"no boundary within {limit} trials: {known}")
+        if asked:
+            known |= decide(asked)
+        codes = sorted(known)
+        if any(known[a] == wanted and known[b] != wanted for a, b in zip(codes, codes[1:])):
+            raise CalibrationError(f"the decisions are not monotone in the code: {known}")
+        if known[low] != wanted and known[high] == wanted:
+            return high, known
+        if known[low] == wanted:
+            if low == 0:
+                return None, known
+            low, high = low - 1, low
+        else:
+            if high == 31:
+                return None, known
+            low, high = high, high + 1
+
+
+def predict(periods_faster, target):
+    """First fine code whose period is below the target; 32 where none is."""
+    periods_faster = np.asarray(periods_faster, dtype=float)
+    if periods_faster.shape != (32,) or np.any(np.diff(periods_faster) >= 0):
+        raise CalibrationError("a fine table must have 32 periods that fall with the code")
+    below = np.nonzero(periods_faster < target)[0]
+    return int(below[0]) if below.size else 32
+
+
+def crossings(band_tops, step_periods):
+    """T(c, 31) - T(c + 1, Step) for c = 0..30: the period decrease at each coarse crossing."""
+    band_tops, step_periods = np.asarray(band_tops, dtype=float), np.asarray(step_periods, dtype=float)
+    if band_tops.shape != (32,) or step_periods.shape != (32,):
+        raise CalibrationError("crossings need T(c, 31) and T(c, Step) for all 32 bands")
+    return band_tops[:-1] - step_periods[1:]

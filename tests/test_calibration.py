@@ -1,0 +1,97 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+
+import calibration  # noqa: E402
+
+
+def decider(edge, wanted=True, log=None):
+    def decide(codes):
+        if log is not None:
+            log.extend(codes)
+        return {code: (code >= edge) == wanted for code in codes}
+    return decide
+
+
+@pytest.mark.parametrize("predicted", [0, 5, 12, 13, 20, 31, 32])
+def test_boundary_finds_the_edge_from_any_prediction(predicted):
+    code, known = calibration.boundary(decider(13), predicted, True, limit=40)
+    assert code == 13
+
+
+def test_boundary_falling_decision():
+    # pass 2 wants the first code at which the replica no longer leads
+    code, _ = calibration.boundary(decider(9, wanted=False), 9, False)
+    assert code == 9
+
+
+def test_boundary_at_prediction_takes_two_trials():
+    log = []
+    calibration.boundary(decider(13, log=log), 13, True)
+    assert sorted(log) == [12, 13]
+
+
+def test_boundary_no_change():
+    assert calibration.boundary(decider(0), 3, True, limit=40)[0] is None
+    assert calibration.boundary(decider(40), 28, True, limit=40)[0] is None
+
+
+def test_boundary_limits_and_monotone():
+    with pytest.raises(calibration.CalibrationError):
+        calibration.boundary(decider(25), 2, True, limit=6)
+
+    def wobbly(codes):
+        return {code: code in (10, 12, 13) for code in codes}
+    with pytest.raises(calibration.CalibrationError):
+        calibration.boundary(wobbly, 11, True, limit=40)
+
+
+def test_predict():
+    periods = 250e-12 - np.arange(32) * 0.8e-12
+    assert calibration.predict(periods, 240.1e-12) == 13
+    assert calibration.predict(periods, 300e-12) == 0
+    assert calibration.predict(periods, 100e-12) == 32
+    with pytest.raises(calibration.CalibrationError):
+        calibration.predict(periods[::-1], 240e-12)
+    with pytest.raises(calibration.CalibrationError):
+        calibration.predict(periods[:31], 240e-12)
+
+
+def test_crossings_sign():
+    tops = 700e-12 - np.arange(32) * 18e-12
+    steps = tops + 16e-12
+    assert np.allclose(calibration.crossings(tops, steps), 2e-12)
+    assert np.allclose(calibration.crossings(tops, tops + 20e-12), -2e-12)
+    with pytest.raises(calibration.CalibrationError):
+        calibration.crossings(tops[:31], steps)
+
+
+def test_read_decision():
+    t = np.linspace(0, 5e-9, 5001)
+    fb = np.where(t > calibration.RELEASE + 3.0e-9, 0.7, 0.0)
+    rep = np.where(t > calibration.RELEASE + 2.9e-9, 0.7, 0.0)
+    high, low = np.full_like(t, 0.7), np.zeros_like(t)
+    leads, t_fb, t_rep = calibration.read_decision(t, fb, rep, high, low, 0.7)
+    assert leads and t_fb > t_rep
+    leads, _, _ = calibration.read_decision(t, fb, rep, low, high, 0.7)
+    assert not leads
+    with pytest.raises(calibration.CalibrationError):
+        calibration.read_decision(t, fb, rep, np.full_like(t, 0.35), low, 0.7)
+    long = np.linspace(0, 10e-9, 10001)
+    late = np.where(long > calibration.RELEASE + 7.8e-9, 0.7, 0.0)
+    with pytest.raises(calibration.CalibrationError):
+        calibration.read_decision(long, late, late, np.full_like(long, 0.7), np.zeros_like(long), 0.7)
+    with pytest.raises(calibration.CalibrationError):
+        calibration.read_decision(t, np.zeros_like(t), rep, high, low, 0.7)
+
+
+def test_replica_band_is_read_from_the_logic(tmp_path):
+    assert 0 <= calibration.replica_band() <= 30
+    bad = tmp_path / "x.sv"
+    bad.write_text("parameter logic [4:0] OTHER = 5'd3;\n")
+    with pytest.raises(calibration.CalibrationError):
+        calibration.replica_band(bad)
