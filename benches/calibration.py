@@ -5,6 +5,7 @@ import numpy as np
 
 import measure
 import spice
+from dcorun import loads
 from drive import COARSE, FINE, bits, driver, level_points
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -42,16 +43,11 @@ def trial_deck(main, replica_fine, stop, vdd_probe="early.txt"):
     lines.append(driver("div_rst", "div_rst", level_points([(0.0, True), (RELEASE - DIVIDER_LEAD, False)])))
     lines.append(driver("pd_clear", "pd_clear", level_points([(0.0, True), (RELEASE, False)])))
     lines.append(driver("cal_mode", "cal_mode", level_points([(0.0, True)])))
-    lines += [f"vnsel{i} nsel{i} 0 {{{'vdd' if 16 >> i & 1 else 0}}}" for i in range(5)]
     lines += ["vref_src ref_src 0 pwl(0 0 {0} 0 {1} {{vdd}})".format(RELEASE - 40e-12, RELEASE),
               "rref ref_src ref_in {1k*rscale}", "cref_in ref_in 0 {0.15f*cscale*wscale}",
               "xrx ref_in ref vdd 0 refrx", "cref ref 0 {2f*cscale*wscale}",
-              "xdco dco_en " + " ".join(COARSE + FINE) + " dco_clk vdd 0 dco",
-              "cdco_clk dco_clk 0 {1f*cscale*wscale}",
-              "xmmd dco_clk nsel0 nsel1 nsel2 nsel3 nsel4 div_rst fb vdd 0 mmd",
-              "cfb fb 0 {0.5f*cscale*wscale}",
-              "xspine dco_clk 0 leaf0 leaf1 leaf2 leaf3 vdd 0 spine"]
-    lines += [f"cleaf{i} leaf{i} 0 {{10f*cscale*wscale}}" for i in range(4)]
+              "xdco dco_en " + " ".join(COARSE + FINE) + " dco_clk vdd 0 dco"]
+    lines += loads()
     lines += ["xrep rep_en rep_fine0 rep_fine1 rep_fine2 rep_fine3 rep_fine4 rep_clk vdd 0 dco_replica",
               "xdiv rep_clk div_rst rep_div vdd 0 div16",
               "crep_div rep_div 0 {0.5f*cscale*wscale}",
@@ -129,3 +125,44 @@ def crossings(band_tops, step_periods):
     if band_tops.shape != (32,) or step_periods.shape != (32,):
         raise CalibrationError("crossings need T(c, 31) and T(c, Step) for all 32 bands")
     return band_tops[:-1] - step_periods[1:]
+
+
+def trial_stop(periods_in_play):
+    return RELEASE + 16 * 1.05 * max(periods_in_play) + 0.8e-9
+
+
+def run_trials(ctx, label, trials, stop):
+    """trials: {code: (main (c, f), replica fine)}; returns {code: (leads, fb after release, rep_div after release)}."""
+    jobs = [(f"{label}_{code:02d}", trial_deck(main, fine, stop)) for code, (main, fine) in trials.items()]
+    spice.run_many(ctx, jobs)
+    out = {}
+    for code, (name, _) in zip(trials, jobs):
+        time, (fb, rep_div, early, early_b) = spice.read_wrdata(ctx.dir / name / "early.txt", 4)
+        out[code] = read_decision(time, fb, rep_div, early, early_b, ctx.vdd)
+    return out
+
+
+def calibrate(ctx, band, main_top, main_next, replica):
+    """Both passes on transistors. main_top: T(K, 31); main_next: T(K+1, f) and replica: T_rep(K+1, f), f = 0..31.
+    Returns (x, y, Step, record), with x or y None where the pass found no change."""
+    record = []
+    stop = trial_stop([main_top, main_next[0], replica[0]])
+
+    def first_pass(codes):
+        found = run_trials(ctx, "pass1", {x: ((band, 31), x) for x in codes}, stop)
+        record.extend((1, x, *found[x]) for x in codes)
+        return {x: found[x][0] for x in codes}
+
+    x, _ = boundary(first_pass, predict(replica, main_top), True)
+    if x is None:
+        return None, None, None, record
+
+    def second_pass(codes):
+        found = run_trials(ctx, "pass2", {y: ((band + 1, y), x) for y in codes}, stop)
+        record.extend((2, y, *found[y]) for y in codes)
+        return {y: found[y][0] for y in codes}
+
+    y, _ = boundary(second_pass, predict(main_next, replica[x]), False)
+    if y is None or y + STEP_MARGIN > 31:
+        return x, None, None, record
+    return x, y, y + STEP_MARGIN, record

@@ -5,6 +5,7 @@ import numpy as np
 
 import measure
 import spice
+from dcorun import dco_periods, loads, split
 from drive import COARSE, DEFAULT_STEP, FINE, NSEL, bits, driver, level_points, word
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -23,57 +24,10 @@ class LoopError(RuntimeError):
     pass
 
 
-def dco_stepped_deck(codes, windows, start, record):
-    """The dco, loaded by mmd and the spine's input, stepped through codes; each code holds one window."""
-    schedule = {name: [] for name in COARSE + FINE}
-    time = start
-    for (band, fine), window in zip(codes, windows):
-        for name, high in bits(band, fine).items():
-            schedule[name].append((time - 100e-12 if time == start else time, high))
-        time += window
-    lines = [".options method=trap", "vsup vdd 0 {vdd}"]
-    for name in COARSE + FINE:
-        lines.append(driver(name, name, level_points([(0.0, schedule[name][0][1])] + schedule[name])))
-    lines.append(driver("dco_en", "dco_en", level_points([(0.0, False), (start - 50e-12, True)])))
-    lines.append(driver("div_rst", "div_rst", level_points([(0.0, True)])))
-    lines.append("xdco dco_en " + " ".join(COARSE + FINE) + " dco_clk vdd 0 dco")
-    lines.append("cdco_clk dco_clk 0 {1f*cscale*wscale}")
-    lines.append("xmmd dco_clk " + " ".join(f"nsel{i}" for i in range(5)) + " div_rst fb vdd 0 mmd")
-    lines += [f"vnsel{i} nsel{i} 0 {{{'vdd' if N_RATIO >> i & 1 else 0}}}" for i in range(5)]
-    lines.append("cfb fb 0 {0.5f*cscale*wscale}")
-    lines.append("xspine dco_clk 0 leaf0 leaf1 leaf2 leaf3 vdd 0 spine")
-    lines += [f"cleaf{i} leaf{i} 0 {{10f*cscale*wscale}}" for i in range(4)]
-    lines.append(f".tran 2p {time:.6g}")
-    lines.append(f".control\nrun\nwrdata {record} v(dco_clk)\n.endc")
-    return "\n".join(lines), time
-
-
-def estimate_period(band, fine):
-    # plan targets at tt; they only size the windows, and a window too short fails the measurement
-    return 760e-12 - band * 19e-12 - fine * 0.8e-12
-
-
-def dco_periods(ctx, name, codes, vdd):
-    windows = [max(3.2 * estimate_period(*code), 0.7e-9) for code in codes]
-    start = 1e-9
-    body, stop = dco_stepped_deck(codes, windows, start, "dco.txt")
-    spice.run(ctx, name, body)
-    time, (clock,) = spice.read_wrdata(ctx.dir / name / "dco.txt", 1)
-    rises = measure.crossings(time, clock, vdd / 2, "rise")
-    out, begin = [], start
-    for code, window in zip(codes, windows):
-        inside = rises[(rises > begin + 0.3 * window) & (rises <= begin + window)]
-        if inside.size < 2:
-            raise LoopError(f"{name}: code {code} gave {inside.size} edges in its window")
-        out.append(inside[-1] - inside[-2])
-        begin += window
-    return np.array(out)
-
-
 def near_lock(ctx):
     """Band and fine code nearest N x T = 4 ns, with T(c, 0) and T(c, 31) of that band and its neighbours."""
     target = REF_PERIOD / N_RATIO
-    tops = dco_periods(ctx, "band_tops", [(band, 31) for band in range(32)], ctx.vdd)
+    tops = split(ctx, "band_tops", [(band, 31) for band in range(32)])
     print("band_top_periods_ps = " + " ".join(f"{p * 1e12:.1f}" for p in tops))
     if np.any(np.diff(tops) >= 0):
         raise LoopError("T(c, 31) does not fall with the band")
@@ -82,7 +36,7 @@ def near_lock(ctx):
         raise LoopError(f"the dco does not reach {target * 1e12:.0f} ps at this corner")
     band = max(1, min(30, candidates[0]))
     bands = [band - 1, band, band + 1]
-    bottoms = dco_periods(ctx, "band_bottoms", [(b, 0) for b in bands], ctx.vdd)
+    bottoms = dco_periods(ctx, "band_bottoms", [(b, 0) for b in bands])
     fit = {b: (bottom, tops[b]) for b, bottom in zip(bands, bottoms)}
     best = None
     for b in bands:
@@ -105,12 +59,7 @@ def latencies(ctx, band, fine):
     lines.append(driver("dco_en", "dco_en", level_points([(0.0, False), (enable, True)])))
     lines.append(driver("div_rst", "div_rst", level_points([(0.0, True), (release, False)])))
     lines.append("xdco dco_en " + " ".join(COARSE + FINE) + " dco_clk vdd 0 dco")
-    lines.append("cdco_clk dco_clk 0 {1f*cscale*wscale}")
-    lines.append("xmmd dco_clk " + " ".join(f"nsel{i}" for i in range(5)) + " div_rst fb vdd 0 mmd")
-    lines += [f"vnsel{i} nsel{i} 0 {{{'vdd' if N_RATIO >> i & 1 else 0}}}" for i in range(5)]
-    lines.append("cfb fb 0 {0.5f*cscale*wscale}")
-    lines.append("xspine dco_clk 0 leaf0 leaf1 leaf2 leaf3 vdd 0 spine")
-    lines += [f"cleaf{i} leaf{i} 0 {{10f*cscale*wscale}}" for i in range(4)]
+    lines += loads()
     stop = enable + (N_RATIO + 3) * REF_PERIOD / N_RATIO * 1.1 + 0.3e-9
     lines.append(f".tran 1p {stop:.6g}")
     lines.append(".control\nrun\nwrdata start.txt v(dco_en) v(dco_clk) v(fb)\n.endc")

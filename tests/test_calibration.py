@@ -95,3 +95,32 @@ def test_replica_band_is_read_from_the_logic(tmp_path):
     bad.write_text("parameter logic [4:0] OTHER = 5'd3;\n")
     with pytest.raises(calibration.CalibrationError):
         calibration.replica_band(bad)
+
+
+def test_calibrate_two_passes_cancel_a_detector_offset(monkeypatch):
+    fine = np.arange(32) * 0.8e-12
+    main_top = 262e-12
+    main_next = 270e-12 - fine
+    replica = 268.5e-12 - fine
+    offset = 1.3e-12  # the replica reads as leading by this much more than its period says
+
+    def fake_trials(ctx, label, trials, stop):
+        out = {}
+        for code, ((band, main_fine), rep_fine) in trials.items():
+            main_period = main_top if band == 20 else main_next[main_fine]
+            out[code] = (16 * (main_period - replica[rep_fine]) + 16 * offset > 0, 4e-9, 4e-9)
+        return out
+
+    monkeypatch.setattr(calibration, "run_trials", fake_trials)
+    x, y, step, record = calibration.calibrate(None, 20, main_top, main_next, replica)
+    # pass 1: the replica reads as leading once 262 - (268.5 - 0.8 x) + 1.3 > 0, from x = 7
+    assert x == 7
+    assert main_next[y] - replica[x] + offset <= 0 < main_next[y - 1] - replica[x] + offset
+    assert step == y + 1
+    assert {entry[0] for entry in record} == {1, 2}
+
+
+def test_calibrate_fails_when_the_replica_leads_at_zero(monkeypatch):
+    monkeypatch.setattr(calibration, "run_trials", lambda ctx, label, trials, stop: {c: (True, 4e-9, 4e-9) for c in trials})
+    fine = np.arange(32) * 0.8e-12
+    assert calibration.calibrate(None, 20, 262e-12, 270e-12 - fine, 250e-12 - fine)[0] is None

@@ -1,0 +1,102 @@
+import concurrent.futures
+
+import numpy as np
+
+import measure
+import spice
+from drive import COARSE, FINE, bits, driver, level_points
+
+N_RATIO = 16
+
+
+class RunError(RuntimeError):
+    pass
+
+
+REPLICA_FINE = [f"rep_fine{i}" for i in range(5)]
+
+# the kit inverter's delay against tt, from the plan; windows only, a short one fails the measurement
+CORNER_SLOWNESS = {"tt": 1.0, "ss": 1.4, "ff": 0.75}
+
+
+def loads():
+    """What dco_clk drives in the loop: mmd at N = 16, the spine's input with its leaves, and the wire."""
+    lines = ["cdco_clk dco_clk 0 {1f*cscale*wscale}",
+             "xmmd dco_clk " + " ".join(f"nsel{i}" for i in range(5)) + " div_rst fb vdd 0 mmd",
+             "cfb fb 0 {0.5f*cscale*wscale}",
+             "xspine dco_clk 0 leaf0 leaf1 leaf2 leaf3 vdd 0 spine"]
+    lines += [f"vnsel{i} nsel{i} 0 {{{'vdd' if N_RATIO >> i & 1 else 0}}}" for i in range(5)]
+    lines += [f"cleaf{i} leaf{i} 0 {{10f*cscale*wscale}}" for i in range(4)]
+    return lines
+
+
+def stepped_deck(codes, windows, start, record, replica=False):
+    """The dco (codes (c, f)) or the replica (codes f), stepped through codes, one window each."""
+    names = REPLICA_FINE if replica else COARSE + FINE
+    schedule = {name: [] for name in names}
+    time = start
+    for code, window in zip(codes, windows):
+        levels = {name: bool(code >> i & 1) for i, name in enumerate(REPLICA_FINE)} if replica else bits(*code)
+        for name, high in levels.items():
+            schedule[name].append((start - 100e-12 if time == start else time, high))
+        time += window
+    lines = [".options method=trap", "vsup vdd 0 {vdd}"]
+    for name in names:
+        lines.append(driver(name, name, level_points([(0.0, schedule[name][0][1])] + schedule[name])))
+    enable = "rep_en" if replica else "dco_en"
+    lines.append(driver(enable, enable, level_points([(0.0, False), (start - 50e-12, True)])))
+    lines.append(driver("div_rst", "div_rst", level_points([(0.0, True)])))
+    if replica:
+        lines += ["xrep rep_en " + " ".join(REPLICA_FINE) + " clock vdd 0 dco_replica",
+                  "xdiv clock div_rst rep_div vdd 0 div16", "crep_div rep_div 0 {0.5f*cscale*wscale}"]
+    else:
+        lines.append("xdco dco_en " + " ".join(COARSE + FINE) + " dco_clk vdd 0 dco")
+        lines += loads()
+    probe = "v(clock)" if replica else "v(dco_clk)"
+    lines.append(f".tran 2p {time:.6g}")
+    lines.append(f".control\nrun\nwrdata {record} {probe}\n.endc")
+    return "\n".join(lines), time
+
+
+def estimate_period(band, fine, corner):
+    # plan targets at tt, scaled by corner
+    return (760e-12 - band * 19e-12 - fine * 0.8e-12) * CORNER_SLOWNESS.get(corner, 1.4)
+
+
+def periods(ctx, name, codes, replica=False, band=None):
+    """The period at each code, from the last whole period of its window (the code changes every window)."""
+    guess = [estimate_period(band if replica else code[0], code if replica else code[1], ctx.corner) for code in codes]
+    windows = [max(3.0 * period, 0.5e-9) for period in guess]
+    start = 1e-9
+    body, stop = stepped_deck(codes, windows, start, "clock.txt", replica)
+    spice.run(ctx, name, body)
+    time, (clock,) = spice.read_wrdata(ctx.dir / name / "clock.txt", 1)
+    rises = measure.crossings(time, clock, ctx.vdd / 2, "rise")
+    out, begin = [], start
+    for code, window in zip(codes, windows):
+        inside = rises[(rises > begin + 0.3 * window) & (rises <= begin + window)]
+        if inside.size < 2:
+            raise RunError(f"{name}: code {code} gave {inside.size} edges in its window")
+        out.append(inside[-1] - inside[-2])
+        begin += window
+    return np.array(out)
+
+
+def dco_periods(ctx, name, codes):
+    return periods(ctx, name, codes)
+
+
+def replica_periods(ctx, name, fines, band):
+    return periods(ctx, name, fines, replica=True, band=band)
+
+
+def split(ctx, name, codes, replica=False, band=None):
+    """The same as periods, with the codes shared over the bench's workers."""
+    parts = [codes[i::max(1, ctx.workers)] for i in range(max(1, ctx.workers))]
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(parts)) as pool:
+        futures = [pool.submit(periods, ctx, f"{name}_{i}", part, replica, band) for i, part in enumerate(parts) if part]
+        results = [future.result() for future in futures]
+    out = np.empty(len(codes))
+    for i, result in enumerate(results):
+        out[i::len(parts)] = result
+    return out
