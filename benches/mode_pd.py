@@ -3,20 +3,27 @@ import concurrent.futures
 import numpy as np
 
 import measure
+import mismatch
 import spice
 
 CYCLE = 500e-12
-CLOCK_START = 300e-12
+CLOCK_START = 150e-12
 SOURCE_EDGE = 20e-12
 REF_IN_EDGE = 50e-12
 REF_IN_OHMS = 100.0
 SPAN = 40e-12
 POINTS = 16
-ROUNDS = 3
+RESOLUTION = 0.05e-12
 REF_PERIOD = 4e-9
 POWER_CYCLES = 4
 RESOLVE_SKEWS = (-0.1e-12, -0.01e-12, 0.01e-12, 0.1e-12)
 RESOLVE_CYCLE = 1e-9
+
+SEEDS = range(1, 21)
+DEVICES = ("n.xbbpd.", "n.xrefrx.")
+MISMATCH_CYCLE = 300e-12
+NORMAL_SPREAD = 1.5e-12
+CAL_SPREAD = 0.75e-12
 
 MODES = {
     # mode: (cal_mode, clock pin, data pin)
@@ -30,7 +37,7 @@ vblk vblk 0 {vdd}
 vrx vrx 0 {vdd}
 vdrv vdrv 0 {vdd}
 vcal cal_mode 0 {cal}
-vclear clear 0 pwl(0 {vdd} 150p {vdd} 170p 0)
+vclear clear 0 pwl(0 {vdd} 50p {vdd} 70p 0)
 
 rin ref_src ref_in {ohms*rscale}
 cin ref_in 0 {0.5f*cscale}
@@ -127,28 +134,47 @@ def flip(skews, decisions):
     return skews[index], skews[index + 1]
 
 
-def bisect(decide, low, high, points=POINTS, rounds=ROUNDS):
-    """Narrow [low, high] around the skew at which decide() turns from early to late.
+def bisect(decide, low, high, resolution=RESOLUTION, first=POINTS, points=POINTS, reach=0.0):
+    """Narrow [low, high] to a bracket no wider than resolution around the skew at which decide()
+    turns from early to late.
 
-    decide(skews) returns one decision for each skew. The first round includes both ends, so a span
-    that misses the offset fails, and each later round spreads its points inside the last bracket.
+    decide(skews) returns one decision for each skew. The first round spreads first points from low
+    to high. While every decision is early (or late) the next round looks beyond them, no further
+    than reach outside [low, high], so with no reach a span that misses the offset fails. Each later
+    round spreads up to points skews inside the bracket, and only as many as the resolution needs.
     Points are asked for out of order, so that a detector with memory shows up as a decision that
     is not monotone in skew. Returns the final bracket and every (skew, decision) tried.
     """
     if not low < high:
         raise ValueError("low must be below high")
+    if first < 2 or points < 1 or resolution <= 0:
+        raise ValueError("a round needs two points, later rounds one, and the resolution must be positive")
     tried = []
-    skews = list(np.linspace(low, high, points))
-    for _ in range(rounds):
-        order = interleave(len(skews))
-        asked = [skews[i] for i in order]
+
+    def ask(skews):
+        asked = [skews[i] for i in interleave(len(skews))]
         decisions = list(decide(asked))
         if len(decisions) != len(asked):
             raise measure.MeasureError("decide returned the wrong number of decisions")
-        tried += list(zip(asked, decisions))
-        low, high = flip([s for s, _ in tried], [d for _, d in tried])
-        skews = list(np.linspace(low, high, points + 2)[1:-1])
-    return (low, high), tried
+        tried.extend(zip(asked, decisions))
+
+    ask(list(np.linspace(low, high, first)))
+    span = high - low
+    while {d for _, d in tried} in ({0}, {1}):
+        early = tried[0][1] == 1
+        edge = max(s for s, _ in tried) if early else min(s for s, _ in tried)
+        beyond = edge + span if early else edge - span
+        if beyond > high + reach * (1 + 1e-9) or beyond < low - reach * (1 + 1e-9):
+            raise measure.MeasureError("the span does not bracket the offset")
+        ask(list(np.linspace(edge, beyond, first)[1:]))
+        span *= 2
+
+    bracket = flip([s for s, _ in tried], [d for _, d in tried])
+    while bracket[1] - bracket[0] > resolution * (1 + 1e-9):
+        count = min(points, int(np.ceil((bracket[1] - bracket[0]) / resolution * (1 - 1e-9))) - 1)
+        ask(list(np.linspace(*bracket, count + 2)[1:-1]))
+        bracket = flip([s for s, _ in tried], [d for _, d in tried])
+    return bracket, tried
 
 
 def interleave(count):
@@ -157,31 +183,37 @@ def interleave(count):
 
 
 class Detector:
-    """Runs of the detector in one mode: a train of decisions, one per cycle."""
+    """Runs of the detector in one mode: a train of decisions, one per cycle, with the given
+    threshold offsets (if any) set on its transistors."""
 
-    def __init__(self, ctx, mode, extra=""):
-        self.ctx, self.mode, self.extra = ctx, mode, extra
+    def __init__(self, ctx, mode, shifts=(), cycle=CYCLE, label=None):
+        self.ctx, self.mode, self.shifts, self.cycle = ctx, mode, list(shifts), cycle
+        self.label = label or mode
         self.runs = 0
 
-    def train(self, skews, cycle=CYCLE, tag="train"):
+    def train(self, skews, cycle=None, tag="train"):
         vdd = self.ctx.vdd
+        cycle = cycle or self.cycle
         clocks = [CLOCK_START + k * cycle for k in range(len(skews) + 1)]
         # the first cycle is a spare so that every counted decision follows a real one
         data = [clocks[0] - 30e-12] + [c + s for c, s in zip(clocks[1:], skews)]
-        stop = clocks[-1] + cycle
+        stop = clocks[-1] + 0.85 * cycle
         _, clock_pin, data_pin = MODES[self.mode]
         body = "\n".join([
             stimulus(self.mode, clocks, data, cycle / 2, vdd),
-            LOADS, self.extra,
+            LOADS,
             ".options method=trap",
             ".control",
+            mismatch.control(self.shifts) if self.shifts else "",
             f"tran 0.5p {stop:.6e} 0 1p",
             f"wrdata wave.txt v({clock_pin}) v({data_pin}) v(early) v(early_b) v(xbbpd.sa_p) v(xbbpd.sa_n)",
             ".endc",
         ])
-        name = f"{self.mode}_{tag}_{self.runs}"
+        name = f"{self.label}_{tag}_{self.runs}"
         self.runs += 1
-        spice.run(self.ctx, name, body)
+        log = spice.run(self.ctx, name, body)
+        if self.shifts:
+            mismatch.check(log, self.shifts, name)
         t, (clock, data_wave, early, early_b, sa_p, sa_n) = spice.read_wrdata(self.ctx.dir / name / "wave.txt", 6)
         level = vdd / 2
         clock_edges = measure.crossings(t, clock, level, "rise")
@@ -199,8 +231,9 @@ class Detector:
             })
         return results
 
-    def offset(self, span=SPAN):
-        """Offset by bisection: the pin skew (data minus clock) at which early turns to late."""
+    def offset(self, low=-SPAN, high=SPAN, **search):
+        """Offset by bisection: the pin skew (data minus clock) at which early turns to late, and the
+        bracket in source skew."""
         pin_skews = {}
 
         def decide(skews):
@@ -209,7 +242,7 @@ class Detector:
                 pin_skews[skew] = result["skew"]
             return [result["early"] for result in results]
 
-        (low, high), _ = bisect(decide, -span, span)
+        (low, high), _ = bisect(decide, low, high, **search)
         return 0.5 * (pin_skews[low] + pin_skews[high]), low, high
 
 
@@ -270,21 +303,78 @@ def power_run(ctx):
             "refrx_power_mw": rx_power * 1e3, "pd_power_mw": (power + rx_power) * 1e3}
 
 
-def mode_figures(ctx, mode):
-    detector = Detector(ctx, mode)
-    offset, low, high = detector.offset()
-    centre = 0.5 * (low + high)
-    results = detector.train([centre + s for s in RESOLVE_SKEWS], cycle=RESOLVE_CYCLE, tag="resolve")
-    return {f"offset_{mode}_ps": offset * 1e12, f"resolve_{mode}_ps": max(r["resolve"] for r in results) * 1e12}
+def resolve_figure(ctx, mode, centre):
+    results = Detector(ctx, mode).train([centre + s for s in RESOLVE_SKEWS], cycle=RESOLVE_CYCLE, tag="resolve")
+    return max(r["resolve"] for r in results)
+
+
+def seed_offsets(ctx, devices, seed, centres):
+    """Offsets of both modes with one seed's threshold offsets. The calibration search starts where
+    the normal one ended, shifted as far from the nominal centre, because both modes share the
+    strongarm and most of the offset with it."""
+    shifts = mismatch.offsets(devices, seed)
+    found = {}
+    normal = Detector(ctx, "normal", shifts, MISMATCH_CYCLE, f"seed{seed}_normal")
+    guess = centres["normal"]
+    found["normal"], low, high = normal.offset(guess - NORMAL_SPREAD, guess + NORMAL_SPREAD, first=4, points=4,
+                                               reach=SPAN)
+    cal = Detector(ctx, "cal", shifts, MISMATCH_CYCLE, f"seed{seed}_cal")
+    guess = centres["cal"] + 0.5 * (low + high) - centres["normal"]
+    found["cal"], _, _ = cal.offset(guess - CAL_SPREAD, guess + CAL_SPREAD, first=3, points=4, reach=SPAN)
+    return found
+
+
+def spread(offsets):
+    """|mean| + 3 sigma of the offsets over the seeds, with the sample standard deviation."""
+    values = np.asarray(offsets, dtype=float)
+    if values.ndim != 1 or values.size < 2 or not np.all(np.isfinite(values)):
+        raise measure.MeasureError("the spread needs two offsets or more, all of them numbers")
+    return abs(values.mean()) + 3 * values.std(ddof=1)
+
+
+def worse_mode(spreads):
+    """(mode, spread) of the mode with the larger spread."""
+    if set(spreads) != set(MODES):
+        raise measure.MeasureError(f"spreads for {sorted(spreads)}, expected {sorted(MODES)}")
+    worst = measure.worst(list(spreads.values()), "max")
+    return next((mode, value) for mode, value in spreads.items() if value == worst)
 
 
 def run(ctx):
-    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, ctx.workers)) as pool:
-        jobs = [pool.submit(power_run, ctx)] + [pool.submit(mode_figures, ctx, mode) for mode in MODES]
-        figures = {}
-        for job in jobs:
-            figures.update(job.result())
-    figures["resolve_ps"] = max(figures.pop(f"resolve_{mode}_ps") for mode in MODES)
-    for name in ("offset_normal_ps", "offset_cal_ps", "pd_delay_ps", "resolve_ps", "refrx_delay_ps",
-                 "refrx_power_mw", "pd_power_mw"):
+    listing = "\n".join([stimulus("normal", [CLOCK_START], [CLOCK_START], CYCLE / 2, ctx.vdd), LOADS,
+                         ".control", "listing runnable", "tran 1p 10p", ".endc"])
+    devices = mismatch.devices(spice.run(ctx, "listing", listing), DEVICES)
+
+    pool = concurrent.futures.ThreadPoolExecutor(max_workers=max(1, ctx.workers))
+    try:
+        nominal = {mode: pool.submit(Detector(ctx, mode).offset) for mode in MODES}
+        power = pool.submit(power_run, ctx)
+        centres, figures = {}, {}
+        for mode, job in nominal.items():
+            offset, low, high = job.result()
+            figures[f"offset_{mode}_ps"] = offset * 1e12
+            centres[mode] = 0.5 * (low + high)
+        resolve = [pool.submit(resolve_figure, ctx, mode, centres[mode]) for mode in MODES]
+        seeds = [pool.submit(seed_offsets, ctx, devices, seed, centres) for seed in SEEDS]
+        figures.update(power.result())
+        figures["resolve_ps"] = max(job.result() for job in resolve) * 1e12
+        found = [job.result() for job in seeds]
+    except BaseException:
+        pool.shutdown(wait=True, cancel_futures=True)
+        raise
+    pool.shutdown()
+
+    spreads = {}
+    for mode in MODES:
+        offsets = np.array([seed[mode] for seed in found])
+        spreads[mode] = spread(offsets)
+        figures[f"offset_{mode}_mm_ps"] = spreads[mode] * 1e12
+        figures[f"offset_{mode}_mm_mean_ps"] = offsets.mean() * 1e12
+        figures[f"offset_{mode}_mm_sigma_ps"] = offsets.std(ddof=1) * 1e12
+    figures["offset_ps"] = worse_mode(spreads)[1] * 1e12
+    figures["mm_transistors"] = len(devices)
+    for name in ("offset_ps", "offset_normal_mm_ps", "offset_cal_mm_ps", "offset_normal_mm_mean_ps",
+                 "offset_normal_mm_sigma_ps", "offset_cal_mm_mean_ps", "offset_cal_mm_sigma_ps", "offset_normal_ps",
+                 "offset_cal_ps", "pd_delay_ps", "resolve_ps", "refrx_delay_ps", "refrx_power_mw", "pd_power_mw",
+                 "mm_transistors"):
         print(f"{name} = {figures[name]:.4g}")

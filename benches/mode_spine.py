@@ -1,9 +1,9 @@
-import re
-
 import numpy as np
 
 import measure
+import mismatch
 import spice
+from mismatch import offsets
 
 PERIOD = 250e-12
 STEP = 1e-12
@@ -14,7 +14,6 @@ TOGGLE_CYCLES = 6
 TOGGLES = 16
 SETTLE_CYCLES = 3.5
 SEEDS = range(1, 11)
-SIGMA_MIN_DEVICE = 0.015
 
 
 def leaf_duty(t, leaves, level, start, end):
@@ -102,36 +101,7 @@ def gate_pulses(t, v, level, toggles, period, settle):
 
 def spine_devices(log):
     """(name, nfin, l) of every transistor inside the spine instance, from a runnable listing."""
-    devices = []
-    for line in log.splitlines():
-        words = line.split()
-        if not words or not words[0].startswith("n.xdut."):
-            continue
-        if not any(re.fullmatch(r"[np]mos_\w+", word) for word in words):
-            raise spice.SimError(f"unexpected device line: {line.strip()[:120]}")
-        text = " ".join(words)
-        nfin = re.search(r"\bnfin\s*=\s*(\S+)", text)
-        length = re.search(r"\bl\s*=\s*(\S+)", text)
-        if not nfin or not length:
-            raise spice.SimError(f"{words[0]} has no nfin or no l")
-        devices.append((words[0], spice_number(nfin[1]), spice_number(length[1])))
-    if not devices:
-        raise spice.SimError("the listing holds no spine transistor")
-    return sorted(devices)
-
-
-def spice_number(text):
-    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?", text.lower())
-    if not match:
-        raise spice.SimError(f"not a number: {text}")
-    return float(match[1]) * scale.get(match[2], 1.0)
-
-
-def offsets(devices, seed):
-    rng = np.random.default_rng(seed)
-    return [(name, SIGMA_MIN_DEVICE / np.sqrt(nfin * length / 20e-9) * rng.standard_normal())
-            for name, nfin, length in devices]
+    return mismatch.devices(log, ("n.xdut.",))
 
 
 def testbench(ctx, out_en, stop, control="", listing=False):
@@ -229,23 +199,13 @@ def run(ctx):
     devices = spine_devices(logs[0])
     print(f"spine_transistors = {len(devices)}")
     # offsets go on the spine's own transistors only, by alter because the netlist is read
-    # unchanged; two of them are read back
-    jobs = []
-    for seed in SEEDS:
-        shifts = offsets(devices, seed)
-        lines = [f"alter @{name}[delvtrand] = {shift:.6e}" for name, shift in shifts]
-        lines += [f"let delvt_first = @{shifts[0][0]}[delvtrand]", f"let delvt_last = @{shifts[-1][0]}[delvtrand]",
-                  "print delvt_first", "print delvt_last"]
-        jobs.append(open_run(ctx, f"seed{seed}", "\n".join(lines)))
+    # unchanged, and every one is read back
+    jobs = [open_run(ctx, f"seed{seed}", mismatch.control(offsets(devices, seed))) for seed in SEEDS]
     logs = spice.run_many(ctx, jobs)
 
     lows, highs, skews = [], [], []
     for seed, log in zip(SEEDS, logs):
-        shifts = offsets(devices, seed)
-        back = spice.measures(log, ["delvt_first", "delvt_last"])
-        for (name, shift), read in zip((shifts[0], shifts[-1]), back.values()):
-            if not np.isclose(read, shift, rtol=1e-4, atol=1e-9):
-                raise spice.SimError(f"seed {seed}: {name} reads back delvtrand {read}, not {shift}")
+        mismatch.check(log, offsets(devices, seed), f"seed {seed}")
         t, clk, leaves, current, start, stop = read_open(ctx, f"seed{seed}")
         low, high = duty_range(leaf_duty(t, leaves, level, start, stop))
         lows.append(low)

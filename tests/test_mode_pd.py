@@ -27,8 +27,33 @@ def threshold_detector(offset, calls=None):
 def test_bisect_finds_known_offset(offset):
     (low, high), tried = mode_pd.bisect(threshold_detector(offset), -40e-12, 40e-12)
     assert low < offset <= high
-    assert high - low < 0.03e-12
-    assert len(tried) == mode_pd.POINTS * mode_pd.ROUNDS
+    assert high - low <= 0.05e-12 * (1 + 1e-9)
+    # 16 points over the span, 16 inside the bracket, then the 6 that reach 0.05 ps
+    assert len(tried) == 38
+
+
+def test_bisect_last_round_asks_only_what_the_resolution_needs():
+    calls = []
+    (low, high), _ = mode_pd.bisect(threshold_detector(0.33e-12, calls), -1.5e-12, 1.5e-12, first=4, points=4)
+    assert [len(call) for call in calls] == [4, 4, 3]
+    assert high - low == pytest.approx(0.05e-12)
+    assert low < 0.33e-12 <= high
+
+
+@pytest.mark.parametrize("offset", [3.1e-12, -7.9e-12])
+def test_bisect_reaches_beyond_the_first_span(offset):
+    calls = []
+    (low, high), _ = mode_pd.bisect(threshold_detector(offset, calls), -1.5e-12, 1.5e-12, first=4, points=4,
+                                    reach=40e-12)
+    assert low < offset <= high
+    assert high - low <= 0.05e-12 * (1 + 1e-9)
+    outside = [s for s in calls[1] if abs(s) > 1.5e-12]
+    assert outside and all(np.sign(s) == np.sign(offset) for s in outside)
+
+
+def test_bisect_stops_at_its_reach():
+    with pytest.raises(measure.MeasureError):
+        mode_pd.bisect(threshold_detector(45e-12), -1.5e-12, 1.5e-12, first=4, points=4, reach=40e-12)
 
 
 def test_bisect_sign_is_data_minus_clock():
@@ -63,7 +88,7 @@ def test_bisect_fails_on_hysteresis():
         return out
 
     with pytest.raises(measure.MeasureError):
-        mode_pd.bisect(decide, -4e-12, 4e-12, points=16, rounds=2)
+        mode_pd.bisect(decide, -4e-12, 4e-12, first=16, points=16)
 
 
 def test_bisect_fails_on_short_answer():
@@ -180,3 +205,37 @@ def test_pulses_inverted_and_overlapping():
     assert text.startswith("pwl(0.000000e+00 0.7 ")
     with pytest.raises(ValueError):
         mode_pd.pulses([100e-12, 140e-12], 50e-12, 20e-12, VDD)
+
+
+# mismatch statistic
+
+def test_spread_known_answer():
+    # mean 1 ps, sample sigma 2 ps
+    offsets = np.array([-1.0, 3.0, -1.0, 3.0]) * 1e-12
+    offsets *= 2 / np.sqrt(16 / 3)
+    offsets += 1e-12 - offsets.mean()
+    assert mode_pd.spread(offsets) == pytest.approx(7e-12, rel=1e-9)
+
+
+def test_spread_takes_the_size_of_the_mean_both_ways():
+    offsets = np.array([0.2, 0.5, 0.9, 1.4]) * 1e-12
+    assert mode_pd.spread(offsets) == pytest.approx(mode_pd.spread(-offsets))
+    assert mode_pd.spread(offsets) == pytest.approx(0.75e-12 + 3 * np.std(offsets, ddof=1))
+
+
+@pytest.mark.parametrize("offsets", [[], [1e-12], [1e-12, np.nan, 2e-12], [[1e-12, 2e-12]]])
+def test_spread_fails_on_missing_or_garbled_offsets(offsets):
+    with pytest.raises(measure.MeasureError):
+        mode_pd.spread(offsets)
+
+
+def test_worse_mode_either_order():
+    assert mode_pd.worse_mode({"normal": 2.1e-12, "cal": 1.3e-12}) == ("normal", 2.1e-12)
+    assert mode_pd.worse_mode({"normal": 1.3e-12, "cal": 2.1e-12}) == ("cal", 2.1e-12)
+
+
+@pytest.mark.parametrize("spreads", [{"normal": 1e-12}, {"normal": 1e-12, "cal": float("nan")},
+                                     {"normal": 1e-12, "cal": 2e-12, "extra": 3e-12}])
+def test_worse_mode_fails_on_missing_or_garbled_mode(spreads):
+    with pytest.raises(measure.MeasureError):
+        mode_pd.worse_mode(spreads)
