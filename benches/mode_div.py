@@ -135,7 +135,9 @@ def sweep_limit(frequencies, counts, swings, ratio, full_swing):
 
 
 def clock_pwl(periods, level, start, vdd):
-    """Clock source with a rise at start + the sum of the first k periods; steady at level before start."""
+    """Clock source that rises at start plus the sum of the first k periods, steady low before start.
+
+    A clock held high instead falls at start and rises half a period later."""
     low = level != "high"
     points = [(0.0, 0.0 if low else vdd)]
     time = start
@@ -179,7 +181,8 @@ def bench(ctx, ratio, clock, release, stop, step, with_replica=False, power=Fals
              "crst div_rst 0 {0.5f*cscale*wscale}"]
     for bit in range(5):
         level = 0.0 if (ratio >> bit) & 1 else vdd
-        lines += [f"vsel{bit} sel_in{bit} 0 {level}", inverter(f"sel{bit}", f"n_sel{bit}", f"sel_in{bit}", "vdd_src", 1, 1),
+        lines += [f"vsel{bit} sel_in{bit} 0 {level}",
+                  inverter(f"sel{bit}", f"n_sel{bit}", f"sel_in{bit}", "vdd_src", 1, 1),
                   f"csel{bit} n_sel{bit} 0 {{0.5f*cscale*wscale}}"]
     lines += ["xdut dco_pin n_sel0 n_sel1 n_sel2 n_sel3 n_sel4 div_rst fb vdd_dut 0 mmd", fb_load("fbload", "fb")]
     vectors = "v(dco_clk) v(fb) v(div_rst)"
@@ -189,8 +192,9 @@ def bench(ctx, ratio, clock, release, stop, step, with_replica=False, power=Fals
         lines += [f"vrep vdd_rep 0 {vdd}", clock_chain("rep", "clk_in", "rep_clk"),
                   "xrep rep_clk div_rst rep_div vdd_rep 0 div16", fb_load("repload", "rep_div")]
         vectors += " v(rep_clk) v(rep_div)"
-    lines += [".options method=trap rshunt=1e10", ".control", "listing runnable" if listing else "", f"tran {step:.3g} {stop:.6e} 0 {step:.3g}",
-              f"wrdata waves.txt {vectors}", ".endc"]
+    # the shunt lets the operating point converge at -40 C, where dynamic nodes float on off devices
+    lines += [".options method=trap rshunt=1e10", ".control", "listing runnable" if listing else "",
+              f"tran {step:.3g} {stop:.6e} 0 {step:.3g}", f"wrdata waves.txt {vectors}", ".endc"]
     return "\n".join(lines)
 
 

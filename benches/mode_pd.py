@@ -6,7 +6,9 @@ import measure
 import mismatch
 import spice
 
-CYCLE = 500e-12
+# against a 500 ps cycle, the shorter reset moves the offset by 0.04 ps at tt and 0.09 ps at ss,
+# which the 40 searches of the mismatch run accept for their run time
+CYCLE = 300e-12
 CLOCK_START = 150e-12
 SOURCE_EDGE = 20e-12
 REF_IN_EDGE = 50e-12
@@ -20,10 +22,8 @@ RESOLVE_SKEWS = (-0.1e-12, -0.01e-12, 0.01e-12, 0.1e-12)
 RESOLVE_CYCLE = 1e-9
 
 SEEDS = range(1, 21)
-DEVICES = ("n.xbbpd.", "n.xrefrx.")
-MISMATCH_CYCLE = 300e-12
-NORMAL_SPREAD = 1.5e-12
-CAL_SPREAD = 0.75e-12
+MISMATCHED = ("n.xbbpd.", "n.xrefrx.")
+SEED_SPREAD = 1.5e-12
 
 MODES = {
     # mode: (cal_mode, clock pin, data pin)
@@ -138,10 +138,10 @@ def bisect(decide, low, high, resolution=RESOLUTION, first=POINTS, points=POINTS
     """Narrow [low, high] to a bracket no wider than resolution around the skew at which decide()
     turns from early to late.
 
-    decide(skews) returns one decision for each skew. The first round spreads first points from low
-    to high. While every decision is early (or late) the next round looks beyond them, no further
-    than reach outside [low, high], so with no reach a span that misses the offset fails. Each later
-    round spreads up to points skews inside the bracket, and only as many as the resolution needs.
+    decide(skews) returns one decision for each skew. The first round asks for first skews evenly
+    from low to high. While every decision is early (or late), the next round looks beyond them, at
+    most reach outside [low, high], so with no reach a span that misses the offset fails. Each later
+    round asks for up to points skews inside the bracket, and no more than the resolution needs.
     Points are asked for out of order, so that a detector with memory shows up as a decision that
     is not monotone in skew. Returns the final bracket and every (skew, decision) tried.
     """
@@ -308,20 +308,11 @@ def resolve_figure(ctx, mode, centre):
     return max(r["resolve"] for r in results)
 
 
-def seed_offsets(ctx, devices, seed, centres):
-    """Offsets of both modes with one seed's threshold offsets. The calibration search starts where
-    the normal one ended, shifted as far from the nominal centre, because both modes share the
-    strongarm and most of the offset with it."""
-    shifts = mismatch.offsets(devices, seed)
-    found = {}
-    normal = Detector(ctx, "normal", shifts, MISMATCH_CYCLE, f"seed{seed}_normal")
-    guess = centres["normal"]
-    found["normal"], low, high = normal.offset(guess - NORMAL_SPREAD, guess + NORMAL_SPREAD, first=4, points=4,
-                                               reach=SPAN)
-    cal = Detector(ctx, "cal", shifts, MISMATCH_CYCLE, f"seed{seed}_cal")
-    guess = centres["cal"] + 0.5 * (low + high) - centres["normal"]
-    found["cal"], _, _ = cal.offset(guess - CAL_SPREAD, guess + CAL_SPREAD, first=3, points=4, reach=SPAN)
-    return found
+def seed_offset(ctx, devices, seed, mode, centre):
+    """Offset in one mode with one seed's threshold offsets, searched from the nominal centre."""
+    detector = Detector(ctx, mode, mismatch.offsets(devices, seed), label=f"seed{seed}_{mode}")
+    offset, _, _ = detector.offset(centre - SEED_SPREAD, centre + SEED_SPREAD, first=4, points=4, reach=SPAN)
+    return offset
 
 
 def spread(offsets):
@@ -343,7 +334,7 @@ def worse_mode(spreads):
 def run(ctx):
     listing = "\n".join([stimulus("normal", [CLOCK_START], [CLOCK_START], CYCLE / 2, ctx.vdd), LOADS,
                          ".control", "listing runnable", "tran 1p 10p", ".endc"])
-    devices = mismatch.devices(spice.run(ctx, "listing", listing), DEVICES)
+    devices = mismatch.devices(spice.run(ctx, "listing", listing), MISMATCHED)
 
     pool = concurrent.futures.ThreadPoolExecutor(max_workers=max(1, ctx.workers))
     try:
@@ -355,10 +346,11 @@ def run(ctx):
             figures[f"offset_{mode}_ps"] = offset * 1e12
             centres[mode] = 0.5 * (low + high)
         resolve = [pool.submit(resolve_figure, ctx, mode, centres[mode]) for mode in MODES]
-        seeds = [pool.submit(seed_offsets, ctx, devices, seed, centres) for seed in SEEDS]
+        seeds = {mode: [pool.submit(seed_offset, ctx, devices, seed, mode, centres[mode]) for seed in SEEDS]
+                 for mode in MODES}
         figures.update(power.result())
         figures["resolve_ps"] = max(job.result() for job in resolve) * 1e12
-        found = [job.result() for job in seeds]
+        found = {mode: np.array([job.result() for job in jobs]) for mode, jobs in seeds.items()}
     except BaseException:
         pool.shutdown(wait=True, cancel_futures=True)
         raise
@@ -366,7 +358,7 @@ def run(ctx):
 
     spreads = {}
     for mode in MODES:
-        offsets = np.array([seed[mode] for seed in found])
+        offsets = found[mode]
         spreads[mode] = spread(offsets)
         figures[f"offset_{mode}_mm_ps"] = spreads[mode] * 1e12
         figures[f"offset_{mode}_mm_mean_ps"] = offsets.mean() * 1e12

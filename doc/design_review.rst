@@ -94,3 +94,64 @@ the test or run that covers the finding. Where that part is not built yet, it na
      - None in the plan. Bandwidth is not a row. The model computes the linearised bandwidth and the
        step response, and the datasheet states both beside the nominal 4 MHz.
      - Model and noise reports (pending).
+
+Second review
+-------------
+
+A second reading of the plan and the specification found the cases below. Nothing was simulated in
+that reading. Each was taken with the first closed loop.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
+     - Acquisition reads a fast oscillator as slow once ``fb`` has fallen again. At N = 8 with a trial
+       at 460 ps, the eighth ``fb`` edge comes at 29.44 ns and ``fb`` has fallen by the eighth
+       reference edge (32 ns), so sampling its level reads late. The binary count can also change as
+       it is sampled.
+     - serious
+     - A counter clocked by ``fb`` sets a flag on the eighth edge and holds it until the next trial.
+       The flag is sampled through a two-flop synchroniser at the eighth reference edge and alone
+       decides fast or slow.
+     - Logic bench: acquisition with the target at both edges of every band, at N = 8, 12 and 16.
+       The model samples the level of ``fb`` at the reference edge, as the detector does.
+   * - S2
+     - Skew between code bits gives wrong periods that the switching bench cannot see. If the coarse
+       bit of a crossing arrives before the fine bits, one round runs at (c+1, 31), 232 ps at tt.
+       Within a band, 15 to 16 can pass through 31.
+     - serious
+     - Open. The code is not yet latched inside ``dco`` by a strobe synchronised to ``dco_clk``, and
+       the switching sweep does not yet skew the bits.
+     - ``signoff/pending``: ``dco_code_strobe`` and the switching rows.
+   * - S3
+     - An 18 ps coarse step needs multiplexed gates faster than the kit's inverter. At 8 ps a transit
+       Tc is 32 ps, Tf must be 1.71 ps at ss, and the calibrated crossing reaches 5.3 ps.
+     - serious
+     - Open. The coarse step is measured by the ``dco`` bench (``coarse_step_ps``) at every corner.
+       The crossing rows decide whether a half-step cell is needed.
+     - Bench ``dco``: ``coarse_step_ps`` and the crossing rows (pending until the calibration trials
+       run).
+   * - S4
+     - The tracking gain cannot give the nominal 4 MHz bandwidth. At N = 16 and Kp = 1 one decision
+       moves the phase 13 ps, and a linear gain of 0.1 a cycle would need about 104 ps rms at the
+       detector.
+     - moderate
+     - Open. The gains are kept for settling. The model reports the linearised bandwidth (57.6 MHz
+       with the plan's parameters, where the limit cycle sets the detector gain). A fractional Kp is
+       left for later work.
+     - Model reports. ``signoff/pending``: ``tracking_bandwidth``.
+   * - S5
+     - Dividers and oscillators released together can lose the first clock edge. At ff the first DCO
+       edge comes within about 70 ps of its enable, so a late ``div_rst`` makes ``fb`` a whole period
+       late, and calibration fails on a good circuit.
+     - serious
+     - The logic releases both dividers one reference cycle before the oscillators, in calibration
+       trials, acquisition trials and the preset start.
+     - Logic bench (trial sequence). The ``dco`` bench's transistor trials and the loop bench's runs
+       release ``div_rst`` before the oscillators.
