@@ -18,6 +18,11 @@ TABLE_BANDS = (0, 4, 8, 12, 16, 20, 24, 28, 31)
 WEIGHT_BAND = 24
 # clock-to-output of the logic's flip-flops, from the plan until the flow's timing report is read here
 LOGIC_DELAY_PS = 60
+# the dividers count right up to at least 20 GHz at every corner (bench div sweeps to 20 GHz), far
+# above the DCO's top, so the model's counting limit is set there rather than swept again here
+DIVIDER_FMAX_GHZ = 20.0
+# fb stays high for four dco_clk periods at N = 8..15 (eight at N = 16); relock runs cover every N
+DIVIDER_HIGH_CYCLES = 4
 
 
 class ModelError(RuntimeError):
@@ -98,7 +103,7 @@ def run(ctx):
                "replica_start_ps": start * 1e12}
     for divider_name in ("mmd", "div16"):
         values |= {f"{divider_name}_delay_ps": divider * 1e12, f"{divider_name}_start_extra": 0,
-                   f"{divider_name}_high_cycles": 8, f"{divider_name}_fmax_ghz": float(1e-9 / tops[31] * 1.25)}
+                   f"{divider_name}_high_cycles": DIVIDER_HIGH_CYCLES, f"{divider_name}_fmax_ghz": DIVIDER_FMAX_GHZ}
     values |= {"pd_delay_ps": float(detector["pd_delay_ps"]), "pd_offset_normal_ps": normal[0] * 1e12,
                "pd_offset_cal_ps": cal[0] * 1e12, "pd_noise_ps": 0.0, "logic_delay_ps": float(LOGIC_DELAY_PS), "seed": 1}
     path = ctx.dir / "model_params.txt"

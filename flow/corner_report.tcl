@@ -1,13 +1,11 @@
-# worst setup and hold slack for each corner, on the extracted parasitics of the final step
-set filename $::env(REPORTS_DIR)/6_corner_slack.rpt
-set out [open $filename w]
+# worst setup and hold slack at each corner, on the extracted parasitics of the final step
+set out [open $::env(REPORTS_DIR)/6_corner_slack.rpt w]
 puts $out "time unit [sta::unit_scale_abbreviation time][sta::unit_suffix time]"
-close $out
-
 foreach corner $::env(CORNERS) {
-  set out [open $filename a]
+  set scene [sta::find_scene $corner]
   puts $out "Corner: $corner"
-  close $out
-  report_worst_slack -max -corner $corner -digits 2 >> $filename
-  report_worst_slack -min -corner $corner -digits 2 >> $filename
+  foreach {check min_max} {setup max hold min} {
+    puts $out "worst $check slack [sta::format_time [sta::worst_slack_scene $scene $min_max] 2]"
+  }
 }
+close $out
