@@ -1,3 +1,4 @@
+import concurrent.futures
 import re
 from pathlib import Path
 
@@ -5,7 +6,7 @@ import numpy as np
 
 import measure
 import spice
-from dcorun import loads
+from dcorun import loads, replica_periods, split
 from drive import COARSE, FINE, bits, driver, level_points
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -166,3 +167,34 @@ def calibrate(ctx, band, main_top, main_next, replica):
     if y is None or y + STEP_MARGIN > 31:
         return x, None, None, record
     return x, y, y + STEP_MARGIN, record
+
+
+def crossing_figures(ctx, band_tops):
+    """Calibrate on transistors, then simulate T(c + 1, Step) at every crossing. band_tops: T(c, 31), c = 0..31.
+    Prints the trial record and the crossing figures; a failed calibration is printed and fails the rows."""
+    band = replica_band()
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        main_next = pool.submit(split, ctx, "main_next", [(band + 1, f) for f in range(32)])
+        replica = pool.submit(replica_periods, ctx, "replica_table", list(range(32)), band + 1)
+        main_next, replica = main_next.result(), replica.result()
+    delta = replica - main_next
+    print(f"replica_band = {band}")
+    print(f"replica_delta_ps = {delta[0] * 1e12:.3f}")
+    print("replica_delta_f0_f15_f31_ps = " + " ".join(f"{delta[f] * 1e12:.3f}" for f in (0, 15, 31)))
+
+    x, y, step, record = calibrate(ctx, band, band_tops[band], main_next, replica)
+    for passed, code, leads, fb_after, rep_after in record:
+        print(f"trial pass {passed} code {code:2d}: replica {'leads' if leads else 'lags'}, "
+              f"fb {fb_after * 1e9:.3f} ns, rep_div {rep_after * 1e9:.3f} ns after release")
+    print(f"calibration_trials = {len(record)}")
+    if step is None:
+        print(f"calibration_failed = 1\ncal_x = {x if x is not None else 'none'}")
+        return None
+    print(f"calibration_failed = 0\ncal_x = {x}\ncal_y = {y}\ncal_step = {step}")
+
+    at_step = split(ctx, "at_step", [(c, step) for c in range(1, 32)])
+    decrease = crossings(band_tops, np.concatenate(([np.nan], at_step)))
+    print("crossings_ps = " + " ".join(f"{value * 1e12:.2f}" for value in decrease))
+    print(f"crossing_max_ps = {np.max(decrease) * 1e12:.3f}")
+    print(f"crossing_min_ps = {np.min(decrease) * 1e12:.3f}")
+    return decrease
