@@ -4,6 +4,7 @@ RTL := $(wildcard rtl/*.sv)
 COSIM := $(BUILD)/cosim
 
 include model/model.mk
+include flow/flow.mk
 
 .PHONY: all cosim lint test unit signoff clean
 

@@ -12,7 +12,7 @@ CORNERS = ("slow", "fast")
 DESIGN = "asap7/adpll_logic/base"
 TIME_UNITS = {"fs": 1e-6, "ps": 1e-3, "ns": 1.0}
 
-# the flow's power report names only its own corners, so the fast one (0.77 V) stands in for typical
+# the flow reports power at its own corners only, and the fast one (0.77 V) gives the higher figure
 POWER_CORNER = "fast"
 
 
@@ -69,11 +69,12 @@ def worst(slack, check):
 
 def route_violations(drc_text, metrics):
     """Violations in the router's DRC report, which must agree with the count in its metrics."""
-    count = len(re.findall(r"(?m)^\s*violation type:", drc_text))
-    stray = [line for line in drc_text.splitlines()
-             if line.strip() and not re.match(r"\s*(violation type:|srcs:|bbox\s*=|congestion information)", line)]
-    if stray:
-        raise FlowError(f"unparsed line in the route DRC report: {stray[0]!r}")
+    count = 0
+    for line in drc_text.splitlines():
+        if line.startswith("violation type: "):
+            count += 1
+        elif line.strip() and not (count and re.match(r"\s+\w+\s*[:=]", line)):
+            raise FlowError(f"unparsed line in the route DRC report: {line!r}")
     key = "detailedroute__route__drc_errors"
     if not isinstance(metrics.get(key), int):
         raise FlowError(f"the route metrics have no {key}")

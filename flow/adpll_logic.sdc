@@ -6,7 +6,8 @@ set io_delay 1000
 
 create_clock -name ref_clk -period $ref_period [get_ports ref_clk]
 create_clock -name fb -period $fb_period [get_ports fb]
-set_clock_uncertainty 20 [all_clocks]
+# reference jitter shortens a cycle, and hold compares one edge with itself
+set_clock_uncertainty -setup 20 [all_clocks]
 
 # every cell delay and wire delay within 5%
 set_timing_derate -early 0.95

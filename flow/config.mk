@@ -25,6 +25,7 @@ export PLACE_DENSITY = 0.45
 export SETUP_SLACK_MARGIN = 20
 export HOLD_SLACK_MARGIN = 20
 
+export POST_FINAL_REPORT_TCL = $(ADPLL_FLOW_DIR)/corner_report.tcl
+
 # abc hangs in a long temporary path
 export TMPDIR = /tmp
-export POST_FINAL_REPORT_TCL = $(ADPLL_FLOW_DIR)/corner_report.tcl
