@@ -1,4 +1,3 @@
-
 FLOW_BUILD ?= build/flow
 
 .PHONY: flow
