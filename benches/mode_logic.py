@@ -31,11 +31,31 @@ def verdict(text, passed, failed):
     return last[0] == passed
 
 
-def bench_figures(text):
+def listed_misses(text):
+    """{miss: reason} from the list of bench cases that fail and stay in."""
+    listed = {}
+    for line in text.splitlines():
+        if not line.strip() or line.startswith("#"):
+            continue
+        miss, _, reason = line.partition("  ")
+        if len(reason.split()) < 3:
+            raise LogicError(f"the listed miss '{miss}' needs its reason")
+        listed[miss.strip()] = reason.strip()
+    return listed
+
+
+def bench_figures(text, listed):
+    """(failures not listed, listed misses that occurred)."""
     failures = figure(text, "failures")
     if verdict(text, "BENCH PASS", "BENCH FAIL") != (failures == 0):
         raise LogicError("the verdict disagrees with the failure count")
-    return failures
+    missed = [line[len("missed "):].strip() for line in text.splitlines() if line.startswith("missed ")]
+    if len(missed) != failures:
+        raise LogicError(f"the bench counts {failures} failures but names {len(missed)}")
+    stale = [miss for miss in listed if miss not in missed]
+    if stale:
+        raise LogicError(f"listed misses that no longer occur: {', '.join(stale)}")
+    return sum(miss not in listed for miss in missed), [miss for miss in missed if miss in listed]
 
 
 def reset_figures(text):
@@ -59,8 +79,12 @@ def run(ctx):
         raise LogicError(f"{bench} is missing: run make first")
     text = run_tool([str(bench), str(ROOT / "tests/cases/model_tt_plan.txt")], ctx.dir, 600)
     (ctx.dir / "logic_bench.log").write_text(text)
-    print("\n".join(line for line in text.splitlines() if line.startswith("missed")))
-    print(f"failures = {bench_figures(text)}")
+    listed = listed_misses((ROOT / "tests/logic/misses.txt").read_text())
+    failures, misses = bench_figures(text, listed)
+    for miss in misses:
+        print(f"listed miss: {miss} ({listed[miss]})")
+    print(f"listed_misses = {len(misses)}")
+    print(f"failures = {failures}")
 
     sources = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
     compiled = ctx.dir / "reset_tb.vvp"

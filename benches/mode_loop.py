@@ -24,20 +24,39 @@ class LoopError(RuntimeError):
     pass
 
 
+SURVEY_BANDS = (0, 10, 20, 26, 31)
+
+
+def lock_band_guess(bands, tops, target):
+    """The first band whose T(c, 31) reaches the target, interpolated from a few simulated bands."""
+    bands, tops = np.asarray(bands, dtype=float), np.asarray(tops, dtype=float)
+    if np.any(np.diff(tops) >= 0):
+        raise LoopError("T(c, 31) does not fall with the band")
+    if tops[0] < target or tops[-1] > target:
+        raise LoopError(f"the dco does not span {target * 1e12:.0f} ps at this corner")
+    crossing = np.interp(-target, -tops, bands)
+    return int(max(1, min(30, np.ceil(crossing))))
+
+
 def near_lock(ctx):
     """Band and fine code nearest N x T = 4 ns, with T(c, 0) and T(c, 31) of that band and its neighbours."""
     target = REF_PERIOD / N_RATIO
-    tops = split(ctx, "band_tops", [(band, 31) for band in range(32)])
-    print("band_top_periods_ps = " + " ".join(f"{p * 1e12:.1f}" for p in tops))
-    if np.any(np.diff(tops) >= 0):
-        raise LoopError("T(c, 31) does not fall with the band")
-    candidates = [band for band in range(32) if tops[band] <= target]
-    if not candidates or tops[0] < target:
-        raise LoopError(f"the dco does not reach {target * 1e12:.0f} ps at this corner")
-    band = max(1, min(30, candidates[0]))
-    bands = [band - 1, band, band + 1]
-    bottoms = dco_periods(ctx, "band_bottoms", [(b, 0) for b in bands])
-    fit = {b: (bottom, tops[b]) for b, bottom in zip(bands, bottoms)}
+    survey = dco_periods(ctx, "band_survey", [(band, 31) for band in SURVEY_BANDS])
+    print("survey_periods_ps = " + " ".join(f"{p * 1e12:.1f}" for p in survey))
+    band = lock_band_guess(SURVEY_BANDS, survey, target)
+    for _ in range(3):
+        bands = [band - 1, band, band + 1]
+        periods = split(ctx, f"bands_{band}", [(b, f) for b in bands for f in (0, 31)])
+        fit = {b: (periods[2 * i], periods[2 * i + 1]) for i, b in enumerate(bands)}
+        # the lock band is the first whose top reaches the target; move once if the guess was off
+        if fit[band - 1][1] <= target and band > 1:
+            band -= 1
+        elif fit[band][1] > target and band < 30:
+            band += 1
+        else:
+            break
+    else:
+        raise LoopError("the lock band moved three times")
     best = None
     for b in bands:
         low, high = (0, 31) if b == 0 else (DEFAULT_STEP, 31)
@@ -47,6 +66,7 @@ def near_lock(ctx):
                 best = (b, f, period)
     if abs(best[2] - target) > 2e-12:
         raise LoopError(f"no code near lock in bands {bands}: best {best}")
+    print("fit_ps = " + " ".join(f"{b}:{fit[b][0] * 1e12:.1f}/{fit[b][1] * 1e12:.1f}" for b in bands))
     return best[0], best[1], fit
 
 

@@ -1,7 +1,7 @@
 `timescale 1ns / 1ps
 
 module adpll_logic #(
-    parameter logic [4:0] REPLICA_BAND = 5'd20,
+    parameter logic [4:0] REPLICA_BAND = 5'd30,
     parameter logic [4:0] DEFAULT_STEP = 5'd9
 ) (
     input  logic        ref_clk,

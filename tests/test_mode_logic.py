@@ -9,15 +9,27 @@ import mode_logic  # noqa: E402
 
 
 def test_bench_pass_and_fail():
-    assert mode_logic.bench_figures("case a ok\nfailures = 0\nBENCH PASS\n") == 0
-    assert mode_logic.bench_figures("missed b\nfailures = 2\nBENCH FAIL\n") == 2
+    assert mode_logic.bench_figures("case a ok\nfailures = 0\nBENCH PASS\n", {}) == (0, [])
+    assert mode_logic.bench_figures("missed b\nmissed c d\nfailures = 2\nBENCH FAIL\n", {}) == (2, [])
+
+
+def test_listed_misses():
+    listed = mode_logic.listed_misses("# note\nc d  the case no longer builds its scenario\n")
+    text = "missed b\nmissed c d\nfailures = 2\nBENCH FAIL\n"
+    assert mode_logic.bench_figures(text, listed) == (1, ["c d"])
+    with pytest.raises(mode_logic.LogicError):
+        mode_logic.bench_figures("failures = 0\nBENCH PASS\n", listed)
+    with pytest.raises(mode_logic.LogicError):
+        mode_logic.listed_misses("c d  short\n")
+    with pytest.raises(mode_logic.LogicError):
+        mode_logic.bench_figures("missed b\nfailures = 2\nBENCH FAIL\n", {})
 
 
 @pytest.mark.parametrize("text", ["failures = 0\n", "failures = 1\nBENCH PASS\n", "failures = 0\nBENCH FAIL\n",
                                   "failures = x\nBENCH PASS\n", "", "failures = 0\nfailures = 0\nBENCH PASS\n"])
 def test_bench_garbled(text):
     with pytest.raises(mode_logic.LogicError):
-        mode_logic.bench_figures(text)
+        mode_logic.bench_figures(text, {})
 
 
 def test_reset():

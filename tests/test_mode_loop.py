@@ -68,3 +68,14 @@ def test_correction_both_signs():
     assert mode_loop.correction(np.array([60, 70, 80, 90, 100]) * 1e-12) < 0
     with pytest.raises(mode_loop.LoopError):
         mode_loop.correction(np.array([60e-12, 1e-12]))
+
+
+def test_lock_band_guess():
+    bands = (0, 10, 20, 26, 31)
+    tops = np.array([745, 557, 368, 255, 160]) * 1e-12
+    assert mode_loop.lock_band_guess(bands, tops, 250e-12) == 27
+    assert mode_loop.lock_band_guess(bands, tops, 368e-12) == 20
+    with pytest.raises(mode_loop.LoopError):
+        mode_loop.lock_band_guess(bands, tops[::-1], 250e-12)
+    with pytest.raises(mode_loop.LoopError):
+        mode_loop.lock_band_guess(bands, tops, 100e-12)
