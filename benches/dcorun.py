@@ -15,8 +15,9 @@ class RunError(RuntimeError):
 
 REPLICA_FINE = [f"rep_fine{i}" for i in range(5)]
 
-# the kit inverter's delay against tt, from the plan; windows only, a short one fails the measurement
-CORNER_SLOWNESS = {"tt": 1.0, "ss": 1.4, "ff": 0.75}
+# the DCO's delay against tt: the kit inverter's ratio from the plan, for window sizes only
+CORNER_SLOWNESS = {"tt": 1.0, "ss": 1.45, "ff": 0.75}
+WINDOW_PERIODS = 2.8
 
 
 def loads():
@@ -59,14 +60,15 @@ def stepped_deck(codes, windows, start, record, replica=False):
 
 
 def estimate_period(band, fine, corner):
-    # plan targets at tt, scaled by corner
-    return (760e-12 - band * 19e-12 - fine * 0.8e-12) * CORNER_SLOWNESS.get(corner, 1.4)
+    # the dco's own table at tt (T(31, 31) = 160.6 ps, 18.9 ps a band, 0.8 ps a fine step), by corner;
+    # a window too short for the real period fails the measurement
+    return (160.6e-12 + (31 - band) * 18.9e-12 + (31 - fine) * 0.8e-12) * CORNER_SLOWNESS.get(corner, 1.45)
 
 
 def periods(ctx, name, codes, replica=False, band=None):
     """The period at each code, from the last whole period of its window (the code changes every window)."""
     guess = [estimate_period(band if replica else code[0], code if replica else code[1], ctx.corner) for code in codes]
-    windows = [max(3.0 * period, 0.5e-9) for period in guess]
+    windows = [max(WINDOW_PERIODS * period, 0.45e-9) for period in guess]
     start = 1e-9
     body, stop = stepped_deck(codes, windows, start, "clock.txt", replica)
     spice.run(ctx, name, body)

@@ -181,6 +181,11 @@ def lock_time(times, errors, locked_times, locked, vdd, window, hold=LOCK_HOLD):
     return lock - times[0]
 
 
+def write_errors(path, times, errors):
+    lines = ["time_ns,error_ps"] + [f"{t * 1e9:.4f},{e * 1e12:.3f}" for t, e in zip(times, errors)]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
 def check_cosim_log(folder):
     log = (folder / "run.log").read_text()
     for bad in ("loop_settle:", "preset_writer:"):
@@ -301,6 +306,7 @@ def run(ctx):
     window = LOCK_SLEWS * N_RATIO * fine_step
     print(f"lock_window_ps = {window * 1e12:.2f}")
     lock = lock_time(times, errors, time, locked, ctx.vdd, window)
+    write_errors(ctx.dir / "settle_errors.csv", times, errors)
     print(f"settle_start_error_ps = {errors[0] * 1e12:.2f}")
     print("settle_errors_ps = " + " ".join(f"{e * 1e12:.1f}" for e in errors[:20]))
     print(f"lock_ns = {lock * 1e9:.2f}")
@@ -309,6 +315,7 @@ def run(ctx):
     times, errors, counts, count_errors, period_pp, power = transistor_run(ctx, preset, shift, first_time)
     if abs(errors[0] - PHASE_ERROR) > 10e-12:
         raise LoopError(f"the transistor run started at {errors[0] * 1e12:.1f} ps, not 60 ps")
+    write_errors(ctx.dir / "tran_errors.csv", times, errors)
     print(f"tran_start_error_ps = {errors[0] * 1e12:.2f}")
     print("tran_errors_ps = " + " ".join(f"{e * 1e12:.1f}" for e in errors))
     print("tran_counts = " + " ".join(str(c) for c in counts))

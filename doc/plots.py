@@ -1,0 +1,73 @@
+#!/usr/bin/env python3
+"""Writes the datasheet's plots from a sign-off run: doc/plots.py build/signoff/adpll/spec"""
+import csv
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+HERE = Path(__file__).resolve().parent
+CORNERS = ("tt", "ss", "ff")
+
+
+def read_csv(path):
+    with open(path, newline="") as handle:
+        return list(csv.DictReader(handle))
+
+
+def tuning(spec):
+    figure, axis = plt.subplots(figsize=(6, 3.6), dpi=100)
+    drawn = 0
+    for corner in CORNERS:
+        path = spec / "dco" / corner / "dco_table.csv"
+        if not path.is_file():
+            continue
+        rows = read_csv(path)
+        for fine, style in (("0", "-"), ("31", "--")):
+            points = sorted((int(r["band"]), 1e3 / float(r["period_ps"])) for r in rows if r["fine"] == fine)
+            axis.plot([b for b, _ in points], [f for _, f in points], style, label=f"{corner}, f = {fine}")
+        drawn += 1
+    if not drawn:
+        raise SystemExit(f"no dco_table.csv under {spec / 'dco'}")
+    axis.axhspan(2.0, 4.0, color="0.9", zorder=0)
+    axis.set_xlabel("band c")
+    axis.set_ylabel("frequency (GHz)")
+    axis.set_title("DCO tuning, schematic, bench dco", fontsize=10)
+    axis.legend(fontsize=7, ncol=3)
+    figure.tight_layout()
+    figure.savefig(HERE / "tuning.png")
+
+
+def lock(spec):
+    path = spec / "loop" / "tt" / "settle_errors.csv"
+    if not path.is_file():
+        raise SystemExit(f"{path} is missing")
+    rows = read_csv(path)
+    start = float(rows[0]["time_ns"])
+    figure, axis = plt.subplots(figsize=(6, 3.2), dpi=100)
+    axis.plot([float(r["time_ns"]) - start for r in rows], [float(r["error_ps"]) for r in rows], ".-", ms=3,
+              label="settling run")
+    tran = spec / "loop" / "tt" / "tran_errors.csv"
+    if tran.is_file():
+        rows = read_csv(tran)
+        first = float(rows[0]["time_ns"])
+        axis.plot([float(r["time_ns"]) - first for r in rows], [float(r["error_ps"]) for r in rows], "o-", ms=3,
+                  label="every block on transistors")
+    axis.axhline(0, color="0.6", lw=0.8)
+    axis.set_xlabel("time from the first compare (ns)")
+    axis.set_ylabel("fb - ref (ps)")
+    axis.set_title("Lock from a 60 ps error at N = 16, tt, bench loop", fontsize=10)
+    axis.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(HERE / "lock.png")
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 2:
+        raise SystemExit("usage: doc/plots.py SPEC_FOLDER")
+    folder = Path(sys.argv[1])
+    tuning(folder)
+    lock(folder)

@@ -1,0 +1,73 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+
+import mode_dco  # noqa: E402
+
+
+def linear_table(step=18e-12, fine_range=25e-12, top=160e-12):
+    return {(c, f): top + (31 - c) * step + (31 - f) / 31 * fine_range
+            for c in range(32) for f in (0, 31)}
+
+
+def test_figures_of_a_known_table():
+    out = mode_dco.figures(linear_table())
+    assert out["coarse_step_ps"] == pytest.approx(18.0)
+    assert out["coarse_step_spread_ps"] == pytest.approx(0.0, abs=1e-9)
+    assert out["fine_step_ps"] == pytest.approx(25 / 31)
+    assert out["fine_ratio"] == pytest.approx(25 / 18)
+    assert out["fmax_ghz"] == pytest.approx(1 / 0.160)
+    assert out["fmin_ghz"] == pytest.approx(1 / (0.160 + 31 * 0.018 + 0.025))
+
+
+@pytest.mark.parametrize("narrow, wide", [(3, 20), (20, 3)])
+def test_fine_ratio_takes_the_worst_band(narrow, wide):
+    table = linear_table()
+    # a shorter fine range in one band and a longer coarse step below another, in both orders
+    table[(narrow, 0)] -= 5e-12
+    for c in range(wide + 1):
+        for f in (0, 31):
+            table[(c, f)] += 2e-12
+    ratios = {narrow: 20 / 18, wide: 25 / 20}
+    assert mode_dco.fine_ratio(table) == pytest.approx(min(ratios.values()))
+
+
+def test_spread_sees_one_odd_step():
+    table = linear_table()
+    for c in range(10):
+        for f in (0, 31):
+            table[(c, f)] += 0.3e-12
+    assert mode_dco.figures(table)["coarse_step_spread_ps"] == pytest.approx(0.3)
+
+
+def test_missing_code_fails():
+    table = linear_table()
+    del table[(7, 31)]
+    with pytest.raises(mode_dco.TableError):
+        mode_dco.figures(table)
+
+
+def test_garbled_period_fails():
+    table = linear_table()
+    table[(4, 0)] = float("nan")
+    with pytest.raises(mode_dco.TableError):
+        mode_dco.figures(table)
+
+
+def test_non_monotone_band_fails():
+    table = linear_table()
+    table[(12, 31)], table[(13, 31)] = table[(13, 31)], table[(12, 31)]
+    with pytest.raises(mode_dco.TableError):
+        mode_dco.figures(table)
+
+
+def test_table_file_round_trip_and_garbled_file(tmp_path):
+    path = tmp_path / "dco_table.csv"
+    mode_dco.write_table(path, linear_table())
+    assert mode_dco.read_table(path)[(0, 0)] == pytest.approx(linear_table()[(0, 0)])
+    path.write_text("band,fine,period_ps\n0,0,abc\n")
+    with pytest.raises(mode_dco.TableError):
+        mode_dco.read_table(path)
