@@ -111,12 +111,13 @@ def boundary(decide, predicted, wanted, limit=TRIAL_LIMIT):
             low, high = high, high + 1
 
 
-def predict(periods_faster, target):
-    """First fine code whose period is below the target; 32 where none is."""
-    periods_faster = np.asarray(periods_faster, dtype=float)
-    if periods_faster.shape != (32,) or np.any(np.diff(periods_faster) >= 0):
-        raise CalibrationError("a fine table must have 32 periods that fall with the code")
-    below = np.nonzero(periods_faster < target)[0]
+def predict(periods, target):
+    """First fine code whose period is below the target, as the search from 0 in the logic would find it;
+    32 where none is. The table need not be monotone: the binary bank's major carries can step back."""
+    periods = np.asarray(periods, dtype=float)
+    if periods.shape != (32,) or not np.all(np.isfinite(periods)) or periods[31] >= periods[0]:
+        raise CalibrationError("a fine table must have 32 periods, shorter at code 31 than at 0")
+    below = np.nonzero(periods < target)[0]
     return int(below[0]) if below.size else 32
 
 

@@ -76,7 +76,7 @@ def periods(ctx, name, codes, replica=False, band=None):
     rises = measure.crossings(time, clock, ctx.vdd / 2, "rise")
     out, begin = [], start
     for code, window in zip(codes, windows):
-        inside = rises[(rises > begin + 0.3 * window) & (rises <= begin + window)]
+        inside = rises[(rises > begin + 0.15 * window) & (rises <= begin + window)]
         if inside.size < 2:
             raise RunError(f"{name}: code {code} gave {inside.size} edges in its window")
         out.append(inside[-1] - inside[-2])

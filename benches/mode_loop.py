@@ -95,7 +95,16 @@ def latencies(ctx, band, fine):
     divider = fb_rises[0] - clock_rises[N_RATIO - 1]
     if not (0 < start < 200e-12 and 0 < divider < 200e-12):
         raise LoopError(f"start delay {start} or divider delay {divider} out of range")
-    return t_en[0], start, divider
+    period = float(np.median(np.diff(clock_rises[2:N_RATIO + 1])))
+    return start, divider, period
+
+
+def refit(fit, band, fine, period):
+    """Move the band's straight line through the period simulated at the preset code. The fine bank is not
+    linear (its major carry steps back by about 1 ps), and N periods multiply any error at the start."""
+    bottom, top = fit[band]
+    delta = period - (bottom + (top - bottom) * fine / 31)
+    return fit | {band: (bottom + delta, top + delta)}, delta
 
 
 def reference(points_shift, shift_after):
@@ -207,7 +216,8 @@ def settle(ctx, fit, start, divider, preset, shift, first_compare):
     check_cosim_log(folder)
     time, (ref, fb, locked) = spice.read_wrdata(folder / "settle.txt", 3)
     times, errors = phase_errors(time, ref, fb, ctx.vdd)
-    return time, times, errors, locked
+    keep = times >= first_compare - REF_PERIOD / 4
+    return time, times[keep], errors[keep], locked
 
 
 LOGIC_OUT = COARSE + FINE + ["dco_en", "cal_mode", "pd_clear"] + NSEL + ["div_rst", "out_en"]
@@ -239,7 +249,8 @@ def tran_deck(shift, shift_after, stop):
         lines.append(f"r{name} {name}_s {pins[name]} {{2k*rscale}}")
         lines.append(f"c{name} {pins[name]} 0 {{0.5f*cscale*wscale}}")
     lines.append("rlocked locked_a 0 1meg")
-    lines.append(f".tran 1p {stop:.6g}")
+    # a 2 ps ceiling, with the truncation-error control refining the edges, to fit the bench's budget
+    lines.append(f".tran 1p {stop:.6g} 0 2p")
     probes = " ".join(["v(ref)", "v(fb)", "v(dco_clk)", "v(dco_en_n)"] + [f"i(vdd_{block})" for block in SUPPLIES])
     lines.append(f".control\nrun\nwrdata tran.txt {probes}\n.endc")
     return "\n".join(lines)
@@ -269,6 +280,9 @@ def transistor_run(ctx, preset, shift, first_time):
     check_cosim_log(folder)
     time, (ref, fb, clock, enable, *currents) = spice.read_wrdata(folder / "tran.txt", 4 + len(SUPPLIES))
     times, errors = phase_errors(time, ref, fb, ctx.vdd)
+    # fb can rise as the divider leaves reset, before the oscillator runs; compares start with the first
+    keep = times >= first_time - REF_PERIOD / 4
+    times, errors = times[keep], errors[keep]
     if times.size < TRAN_CYCLES:
         raise LoopError(f"only {times.size} compared edges in the transistor run")
     half = ctx.vdd / 2
@@ -278,7 +292,8 @@ def transistor_run(ctx, preset, shift, first_time):
     count_errors = int(np.count_nonzero(counts != N_RATIO))
     locked_periods = np.diff(clock_rises[clock_rises >= times[0] - REF_PERIOD])
     period_pp = np.ptp(locked_periods)
-    window = (stop - 5 * REF_PERIOD, stop)
+    # the last five reference cycles that the run wrote
+    window = (time[-1] - 5 * REF_PERIOD, time[-1])
     power = {block: measure.supply_power(time, current, ctx.vdd, *window)
              for block, current in zip(SUPPLIES, currents)}
     return times, errors, counts, count_errors, period_pp, power
@@ -288,8 +303,10 @@ def run(ctx):
     band, fine, fit = near_lock(ctx)
     preset = word(band, fine)
     print(f"preset_band = {band}\npreset_fine = {fine}\npreset_word = {preset}")
-    t_enable, start, divider = latencies(ctx, band, fine)
+    start, divider, period = latencies(ctx, band, fine)
+    fit, delta = refit(fit, band, fine, period)
     print(f"dco_start_ps = {start * 1e12:.2f}\ndiv_delay_ps = {divider * 1e12:.2f}")
+    print(f"preset_period_ps = {period * 1e12:.3f}\nfit_shift_ps = {delta * 1e12:.3f}")
 
     # probe: where the first compare falls with no shift, so that the shift gives the 60 ps error
     _, times, errors, _ = settle(ctx, fit, start, divider, preset, None, 0.0)

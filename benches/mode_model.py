@@ -8,7 +8,7 @@ import numpy as np
 import calibration
 import mode_loop
 import mode_pd
-from dcorun import replica_periods, split
+from dcorun import dco_periods, replica_periods
 
 ROOT = Path(__file__).resolve().parents[1]
 MODEL = ROOT / "build" / "model" / "adpll_model"
@@ -76,21 +76,20 @@ def run(ctx):
     if not MODEL.is_file():
         raise ModelError(f"{MODEL} is missing: run make first")
     band = calibration.replica_band()
-    codes = [(b, 0) for b in TABLE_BANDS] + [(b, 31) for b in TABLE_BANDS]
-    codes += [(WEIGHT_BAND, 1 << bit) for bit in range(5)]
+    # each run steps the band upward only: inserting many cells into a running ring can leave several
+    # edges in it, which the logic never does (it moves one band a cycle and restarts trials from enable)
     with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, ctx.workers)) as pool:
-        table = pool.submit(split, ctx, "table", codes)
-        replica = pool.submit(replica_periods, ctx, "replica", [0, 31], band + 1)
-        normal = pool.submit(mode_pd.Detector(ctx, "normal").offset)
-        cal = pool.submit(mode_pd.Detector(ctx, "cal").offset)
-        detector = pool.submit(mode_pd.power_run, ctx)
-        periods, replica, normal, cal, detector = (job.result() for job in (table, replica, normal, cal, detector))
-    count = len(TABLE_BANDS)
-    bottoms = interpolate_bands(TABLE_BANDS, periods[:count])
-    tops = interpolate_bands(TABLE_BANDS, periods[count:2 * count])
+        jobs = [pool.submit(dco_periods, ctx, f"table_f{fine}", [(b, fine) for b in TABLE_BANDS]) for fine in (0, 31)]
+        jobs.append(pool.submit(dco_periods, ctx, "weights", [(WEIGHT_BAND, 1 << bit) for bit in range(5)]))
+        jobs.append(pool.submit(replica_periods, ctx, "replica", [0, 31], band + 1))
+        jobs += [pool.submit(mode_pd.Detector(ctx, mode).offset) for mode in ("normal", "cal")]
+        jobs.append(pool.submit(mode_pd.power_run, ctx))
+        bottom_row, top_row, bits, replica, normal, cal, detector = (job.result() for job in jobs)
+    bottoms = interpolate_bands(TABLE_BANDS, bottom_row)
+    tops = interpolate_bands(TABLE_BANDS, top_row)
     weight_row = TABLE_BANDS.index(WEIGHT_BAND)
-    weights = fine_weights(periods[weight_row], periods[count + weight_row], periods[2 * count:])
-    _, start, divider = mode_loop.latencies(ctx, WEIGHT_BAND, 16)
+    weights = fine_weights(bottom_row[weight_row], top_row[weight_row], bits)
+    start, divider, _ = mode_loop.latencies(ctx, WEIGHT_BAND, 16)
 
     values = {"ref_period_ps": 4000.0, "refrx_delay_ps": float(detector["refrx_delay_ps"]), "ref_jitter_ps": 0.0}
     for c in range(32):

@@ -43,6 +43,46 @@ Settling runs stopped on a time step too small
    ceiling ran clean (426 CPU-s for 600 ns) and is what the bench uses. Any time reversal or
    ngspice error fails the run.
 
+Oscillator
+----------
+
+Fine stage too slow to settle
+   The first fine bank put all 31 loads on one weakly driven node, which did not settle within half
+   a period at band 31, so the step into the top band came out at 21.7 ps against 18.7 ps. The loads
+   are now spread over four equally driven nodes of eight loads each (31 and a dummy).
+
+Turn-around devices set the top bands' step
+   With small turn-around devices the coarse step drifted by up to 2 ps over the top bands. They
+   are now sized like the return path.
+
+Band 0's step is short (open)
+   In the table at tt the step from band 0 to band 1 is 18.15 ps against about 18.85 ps elsewhere,
+   so the spread of the coarse step is 0.92 ps against the plan's 0.2 ps. The last cell of the line
+   has no cell beyond it as a load. A dummy cell there would bring the DCO to 500 transistors.
+
+The fine code steps back at its major carry (open)
+   In the band-31 tables of the replica and the main DCO at tt, the period at f = 16 is about 1 ps
+   longer than at f = 15, where the binary bank's largest bit takes over from the four below it.
+   The calibration search therefore takes its first trial from the first code whose period is
+   below the target, as the logic's search from zero would, and does not assume a monotone table.
+
+A short period after a fine-code change (open)
+   In the stepped band-31 run at tt, the first period after the fine code changed from 6 to 8 was
+   174.1 ps between periods of 180.1 and 177.4 ps. The switching sweep is not built yet, and it is
+   the bench that must show whether a one-LSB step in lock gives such a period.
+
+Several edges in the ring after a large band jump
+   A stepped run that went from band 31 straight to band 4 while the ring ran gave periods of 94 to
+   661 ps. Inserting many gated cells into a running ring leaves more than one edge in it. The
+   logic never does this: it moves one band a reference cycle while running, and every calibration
+   and acquisition trial starts the oscillator from its enable. Every stepped bench now moves the
+   band upward or by one band at a time.
+
+Stepped windows too short
+   A window of 2.8 estimated periods, read from 0.3 of its length, left 1.96 periods and sometimes
+   held one edge, which stopped the band-31 table of the calibration run. Windows are read from
+   0.15 of their length, which leaves 2.38 periods and always two edges.
+
 Detector and receiver
 ---------------------
 

@@ -55,6 +55,9 @@ def test_predict():
     assert calibration.predict(periods, 240.1e-12) == 13
     assert calibration.predict(periods, 300e-12) == 0
     assert calibration.predict(periods, 100e-12) == 32
+    stepped_back = periods.copy()
+    stepped_back[16] += 1.5e-12
+    assert calibration.predict(stepped_back, 237.5e-12) == 17
     with pytest.raises(calibration.CalibrationError):
         calibration.predict(periods[::-1], 240e-12)
     with pytest.raises(calibration.CalibrationError):
@@ -124,3 +127,13 @@ def test_calibrate_fails_when_the_replica_leads_at_zero(monkeypatch):
     monkeypatch.setattr(calibration, "run_trials", lambda ctx, label, trials, stop: {c: (True, 4e-9, 4e-9) for c in trials})
     fine = np.arange(32) * 0.8e-12
     assert calibration.calibrate(None, 20, 262e-12, 270e-12 - fine, 250e-12 - fine)[0] is None
+
+
+def test_replica_netlist_holds_band_k_plus_one():
+    # the main line keeps a pre cell and a head in every band, and band c adds 31 - c cells
+    text = (calibration.ROOT / "circuits/dco_replica.sp").read_text()
+    cells = len([line for line in text.splitlines() if line.startswith("X") and line.split()[-1] == "dco_coarse_cell"])
+    main = (calibration.ROOT / "circuits/dco.sp").read_text()
+    line_cells = len([line for line in main.splitlines() if line.startswith("Xcell")])
+    assert line_cells == 31
+    assert cells - 2 == 31 - (calibration.replica_band() + 1)

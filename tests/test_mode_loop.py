@@ -79,3 +79,12 @@ def test_lock_band_guess():
         mode_loop.lock_band_guess(bands, tops[::-1], 250e-12)
     with pytest.raises(mode_loop.LoopError):
         mode_loop.lock_band_guess(bands, tops, 100e-12)
+
+
+def test_refit_passes_through_the_simulated_period():
+    fit = {27: (261e-12, 236e-12), 28: (242e-12, 217e-12)}
+    new, delta = mode_loop.refit(fit, 27, 13, 251e-12)
+    bottom, top = new[27]
+    assert bottom + (top - bottom) * 13 / 31 == pytest.approx(251e-12)
+    assert delta == pytest.approx(251e-12 - (261e-12 - 25e-12 * 13 / 31))
+    assert new[28] == fit[28]
