@@ -126,7 +126,94 @@ Performance
 
 .. include:: results.rst
 
-RUN_FIGURES
+Block figures
+~~~~~~~~~~~~
+
+All figures below come from the sign-off run of 2026-12-20 (``signoff run signoff/adpll.toml`` on a
+clean clone of commit 1bbc84e). They are schematic figures unless marked. Figures of a bench that
+stopped at a corner are missing for that corner, and the reason is in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Corner
+     - Bench
+   * - DCO frequency, (0, 0) and (31, 31)
+     - 1.655 and 8.215 GHz
+     - ff
+     - ``dco``
+   * - DCO coarse step, mean and spread over bands
+     - 14.92 and 0.93 ps
+     - ff
+     - ``dco``
+   * - DCO fine step and fine range over coarse step (worst band)
+     - 0.654 ps and 1.318
+     - ff
+     - ``dco``
+   * - DCO with every wire load doubled: fmax, worst fine ratio, coarse step
+     - 3.90 GHz, 0.99, 27.39 ps
+     - ss (stretch)
+     - ``dco``
+   * - Replica minus main period at band 31, f = 0
+     - -0.33 ps (ff), -0.74 ps (ss, wires doubled)
+     - ff, ss
+     - ``dco``
+   * - Calibration on transistors: x, y, Step
+     - 1, 2, 3, in 4 trials; compared edges 4.58 ns after release
+     - ss, wires doubled
+     - ``dco``
+   * - Settling run: lock from a 60 ps error at N = 16
+     - 204 ns
+     - ss
+     - ``loop`` (behavioural DCO and dividers, transistor ``refrx`` and ``bbpd``)
+   * - Detector offset, worse mode, 20 seeds, abs(mean) + 3 sigma
+     - 2.19, 3.51, 1.51 ps
+     - tt, ss, ff
+     - ``pd``
+   * - Detector and receiver delay (ref pin to ``early``; ``ref_in`` to ``ref``)
+     - 70.4 and 29.2 ps
+     - tt
+     - ``pd``
+   * - Leaf duty cycle and skew, 10 seeds
+     - 49.50 to 50.65%, 1.02 ps
+     - ss
+     - ``spine``
+   * - Spine power at 4 GHz, leaves loaded
+     - 0.175 mW
+     - ss
+     - ``spine``
+   * - Relock over every change of N, and the shortest ungated period (model)
+     - 1144 ns, 249.14 ps (tt); 936 ns, 248.85 ps (ff)
+     - tt, ff
+     - ``model``
+   * - Logic bench failures, and unknown output bits after reset
+     - 0 (one listed miss), 0
+     - none
+     - ``logic``
+   * - Routed logic: setup and hold slack with a 5% derate, route violations
+     - 0.740 ns, 0.022 ns, 0
+     - slow and fast libraries
+     - ``flow``
+   * - Routed logic: cells, area, power at 250 MHz (fast library corner)
+     - 2660, 286.9 um2, 1.17 mW
+     - fast library
+     - ``flow``
+
+.. figure:: tuning.png
+
+   DCO tuning from the ``dco`` bench's tables (schematic), sign-off run of 2026-12-20. The shaded
+   band is the 2.0 to 4.0 GHz output range. The tt and ss tables at nominal wire loads are missing
+   because the bench stopped there.
+
+.. figure:: lock.png
+
+   Phase error at the detector in the settling run at ss (behavioural DCO and dividers fitted at
+   ss, transistor ``refrx`` and ``bbpd``, logic in ``d_cosim``), sign-off run of 2026-12-20. The
+   limit cycle of the bang-bang loop is about 30 ps peak.
+
+Random jitter and phase noise are not estimated yet. The noise bench is an open item.
 
 Verification
 ------------
@@ -134,7 +221,38 @@ Verification
 All figures come from ``signoff run signoff/adpll.toml``, which runs each bench at the corners that
 its rows name.
 
-BENCH_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - What it runs
+     - CPU minutes a corner (sign-off run of 2026-12-20)
+   * - ``dco``
+     - DCO table at f = 0 and 31 for every band, a start from enable, the replica and band-31 tables,
+       both calibration passes as transistor trials, T(c+1, Step) at every crossing
+     - stopped at tt, ss and ff; the plan's budget is 20
+   * - ``loop``
+     - codes near lock, the latency run, the settling probe and run, ten reference cycles on
+       transistors
+     - stopped at every corner; the plan's budget is 20
+   * - ``model``
+     - DCO, replica, divider and detector figures, then every change of N in the model
+     - 16.1 (tt), 14.3 (ff), stopped at ss
+   * - ``pd``
+     - offsets at nominal devices and over 20 seeds in both modes, delays, power
+     - 9.5 (tt), 9.6 (ss), 9.3 (ff)
+   * - ``spine``
+     - duty, skew, power and gate pulses at nominal devices, then 10 seeds
+     - 2.3 (ss)
+   * - ``logic``
+     - the logic bench around the model and the Icarus reset test
+     - under 0.1, once
+   * - ``flow``
+     - the kit's stock OpenROAD flow on the logic
+     - 21.5, once
+
+The whole run took 62 minutes on 8 cores, over the plan's 35, because every DCO and loop run
+simulates more transistor time than the plan assumed.
 
 Open items
 ----------

@@ -157,3 +157,44 @@ Hold buffers grew with clock uncertainty
    With clock uncertainty on hold as well as setup, the flow added hold buffers and the cell count
    rose to 2,699. The uncertainty now applies to setup only (2,572 cells), and hold keeps the 5%
    derate.
+
+Open after the first whole sign-off run
+---------------------------------------
+
+The settling probe stops at ff
+   At ff the settling probe stopped on a time step too small at 5.053 ns, 53 ps after a reference
+   edge, with the 2 ps ceiling that runs clean at tt and ss. It is the same failure as the one met
+   at tt with a 4 ps ceiling. The closed-loop rows at ff are open until the settling run is made to
+   run there, for example with a 1 ps ceiling or a cosimulation delay that keeps the logic's answer
+   off the receiver's edge.
+
+The preset code is picked from a straight line
+   The loop bench picks the preset code from T(c, 0) and T(c, 31) of the band, then simulates that
+   code and moves the band's line through the simulated period. At tt the code (27, 14) ran at
+   246.6 ps against 249.6 ps on the line, because the fine bank bows (its bits weigh 0.98, 2.12,
+   4.31, 9.59 and 14.81 LSB at band 24). The settling run then starts about 3.4 ps a period off
+   lock, and the loop has to pull in that frequency error as well as the 60 ps phase error. The
+   code must be picked again from the moved line, or from a few simulated codes in the band.
+
+The model bench's latency run is too short at ss
+   The model bench measures the DCO's start and the divider's delay at band 24, where the period at
+   ss is about 440 ps. The run's length assumes the 250 ps of lock, so too few edges came at ss and
+   the bench stopped. The run must be sized from the expected period.
+
+The stepped DCO table stops at tt and ss
+   The ``dco`` bench's table runs stopped on a time step too small near 21 ns at tt and ss, with the
+   trouble reported at the static ``n_sel4`` source of the divider that loads ``dco_clk``. The same
+   table ran through at ff and at both corners with doubled wire loads. The step control of these
+   runs (a 2 ps ceiling, the divider held in reset) has to be looked at before the DCO rows can be
+   judged at tt and ss.
+
+The first calibration trial finds no operating point at ff
+   At ff, with nominal and with doubled wire loads, the first transistor trial of pass 1 failed its
+   operating point on the node ``coarse_t0``. The trial deck holds both oscillators, both dividers,
+   the detector and the receiver, and ``rshunt`` alone did not make it converge at -40 C.
+
+The transistor loop run starts 16 ps off at ss
+   The ten-cycle transistor run at ss started at 75.9 ps against the 60 ps of the settling run. Both
+   take the reference shift from the behavioural probe. The behavioural divider and DCO differ from
+   the transistors by more than the bench's 10 ps tolerance, so the run stopped. The shift for the
+   transistor run has to come from the transistor latencies themselves.
