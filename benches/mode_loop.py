@@ -70,7 +70,7 @@ def near_lock(ctx):
     return best[0], best[1], fit
 
 
-def latencies(ctx, band, fine):
+def latencies(ctx, band, fine, expected=None):
     """DCO start delay after dco_en and divider delay after the N-th dco_clk edge, on transistors."""
     release, enable = 1e-9, 5e-9
     lines = [".options method=trap", "vsup vdd 0 {vdd}"]
@@ -81,6 +81,9 @@ def latencies(ctx, band, fine):
     lines.append("xdco dco_en " + " ".join(COARSE + FINE) + " dco_clk vdd 0 dco")
     lines += loads()
     stop = enable + (N_RATIO + 3) * REF_PERIOD / N_RATIO * 1.1 + 0.3e-9
+    if expected is not None:
+        # a code away from lock runs longer than the 250 ps of lock
+        stop = enable + (N_RATIO + 3) * max(expected, REF_PERIOD / N_RATIO) * 1.1 + 0.3e-9
     lines.append(f".tran 1p {stop:.6g}")
     lines.append(".control\nrun\nwrdata start.txt v(dco_en) v(dco_clk) v(fb)\n.endc")
     spice.run(ctx, "start", "\n".join(lines))

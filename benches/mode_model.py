@@ -8,7 +8,7 @@ import numpy as np
 import calibration
 import mode_loop
 import mode_pd
-from dcorun import dco_periods, replica_periods
+from dcorun import dco_periods, estimate_period, replica_periods
 
 ROOT = Path(__file__).resolve().parents[1]
 MODEL = ROOT / "build" / "model" / "adpll_model"
@@ -89,7 +89,7 @@ def run(ctx):
     tops = interpolate_bands(TABLE_BANDS, top_row)
     weight_row = TABLE_BANDS.index(WEIGHT_BAND)
     weights = fine_weights(bottom_row[weight_row], top_row[weight_row], bits)
-    start, divider, _ = mode_loop.latencies(ctx, WEIGHT_BAND, 16)
+    start, divider, _ = mode_loop.latencies(ctx, WEIGHT_BAND, 16, expected=estimate_period(WEIGHT_BAND, 16, ctx.corner))
 
     values = {"ref_period_ps": 4000.0, "refrx_delay_ps": float(detector["refrx_delay_ps"]), "ref_jitter_ps": 0.0}
     for c in range(32):

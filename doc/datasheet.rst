@@ -185,9 +185,10 @@ stopped at a corner are missing for that corner, and the reason is in ``signoff/
      - ss
      - ``spine``
    * - Relock over every change of N, and the shortest ungated period (model)
-     - 1144 ns, 249.14 ps (tt); 936 ns, 248.85 ps (ff)
-     - tt, ff
-     - ``model``
+     - 1144 ns, 249.14 ps (tt); 848 ns, 248.83 ps (ss); 936 ns, 248.85 ps (ff)
+     - tt, ss, ff
+     - ``model``; ss from ``signoff sim signoff/adpll.toml model --corner ss`` after the latency
+       run was sized from the expected period, which gave the same tt figures again
    * - Logic bench failures, and unknown output bits after reset
      - 0 (one listed miss), 0
      - none
@@ -237,7 +238,7 @@ its rows name.
      - stopped at every corner; the plan's budget is 20
    * - ``model``
      - DCO, replica, divider and detector figures, then every change of N in the model
-     - 16.1 (tt), 14.3 (ff), stopped at ss
+     - 16.1 (tt), 14.3 (ff); 18.1 (ss, in its own run after the fix)
    * - ``pd``
      - offsets at nominal devices and over 20 seeds in both modes, delays, power
      - 9.5 (tt), 9.6 (ss), 9.3 (ff)

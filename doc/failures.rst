@@ -176,10 +176,12 @@ The preset code is picked from a straight line
    lock, and the loop has to pull in that frequency error as well as the 60 ps phase error. The
    code must be picked again from the moved line, or from a few simulated codes in the band.
 
-The model bench's latency run is too short at ss
+The model bench's latency run was too short at ss
    The model bench measures the DCO's start and the divider's delay at band 24, where the period at
-   ss is about 440 ps. The run's length assumes the 250 ps of lock, so too few edges came at ss and
-   the bench stopped. The run must be sized from the expected period.
+   ss is about 440 ps. The run's length assumed the 250 ps of lock, so too few edges came at ss and
+   the bench stopped in the sign-off run. The model bench now sizes the run from the expected
+   period. Its own run at ss then gave a relock of 848 ns and a shortest period of 248.83 ps, and
+   the same run at tt gave the sign-off run's figures again (1144.06 ns, 249.14 ps).
 
 The stepped DCO table stops at tt and ss
    The ``dco`` bench's table runs stopped on a time step too small near 21 ns at tt and ss, with the
