@@ -79,7 +79,8 @@ Figures of the sign-off run of 2026-12-20 on a clean clone of commit 1bbc84e, th
 ## Tools
 
 The project needs these tools on the path: `signoff` (the sign-off command), ngspice 45 with the
-OSDI BSIM-CMG model, Icarus Verilog 13, Verilator 5, Yosys, g++ and GNU make, with the ASAP7 kit
+OSDI BSIM-CMG model, Icarus Verilog 13, Verilator 5, Yosys, OpenROAD with its flow scripts under
+`$FLOW_HOME`, g++ and GNU make, with the ASAP7 kit
 under `$PDK_ROOT/asap7`. Python 3 with NumPy, pytest and Matplotlib comes from Debian's packages,
 which `.ci/run` installs.
 
