@@ -188,7 +188,10 @@ The stepped DCO table stops at tt and ss
    trouble reported at the static ``n_sel4`` source of the divider that loads ``dco_clk``. The same
    table ran through at ff and at both corners with doubled wire loads. The step control of these
    runs (a 2 ps ceiling, the divider held in reset) has to be looked at before the DCO rows can be
-   judged at tt and ss.
+   judged at tt and ss. A likely cause was found on reading the decks: the stepped-DCO,
+   calibration-trial and latency decks drive ``n_sel`` straight from ideal DC sources, with no
+   source impedance and no bus wire, unlike every other control bit. Those sources must be driven
+   as the other controls are.
 
 The first calibration trial finds no operating point at ff
    At ff, with nominal and with doubled wire loads, the first transistor trial of pass 1 failed its
