@@ -1,4 +1,5 @@
 PYTHON ?= /usr/bin/python3
+.DEFAULT_GOAL := all
 BUILD := build
 RTL := $(wildcard rtl/*.sv)
 COSIM := $(BUILD)/cosim
