@@ -95,30 +95,33 @@ Timing
 
 Edges are rising edges of ``ref_clk``, counted from the release edge r at which ``dco_en``
 rises. A restart is taken at edge E. The oscillators stop at E + 1, ``pd_clear`` is asserted
-and ``n_sel`` and ``cal_mode`` change at E + 2, and the first trial code is set at E + 3,
-so that r = E + 4.
+and ``n_sel`` and ``cal_mode`` change at E + 2, and the first trial code is set at the falling
+edge E + 2 1/2, so that r = E + 4.
 
 ================== ========================================================================
 Edge               Calibration trial (five cycles)
 ================== ========================================================================
-r - 1              Trial codes on ``coarse_t``, ``fine`` and ``rep_fine``. ``div_rst`` low.
+r - 1              ``rep_fine`` and ``div_rst`` low. Trial codes on ``coarse_t`` and ``fine``
+                   at the falling edge r - 1 1/2.
 r                  ``dco_en`` and ``rep_en`` high, ``pd_clear`` low.
 r + 2              ``early`` sampled into a two-flop synchroniser. Oscillators stopped,
                    ``div_rst`` high.
 r + 3              ``pd_clear`` high.
-r + 4              Decision used, next trial codes set, ``div_rst`` low (next r - 1).
+r + 4              Decision used, ``div_rst`` low (next r - 1). The next trial codes are set
+                   at the falling edge r + 3 1/2.
 ================== ========================================================================
 
 ================== ========================================================================
 Edge               Acquisition trial (eleven cycles)
 ================== ========================================================================
-r - 1              Trial code set. ``div_rst`` low and the fb window released.
+r - 1              ``div_rst`` low and the fb window released. Trial code on ``coarse_t`` and
+                   ``fine`` at the falling edge r - 1 1/2.
 r                  ``dco_en`` high.
 r + 8              Window flag sampled into a two-flop synchroniser. Except after the last
                    trial, ``dco_en`` low and ``div_rst`` high.
 r + 9              ``pd_clear`` high and the fb window cleared.
-r + 10             Decision used. The next trial code is set (next r - 1), or after the
-                   tenth trial the result is loaded and tracking starts.
+r + 10             Decision used. The next trial starts (next r - 1), or after the tenth
+                   trial the result is loaded at r + 9 1/2 and tracking starts.
 ================== ========================================================================
 
 The search sets the five band bits first, with the fine code at 0, and then the five fine
@@ -127,8 +130,11 @@ trial. Acquisition takes 113 cycles (452 ns) from E to the start of tracking. No
 window counts fb edges from the release, so a delay between ``dco_en`` and the first
 ``dco_clk`` rising edge of t0 biases the result by about t0 / (8 N Tf) LSB.
 
-While tracking, the detector's decision at edge n is sampled on the falling edge n + 1/2 and
-the new code is registered on ``coarse_t`` and ``fine`` at edge n + 1. The first tracking
-update is at r + 11 after acquisition and at r + 2 in preset mode. The gear shift (Kp = 4,
-Ki = 2^-1) covers the first 16 updates after acquisition. ``locked`` rises at the edge that
+The code filter and the code outputs are registered on falling edges of ``ref_clk``, half a
+cycle before the rising edge whose sequencer state they follow. While tracking, the detector's
+decision at edge n is taken at the falling edge n + 1/2, and the new code on ``coarse_t`` and
+``fine`` acts on the compare at edge n + 1. A code registered on the rising edge n + 1 would act
+only on the compare at n + 2, which makes the limit cycle about 1.5 times as large. The first
+tracking update is at r + 10 1/2 after acquisition and at r + 1 1/2 in preset mode. The gear
+shift (Kp = 4, Ki = 2^-1) covers the first 16 updates after acquisition. ``locked`` rises at the edge that
 takes the 32nd good decision, and ``out_en`` follows one cycle later.

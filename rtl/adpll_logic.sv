@@ -276,7 +276,7 @@ module adpll_logic #(
         code_load_fine = '0;
         code_seed = 1'b0;
         code_update = 1'b0;
-        code_up = !early_fall;
+        code_up = !early;
         code_kp = gear_left != 5'd0 ? GEAR_KP : kp;
         code_ki = gear_left != 5'd0 ? GEAR_KI : ki;
         case (state)

@@ -63,7 +63,10 @@ module code_filter (
 
     assign band_next = load ? load_band : seed ? 5'd0 : up ? band_raise : band_lower;
 
-    always_ff @(posedge clk or negedge rst_n) begin
+    // the code moves on the falling edge, half a cycle after the detector's decision, so that it acts on
+    // the next compare; on the rising edge it would act only on the one after, with a limit cycle about 1.5
+    // times as large
+    always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
             integral <= '0;
             base <= '0;
