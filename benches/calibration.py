@@ -1,4 +1,5 @@
 import concurrent.futures
+import dataclasses
 import re
 from pathlib import Path
 
@@ -16,6 +17,11 @@ RELEASE = 0.6e-9
 DIVIDER_LEAD = 0.4e-9
 READ_AFTER = 2 * REF_PERIOD
 TRIAL_LIMIT = 8
+
+# a trial starts from the state that 1 ns of transient reaches from every node at zero, with each source held at
+# its first value, because no operating-point method converges on this deck at ff, even from nodesets of each
+# block's own solution
+REST_START = "optran 0 0 0 1p 1n 0"
 
 
 class CalibrationError(RuntimeError):
@@ -55,7 +61,7 @@ def trial_deck(main, replica_fine, stop, vdd_probe="early.txt"):
               "xpd ref fb rep_div cal_mode pd_clear early early_b vdd 0 bbpd",
               "cearly early 0 {0.5f*cscale*wscale}", "cearly_b early_b 0 {0.5f*cscale*wscale}",
               f".tran 1p {stop:.6g}",
-              f".control\nrun\nwrdata {vdd_probe} v(fb) v(rep_div) v(early) v(early_b)\n.endc"]
+              f".control\n{REST_START}\nrun\nwrdata {vdd_probe} v(fb) v(rep_div) v(early) v(early_b)\n.endc"]
     return "\n".join(lines)
 
 
@@ -174,10 +180,16 @@ def crossing_figures(ctx, band_tops):
     """Calibrate on transistors, then simulate T(c + 1, Step) at every crossing. band_tops: T(c, 31), c = 0..31.
     Prints the trial record and the crossing figures; a failed calibration is printed and fails the rows."""
     band = replica_band()
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        main_next = pool.submit(split, ctx, "main_next", [(band + 1, f) for f in range(32)])
-        replica = pool.submit(replica_periods, ctx, "replica_table", list(range(32)), band + 1)
-        main_next, replica = main_next.result(), replica.result()
+    next_codes = [(band + 1, f) for f in range(32)]
+    if ctx.workers > 1:
+        # the replica's run takes one of the bench's workers, so the main table shares the others
+        with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+            main_next = pool.submit(split, dataclasses.replace(ctx, workers=ctx.workers - 1), "main_next", next_codes)
+            replica = pool.submit(replica_periods, ctx, "replica_table", list(range(32)), band + 1)
+            main_next, replica = main_next.result(), replica.result()
+    else:
+        main_next = split(ctx, "main_next", next_codes)
+        replica = replica_periods(ctx, "replica_table", list(range(32)), band + 1)
     delta = replica - main_next
     print(f"replica_band = {band}")
     print(f"replica_delta_ps = {delta[0] * 1e12:.3f}")

@@ -25,8 +25,11 @@ def loads():
     lines = ["cdco_clk dco_clk 0 {1f*cscale*wscale}",
              "xmmd dco_clk " + " ".join(f"nsel{i}" for i in range(5)) + " div_rst fb vdd 0 mmd",
              "cfb fb 0 {0.5f*cscale*wscale}",
-             "xspine dco_clk 0 leaf0 leaf1 leaf2 leaf3 vdd 0 spine"]
-    lines += [f"vnsel{i} nsel{i} 0 {{{'vdd' if N_RATIO >> i & 1 else 0}}}" for i in range(5)]
+             "xspine dco_clk out_en leaf0 leaf1 leaf2 leaf3 vdd 0 spine",
+             driver("out_en", "out_en", level_points([(0.0, False)]))]
+    # the ratio bits come through the logic's bit driver too: an ideal source straight on the held divider's
+    # gates stopped the table on a time step too small at its branch
+    lines += [driver(f"nsel{i}", f"nsel{i}", level_points([(0.0, bool(N_RATIO >> i & 1))])) for i in range(5)]
     lines += [f"cleaf{i} leaf{i} 0 {{10f*cscale*wscale}}" for i in range(4)]
     return lines
 

@@ -5,6 +5,7 @@ import numpy as np
 import measure
 import mismatch
 import spice
+from drive import driver, level_points
 
 # against a 500 ps cycle, the shorter reset moves the offset by 0.04 ps at tt and 0.09 ps at ss,
 # which the 40 searches of the mismatch run accept for their run time
@@ -20,6 +21,7 @@ REF_PERIOD = 4e-9
 POWER_CYCLES = 4
 RESOLVE_SKEWS = (-0.1e-12, -0.01e-12, 0.01e-12, 0.1e-12)
 RESOLVE_CYCLE = 1e-9
+CLEAR_END = 50e-12
 
 SEEDS = range(1, 21)
 MISMATCHED = ("n.xbbpd.", "n.xrefrx.")
@@ -36,9 +38,7 @@ LOADS = """
 vblk vblk 0 {vdd}
 vrx vrx 0 {vdd}
 vdrv vdrv 0 {vdd}
-vcal cal_mode 0 {cal}
-vclear clear 0 pwl(0 {vdd} 50p {vdd} 70p 0)
-
+""" + driver("clear", "clear", level_points([(0.0, True), (CLEAR_END, False)])) + """
 rin ref_src ref_in {ohms*rscale}
 cin ref_in 0 {0.5f*cscale}
 xrefrx ref_in ref vrx 0 refrx
@@ -95,7 +95,8 @@ def stimulus(mode, clock_times, data_times, width, vdd):
                                 vdd, invert=clock_pin != "ref")
     sources[data_pin] = pulses(data_times, width, SOURCE_EDGE, vdd, invert=True)
     return "\n".join([
-        f".param cal={cal * vdd:g} ohms={REF_IN_OHMS:g}",
+        f".param ohms={REF_IN_OHMS:g}",
+        driver("cal_mode", "cal_mode", level_points([(0.0, bool(cal))])),
         f"vref_src ref_src 0 {sources['ref']}",
         f"vfb_src fb_src 0 {sources['fb']}",
         f"vrep_src rep_src 0 {sources['rep_div']}",

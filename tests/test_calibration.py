@@ -1,4 +1,6 @@
 import sys
+import threading
+import time
 from pathlib import Path
 
 import numpy as np
@@ -7,6 +9,8 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 import calibration  # noqa: E402
+import dcorun  # noqa: E402
+import spice  # noqa: E402
 
 
 def decider(edge, wanted=True, log=None):
@@ -137,3 +141,44 @@ def test_replica_netlist_holds_band_k_plus_one():
     line_cells = len([line for line in main.splitlines() if line.startswith("Xcell")])
     assert line_cells == 31
     assert cells - 2 == 31 - (calibration.replica_band() + 1)
+
+
+def test_trial_deck_starts_from_a_settled_transient():
+    deck = calibration.trial_deck((30, 31), 7, 5e-9).splitlines()
+    control = deck[deck.index(".control"):]
+    start = control.index(calibration.REST_START)
+    assert start < control.index("run")
+    words = calibration.REST_START.split()
+    assert words[:4] == ["optran", "0", "0", "0"]
+    # ngspice 45 reads the step before the length, and refuses a step longer than the length
+    assert float(words[4].rstrip("p")) * 1e-12 < float(words[5].rstrip("n")) * 1e-9
+
+
+class Stop(Exception):
+    pass
+
+
+@pytest.mark.parametrize("workers", [1, 2, 3])
+def test_tables_before_calibration_keep_to_the_workers(monkeypatch, workers):
+    lock, running, peak = threading.Lock(), [0], [0]
+
+    def fake_periods(ctx, name, codes, replica=False, band=None):
+        with lock:
+            running[0] += 1
+            peak[0] = max(peak[0], running[0])
+        time.sleep(0.05)
+        with lock:
+            running[0] -= 1
+        return 250e-12 - np.array([code if replica else code[1] for code in codes]) * 0.8e-12
+
+    def stop(*args):
+        raise Stop
+
+    monkeypatch.setattr(dcorun, "periods", fake_periods)
+    monkeypatch.setattr(calibration, "replica_periods",
+                        lambda ctx, name, fines, band: fake_periods(ctx, name, fines, True, band))
+    monkeypatch.setattr(calibration, "calibrate", stop)
+    ctx = spice.Context(Path("header.spice"), Path("cells.spice"), Path("run"), "tt", 0.7, 25.0, workers, {})
+    with pytest.raises(Stop):
+        calibration.crossing_figures(ctx, np.full(32, 250e-12))
+    assert peak[0] == workers

@@ -207,6 +207,17 @@ def test_pulses_inverted_and_overlapping():
         mode_pd.pulses([100e-12, 140e-12], 50e-12, 20e-12, VDD)
 
 
+@pytest.mark.parametrize("mode, level", [("normal", "0"), ("cal", "{vdd}")])
+def test_mode_and_clear_come_through_the_bit_driver(mode, level):
+    lines = (mode_pd.stimulus(mode, [150e-12], [150e-12], 150e-12, VDD) + mode_pd.LOADS).splitlines()
+    sources = [line.split() for line in lines if line[:1].lower() == "v"]
+    assert not [words for words in sources if {"cal_mode", "clear"} & set(words[1:3])]
+    assert f"vcal_mode cal_mode_src 0 pwl(0 {level})" in lines
+    assert "rcal_mode cal_mode_src cal_mode {2k*rscale}" in lines
+    assert "vclear clear_src 0 pwl(0 {vdd} 5e-11 {vdd} 7e-11 0)" in lines
+    assert "rclear clear_src clear {2k*rscale}" in lines
+
+
 # mismatch statistic
 
 def test_spread_known_answer():
