@@ -3,6 +3,7 @@ from pathlib import Path
 
 import numpy as np
 
+import logic_power
 import measure
 import spice
 from dcorun import dco_periods, loads, split
@@ -18,6 +19,8 @@ SETTLE_CYCLES = 150
 TRAN_CYCLES = 10
 LOCK_SLEWS = 3
 LOCK_HOLD = 200e-9
+# every transistor period that the loop is compared with runs at this step ceiling
+CEILING = 2e-12
 
 
 class LoopError(RuntimeError):
@@ -70,7 +73,54 @@ def near_lock(ctx):
     return best[0], best[1], fit
 
 
-def latencies(ctx, band, fine, expected=None):
+PRESET_SPAN = 2
+PRESET_ROUNDS = 4
+
+
+def nearest_code(periods, target):
+    """The simulated code nearest the target, if its neighbours on both sides were simulated too; else None.
+    periods: {(band, fine): period}, one band."""
+    best = min(periods, key=lambda code: abs(periods[code] - target))
+    band, fine = best
+    if (band, fine - 1) not in periods or (band, fine + 1) not in periods:
+        return None
+    return best
+
+
+def preset_error_bound(periods, code):
+    """Half the larger of the two steps next to the code: the error of the nearest code in a bank that bows."""
+    band, fine = code
+    steps = [abs(periods[(band, fine + side)] - periods[code]) for side in (-1, 1)]
+    return max(steps) / 2
+
+
+def preset_search(ctx, band, fine, lowest, target):
+    """Move the fine code by the simulated error until the code nearest the target is found, at the step of
+    the transistor run. Returns the code and every simulated period."""
+    periods = {}
+    for round_index in range(PRESET_ROUNDS):
+        codes = [(band, f) for f in range(fine - PRESET_SPAN, fine + PRESET_SPAN + 1)
+                 if lowest <= f <= 31 and (band, f) not in periods]
+        periods |= dict(zip(codes, split(ctx, f"preset_{round_index}", codes)))
+        best = nearest_code(periods, target)
+        if best is not None:
+            error = periods[best] - target
+            if abs(error) > preset_error_bound(periods, best):
+                raise LoopError(f"code {best} is {error * 1e12:.2f} ps off and no neighbour is nearer")
+            return best, periods
+        nearest = min(periods, key=lambda code: abs(periods[code] - target))
+        if nearest[1] in (lowest, 31):
+            raise LoopError(f"the target lies beyond fine code {nearest[1]} of band {band}")
+        low, high = min(periods), max(periods)
+        slope = (periods[low] - periods[high]) / (high[1] - low[1])
+        if slope <= 0:
+            raise LoopError(f"the period does not fall with the fine code in band {band}")
+        jump = int(np.rint((periods[nearest] - target) / slope))
+        fine = min(31, max(lowest, nearest[1] + jump))
+    raise LoopError(f"no preset code within half an LSB after {PRESET_ROUNDS} rounds")
+
+
+def latencies(ctx, band, fine, expected=None, ceiling=None):
     """DCO start delay after dco_en and divider delay after the N-th dco_clk edge, on transistors."""
     release, enable = 1e-9, 5e-9
     lines = [".options method=trap", "vsup vdd 0 {vdd}"]
@@ -84,7 +134,7 @@ def latencies(ctx, band, fine, expected=None):
     if expected is not None:
         # a code away from lock runs longer than the 250 ps of lock
         stop = enable + (N_RATIO + 3) * max(expected, REF_PERIOD / N_RATIO) * 1.1 + 0.3e-9
-    lines.append(f".tran 1p {stop:.6g}")
+    lines.append(f".tran 1p {stop:.6g}" + (f" 0 {ceiling:.6g}" if ceiling else ""))
     lines.append(".control\nrun\nwrdata start.txt v(dco_en) v(dco_clk) v(fb)\n.endc")
     spice.run(ctx, "start", "\n".join(lines))
     time, (en, clock, fb) = spice.read_wrdata(ctx.dir / "start" / "start.txt", 3)
@@ -205,13 +255,14 @@ def check_cosim_log(folder):
             raise LoopError(log[log.index(bad):].split("\n")[0])
 
 
-def settle(ctx, fit, start, divider, preset, shift, first_compare):
+def settle(ctx, fit, table, start, divider, preset, shift, first_compare):
     run = "settle" if shift is not None else "settle_probe"
     link_cosim(ctx, run, "loop_settle")
     folder = ctx.dir / run
     par = [("start", 0, start * 1e12), ("div", 0, divider * 1e12)]
     for band, (bottom, top) in fit.items():
         par += [("t0", band, bottom * 1e12), ("t31", band, top * 1e12)]
+    par += [("t", band * 32 + fine, period * 1e12) for (band, fine), period in sorted(table.items())]
     write_par(folder / "loop_settle.par", par)
     write_par(folder / "preset.par", [("n", N_RATIO, 0), ("preset", preset, 0)])
     stop = (SETTLE_CYCLES if shift is not None else 14) * REF_PERIOD
@@ -223,8 +274,42 @@ def settle(ctx, fit, start, divider, preset, shift, first_compare):
     return time, times[keep], errors[keep], locked
 
 
+LOCKED_CYCLES = 32
+
+
+def read_logic_log(path):
+    """The logic's line for each reference cycle: time, decision, band, fine code, lock flag, dco_en."""
+    path = Path(path)
+    if not path.is_file():
+        raise LoopError(f"{path} does not exist")
+    rows = []
+    for line in path.read_text().splitlines():
+        fields = line.split()
+        if len(fields) != 6 or not all(field.lstrip("-").isdigit() for field in fields):
+            raise LoopError(f"{path}: unparsed line {line!r}")
+        rows.append([int(field) for field in fields])
+    if not rows:
+        raise LoopError(f"{path} is empty")
+    return np.array(rows)
+
+
+def locked_word(rows, step=DEFAULT_STEP, cycles=LOCKED_CYCLES):
+    """The code word that the loop holds: the mean word, rounded, over the last cycles, all with the lock flag up."""
+    tail = rows[-cycles:]
+    if len(tail) < cycles or not np.all(tail[:, 4] == 1):
+        raise LoopError(f"the lock flag is not up over the last {cycles} cycles of the settling run")
+    words = [word(band, fine, step) for band, fine in tail[:, 2:4]]
+    return int(np.rint(np.mean(words))), float(np.ptp(words))
+
+
 LOGIC_OUT = COARSE + FINE + ["dco_en", "cal_mode", "pd_clear"] + NSEL + ["div_rst", "out_en"]
 SUPPLIES = ("rx", "pd", "dco", "mmd", "spine")
+
+
+# The logic's outputs leave it longer after its inputs than the step ceiling, so d_cosim never cuts back a
+# step that the logic has run past. At 1 ps, the least that ngspice takes, the cut step at the first
+# falling-edge code update went back behind the logic's time (a time reversal), which can drop an output change.
+TRAN_COSIM_DELAY = 3e-12
 
 
 def tran_deck(shift, shift_after, stop):
@@ -232,7 +317,8 @@ def tran_deck(shift, shift_after, stop):
     lines = [".options method=trap"]
     lines += [f"vdd_{block} vdd_{block} 0 {{vdd}}" for block in SUPPLIES]
     lines += [reference(shift, shift_after), BRIDGES,
-              ".model tran d_cosim simulation=\"ivlng\" sim_args=[\"./loop_tran.vvp\"] delay=1e-15",
+              ".model tran d_cosim simulation=\"ivlng\" sim_args=[\"./loop_tran.vvp\"] "
+              f"delay={TRAN_COSIM_DELAY:g}",
               "xrx ref_in ref vdd_rx 0 refrx",
               "cref ref 0 {2f*cscale*wscale}",
               "xpd ref fb 0 cal_mode_n pd_clear_n early early_b vdd_pd 0 bbpd",
@@ -252,8 +338,8 @@ def tran_deck(shift, shift_after, stop):
         lines.append(f"r{name} {name}_s {pins[name]} {{2k*rscale}}")
         lines.append(f"c{name} {pins[name]} 0 {{0.5f*cscale*wscale}}")
     lines.append("rlocked locked_a 0 1meg")
-    # a 2 ps ceiling, with the truncation-error control refining the edges, to fit the bench's budget
-    lines.append(f".tran 1p {stop:.6g} 0 2p")
+    # the ceiling of every compared transistor period, with the truncation-error control refining the edges
+    lines.append(f".tran 1p {stop:.6g} 0 {CEILING:g}")
     probes = " ".join(["v(ref)", "v(fb)", "v(dco_clk)", "v(dco_en_n)"] + [f"i(vdd_{block})" for block in SUPPLIES])
     lines.append(f".control\nrun\nwrdata tran.txt {probes}\n.endc")
     return "\n".join(lines)
@@ -271,6 +357,30 @@ def correction(errors):
     if errors.size < 4:
         raise LoopError("too few compared edges for a correction")
     return abs(errors[0]) - np.max(np.abs(errors[-3:]))
+
+
+def first_error(times, errors, first_time):
+    """The phase error at the compare nearest the expected first compare."""
+    if times.size == 0:
+        raise LoopError("no compared edges")
+    index = int(np.argmin(np.abs(times - first_time)))
+    if abs(times[index] - first_time) > REF_PERIOD / 4:
+        raise LoopError(f"no compare within a quarter period of {first_time * 1e9:.3f} ns")
+    return times[index], errors[index]
+
+
+def transistor_probe(ctx, preset, first_time):
+    """The transistor loop with no shift, to the first compare: the reference shift that gives the step."""
+    run = "tran_probe"
+    link_cosim(ctx, run, "loop_tran")
+    folder = ctx.dir / run
+    write_par(folder / "preset.par", [("n", N_RATIO, 0), ("preset", preset, 0)])
+    stop = first_time + REF_PERIOD / 4
+    spice.run(ctx, run, tran_deck(0.0, first_time - REF_PERIOD / 2, stop), minutes=15)
+    check_cosim_log(folder)
+    time, (ref, fb, *_) = spice.read_wrdata(folder / "tran.txt", 4 + len(SUPPLIES))
+    times, errors = phase_errors(time, ref, fb, ctx.vdd)
+    return first_error(times, errors, first_time)
 
 
 def transistor_run(ctx, preset, shift, first_time):
@@ -303,22 +413,28 @@ def transistor_run(ctx, preset, shift, first_time):
 
 
 def run(ctx):
+    target = REF_PERIOD / N_RATIO
     band, fine, fit = near_lock(ctx)
+    lowest = 0 if band == 0 else DEFAULT_STEP
+    (band, fine), table = preset_search(ctx, band, fine, lowest, target)
     preset = word(band, fine)
     print(f"preset_band = {band}\npreset_fine = {fine}\npreset_word = {preset}")
-    start, divider, period = latencies(ctx, band, fine)
-    fit, delta = refit(fit, band, fine, period)
+    print(f"preset_period_ps = {table[(band, fine)] * 1e12:.3f}")
+    print(f"preset_error_ps = {(table[(band, fine)] - target) * 1e12:.3f}")
+    print("preset_table_ps = " + " ".join(f"{f}:{p * 1e12:.2f}" for (_, f), p in sorted(table.items())))
+    start, divider, period = latencies(ctx, band, fine, ceiling=CEILING)
+    fit, delta = refit(fit, band, fine, table[(band, fine)])
     print(f"dco_start_ps = {start * 1e12:.2f}\ndiv_delay_ps = {divider * 1e12:.2f}")
-    print(f"preset_period_ps = {period * 1e12:.3f}\nfit_shift_ps = {delta * 1e12:.3f}")
+    print(f"start_run_period_ps = {period * 1e12:.3f}\nfit_shift_ps = {delta * 1e12:.3f}")
 
     # probe: where the first compare falls with no shift, so that the shift gives the 60 ps error
-    _, times, errors, _ = settle(ctx, fit, start, divider, preset, None, 0.0)
-    first_time, first_error = times[0], errors[0]
-    shift = first_error - PHASE_ERROR
-    print(f"settle_first_error_ps = {first_error * 1e12:.2f}\nref_shift_ps = {shift * 1e12:.2f}")
+    _, times, errors, _ = settle(ctx, fit, table, start, divider, preset, None, 0.0)
+    first_time, first = times[0], errors[0]
+    shift = first - PHASE_ERROR
+    print(f"settle_first_error_ps = {first * 1e12:.2f}\nref_shift_ps = {shift * 1e12:.2f}")
 
     # settling run: behavioural dco and divider, transistor refrx and bbpd
-    time, times, errors, locked = settle(ctx, fit, start, divider, preset, shift, first_time)
+    time, times, errors, locked = settle(ctx, fit, table, start, divider, preset, shift, first_time)
     if abs(errors[0] - PHASE_ERROR) > 5e-12:
         raise LoopError(f"the settling run started at {errors[0] * 1e12:.1f} ps, not 60 ps")
     # the band is three decision slews at this corner: one LSB moves the phase by N x Tf a cycle
@@ -330,10 +446,22 @@ def run(ctx):
     print(f"settle_start_error_ps = {errors[0] * 1e12:.2f}")
     print("settle_errors_ps = " + " ".join(f"{e * 1e12:.1f}" for e in errors[:20]))
     print(f"lock_ns = {lock * 1e9:.2f}")
+    locked_code, swing = locked_word(read_logic_log(ctx.dir / "settle" / "loop_settle.log"))
+    print(f"settle_locked_word = {locked_code}\nsettle_locked_swing = {swing:.0f}")
 
-    # ten reference cycles with every block on transistors, from the same code and error
-    times, errors, counts, count_errors, period_pp, power = transistor_run(ctx, preset, shift, first_time)
-    if abs(errors[0] - PHASE_ERROR) > 10e-12:
+    # the logic's share, synthesised at the corner's library with the settling run's activity
+    logic = logic_power.logic_power(ctx, ctx.dir / "settle" / "logic.vcd", ctx.dir / "logic_power")
+    print(f"logic library: {logic['library_corner']} at {logic['library_vdd']:g} V and {logic['library_temp']:g} C, "
+          f"{logic['annotated_sources']} sources annotated from {logic['vcd_ref_cycles']} reference cycles")
+    print(f"logic_power_mw = {logic['logic_power_mw']:.4f}")
+
+    # ten reference cycles with every block on transistors, from the locked code and the same error
+    tran_first_time, tran_first = transistor_probe(ctx, locked_code, first_time)
+    tran_shift = tran_first - PHASE_ERROR
+    print(f"tran_first_error_ps = {tran_first * 1e12:.2f}\ntran_shift_ps = {tran_shift * 1e12:.2f}")
+    times, errors, counts, count_errors, period_pp, power = transistor_run(ctx, locked_code, tran_shift,
+                                                                           tran_first_time)
+    if abs(errors[0] - PHASE_ERROR) > 5e-12:
         raise LoopError(f"the transistor run started at {errors[0] * 1e12:.1f} ps, not 60 ps")
     write_errors(ctx.dir / "tran_errors.csv", times, errors)
     print(f"tran_start_error_ps = {errors[0] * 1e12:.2f}")
@@ -346,3 +474,4 @@ def run(ctx):
         print(f"{block}_power_mw = {value * 1e3:.4f}")
     analog = sum(power[block] for block in ("rx", "pd", "dco", "mmd"))
     print(f"analog_power_mw = {analog * 1e3:.4f}")
+    print(f"power_mw = {analog * 1e3 + logic['logic_power_mw']:.4f}")

@@ -88,3 +88,99 @@ def test_refit_passes_through_the_simulated_period():
     assert bottom + (top - bottom) * 13 / 31 == pytest.approx(251e-12)
     assert delta == pytest.approx(251e-12 - (261e-12 - 25e-12 * 13 / 31))
     assert new[28] == fit[28]
+
+
+def bank(fines, step_ps=0.8, back_at=16, back_ps=1.0, top_ps=250.0):
+    """A band's periods in s: falling by step_ps a code, stepping back by back_ps at the major carry."""
+    return {(27, f): (top_ps + (31 - f) * step_ps + (back_ps if f >= back_at else 0.0)) * 1e-12 for f in fines}
+
+
+def test_nearest_code_needs_both_neighbours():
+    periods = bank(range(10, 15))
+    assert mode_loop.nearest_code(periods, periods[(27, 12)] + 0.1e-12) == (27, 12)
+    assert mode_loop.nearest_code(periods, periods[(27, 14)]) is None
+    assert mode_loop.nearest_code(periods, periods[(27, 10)] + 5e-12) is None
+
+
+def test_preset_error_bound_takes_the_larger_step():
+    periods = bank(range(13, 19))
+    # 15 to 16 steps back by 1.0 - 0.8 = 0.2 ps, 14 to 15 is 0.8 ps
+    assert abs(mode_loop.preset_error_bound(periods, (27, 15)) - 0.4e-12) < 1e-15
+    assert abs(mode_loop.preset_error_bound(periods, (27, 17)) - 0.4e-12) < 1e-15
+
+
+def fake_split(table, calls):
+    def split(ctx, name, codes):
+        calls.append(list(codes))
+        return np.array([table[code] for code in codes])
+    return split
+
+
+def test_preset_search_moves_by_the_simulated_error(monkeypatch):
+    table = bank(range(9, 32))
+    target = table[(27, 24)] - 0.1e-12
+    calls = []
+    monkeypatch.setattr(mode_loop, "split", fake_split(table, calls))
+    code, periods = mode_loop.preset_search(None, 27, 18, 9, target)
+    assert code == (27, 24)
+    assert len(calls) == 2
+    assert all(periods[c] == table[c] for c in periods)
+    # the same target from above
+    calls.clear()
+    code, _ = mode_loop.preset_search(None, 27, 29, 9, target)
+    assert code == (27, 24)
+
+
+def test_preset_search_fails_beyond_the_band(monkeypatch):
+    table = bank(range(9, 32))
+    monkeypatch.setattr(mode_loop, "split", fake_split(table, []))
+    with pytest.raises(mode_loop.LoopError):
+        mode_loop.preset_search(None, 27, 28, 9, table[(27, 31)] - 3e-12)
+    with pytest.raises(mode_loop.LoopError):
+        mode_loop.preset_search(None, 27, 12, 9, table[(27, 9)] + 3e-12)
+
+
+def logic_rows(words, locked=1, step=9):
+    span = 32 - step
+    rows = []
+    for i, w in enumerate(words):
+        band = max(0, (w - step) // span) if w >= 32 else 0
+        rows.append([i * 4000, i % 2, band, w - band * span, locked, 1])
+    return np.array(rows)
+
+
+def test_locked_word_is_the_mean_code():
+    words = [630, 632] * 16
+    assert mode_loop.locked_word(logic_rows(words)) == (631, 2.0)
+    assert mode_loop.locked_word(logic_rows([600] * 8 + [640, 641, 641, 642] * 8)) == (641, 2.0)
+    with pytest.raises(mode_loop.LoopError):
+        mode_loop.locked_word(logic_rows(words[:20]))
+    unlocked = logic_rows(words)
+    unlocked[-5, 4] = 0
+    with pytest.raises(mode_loop.LoopError):
+        mode_loop.locked_word(unlocked)
+
+
+def test_read_logic_log(tmp_path):
+    path = tmp_path / "loop.log"
+    path.write_text("4000 1 27 14 0 1\n8000 0 27 13 1 1\n")
+    rows = mode_loop.read_logic_log(path)
+    assert rows.shape == (2, 6) and rows[1, 3] == 13 and rows[0, 1] == 1
+    path.write_text("4000 1 27 x 0 1\n")
+    with pytest.raises(mode_loop.LoopError):
+        mode_loop.read_logic_log(path)
+    path.write_text("")
+    with pytest.raises(mode_loop.LoopError):
+        mode_loop.read_logic_log(path)
+    with pytest.raises(mode_loop.LoopError):
+        mode_loop.read_logic_log(tmp_path / "missing.log")
+
+
+def test_first_error_picks_the_expected_compare():
+    times = np.array([1e-9, 5e-9, 9e-9])
+    errors = np.array([-300e-12, 71e-12, 40e-12])
+    assert mode_loop.first_error(times, errors, 5.02e-9) == (5e-9, 71e-12)
+    with pytest.raises(mode_loop.LoopError):
+        mode_loop.first_error(times, errors, 7e-9)
+    with pytest.raises(mode_loop.LoopError):
+        mode_loop.first_error(np.array([]), np.array([]), 5e-9)

@@ -49,9 +49,12 @@ module loop_settle (
     assign dco_en_o = dco_en;
     always @(fb) fb_o = fb;
 
-    // fitted oscillator: T(c, f) = t0[c] + (t31[c] - t0[c]) * f / 31, valid where t0[c] > 0
+    // fitted oscillator: a simulated period where the table has one, else the band's line
+    // T(c, f) = t0[c] + (t31[c] - t0[c]) * f / 31, valid where t0[c] > 0
     real t0 [0:31];
     real t31 [0:31];
+    real simulated [0:1023];
+    integer code_index;
     real t_start, t_div;
     integer file, status, band_index;
     reg [8*16-1:0] key;
@@ -62,6 +65,8 @@ module loop_settle (
             t0[band_index] = -1.0;
             t31[band_index] = -1.0;
         end
+        for (code_index = 0; code_index < 1024; code_index = code_index + 1)
+            simulated[code_index] = -1.0;
         t_start = -1.0;
         t_div = -1.0;
         file = $fopen("loop_settle.par", "r");
@@ -75,7 +80,12 @@ module loop_settle (
                 $display("loop_settle: unparsed line in loop_settle.par");
                 $finish;
             end
+            if (band_index < 0 || band_index > (key == "t" ? 1023 : 31)) begin
+                $display("loop_settle: index out of range in loop_settle.par");
+                $finish;
+            end
             case (key)
+                "t":      simulated[band_index] = value;
                 "t0":     t0[band_index] = value;
                 "t31":    t31[band_index] = value;
                 "start":  t_start = value;
@@ -123,7 +133,10 @@ module loop_settle (
                 $display("loop_settle: band %0d was not fitted at this corner", band);
                 $finish;
             end
-            period = t0[band] + (t31[band] - t0[band]) * fine / 31.0;
+            if (simulated[band * 32 + fine] > 0.0)
+                period = simulated[band * 32 + fine];
+            else
+                period = t0[band] + (t31[band] - t0[band]) * fine / 31.0;
             dco = 1'b1;
             #(period / 2.0);
             dco = 1'b0;
@@ -146,6 +159,13 @@ module loop_settle (
                 fb <= #(t_div) 1'b0;
             end
         end
+    end
+
+    // the logic's activity for its power figure, from the hand-over to ref
+    initial begin
+        @(posedge u_writer.handed);
+        $dumpfile("logic.vcd");
+        $dumpvars(0, u_logic);
     end
 
     // one line a reference cycle for the bench
