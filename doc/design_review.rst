@@ -51,14 +51,14 @@ the test or run that covers the finding. Where that part is not built yet, it na
      - serious
      - Acquisition is a successive approximation of ten trials. The DCO and ``mmd`` start together on a
        reference edge, and a sticky flag set by the eighth ``fb`` edge decides each trial.
-     - Model row relock over every change of N (pending). Logic bench: acquisition from each band edge.
+     - Model row relock over every change of N. Logic bench: acquisition from each band edge.
    * - R5
      - At hand-over to the bang-bang loop, Kp = 1 holds phase only within 1 LSB of frequency error,
        and Ki = 2^-4 needs 1 to 3 us to pull in 10 to 20 LSB. Loss of lock trips on the way.
      - serious
      - Acquisition runs through the fine bits and ends with the divider aligned. The filter starts at
        Kp = 4 and Ki = 2^-1 for 16 cycles, then steps down.
-     - Model rows relock and short_period (pending). Settling run of bench ``loop``.
+     - Model rows relock and short_period. Settling run of bench ``loop``.
    * - R6
      - A band crossing in lock can be split over two rounds of the ring. At ss and N = 16 that gave one
        period of 262 ps, and 237.6 ps going down, below the 238 ps floor.

@@ -43,8 +43,109 @@ Settling runs stopped on a time step too small
    ceiling ran clean (426 CPU-s for 600 ns) and is what the bench uses. Any time reversal or
    ngspice error fails the run.
 
+The preset code was picked from a straight line
+   The loop bench picked the preset code from T(c, 0) and T(c, 31) of the band and moved the band's
+   line through the simulated period of that code. At tt in the first whole sign-off run the code
+   (27, 14) ran at 246.6 ps against 249.6 ps on the line, because the fine bank bows, so the
+   settling run started about 3.4 ps a period off lock and had not settled in 600 ns. The bench now
+   simulates the codes around the line's guess, moves the fine code by the simulated error over the
+   local slope and simulates again, until the code nearest 250 ps has simulated neighbours on both
+   sides. Its error must lie within half of the larger step beside it. In ``signoff sim
+   signoff/adpll.toml loop --corner tt`` the search took two rounds and gave (27, 12) at 249.77 ps,
+   0.23 ps fast, from periods of 252.14, 251.21, 250.29, 249.77, 248.70, 248.01, 247.36 and 249.08 ps
+   at fine codes 9 to 16. The settling run's behavioural DCO takes these simulated periods where it
+   has them and the moved line elsewhere.
+
+Compared periods at different steps
+   A 2 ps ceiling makes every period of the ring long by the square of the step. Three codes of band
+   27 at tt (the first preset deck of the same run, rerun by hand at three ceilings) gave:
+
+   ========== ============ ============ ============
+   ceiling    (27, 12)     (27, 14)     (27, 16)
+   ========== ============ ============ ============
+   2 ps       249.77 ps    248.01 ps    249.08 ps
+   1 ps       248.20 ps    246.62 ps    247.51 ps
+   0.5 ps     247.86 ps    246.25 ps    247.14 ps
+   ========== ============ ============ ============
+
+   At 2 ps each period is 1.8 to 1.9 ps (0.75%) long against 0.5 ps, and the steps between codes
+   differ by up to 0.17 ps. The latency run used a 1 ps ceiling, so at tt its 16 periods came about
+   25 ps shorter than the same periods at the 2 ps ceiling of the transistor run. Every transistor figure that the loop compares (the preset search, the band table,
+   the latency run and the ten transistor cycles) now runs at one 2 ps ceiling, so the loop sees the
+   same oscillator in the settling run and on transistors. Absolute periods at 2 ps are not quoted
+   as the DCO's frequency.
+
+The limit cycle left the lock window
+   With the preset fixed, the settling run at tt (same run as above, before the change below) held
+   a limit cycle of about plus and minus 40 ps with runs of five and six equal decisions, against
+   the bench's lock window of three decision slews (38.5 ps), so lock held only 192 ns to the end
+   of the run. The code filter was registered on the rising edge after the falling-edge sample of
+   the decision, so a decision acted only on the compare after the next one. The filter now
+   registers on the falling edge, from the decision as it stands there, so a new code acts on the
+   next compare. In the model's preset run (the plan's tt parameters with bands 26 to 28 from the
+   loop bench at tt and the fine-bit weights of the last model bench, band 27 moved by 0 to 0.32 ps
+   in three runs) the largest locked error went from 30 to 46 ps to 19 to 28 ps, and the
+   settling run of the next ``signoff sim`` at tt locked in 128.0 ns and stayed within 25.5 ps. A
+   first-order dither of the integral's fraction was tried as well. With the falling-edge update it
+   gave 16 to 22 ps in the model, but at the bottom code of band 0 at N = 8 (logic bench case
+   ``edge_c0_f0``) its runs of seven equal decisions tripped the loss-of-lock rule, so the dither
+   waits for the loss-of-lock rule of the plan. The routed logic's setup slack fell from 0.740 to
+   0.203 ns (``signoff sim signoff/adpll.toml flow``), because ``early`` now has half a cycle to
+   reach the filter, and the model's relock at tt went from 1,144 to 1,008 ns.
+
+The transistor loop run started 16 ps off at ss
+   In the first whole sign-off run the ten-cycle transistor run at ss started at 75.9 ps against
+   the 60 ps of the settling run, because both took the reference shift from the behavioural probe.
+   The transistor run now has a probe of its own. It runs the transistor deck with no shift up to
+   the first compare, and the shift for the ten cycles comes from that error.
+
+A time reversal in the transistor run
+   Once the code moved on the falling edge, the ten-cycle transistor run at tt stopped at 10.94 ns
+   with a time reversal of 95 fs in the Icarus interface of ``d_cosim``, right after the first
+   falling-edge code update (``signoff sim signoff/adpll.toml loop --corner tt``). The interface
+   cuts the analog step back to the logic's output time, and the cut step went back behind the
+   logic, which cannot be undone and can drop an output change. The deck asked for a 1 fs
+   cosimulation delay, which ngspice reports as below the parameter's limit of 1 ps, and the same
+   deck rerun by hand at 1 ps stopped at the same instant. With 3 ps, longer than the 2 ps ceiling,
+   the interface never cuts a step, and the deck ran its ten cycles clean with every count at 16.
+   The settling run keeps its setting, at which it runs clean.
+
 Oscillator
 ----------
+
+The stepped DCO table stopped at tt and ss
+   In the first whole sign-off run the ``dco`` bench's table runs stopped on a time step too small
+   near 21 ns at tt and ss, reported at the ideal DC source that held the divider's ``n_sel4`` bit.
+   The stepped, trial and latency decks drove ``n_sel`` straight from DC sources with no source
+   impedance or bus wire, and tied the spine's ``out_en`` to ground. Both now come through the
+   logic's bit driver (2 kohm and 0.5 fF), as every other control bit does, and the tables ran to
+   their end at tt, ss and ff (``signoff sim signoff/adpll.toml dco`` at each corner).
+
+No operating point for the calibration trial at ff
+   At ff and -40 C every operating-point method failed on the trial deck, which holds both
+   oscillators, both dividers, the spine, the detector and the receiver, and every node went to NaN
+   (``coarse_t0`` is only the first node that ngspice names). Each block converged alone. Neither
+   ``.option noopiter``, nor KLU, nor nodesets of every node taken from each block's own solution
+   made the whole deck converge. A trial now starts from 1 ns of transient from every node at zero,
+   with each source held at its first value (``optran``). This ran every trial at ff and ss. At tt
+   it moved the compared edges of one trial by 0.14 and 0.17 ps and their difference by 0.03 ps, and
+   left every decision unchanged.
+
+The bench ran three simulations on two workers
+   The band-31 table of the main DCO was split over both workers while the replica's table ran
+   beside it, so three ngspice processes ran at once on a budget of two. The main table now takes
+   the workers less one.
+
+Crossings above 4 ps at ss (open)
+   After calibration at ss (x = 7, y = 8, Step = 9) the crossings are 4.58 to 4.73 ps, except 3.98 ps
+   from band 0 to band 1, against the specification's 4 ps (``signoff sim signoff/adpll.toml dco
+   --corner ss``). The first ``dco_clk`` edge after enable comes about 10 ps earlier at band 30 than
+   at band 31 (87.2 ps against 97.3 ps at tt, and 97.1 ps from the replica at band 31). Pass 1
+   compares band 30 with the replica's band 31, so the start offsets of the two passes differ by
+   about one fine code instead of cancelling. Read against the stepped tables, pass 1 comes out 9 to
+   16 ps low at every corner and pass 2 within 2.5 ps. At ss the 2.28 ps carry from code 7 to 8 adds
+   to it, and Step 9 gives 4.65 ps where Step 7 would give 1.31 ps. The start of the ring from its
+   enable gate has to be made the same for every band.
 
 Fine stage too slow to settle
    The first fine bank put all 31 loads on one weakly driven node, which did not settle within half
@@ -107,6 +208,10 @@ Offset differed between the two modes
    8 to 4 fins and the first data inverter to 1 fin. Offsets at nominal devices are then within
    0.32 ps at every corner.
 
+The detector bench drove its mode and clear from ideal sources
+   ``cal_mode`` and ``clear`` in the ``pd`` deck were ideal sources. They now come through the bit
+   driver with the same clear edge, and the offset at tt stayed at 2.192 ps.
+
 Divider
 -------
 
@@ -145,6 +250,15 @@ Hold race in the enable capture
    raised the margin to 10.4 ps at ff and 23.5 ps at ss. This was found on the waveforms before any
    figure failed.
 
+Model
+-----
+
+The model bench's latency run was too short at ss
+   The model bench measures the DCO's start and the divider's delay at band 24, where the period at
+   ss is about 440 ps. The run's length assumed the 250 ps of lock, so too few edges came at ss and
+   the bench stopped in the first whole sign-off run. The model bench now sizes the run from the
+   expected period.
+
 Logic and flow
 --------------
 
@@ -167,39 +281,3 @@ The settling probe stops at ff
    at tt with a 4 ps ceiling. The closed-loop rows at ff are open until the settling run is made to
    run there, for example with a 1 ps ceiling or a cosimulation delay that keeps the logic's answer
    off the receiver's edge.
-
-The preset code is picked from a straight line
-   The loop bench picks the preset code from T(c, 0) and T(c, 31) of the band, then simulates that
-   code and moves the band's line through the simulated period. At tt the code (27, 14) ran at
-   246.6 ps against 249.6 ps on the line, because the fine bank bows (its bits weigh 0.98, 2.12,
-   4.31, 9.59 and 14.81 LSB at band 24). The settling run then starts about 3.4 ps a period off
-   lock, and the loop has to pull in that frequency error as well as the 60 ps phase error. The
-   code must be picked again from the moved line, or from a few simulated codes in the band.
-
-The model bench's latency run was too short at ss
-   The model bench measures the DCO's start and the divider's delay at band 24, where the period at
-   ss is about 440 ps. The run's length assumed the 250 ps of lock, so too few edges came at ss and
-   the bench stopped in the sign-off run. The model bench now sizes the run from the expected
-   period. Its own run at ss then gave a relock of 848 ns and a shortest period of 248.83 ps, and
-   the same run at tt gave the sign-off run's figures again (1144.06 ns, 249.14 ps).
-
-The stepped DCO table stops at tt and ss
-   The ``dco`` bench's table runs stopped on a time step too small near 21 ns at tt and ss, with the
-   trouble reported at the static ``n_sel4`` source of the divider that loads ``dco_clk``. The same
-   table ran through at ff and at both corners with doubled wire loads. The step control of these
-   runs (a 2 ps ceiling, the divider held in reset) has to be looked at before the DCO rows can be
-   judged at tt and ss. A likely cause was found on reading the decks: the stepped-DCO,
-   calibration-trial and latency decks drive ``n_sel`` straight from ideal DC sources, with no
-   source impedance and no bus wire, unlike every other control bit. Those sources must be driven
-   as the other controls are.
-
-The first calibration trial finds no operating point at ff
-   At ff, with nominal and with doubled wire loads, the first transistor trial of pass 1 failed its
-   operating point on the node ``coarse_t0``. The trial deck holds both oscillators, both dividers,
-   the detector and the receiver, and ``rshunt`` alone did not make it converge at -40 C.
-
-The transistor loop run starts 16 ps off at ss
-   The ten-cycle transistor run at ss started at 75.9 ps against the 60 ps of the settling run. Both
-   take the reference shift from the behavioural probe. The behavioural divider and DCO differ from
-   the transistors by more than the bench's 10 ps tolerance, so the run stopped. The shift for the
-   transistor run has to come from the transistor latencies themselves.
