@@ -193,12 +193,17 @@ def write_par(path, lines):
     Path(path).write_text("".join(f"{key} {index} {value:.6g}\n" for key, index, value in lines))
 
 
+# the replica is off and its divider held in reset, whose output stage holds rep_div low
+REPLICA_DIVIDER_OFF = driver("rep_div", "rep_div", level_points([(0.0, False)]))
+
+
 def settle_deck(shift, shift_after, stop):
     lines = [".options method=trap", "vsup vdd 0 {vdd}", reference(shift, shift_after), BRIDGES,
              ".model settle d_cosim simulation=\"ivlng\" sim_args=[\"./loop_settle.vvp\"] delay=1e-15",
              "xrx ref_in ref vdd 0 refrx",
              "cref ref 0 {2f*cscale*wscale}",
-             "xpd ref fb_n 0 cal_n clr_n early early_b vdd 0 bbpd",
+             "xpd ref fb_n rep_div cal_n clr_n early early_b vdd 0 bbpd",
+             REPLICA_DIVIDER_OFF,
              "cearly early 0 {0.5f*cscale*wscale}",
              "cearly_b early_b 0 {0.5f*cscale*wscale}",
              "aadc [ref early] [ref_d early_d] adcb",
@@ -208,7 +213,8 @@ def settle_deck(shift, shift_after, stop):
              "rcal cal_s cal_n {2k*rscale}", "ccal cal_n 0 {0.5f*cscale*wscale}",
              "rclr clr_s clr_n {2k*rscale}", "cclr clr_n 0 {0.5f*cscale*wscale}",
              "rlocked locked_a 0 1meg",
-             f".tran 1p {stop:.6g} 0 2p",
+             # at ff a 2 ps ceiling stopped on a time step too small 53 ps after a reference edge
+             f".tran 1p {stop:.6g} 0 1p",
              ".control\nrun\nwrdata settle.txt v(ref) v(fb_n) v(locked_a)\n.endc"]
     return "\n".join(lines)
 
@@ -321,7 +327,8 @@ def tran_deck(shift, shift_after, stop):
               f"delay={TRAN_COSIM_DELAY:g}",
               "xrx ref_in ref vdd_rx 0 refrx",
               "cref ref 0 {2f*cscale*wscale}",
-              "xpd ref fb 0 cal_mode_n pd_clear_n early early_b vdd_pd 0 bbpd",
+              "xpd ref fb rep_div cal_mode_n pd_clear_n early early_b vdd_pd 0 bbpd",
+              REPLICA_DIVIDER_OFF,
               "cearly early 0 {0.5f*cscale*wscale}",
               "cearly_b early_b 0 {0.5f*cscale*wscale}",
               "xdco dco_en_n " + " ".join(pins[name] for name in COARSE + FINE) + " dco_clk vdd_dco 0 dco",

@@ -40,7 +40,7 @@ Settling runs stopped on a time step too small
    input. Other settings were tried over 600 ns: a 1e-13 s cosimulation delay with a 4 ps ceiling
    stopped the same way, and with 3 ps it ran but Icarus reported 12 time reversals, where
    ngspice rejected a step that the Verilog side had already passed. A 1 fs delay with a 2 ps
-   ceiling ran clean (426 CPU-s for 600 ns) and is what the bench uses. Any time reversal or
+   ceiling ran clean (426 CPU-s for 600 ns) at tt. The ceiling is now 1 ps (see the run at ff below). Any time reversal or
    ngspice error fails the run.
 
 The preset code was picked from a straight line
@@ -109,6 +109,20 @@ A time reversal in the transistor run
    deck rerun by hand at 1 ps stopped at the same instant. With 3 ps, longer than the 2 ps ceiling,
    the interface never cuts a step, and the deck ran its ten cycles clean with every count at 16.
    The settling run keeps its setting, at which it runs clean.
+
+The settling run stopped at ff
+   At ff the settling run stopped on a time step too small 53 ps after a reference edge with its
+   2 ps ceiling, in the first whole sign-off run at 5.05 ns and again in ``signoff sim
+   signoff/adpll.toml loop --corner ff`` at 100.9 ns, after two time reversals in the Icarus
+   interface. A 3 ps cosimulation delay moved the stop to 40.9 ns. With a 1 ps ceiling the same deck
+   (rerun by hand) ran its 600 ns clean at ff and locked in 168 ns, and at tt it gave the 128 ns of
+   the 2 ps run. The settling run and its probe now use a 1 ps ceiling at every corner. Its
+   oscillator and dividers are behavioural, so no compared transistor period depends on this step.
+
+The detector's replica input was tied to ground in the loop decks
+   In the settling and transistor runs the detector's ``rep_div`` input was tied straight to
+   ground. It now comes through the bit driver held low, as the output stage of the replica's
+   divider holds it while that divider is in reset.
 
 Oscillator
 ----------
@@ -271,13 +285,3 @@ Hold buffers grew with clock uncertainty
    With clock uncertainty on hold as well as setup, the flow added hold buffers and the cell count
    rose to 2,699. The uncertainty now applies to setup only (2,572 cells), and hold keeps the 5%
    derate.
-
-Open after the first whole sign-off run
----------------------------------------
-
-The settling probe stops at ff
-   At ff the settling probe stopped on a time step too small at 5.053 ns, 53 ps after a reference
-   edge, with the 2 ps ceiling that runs clean at tt and ss. It is the same failure as the one met
-   at tt with a 4 ps ceiling. The closed-loop rows at ff are open until the settling run is made to
-   run there, for example with a 1 ps ceiling or a cosimulation delay that keeps the logic's answer
-   off the receiver's edge.

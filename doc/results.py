@@ -11,6 +11,19 @@ ROOT = Path(__file__).resolve().parents[1]
 SOURCES = {"dco": "schematic", "loop": "schematic, two runs", "pd": "schematic, 20 seeds", "spine": "schematic, 10 seeds",
            "model": "model", "noise": "model, estimate", "mismatch": "schematic, 4 seeds", "logic": "logic bench",
            "flow": "routed logic"}
+# the loop bench's figures come from two runs, named by figure
+LOOP_SOURCES = {"lock_ns": "settling run (behavioural DCO and dividers, transistor refrx and bbpd)",
+                "count_errors": "ten-cycle transistor run", "correction_ps": "ten-cycle transistor run",
+                "period_pp_ps": "ten-cycle transistor run", "model_error_pct": "model against the transistor run",
+                "power_mw": "ten-cycle transistor run and the logic's power at the settling run's activity",
+                "spine_power_mw": "ten-cycle transistor run"}
+
+
+def source(row):
+    bench, figure = row["figure"].split(".")
+    if bench == "loop" and figure in LOOP_SOURCES:
+        return f"schematic, {LOOP_SOURCES[figure]}"
+    return SOURCES.get(bench, bench)
 
 
 def rows():
@@ -60,7 +73,7 @@ def entries(folder):
         else:
             shown, where = "not measured", "-"
         name = row["name"] + (" (stretch)" if row.get("stretch") else "")
-        yield name, limit_text(row), shown, where, SOURCES.get(bench, bench), row["figure"]
+        yield name, limit_text(row), shown, where, source(row), row["figure"]
 
 
 def markdown(folder, label):
@@ -87,7 +100,7 @@ def table(folder, label):
             shown, where = "not measured", "-"
         name = row["name"] + (" (stretch)" if row.get("stretch") else "")
         lines += [f"   * - {name}", f"     - {limit_text(row)}", f"     - {shown}", f"     - {where}",
-                  f"     - {SOURCES.get(bench, bench)}", f"     - ``{row['figure']}``"]
+                  f"     - {source(row)}", f"     - ``{row['figure']}``"]
     return "\n".join(lines) + "\n"
 
 

@@ -18,3 +18,10 @@ def test_worst_by_sense_in_both_orders(order):
 def test_garbled_value_fails():
     with pytest.raises(SystemExit):
         results.worst({"name": "a", "max": 4}, [{"value": "nan?", "unit": "", "where": "tt"}])
+
+
+def test_loop_rows_name_their_run():
+    assert "settling run" in results.source({"figure": "loop.lock_ns"})
+    assert "ten-cycle transistor run" in results.source({"figure": "loop.count_errors"})
+    assert "settling" not in results.source({"figure": "loop.period_pp_ps"})
+    assert results.source({"figure": "pd.offset_ps"}) == "schematic, 20 seeds"
