@@ -127,92 +127,118 @@ Performance
 .. include:: results.rst
 
 Block figures
-~~~~~~~~~~~~
+~~~~~~~~~~~~~
 
-All figures below come from the sign-off run of 2026-12-20 (``signoff run signoff/adpll.toml`` on a
-clean clone of commit 1bbc84e). They are schematic figures unless marked. Figures of a bench that
-stopped at a corner are missing for that corner, and the reason is in ``signoff/pending``.
+All figures below come from the sign-off run of 2026-12-21 (``signoff run signoff/adpll.toml`` on a
+clean clone of commit ed1228b). They are schematic figures unless marked. Every transistor period
+that the loop bench compares runs at a 2 ps step ceiling, at which a 250 ps period comes out about
+0.75% long, so the DCO frequencies here are those of the table runs and not of the loop decks.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Value
-     - Corner
+     - tt
+     - ss
+     - ff
      - Bench
-   * - DCO frequency, (0, 0) and (31, 31)
-     - 1.655 and 8.215 GHz
-     - ff
+   * - DCO frequency, (0, 0) and (31, 31) (GHz)
+     - 1.299, 6.229
+     - 0.964, 4.495
+     - 1.655, 8.215
      - ``dco``
-   * - DCO coarse step, mean and spread over bands
-     - 14.92 and 0.93 ps
-     - ff
+   * - DCO coarse step, mean and spread over bands (ps)
+     - 18.86, 0.89
+     - 25.25, 0.80
+     - 14.92, 0.93
      - ``dco``
-   * - DCO fine step and fine range over coarse step (worst band)
-     - 0.654 ps and 1.318
-     - ff
+   * - DCO fine step (ps) and fine range over coarse step (worst band)
+     - 0.800, 1.274
+     - 1.027, 1.252
+     - 0.654, 1.318
      - ``dco``
-   * - DCO with every wire load doubled: fmax, worst fine ratio, coarse step
-     - 3.90 GHz, 0.99, 27.39 ps
-     - ss (stretch)
-     - ``dco``
-   * - Replica minus main period at band 31, f = 0
-     - -0.33 ps (ff), -0.74 ps (ss, wires doubled)
-     - ff, ss
+   * - Replica minus main period at band 31, f = 0, 15, 31 (ps)
+     - -0.92, -0.81, -0.58
+     - -0.78, -0.75, -0.75
+     - -0.33, -0.51, -0.57
      - ``dco``
    * - Calibration on transistors: x, y, Step
-     - 1, 2, 3, in 4 trials; compared edges 4.58 ns after release
-     - ss, wires doubled
+     - 7, 8, 9
+     - 7, 8, 9
+     - 8, 9, 10
      - ``dco``
-   * - Settling run: lock from a 60 ps error at N = 16
-     - 204 ns
-     - ss
-     - ``loop`` (behavioural DCO and dividers, transistor ``refrx`` and ``bbpd``)
-   * - Detector offset, worse mode, 20 seeds, abs(mean) + 3 sigma
-     - 2.19, 3.51, 1.51 ps
-     - tt, ss, ff
-     - ``pd``
-   * - Detector and receiver delay (ref pin to ``early``; ``ref_in`` to ``ref``)
-     - 70.4 and 29.2 ps
-     - tt
+   * - Crossing after calibration, smallest and largest (ps)
+     - 2.26, 3.06
+     - 3.98, 4.74
+     - 1.86, 2.72
+     - ``dco``
+   * - Preset code and its simulated period error (ps)
+     - (27, 12), -0.23
+     - (30, 29), -0.30
+     - (23, 18), +0.26
+     - ``loop``
+   * - Settling run: lock from a 60 ps error at N = 16 (ns)
+     - 128.0
+     - 128.0
+     - 168.0
+     - ``loop``, settling run (behavioural DCO and dividers, transistor ``refrx`` and ``bbpd``)
+   * - Ten cycles on transistors: count errors, correction (ps), peak-to-peak period (ps)
+     - 0, 36.7, 2.18
+     - 0, 46.4, 2.37
+     - no operating point
+     - ``loop``, transistor run
+   * - Power at 4 GHz: DCO, divider, receiver and detector, logic (mW)
+     - 0.093, 0.005, 0.002, 0.097
+     - 0.052, 0.005, 0.002, 0.118
+     - 0.162 (logic)
+     - ``loop``, transistor run; logic synthesised at the corner's library with the settling run's
+       activity
+   * - Loop power, replica off, spine excluded, and spine power (mW)
+     - 0.196, 0.171
+     - 0.176, 0.175
+     - not measured
+     - ``loop``
+   * - Relock over every change of N, and the shortest ungated period (model)
+     - 1008 ns, 249.14 ps
+     - 796 ns, 248.83 ps
+     - 896 ns, 249.48 ps
+     - ``model``
+   * - Detector offset, worse mode, 20 seeds, abs(mean) + 3 sigma (ps)
+     - 2.19
+     - 3.51
+     - 1.51
      - ``pd``
    * - Leaf duty cycle and skew, 10 seeds
+     -
      - 49.50 to 50.65%, 1.02 ps
-     - ss
+     -
      - ``spine``
-   * - Spine power at 4 GHz, leaves loaded
-     - 0.175 mW
-     - ss
-     - ``spine``
-   * - Relock over every change of N, and the shortest ungated period (model)
-     - 1144 ns, 249.14 ps (tt); 848 ns, 248.83 ps (ss); 936 ns, 248.85 ps (ff)
-     - tt, ss, ff
-     - ``model``; ss from ``signoff sim signoff/adpll.toml model --corner ss`` after the latency
-       run was sized from the expected period, which gave the same tt figures again
    * - Logic bench failures, and unknown output bits after reset
      - 0 (one listed miss), 0
-     - none
+     -
+     -
      - ``logic``
-   * - Routed logic: setup and hold slack with a 5% derate, route violations
-     - 0.740 ns, 0.022 ns, 0
-     - slow and fast libraries
-     - ``flow``
-   * - Routed logic: cells, area, power at 250 MHz (fast library corner)
-     - 2660, 286.9 um2, 1.17 mW
-     - fast library
-     - ``flow``
+   * - Routed logic: setup and hold slack with a 5% derate, route violations, cells
+     - 0.203 ns, 0.022 ns, 0, 2648
+     -
+     -
+     - ``flow``, slow and fast libraries
+
+Power is far below the plan's budget because the kit's devices carry no junction capacitance and
+the nets carry only their estimated wire loads.
 
 .. figure:: tuning.png
 
-   DCO tuning from the ``dco`` bench's tables (schematic), sign-off run of 2026-12-20. The shaded
-   band is the 2.0 to 4.0 GHz output range. The tt and ss tables at nominal wire loads are missing
-   because the bench stopped there.
+   DCO tuning from the ``dco`` bench's tables (schematic), sign-off run of 2026-12-21. The shaded
+   band is the 2.0 to 4.0 GHz output range.
 
 .. figure:: lock.png
 
-   Phase error at the detector in the settling run at ss (behavioural DCO and dividers fitted at
-   ss, transistor ``refrx`` and ``bbpd``, logic in ``d_cosim``), sign-off run of 2026-12-20. The
-   limit cycle of the bang-bang loop is about 30 ps peak.
+   Phase error at the detector at tt, sign-off run of 2026-12-21: the settling run (behavioural DCO
+   and dividers fitted at tt, transistor ``refrx`` and ``bbpd``, logic in ``d_cosim``) and the ten
+   cycles with every block on transistors, which start from the code word that the settling run
+   held (632, one LSB below the preset) with the same 60 ps error. The settling run's limit cycle is
+   about 25 ps peak.
 
 Random jitter and phase noise are not estimated yet. The noise bench is an open item.
 
@@ -220,40 +246,41 @@ Verification
 ------------
 
 All figures come from ``signoff run signoff/adpll.toml``, which runs each bench at the corners that
-its rows name.
+its rows name. The CPU minutes below are each bench's own ``cpu_minutes`` from the sign-off run of
+2026-12-21 on a machine of 8 cores, where the whole run took 57.5 minutes and 395 CPU-minutes.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
      - What it runs
-     - CPU minutes a corner (sign-off run of 2026-12-20)
+     - CPU minutes a corner
    * - ``dco``
      - DCO table at f = 0 and 31 for every band, a start from enable, the replica and band-31 tables,
        both calibration passes as transistor trials, T(c+1, Step) at every crossing
-     - stopped at tt, ss and ff; the plan's budget is 20
+     - 57.5 (tt), 76.0 (ss), 49.9 (ff); the plan's budget is 35
    * - ``loop``
-     - codes near lock, the latency run, the settling probe and run, ten reference cycles on
-       transistors
-     - stopped at every corner; the plan's budget is 20
+     - codes near lock and the preset search, the latency run, the settling probe and run, the
+       logic's power, the transistor probe and ten reference cycles on transistors
+     - 44.0 (tt), 41.2 (ss), not printed at ff, where the bench stopped; the plan's budget is 20
    * - ``model``
      - DCO, replica, divider and detector figures, then every change of N in the model
-     - 16.1 (tt), 14.3 (ff); 18.1 (ss, in its own run after the fix)
+     - 16.2 (tt), 20.2 (ss), 13.6 (ff); the plan's budget is 4
    * - ``pd``
      - offsets at nominal devices and over 20 seeds in both modes, delays, power
-     - 9.5 (tt), 9.6 (ss), 9.3 (ff)
+     - 8.2 (tt), 10.3 (ss), 9.4 (ff)
    * - ``spine``
      - duty, skew, power and gate pulses at nominal devices, then 10 seeds
-     - 2.3 (ss)
+     - 2.0 (ss)
    * - ``logic``
      - the logic bench around the model and the Icarus reset test
      - under 0.1, once
    * - ``flow``
      - the kit's stock OpenROAD flow on the logic
-     - 21.5, once
+     - 23.1, once
 
-The whole run took 62 minutes on 8 cores, over the plan's 35, because every DCO and loop run
-simulates more transistor time than the plan assumed.
+The whole run is over the plan's CPU table, mostly in the ``dco`` and ``loop`` benches, which
+simulate more transistor time than the plan assumed.
 
 Open items
 ----------

@@ -119,6 +119,14 @@ The settling run stopped at ff
    the 2 ps run. The settling run and its probe now use a 1 ps ceiling at every corner. Its
    oscillator and dividers are behavioural, so no compared transistor period depends on this step.
 
+No operating point for the transistor loop at ff (open)
+   In the sign-off run on a clean clone of commit ed1228b the settling run at ff locked in 168 ns,
+   but the transistor probe, the ten-cycle deck stopped before its first compare, found no operating
+   point (timestep too small at the initial point). It holds the DCO, the divider, the spine, the
+   detector and the receiver, the same mix of nodes without a DC path that stopped the calibration
+   trials at ff. The trials now start from 1 ns of transient from every node at zero, and the loop's
+   transistor decks need the same start, so the loop rows at ff stay open.
+
 The detector's replica input was tied to ground in the loop decks
    In the settling and transistor runs the detector's ``rep_div`` input was tied straight to
    ground. It now comes through the bit driver held low, as the output stage of the replica's

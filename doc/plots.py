@@ -28,15 +28,15 @@ def tuning(spec, label):
         rows = read_csv(path)
         for fine, style in (("0", "-"), ("31", "--")):
             points = sorted((int(r["band"]), 1e3 / float(r["period_ps"])) for r in rows if r["fine"] == fine)
-            label = corner.replace("_wscale_2.0", ", wires x2")
-            axis.plot([b for b, _ in points], [f for _, f in points], style, label=f"{label}, f = {fine}")
+            name = corner.replace("_wscale_2.0", ", wires x2")
+            axis.plot([b for b, _ in points], [f for _, f in points], style, label=f"{name}, f = {fine}")
         drawn += 1
     if not drawn:
         raise SystemExit(f"no dco_table.csv under {spec / 'dco'}")
     axis.axhspan(2.0, 4.0, color="0.9", zorder=0)
     axis.set_xlabel("band c")
     axis.set_ylabel("frequency (GHz)")
-    axis.set_title(f"DCO tuning, schematic, bench dco, {label}", fontsize=9)
+    axis.set_title(f"DCO tuning, schematic, bench dco\n{label}", fontsize=9)
     axis.legend(fontsize=7, ncol=3)
     figure.tight_layout()
     figure.savefig(HERE / "tuning.png")
@@ -63,7 +63,7 @@ def lock(spec, label):
     axis.axhline(0, color="0.6", lw=0.8)
     axis.set_xlabel("time from the first compare (ns)")
     axis.set_ylabel("fb - ref (ps)")
-    axis.set_title(f"Settling from a 60 ps error at N = 16, {corner}, bench loop, {label}", fontsize=9)
+    axis.set_title(f"Settling from a 60 ps error at N = 16, {corner}, bench loop\n{label}", fontsize=9)
     axis.legend(fontsize=8)
     figure.tight_layout()
     figure.savefig(HERE / "lock.png")
