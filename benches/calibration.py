@@ -7,7 +7,7 @@ import numpy as np
 
 import measure
 import spice
-from dcorun import loads, replica_periods, split
+from dcorun import next_stage_loads, replica_periods, split
 from drive import COARSE, FINE, bits, driver, level_points
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -21,7 +21,12 @@ TRIAL_LIMIT = 8
 # a trial starts from the state that 1 ns of transient reaches from every node at zero, with each source held at
 # its first value, because no operating-point method converges on this deck at ff, even from nodesets of each
 # block's own solution
-REST_START = "optran 0 0 0 1p 1n 0"
+REST_START = "optran 0 0 0 2p 1n 0"
+
+# trials run at the 2 ps step of the period tables, so that a decision and the periods it is read against
+# carry the same step error
+TRIAL_STEP = 2e-12
+SETTLE = 0.5e-9
 
 
 class CalibrationError(RuntimeError):
@@ -54,13 +59,13 @@ def trial_deck(main, replica_fine, stop, vdd_probe="early.txt"):
               "rref ref_src ref_in {1k*rscale}", "cref_in ref_in 0 {0.15f*cscale*wscale}",
               "xrx ref_in ref vdd 0 refrx", "cref ref 0 {2f*cscale*wscale}",
               "xdco dco_en " + " ".join(COARSE + FINE) + " dco_clk vdd 0 dco"]
-    lines += loads()
+    lines += next_stage_loads(divider=True)
     lines += ["xrep rep_en rep_fine0 rep_fine1 rep_fine2 rep_fine3 rep_fine4 rep_clk vdd 0 dco_replica",
               "xdiv rep_clk div_rst rep_div vdd 0 div16",
               "crep_div rep_div 0 {0.5f*cscale*wscale}",
               "xpd ref fb rep_div cal_mode pd_clear early early_b vdd 0 bbpd",
               "cearly early 0 {0.5f*cscale*wscale}", "cearly_b early_b 0 {0.5f*cscale*wscale}",
-              f".tran 1p {stop:.6g}",
+              f".tran {TRIAL_STEP:.3g} {stop:.6g}",
               f".control\n{REST_START}\nrun\nwrdata {vdd_probe} v(fb) v(rep_div) v(early) v(early_b)\n.endc"]
     return "\n".join(lines)
 
@@ -127,6 +132,28 @@ def predict(periods, target):
     return int(below[0]) if below.size else 32
 
 
+def check_fine_table(periods):
+    periods = np.asarray(periods, dtype=float)
+    if periods.shape != (32,) or not np.all(np.isfinite(periods)) or np.any(periods <= 0):
+        raise CalibrationError("a fine table must have 32 positive periods")
+    if periods[31] >= periods[0]:
+        raise CalibrationError("fine code 31 is not faster than code 0")
+    return periods
+
+
+def fine_weights(periods):
+    """Each bit's period decrease from code 0, in LSB of the band's fine range over 31."""
+    periods = check_fine_table(periods)
+    lsb = (periods[0] - periods[31]) / 31
+    return [(periods[0] - periods[1 << i]) / lsb for i in range(5)]
+
+
+def step_back(periods):
+    """Largest period increase from one fine code to the next; negative where the table falls throughout."""
+    periods = check_fine_table(periods)
+    return float(np.max(np.diff(periods)))
+
+
 def crossings(band_tops, step_periods):
     """T(c, 31) - T(c + 1, Step) for c = 0..30: the period decrease at each coarse crossing."""
     band_tops, step_periods = np.asarray(band_tops, dtype=float), np.asarray(step_periods, dtype=float)
@@ -136,7 +163,7 @@ def crossings(band_tops, step_periods):
 
 
 def trial_stop(periods_in_play):
-    return RELEASE + 16 * 1.05 * max(periods_in_play) + 0.8e-9
+    return RELEASE + 16 * 1.05 * max(periods_in_play) + SETTLE
 
 
 def run_trials(ctx, label, trials, stop):
@@ -184,16 +211,19 @@ def crossing_figures(ctx, band_tops):
     if ctx.workers > 1:
         # the replica's run takes one of the bench's workers, so the main table shares the others
         with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-            main_next = pool.submit(split, dataclasses.replace(ctx, workers=ctx.workers - 1), "main_next", next_codes)
+            main_next = pool.submit(split, dataclasses.replace(ctx, workers=ctx.workers - 1), "main_next", next_codes,
+                                    light=True)
             replica = pool.submit(replica_periods, ctx, "replica_table", list(range(32)), band + 1)
             main_next, replica = main_next.result(), replica.result()
     else:
-        main_next = split(ctx, "main_next", next_codes)
+        main_next = split(ctx, "main_next", next_codes, light=True)
         replica = replica_periods(ctx, "replica_table", list(range(32)), band + 1)
     delta = replica - main_next
     print(f"replica_band = {band}")
     print(f"replica_delta_ps = {delta[0] * 1e12:.3f}")
     print("replica_delta_f0_f15_f31_ps = " + " ".join(f"{delta[f] * 1e12:.3f}" for f in (0, 15, 31)))
+    print("fine_weights_lsb = " + " ".join(f"{weight:.3f}" for weight in fine_weights(main_next)))
+    print(f"fine_step_back_ps = {step_back(main_next) * 1e12:.3f}")
 
     x, y, step, record = calibrate(ctx, band, band_tops[band], main_next, replica)
     for passed, code, leads, fb_after, rep_after in record:
@@ -205,7 +235,7 @@ def crossing_figures(ctx, band_tops):
         return None
     print(f"calibration_failed = 0\ncal_x = {x}\ncal_y = {y}\ncal_step = {step}")
 
-    at_step = split(ctx, "at_step", [(c, step) for c in range(1, 32)])
+    at_step = split(ctx, "at_step", [(c, step) for c in range(1, 32)], light=True)
     decrease = crossings(band_tops, np.concatenate(([np.nan], at_step)))
     print("crossings_ps = " + " ".join(f"{value * 1e12:.2f}" for value in decrease))
     print(f"crossing_max_ps = {np.max(decrease) * 1e12:.3f}")

@@ -84,14 +84,14 @@ def read_table(path):
 
 def simulate(ctx, name, codes):
     """Periods of the dco at a list of (band, fine) codes, shared over the workers."""
-    return dict(zip(codes, dcorun.split(ctx, name, list(codes))))
+    return dict(zip(codes, dcorun.split(ctx, name, list(codes), light=True)))
 
 
 def single_edge(ctx, name="enable"):
     """From enable, the longest ring must run with one edge in flight: every period equal, none short."""
     window = 4 * dcorun.estimate_period(0, 0, ctx.corner)
     start = 1e-9
-    body, _ = dcorun.stepped_deck([(0, 0)], [window], start, "clock.txt")
+    body, _ = dcorun.stepped_deck([(0, 0)], [window], start, "clock.txt", light=True)
     spice.run(ctx, name, body)
     time, (clock,) = spice.read_wrdata(ctx.dir / name / "clock.txt", 1)
     rises = measure.crossings(time, clock, ctx.vdd / 2, "rise")

@@ -1,8 +1,10 @@
 import shutil
+import subprocess
 from pathlib import Path
 
 import numpy as np
 
+import calibration
 import logic_power
 import measure
 import spice
@@ -15,10 +17,14 @@ COSIM = ROOT / "build" / "cosim"
 REF_PERIOD = 4e-9
 N_RATIO = 16
 PHASE_ERROR = 60e-12
-SETTLE_CYCLES = 150
 TRAN_CYCLES = 10
 LOCK_SLEWS = 3
 LOCK_HOLD = 200e-9
+# the settling run lasts the lock row's limit and the hold, so that a lock at the limit is still seen to hold
+LOCK_LIMIT = 1000e-9
+SETTLE_CYCLES = int(np.ceil((LOCK_LIMIT + LOCK_HOLD) / REF_PERIOD)) + 4
+# the settling run stops once the lock flag has been up for the hold and two cycles more
+HOLD_CYCLES = int(np.ceil(LOCK_HOLD / REF_PERIOD)) + 2
 # every transistor period that the loop is compared with runs at this step ceiling
 CEILING = 2e-12
 
@@ -60,17 +66,46 @@ def near_lock(ctx):
             break
     else:
         raise LoopError("the lock band moved three times")
-    best = None
-    for b in bands:
-        low, high = (0, 31) if b == 0 else (DEFAULT_STEP, 31)
-        for f in range(low, high + 1):
-            period = fit[b][0] + (fit[b][1] - fit[b][0]) * f / 31
-            if best is None or abs(period - target) < abs(best[2] - target):
-                best = (b, f, period)
-    if abs(best[2] - target) > 2e-12:
-        raise LoopError(f"no code near lock in bands {bands}: best {best}")
+    step = crossing_step(fit, bands)
+    band, fine, period = preset_code(fit, bands, step, target)
+    if abs(period - target) > 2e-12:
+        raise LoopError(f"no code near lock in bands {bands}: best ({band}, {fine}) at {period * 1e12:.2f} ps")
     print("fit_ps = " + " ".join(f"{b}:{fit[b][0] * 1e12:.1f}/{fit[b][1] * 1e12:.1f}" for b in bands))
-    return best[0], best[1], fit
+    return band, fine, fit, step
+
+
+# the register's step_margin, added to the first fine code past the crossing as calibration adds it
+STEP_MARGIN = 1
+
+
+def crossing_step(fit, bands):
+    """The Step that calibration gives these crossings: the first fine code of the upper band whose period is below
+    the lower band's top, plus the margin, and the larger of the crossings. The loop runs on the calibrated Step,
+    which the logic's default (for a failed calibration) need not equal."""
+    steps = []
+    for lower, upper in zip(bands, bands[1:]):
+        bottom, top = fit[upper]
+        faster = [f for f in range(32) if bottom + (top - bottom) * f / 31 < fit[lower][1]]
+        if not faster or faster[0] + STEP_MARGIN > 31:
+            raise LoopError(f"band {upper} does not overlap band {lower} by a margin")
+        steps.append(faster[0] + STEP_MARGIN)
+    return max(steps)
+
+
+def preset_code(fit, bands, step, target):
+    """The code nearest the target, in the band whose range holds it farthest from both ends, so that neither run
+    crosses a band in its first cycles. Returns band, fine and the line's period."""
+    choices = []
+    for b in bands:
+        low = 0 if b == 0 else step
+        bottom, top = fit[b]
+        lsb = (bottom - top) / 31
+        f = min(range(low, 32), key=lambda code: abs(bottom - lsb * code - target))
+        period = bottom - lsb * f
+        inside = abs(period - target) <= lsb / 2
+        choices.append((inside, min(f - low, 31 - f) if inside else 0, -abs(period - target), b, f, period))
+    *_, band, fine, period = max(choices)
+    return band, fine, period
 
 
 PRESET_SPAN = 2
@@ -122,23 +157,32 @@ def preset_search(ctx, band, fine, lowest, target):
 
 def latencies(ctx, band, fine, expected=None, ceiling=None):
     """DCO start delay after dco_en and divider delay after the N-th dco_clk edge, on transistors."""
-    release, enable = 1e-9, 5e-9
+    # the ring sits at its step ceiling even while stopped, so the oscillator starts soon after the release
+    release, enable = 0.5e-9, 1e-9
     lines = [".options method=trap", "vsup vdd 0 {vdd}"]
     for name, high in bits(band, fine).items():
         lines.append(driver(name, name, level_points([(0.0, high)])))
-    lines.append(driver("dco_en", "dco_en", level_points([(0.0, False), (enable, True)])))
-    lines.append(driver("div_rst", "div_rst", level_points([(0.0, True), (release, False)])))
-    lines.append("xdco dco_en " + " ".join(COARSE + FINE) + " dco_clk vdd 0 dco")
-    lines += loads()
     stop = enable + (N_RATIO + 3) * REF_PERIOD / N_RATIO * 1.1 + 0.3e-9
     if expected is not None:
         # a code away from lock runs longer than the 250 ps of lock
         stop = enable + (N_RATIO + 3) * max(expected, REF_PERIOD / N_RATIO) * 1.1 + 0.3e-9
+    # the run ends on a whole 0.1 ns: at tt the same deck stopped on a time step too small at its last point,
+    # 6.525 ns, and ran clean to 6.6 ns and 6.625 ns
+    stop = np.ceil(stop / 0.1e-9 - 1e-6) * 0.1e-9
+    lines.append(driver("dco_en", "dco_en", level_points([(0.0, False), (enable, True)])))
+    lines.append(driver("div_rst", "div_rst", level_points([(0.0, True), (release, False)])))
+    lines.append("xdco dco_en " + " ".join(COARSE + FINE) + " dco_clk vdd 0 dco")
+    lines += loads()
     lines.append(f".tran 1p {stop:.6g}" + (f" 0 {ceiling:.6g}" if ceiling else ""))
     lines.append(".control\nrun\nwrdata start.txt v(dco_en) v(dco_clk) v(fb)\n.endc")
     spice.run(ctx, "start", "\n".join(lines))
     time, (en, clock, fb) = spice.read_wrdata(ctx.dir / "start" / "start.txt", 3)
-    half = ctx.vdd / 2
+    return start_figures(time, en, clock, fb, ctx.vdd)
+
+
+def start_figures(time, en, clock, fb, vdd):
+    """First dco_clk rise after dco_en rises, first fb rise after the N-th dco_clk rise, and the median period."""
+    half = vdd / 2
     t_en = measure.crossings(time, en, half, "rise")
     clock_rises = measure.crossings(time, clock, half, "rise")
     fb_rises = measure.crossings(time, fb, half, "rise")
@@ -160,9 +204,12 @@ def refit(fit, band, fine, period):
     return fit | {band: (bottom + delta, top + delta)}, delta
 
 
+REFERENCE_FIRST_RISE = 1.02e-9
+
+
 def reference(points_shift, shift_after):
     """The 250 MHz reference from outside the tile: 40 ps edges, shifted by points_shift after shift_after."""
-    edges, time, high = [(0.0, 0)], 1e-9, False
+    edges, time, high = [(0.0, 0)], REFERENCE_FIRST_RISE - 20e-12, False
     stop = 2e-6
     while time < stop:
         at = time + (points_shift if time > shift_after else 0.0)
@@ -197,7 +244,7 @@ def write_par(path, lines):
 REPLICA_DIVIDER_OFF = driver("rep_div", "rep_div", level_points([(0.0, False)]))
 
 
-def settle_deck(shift, shift_after, stop):
+def settle_deck(shift, shift_after, stop, vdd):
     lines = [".options method=trap", "vsup vdd 0 {vdd}", reference(shift, shift_after), BRIDGES,
              ".model settle d_cosim simulation=\"ivlng\" sim_args=[\"./loop_settle.vvp\"] delay=1e-15",
              "xrx ref_in ref vdd 0 refrx",
@@ -207,15 +254,18 @@ def settle_deck(shift, shift_after, stop):
              "cearly early 0 {0.5f*cscale*wscale}",
              "cearly_b early_b 0 {0.5f*cscale*wscale}",
              "aadc [ref early] [ref_d early_d] adcb",
-             "acosim [ref_d early_d] [fb_d cal_d clr_d locked_d divrst_d dcoen_d] settle",
-             "adac [fb_d cal_d clr_d locked_d] [fb_s cal_s clr_s locked_a] dacb",
+             "acosim [ref_d early_d] [fb_d cal_d clr_d locked_d divrst_d dcoen_d held_d] settle",
+             "adac [fb_d cal_d clr_d locked_d held_d] [fb_s cal_s clr_s locked_a held_a] dacb",
              "rfb fb_s fb_n {1k*rscale}", "cfb fb_n 0 {0.5f*cscale*wscale}",
              "rcal cal_s cal_n {2k*rscale}", "ccal cal_n 0 {0.5f*cscale*wscale}",
              "rclr clr_s clr_n {2k*rscale}", "cclr clr_n 0 {0.5f*cscale*wscale}",
              "rlocked locked_a 0 1meg",
+             "rheld held_a 0 1meg",
              # at ff a 2 ps ceiling stopped on a time step too small 53 ps after a reference edge
              f".tran 1p {stop:.6g} 0 1p",
-             ".control\nrun\nwrdata settle.txt v(ref) v(fb_n) v(locked_a)\n.endc"]
+             # the run ends once the lock flag has held, and quit ends the log after the stop
+             f".control\nstop when v(held_a) > {vdd / 2:.4g}\nrun\n"
+             "wrdata settle.txt v(ref) v(fb_n) v(locked_a) v(early) v(held_a)\nquit\n.endc"]
     return "\n".join(lines)
 
 
@@ -228,6 +278,12 @@ def phase_errors(time, ref, fb, vdd):
     offsets = measure.nearest_offsets(ref_rises, fb_rises)
     keep = np.abs(offsets) < REF_PERIOD / 2
     return ref_rises[keep], offsets[keep]
+
+
+def lock_window(fit):
+    """Three decision slews at this corner: one LSB moves the phase by N x Tf a cycle."""
+    fine_step = np.mean([(bottom - top) / 31 for bottom, top in fit.values()])
+    return LOCK_SLEWS * N_RATIO * fine_step
 
 
 def lock_time(times, errors, locked_times, locked, vdd, window, hold=LOCK_HOLD):
@@ -261,7 +317,20 @@ def check_cosim_log(folder):
             raise LoopError(log[log.index(bad):].split("\n")[0])
 
 
-def settle(ctx, fit, table, start, divider, preset, shift, first_compare):
+# both runs track at Kp = 1 and Ki = 2^-4 (the register's value 4); the settling run's preset start runs the
+# gear shift of an acquisition first, and the transistor run none, because at Kp = 4 one decision at ss moves the
+# phase by more than the 60 ps step
+TRACK_KP = 1
+TRACK_KI = 4
+SETTLE_GEAR = 16
+
+
+def preset_lines(preset, gear, step):
+    return [("n", N_RATIO, 0), ("kp", TRACK_KP, 0), ("ki", TRACK_KI, 0), ("gear", gear, 0), ("step", step, 0),
+            ("preset", preset, 0)]
+
+
+def settle(ctx, fit, table, start, divider, preset, step, shift, first_compare):
     run = "settle" if shift is not None else "settle_probe"
     link_cosim(ctx, run, "loop_settle")
     folder = ctx.dir / run
@@ -269,15 +338,45 @@ def settle(ctx, fit, table, start, divider, preset, shift, first_compare):
     for band, (bottom, top) in fit.items():
         par += [("t0", band, bottom * 1e12), ("t31", band, top * 1e12)]
     par += [("t", band * 32 + fine, period * 1e12) for (band, fine), period in sorted(table.items())]
-    write_par(folder / "loop_settle.par", par)
-    write_par(folder / "preset.par", [("n", N_RATIO, 0), ("preset", preset, 0)])
-    stop = (SETTLE_CYCLES if shift is not None else 14) * REF_PERIOD
-    spice.run(ctx, run, settle_deck(shift or 0.0, first_compare - REF_PERIOD / 2, stop))
+    write_par(folder / "loop_settle.par", par + [("hold", 0, HOLD_CYCLES)])
+    write_par(folder / "preset.par", preset_lines(preset, SETTLE_GEAR, step))
+    # the probe needs only the first compare, four cycles in: the setup, the release and N periods
+    stop = (SETTLE_CYCLES if shift is not None else 4) * REF_PERIOD
+    spice.run(ctx, run, settle_deck(shift or 0.0, first_compare - REF_PERIOD / 2, stop, ctx.vdd))
     check_cosim_log(folder)
-    time, (ref, fb, locked) = spice.read_wrdata(folder / "settle.txt", 3)
+    time, (ref, fb, locked, early, held) = spice.read_wrdata(folder / "settle.txt", 5)
+    if time[-1] < stop - REF_PERIOD and held[-1] < ctx.vdd / 2:
+        raise LoopError(f"the settling run ended at {time[-1] * 1e9:.1f} ns, before its stop and the hold")
     times, errors = phase_errors(time, ref, fb, ctx.vdd)
     keep = times >= first_compare - REF_PERIOD / 4
-    return time, times[keep], errors[keep], locked
+    return time, times[keep], errors[keep], locked, (ref, early)
+
+
+def detector_delay(time, ref, early, vdd):
+    """Median time from a ref rise at the detector to a change of its decision, over the edges that changed it."""
+    ref_rises = measure.crossings(time, ref, vdd / 2, "rise")
+    changes = np.sort(np.concatenate([measure.crossings(time, early, vdd / 2, edge) for edge in ("rise", "fall")]))
+    delays = []
+    for rise in ref_rises:
+        after = changes[(changes > rise) & (changes < rise + REF_PERIOD / 8)]
+        if after.size:
+            delays.append(after[0] - rise)
+    if len(delays) < 3:
+        raise LoopError(f"the decision changed after only {len(delays)} reference edges")
+    return float(np.median(delays))
+
+
+def detector_offset(errors, up):
+    """The offset that separates the decisions: fb later than it raises the code. Returns the middle of the gap
+    between the latest lowering and the earliest raising error, and half the gap."""
+    errors, up = np.asarray(errors, dtype=float), np.asarray(up)
+    if not np.any(up == 1) or not np.any(up == 0):
+        raise LoopError("the decisions all go one way, so they bound no offset")
+    lowest_raise, highest_lower = errors[up == 1].min(), errors[up == 0].max()
+    if highest_lower >= lowest_raise:
+        raise LoopError(f"a lowering decision at {highest_lower * 1e12:.2f} ps lies above a raising one at "
+                        f"{lowest_raise * 1e12:.2f} ps")
+    return (highest_lower + lowest_raise) / 2, (lowest_raise - highest_lower) / 2
 
 
 LOCKED_CYCLES = 32
@@ -300,12 +399,13 @@ def read_logic_log(path):
 
 
 def locked_word(rows, step=DEFAULT_STEP, cycles=LOCKED_CYCLES):
-    """The code word that the loop holds: the mean word, rounded, over the last cycles, all with the lock flag up."""
+    """The code word that the loop holds: the mean word, rounded, over the last cycles, whether or not the lock
+    flag is up there. Returns the word, its swing and the cycles of the last ones with the flag up."""
     tail = rows[-cycles:]
-    if len(tail) < cycles or not np.all(tail[:, 4] == 1):
-        raise LoopError(f"the lock flag is not up over the last {cycles} cycles of the settling run")
+    if len(tail) < cycles or not np.all(tail[:, 5] == 1):
+        raise LoopError(f"the oscillator did not run over the last {cycles} cycles of the settling run")
     words = [word(band, fine, step) for band, fine in tail[:, 2:4]]
-    return int(np.rint(np.mean(words))), float(np.ptp(words))
+    return int(np.rint(np.mean(words))), float(np.ptp(words)), int(np.count_nonzero(tail[:, 4] == 1))
 
 
 LOGIC_OUT = COARSE + FINE + ["dco_en", "cal_mode", "pd_clear"] + NSEL + ["div_rst", "out_en"]
@@ -345,8 +445,11 @@ def tran_deck(shift, shift_after, stop):
         lines.append(f"r{name} {name}_s {pins[name]} {{2k*rscale}}")
         lines.append(f"c{name} {pins[name]} 0 {{0.5f*cscale*wscale}}")
     lines.append("rlocked locked_a 0 1meg")
-    # the ceiling of every compared transistor period, with the truncation-error control refining the edges
-    lines.append(f".tran 1p {stop:.6g} 0 {CEILING:g}")
+    # the ceiling of every compared transistor period, with the truncation-error control refining the edges.
+    # The run starts from every node at zero (uic), and the logic holds the oscillator and the divider for the
+    # first nanoseconds: at ff no operating point converges on this deck, and a transient operating point
+    # (optran) converges once but fails when the cosimulation asks for the second.
+    lines.append(f".tran 1p {stop:.6g} 0 {CEILING:g} uic")
     probes = " ".join(["v(ref)", "v(fb)", "v(dco_clk)", "v(dco_en_n)"] + [f"i(vdd_{block})" for block in SUPPLIES])
     lines.append(f".control\nrun\nwrdata tran.txt {probes}\n.endc")
     return "\n".join(lines)
@@ -359,11 +462,58 @@ def cycle_counts(clock_rises, fb_rises):
     return np.array([measure.edges_between(clock_rises, a, b) for a, b in zip(fb_rises[:-1], fb_rises[1:])])
 
 
-def correction(errors):
-    """Phase error removed: the first error's size less the largest of the last three."""
-    if errors.size < 4:
-        raise LoopError("too few compared edges for a correction")
-    return abs(errors[0]) - np.max(np.abs(errors[-3:]))
+# beyond the detector offset's limit of 4 ps a decision must go against the error
+DECISION_DEAD_ZONE = 5e-12
+
+
+def decisions_at(times, rows, step=DEFAULT_STEP):
+    """The logic's decision (1 raises the code), the code word and the code (band, fine) that it moves from, at
+    each compare. Rows come one a falling edge, half a reference period after the compare that they decide on."""
+    rows = np.asarray(rows)
+    row_times = rows[:, 0] * 1e-15
+    up, codes = [], []
+    for time in times:
+        inside = np.nonzero((row_times > time) & (row_times < time + 0.75 * REF_PERIOD))[0]
+        if inside.size != 1:
+            raise LoopError(f"{inside.size} logic lines for the compare at {time * 1e9:.3f} ns")
+        row = rows[inside[0]]
+        if row[5] != 1:
+            raise LoopError(f"the oscillator is off at the compare at {time * 1e9:.3f} ns")
+        up.append(1 - int(row[1]))
+        codes.append((int(row[2]), int(row[3])))
+    return np.array(up), np.array([word(band, fine, step) for band, fine in codes]), codes
+
+
+def wrong_moves(errors, up, words):
+    """Compares whose decision or code move goes with the error: a late fb (positive error) must raise the code,
+    and no decision may move the code against itself. Within the dead zone the decision may go either way."""
+    if not (len(errors) == len(up) == len(words)) or len(errors) < 2:
+        raise LoopError("errors, decisions and words differ in length or are too few")
+    wrong = []
+    for k in range(len(errors) - 1):
+        sense = 1 if up[k] else -1
+        move = words[k + 1] - words[k]
+        against = abs(errors[k]) > DECISION_DEAD_ZONE and sense != np.sign(errors[k])
+        if against or move * sense < 0:
+            wrong.append(k)
+    return wrong
+
+
+def first_reversal(up):
+    """Index of the first decision that differs from the first one, or the count of decisions."""
+    changed = np.nonzero(np.asarray(up) != up[0])[0]
+    return int(changed[0]) if changed.size else len(up)
+
+
+def correction(errors, up, drift):
+    """Phase error that the loop removed by its first decision reversal, against the error that the start code's
+    own drift (N T - 4 ns a cycle) predicts there. Positive when the loop moved against the start error."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.size < 3 or abs(errors[0]) <= DECISION_DEAD_ZONE:
+        raise LoopError("too few compares, or a start error inside the dead zone")
+    last = min(first_reversal(up), errors.size - 1)
+    predicted = errors[0] + last * drift
+    return np.sign(errors[0]) * (predicted - errors[last]), last
 
 
 def first_error(times, errors, first_time):
@@ -376,12 +526,12 @@ def first_error(times, errors, first_time):
     return times[index], errors[index]
 
 
-def transistor_probe(ctx, preset, first_time):
+def transistor_probe(ctx, preset, step, first_time):
     """The transistor loop with no shift, to the first compare: the reference shift that gives the step."""
     run = "tran_probe"
     link_cosim(ctx, run, "loop_tran")
     folder = ctx.dir / run
-    write_par(folder / "preset.par", [("n", N_RATIO, 0), ("preset", preset, 0)])
+    write_par(folder / "preset.par", preset_lines(preset, 0, step))
     stop = first_time + REF_PERIOD / 4
     spice.run(ctx, run, tran_deck(0.0, first_time - REF_PERIOD / 2, stop), minutes=15)
     check_cosim_log(folder)
@@ -390,12 +540,13 @@ def transistor_probe(ctx, preset, first_time):
     return first_error(times, errors, first_time)
 
 
-def transistor_run(ctx, preset, shift, first_time):
+def transistor_run(ctx, preset, step, shift, first_time):
     run = "tran"
     link_cosim(ctx, run, "loop_tran")
     folder = ctx.dir / run
-    write_par(folder / "preset.par", [("n", N_RATIO, 0), ("preset", preset, 0)])
-    stop = first_time + (TRAN_CYCLES + 0.5) * REF_PERIOD
+    write_par(folder / "preset.par", preset_lines(preset, 0, step))
+    # the last compare's fb edge lies within the 60 ps step of its ref edge
+    stop = first_time + (TRAN_CYCLES + 0.25) * REF_PERIOD
     spice.run(ctx, run, tran_deck(shift, first_time - REF_PERIOD / 2, stop), minutes=35)
     check_cosim_log(folder)
     time, (ref, fb, clock, enable, *currents) = spice.read_wrdata(folder / "tran.txt", 4 + len(SUPPLIES))
@@ -407,8 +558,9 @@ def transistor_run(ctx, preset, shift, first_time):
         raise LoopError(f"only {times.size} compared edges in the transistor run")
     half = ctx.vdd / 2
     clock_rises = measure.crossings(time, clock, half, "rise")
+    # the nodes rise from zero at the start, so only the compared fb edges bound a count
     fb_rises = measure.crossings(time, fb, half, "rise")
-    counts = cycle_counts(clock_rises, fb_rises)
+    counts = cycle_counts(clock_rises, fb_rises[fb_rises >= times[0] - REF_PERIOD / 4])
     count_errors = int(np.count_nonzero(counts != N_RATIO))
     locked_periods = np.diff(clock_rises[clock_rises >= times[0] - REF_PERIOD])
     period_pp = np.ptp(locked_periods)
@@ -419,12 +571,149 @@ def transistor_run(ctx, preset, shift, first_time):
     return times, errors, counts, count_errors, period_pp, power
 
 
+MODEL = ROOT / "build" / "model" / "adpll_model"
+# the code reaches the dco through the cosimulation delay, the bridge's 20 ps edge and the bit driver
+LOGIC_DELAY_PS = 15.0
+# pulls the fitted fine weights towards a binary bank where the simulated codes leave a weight free
+WEIGHT_PRIOR = 1e-3
+
+
+def fine_fit(table, bottom):
+    """Delays of the five fine bits that carry T(c, 0) to the simulated periods of one band, by least squares.
+    Returns the delays and the largest residual."""
+    codes = sorted(table)
+    bands = {band for band, _ in codes}
+    if len(bands) != 1 or len(codes) < 5:
+        raise LoopError("the fine fit takes at least five codes of one band")
+    bits_on = np.array([[fine >> bit & 1 for bit in range(5)] for _, fine in codes], dtype=float)
+    drops = np.array([bottom - table[code] for code in codes])
+    lsb = drops.max() / max(fine for _, fine in codes)
+    prior = lsb * 2.0 ** np.arange(5)
+    weight = WEIGHT_PRIOR * np.sqrt(len(codes))
+    system = np.vstack([bits_on, weight * np.eye(5)])
+    target = np.concatenate([drops, weight * prior])
+    delays = np.linalg.lstsq(system, target, rcond=None)[0]
+    if np.any(delays <= 0):
+        raise LoopError(f"a fitted fine-bit delay is not positive: {delays * 1e12}")
+    return delays, float(np.max(np.abs(bits_on @ delays - drops)))
+
+
+def band_lines(fit, bands=32):
+    """T(c, 0) and T(c, 31) for every band: the fitted bands as they are, the others along the fitted bands' line."""
+    fitted = sorted(fit)
+    slope = [np.polyfit(fitted, [fit[b][side] for b in fitted], 1) for side in (0, 1)]
+    lines = {}
+    for band in range(bands):
+        if band in fit:
+            lines[band] = fit[band]
+        else:
+            lines[band] = tuple(float(np.polyval(slope[side], band)) for side in (0, 1))
+        if not lines[band][0] > lines[band][1] > 0:
+            raise LoopError(f"band {band} has no valid line: {lines[band]}")
+    return lines
+
+
+def model_parameters(fit, table, band, start, divider, refrx, pd_delay, offset, replica_band):
+    """The model's parameter file for the transistor run's step: the simulated codes of the lock band, the
+    latencies, the refrx and detector delays and the offset from this bench, no noise."""
+    delays, residual = fine_fit(table, fit[band][0])
+    lines = band_lines(fit | {band: (fit[band][0], fit[band][0] - delays.sum())})
+    values = {"ref_period_ps": REF_PERIOD * 1e12, "refrx_delay_ps": refrx * 1e12, "ref_jitter_ps": 0.0}
+    for c, (bottom, top) in lines.items():
+        values[f"dco_c{c:02d}_f00_ps"] = bottom * 1e12
+        values[f"dco_c{c:02d}_f31_ps"] = top * 1e12
+    values |= {f"fine_weight{bit}": delay * 1e12 for bit, delay in enumerate(delays)}
+    replica = lines[replica_band + 1]
+    values |= {"dco_start_ps": start * 1e12, "dco_jitter_ps": 0.0, "replica_band": replica_band,
+               "replica_f00_ps": replica[0] * 1e12, "replica_f31_ps": replica[1] * 1e12,
+               "replica_start_ps": start * 1e12}
+    for name in ("mmd", "div16"):
+        values |= {f"{name}_delay_ps": divider * 1e12, f"{name}_start_extra": 0, f"{name}_high_cycles": 4,
+                   f"{name}_fmax_ghz": 8.0}
+    values |= {"pd_delay_ps": pd_delay * 1e12, "pd_offset_normal_ps": offset * 1e12,
+               "pd_offset_cal_ps": offset * 1e12, "pd_noise_ps": 0.0, "logic_delay_ps": LOGIC_DELAY_PS, "seed": 1}
+    return values, residual
+
+
+def parameter_text(values):
+    return "".join(f"{name} = {value:.6g}\n" if isinstance(value, float) else f"{name} = {value}\n"
+                   for name, value in values.items())
+
+
+def read_model_step(text, cycles):
+    """Phase errors in s and raising decisions of the model's step run; every cycle must be printed once."""
+    found = {}
+    for line in text.splitlines():
+        fields = line.split(" = ")
+        if len(fields) == 2 and (fields[0].startswith("phase_") or fields[0].startswith("up_")):
+            if fields[0] in found:
+                raise LoopError(f"the model printed {fields[0]} twice")
+            try:
+                found[fields[0]] = float(fields[1])
+            except ValueError:
+                raise LoopError(f"the model printed {line!r}") from None
+    try:
+        errors = np.array([found[f"phase_{k:02d}_ps"] for k in range(cycles)]) * 1e-12
+        up = np.array([found[f"up_{k:02d}"] for k in range(cycles)])
+    except KeyError as missing:
+        raise LoopError(f"the model printed no {missing.args[0]}") from None
+    if not np.all(np.isfinite(errors)) or not np.all((up == 0) | (up == 1)):
+        raise LoopError("the model printed a phase error that is not a number or a decision that is not 0 or 1")
+    return errors, up.astype(int)
+
+
+def model_error(tran_errors, tran_up, model_errors, model_up, step=PHASE_ERROR):
+    """Largest difference of the two phase errors over the cycles before either run's first reversal, in % of
+    the step. At least two cycles after the first must be compared."""
+    cycles = min(first_reversal(tran_up), first_reversal(model_up), len(tran_errors), len(model_errors))
+    if cycles < 3:
+        raise LoopError(f"only {cycles} cycles come before a decision reversal")
+    difference = np.abs(np.asarray(model_errors[:cycles]) - np.asarray(tran_errors[:cycles]))
+    return 100 * float(difference.max()) / step, cycles
+
+
+def model_step(ctx, values, preset, start_error, cycles, step):
+    if not MODEL.is_file():
+        raise LoopError(f"{MODEL} is missing: run make first")
+    path = ctx.dir / "model_step.txt"
+    path.write_text(parameter_text(values))
+    command = [str(MODEL), "twin", str(path), str(preset), f"{start_error * 1e12:.4f}", str(cycles), str(step)]
+    done = subprocess.run(command, capture_output=True, text=True)
+    (ctx.dir / "model_step.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise LoopError(f"the model's step run exited with {done.returncode}: {done.stderr.strip()[:200]}")
+    return read_model_step(done.stdout, cycles)
+
+
+def start_drift(table, fit, code):
+    """Phase that the start code gains a reference cycle with no decision, N T - 4 ns, from its simulated period
+    where the preset search has one, else from the moved line of its band."""
+    band, fine = code
+    if code in table:
+        period = table[code]
+    elif band in fit:
+        bottom, top = fit[band]
+        period = bottom + (top - bottom) * fine / 31
+    else:
+        raise LoopError(f"no period for code {code}")
+    return N_RATIO * period - REF_PERIOD
+
+
+def refrx_delay(time, ref, vdd):
+    """The receiver's delay at the first reference edge, whose source crosses half the supply 20 ps after 1 ns."""
+    rises = measure.crossings(time, ref, vdd / 2, "rise")
+    if rises.size == 0 or not 0 < rises[0] - REFERENCE_FIRST_RISE < 200e-12:
+        raise LoopError("no ref edge within 200 ps of the first reference edge")
+    return float(rises[0] - REFERENCE_FIRST_RISE)
+
+
 def run(ctx):
     target = REF_PERIOD / N_RATIO
-    band, fine, fit = near_lock(ctx)
-    lowest = 0 if band == 0 else DEFAULT_STEP
+    band, fine, fit, step = near_lock(ctx)
+    print(f"crossing_step = {step}")
+    lowest = 0 if band == 0 else step
     (band, fine), table = preset_search(ctx, band, fine, lowest, target)
-    preset = word(band, fine)
+    preset = word(band, fine, step)
     print(f"preset_band = {band}\npreset_fine = {fine}\npreset_word = {preset}")
     print(f"preset_period_ps = {table[(band, fine)] * 1e12:.3f}")
     print(f"preset_error_ps = {(table[(band, fine)] - target) * 1e12:.3f}")
@@ -435,26 +724,32 @@ def run(ctx):
     print(f"start_run_period_ps = {period * 1e12:.3f}\nfit_shift_ps = {delta * 1e12:.3f}")
 
     # probe: where the first compare falls with no shift, so that the shift gives the 60 ps error
-    _, times, errors, _ = settle(ctx, fit, table, start, divider, preset, None, 0.0)
+    probe_time, times, errors, _, (probe_ref, _) = settle(ctx, fit, table, start, divider, preset, step, None, 0.0)
     first_time, first = times[0], errors[0]
     shift = first - PHASE_ERROR
     print(f"settle_first_error_ps = {first * 1e12:.2f}\nref_shift_ps = {shift * 1e12:.2f}")
+    refrx = refrx_delay(probe_time, probe_ref, ctx.vdd)
+    print(f"refrx_delay_ps = {refrx * 1e12:.2f}")
 
     # settling run: behavioural dco and divider, transistor refrx and bbpd
-    time, times, errors, locked = settle(ctx, fit, table, start, divider, preset, shift, first_time)
+    time, times, errors, locked, (ref, early) = settle(ctx, fit, table, start, divider, preset, step, shift, first_time)
     if abs(errors[0] - PHASE_ERROR) > 5e-12:
         raise LoopError(f"the settling run started at {errors[0] * 1e12:.1f} ps, not 60 ps")
-    # the band is three decision slews at this corner: one LSB moves the phase by N x Tf a cycle
-    fine_step = np.mean([(bottom - top) / 31 for bottom, top in fit.values()])
-    window = LOCK_SLEWS * N_RATIO * fine_step
+    window = lock_window(fit)
     print(f"lock_window_ps = {window * 1e12:.2f}")
-    lock = lock_time(times, errors, time, locked, ctx.vdd, window)
     write_errors(ctx.dir / "settle_errors.csv", times, errors)
     print(f"settle_start_error_ps = {errors[0] * 1e12:.2f}")
     print("settle_errors_ps = " + " ".join(f"{e * 1e12:.1f}" for e in errors[:20]))
-    print(f"lock_ns = {lock * 1e9:.2f}")
-    locked_code, swing = locked_word(read_logic_log(ctx.dir / "settle" / "loop_settle.log"))
-    print(f"settle_locked_word = {locked_code}\nsettle_locked_swing = {swing:.0f}")
+    # the transistor run starts from the settled code whether or not the settling run met the lock row
+    try:
+        print(f"lock_ns = {lock_time(times, errors, time, locked, ctx.vdd, window) * 1e9:.2f}")
+    except LoopError as error:
+        print(f"lock_failure = {error}\nlock_ns = failed")
+    rows = read_logic_log(ctx.dir / "settle" / "loop_settle.log")
+    locked_code, swing, flagged = locked_word(rows, step)
+    print(f"settle_locked_word = {locked_code}\nsettle_locked_swing = {swing:.0f}\nsettle_flagged_cycles = {flagged}")
+
+    settled = (time, ref, early, times, errors, rows)
 
     # the logic's share, synthesised at the corner's library with the settling run's activity
     logic = logic_power.logic_power(ctx, ctx.dir / "settle" / "logic.vcd", ctx.dir / "logic_power")
@@ -462,11 +757,11 @@ def run(ctx):
           f"{logic['annotated_sources']} sources annotated from {logic['vcd_ref_cycles']} reference cycles")
     print(f"logic_power_mw = {logic['logic_power_mw']:.4f}")
 
-    # ten reference cycles with every block on transistors, from the locked code and the same error
-    tran_first_time, tran_first = transistor_probe(ctx, locked_code, first_time)
+    # ten reference cycles with every block on transistors, from the settled code and the same error
+    tran_first_time, tran_first = transistor_probe(ctx, locked_code, step, first_time)
     tran_shift = tran_first - PHASE_ERROR
     print(f"tran_first_error_ps = {tran_first * 1e12:.2f}\ntran_shift_ps = {tran_shift * 1e12:.2f}")
-    times, errors, counts, count_errors, period_pp, power = transistor_run(ctx, locked_code, tran_shift,
+    times, errors, counts, count_errors, period_pp, power = transistor_run(ctx, locked_code, step, tran_shift,
                                                                            tran_first_time)
     if abs(errors[0] - PHASE_ERROR) > 5e-12:
         raise LoopError(f"the transistor run started at {errors[0] * 1e12:.1f} ps, not 60 ps")
@@ -475,10 +770,51 @@ def run(ctx):
     print("tran_errors_ps = " + " ".join(f"{e * 1e12:.1f}" for e in errors))
     print("tran_counts = " + " ".join(str(c) for c in counts))
     print(f"count_errors = {count_errors}")
-    print(f"correction_ps = {correction(errors) * 1e12:.2f}")
     print(f"period_pp_ps = {period_pp * 1e12:.2f}")
+
+    # each decision against the error, and the correction against the start code's own drift; the run ends
+    # before the falling edge that takes the last compare's decision
+    tran_rows = read_logic_log(ctx.dir / "tran" / "loop_tran.log")
+    decided = times < tran_rows[-1, 0] * 1e-15
+    up, words, codes = decisions_at(times[decided], tran_rows, step)
+    print("tran_decisions = " + " ".join(str(u) for u in up))
+    print("tran_words = " + " ".join(str(w) for w in words))
+    wrong = wrong_moves(errors[decided], up, words)
+    print(f"wrong_moves = {len(wrong)}")
+    drift = start_drift(table, fit, codes[0])
+    print(f"tran_start_code = {codes[0][0]} {codes[0][1]}\ntran_start_drift_ps = {drift * 1e12:.2f}")
+    removed, at = correction(errors, up, drift)
+    print(f"correction_cycle = {at}")
+    if wrong:
+        print("wrong_move_cycles = " + " ".join(str(k) for k in wrong))
+        print("correction_ps = failed")
+    else:
+        print(f"correction_ps = {removed * 1e12:.2f}")
+
     for block, value in power.items():
         print(f"{block}_power_mw = {value * 1e3:.4f}")
     analog = sum(power[block] for block in ("rx", "pd", "dco", "mmd"))
     print(f"analog_power_mw = {analog * 1e3:.4f}")
     print(f"power_mw = {analog * 1e3 + logic['logic_power_mw']:.4f}")
+
+    # the model on the same step, from the same code, with the detector as the settling run saw it; the settling
+    # run can stop before the last compare's decision, and a model that cannot run fails its row alone
+    try:
+        time, ref, early, times, settle_errors, rows = settled
+        pd_delay = detector_delay(time, ref, early, ctx.vdd)
+        decided = times < rows[-1, 0] * 1e-15
+        offset, offset_bound = detector_offset(settle_errors[decided], decisions_at(times[decided], rows, step)[0])
+        print(f"pd_delay_ps = {pd_delay * 1e12:.2f}\npd_offset_ps = {offset * 1e12:.2f}")
+        print(f"pd_offset_bound_ps = {offset_bound * 1e12:.2f}")
+        values, residual = model_parameters(fit, table, band, start, divider, refrx, pd_delay, offset,
+                                            calibration.replica_band())
+        print(f"model_fine_fit_ps = {residual * 1e12:.3f}")
+        model_errors, model_up = model_step(ctx, values, locked_code, errors[0], len(errors), step)
+        print("model_errors_ps = " + " ".join(f"{e * 1e12:.1f}" for e in model_errors))
+        print("model_decisions = " + " ".join(str(u) for u in model_up))
+        percent, cycles = model_error(errors, up, model_errors, model_up)
+    except LoopError as error:
+        print(f"model_failure = {error}\nmodel_error_pct = failed")
+    else:
+        print(f"model_compared_cycles = {cycles}")
+        print(f"model_error_pct = {percent:.2f}")

@@ -6,48 +6,420 @@ from pathlib import Path
 import numpy as np
 
 import calibration
-import mode_loop
+import measure
+import mode_div
 import mode_pd
-from dcorun import dco_periods, estimate_period, replica_periods
+import spice
+from dcorun import REPLICA_FINE, estimate_period
+from drive import COARSE, FINE, NSEL, bits, driver, level_points
 
 ROOT = Path(__file__).resolve().parents[1]
 MODEL = ROOT / "build" / "model" / "adpll_model"
+SDC = ROOT / "flow" / "adpll_logic.sdc"
 
-# bands simulated for the table; the others are interpolated, since every coarse cell is the same
-TABLE_BANDS = (0, 4, 8, 12, 16, 20, 24, 28, 31)
-WEIGHT_BAND = 24
-# clock-to-output of the logic's flip-flops, from the plan until the flow's timing report is read here
-LOGIC_DELAY_PS = 60
-# the dividers count right up to at least 20 GHz at every corner (bench div sweeps to 20 GHz), far
-# above the DCO's top, so the model's counting limit is set there rather than swept again here
-DIVIDER_FMAX_GHZ = 20.0
-# fb stays high for four dco_clk periods at N = 8..15 (eight at N = 16); relock runs cover every N
-DIVIDER_HIGH_CYCLES = 4
+REF_PERIOD = 4e-9
+BOLTZMANN = 1.380649e-23
+CEILING = 2e-12
+WINDOW_PERIODS = 2.8
+DCO_RATIO = 8
+RELEASE = 0.05e-9
+ENABLE = 0.2e-9
+RELOCK_PHASES = 16
+PRESET_ERROR_PS = 60.0
+
+# The DCO's period is a straight line in the band and its fine range is the same in every band, so T(c, 31)
+# at the lock bands of N = 8 and 16 and T(c, 0) at the second give the table. At tt this table lies within
+# 0.53 ps of the dco bench's 32 simulated bands (0.16 ps from band 13 up), both at a 2 ps ceiling.
+# The fine bank's largest bit is measured, and the four smaller bits share the rest in their binary ratio,
+# because their steps lie within the period measure's error at this ceiling.
+FINE_CODES = (31, 0, 16)
+
+# The detector offset is searched to a picosecond, because the normal offset only moves the locked phase
+# and the calibration offset cancels between the two passes. At tt the offsets of this search (-0.70 and
+# 0.41 ps) and of a 0.05 ps search (-0.32 and 0.07 ps) give relock times 4 ns apart and the same
+# shortest period. The delays come from a 1 ns cycle, within 0.31 ps of a run at the 4 ns reference cycle.
+OFFSET_SPAN = 10e-12
+OFFSET_RESOLUTION = 1e-12
+DELAY_CYCLE = 1e-9
+DELAY_CYCLES = 3
+
+# Divider trials: the first two are released well before their clock starts and count at N = 16 and 8; the
+# others start their clock about the DCO's start delay after the release of div_rst, as an oscillator enabled
+# with the divider would, at these offsets.
+EARLY_LEAD = 200e-12
+START_OFFSETS = (-6e-12, -4e-12, -2e-12, 0.0, 2e-12, 4e-12, 6e-12)
+TRIAL_EDGES = (26, 18) + (10,) * len(START_OFFSETS)
+TRIAL_RATIOS = (16, 8) + (8,) * len(START_OFFSETS)
+TRIAL_GAP = 150e-12
+# At tt, 2 ps and 1 ps steps lose the same edges, and their leads agree within 0.02 ps and delays within
+# 0.4 ps, but at ff the 2 ps run stopped on a time step too small at the clock's first inverter.
+DIVIDER_STEP = 1e-12
+
+# The transistors are silent in transient, so the model's noise is estimated. The ring's period jitter is the
+# thermal figure of a CMOS ring, sigma^2 = (8/3) (kT / P) (Vdd / Vchar) T with Vchar = (Vdd / 2 - Vt) / gamma,
+# gamma = 1 and Vt = 0.25 V, from the ring's own power at each table band, the larger of the two. The
+# detector's noise is the kT/C of the fb wire over the slope of fb at the sampling instant. The reference
+# comes from outside the tile and carries no jitter in the model.
+RING_NOISE_FACTOR = 8 / 3
+NOISE_GAMMA = 1.0
+THRESHOLD_V = 0.25
+FB_WIRE = 0.5e-15
 
 
 class ModelError(RuntimeError):
     pass
 
 
-def interpolate_bands(bands, periods):
-    """T for all 32 bands from the simulated ones, linear in the band between them."""
-    bands, periods = np.asarray(bands, dtype=float), np.asarray(periods, dtype=float)
-    if bands.size < 2 or bands[0] != 0 or bands[-1] != 31 or np.any(np.diff(bands) <= 0):
-        raise ModelError("the simulated bands must rise from 0 to 31")
-    if periods.shape != bands.shape or np.any(np.diff(periods) >= 0):
-        raise ModelError("the period must fall with the band")
-    return np.interp(np.arange(32), bands, periods)
+def lock_band(period, corner):
+    """The first band whose estimated T(c, 31) is at or below the period."""
+    for band in range(32):
+        if estimate_period(band, 31, corner) <= period:
+            return min(band, 30)
+    return 30
 
 
-def fine_weights(bottom, top, bits):
-    """Weight of each fine bit in LSBs: its period change over the mean step of the whole range."""
+def band_table(bands, tops, fine_range):
+    """T(c, 0) and T(c, 31) for all 32 bands from T(c, 31) at two bands, on a straight line in c, and one fine
+    range for every band."""
+    (low, high), (top_low, top_high) = bands, tops
+    if low == high:
+        raise ModelError("the table needs two different bands")
+    if fine_range <= 0:
+        raise ModelError("the fine range is not positive")
+    slope = (top_high - top_low) / (high - low)
+    if slope >= 0:
+        raise ModelError("the period does not fall with the band")
+    tops = top_low + slope * (np.arange(32) - low)
+    if tops[31] <= 0:
+        raise ModelError("the line through the two bands reaches zero period by band 31")
+    return tops + fine_range, tops
+
+
+def fine_weights(bottom, top, half):
+    """Weights in LSBs of the five fine bits from T(c, 0), T(c, 31) and T(c, 16): bit 4 measured, the others
+    sharing the rest of the range in their binary ratio."""
     step = (bottom - top) / 31
     if step <= 0:
         raise ModelError("the fine range is not positive")
-    weights = [(bottom - period) / step for period in bits]
-    if any(weight <= 0 for weight in weights):
-        raise ModelError("a fine bit does not shorten the period")
-    return weights
+    largest = (bottom - half) / step
+    rest = 31 - largest
+    if largest <= 0 or rest <= 0:
+        raise ModelError(f"fine bit 4 is worth {largest:.2f} of 31 LSBs")
+    return [rest * (1 << bit) / 15 for bit in range(4)] + [largest]
+
+
+def window_periods(rises, begins, windows):
+    """The last whole period inside each code window (the code changes at each begin)."""
+    out = []
+    for begin, window in zip(begins, windows):
+        inside = rises[(rises > begin + 0.15 * window) & (rises <= begin + window)]
+        if inside.size < 2:
+            raise ModelError(f"the window at {begin * 1e9:.3f} ns holds {inside.size} edges")
+        out.append(inside[-1] - inside[-2])
+    return np.array(out)
+
+
+def edge_slope(t, v, times, level):
+    """dv/dt at each time, from the waveform points on either side."""
+    t, v = np.asarray(t, float), np.asarray(v, float)
+    slopes = []
+    for time in times:
+        index = int(np.searchsorted(t, time))
+        if index < 1 or index >= t.size:
+            raise ModelError(f"no waveform around {time:g} s")
+        slopes.append((v[index] - v[index - 1]) / (t[index] - t[index - 1]))
+    if not slopes or min(slopes) <= 0:
+        raise ModelError("an edge does not rise through the level")
+    return np.array(slopes)
+
+
+def ring_jitter(power, period, vdd, temp_c):
+    """Thermal period jitter of the ring in s."""
+    if power <= 0 or period <= 0:
+        raise ModelError("ring power and period must be positive")
+    characteristic = (vdd / 2 - THRESHOLD_V) / NOISE_GAMMA
+    if characteristic <= 0:
+        raise ModelError("the supply leaves no overdrive above the threshold")
+    kt = BOLTZMANN * (temp_c + 273.15)
+    return float(np.sqrt(RING_NOISE_FACTOR * kt / power * vdd / characteristic * period))
+
+
+def sampling_noise(slope, capacitance, temp_c):
+    """kT/C noise of the sampled net over its slope, in s."""
+    if slope <= 0 or capacitance <= 0:
+        raise ModelError("slope and capacitance must be positive")
+    return float(np.sqrt(BOLTZMANN * (temp_c + 273.15) / capacitance) / slope)
+
+
+def release_window(leads, lost, period):
+    """Bracket of the divider's release time from trials whose first clock edge came lead after the release
+    and lost that many edges: an edge is lost when it comes sooner than the release time."""
+    low, high = 0.0, np.inf
+    for lead, count in zip(leads, lost):
+        if count < 0:
+            raise ModelError(f"a trial counted {-count} edges more than its ratio")
+        if count == 0:
+            high = min(high, lead)
+        else:
+            low = max(low, lead + (count - 1) * period)
+            high = min(high, lead + count * period)
+    if not low < high:
+        raise ModelError(f"the trials disagree on the release time: ({low * 1e12:.1f}, {high * 1e12:.1f}) ps")
+    return low, high
+
+
+def sdc_logic_delays(text):
+    """Latest settling of the loop's outputs after the rising edge of ref (every output but the code bus)
+    and after its falling edge (the code bus), in ps, from the flow's constraints: the capture edge less
+    the maximum output delay and the setup uncertainty."""
+    variables = dict(re.findall(r"^set\s+(\w+)\s+(\S+)\s*$", text, re.M))
+
+    def number(token, what):
+        token = variables.get(token[1:]) if token.startswith("$") else token
+        try:
+            return float(token)
+        except (TypeError, ValueError):
+            raise ModelError(f"{what} is not a number in the constraints") from None
+
+    def single(pattern, what):
+        found = re.findall(pattern, text, re.M)
+        if len(found) != 1:
+            raise ModelError(f"the constraints give {what} {len(found)} times")
+        return found[0]
+
+    period = number(single(r"^create_clock -name ref_clk -period (\S+) \[get_ports ref_clk\]\s*$",
+                           "ref_clk's period"), "ref_clk's period")
+    uncertainty = number(single(r"^set_clock_uncertainty -setup (\S+) \[all_clocks\]\s*$",
+                                "the setup uncertainty"), "the setup uncertainty")
+    rise = period - uncertainty - number(single(
+        r"^set_output_delay -clock ref_clk -max (\S+) \[get_ports \$edge_outputs\]\s*$",
+        "a maximum output delay on the rising-edge outputs"), "an output delay")
+    fall = period - uncertainty - number(single(
+        r"^set_output_delay -clock ref_clk -clock_fall -max (\S+) \[get_ports \$code_outputs\]\s*$",
+        "a maximum output delay on the code bus from the falling edge"), "an output delay")
+    if rise <= 0 or fall <= 0:
+        raise ModelError("the constraints leave the logic's outputs no time")
+    return rise, fall
+
+
+def dco_deck(codes, windows, ratio):
+    """The dco with its loop loads, divider and oscillator released in the logic's order, stepped through codes."""
+    schedule = {name: [] for name in COARSE + FINE}
+    time = ENABLE
+    for code, window in zip(codes, windows):
+        for name, high in bits(*code).items():
+            schedule[name].append((ENABLE - 100e-12 if time == ENABLE else time, high))
+        time += window
+    lines = [".options method=trap", "vsup vdd 0 {vdd}", "vring vdd_ring 0 {vdd}"]
+    for name in COARSE + FINE:
+        lines.append(driver(name, name, level_points([(0.0, schedule[name][0][1])] + schedule[name])))
+    lines.append(driver("dco_en", "dco_en", level_points([(0.0, False), (ENABLE, True)])))
+    lines.append(driver("div_rst", "div_rst", level_points([(0.0, True), (RELEASE, False)])))
+    lines += [driver(f"nsel{i}", f"nsel{i}", level_points([(0.0, bool(ratio >> i & 1))])) for i in range(5)]
+    lines += ["xdco dco_en " + " ".join(COARSE + FINE) + " dco_clk vdd_ring 0 dco",
+              "cdco_clk dco_clk 0 {1f*cscale*wscale}",
+              "xmmd dco_clk " + " ".join(f"nsel{i}" for i in range(5)) + " div_rst fb vdd 0 mmd",
+              "cfb fb 0 {0.5f*cscale*wscale}",
+              "xspine dco_clk out_en leaf0 leaf1 leaf2 leaf3 vdd 0 spine",
+              driver("out_en", "out_en", level_points([(0.0, False)]))]
+    lines += [f"cleaf{i} leaf{i} 0 {{10f*cscale*wscale}}" for i in range(4)]
+    lines.append(f".tran {CEILING:g} {time:.6g}")
+    lines.append(".control\nrun\nwrdata ring.txt v(dco_en) v(div_rst) v(dco_clk) v(fb) i(vring)\n.endc")
+    return "\n".join(lines), time
+
+
+def dco_run(ctx, codes):
+    guess = [estimate_period(band, fine, ctx.corner) for band, fine in codes]
+    windows = [WINDOW_PERIODS * period for period in guess]
+    body, _ = dco_deck(codes, windows, DCO_RATIO)
+    spice.run(ctx, "ring", body)
+    t, (enable, reset, clock, fb, current) = spice.read_wrdata(ctx.dir / "ring" / "ring.txt", 5)
+    half = ctx.vdd / 2
+    enabled = measure.crossings(t, enable, half, "rise")
+    released = measure.crossings(t, reset, half, "fall")
+    if enabled.size != 1 or released.size != 1:
+        raise ModelError("dco_en or div_rst did not switch once")
+    rises = measure.crossings(t, clock, half, "rise")
+    if rises.size == 0:
+        raise ModelError("the dco gave no edge")
+    begins = ENABLE + np.concatenate(([0.0], np.cumsum(windows)[:-1]))
+    periods = window_periods(rises, begins, windows)
+    powers = []
+    for begin, window in zip(begins, windows):
+        inside = rises[(rises > begin + 0.15 * window) & (rises <= begin + window)]
+        powers.append(measure.supply_power(t, current, ctx.vdd, inside[-3] if inside.size > 2 else inside[-2],
+                                           inside[-1]))
+
+    fb_rises = measure.crossings(t, fb, half, "rise")
+    start, counts, delays = mode_div.divider_counts(rises, fb_rises, released[0])
+    if np.any(counts != DCO_RATIO):
+        raise ModelError(f"the divider counted {list(counts)} at N = {DCO_RATIO}")
+    slope = edge_slope(t, fb, fb_rises, half)
+    return {"periods": periods, "powers": np.array(powers), "start": rises[0] - enabled[0],
+            "start_extra": start - DCO_RATIO, "divider_delay": float(np.mean(delays)), "fb_slope": float(np.min(slope))}
+
+
+def replica_run(ctx, band):
+    """T_rep(K+1, 31) and T_rep(K+1, 0), and the replica's start after rep_en; div16 held in reset as its load."""
+    fines = (31, 0)
+    windows = [WINDOW_PERIODS * estimate_period(band, fine, ctx.corner) for fine in fines]
+    lines = [".options method=trap", "vsup vdd 0 {vdd}"]
+    for i, name in enumerate(REPLICA_FINE):
+        points = [(0.0, bool(fines[0] >> i & 1)), (ENABLE + windows[0], bool(fines[1] >> i & 1))]
+        lines.append(driver(name, name, level_points(points)))
+    lines.append(driver("rep_en", "rep_en", level_points([(0.0, False), (ENABLE, True)])))
+    lines.append(driver("div_rst", "div_rst", level_points([(0.0, True)])))
+    lines += ["xrep rep_en " + " ".join(REPLICA_FINE) + " clock vdd 0 dco_replica",
+              "xdiv clock div_rst rep_div vdd 0 div16", "crep_div rep_div 0 {0.5f*cscale*wscale}",
+              f".tran {CEILING:g} {ENABLE + sum(windows):.6g}",
+              ".control\nrun\nwrdata replica.txt v(rep_en) v(clock)\n.endc"]
+    spice.run(ctx, "replica", "\n".join(lines))
+    t, (enable, clock) = spice.read_wrdata(ctx.dir / "replica" / "replica.txt", 2)
+    half = ctx.vdd / 2
+    enabled = measure.crossings(t, enable, half, "rise")
+    rises = measure.crossings(t, clock, half, "rise")
+    if enabled.size != 1 or rises.size == 0:
+        raise ModelError("the replica did not start once")
+    begins = ENABLE + np.array([0.0, windows[0]])
+    top, bottom = window_periods(rises, begins, windows)
+    return {"f31": top, "f00": bottom, "start": rises[0] - enabled[0]}
+
+
+def divider_deck(ctx, period, leads):
+    """mmd alone from a kit inverter pair, with trials that release div_rst and then start the clock."""
+    vdd = ctx.vdd
+    clock, reset, ratio = [(0.0, 0.0)], [(0.0, True)], [(0.0, 16)]
+    time, releases, firsts = 100e-12, [], []
+    for lead, edges, n in zip(leads, TRIAL_EDGES, TRIAL_RATIOS):
+        ratio.append((time - 60e-12, n))
+        reset.append((time, False))
+        releases.append(time)
+        first = time + lead
+        firsts.append(first)
+        for k in range(edges):
+            rise = first + k * period
+            clock += [(rise - mode_div.EDGE / 2, 0.0), (rise + mode_div.EDGE / 2, vdd),
+                      (rise + period / 2 - mode_div.EDGE / 2, vdd), (rise + period / 2 + mode_div.EDGE / 2, 0.0)]
+        time = first + edges * period + TRIAL_GAP / 2
+        reset.append((time, True))
+        time += TRIAL_GAP / 2
+    pwl = " ".join(f"{when:.6e} {value:.4g}" for when, value in clock)
+    lines = [f"vsrc vdd_src 0 {vdd}", f"vdut vdd_dut 0 {vdd}", f"vclk clk_in 0 pwl({pwl})",
+             mode_div.clock_chain("clk", "clk_in", "dco_clk"),
+             driver("div_rst", "div_rst", level_points(reset))]
+    for bit in range(5):
+        lines.append(driver(f"n_sel{bit}", f"n_sel{bit}", level_points([(when, bool(n >> bit & 1)) for when, n in ratio])))
+    lines += ["xdut dco_clk " + " ".join(NSEL) + " div_rst fb vdd_dut 0 mmd", mode_div.fb_load("fbload", "fb"),
+              ".options method=trap rshunt=1e10", ".control",
+              f"tran {DIVIDER_STEP:.3g} {time:.6e} 0 {DIVIDER_STEP:.3g}", "wrdata waves.txt v(dco_clk) v(fb) v(div_rst)",
+              ".endc"]
+    return "\n".join(lines), releases, firsts
+
+
+def divider_trials(t, clock, fb, reset, level, releases, period):
+    """Per trial: edges lost at the start, whole fb periods' counts, fb's high time in clock edges and the delay.
+    Each trial runs from the release of div_rst to the next."""
+    clock_rises = measure.crossings(t, clock, level, "rise")
+    fb_rises = measure.crossings(t, fb, level, "rise")
+    fb_falls = measure.crossings(t, fb, level, "fall")
+    released = measure.crossings(t, reset, level, "fall")
+    held = measure.crossings(t, reset, level, "rise")
+    if released.size != len(releases) or held.size != len(releases):
+        raise ModelError(f"div_rst fell {released.size} and rose {held.size} times, not {len(releases)}")
+    # fb can rise as div_rst holds the divider, so a trial ends where div_rst rises
+    ends = held
+    out = []
+    for begin, end, ratio in zip(released, ends, TRIAL_RATIOS):
+        # the trial's clock edges end before div_rst rises again, so a fall after the last edge is the reset's
+        clocks = clock_rises[(clock_rises > begin) & (clock_rises < end)]
+        rises = fb_rises[(fb_rises > begin) & (fb_rises < end)]
+        if clocks.size < ratio or rises.size == 0:
+            raise ModelError(f"the trial released at {begin * 1e9:.3f} ns gave no fb edge")
+        start, counts, delays = mode_div.divider_counts(clocks, rises, begin)
+        index, delay = mode_div.causing_edges(clocks, rises)
+        falls = fb_falls[fb_falls > rises[0]]
+        high = None
+        if falls.size and falls[0] < clocks[-1]:
+            # half a clock period of slack, because fb's fall can come a little sooner after its edge than its rise
+            half = np.median(np.diff(clocks)) / 2
+            high = measure.edges_between(clocks, rises[0] - delay + half, falls[0] - delay + half)
+        out.append({"lost": start - ratio, "lead": clocks[0] - begin, "counts": [int(c) for c in counts],
+                    "high": high, "delay": float(delays[0]), "reset_high": bool(np.interp(begin, t, fb) > level)})
+    return out
+
+
+def divider_run(ctx, top_period, start, delay):
+    """Divider trials on a clock faster than the DCO's top: the limit proved there, the high times at N = 8
+    and 16, and the window after the release of div_rst in which an edge is lost."""
+    # a clock a fifth faster than the DCO's top, so that every count proves the divider at the top frequency
+    period = 0.8 * top_period
+    if period < 1.2 * delay:
+        raise ModelError(f"a {period * 1e12:.1f} ps clock is too close to the divider's {delay * 1e12:.1f} ps delay "
+                         "to tell which edge gave fb")
+    leads = [EARLY_LEAD, EARLY_LEAD] + [max(0.0, start + offset) for offset in START_OFFSETS]
+    body, releases, _ = divider_deck(ctx, period, leads)
+    spice.run(ctx, "divider", body)
+    t, (clock, fb, reset) = spice.read_wrdata(ctx.dir / "divider" / "waves.txt", 3)
+    trials = divider_trials(t, clock, fb, reset, ctx.vdd / 2, releases, period)
+    sixteen, eight = trials[0], trials[1]
+    if sixteen["high"] is None or eight["high"] is None or eight["counts"] != [8]:
+        raise ModelError(f"the divider's first trials counted {sixteen['counts']} and {eight['counts']} with high "
+                         f"times of {sixteen['high']} and {eight['high']}")
+    if sixteen["lost"] or eight["lost"]:
+        raise ModelError(f"the divider released {EARLY_LEAD * 1e12:.0f} ps before its clock lost an edge")
+    low, high = release_window([trial["lead"] for trial in trials[1:]], [trial["lost"] for trial in trials[1:]],
+                               period)
+    levels = {trial["reset_high"] for trial in trials}
+    if len(levels) != 1:
+        raise ModelError("fb's level under div_rst differs between trials")
+    return {"period": period, "fmax_ghz": 1e-9 / period, "high_16": sixteen["high"], "high": eight["high"],
+            "reset_high": levels.pop(),
+            "release": (low, high), "lost": [trial["lost"] for trial in trials],
+            "leads": [trial["lead"] for trial in trials]}
+
+
+def delay_run(ctx):
+    """refrx and detector delays in normal mode, decisions alternating, a short cycle."""
+    vdd = ctx.vdd
+    clocks = [mode_pd.CLOCK_START + k * DELAY_CYCLE for k in range(DELAY_CYCLES + 1)]
+    data = [c + (-40e-12 if k % 2 == 0 else 40e-12) for k, c in enumerate(clocks)]
+    stop = clocks[-1] + DELAY_CYCLE
+    body = "\n".join([mode_pd.stimulus("normal", clocks, data, DELAY_CYCLE / 2, vdd), mode_pd.LOADS,
+                      ".options method=trap", ".control", f"tran 0.5p {stop:.6e} 0 1p",
+                      "wrdata wave.txt v(ref_in) v(ref) v(early) v(early_b)", ".endc"])
+    spice.run(ctx, "delay", body)
+    t, (ref_in, ref, early, early_b) = spice.read_wrdata(ctx.dir / "delay" / "wave.txt", 4)
+    return detector_delays(t, ref_in, ref, early, early_b, vdd, len(clocks), DELAY_CYCLE)
+
+
+def detector_delays(t, ref_in, ref, early, early_b, vdd, count, cycle):
+    """Slower edge of refrx, and the detector's clock-to-output, over cycles 1.. whose decisions alternate
+    from late at cycle 1; each decision is read half a cycle after its clock."""
+    level = vdd / 2
+    edges = {name: measure.crossings(t, wave, level, edge) for name, wave, edge in
+             (("in_rise", ref_in, "rise"), ("in_fall", ref_in, "fall"), ("out_rise", ref, "rise"), ("out_fall", ref, "fall"))}
+    for name, found in edges.items():
+        if found.size != count:
+            raise ModelError(f"{found.size} {name} edges, expected {count}")
+    refrx = max(np.max(edges["out_rise"] - edges["in_rise"]), np.max(edges["out_fall"] - edges["in_fall"]))
+    delays = []
+    for k in range(1, count):
+        want = 1 if k % 2 == 0 else 0
+        got = mode_pd.decision(t, early, early_b, edges["out_rise"][k] + cycle / 2, vdd)
+        if got != want:
+            raise ModelError(f"cycle {k} decided {got}, expected {want}")
+        settle = measure.crossings(t, early if want else early_b, level, "rise")
+        after = settle[(settle > edges["out_rise"][k]) & (settle < edges["out_rise"][k] + cycle / 2)]
+        if after.size != 1:
+            raise ModelError(f"cycle {k} has {after.size} output edges")
+        delays.append(after[0] - edges["out_rise"][k])
+    return {"refrx": float(refrx), "pd": float(max(delays))}
+
+
+def offset_run(ctx, mode):
+    offset, _, _ = mode_pd.Detector(ctx, mode).offset(-OFFSET_SPAN, OFFSET_SPAN, first=8, points=4,
+                                                      resolution=OFFSET_RESOLUTION, reach=mode_pd.SPAN)
+    return offset
 
 
 def parameter_text(values):
@@ -55,9 +427,14 @@ def parameter_text(values):
                    for name, value in values.items())
 
 
-def model_figures(text):
+RELOCK_FIGURES = ("relock_ns", "relock_fastest_ns", "relock_start_states", "relock_lost_start_edges",
+                  "ungated_min_period_ps", "switching_min_period_ps", "crossing_min_period_ps", "min_period_ps")
+
+
+def model_figures(text, names=RELOCK_FIGURES, counts=("relock_runs", "relock_failures")):
+    """The named figures, each printed once as a number, and the counts as whole numbers."""
     found = {}
-    for name in ("relock_ns", "min_period_ps"):
+    for name in names + counts:
         values = re.findall(rf"(?m)^{name} = (\S+)\s*$", text)
         if len(values) != 1:
             raise ModelError(f"the model printed {len(values)} lines '{name} = ...'")
@@ -65,59 +442,116 @@ def model_figures(text):
             found[name] = float(values[0])
         except ValueError:
             raise ModelError(f"{name} is not a number: {values[0]}") from None
-    failures = re.findall(r"(?m)^relock_failures = (\d+)\s*$", text)
-    if len(failures) != 1:
-        raise ModelError("the model printed no relock_failures line")
-    found["relock_failures"] = float(failures[0])
+        if name in counts and (found[name] < 0 or found[name] != int(found[name])):
+            raise ModelError(f"{name} is not a count: {values[0]}")
     return found
 
 
-def run(ctx):
+def run_model(ctx, arguments, log, accept_failure=False):
     if not MODEL.is_file():
         raise ModelError(f"{MODEL} is missing: run make first")
-    band = calibration.replica_band()
-    # each run steps the band upward only: inserting many cells into a running ring can leave several
-    # edges in it, which the logic never does (it moves one band a cycle and restarts trials from enable)
-    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, ctx.workers)) as pool:
-        jobs = [pool.submit(dco_periods, ctx, f"table_f{fine}", [(b, fine) for b in TABLE_BANDS]) for fine in (0, 31)]
-        jobs.append(pool.submit(dco_periods, ctx, "weights", [(WEIGHT_BAND, 1 << bit) for bit in range(5)]))
-        jobs.append(pool.submit(replica_periods, ctx, "replica", [0, 31], band + 1))
-        jobs += [pool.submit(mode_pd.Detector(ctx, mode).offset) for mode in ("normal", "cal")]
-        jobs.append(pool.submit(mode_pd.power_run, ctx))
-        bottom_row, top_row, bits, replica, normal, cal, detector = (job.result() for job in jobs)
-    bottoms = interpolate_bands(TABLE_BANDS, bottom_row)
-    tops = interpolate_bands(TABLE_BANDS, top_row)
-    weight_row = TABLE_BANDS.index(WEIGHT_BAND)
-    weights = fine_weights(bottom_row[weight_row], top_row[weight_row], bits)
-    start, divider, _ = mode_loop.latencies(ctx, WEIGHT_BAND, 16, expected=estimate_period(WEIGHT_BAND, 16, ctx.corner))
+    done = subprocess.run([str(MODEL)] + arguments, capture_output=True, text=True)
+    (ctx.dir / log).write_text(done.stdout + done.stderr)
+    # exit 2 is a loop that did not lock, a result; anything else is a fault
+    if done.returncode != 0 and not (accept_failure and done.returncode == 2):
+        raise ModelError(f"the model exited with {done.returncode}: {done.stderr[-300:]}")
+    return done.stdout
 
-    values = {"ref_period_ps": 4000.0, "refrx_delay_ps": float(detector["refrx_delay_ps"]), "ref_jitter_ps": 0.0}
+
+def run(ctx):
+    replica = calibration.replica_band()
+    bands = (lock_band(REF_PERIOD / 8, ctx.corner), lock_band(REF_PERIOD / 16, ctx.corner))
+    # the band only steps up: cells inserted into a running ring can leave several edges in it
+    codes = [(bands[0], 31)] + [(bands[1], fine) for fine in FINE_CODES]
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, ctx.workers)) as pool:
+        ring = pool.submit(dco_run, ctx, codes)
+        side = [pool.submit(replica_run, ctx, replica + 1), pool.submit(delay_run, ctx),
+                pool.submit(offset_run, ctx, "normal"), pool.submit(offset_run, ctx, "cal")]
+        ring = ring.result()
+        top8, top16, bottom16, half16 = ring["periods"]
+        bottoms, tops = band_table((bands[0], bands[1]), (top8, top16), bottom16 - top16)
+        divider = pool.submit(divider_run, ctx, tops[31], ring["start"], ring["divider_delay"])
+        replica_figures, delays, normal, cal = (job.result() for job in side)
+        divider = divider.result()
+
+    weights = fine_weights(bottom16, top16, half16)
+    # an edge inside the bracket may go either way, so the model loses it
+    release = divider["release"][1]
+    if divider["release"][1] >= ENABLE - RELEASE + ring["start"]:
+        raise ModelError("the ring deck releases the divider too close to the oscillator to count as the logic's order")
+    jitter = max(ring_jitter(power, period, ctx.vdd, ctx.temp)
+                 for power, period in ((ring["powers"][0], top8), (ring["powers"][1], top16)))
+    noise = sampling_noise(ring["fb_slope"], FB_WIRE * ctx.params.get("cscale", 1.0) * ctx.params.get("wscale", 1.0),
+                           ctx.temp)
+    logic_rise, logic_fall = sdc_logic_delays(SDC.read_text())
+
+    values = {"ref_period_ps": REF_PERIOD * 1e12, "refrx_delay_ps": delays["refrx"] * 1e12, "ref_jitter_ps": 0.0}
     for c in range(32):
         values[f"dco_c{c:02d}_f00_ps"] = float(bottoms[c] * 1e12)
         values[f"dco_c{c:02d}_f31_ps"] = float(tops[c] * 1e12)
     for bit, weight in enumerate(weights):
         values[f"fine_weight{bit}"] = float(weight)
-    values |= {"dco_start_ps": start * 1e12, "dco_jitter_ps": 0.0, "replica_band": band,
-               "replica_f00_ps": float(replica[0] * 1e12), "replica_f31_ps": float(replica[1] * 1e12),
-               "replica_start_ps": start * 1e12}
-    for divider_name in ("mmd", "div16"):
-        values |= {f"{divider_name}_delay_ps": divider * 1e12, f"{divider_name}_start_extra": 0,
-                   f"{divider_name}_high_cycles": DIVIDER_HIGH_CYCLES, f"{divider_name}_fmax_ghz": DIVIDER_FMAX_GHZ}
-    values |= {"pd_delay_ps": float(detector["pd_delay_ps"]), "pd_offset_normal_ps": normal[0] * 1e12,
-               "pd_offset_cal_ps": cal[0] * 1e12, "pd_noise_ps": 0.0, "logic_delay_ps": float(LOGIC_DELAY_PS), "seed": 1}
+    values |= {"dco_start_ps": ring["start"] * 1e12, "dco_jitter_ps": jitter * 1e12, "replica_band": replica,
+               "replica_f00_ps": replica_figures["f00"] * 1e12, "replica_f31_ps": replica_figures["f31"] * 1e12,
+               "replica_start_ps": replica_figures["start"] * 1e12}
+    # div16 is mmd's cells at a ratio of 16, so it takes the figures of mmd at 16
+    for name in ("mmd", "div16"):
+        values |= {f"{name}_delay_ps": ring["divider_delay"] * 1e12, f"{name}_start_extra": int(ring["start_extra"]),
+                   f"{name}_high_cycles": int(divider["high"] if name == "mmd" else divider["high_16"]),
+                   f"{name}_high_cycles_16": int(divider["high_16"]), f"{name}_fmax_ghz": divider["fmax_ghz"],
+                   f"{name}_release_ps": release * 1e12, f"{name}_reset_high": int(divider["reset_high"])}
+    values |= {"pd_delay_ps": delays["pd"] * 1e12, "pd_offset_normal_ps": normal * 1e12, "pd_offset_cal_ps": cal * 1e12,
+               "pd_noise_ps": noise * 1e12, "logic_delay_ps": logic_rise, "logic_fall_delay_ps": logic_fall, "seed": 1}
     path = ctx.dir / "model_params.txt"
     path.write_text(parameter_text(values))
-    print(f"fine_weights = {' '.join(f'{w:.3f}' for w in weights)}")
 
-    try:
-        done = subprocess.run([str(MODEL), "relock", str(path), "16"], capture_output=True, text=True, timeout=900)
-    except subprocess.TimeoutExpired:
-        raise ModelError("the model ran past 15 minutes") from None
-    (ctx.dir / "model_relock.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        raise ModelError(f"the model exited with {done.returncode}: {done.stderr[-300:]}")
-    figures = model_figures(done.stdout)
+    print(f"table_bands = {bands[0]} {bands[1]}")
+    print("table_periods_ps = " + " ".join(f"{p * 1e12:.2f}" for p in ring["periods"]))
+    print(f"coarse_step_ps = {(tops[0] - tops[1]) * 1e12:.3f}")
+    print(f"fine_range_ps = {(bottom16 - top16) * 1e12:.3f}")
+    print(f"fine_weights = {' '.join(f'{w:.3f}' for w in weights)}")
+    print(f"top_period_ps = {tops[31] * 1e12:.2f}")
+    print(f"dco_start_ps = {ring['start'] * 1e12:.2f}")
+    print(f"divider_delay_ps = {ring['divider_delay'] * 1e12:.2f}")
+    print(f"divider_start_extra = {ring['start_extra']}")
+    print(f"divider_high_cycles = {divider['high']}")
+    print(f"divider_high_cycles_16 = {divider['high_16']}")
+    print(f"divider_fmax_ghz = {divider['fmax_ghz']:.2f}")
+    print(f"divider_reset_high = {int(divider['reset_high'])}")
+    print("divider_lost_edges = " + " ".join(str(n) for n in divider["lost"]))
+    print("divider_leads_ps = " + " ".join(f"{lead * 1e12:.1f}" for lead in divider["leads"]))
+    print(f"divider_release_ps = {divider['release'][0] * 1e12:.1f} {divider['release'][1] * 1e12:.1f}")
+    # what the model does with a divider released together with its oscillator
+    print(f"start_edge_lost_with_oscillator = {int(release > ring['start'])}")
+    print(f"replica_periods_ps = {replica_figures['f31'] * 1e12:.2f} {replica_figures['f00'] * 1e12:.2f}")
+    print(f"replica_start_ps = {replica_figures['start'] * 1e12:.2f}")
+    print(f"refrx_delay_ps = {delays['refrx'] * 1e12:.2f}")
+    print(f"pd_delay_ps = {delays['pd'] * 1e12:.2f}")
+    print(f"pd_offset_normal_ps = {normal * 1e12:.3f}")
+    print(f"pd_offset_cal_ps = {cal * 1e12:.3f}")
+    print(f"ring_power_mw = {' '.join(f'{p * 1e3:.4f}' for p in ring['powers'])}")
+    print(f"dco_jitter_ps = {jitter * 1e12:.4f}")
+    print(f"pd_noise_ps = {noise * 1e12:.4f}")
+    print(f"logic_delay_ps = {logic_rise:.1f} {logic_fall:.1f}")
+
+    text = run_model(ctx, ["preset", str(path), "-1", f"{PRESET_ERROR_PS:g}"], "model_preset.log", accept_failure=True)
+    preset = model_figures(text, ("preset_word", "preset_band", "preset_fine", "initial_ps"), ())
+    print(f"preset_word = {preset['preset_word']:.0f}")
+    print(f"preset_initial_ps = {preset['initial_ps']:.1f}")
+    locked = re.findall(r"(?m)^preset_lock_ns = (\S+)\s*$", text)
+    print(f"preset_lock_ns = {float(locked[0]):.2f}" if len(locked) == 1 else "preset_lock_ns = failed")
+
+    text = run_model(ctx, ["relock", str(path), str(RELOCK_PHASES)], "model_relock.log", accept_failure=True)
+    counts = model_figures(text, ())
+    if counts["relock_failures"] == counts["relock_runs"]:
+        print(f"relock_runs = {counts['relock_runs']:.0f}\nrelock_failures = {counts['relock_failures']:.0f}")
+        print("relock_ns = failed\nmin_period_ps = failed")
+        return
+    figures = model_figures(text)
+    for name in RELOCK_FIGURES[1:]:
+        print(f"{name} = {figures[name]:g}")
+    print(f"relock_runs = {figures['relock_runs']:.0f}")
     print(f"relock_failures = {figures['relock_failures']:.0f}")
     # a relock that failed has no time, so the row must not pass on the others
     print(f"relock_ns = {figures['relock_ns']:.2f}" if figures["relock_failures"] == 0 else "relock_ns = failed")
-    print(f"min_period_ps = {figures['min_period_ps']:.2f}")

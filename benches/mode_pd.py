@@ -22,6 +22,11 @@ POWER_CYCLES = 4
 RESOLVE_SKEWS = (-0.1e-12, -0.01e-12, 0.01e-12, 0.1e-12)
 RESOLVE_CYCLE = 1e-9
 CLEAR_END = 50e-12
+CLEAR_EDGE = 0.2e-9
+CLEAR_HELD_END = 0.6e-9
+DIVIDER_START = 1.0e-9
+CLEAR_CLOCK = 1.5e-9
+CLEAR_DATA_LEAD = 30e-12
 
 SEEDS = range(1, 21)
 MISMATCHED = ("n.xbbpd.", "n.xrefrx.")
@@ -34,11 +39,10 @@ MODES = {
 }
 
 # the detector, its receiver and the loads of the nets around them
-LOADS = """
+SURROUNDINGS = """
 vblk vblk 0 {vdd}
 vrx vrx 0 {vdd}
 vdrv vdrv 0 {vdd}
-""" + driver("clear", "clear", level_points([(0.0, True), (CLEAR_END, False)])) + """
 rin ref_src ref_in {ohms*rscale}
 cin ref_in 0 {0.5f*cscale}
 xrefrx ref_in ref vrx 0 refrx
@@ -69,6 +73,7 @@ crefpin ref_pin 0 0.5f
 cfbpin fb_pin 0 0.5f
 cearlypin early_pin 0 0.5f
 """
+LOADS = "\n" + driver("clear", "clear", level_points([(0.0, True), (CLEAR_END, False)])) + SURROUNDINGS
 
 
 def pulses(rises, width, edge, vdd, invert=False):
@@ -304,6 +309,50 @@ def power_run(ctx):
             "refrx_power_mw": rx_power * 1e3, "pd_power_mw": (power + rx_power) * 1e3}
 
 
+def clear_run(ctx):
+    """Calibration mode with an early decision taken while clear is held, as when the dividers enter reset
+    and hold fb and rep_div high, then one clock edge with the data leading after the dividers start: the
+    latch must read late until that edge and early after it."""
+    vdd = ctx.vdd
+    edge = SOURCE_EDGE
+
+    def two_pulses(first, second):
+        # source levels, inverted by the output stages
+        points = [(0.0, vdd), (first - edge / 2, vdd), (first + edge / 2, 0.0), (DIVIDER_START - edge / 2, 0.0),
+                  (DIVIDER_START + edge / 2, vdd), (second - edge / 2, vdd), (second + edge / 2, 0.0)]
+        return "pwl(" + " ".join(f"{t:.6e} {v:g}" for t, v in points) + ")"
+
+    body = "\n".join([
+        f".param ohms={REF_IN_OHMS:g}",
+        driver("cal_mode", "cal_mode", level_points([(0.0, True)])),
+        driver("clear", "clear", level_points([(0.0, True), (CLEAR_HELD_END, False)])),
+        "vref_src ref_src 0 dc 0",
+        f"vfb_src fb_src 0 {two_pulses(CLEAR_EDGE, CLEAR_CLOCK)}",
+        f"vrep_src rep_src 0 {two_pulses(CLEAR_EDGE - CLEAR_DATA_LEAD, CLEAR_CLOCK - CLEAR_DATA_LEAD)}",
+        SURROUNDINGS,
+        ".options method=trap",
+        ".control",
+        f"tran 0.5p {CLEAR_CLOCK + CYCLE:.6e} 0 1p",
+        "wrdata wave.txt v(early) v(early_b)",
+        ".endc",
+    ])
+    spice.run(ctx, "clear", body)
+    t, (early, early_b) = spice.read_wrdata(ctx.dir / "clear" / "wave.txt", 2)
+    return clear_decisions(t, early, early_b, vdd)
+
+
+def clear_decisions(t, early, early_b, vdd):
+    """Decisions of the clear run after clear has fallen and after the clock edge; raises unless they
+    are late and then early."""
+    cleared = decision(t, early, early_b, 0.5 * (CLEAR_HELD_END + DIVIDER_START), vdd)
+    if cleared != 0:
+        raise measure.MeasureError("the latch shows a decision that the strongarm took while clear was held")
+    decided = decision(t, early, early_b, CLEAR_CLOCK + 0.8 * CYCLE, vdd)
+    if decided != 1:
+        raise measure.MeasureError("the first clock edge after clear gave no early decision")
+    return cleared, decided
+
+
 def resolve_figure(ctx, mode, centre):
     results = Detector(ctx, mode).train([centre + s for s in RESOLVE_SKEWS], cycle=RESOLVE_CYCLE, tag="resolve")
     return max(r["resolve"] for r in results)
@@ -341,6 +390,7 @@ def run(ctx):
     try:
         nominal = {mode: pool.submit(Detector(ctx, mode).offset) for mode in MODES}
         power = pool.submit(power_run, ctx)
+        cleared = pool.submit(clear_run, ctx)
         centres, figures = {}, {}
         for mode, job in nominal.items():
             offset, low, high = job.result()
@@ -350,6 +400,7 @@ def run(ctx):
         seeds = {mode: [pool.submit(seed_offset, ctx, devices, seed, mode, centres[mode]) for seed in SEEDS]
                  for mode in MODES}
         figures.update(power.result())
+        cleared.result()
         figures["resolve_ps"] = max(job.result() for job in resolve) * 1e12
         found = {mode: np.array([job.result() for job in jobs]) for mode, jobs in seeds.items()}
     except BaseException:

@@ -13,8 +13,12 @@ Operation
 After reset the logic calibrates the DCO's coarse-to-fine crossing, powers the replica down,
 acquires the frequency by a ten-trial successive approximation, and tracks the phase with a
 bang-bang detector and a digital PI filter at the reference rate. The output is ungated at lock. A
-write of N, a loss of lock (eight equal decisions in a row) or a calibration request gates the
-output and restarts acquisition. A calibration request runs calibration first.
+write of N, a loss of lock or a calibration request gates the output and restarts acquisition. A
+calibration request runs calibration first. Lock is lost on evidence that the locked limit cycle
+and a 60 ps phase step cannot give: a run of equal decisions longer than both 16 and
+150 ps / (N Kp Tf), the code at either end with 16 decisions pushing past it, or an ``fb`` count
+other than 32 in a 32-cycle window. The status register names the rule that fired and shows when
+the code sits at an end (``AT_LIMIT``).
 
 The DCO code is a band c = 0..31 (a thermometer ``coarse_t``, band c has 31 - c coarse cells in the
 ring) and a fine code f = 0..31 (``fine``, a binary bank of switched NAND loads). The logic's code
@@ -53,7 +57,7 @@ release.
 Step is y + m, with m the ``STEP_MARGIN`` register (default 1). Replica mismatch, divider start skew
 and detector offset enter both passes alike and cancel. If a pass finds no change, the status
 register reports a failed calibration, Step takes the ``DEFAULT_STEP`` register, and the loop still
-locks. The registers are listed in the register reference (``doc/registers.rst``).
+locks. The registers are listed in "Logic registers", section Register map.
 
 Ports
 -----

@@ -159,3 +159,230 @@ that reading. Each was taken with the first closed loop.
        trials, acquisition trials and the preset start.
      - Logic bench (trial sequence). The ``dco`` bench's transistor trials and the loop bench's runs
        release ``div_rst`` before the oscillators.
+
+Review of the first closed loop
+-------------------------------
+
+The first landing, with every block in transistors, the logic, the model and the flow, was read by
+three reviewers who had no part in it: one on the circuits, one on the benches and measurement code,
+and one on the logic, the model and the flow. They read the netlists, benches and logs, reran the
+failing decks, and ran short transistor decks of their own. The plan was revised where a finding was
+architectural. No requirement was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L1
+     - ``mmd``'s ``n_sel`` bits were ideal DC sources in the stepped, trial and latency decks, and the
+       DCO table at tt stopped on a time step too small at 15.88 ns at ``vnsel4#branch``. The
+       detector deck's ``cal_mode`` and ``clear`` were ideal too, and ``out_en`` and ``rep_div`` were
+       tied to a rail.
+     - serious
+     - Every control pin goes through the bit driver (2 kOhm and 0.5 fF) at its loop level.
+     - Bench ``dco`` runs to its end at tt, ss and ff.
+   * - L2
+     - The first calibration trial at ff found no operating point. Out-of-line stacks, fine-load
+       stacks, TSPC dynamic nodes and the spine's closed latches have no DC path.
+     - serious
+     - Trial decks start from a 1 ns transient rest state (``optran``), whose reason is given in the
+       bench.
+     - Bench ``dco`` at ff.
+   * - L3
+     - The loop's preset was about 3 LSB off lock, from a straight line through a bowed bank at
+       mixed steps. At tt the phase ran to -720 ps, settled near 500 ns, and the run ended before the
+       lock flag rose.
+     - serious
+     - The preset is searched over simulated periods until the nearest code has simulated neighbours,
+       and its simulated period error is printed. The preset start runs the gear shift.
+     - Bench ``loop`` at tt, ss and ff (``preset_error_ps``).
+   * - L4
+     - A 2 ps step ceiling makes a 250 ps period about 1.9 ps long, and compared runs used different
+       steps.
+     - serious
+     - The step error was measured at 2, 1 and 0.5 ps. Every compared pair of runs shares one step,
+       and the choice of each step is recorded in the failure notes.
+     - Failure notes, "Compared periods at different steps"; loop bench ``preset_error_ps``.
+   * - L5
+     - Nothing in ``dco`` times a code change to the ring. On a short test line a one-LSB crossing
+       step gave a 29.6 ps period change and a period 4.5% short.
+     - serious
+     - Open. The code is to be captured inside ``dco`` in one register at one ring instant, from a
+       settled bus, with re-entering cells held at the ring's level.
+     - ``signoff/pending``: ``dco_code_strobe``, ``switch_period``, ``switch_step``.
+   * - L6
+     - The fine bank's bit weights were 1.01, 2.29, 4.48, 9.85 and 14.82 LSB, and the period stepped
+       back 1.72 ps at 15 to 16, because a load is worth a different delay on each fine node.
+     - serious
+     - Bits 2, 3 and 4 put one, two and four loads on each of the four fine nodes. Bits 0 and 1 and
+       the dummy fill each node to eight loads.
+     - Bench ``dco`` prints ``fine_weights_lsb`` and ``fine_step_back_ps`` at band K+1 at every corner.
+   * - L7
+     - The fine ratio fell with wire load, from 1.26 to 1.30 at ss with nominal wires to 0.99 to 1.02
+       with doubled wires.
+     - serious
+     - Fine loads of two fins and fine-node drivers of three fins at 28 nm, so that a load's gate
+       outweighs its wire. The ratio at tt is 1.48. With doubled wires at ss it is 1.11, still under
+       the stretch row.
+     - Row ``dco_overlap`` at every corner. The doubled-wire configuration is not built yet
+       (``signoff/pending``: ``make_wires2``).
+   * - L8
+     - Stack nodes in ``dco`` carried no wire load.
+     - serious
+     - 0.15 fF scaled by ``cscale`` and ``wscale`` on every stack node.
+     - Unit test over every subcircuit under ``circuits/``, which fails on an internal net with no
+       wire-load capacitor, directly or through a child's port.
+   * - L9
+     - Loss of lock at eight equal decisions tripped on the locked limit cycle, which gives runs of
+       five to seven, and after 30 to 60 ps reference steps.
+     - serious
+     - Loss of lock on evidence: a run of equal decisions longer than both 16 and 150 ps / (N Kp Tf),
+       the code at a limit with 16 decisions pushing past it, or an ``fb`` count other than 32 in a
+       32-cycle window.
+     - Logic bench: 30 and 60 ps steps of both signs at N = 8, 12 and 16 over 32 phases with detector
+       noise keep lock, and a change of the needed N, a frequency step beyond pull-in and a code held
+       at a limit are each caught.
+   * - L10
+     - The model rows ran with no noise, start phases that shifted only time, whole code updates and
+       typed-in divider and logic figures, so ``relock`` and ``short_period`` could hardly fail.
+     - serious
+     - The model bench measures every parameter at the corner, takes the logic's output delays from
+       the flow's constraints, runs with seeded detector noise and DCO jitter, varies the DCO's phase
+       and the code at the start, models the divider's start-up, and counts a whole-code update at
+       any ring phase in the shortest period.
+     - Bench ``model`` at tt, ss and ff.
+   * - L11
+     - Releasing the dividers with the oscillators still passed the logic bench.
+     - serious
+     - The logic bench checks on the recorded pins that ``div_rst`` falls at least one reference
+       cycle before ``dco_en`` in every trial. The model loses the first edge when the release
+       window exceeds the oscillator's start delay.
+     - Logic bench, and a model test of the lost edge.
+   * - L12
+     - ``correction_ps`` could not show a correction of the right sign, because the preset error alone
+       drifts 18 to 42 ps a cycle.
+     - serious
+     - The bench reads each decision from the transistor run's logic log and fails a move that does
+       not go against the error outside a 5 ps dead zone. The correction is measured at the first
+       decision reversal against the drift that the start code's simulated period predicts.
+     - Row ``lock_correction`` at tt, ss and ff, and known-answer tests of both signs.
+   * - L13
+     - A clean-clone CI took 292 CPU-minutes with the ``dco`` and ``loop`` benches stopping early, and
+       would take about 450 complete.
+     - serious
+     - The doubled-wire rows left CI. Tables use the next stage as load. Model bench cut to about
+       3 CPU-minutes, and the settling run stops once lock has held. The ``dco`` and ``loop``
+       benches are still over their budgets (open).
+     - ``cpu_minutes`` of every bench, in the datasheet's verification table.
+   * - L14
+     - Tests with default tolerances on values in seconds could not fail, and 10 of 19 mutations of
+       measurement code survived.
+     - moderate
+     - Tolerances in femtoseconds and known-answer tests for the measurement code changed or added
+       since.
+     - Unit tests.
+   * - L15
+     - ``make`` alone built only the Verilated logic, so the README's set-up left out the model and
+       the cosimulation images.
+     - moderate
+     - ``all`` is the default goal.
+     - The README's commands on a clean clone.
+   * - L16
+     - With the DCO too slow, the loop sat at the top code for ever, reporting tracking and
+       calibrated.
+     - moderate
+     - A status bit (``AT_LIMIT``) when the code sits at either end with decisions pushing past it,
+       and loss of lock by the limit rule.
+     - Logic bench: code held at the bottom at N = 8 and at the top at N = 16.
+   * - L17
+     - A listed miss came from the logic bench's own set-up predicate, which left out the detector
+       delay, and one model unit test replaced a string that is not in its input.
+     - moderate
+     - Both corrected. The case ``slow_trial_ss`` now passes and left the miss list. The model test
+       fails on a missing string.
+     - Logic bench; ``model_test``.
+   * - L18
+     - ``pd_offset`` was 3.51 ps against 4 ps from 20 seeds, set by 1-fin data inverters.
+     - moderate
+     - The mux, clock buffer, data inverters and StrongARM use three to eight fins at 40 nm. Dummy
+       loads give every clock and data pin the same load in both modes, and the output latch arms
+       only after the StrongARM has been reset following ``clear``.
+     - Row ``pd_offset`` at tt, ss and ff.
+   * - L19
+     - Documents disagreed with the code and with each other, and every loop row was labelled with
+       both runs.
+     - moderate
+     - The register map's replica band now reads 30. Results, README and datasheet are generated from
+       one sign-off run, and each loop row names its run.
+     - Datasheet and README.
+   * - L20
+     - The replica's dummy load left out the spine's 1+1-fin input inverter.
+     - moderate
+     - ``rep_clk`` carries both of the spine's clock inverters and their wire, as ``dco_clk`` does.
+     - ``replica_delta_ps`` from bench ``dco``.
+   * - L21
+     - The flow's constraints left a 3 ns window on the code bus outputs, set ``early``'s minimum
+       input delay (100 ps) above the detector's measured 70.4 ps at tt, and put no uncertainty on
+       hold.
+     - moderate
+     - In part. The loop's outputs now settle within 500 ps of their launching edge, the code bus from
+       the falling edge, and the model reads both bounds. The input delay and the hold uncertainty
+       are still open.
+     - Flow rows; the model bench's logic delays.
+
+A further reviewer read the revisions of the plan against the specification and worked cases by
+arithmetic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - V1
+     - Two latch banks sampling the bus in different windows take a change between them as new coarse
+       with old fine code. At ss across (30, 31) to (31, Step) one period comes out 234.6 ps.
+     - serious
+     - Open. The whole code is to be captured in one register at one ring instant.
+     - ``signoff/pending``: ``switch_period``, ``switch_step``.
+   * - V2
+     - At band 31 the edge is in the coarse line for one gate, too short to decode, latch and drive 16
+       loads.
+     - serious
+     - Open. The capture is to happen as the edge leaves the last fine node.
+     - ``signoff/pending``: the switching sweep at band 31 at ss and ff.
+   * - V3
+     - A 4 MHz gear with Ki held at 2^-4 is integral-dominated, and its oscillation grows.
+     - serious
+     - Open. The tracking gear is not built.
+     - ``signoff/pending``: ``tracking_bandwidth``.
+   * - V4
+     - With the preset start running the gear shift, the ten transistor cycles would run at Kp = 4,
+       where one decision at ss exceeds the 60 ps step.
+     - serious
+     - Gains by register. The ``GEAR`` register sets the gear-shift length, and preset mode runs the
+       gear shift. The settling run uses the default of 16, and the ten transistor cycles run with
+       ``GEAR`` = 0 at Kp = 1 and Ki = 2^-4.
+     - Rows ``locked_period_pp`` and ``model_agreement`` at ss.
+   * - V5
+     - At 48 us a transistor-point the CPU table of 240 minutes cannot hold.
+     - serious
+     - In part. Tables use the next stage as load, trials run at the tables' 2 ps step, and the
+       model bench simulates only what its runs need. Each choice is recorded in the failure notes
+       with the runs it was judged from. The ``dco`` and ``loop`` benches are still over budget.
+     - ``cpu_minutes`` of every bench. ``signoff/pending``: ``cpu_table``.
+   * - V6
+     - A loop that slips cycles beats its decisions in runs of 8 to 15 and would stay locked for
+       microseconds.
+     - moderate
+     - Loss of lock when the ``fb`` count over a 32-cycle window is not 32.
+     - Logic bench: a frequency step of 5% at N = 8 and a change of the needed N, each caught by the
+       count rule.

@@ -119,13 +119,38 @@ The settling run stopped at ff
    the 2 ps run. The settling run and its probe now use a 1 ps ceiling at every corner. Its
    oscillator and dividers are behavioural, so no compared transistor period depends on this step.
 
-No operating point for the transistor loop at ff (open)
-   In the sign-off run on a clean clone of commit ed1228b the settling run at ff locked in 168 ns,
-   but the transistor probe, the ten-cycle deck stopped before its first compare, found no operating
-   point (timestep too small at the initial point). It holds the DCO, the divider, the spine, the
-   detector and the receiver, the same mix of nodes without a DC path that stopped the calibration
-   trials at ff. The trials now start from 1 ns of transient from every node at zero, and the loop's
-   transistor decks need the same start, so the loop rows at ff stay open.
+No operating point for the transistor loop at ff
+   In the sign-off run of ed1228b the settling run at ff locked in 168 ns, but the transistor
+   probe found no operating point. A 1 ns transient rest state (``optran``), which serves the
+   calibration trials, converged once and then failed on the second operating point that the
+   cosimulation asks for. The transistor probe and the ten-cycle run now start with every node at
+   zero (``uic``). On the same tt probe deck both starts gave a first error of -48.178 and
+   -48.223 ps and periods within 0.02 ps. Nodes rising from zero give the divider an extra edge at
+   power-up, so cycle counts start from the first compared ``fb`` edge.
+
+The latency deck stopped at its last point
+   At tt the latency deck stopped twice on a time step too small at ``xdco.a2`` exactly at its stop
+   time of 6.525 ns, once with the ring running and once with it stopped 200 ps earlier. The same
+   deck ran to 6.6 and 6.625 ns. The stop time is rounded up to 0.1 ns, which gave the same start
+   delay, divider delay and period.
+
+Preset writes after the calibration had started
+   With the gain and gear writes added, the calibration that follows reset released band 30
+   before the preset arrived, and the settling run's behavioural DCO has no fit for that band.
+   Preset mode is now written first and the code last.
+
+The last compare had no logic line
+   The ten-cycle run ends before the falling edge that takes its last decision, and the ff run
+   stopped on a missing logic line for that compare. Only compares that have a line are checked.
+
+A correction of the wrong sign at tt
+   The first run of the decision-by-decision check at tt gave a correction of -24.9 ps. The settling
+   run held (27, 8) and (27, 9), whose mean word 629 preset mode loads as (26, 31), because the
+   bench wrote the logic's default Step of 9 while the DCO's crossings now need 11 at tt. The
+   period at (26, 31) is 248.23 ps and at (27, 9) about 248.9 ps, so the loop's first move up,
+   correct by the word, slowed the oscillator. The bench now writes the Step that the simulated
+   bands give (the first faster code of the upper band plus the margin of one, as calibration sets
+   it), and picks the preset in the band that holds the target farthest from both ends.
 
 The detector's replica input was tied to ground in the loop decks
    In the settling and transistor runs the detector's ``rep_div`` input was tied straight to
@@ -158,16 +183,43 @@ The bench ran three simulations on two workers
    beside it, so three ngspice processes ran at once on a budget of two. The main table now takes
    the workers less one.
 
-Crossings above 4 ps at ss (open)
-   After calibration at ss (x = 7, y = 8, Step = 9) the crossings are 4.58 to 4.73 ps, except 3.98 ps
-   from band 0 to band 1, against the specification's 4 ps (``signoff sim signoff/adpll.toml dco
-   --corner ss``). The first ``dco_clk`` edge after enable comes about 10 ps earlier at band 30 than
-   at band 31 (87.2 ps against 97.3 ps at tt, and 97.1 ps from the replica at band 31). Pass 1
-   compares band 30 with the replica's band 31, so the start offsets of the two passes differ by
-   about one fine code instead of cancelling. Read against the stepped tables, pass 1 comes out 9 to
-   16 ps low at every corner and pass 2 within 2.5 ps. At ss the 2.28 ps carry from code 7 to 8 adds
-   to it, and Step 9 gives 4.65 ps where Step 7 would give 1.31 ps. The start of the ring from its
-   enable gate has to be made the same for every band.
+Crossings above 4 ps at ss
+   After calibration at ss (x = 7, y = 8, Step = 9) the crossings were 4.58 to 4.73 ps, except
+   3.98 ps from band 0 to band 1, against the specification's 4 ps (sign-off run of ed1228b). The
+   first reading blamed the band, because the first ``dco_clk`` edge after enable came about 10 ps
+   earlier at band 30 than at band 31. Hand runs at every code showed the cause was the fine code.
+   The output was tapped after the fine stage, so the first edge after enable crossed part of the
+   fine delay, and its time was 87.5 ps at (30, 31), 96.1 ps at (31, 9) and 100.7 ps at (0, 0). The
+   two calibration passes compare different fine codes, so their start offsets did not cancel. The
+   output now taps the enable gate's output through a three-stage inverting buffer. The first edge
+   then comes 31.10 to 31.11 ps after enable at every code of both oscillators, and the crossings at
+   ss are 1.67 to 2.50 ps (``signoff sim signoff/adpll.toml dco --corner ss``, this landing).
+
+Fine range fell with wire load
+   With one-fin loads and the stack-node wire loads, the replica's fine range at band 31 fell from
+   22.0 to 18.8 ps at tt and from 27.9 to 23.1 ps at ss when every wire load was doubled. Loads of
+   two fins fall 11.5% at tt and 11.3% at ss. The fine-node drivers were then swept at band 31 at
+   tt: two fins at 40 nm gave a range of 22.0 ps, four fins at 40 nm 25.1 ps, three fins at 40 nm
+   34.6 ps, four fins at 50 nm 29.0 ps with T(31, 31) at 172.6 ps, three fins at 32 nm 30.5 ps, and
+   three fins at 28 nm 28.6 ps with T(31, 31) at 152.6 ps, which was kept. The fine ratio is now
+   1.48 at tt, 1.38 at ss and 1.54 at ff. With every wire load doubled at ss it is 1.11 to 1.12
+   over bands 24 to 31 (hand deck, ``wscale = 2``), still under the 1.2 of the stretch row.
+
+Trials read at a different step from their tables
+   The calibration trials ran at 1 ps and were read against tables at 2 ps. Rerunning two trials of
+   the tt run at 1 ps moved the compared edge difference by 4.2 and 0.8 ps, 0.29 and 0.05 of one
+   code at the detector. Trials now run at 2 ps, with their rest state at 2 ps, as the tables do,
+   which also halves their cost. The pass-1 decision at x = 9 at tt had only 0.33 ps of margin and
+   flips at 1 ps, so pass 1 would give x = 10 there.
+
+Cost of the DCO table
+   Replacing the whole divider and spine on ``dco_clk`` by their first stages (the divider's first
+   cell held in reset, the spine's two clock inverters and 1 fF of wire) changed eight periods at tt
+   by at most 3 fs and cut a run from 513 s to 371 s. Holding each code for 2.5 periods instead of
+   2.8 changed twelve periods by up to 0.10 ps and saved nothing, because the 0.45 ns window floor
+   binds at the top bands. A relative tolerance of 3e-3 changed periods by 0.04 ps and saved
+   nothing. The bench costs 43.6, 53.8 and 35.3 CPU-minutes at tt, ss and ff against the plan's 35
+   (open).
 
 Fine stage too slow to settle
    The first fine bank put all 31 loads on one weakly driven node, which did not settle within half
@@ -183,11 +235,13 @@ Band 0's step is short (open)
    so the spread of the coarse step is 0.92 ps against the plan's 0.2 ps. The last cell of the line
    has no cell beyond it as a load. A dummy cell there would bring the DCO to 500 transistors.
 
-The fine code steps back at its major carry (open)
-   In the band-31 tables of the replica and the main DCO at tt, the period at f = 16 is about 1 ps
-   longer than at f = 15, where the binary bank's largest bit takes over from the four below it.
-   The calibration search therefore takes its first trial from the first code whose period is
-   below the target, as the logic's search from zero would, and does not assume a monotone table.
+The fine code stepped back at its major carry
+   In the band-31 tables of the replica and the main DCO at tt, the period at f = 16 was about 1 ps
+   longer than at f = 15, and the bit weights were 1.01, 2.29, 4.48, 9.85 and 14.82 LSB, because a
+   load is worth a different delay on each fine node. Bits 2, 3 and 4 now put one, two and four
+   loads on each of the four nodes. The weights at band K+1 are 0.94, 2.27, 4.21, 8.39 and 16.68
+   LSB at tt, and the period falls at every carry at every corner (largest step back -0.44 ps at
+   tt, -0.70 ps at ss, -0.46 ps at ff, this landing's ``dco`` runs).
 
 A short period after a fine-code change (open)
    In the stepped band-31 run at tt, the first period after the fine code changed from 6 to 8 was
@@ -233,6 +287,29 @@ Offset differed between the two modes
 The detector bench drove its mode and clear from ideal sources
    ``cal_mode`` and ``clear`` in the ``pd`` deck were ideal sources. They now come through the bit
    driver with the same clear edge, and the offset at tt stayed at 2.192 ps.
+
+Offset near its limit at ss
+   Over 20 seeds at ss the detector's offset was 3.51 ps against 4 ps (sign-off run of ed1228b). A
+   sweep of one device's threshold at a time at ss in calibration mode summed to 1.08 ps against
+   the 1.14 ps measured, and the one-fin ``dat_b`` pull-down alone gave 0.55 ps per sigma, ahead of
+   the clock mux input, the first clock-buffer nmos and the mux's merge pmos (0.35 to 0.37 ps each).
+   Doubling the length alone made it worse, because at equal fins the stage delay at ss went from
+   8.0 to 13.5 ps. The mux, clock buffer, data inverters and StrongARM now use three to eight fins
+   at 40 nm. The first such cut moved the nominal offsets at tt to +0.82 and +1.77 ps, because the
+   heavier ``fb`` load opened a 0.95 ps gap between the modes. A dummy mux and a dummy inverter on
+   ``rep_div`` now give every clock and data pin the same load in both modes, and a six-fin clock
+   driver centres the offset at ss. The offsets are 1.53, 2.25 and 1.54 ps at tt, ss and ff, and
+   the detector's delay is 77.8 ps at tt (``signoff sim signoff/adpll.toml pd`` at each corner).
+   A trial with six-fin latch and merge devices stopped at ss on a decision too slow to read, and
+   was dropped.
+
+A stale decision after clear
+   In a calibration trial at tt, ``early`` read high from about 0.8 ns, after ``clear`` fell, until
+   the compared edge near 3 ns, because the StrongARM had evaluated while ``clear`` was held. The
+   logic reads later, but a trial with no compared edge would have read a false early. The output
+   latch now arms only after the StrongARM has been reset following ``clear``, and ``early_b`` is
+   high while ``clear`` is held. The ``pd`` bench makes the StrongARM decide while ``clear`` is held
+   and fails unless the latch reads late after ``clear`` and early after the next clock edge.
 
 Divider
 -------
@@ -281,6 +358,33 @@ The model bench's latency run was too short at ss
    the bench stopped in the first whole sign-off run. The model bench now sizes the run from the
    expected period.
 
+Relock failed on the flow's output bound
+   Once the model took the logic's output delays from the flow's constraints instead of a typed-in
+   60 ps, every relock run at tt, ss and ff failed (1152 of 1152, model bench of this landing). The
+   constraints put a 1000 ps maximum output delay on every output against ref, which lets an output
+   of the rising edge settle 2980 ps late and the code bus 980 ps after the falling edge. With that
+   bound the loop raised its lock flag and lost it within 32 cycles. With every output delay set to
+   500 ps by hand, relock was 752.5, 744.5 and 752.5 ns at tt, ss and ff. The constraints now hold
+   the loop's outputs to 500 ps after their launching edge, the code bus from the falling edge, and
+   the flow still meets setup (0.173 ns) and hold (0.021 ns) at tt.
+
+Band steps downward in the model's table run
+   The model bench's table run first stepped the band downward in a running ring, which left
+   several edges in it, and the table failed on a period that did not fall with the band. The run
+   steps codes upward only.
+
+Divider trials at ff
+   The divider trials at a 2 ps step stopped at ff on a time step too small at the clock's first
+   inverter. They run at 1 ps, where tt gave the same figures as at 2 ps. The trials also counted
+   ``fb``'s rise at reset, because ``fb`` goes high while ``div_rst`` holds the divider; the trials
+   now end where ``div_rst`` rises, and the model holds ``fb`` high in reset as the divider does.
+
+A whole-code update at any ring phase
+   The shortest period of the model now includes a code update split across one traversal of the
+   ring, at the crossing nearest each N's period. At tt that worst case is 237.4 ps against the
+   238 ps of the row, from the 28.4 ps fine range and a Step of about 13. Without a code captured
+   inside ``dco`` at one ring instant this case stands (open).
+
 Logic and flow
 --------------
 
@@ -293,3 +397,19 @@ Hold buffers grew with clock uncertainty
    With clock uncertainty on hold as well as setup, the flow added hold buffers and the cell count
    rose to 2,699. The uncertainty now applies to setup only (2,572 cells), and hold keeps the 5%
    derate.
+
+Setup slack fell with the loss-of-lock rule
+   The first build of the run rule put the gear count's zero test at the start of the code filter's
+   half-cycle path, and setup slack at tt fell from 0.203 to 0.154 ns. A registered gear flag
+   brought it to 0.213 ns.
+
+Logic power over its budget
+   The run rule's product N Kp Tf cost about 36 of the 90 um2 that the rule added, and the flow's
+   power report rose to 1.51 mW against the plan's 1.5 mW. Summing Kp Tf and comparing it with a
+   table of 150 ps / N gives the same decisions in the logic bench and brought the report to
+   1.27 mW.
+
+The logic bench's slow trial left out the detector
+   The listed miss ``slow_trial_ss`` came from the bench's own set-up predicate, which left out the
+   40 ps detector delay (3996 ps against 4036 ps). With the delay counted the case passes, and it
+   left the miss list.

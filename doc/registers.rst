@@ -4,7 +4,7 @@ Logic registers
 The logic (``adpll_logic``) is controlled through a synchronous register interface on
 ``ref_clk``. A write is taken at the rising edge where ``reg_we`` is high. Reads are
 combinational, so ``reg_rdata`` shows the register selected by ``reg_addr`` in the same cycle.
-Bits not listed read as zero, as do addresses 0xE and 0xF.
+Bits not listed read as zero.
 
 Register map
 ------------
@@ -24,7 +24,7 @@ Address Name           Bits   Access Reset   Function
 0x5     PRESET_CODE    9:0    RW     0       Code word at which preset mode starts tracking.
 0x6     CONTROL        2:0    RW     0       Calibration request, preset mode and hold, as
                                              listed below.
-0x7     STATUS         5:0    RO     0       Calibration, lock and sequencer state, as listed
+0x7     STATUS         9:0    RO     0       Calibration, lock and sequencer state, as listed
                                              below.
 0x8     X              4:0    RO     0       Replica fine code found by the first pass.
 0x9     Y              4:0    RO     0       Main fine code at band K+1 found by the second
@@ -34,6 +34,11 @@ Address Name           Bits   Access Reset   Function
                                              tracking.
 0xC     BAND           4:0    RO     0       Band c driven on ``coarse_t``.
 0xD     FINE           4:0    RO     0       Fine code f driven on ``fine``.
+0xE     GEAR           5:0    RW     16      Tracking updates at Kp = 4 and Ki = 2^-1 after
+                                             acquisition or a preset start. 0 starts tracking
+                                             at KP and KI.
+0xF     FINE_STEP      7:0    RW     51      Fine step Tf in units of 1/64 ps, used only by the
+                                             loss-of-lock run rule.
 ======= ============== ====== ====== ======= ==================================================
 
 The fields of CONTROL and STATUS are as follows.
@@ -50,10 +55,16 @@ STATUS   1    RO     CAL_FAILED            The last calibration failed.
 STATUS   2    RO     LOCKED                Same as the ``locked`` output.
 STATUS   3    W1C    LOSS_SEEN             Lock was lost since the bit was last cleared.
 STATUS   5:4  RO     STATE                 0 calibrate, 1 acquire, 2 preset start, 3 track.
+STATUS   6    RO     AT_LIMIT              The word is at its lowest or highest value and the
+                                           last 16 decisions pushed it further.
+STATUS   7    RO     LOSS_RUN              The last loss of lock came from the run rule.
+STATUS   8    RO     LOSS_LIMIT            The last loss of lock came from the limit rule.
+STATUS   9    RO     LOSS_COUNT            The last loss of lock came from the count rule.
 ======== ==== ====== ===================== ===================================================
 
-The reset values of DEFAULT_STEP and STEP follow the parameter ``DEFAULT_STEP`` (9). The
-replica's band K is the parameter ``REPLICA_BAND`` (20).
+The reset values of DEFAULT_STEP and STEP follow the parameter ``DEFAULT_STEP`` (9), and the
+reset value of FINE_STEP follows the parameter ``DEFAULT_FINE_STEP`` (51). The replica's band K
+is the parameter ``REPLICA_BAND`` (30). Writing 1 to LOSS_SEEN also clears bits 7 to 9.
 
 Code word
 ---------
@@ -78,7 +89,7 @@ once locked, sets ``out_en``. A write of N, a loss of lock or a calibration requ
 write of N during calibration is applied when acquisition starts.
 
 Setting PRESET aborts whatever is running and starts tracking from PRESET_CODE with
-DEFAULT_STEP and without the gear shift. In preset mode a write of N, a write of PRESET_CODE or
+DEFAULT_STEP. In preset mode a write of N, a write of PRESET_CODE or
 a loss of lock restarts from PRESET_CODE. Clearing PRESET starts acquisition, after a
 calibration if none has finished. HOLD stops the code word, the integral path, the lock
 detector and the gear counter, and ``out_en`` keeps its level.
@@ -87,8 +98,50 @@ If the replica already leads at x = 0, never leads by x = 31, or the second pass
 at y = 0 or y = 31, CAL_FAILED is set and the loop locks with DEFAULT_STEP. The calibrated Step
 is y + STEP_MARGIN, limited to 31.
 
-Lock is declared at the 32nd tracking decision after the start of tracking, or after the last
-run of eight equal decisions. Once locked, eight equal decisions in a row are a loss of lock.
+Gear shift
+----------
+
+Tracking starts with the gear shift, Kp = 4 and Ki = 2^-1, for the number of updates in GEAR,
+and then runs at KP and KI. Acquisition and the preset start run the same gear shift. GEAR is
+read when a start begins, so a write takes effect at the next start. With GEAR at 0 the first
+update already runs at KP and KI, which lets a bench track at Kp = 1 and Ki = 2^-4 from a
+preset code without the large first kicks of the gear shift.
+
+Lock and loss of lock
+---------------------
+
+Lock is declared at the 32nd tracking decision after the start of tracking or after the last
+sign against lock, and not before the gear shift has ended. A sign against lock is a run of
+eight equal decisions, a firing of the limit rule or a window whose fb count is wrong.
+
+Once locked, any of three rules declares a loss of lock. The locked limit cycle gives runs of
+five to seven equal decisions and a 60 ps reference step runs of up to about twelve, so no rule
+rests on a short run.
+
+The run rule fires on a run of equal decisions longer than both 16 decisions and
+150 ps / (N Kp Tf), the run over which the proportional path alone would have slewed the phase
+by 150 ps. N is the ratio on ``n_sel``, Kp the gain in use and Tf the FINE_STEP register. That
+gives 24 decisions at N = 8 and 17 at N = 12 and 16 with Kp = 1. With Kp = 0 the rule never
+fires.
+
+The limit rule fires when the integral path sits at the lowest or highest word and 16
+decisions in a row push it further. AT_LIMIT shows the same condition at any time while
+tracking, so a DCO that cannot reach the target shows it in STATUS even if the loop never
+locked.
+
+The count rule compares the fb edges with the reference cycles over consecutive windows of 32
+cycles and fires when a window does not hold 32 fb edges. It catches a loop that slips cycles
+while its decisions beat in runs too short for the run rule. The fb count is a Gray counter on
+``fb``, sampled on falling edges of ``ref_clk``, which fall half a period from the fb edges of a
+locked loop, so a locked window counts exactly.
+
+The default of FINE_STEP, 51/64 ps, is the fine step at the typical corner rounded down. A
+smaller Tf lengthens the run that the rule needs, so the value errs towards holding lock. The
+integral path adds to the slew of a real run, so a step is removed in fewer decisions than the
+rule assumes. At the fast corner the fine step is about 0.65 ps, and the rule then still waits
+for about 120 ps of real slew, twice a 60 ps step. At the slow corner it is about 1.03 ps and
+the rule waits longer than it needs, which costs little because the count rule catches a
+slipping loop within two windows.
 
 Timing
 ------
@@ -136,5 +189,7 @@ decision at edge n is taken at the falling edge n + 1/2, and the new code on ``c
 ``fine`` acts on the compare at edge n + 1. A code registered on the rising edge n + 1 would act
 only on the compare at n + 2, which makes the limit cycle about 1.5 times as large. The first
 tracking update is at r + 10 1/2 after acquisition and at r + 1 1/2 in preset mode. The gear
-shift (Kp = 4, Ki = 2^-1) covers the first 16 updates after acquisition. ``locked`` rises at the edge that
-takes the 32nd good decision, and ``out_en`` follows one cycle later.
+shift covers the first GEAR updates after either start. ``locked`` rises at the edge that takes
+the 32nd good decision, and ``out_en`` follows one cycle later. A rule that fires on the
+decision taken at a falling edge declares the loss at the next rising edge, which is the
+restart edge E.

@@ -21,15 +21,26 @@ set_load 2.0 [all_outputs]
 
 set_input_delay -clock ref_clk -max $io_delay [get_ports $data_inputs]
 set_input_delay -clock ref_clk -min 100 [get_ports $data_inputs]
-set_output_delay -clock ref_clk -max $io_delay [all_outputs]
-set_output_delay -clock ref_clk -min 0 [all_outputs]
+# The loop's outputs settle within 500 ps of the edge that launches them, because the model and the
+# DCO's code capture count on that. The code bus leaves on the falling edge of ref, so its bound is
+# taken from that edge. The register read is combinational from reg_addr and keeps the interface's
+# own budget.
+set code_outputs [list {coarse_t[*]} {fine[*]}]
+set edge_outputs [list dco_en rep_en {rep_fine[*]} cal_mode pd_clear {n_sel[*]} div_rst out_en locked]
+set_output_delay -clock ref_clk -max $io_delay [get_ports {reg_rdata[*]}]
+set_output_delay -clock ref_clk -min 0 [get_ports {reg_rdata[*]}]
+set_output_delay -clock ref_clk -max 3480 [get_ports $edge_outputs]
+set_output_delay -clock ref_clk -min 0 [get_ports $edge_outputs]
+set_output_delay -clock ref_clk -clock_fall -max 3480 [get_ports $code_outputs]
+set_output_delay -clock ref_clk -clock_fall -min 0 [get_ports $code_outputs]
 
 # rst_n asserts at any time, and reset_sync retimes its release to ref_clk
 set_input_delay -clock ref_clk 0 [get_ports rst_n]
 set_false_path -from [get_ports rst_n]
 
-# window_full crosses into ref_clk through a two-flop synchroniser. The path is held to one fb
-# period so that the flag settles well before the second stage, and hold has no meaning here.
+# window_full and the Gray fb count cross into ref_clk through two-flop synchronisers. The path is
+# held to one fb period so that each settles well before the second stage, and the bound also keeps
+# the skew between the count's bits under a period. Hold has no meaning here.
 set_max_delay $fb_period -from [get_clocks fb] -to [get_clocks ref_clk]
 set_false_path -hold -from [get_clocks fb] -to [get_clocks ref_clk]
 

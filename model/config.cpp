@@ -17,7 +17,13 @@ DividerConfig divider(const Params &params, const std::string &prefix) {
     config.delay_ps = params.real(prefix + "_delay_ps");
     config.start_extra = params.integer(prefix + "_start_extra");
     config.high_cycles = params.integer(prefix + "_high_cycles");
+    config.high_cycles_16 = params.integer_or(prefix + "_high_cycles_16", config.high_cycles);
     config.fmax_ghz = params.real(prefix + "_fmax_ghz");
+    config.release_ps = params.real_or(prefix + "_release_ps", 0.0);
+    int reset_high = params.integer_or(prefix + "_reset_high", 0);
+    if (reset_high != 0 && reset_high != 1)
+        throw ParamError(prefix + "_reset_high must be 0 or 1");
+    config.reset_high = reset_high == 1;
     return config;
 }
 
@@ -57,6 +63,7 @@ LoopConfig LoopConfig::from(const Params &params) {
     config.pd_noise_ps = params.real("pd_noise_ps");
 
     config.logic_delay_ps = params.real("logic_delay_ps");
+    config.logic_fall_delay_ps = params.real_or("logic_fall_delay_ps", config.logic_delay_ps);
     config.seed = static_cast<uint64_t>(params.integer("seed"));
 
     params.require_all_used();
@@ -81,17 +88,23 @@ void LoopConfig::validate() const {
     check(dco_start_ps >= 0 && replica_start_ps >= 0, "start delays not negative");
     check(replica_band >= 0 && replica_band < kBands - 1, "replica_band between 0 and 30");
     check(replica_fine31_ps > 0 && replica_fine0_ps >= replica_fine31_ps, "replica table ordered");
+    check(mmd.high_cycles >= 1 && mmd.high_cycles < 8, "mmd_high_cycles from 1 to 7");
+    check(div16.high_cycles >= 1 && div16.high_cycles < 16, "div16_high_cycles from 1 to 15");
     for (const DividerConfig *div : {&mmd, &div16}) {
         check(div->delay_ps >= 0 && div->fmax_ghz > 0, "divider delay and fmax");
-        check(div->high_cycles >= 1 && div->high_cycles < 8, "divider high_cycles from 1 to 7");
+        check(div->high_cycles_16 >= 1 && div->high_cycles_16 < 16, "divider high_cycles_16 from 1 to 15");
+        check(div->release_ps >= 0 && div->release_ps < ref_period_ps, "divider release_ps within a reference period");
         check(div->start_extra >= -4 && div->start_extra <= 8, "divider start_extra from -4 to 8");
     }
     check(pd_delay_ps > 0, "pd_delay_ps > 0");
     check(std::fabs(pd_offset_normal_ps) + 5 * pd_noise_ps < pd_delay_ps &&
               std::fabs(pd_offset_cal_ps) + 5 * pd_noise_ps < pd_delay_ps,
           "detector offset and noise within the clock-to-output delay");
-    check(pd_delay_ps + logic_delay_ps < ref_period_ps / 2, "detector and logic delays within half a reference period");
-    check(logic_delay_ps >= 0, "logic_delay_ps not negative");
+    check(pd_delay_ps < ref_period_ps / 2, "detector delay within half a reference period");
+    check(logic_delay_ps >= 0 && logic_delay_ps < ref_period_ps, "logic_delay_ps within a reference period");
+    // outputs are applied in the order the logic gave them
+    check(logic_fall_delay_ps >= 0 && ref_period_ps / 2 + logic_fall_delay_ps >= logic_delay_ps,
+          "outputs of the falling edge settle no sooner than those of the rising edge");
 }
 
 double LoopConfig::period(int band, int fine) const {

@@ -13,7 +13,10 @@ struct DividerConfig {
     double delay_ps;      // input rising edge to output edge
     int start_extra;      // first output after ratio + start_extra counted edges from release
     int high_cycles;      // counted edges for which the output stays high
+    int high_cycles_16;   // the same at a ratio of 16
     double fmax_ghz;      // an edge closer than 1/fmax to the last counted one is lost
+    double release_ps;    // an edge sooner than this after the release of div_rst is lost
+    bool reset_high;      // the output is high while div_rst holds the divider, and falls after high_cycles
 };
 
 struct LoopConfig {
@@ -40,7 +43,8 @@ struct LoopConfig {
     double pd_offset_cal_ps;
     double pd_noise_ps;
 
-    double logic_delay_ps;
+    double logic_delay_ps;        // outputs launched on the rising edge of ref
+    double logic_fall_delay_ps;   // outputs launched on the falling edge
     uint64_t seed;
 
     static LoopConfig from(const Params &params);

@@ -85,6 +85,16 @@ void Loop::ref_phase_step(double step_ps) {
     schedule(next, Kind::RefInRise, ref_generation_, 0);
 }
 
+void Loop::dco_phase_shift(double shift_ps) {
+    if (!dco_.running || !std::isfinite(dco_.next_edge))
+        throw std::runtime_error("no running DCO to shift");
+    if (dco_.next_edge + shift_ps <= now_)
+        throw std::runtime_error("DCO shift moves the next edge into the past");
+    ++dco_.generation;
+    dco_.next_edge += shift_ps;
+    schedule(dco_.next_edge, Kind::DcoRise, dco_.generation);
+}
+
 double Loop::next_ref_edge() const {
     double edge = ref_origin_ + ref_cycle_ * config_.ref_period_ps + ref_step_ps_ + next_ref_jitter_;
     return edge + config_.refrx_delay_ps;
@@ -181,7 +191,7 @@ void Loop::evaluate_logic() {
     first_evaluation_ = false;
     seen_ = outputs;
     pending_.push_back(outputs);
-    schedule(now_ + config_.logic_delay_ps, Kind::Apply);
+    schedule(now_ + (at_fall_ ? config_.logic_fall_delay_ps : config_.logic_delay_ps), Kind::Apply);
 }
 
 void Loop::apply(const LogicOutputs &outputs) {
@@ -191,8 +201,15 @@ void Loop::apply(const LogicOutputs &outputs) {
     applied_ = outputs;
 
     if (first || outputs.div_rst != before.div_rst) {
-        divider_hold(mmd_, Kind::Fb, outputs.div_rst, outputs.n_sel, now_);
-        divider_hold(div16_, Kind::ReplicaDiv, outputs.div_rst, 16, now_);
+        ++release_generation_;
+        if (outputs.div_rst) {
+            divider_hold(mmd_, Kind::Fb, true, outputs.n_sel, now_);
+            divider_hold(div16_, Kind::ReplicaDiv, true, 16, now_);
+        } else if (release_lag_ps_ > 0) {
+            schedule(now_ + release_lag_ps_, Kind::Release, release_generation_);
+        } else {
+            release_dividers(now_);
+        }
     }
 
     if (first || outputs.coarse_t != before.coarse_t || outputs.fine != before.fine) {
@@ -202,6 +219,8 @@ void Loop::apply(const LogicOutputs &outputs) {
             ++thermometer_errors_;
         if (first || band != band_)
             band_changes_.push_back(Change{now_, band});
+        if (!first)
+            record_switching(before, outputs, band_);
         band_ = band;
         code_changes_.push_back(Change{now_, band * 32 + outputs.fine});
     }
@@ -215,8 +234,9 @@ void Loop::apply(const LogicOutputs &outputs) {
         if (outputs.dco_en && outputs.cal_mode && band_ != config_.replica_band && band_ != config_.replica_band + 1)
             ++replica_band_errors_;
         dco_.last_edge = -std::numeric_limits<double>::infinity();
+        dco_.next_edge = outputs.dco_en ? now_ + config_.dco_start_ps : std::numeric_limits<double>::infinity();
         if (outputs.dco_en)
-            schedule(now_ + config_.dco_start_ps, Kind::DcoRise, dco_.generation);
+            schedule(dco_.next_edge, Kind::DcoRise, dco_.generation);
     }
 
     if (first || outputs.rep_en != before.rep_en) {
@@ -241,36 +261,62 @@ void Loop::apply(const LogicOutputs &outputs) {
         locked_changes_.push_back(Change{now_, outputs.locked});
 }
 
+void Loop::release_dividers(double time) {
+    divider_hold(mmd_, Kind::Fb, false, applied_.n_sel, time);
+    divider_hold(div16_, Kind::ReplicaDiv, false, 16, time);
+}
+
+// A whole code update that lands at an arbitrary ring phase runs part of one period on the old code and
+// the rest on the new. The worst split puts one traversal of the ring on the new band with the old fine
+// code (or the reverse) and the other traversal on a whole code.
+void Loop::record_switching(const LogicOutputs &before, const LogicOutputs &after, int band_before) {
+    if (!before.out_en || !dco_.running)
+        return;
+    int band_after = static_cast<int>(std::bitset<32>(after.coarse_t & 0x7fffffffu).count());
+    double old_period = config_.period(band_before, before.fine);
+    double new_period = config_.period(band_after, after.fine);
+    double whole = std::min(old_period, new_period);
+    double mixed = std::min(config_.period(band_after, before.fine), config_.period(band_before, after.fine));
+    switching_.add(std::min(whole, (mixed + whole) / 2) * period_scale_);
+}
+
 void Loop::divider_hold(Divider &divider, Kind output, bool held, int ratio, double time) {
     if (held) {
         divider.held = true;
         ++divider.generation;
-        divider.high = false;
-        schedule(time + divider.config.delay_ps, output, divider.generation, 0);
+        divider.high = divider.config.reset_high;
+        schedule(time + divider.config.delay_ps, output, divider.generation, divider.high);
         return;
     }
     divider.held = false;
     divider.count = 0;
-    divider.target = std::max(ratio, divider.config.high_cycles + 1) + divider.config.start_extra;
-    divider.high = false;
+    int high = ratio == 16 ? divider.config.high_cycles_16 : divider.config.high_cycles;
+    divider.target = std::max(ratio, high + 1) + divider.config.start_extra;
+    divider.high = divider.config.reset_high;
     divider.last_counted = -std::numeric_limits<double>::infinity();
+    divider.released_at = time;
 }
 
 void Loop::divider_edge(Divider &divider, int ratio, Kind output, double time) {
     if (divider.held)
         return;
+    if (time - divider.released_at < divider.config.release_ps) {
+        ++lost_start_edges_;
+        return;
+    }
     if (time - divider.last_counted < 1000.0 / divider.config.fmax_ghz) {
         ++miscounts_;
         return;
     }
     divider.last_counted = time;
     ++divider.count;
+    int high = ratio == 16 ? divider.config.high_cycles_16 : divider.config.high_cycles;
     if (divider.count >= divider.target) {
         schedule(time + divider.config.delay_ps, output, divider.generation, 1);
         divider.count = 0;
-        divider.target = std::max(ratio, divider.config.high_cycles + 1);
+        divider.target = std::max(ratio, high + 1);
         divider.high = true;
-    } else if (divider.high && divider.count == divider.config.high_cycles) {
+    } else if (divider.high && divider.count == high) {
         schedule(time + divider.config.delay_ps, output, divider.generation, 0);
         divider.high = false;
     }
@@ -305,6 +351,7 @@ void Loop::handle(const Event &event) {
         }
         if (applied_.cal_mode && applied_.dco_en && early_ && last_decision_ < last_release_)
             ++stale_early_edges_;
+        at_fall_ = false;
         logic_->ref_clk = 1;
         evaluate_logic();
         if (!applied_.cal_mode)
@@ -313,6 +360,7 @@ void Loop::handle(const Event &event) {
     }
 
     case Kind::RefFall:
+        at_fall_ = true;
         logic_->ref_clk = 0;
         if (write_active_) {
             logic_->reg_we = 0;
@@ -335,7 +383,8 @@ void Loop::handle(const Event &event) {
         dco_.last_edge = now_;
         dco_.out_en_at_last_edge = applied_.out_en;
         double period = config_.period(band_, applied_.fine) * period_scale_ + gaussian(config_.dco_jitter_ps);
-        schedule(now_ + period, Kind::DcoRise, dco_.generation);
+        dco_.next_edge = now_ + period;
+        schedule(dco_.next_edge, Kind::DcoRise, dco_.generation);
         divider_edge(mmd_, applied_.n_sel, Kind::Fb, now_);
         break;
     }
@@ -384,6 +433,11 @@ void Loop::handle(const Event &event) {
         decisions_.push_back(Change{event.stamp, early + 2 * calibration});
         break;
     }
+
+    case Kind::Release:
+        if (event.generation == release_generation_)
+            release_dividers(now_);
+        break;
 
     case Kind::Apply: {
         LogicOutputs outputs = pending_.front();

@@ -79,6 +79,11 @@ class Loop {
 
     // delays every reference edge from the next one on
     void ref_phase_step(double step_ps);
+    // delays the DCO's next edge and every one after it, as a kick to the ring's phase
+    void dco_phase_shift(double shift_ps);
+    // the dividers leave reset this long after div_rst falls; only tests move it from zero, to show what
+    // a logic that released them with the oscillators would do
+    void set_divider_release_lag(double lag_ps) { release_lag_ps_ = lag_ps; }
     void set_period_scale(double scale) { period_scale_ = scale; }
 
     double now() const { return now_; }
@@ -99,6 +104,8 @@ class Loop {
     const std::vector<double> &ref_rises() const { return ref_rises_; }
     const std::vector<double> &fb_rises() const { return fb_rises_; }
     long miscounts() const { return miscounts_; }
+    // DCO edges lost because they came too soon after a divider left reset
+    long lost_start_edges() const { return lost_start_edges_; }
     long thermometer_errors() const { return thermometer_errors_; }
     // calibration trials whose main band is neither K nor K+1 of the parameters
     long replica_band_errors() const { return replica_band_errors_; }
@@ -107,7 +114,12 @@ class Loop {
 
     // ungated periods at the spine input since the last clear
     const Extremes &ungated() const { return ungated_; }
-    void clear_ungated() { ungated_ = Extremes(); }
+    // shortest period that each ungated code update could give if it landed at any ring phase
+    const Extremes &switching() const { return switching_; }
+    void clear_ungated() {
+        ungated_ = Extremes();
+        switching_ = Extremes();
+    }
     // main DCO edges since the last clear, gated or not
     long dco_edges() const { return dco_edges_; }
 
@@ -115,7 +127,7 @@ class Loop {
     std::vector<double> phase_errors(double from_ps, double to_ps) const;
 
   private:
-    enum class Kind { RefInRise, RefRise, RefFall, DcoRise, ReplicaRise, Fb, ReplicaDiv, Decision, Apply };
+    enum class Kind { RefInRise, RefRise, RefFall, DcoRise, ReplicaRise, Fb, ReplicaDiv, Decision, Apply, Release };
 
     struct Event {
         double time;
@@ -136,6 +148,7 @@ class Loop {
         int target = 0;
         bool high = false;
         double last_counted = -std::numeric_limits<double>::infinity();
+        double released_at = -std::numeric_limits<double>::infinity();
         uint64_t generation = 0;
     };
 
@@ -143,6 +156,7 @@ class Loop {
         bool running = false;
         uint64_t generation = 0;
         double last_edge = -std::numeric_limits<double>::infinity();
+        double next_edge = std::numeric_limits<double>::infinity();
         bool out_en_at_last_edge = false;
     };
 
@@ -152,6 +166,8 @@ class Loop {
     void apply(const LogicOutputs &outputs);
     void divider_edge(Divider &divider, int ratio, Kind output, double time);
     void divider_hold(Divider &divider, Kind output, bool held, int ratio, double time);
+    void release_dividers(double time);
+    void record_switching(const LogicOutputs &before, const LogicOutputs &after, int band_before);
     double gaussian(double sigma);
 
     LoopConfig config_;
@@ -172,6 +188,7 @@ class Loop {
     int reset_cycles_left_ = 0;
 
     bool first_evaluation_ = true;
+    bool at_fall_ = false;
     bool first_apply_ = true;
     LogicOutputs seen_;
     LogicOutputs applied_;
@@ -197,11 +214,14 @@ class Loop {
     std::vector<Change> band_changes_, code_changes_, decisions_;
     std::vector<double> ref_rises_, fb_rises_;
     long miscounts_ = 0;
+    long lost_start_edges_ = 0;
+    double release_lag_ps_ = 0;
+    uint64_t release_generation_ = 0;
     long thermometer_errors_ = 0;
     long stale_early_edges_ = 0;
     long replica_band_errors_ = 0;
     double last_decision_ = -std::numeric_limits<double>::infinity();
     double last_release_ = -std::numeric_limits<double>::infinity();
-    Extremes ungated_;
+    Extremes ungated_, switching_;
     long dco_edges_ = 0;
 };

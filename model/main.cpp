@@ -1,13 +1,16 @@
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
 #include <exception>
+#include <set>
 #include <stdexcept>
 #include <string>
 
 #include "config.h"
 #include "registers.h"
 #include "runs.h"
+#include "step.h"
 
 namespace {
 
@@ -54,26 +57,36 @@ int run_cold(const LoopConfig &config) {
 }
 
 int run_relock(const LoopConfig &config, int phases) {
-    Extremes times, periods;
+    Extremes times, ungated, switching, crossings;
     int failures = 0, worst_from = 0, worst_to = 0;
+    long lost = 0;
+    std::set<int> start_codes;
     for (int from = 8; from <= 16; ++from)
         for (int to = 8; to <= 16; ++to) {
             if (from == to)
                 continue;
             Extremes pair;
+            std::set<int> pair_codes;
             for (int phase = 0; phase < phases; ++phase) {
                 Relock result = relock(config, from, to, phase, phases);
                 if (!result.locked || std::isnan(result.phase_rms_ps)) {
-                    std::fprintf(stderr, "relock %d to %d at phase %d: no lock that holds\n", from, to, phase);
+                    std::fprintf(stderr, "relock %d to %d at phase %d: %s\n", from, to, phase, result.stage.c_str());
                     ++failures;
                     continue;
                 }
                 pair.add(result.relock_ns);
-                periods.add(result.min_period_ps);
+                ungated.add(result.ungated_min_ps);
+                if (std::isfinite(result.switching_min_ps))
+                    switching.add(result.switching_min_ps);
+                crossings.add(crossing_switch_min(config, config.ref_period_ps / to, result.step));
+                lost += result.lost_start_edges;
+                pair_codes.insert(result.start_code);
+                start_codes.insert(from * 1024 + result.start_code);
             }
             if (pair.count == 0)
                 continue;
             std::printf("relock_%d_%d_ns = %.1f\n", from, to, pair.max);
+            std::printf("relock_%d_%d_start_codes = %zu\n", from, to, pair_codes.size());
             if (pair.max > times.max) {
                 worst_from = from;
                 worst_to = to;
@@ -83,14 +96,20 @@ int run_relock(const LoopConfig &config, int phases) {
         }
     figure("relock_runs", 72 * phases);
     figure("relock_failures", failures);
-    if (failures)
+    // the figures below cover the runs that locked
+    if (times.count == 0)
         return 2;
     figure("relock_ns", times.max);
     figure("relock_worst_from", worst_from);
     figure("relock_worst_to", worst_to);
     figure("relock_fastest_ns", times.min);
-    figure("min_period_ps", periods.min);
-    return 0;
+    figure("relock_start_states", start_codes.size());
+    figure("relock_lost_start_edges", lost);
+    figure("ungated_min_period_ps", ungated.min);
+    figure("switching_min_period_ps", switching.count ? switching.min : NAN);
+    figure("crossing_min_period_ps", crossings.min);
+    figure("min_period_ps", std::min({ungated.min, switching.min, crossings.min}));
+    return failures ? 2 : 0;
 }
 
 int run_step(const LoopConfig &config, double step_ps) {
@@ -143,7 +162,7 @@ int run_preset(const LoopConfig &config, int word, double initial_ps) {
 }
 
 int usage() {
-    std::fprintf(stderr, "usage: adpll_model cold|relock|step|preset|all PARAMS [phases | step_ps | word initial_ps]\n");
+    std::fprintf(stderr, "usage: adpll_model cold|relock|step|preset|twin|all PARAMS [phases | step_ps | word initial_ps | word start_ps cycles default_step]\n");
     return 2;
 }
 
@@ -159,6 +178,8 @@ int main(int argc, char **argv) {
             return run_cold(config);
         if (mode == "relock")
             return run_relock(config, argc > 3 ? count_argument(argv[3]) : 16);
+        if (mode == "twin" && argc == 7)
+            return run_loop_step(config, argv[3], argv[4], argv[5], argv[6]);
         if (mode == "step")
             return run_step(config, argc > 3 ? argument(argv[3]) : 60.0);
         if (mode == "preset")

@@ -1,6 +1,6 @@
 MODEL_BUILD := build/model
 MODEL_RTL := $(sort $(wildcard rtl/*.sv))
-MODEL_LIBRARY := params config loop analysis runs
+MODEL_LIBRARY := params config loop analysis runs step
 MODEL_CXXFLAGS := -std=c++17 -O2 -Wall -Wextra -Imodel
 VERILATOR ?= verilator
 VERILATOR_INCLUDE = $(shell $(VERILATOR) --getenv VERILATOR_ROOT)/include

@@ -1,7 +1,9 @@
 #include <cmath>
 #include <cstdio>
 #include <fstream>
+#include <algorithm>
 #include <functional>
+#include <set>
 #include <sstream>
 #include <string>
 
@@ -43,10 +45,12 @@ std::string plan_text() {
 
 LoopConfig plan() { return LoopConfig::from(Params::parse(plan_text(), "plan")); }
 
+// a missing string is a failed check of its own, because a throw here would pass the refusal tests
 std::string replaced(std::string text, const std::string &old, const std::string &with) {
     size_t at = text.find(old);
+    expect(at != std::string::npos, "test text holds " + old);
     if (at == std::string::npos)
-        throw std::runtime_error("test text lacks " + old);
+        return text;
     return text.replace(at, old.size(), with);
 }
 
@@ -67,8 +71,26 @@ void parameter_file() {
     expect(throws([&] { LoopConfig::from(Params::parse(text + "pd_dleay_ps = 41\n", "t")); }), "unknown name refused");
     expect(throws([&] { LoopConfig::from(Params::parse(replaced(text, "mmd_high_cycles = 4", "mmd_high_cycles = 4.5"), "t")); }),
            "fractional count refused");
-    expect(throws([&] { LoopConfig::from(Params::parse(replaced(text, "dco_c05_f31_ps = 628.60", "dco_c05_f31_ps = 800"), "t")); }),
+    expect(throws([&] { LoopConfig::from(Params::parse(replaced(text, "dco_c05_f31_ps = 643.40", "dco_c05_f31_ps = 800"), "t")); }),
            "T(c,31) above T(c,0) refused");
+    expect(!throws([&] { LoopConfig::from(Params::parse(replaced(text, "dco_c05_f31_ps = 643.40", "dco_c05_f31_ps = 668.20"), "t")); }),
+           "T(c,31) equal to T(c,0) accepted");
+
+    // keys that older files lack
+    LoopConfig old = plan();
+    expect(old.mmd.release_ps == 0 && old.mmd.high_cycles_16 == old.mmd.high_cycles &&
+               old.logic_fall_delay_ps == old.logic_delay_ps,
+           "later keys fall back to the earlier behaviour");
+    LoopConfig added = LoopConfig::from(Params::parse(
+        text + "mmd_release_ps = 30\nmmd_high_cycles_16 = 8\nlogic_fall_delay_ps = 500\n", "t"));
+    expect(added.mmd.release_ps == 30 && added.mmd.high_cycles_16 == 8 && added.logic_fall_delay_ps == 500 &&
+               added.div16.release_ps == 0,
+           "later keys read");
+    expect(throws([&] { LoopConfig::from(Params::parse(text + "mmd_release_ps = -1\n", "t")); }), "negative release refused");
+    expect(throws([&] { LoopConfig::from(Params::parse(text + "mmd_high_cycles_16 = 16\n", "t")); }),
+           "high time of a whole period refused");
+    expect(throws([&] { LoopConfig::from(Params::parse(text + "logic_fall_delay_ps = -2000\n", "t")); }),
+           "falling-edge outputs before the rising-edge ones refused");
 }
 
 void period_table() {
@@ -177,6 +199,93 @@ void step_sign() {
     }
 }
 
+// T(26,31) = 257.0, T(27,9) = 263.4 - 7.2, T(27,31) = 238.6: one traversal on band 27 with fine 31
+void crossing_switch() {
+    LoopConfig config = plan();
+    expect(near(crossing_switch_min(config, 250, 9), (238.6 + 256.2) / 2, 1e-9), "one-instant switch across (26,31)");
+    expect(near(crossing_switch_min(config, 240, 9), crossing_switch_min(config, 238.6, 9), 1e-12),
+           "the crossing nearest the period");
+    expect(crossing_switch_min(config, 250, 9) < std::min(config.period(26, 31), config.period(27, 9)),
+           "the split period is shorter than both codes");
+}
+
+// the logic releases the dividers a reference cycle before the oscillators; a divider released with its
+// oscillator loses an edge that comes sooner than its release time
+void divider_release() {
+    for (double lag : {0.0, 4000.0}) {
+        LoopConfig config = plan();
+        config.mmd.release_ps = config.dco_start_ps + 20;
+        config.div16.release_ps = config.dco_start_ps + 20;
+        Loop loop(config);
+        loop.set_divider_release_lag(lag);
+        loop.start();
+        loop.run_cycles(200);
+        if (lag == 0)
+            expect(loop.lost_start_edges() == 0, "no edge lost in the logic's order");
+        else
+            expect(loop.lost_start_edges() > 0, "an edge lost when the dividers leave reset with the oscillators");
+    }
+}
+
+// the code bus is launched on the falling edge of ref
+void output_delays() {
+    for (double fall : {60.0, 500.0}) {
+        LoopConfig config = plan();
+        config.logic_fall_delay_ps = fall;
+        Loop loop(config);
+        loop.start();
+        bool locked = loop.run_until_locked(5e6);
+        expect(locked, "lock for the output delay");
+        double from = loop.now();
+        loop.run_cycles(32);
+        int checked = 0, wrong = 0;
+        for (const Change &change : loop.code_changes()) {
+            if (change.time_ps <= from)
+                continue;
+            auto rise = std::upper_bound(loop.ref_rises().begin(), loop.ref_rises().end(), change.time_ps);
+            double after = change.time_ps - *(rise - 1);
+            ++checked;
+            wrong += !near(after, config.ref_period_ps / 2 + fall, 1e-6);
+        }
+        expect(checked > 0 && wrong == 0, "code changes " + std::to_string(fall) + " ps after the falling edge");
+    }
+}
+
+// a delay of the ring's phase reaches fb at the next compare with its sign
+void phase_kick() {
+    LoopConfig config = plan();
+    config.dco_jitter_ps = 0;
+    config.pd_noise_ps = 0;
+    Loop loop(config);
+    loop.start();
+    expect(loop.run_until_locked(5e6), "lock for the phase kick");
+    loop.run_cycles(40);
+    std::vector<double> before = locked_errors(loop, 4);
+    loop.dco_phase_shift(100);
+    std::vector<double> after = locked_errors(loop, 2);
+    expect(!before.empty() && !after.empty() && near(after[0] - before.back(), 100, 2 * 16 * config.fine_step(loop.band())),
+           "a 100 ps kick moves fb 100 ps later");
+    expect(throws([&] { loop.dco_phase_shift(-1e6); }), "a kick into the past refused");
+}
+
+// seeded noise and start kicks give different start states at the write, each run locking
+void relock_states() {
+    LoopConfig config = plan();
+    std::set<int> codes;
+    std::set<double> kicks;
+    for (int phase = 0; phase < 4; ++phase) {
+        Relock result = relock(config, 16, 9, phase, 4);
+        expect(result.locked && std::isfinite(result.min_period_ps) && result.lost_start_edges == 0,
+               "relock 16 to 9 locks");
+        codes.insert(result.start_code);
+        kicks.insert(result.start_kick_ps);
+    }
+    expect(kicks.size() == 4, "each run its own kick");
+    Relock again = relock(config, 16, 9, 2, 4);
+    Relock first = relock(config, 16, 9, 2, 4);
+    expect(again.relock_ns == first.relock_ns && again.start_kick_ps == first.start_kick_ps, "a seed repeats its run");
+}
+
 } // namespace
 
 int main() {
@@ -187,6 +296,11 @@ int main() {
     records();
     divider_count();
     step_sign();
+    crossing_switch();
+    divider_release();
+    output_delays();
+    phase_kick();
+    relock_states();
     std::printf("checks = %d\nfailures = %d\n%s\n", checks, failures, failures ? "TEST FAIL" : "TEST PASS");
     return failures ? 1 : 0;
 }

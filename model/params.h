@@ -18,6 +18,9 @@ class Params {
 
     double real(const std::string &name) const;
     int integer(const std::string &name) const;
+    // keys added after the first parameter files; a file without one keeps the earlier behaviour
+    double real_or(const std::string &name, double fallback) const { return has(name) ? real(name) : fallback; }
+    int integer_or(const std::string &name, int fallback) const { return has(name) ? integer(name) : fallback; }
     bool has(const std::string &name) const { return values_.count(name) != 0; }
     void set(const std::string &name, double value) { values_[name] = value; }
 

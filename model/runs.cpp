@@ -2,6 +2,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <random>
 #include <stdexcept>
 
 #include "analysis.h"
@@ -56,25 +57,45 @@ ColdStart cold_start(Loop &loop, double timeout_ns) {
 
 Relock relock(const LoopConfig &config, int from, int to, int phase, int phases) {
     LoopConfig varied = config;
-    varied.seed = config.seed + static_cast<uint64_t>(phase);
+    varied.seed = config.seed + static_cast<uint64_t>(phase) + 1000 * static_cast<uint64_t>(from * 32 + to);
     Loop loop(varied);
     Relock result;
     result.from = from;
     result.to = to;
     result.phase = phase;
+    std::mt19937_64 random(varied.seed ^ 0x5bd1e995u);
 
     // vary the reference phase against reset and the dither state at the write
     loop.start(4, config.ref_period_ps * phase / std::max(phases, 1));
+    // a loop that does not lock on the way to the write is a failed run too
+    result.stage = "no lock at N = 16 from reset";
     if (!loop.run_until_locked(20e6))
-        throw std::runtime_error("no lock at N = 16 before the relock run");
+        return result;
     if (from != 16) {
+        result.stage = "no lock at N = " + std::to_string(from) + " before the write";
         loop.write_register(reg::n_ratio, from);
         if (!loop.run_until_locked(20e6))
-            throw std::runtime_error("no lock at N = " + std::to_string(from) + " before the relock run");
+            return result;
     }
-    loop.run_cycles(32 + 5 * phase);
+    loop.run_cycles(32);
+    result.stage = "lock lost at N = " + std::to_string(from) + " before the start kick";
+    if (!loop.applied().locked || !loop.applied().dco_en)
+        return result;
+
+    // a delay of the ring's phase by up to four decision slews moves the phase and the code away from where
+    // the lock left them; the kick only delays, because an edge cannot be moved before the present
+    double slew = from * config.fine_step(loop.band());
+    result.start_kick_ps = std::uniform_real_distribution<double>(0, 4 * slew)(random);
+    loop.dco_phase_shift(result.start_kick_ps);
+    loop.run_cycles(std::uniform_int_distribution<int>(16, 79)(random));
+    result.stage = "no lock at N = " + std::to_string(from) + " after the start kick";
+    if (!loop.applied().locked && !loop.run_until_locked(20e6))
+        return result;
+    result.stage = "no lock that holds after the write";
+    result.start_code = loop.band() * 32 + loop.applied().fine;
 
     loop.clear_ungated();
+    long lost = loop.lost_start_edges();
     double write = loop.write_register(reg::n_ratio, to);
     result.locked = loop.run_until_locked(10e6);
     if (!result.locked)
@@ -86,8 +107,23 @@ Relock relock(const LoopConfig &config, int from, int to, int phase, int phases)
     }
     std::vector<double> errors = locked_errors(loop, 64);
     result.phase_rms_ps = holds_lock(errors, config.ref_period_ps / 4) ? rms(errors) : std::nan("");
-    result.min_period_ps = loop.ungated().min;
+    result.ungated_min_ps = loop.ungated().min;
+    result.switching_min_ps = loop.switching().min;
+    result.min_period_ps = std::min(result.ungated_min_ps, result.switching_min_ps);
+    result.lost_start_edges = loop.lost_start_edges() - lost;
+    result.step = loop.read_register(reg::step);
     return result;
+}
+
+double crossing_switch_min(const LoopConfig &config, double period_ps, int step) {
+    int nearest = 0;
+    for (int band = 1; band < kBands - 1; ++band)
+        if (std::fabs(config.period(band, kFineMax) - period_ps) < std::fabs(config.period(nearest, kFineMax) - period_ps))
+            nearest = band;
+    double top = config.period(nearest, kFineMax);
+    double next = config.period(nearest + 1, step);
+    double mixed = std::min(config.period(nearest + 1, kFineMax), config.period(nearest, step));
+    return (mixed + std::min(top, next)) / 2;
 }
 
 StepResponse step_response(const LoopConfig &config, double step_ps, int cycles, int settle_cycles) {
@@ -192,10 +228,12 @@ PresetResponse preset_response(const LoopConfig &config, int word, double initia
     // move the reference so that the first fb edge lands initial_ps after its ref edge
     double code_period = config.period(result.band, result.fine);
     double first_fb = release + config.dco_start_ps + (15 + config.mmd.start_extra) * code_period + config.mmd.delay_ps;
+    // the paired edge is the latest whose moved time stays ahead of the present
     double next = loop.next_ref_edge();
-    double paired = next + std::round((first_fb - next) / period) * period;
-    if (paired < next)
+    double ahead = std::floor((first_fb - initial_ps - loop.now()) / period);
+    if (ahead < 0)
         throw std::runtime_error("first fb edge before the next reference edge");
+    double paired = next + ahead * period;
     loop.ref_phase_step(first_fb - initial_ps - paired);
     double from = loop.next_ref_edge() - period / 4;
 

@@ -20,8 +20,15 @@ struct Relock {
     int from = 0, to = 0, phase = 0;
     bool locked = false;
     double relock_ns = 0;
-    double min_period_ps = 0;
+    double min_period_ps = 0;          // the shorter of the two below
+    double ungated_min_ps = 0;
+    double switching_min_ps = 0;       // infinite where no ungated code update came
     double phase_rms_ps = 0;
+    int start_code = 0;                // band * 32 + fine at the write of N
+    double start_kick_ps = 0;
+    long lost_start_edges = 0;
+    int step = 0;                      // Step once locked at `to`
+    std::string stage;                 // where a failed run stopped
 };
 
 struct StepResponse {
@@ -52,7 +59,8 @@ struct PresetResponse {
 
 // times in ns from the release of reset
 ColdStart cold_start(Loop &loop, double timeout_ns = 20000);
-// locks at `from`, waits, writes `to` and follows the relock
+// locks at `from`, kicks the ring's phase, waits, writes `to` and follows the relock; the run's seed
+// sets the noise, the kick and the wait
 Relock relock(const LoopConfig &config, int from, int to, int phase, int phases);
 StepResponse step_response(const LoopConfig &config, double step_ps, int cycles, int settle_cycles = 96);
 // tracking from a preset code word at N = 16, the first fb edge initial_ps after its ref edge
@@ -60,6 +68,10 @@ StepResponse step_response(const LoopConfig &config, double step_ps, int cycles,
 PresetResponse preset_response(const LoopConfig &config, int word, double initial_ps, int cycles);
 // band and fine that a preset word settles to, walking up one band a cycle from band 0
 void preset_code(int word, int step, int &band, int &fine);
+
+// shortest period that a one-LSB code step across the crossing nearest a period could give, the whole
+// code landing at any ring phase
+double crossing_switch_min(const LoopConfig &config, double period_ps, int step);
 
 // locked phase error at the detector over the next cycles; NaN where fb is missing
 std::vector<double> locked_errors(Loop &loop, int cycles);

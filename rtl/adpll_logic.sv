@@ -2,7 +2,8 @@
 
 module adpll_logic #(
     parameter logic [4:0] REPLICA_BAND = 5'd30,
-    parameter logic [4:0] DEFAULT_STEP = 5'd9
+    parameter logic [4:0] DEFAULT_STEP = 5'd9,
+    parameter logic [7:0] DEFAULT_FINE_STEP = 8'd51
 ) (
     input  logic        ref_clk,
     input  logic        rst_n,
@@ -39,6 +40,8 @@ module adpll_logic #(
     localparam logic [3:0] ADDR_CODE         = 4'hb;
     localparam logic [3:0] ADDR_BAND         = 4'hc;
     localparam logic [3:0] ADDR_FINE         = 4'hd;
+    localparam logic [3:0] ADDR_GEAR         = 4'he;
+    localparam logic [3:0] ADDR_FINE_STEP    = 4'hf;
 
     localparam logic [1:0] CALIBRATE = 2'd0;
     localparam logic [1:0] ACQUIRE   = 2'd1;
@@ -57,7 +60,14 @@ module adpll_logic #(
 
     localparam logic [3:0] GEAR_KP     = 4'd4;
     localparam logic [4:0] GEAR_KI     = 5'd8;
-    localparam logic [4:0] GEAR_CYCLES = 5'd16;
+    localparam logic [5:0] GEAR_CYCLES = 6'd16;
+
+    // loss of lock evidence; phase in units of 1/64 ps, like the fine step register
+    localparam logic [4:0]  LOSS_RUN_MIN   = 5'd16;
+    localparam logic [13:0] LOSS_RUN_PHASE = 14'd9600;
+    localparam logic [4:0]  LOCK_RUN       = 5'd8;
+    localparam logic [4:0]  LIMIT_CYCLES   = 5'd16;
+    localparam logic [5:0]  WINDOW_EDGES   = 6'd32;
 
     localparam logic [9:0] SAR_START = 10'h200;
 
@@ -88,6 +98,30 @@ module adpll_logic #(
 
     sync2 window_sampler (.clk(ref_clk), .rst_n(rst_sync_n), .d(window_full), .q(window_full_sync));
 
+    // fb count for the lock detector
+    logic [5:0] fb_gray;
+    logic [5:0] fb_gray_meta;
+    logic [5:0] fb_gray_sampled;
+    logic [5:0] fb_count_seen;
+
+    fb_count fb_counter (.fb(fb), .rst_n(rst_sync_n), .gray(fb_gray));
+
+    // sampled on the falling edge, half a period from the fb edges of a locked loop, so that a
+    // locked count is exact; the Gray word keeps any other sample within one edge
+    always_ff @(negedge ref_clk or negedge rst_sync_n) begin
+        if (!rst_sync_n) begin
+            fb_gray_meta <= '0;
+            fb_gray_sampled <= '0;
+        end else begin
+            fb_gray_meta <= fb_gray;
+            fb_gray_sampled <= fb_gray_meta;
+        end
+    end
+
+    always_comb
+        for (int index = 0; index < 6; index++)
+            fb_count_seen[index] = ^(fb_gray_sampled >> index);
+
     // registers
     logic [4:0] n_ratio;
     logic [3:0] kp;
@@ -104,6 +138,9 @@ module adpll_logic #(
     logic [4:0] cal_y;
     logic [4:0] cal_step;
     logic [4:0] step;
+    logic [5:0] gear_length;
+    logic [7:0] fine_step;
+    logic [2:0] loss_cause;
 
     logic write_n;
     logic write_control;
@@ -125,6 +162,8 @@ module adpll_logic #(
             preset_code <= '0;
             preset_mode <= 1'b0;
             hold <= 1'b0;
+            gear_length <= GEAR_CYCLES;
+            fine_step <= DEFAULT_FINE_STEP;
         end else if (reg_we) begin
             case (reg_addr)
                 ADDR_N:
@@ -134,6 +173,8 @@ module adpll_logic #(
                 ADDR_STEP_MARGIN:  step_margin <= reg_wdata[4:0];
                 ADDR_DEFAULT_STEP: default_step <= reg_wdata[4:0];
                 ADDR_PRESET_CODE:  preset_code <= reg_wdata[9:0];
+                ADDR_GEAR:         gear_length <= reg_wdata[5:0];
+                ADDR_FINE_STEP:    fine_step <= reg_wdata[7:0];
                 ADDR_CONTROL: begin
                     preset_mode <= reg_wdata[1];
                     hold <= reg_wdata[2];
@@ -150,23 +191,78 @@ module adpll_logic #(
     logic       second_pass;
     logic [9:0] sar_word;
     logic [9:0] sar_mask;
-    logic [4:0] gear_left;
+    logic [5:0] gear_left;
+    logic       gear_on;
 
     // lock detector state
-    logic       last_up;
-    logic       have_last;
-    logic [2:0] run;
-    logic [5:0] good_count;
+    logic        last_up;
+    logic        have_last;
+    logic [4:0]  run_length;
+    logic [11:0] run_phase;
+    logic [4:0]  limit_count;
+    logic [5:0]  good_count;
+    logic        window_open;
+    logic [4:0]  window_cycles;
+    logic [5:0]  window_start;
 
-    logic [2:0] run_next;
-    logic       run_full;
-    logic       tracking;
-    logic       loss;
+    logic        tracking;
+    logic        loss;
+    logic        same;
+    logic [3:0]  active_kp;
+    logic [11:0] slew;
+    logic [10:0] run_limit;
+    logic [12:0] run_phase_sum;
+    logic [4:0]  run_length_next;
+    logic [11:0] run_phase_next;
+    logic        pushing;
+    logic [4:0]  limit_count_next;
+    logic        run_loss;
+    logic        limit_loss;
+    logic        count_loss;
+    logic        lock_spoiled;
+    logic        window_end;
+    logic [5:0]  window_edges;
+    logic        code_at_top;
+    logic        code_at_bottom;
 
     assign tracking = state == TRACK && !hold;
-    assign run_next = (have_last && !early_fall == last_up) ? (run == 3'd7 ? run : run + 3'd1) : 3'd0;
-    assign run_full = run_next == 3'd7;
-    assign loss = tracking && locked && run_full;
+    assign same = have_last && !early_fall == last_up;
+
+    // a run of equal decisions, with the phase it has slewed at N Kp Tf a decision; the sum leaves
+    // out N and is compared with 150 ps / N from a table, which saves a multiplier
+    assign active_kp = gear_on ? GEAR_KP : kp;
+    assign slew = {8'd0, active_kp} * {4'd0, fine_step};
+    assign run_phase_sum = {1'b0, run_phase} + {1'b0, slew};
+
+    always_comb
+        case (n_sel)
+            5'd8:    run_limit = 11'(LOSS_RUN_PHASE / 14'd8);
+            5'd9:    run_limit = 11'(LOSS_RUN_PHASE / 14'd9);
+            5'd10:   run_limit = 11'(LOSS_RUN_PHASE / 14'd10);
+            5'd11:   run_limit = 11'(LOSS_RUN_PHASE / 14'd11);
+            5'd12:   run_limit = 11'(LOSS_RUN_PHASE / 14'd12);
+            5'd13:   run_limit = 11'(LOSS_RUN_PHASE / 14'd13);
+            5'd14:   run_limit = 11'(LOSS_RUN_PHASE / 14'd14);
+            5'd15:   run_limit = 11'(LOSS_RUN_PHASE / 14'd15);
+            default: run_limit = 11'(LOSS_RUN_PHASE / 14'd16);
+        endcase
+
+    assign run_length_next = !same ? 5'd1 : run_length == 5'd31 ? run_length : run_length + 5'd1;
+    assign run_phase_next = !same ? slew : run_phase_sum[12] ? 12'hfff : run_phase_sum[11:0];
+    assign run_loss = run_length_next > LOSS_RUN_MIN && run_phase_next > {1'b0, run_limit};
+
+    // the integral path at an end of the word, with decisions pushing past it
+    assign pushing = early_fall ? code_at_bottom : code_at_top;
+    assign limit_count_next = !pushing ? 5'd0 : limit_count == LIMIT_CYCLES ? limit_count : limit_count + 5'd1;
+    assign limit_loss = limit_count_next == LIMIT_CYCLES;
+
+    // fb edges against reference cycles over each window
+    assign window_end = window_open && window_cycles == 5'd31;
+    assign window_edges = fb_count_seen - window_start;
+    assign count_loss = window_end && window_edges != WINDOW_EDGES;
+
+    assign lock_spoiled = run_length_next >= LOCK_RUN || limit_loss || count_loss;
+    assign loss = tracking && locked && (run_loss || limit_loss || count_loss);
 
     // restart requests, a calibration request first
     logic       restart;
@@ -277,8 +373,8 @@ module adpll_logic #(
         code_seed = 1'b0;
         code_update = 1'b0;
         code_up = !early;
-        code_kp = gear_left != 5'd0 ? GEAR_KP : kp;
-        code_ki = gear_left != 5'd0 ? GEAR_KI : ki;
+        code_kp = active_kp;
+        code_ki = gear_on ? GEAR_KI : ki;
         case (state)
             CALIBRATE:
                 if (tick == TICK_CODE && !cal_fail && !cal_finish) begin
@@ -314,7 +410,8 @@ module adpll_logic #(
         .load(code_load), .load_band(code_load_band), .load_fine(code_load_fine),
         .seed(code_seed), .seed_code(preset_code),
         .update(code_update), .up(code_up), .kp(code_kp), .ki(code_ki), .step(step),
-        .band(band), .fine(fine), .coarse_t(coarse_t), .code(code), .settled(code_settled)
+        .band(band), .fine(fine), .coarse_t(coarse_t), .code(code), .settled(code_settled),
+        .at_top(code_at_top), .at_bottom(code_at_bottom)
     );
 
     // sequencer
@@ -462,44 +559,70 @@ module adpll_logic #(
         if (!rst_sync_n) begin
             last_up <= 1'b0;
             have_last <= 1'b0;
-            run <= '0;
+            run_length <= '0;
+            run_phase <= '0;
+            limit_count <= '0;
             good_count <= '0;
+            window_open <= 1'b0;
+            window_cycles <= '0;
+            window_start <= '0;
             locked <= 1'b0;
             out_en <= 1'b0;
             gear_left <= '0;
+            gear_on <= 1'b0;
         end else if (restart || state != TRACK) begin
             have_last <= 1'b0;
-            run <= '0;
+            run_length <= '0;
+            run_phase <= '0;
+            limit_count <= '0;
             good_count <= '0;
+            window_open <= 1'b0;
+            window_cycles <= '0;
             locked <= 1'b0;
             out_en <= 1'b0;
-            gear_left <= state == ACQUIRE ? GEAR_CYCLES : 5'd0;
+            gear_left <= state == ACQUIRE || state == PRESET ? gear_length : 6'd0;
+            gear_on <= (state == ACQUIRE || state == PRESET) && gear_length != 6'd0;
         end else begin
             out_en <= locked;
             if (!hold) begin
                 last_up <= !early_fall;
                 have_last <= 1'b1;
-                run <= run_next;
-                if (gear_left != 5'd0)
-                    gear_left <= gear_left - 5'd1;
-                if (run_full) begin
+                run_length <= run_length_next;
+                run_phase <= run_phase_next;
+                limit_count <= limit_count_next;
+                window_open <= 1'b1;
+                window_cycles <= window_open ? window_cycles + 5'd1 : 5'd0;
+                if (!window_open || window_end)
+                    window_start <= fb_count_seen;
+                // the gear flag is a register of its own, so the code filter's half-cycle path
+                // starts at a flop and not at the count
+                if (gear_left != 6'd0)
+                    gear_left <= gear_left - 6'd1;
+                gear_on <= gear_left > 6'd1;
+                if (lock_spoiled)
                     good_count <= '0;
-                end else if (good_count != 6'd32) begin
+                else if (good_count != 6'd32)
                     good_count <= good_count + 6'd1;
-                    if (good_count == 6'd31)
-                        locked <= 1'b1;
-                end
+                // a gear shift longer than the count holds lock off until it ends
+                if (!lock_spoiled && good_count >= 6'd31 && !gear_on)
+                    locked <= 1'b1;
+            end else begin
+                window_open <= 1'b0;
             end
         end
     end
 
     always_ff @(posedge ref_clk or negedge rst_sync_n) begin
-        if (!rst_sync_n)
+        if (!rst_sync_n) begin
             loss_seen <= 1'b0;
-        else if (loss)
+            loss_cause <= '0;
+        end else if (loss) begin
             loss_seen <= 1'b1;
-        else if (write_status && reg_wdata[3])
+            loss_cause <= {count_loss, limit_loss, run_loss};
+        end else if (write_status && reg_wdata[3]) begin
             loss_seen <= 1'b0;
+            loss_cause <= '0;
+        end
     end
 
     // register read, combinational
@@ -512,14 +635,16 @@ module adpll_logic #(
             ADDR_DEFAULT_STEP: reg_rdata = {11'd0, default_step};
             ADDR_PRESET_CODE:  reg_rdata = {6'd0, preset_code};
             ADDR_CONTROL:      reg_rdata = {13'd0, hold, preset_mode, 1'b0};
-            ADDR_STATUS:       reg_rdata = {10'd0, state, loss_seen, locked, cal_failed, cal_done};
+            ADDR_STATUS:       reg_rdata = {6'd0, loss_cause, limit_count == LIMIT_CYCLES, state, loss_seen,
+                                            locked, cal_failed, cal_done};
             ADDR_X:            reg_rdata = {11'd0, cal_x};
             ADDR_Y:            reg_rdata = {11'd0, cal_y};
             ADDR_STEP:         reg_rdata = {11'd0, step};
             ADDR_CODE:         reg_rdata = {6'd0, code};
             ADDR_BAND:         reg_rdata = {11'd0, band};
             ADDR_FINE:         reg_rdata = {11'd0, fine};
-            default:           reg_rdata = '0;
+            ADDR_GEAR:         reg_rdata = {10'd0, gear_length};
+            ADDR_FINE_STEP:    reg_rdata = {8'd0, fine_step};
         endcase
     end
 

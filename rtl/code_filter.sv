@@ -17,7 +17,9 @@ module code_filter (
     output logic [4:0]  fine,
     output logic [30:0] coarse_t,
     output logic [9:0]  code,
-    output logic        settled
+    output logic        settled,
+    output logic        at_top,
+    output logic        at_bottom
 );
 
     logic [13:0] integral;
@@ -96,6 +98,10 @@ module code_filter (
 
     assign code = base + {5'd0, fine};
     assign settled = band_raise == band;
+
+    // integral path at either end of the word
+    assign at_top = integral[13:4] >= code_max;
+    assign at_bottom = integral[13:4] == 10'd0;
 
     // band 31 wraps the shift to zero and gives all ones
     function automatic logic [30:0] thermometer(input logic [4:0] count);

@@ -68,6 +68,43 @@ def test_predict():
         calibration.predict(periods[:31], 240e-12)
 
 
+def bank(weights_ps, top=250e-12):
+    """A fine table from the period decrease of each bit in ps, bits adding."""
+    return np.array([top - sum(w for i, w in enumerate(weights_ps) if f >> i & 1) * 1e-12 for f in range(32)])
+
+
+def test_fine_weights_of_a_known_bank():
+    weights = [1.0, 2.5, 4.0, 7.0, 16.5]  # 31 ps in all, so 1 ps is one LSB
+    assert calibration.fine_weights(bank(weights)) == pytest.approx(weights, abs=1e-9)
+    doubled = calibration.fine_weights(bank([2 * w for w in weights]))
+    assert doubled == pytest.approx(weights, abs=1e-9)
+
+
+@pytest.mark.parametrize("bit4, back_fs", [(14.5, 500.0), (15.5, -500.0)])
+def test_step_back_at_the_major_carry(bit4, back_fs):
+    # bits 0 to 3 give 15 ps, so the carry from 15 to 16 steps back by 15 - bit4
+    periods = bank([1.0, 2.0, 4.0, 8.0, bit4])
+    assert calibration.step_back(periods) * 1e15 == pytest.approx(back_fs, abs=1e-3)
+
+
+@pytest.mark.parametrize("carry_back, bump, back_fs", [(0.3, 0.5, 500.0), (0.5, 0.3, 500.0), (0.3, 0.0, 300.0)])
+def test_step_back_takes_the_larger_of_two(carry_back, bump, back_fs):
+    # bits 0 to 2 give 7.3 ps, so bit 3 at 7.3 - carry_back steps back at 7 to 8; code 25 is then
+    # raised so that 24 to 25 steps back by bump
+    periods = bank([1.0, 2.0, 4.3, 7.3 - carry_back, 17.0])
+    periods[25] += (1.0 + bump) * 1e-12
+    assert calibration.step_back(periods) * 1e15 == pytest.approx(back_fs, abs=1e-3)
+
+
+def test_fine_figures_fail_on_a_bad_table():
+    good = bank([1.0, 2.0, 4.0, 8.0, 16.0])
+    for bad in (good[:31], np.where(np.arange(32) == 9, np.nan, good), good[::-1], -good):
+        with pytest.raises(calibration.CalibrationError):
+            calibration.fine_weights(bad)
+        with pytest.raises(calibration.CalibrationError):
+            calibration.step_back(bad)
+
+
 def test_crossings_sign():
     tops = 700e-12 - np.arange(32) * 18e-12
     steps = tops + 16e-12
@@ -162,7 +199,7 @@ class Stop(Exception):
 def test_tables_before_calibration_keep_to_the_workers(monkeypatch, workers):
     lock, running, peak = threading.Lock(), [0], [0]
 
-    def fake_periods(ctx, name, codes, replica=False, band=None):
+    def fake_periods(ctx, name, codes, replica=False, band=None, light=False):
         with lock:
             running[0] += 1
             peak[0] = max(peak[0], running[0])

@@ -4,8 +4,10 @@ from pathlib import Path
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import mode_dco  # noqa: E402
+import test_circuits  # noqa: E402
 
 
 def linear_table(step=18e-12, fine_range=25e-12, top=160e-12):
@@ -71,3 +73,14 @@ def test_table_file_round_trip_and_garbled_file(tmp_path):
     path.write_text("band,fine,period_ps\n0,0,abc\n")
     with pytest.raises(mode_dco.TableError):
         mode_dco.read_table(path)
+
+
+def test_fine_bank_spreads_the_large_bits_over_the_nodes():
+    _, devices = test_circuits.circuit_library()["dco_fine_bank"]
+    loads = [nets for _, nets, cell in devices if cell == "dco_fine_load"]
+    per_node = {f"node{n}": [enable for node, enable, *_ in loads if node == f"node{n}"] for n in range(4)}
+    assert all(len(enables) == 8 for enables in per_node.values())
+    for bit in (2, 3, 4):
+        assert [enables.count(f"enable{bit}") for enables in per_node.values()] == [2 ** bit // 4] * 4
+    assert sorted(enable for enables in per_node.values() for enable in enables
+                  if enable not in ("enable2", "enable3", "enable4")) == ["enable0", "enable1", "enable1", "vss"]

@@ -62,14 +62,6 @@ def test_cycle_counts():
         mode_loop.cycle_counts(clock, fb[:1])
 
 
-def test_correction_both_signs():
-    assert mode_loop.correction(np.array([60, 40, 20, 5, -8, 6]) * 1e-12) == pytest.approx(52e-12)
-    assert mode_loop.correction(np.array([-60, -40, -20, -5, 8, -6]) * 1e-12) == pytest.approx(52e-12)
-    assert mode_loop.correction(np.array([60, 70, 80, 90, 100]) * 1e-12) < 0
-    with pytest.raises(mode_loop.LoopError):
-        mode_loop.correction(np.array([60e-12, 1e-12]))
-
-
 def test_lock_band_guess():
     bands = (0, 10, 20, 26, 31)
     tops = np.array([745, 557, 368, 255, 160]) * 1e-12
@@ -151,14 +143,18 @@ def logic_rows(words, locked=1, step=9):
 
 def test_locked_word_is_the_mean_code():
     words = [630, 632] * 16
-    assert mode_loop.locked_word(logic_rows(words)) == (631, 2.0)
-    assert mode_loop.locked_word(logic_rows([600] * 8 + [640, 641, 641, 642] * 8)) == (641, 2.0)
+    assert mode_loop.locked_word(logic_rows(words)) == (631, 2.0, 32)
+    assert mode_loop.locked_word(logic_rows([600] * 8 + [640, 641, 641, 642] * 8)) == (641, 2.0, 32)
     with pytest.raises(mode_loop.LoopError):
         mode_loop.locked_word(logic_rows(words[:20]))
+    # the settled code is taken whether or not the flag is up, and the flagged cycles are counted
     unlocked = logic_rows(words)
     unlocked[-5, 4] = 0
+    assert mode_loop.locked_word(unlocked) == (631, 2.0, 31)
+    stopped = logic_rows(words)
+    stopped[-3, 5] = 0
     with pytest.raises(mode_loop.LoopError):
-        mode_loop.locked_word(unlocked)
+        mode_loop.locked_word(stopped)
 
 
 def test_read_logic_log(tmp_path):
@@ -184,3 +180,260 @@ def test_first_error_picks_the_expected_compare():
         mode_loop.first_error(times, errors, 7e-9)
     with pytest.raises(mode_loop.LoopError):
         mode_loop.first_error(np.array([]), np.array([]), 5e-9)
+
+
+def test_lock_window_is_three_slews():
+    # 24.8 ps over 31 codes is 0.8 ps a code, 12.8 ps a cycle at N = 16
+    fit = {26: (280.0e-12, 255.2e-12), 27: (261.0e-12, 236.2e-12)}
+    assert abs(mode_loop.lock_window(fit) - 38.4e-12) < 1e-15
+    assert abs(mode_loop.lock_window({27: (261.0e-12, 211.4e-12)}) - 76.8e-12) < 1e-15
+
+
+def test_count_errors_counts_extra_and_missing_edges():
+    clock = np.arange(0, 90) * 250e-12
+    fb = clock[::16]
+    extra = np.sort(np.append(clock, 4100e-12))
+    counts = mode_loop.cycle_counts(np.delete(extra, 40), fb)
+    assert list(counts) == [16, 17, 15, 16, 16]
+    assert int(np.count_nonzero(counts != 16)) == 2
+
+
+def edges(times, stop, step=1e-12, vdd=0.7, edge=10e-12, width=0.5e-9):
+    """A waveform that crosses half the supply rising at each time and falling one width later."""
+    t = np.arange(0, stop, step)
+    v = np.zeros_like(t)
+    for time in times:
+        v = np.maximum(v, np.clip(np.minimum((t - time) / edge + 0.5, (time + width - t) / edge + 0.5), 0, 1))
+    return t, v * vdd
+
+
+def test_start_figures_known_answer():
+    enable, start, period, divider = 1e-9, 80e-12, 250e-12, 90e-12
+    rises = enable + start + period * np.arange(20)
+    t, clock = edges(rises, 8e-9, edge=2e-12, width=period / 2)
+    _, en = edges([enable], 8e-9)
+    en[t > enable] = 0.7
+    _, fb = edges([rises[15] + divider], 8e-9)
+    got_start, got_divider, got_period = mode_loop.start_figures(t, en, clock, fb, 0.7)
+    assert abs(got_start - start) < 5e-15
+    assert abs(got_divider - divider) < 5e-15
+    assert abs(got_period - period) < 5e-15
+    # an fb edge before the sixteenth clock edge is not a divider delay
+    _, early_fb = edges([rises[14] + divider], 8e-9)
+    with pytest.raises(mode_loop.LoopError):
+        mode_loop.start_figures(t, en, clock, early_fb, 0.7)
+    with pytest.raises(mode_loop.LoopError):
+        mode_loop.start_figures(t, en, clock * 0, fb, 0.7)
+
+
+def tran_rows(times, up, codes, offset=2e-9, running=1):
+    """Logic lines as loop_tran.v writes them, in fs, half a period after each compare."""
+    return np.array([[int(round((t + offset) * 1e15)), 1 - u, band, fine, 0, running]
+                     for t, u, (band, fine) in zip(times, up, codes)])
+
+
+def test_decisions_at_aligns_the_falling_edge_lines():
+    times = 9e-9 + 4e-9 * np.arange(4)
+    codes = [(27, 11), (27, 12), (27, 12), (27, 10)]
+    rows = tran_rows(times, [1, 1, 0, 0], codes)
+    rows = np.vstack([[1_725_000, 0, 25, 31, 0, 0], rows])
+    up, words, got = mode_loop.decisions_at(times, rows)
+    assert list(up) == [1, 1, 0, 0]
+    assert list(words) == [632, 633, 633, 631]
+    assert got == codes
+    with pytest.raises(mode_loop.LoopError):
+        mode_loop.decisions_at(times + 4e-9, rows)
+    with pytest.raises(mode_loop.LoopError):
+        mode_loop.decisions_at(times, tran_rows(times, [1, 1, 0, 0], codes, running=0))
+
+
+def test_wrong_moves_both_signs():
+    late = np.array([60, 50, 30, 8, -6]) * 1e-12
+    assert mode_loop.wrong_moves(late, [1, 1, 1, 1, 0], [632, 633, 633, 634, 634]) == []
+    assert mode_loop.wrong_moves(-late, [0, 0, 0, 0, 1], [632, 631, 631, 630, 630]) == []
+    # a late fb that lowers the code, and a raise that moves the code down
+    assert mode_loop.wrong_moves(late, [1, 0, 1, 1, 0], [632, 633, 631, 632, 632]) == [1]
+    assert mode_loop.wrong_moves(late, [1, 1, 1, 1, 0], [632, 633, 632, 633, 633]) == [1]
+    assert mode_loop.wrong_moves(-late, [1, 0, 0, 0, 1], [632, 633, 632, 631, 631]) == [0]
+    # inside the dead zone a decision may go either way, but never against its own move
+    small = np.array([3, -2, 4]) * 1e-12
+    assert mode_loop.wrong_moves(small, [0, 1, 0], [633, 631, 633]) == []
+    assert mode_loop.wrong_moves(small, [1, 0, 0], [633, 634, 632]) == []
+    assert mode_loop.wrong_moves(small, [0, 1, 0], [633, 632, 631]) == [1]
+    with pytest.raises(mode_loop.LoopError):
+        mode_loop.wrong_moves(late, [1, 1], [632, 633])
+
+
+def test_correction_against_the_drift_both_signs():
+    errors = np.array([60, 55, 40, 20, -5, 3]) * 1e-12
+    removed, at = mode_loop.correction(errors, [1, 1, 1, 1, 0, 1], 4e-12)
+    # the start code alone would reach 60 + 4 x 4 = 76 ps by the reversal at the fifth compare
+    assert at == 4 and abs(removed - 81e-12) < 1e-15
+    removed, at = mode_loop.correction(-errors, [0, 0, 0, 0, 1, 0], -4e-12)
+    assert at == 4 and abs(removed - 81e-12) < 1e-15
+    # a drift towards zero is not the loop's work
+    removed, _ = mode_loop.correction(errors, [1, 1, 1, 1, 0, 1], -15e-12)
+    assert abs(removed - (-60e-12 + 5e-12 + 60e-12 - 5e-12) - 5e-12) < 1e-15
+    # no reversal: the last compare; an error that grows is a negative correction
+    removed, at = mode_loop.correction(np.array([60, 70, 80]) * 1e-12, [1, 1, 1], 4e-12)
+    assert at == 2 and abs(removed - (-12e-12)) < 1e-15
+    with pytest.raises(mode_loop.LoopError):
+        mode_loop.correction(np.array([60e-12, 50e-12]), [1, 1], 0.0)
+    with pytest.raises(mode_loop.LoopError):
+        mode_loop.correction(np.array([3e-12, 2e-12, 1e-12]), [1, 1, 1], 0.0)
+
+
+def test_start_drift_from_the_table_or_the_line():
+    table = {(27, 11): 250.29e-12, (27, 12): 249.77e-12}
+    fit = {27: (261.0e-12, 236.2e-12)}
+    assert abs(mode_loop.start_drift(table, fit, (27, 11)) - 4.64e-12) < 1e-15
+    assert abs(mode_loop.start_drift(table, fit, (27, 12)) - (-3.68e-12)) < 1e-15
+    # 261 - 0.8 x 14 = 249.8 ps on the line
+    assert abs(mode_loop.start_drift(table, fit, (27, 14)) - (-3.2e-12)) < 1e-15
+    with pytest.raises(mode_loop.LoopError):
+        mode_loop.start_drift(table, fit, (28, 3))
+
+
+def test_first_reversal():
+    assert mode_loop.first_reversal([1, 1, 1, 0, 1]) == 3
+    assert mode_loop.first_reversal([0, 1]) == 1
+    assert mode_loop.first_reversal([1, 1, 1]) == 3
+
+
+def test_detector_offset_known_answer():
+    errors = np.array([60, 40, 18, 2.5, -3, 1.2, 4, -1]) * 1e-12
+    up = np.array([1, 1, 1, 1, 0, 0, 1, 0])
+    offset, bound = mode_loop.detector_offset(errors, up)
+    # the latest lowering error is 1.2 ps and the earliest raising one 2.5 ps
+    assert abs(offset - 1.85e-12) < 1e-15 and abs(bound - 0.65e-12) < 1e-15
+    offset, _ = mode_loop.detector_offset(-errors, 1 - up)
+    assert abs(offset - (-1.85e-12)) < 1e-15
+    with pytest.raises(mode_loop.LoopError):
+        mode_loop.detector_offset(errors, np.array([1, 1, 1, 1, 0, 1, 1, 0]) * 0 + 1)
+    with pytest.raises(mode_loop.LoopError):
+        mode_loop.detector_offset(errors, np.array([1, 1, 1, 1, 0, 0, 0, 1]))
+
+
+def test_detector_delay_known_answer():
+    refs = 1e-9 + 4e-9 * np.arange(6)
+    t, ref = edges(refs, 26e-9)
+    # the decision rises 70 ps after the second edge, falls 70 ps after the fourth and rises again after the fifth
+    changes = refs[[1, 3, 4]] + 70e-12
+    levels = np.clip((t[:, None] - changes) / 10e-12 + 0.5, 0, 1)
+    early = 0.7 * (levels[:, 0] - levels[:, 1] + levels[:, 2])
+    assert abs(mode_loop.detector_delay(t, ref, early, 0.7) - 70e-12) < 5e-15
+    with pytest.raises(mode_loop.LoopError):
+        mode_loop.detector_delay(t, ref, np.zeros_like(t), 0.7)
+
+
+def test_refrx_delay_known_answer():
+    t, ref = edges([1.02e-9 + 31e-12, 5.02e-9 + 31e-12], 8e-9)
+    assert abs(mode_loop.refrx_delay(t, ref, 0.7) - 31e-12) < 5e-15
+    t, late = edges([1.5e-9], 8e-9)
+    with pytest.raises(mode_loop.LoopError):
+        mode_loop.refrx_delay(t, late, 0.7)
+
+
+def binary_bank(fines, bottom=261e-12, delays=(0.81, 1.65, 3.2, 6.6, 12.9)):
+    delays = np.array(delays) * 1e-12
+    return {(27, f): bottom - sum(d for bit, d in enumerate(delays) if f >> bit & 1) for f in fines}, delays
+
+
+def test_fine_fit_recovers_the_bit_delays():
+    table, delays = binary_bank(range(9, 17))
+    got, residual = mode_loop.fine_fit(table, 261e-12)
+    assert np.all(np.abs(got - delays) < 5e-15) and residual < 5e-15
+    # codes 20 to 26 leave one combination of bits free, which the prior settles; the periods still fit
+    table, _ = binary_bank(range(20, 27))
+    got, residual = mode_loop.fine_fit(table, 261e-12)
+    assert residual < 5e-15 and np.all(got > 0)
+    with pytest.raises(mode_loop.LoopError):
+        mode_loop.fine_fit(dict(list(table.items())[:4]), 261e-12)
+    with pytest.raises(mode_loop.LoopError):
+        mode_loop.fine_fit(table | {(28, 3): 240e-12}, 261e-12)
+
+
+def test_band_lines_extend_the_fitted_bands():
+    fit = {26: (280.0e-12, 255.0e-12), 27: (261.0e-12, 236.0e-12), 28: (242.0e-12, 217.0e-12)}
+    lines = mode_loop.band_lines(fit)
+    assert lines[27] == fit[27]
+    assert abs(lines[30][0] - 204e-12) < 1e-15 and abs(lines[0][1] - 749e-12) < 1e-15
+    with pytest.raises(mode_loop.LoopError):
+        mode_loop.band_lines({26: (200e-12, 255e-12), 27: (261e-12, 236e-12)})
+
+
+def model_output(errors, up):
+    return "".join(f"phase_{k:02d}_ps = {e:.4f}\nup_{k:02d} = {u}\n" for k, (e, u) in enumerate(zip(errors, up)))
+
+
+def test_read_model_step():
+    text = "step_band = 27\n" + model_output([60.0, 47.1, 30.5], [1, 1, 0])
+    errors, up = mode_loop.read_model_step(text, 3)
+    assert np.all(np.abs(errors - np.array([60.0, 47.1, 30.5]) * 1e-12) < 1e-16) and list(up) == [1, 1, 0]
+    with pytest.raises(mode_loop.LoopError):
+        mode_loop.read_model_step(text, 4)
+    with pytest.raises(mode_loop.LoopError):
+        mode_loop.read_model_step(text.replace("47.1", "nan"), 3)
+    with pytest.raises(mode_loop.LoopError):
+        mode_loop.read_model_step(text.replace("47.1", "4x"), 3)
+    with pytest.raises(mode_loop.LoopError):
+        mode_loop.read_model_step(text + "phase_01_ps = 3\n", 3)
+    with pytest.raises(mode_loop.LoopError):
+        mode_loop.read_model_step(text.replace("up_02 = 0", "up_02 = 2"), 3)
+    with pytest.raises(mode_loop.LoopError):
+        mode_loop.read_model_step(text.replace("up_02 = 0", "up_02 = 0.5"), 3)
+
+
+def test_model_error_before_either_reversal():
+    tran = np.array([60, 50, 38, 24, 8, -6, 4]) * 1e-12
+    model = np.array([60, 48, 33, 27, 12, 2, -9]) * 1e-12
+    tran_up, model_up = [1, 1, 1, 1, 1, 0, 1], [1, 1, 1, 1, 1, 1, 0]
+    # five cycles before the transistor run's reversal; the largest difference is 5 ps at the third
+    percent, cycles = mode_loop.model_error(tran, tran_up, model, model_up)
+    assert cycles == 5 and abs(percent - 5 / 60 * 100) < 1e-9
+    percent, cycles = mode_loop.model_error(model, model_up, tran, tran_up)
+    assert cycles == 5 and abs(percent - 5 / 60 * 100) < 1e-9
+    # the model's earlier reversal cuts the comparison before the fifth cycle's 4 ps
+    percent, cycles = mode_loop.model_error(tran, tran_up, model, [1, 1, 1, 1, 0, 0, 0])
+    assert cycles == 4 and abs(percent - 5 / 60 * 100) < 1e-9
+    with pytest.raises(mode_loop.LoopError):
+        mode_loop.model_error(tran, [1, 1, 0, 0, 0, 0, 0], model, model_up)
+
+
+def test_model_parameters_run_the_model_step(tmp_path):
+    table, _ = binary_bank(range(9, 17), bottom=258e-12)
+    fit = {26: (277e-12, 252.2e-12), 27: (258e-12, 233.5e-12), 28: (239e-12, 214.2e-12)}
+    values, residual = mode_loop.model_parameters(fit, table, 27, 81e-12, 92e-12, 31e-12, 70e-12, 0.4e-12, 20)
+    assert residual < 5e-15
+    assert values["dco_c27_f31_ps"] < values["dco_c27_f00_ps"] == pytest.approx(258.0, abs=1e-9)
+    ctx = type("Context", (), {"dir": tmp_path})()
+    errors, up = mode_loop.model_step(ctx, values, 27 * 23 + 11, 60e-12, 6, 9)
+    assert abs(errors[0] - 60e-12) < 1e-15
+    assert up[0] == 1 and errors.size == 6
+    with pytest.raises(mode_loop.LoopError):
+        mode_loop.model_step(ctx, values | {"pd_delay_ps": -1.0}, 27 * 23 + 11, 60e-12, 6, 9)
+
+
+def test_crossing_step_is_the_first_faster_code_plus_the_margin():
+    # band 27 runs 257.6 - 0.92 f ps and band 26 tops out at 248.23 ps: f = 11 is the first faster code
+    fit = {26: (276.6e-12, 248.23e-12), 27: (257.6e-12, 257.6e-12 - 31 * 0.92e-12)}
+    assert mode_loop.crossing_step(fit, [26, 27]) == 12
+    # the larger of two crossings binds, in either order of size
+    below = fit | {25: (300e-12, 272.5e-12)}
+    assert mode_loop.crossing_step(below, [25, 26, 27]) == 12
+    above = fit | {28: (246.63e-12, 246.63e-12 - 31 * 0.9e-12)}
+    assert mode_loop.crossing_step(above, [26, 27, 28]) == 21
+    with pytest.raises(mode_loop.LoopError):
+        mode_loop.crossing_step({26: fit[26], 27: (280e-12, 249e-12)}, [26, 27])
+
+
+def test_preset_code_prefers_the_band_that_holds_the_target_centrally():
+    fit = {26: (276.6e-12, 248.23e-12), 27: (257.6e-12, 257.6e-12 - 31 * 0.92e-12)}
+    # 250 ps: band 26 at f = 29, two from its top; band 27 at f = 8 where Step allows it
+    assert mode_loop.preset_code(fit, [26, 27], 12, 250e-12)[:2] == (26, 29)
+    assert mode_loop.preset_code(fit, [26, 27], 4, 250e-12)[:2] == (27, 8)
+    # 253 ps: f = 26 in band 26 is five from its top, f = 5 in band 27 one above Step 4
+    band, fine, period = mode_loop.preset_code(fit, [26, 27], 4, 253e-12)
+    assert (band, fine) == (26, 26) and abs(period - (276.6e-12 - 26 * 28.37e-12 / 31)) < 1e-15
+    # a target outside every range takes the nearest end
+    assert mode_loop.preset_code(fit, [26, 27], 12, 200e-12)[:2] == (27, 31)

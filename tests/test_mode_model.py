@@ -8,32 +8,240 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 import mode_model  # noqa: E402
 
+FS = 1e-15
+VDD = 0.7
+CASES = Path(__file__).resolve().parent / "cases"
 
-def test_interpolate_bands():
-    periods = mode_model.interpolate_bands([0, 16, 31], [760e-12, 460e-12, 165e-12])
-    assert periods.size == 32
-    assert periods[8] == pytest.approx(610e-12)
+
+def square(edges, t_end, step=0.5e-12, ramp=4e-12, start_high=False):
+    """A wave that toggles at each time in edges, with linear ramps centred on each time."""
+    t = np.arange(0, t_end, step)
+    v = np.full_like(t, VDD if start_high else 0.0)
+    level = VDD if start_high else 0.0
+    for time in edges:
+        target = VDD - level
+        part = np.clip((t - time + ramp / 2) / ramp, 0, 1)
+        v = np.where(t >= time - ramp / 2, level + (target - level) * part, v)
+        level = target
+    return t, v
+
+
+def test_band_table_known_answer():
+    bottoms, tops = mode_model.band_table((13, 27), (500e-12, 250e-12), 24.8e-12)
+    slope = 250e-12 / 14
+    assert abs(tops[13] - 500e-12) < FS and abs(tops[27] - 250e-12) < FS
+    assert abs(tops[0] - (500e-12 + 13 * slope)) < FS
+    assert abs(tops[31] - (250e-12 - 4 * slope)) < FS
+    assert np.all(np.abs(bottoms - tops - 24.8e-12) < FS)
+    # the bands in either order give the same line
+    _, swapped = mode_model.band_table((27, 13), (250e-12, 500e-12), 24.8e-12)
+    assert np.all(np.abs(swapped - tops) < FS)
+
+
+def test_band_table_refuses():
     with pytest.raises(mode_model.ModelError):
-        mode_model.interpolate_bands([0, 16, 31], [165e-12, 460e-12, 760e-12])
+        mode_model.band_table((13, 27), (250e-12, 500e-12), 24.8e-12)
     with pytest.raises(mode_model.ModelError):
-        mode_model.interpolate_bands([2, 16, 31], [760e-12, 460e-12, 165e-12])
+        mode_model.band_table((13, 13), (500e-12, 500e-12), 24.8e-12)
+    with pytest.raises(mode_model.ModelError):
+        mode_model.band_table((13, 27), (500e-12, 250e-12), -1e-12)
+    with pytest.raises(mode_model.ModelError):
+        mode_model.band_table((13, 14), (500e-12, 300e-12), 24.8e-12)
 
 
 def test_fine_weights_known_answer():
     bottom, top = 265e-12, 240e-12
     step = 25e-12 / 31
-    bits = [bottom - step * (1 << bit) for bit in range(5)]
-    assert np.allclose(mode_model.fine_weights(bottom, top, bits), [1, 2, 4, 8, 16])
+    weights = mode_model.fine_weights(bottom, top, bottom - 16.5 * step)
+    assert weights[4] == pytest.approx(16.5, abs=1e-9)
+    assert weights[:4] == pytest.approx([14.5 / 15 * (1 << bit) for bit in range(4)], abs=1e-9)
+    assert sum(weights) == pytest.approx(31, abs=1e-9)
     with pytest.raises(mode_model.ModelError):
-        mode_model.fine_weights(bottom, top, [bottom + 1e-12] + bits[1:])
+        mode_model.fine_weights(bottom, top, bottom + 1e-12)
     with pytest.raises(mode_model.ModelError):
-        mode_model.fine_weights(top, bottom, bits)
+        mode_model.fine_weights(bottom, top, top - 1e-12)
+    with pytest.raises(mode_model.ModelError):
+        mode_model.fine_weights(top, bottom, bottom)
+
+
+def test_window_periods_takes_each_windows_last_period():
+    first = 1e-9 + 250e-12 * np.arange(8)
+    second = first[-1] + 260e-12 * np.arange(1, 8)
+    rises = np.concatenate((first, second))
+    begins, windows = [0.9e-9, first[-1] + 10e-12], [first[-1] + 10e-12 - 0.9e-9, 2e-9]
+    periods = mode_model.window_periods(rises, begins, windows)
+    assert abs(periods[0] - 250e-12) < FS
+    assert abs(periods[1] - 260e-12) < FS
+    with pytest.raises(mode_model.ModelError):
+        mode_model.window_periods(rises, [5e-9], [0.2e-9])
+
+
+def test_edge_slope_and_sampling_noise():
+    t, v = square([100e-12], 300e-12, step=0.25e-12, ramp=20e-12)
+    slope = mode_model.edge_slope(t, v, [100e-12], VDD / 2)
+    assert slope[0] == pytest.approx(VDD / 20e-12, rel=1e-6)
+    with pytest.raises(mode_model.ModelError):
+        mode_model.edge_slope(t, VDD - v, [100e-12], VDD / 2)
+    # kT/C at 27 C on 0.5 fF is 2.878 mV; over 35 mV/ps that is 82.2 fs
+    noise = mode_model.sampling_noise(35e-3 / 1e-12, 0.5e-15, 26.85)
+    assert abs(noise - 2.8776e-3 / 35e-3 * 1e-12) < 0.05 * FS
+    with pytest.raises(mode_model.ModelError):
+        mode_model.sampling_noise(0, 0.5e-15, 25)
+
+
+def test_ring_jitter_known_answer():
+    # 8/3 x kT/P x Vdd/Vchar x T at 300 K, 1 mW, 0.7 V (Vchar 0.1 V) and 250 ps: 0.1390 ps
+    jitter = mode_model.ring_jitter(1e-3, 250e-12, 0.7, 26.85)
+    kt = 1.380649e-23 * 300
+    want = np.sqrt(8 / 3 * kt / 1e-3 * 0.7 / 0.1 * 250e-12)
+    assert abs(jitter - want) < 0.01 * FS
+    assert abs(want - 0.13903e-12) < 1 * FS
+    # four times the power halves it
+    assert abs(mode_model.ring_jitter(4e-3, 250e-12, 0.7, 26.85) - want / 2) < 0.01 * FS
+    with pytest.raises(mode_model.ModelError):
+        mode_model.ring_jitter(0, 250e-12, 0.7, 25)
+    with pytest.raises(mode_model.ModelError):
+        mode_model.ring_jitter(1e-3, 250e-12, 0.45, 25)
+
+
+def test_release_window_known_answer():
+    period = 100e-12
+    # leads of 60 and 30 ps counted their first edge, 10 ps lost it, 0 ps lost one
+    low, high = mode_model.release_window([60e-12, 30e-12, 10e-12, 0.0], [0, 0, 1, 1], period)
+    assert abs(low - 10e-12) < FS and abs(high - 30e-12) < FS
+    # the same trials in the other order
+    low2, high2 = mode_model.release_window([0.0, 10e-12, 30e-12, 60e-12], [1, 1, 0, 0], period)
+    assert (low2, high2) == (low, high)
+    # two lost edges put the release beyond a whole period
+    low, high = mode_model.release_window([20e-12], [2], period)
+    assert abs(low - 120e-12) < FS and abs(high - 220e-12) < FS
+    with pytest.raises(mode_model.ModelError):
+        mode_model.release_window([60e-12, 10e-12], [1, 0], period)
+    with pytest.raises(mode_model.ModelError):
+        mode_model.release_window([60e-12], [-1], period)
+
+
+def test_sdc_logic_delays():
+    text = (CASES / "model_logic.sdc").read_text()
+    rise, fall = mode_model.sdc_logic_delays(text)
+    assert abs(rise - 500) < 1e-9
+    assert abs(fall - 300) < 1e-9
+    # the two groups swapped give swapped figures
+    swapped = text.replace("-max 3480 [get_ports $edge", "-max X [get_ports $edge").replace(
+        "-max 3680 [get_ports $code", "-max 3480 [get_ports $code").replace("-max X [get_ports $edge", "-max 3680 [get_ports $edge")
+    assert mode_model.sdc_logic_delays(swapped) == (300, 500)
+    with pytest.raises(mode_model.ModelError):
+        mode_model.sdc_logic_delays(text.replace("-clock_fall ", ""))
+    with pytest.raises(mode_model.ModelError):
+        mode_model.sdc_logic_delays(text.replace("set_output_delay -clock ref_clk -max 3480 [get_ports $edge_outputs]\n", ""))
+    with pytest.raises(mode_model.ModelError):
+        mode_model.sdc_logic_delays(text.replace("-max 3480 [get_ports $edge", "-max 3.48ns [get_ports $edge"))
+    with pytest.raises(mode_model.ModelError):
+        mode_model.sdc_logic_delays(text.replace("-max 3480 [get_ports $edge", "-max 4000 [get_ports $edge"))
+    with pytest.raises(mode_model.ModelError):
+        mode_model.sdc_logic_delays(text + "set_output_delay -clock ref_clk -max 200 [get_ports $edge_outputs]\n")
+
+
+def divider_waves(period, releases, leads, ratios, edges, lost, delay=90e-12, high=(8, 4)):
+    """Clock, fb and div_rst of trials: each releases, starts its clock lead later and loses some edges."""
+    clock_edges, fb_edges, reset_edges = [], [], []
+    for release, lead, ratio, count, missing in zip(releases, leads, ratios, edges, lost):
+        reset_edges.append(release)
+        first = release + lead
+        rises = first + period * np.arange(count)
+        for rise in rises:
+            clock_edges += [rise, rise + period / 2]
+        counted = rises[missing:]
+        cycles = high[0] if ratio == 16 else high[1]
+        for k in range(ratio - 1, counted.size, ratio):
+            fb_edges.append(counted[k] + delay)
+            if k + cycles < counted.size:
+                fb_edges.append(counted[k + cycles] + delay - 3e-12)
+        if len(fb_edges) % 2:
+            fb_edges.append(rises[-1] + period / 2 + 20e-12)
+        reset_edges.append(rises[-1] + period)
+    end = reset_edges[-1] + 200e-12
+    t, clock = square(clock_edges, end, step=1e-12, ramp=8e-12)
+    _, fb = square(fb_edges, end, step=1e-12, ramp=8e-12)
+    _, reset = square(reset_edges, end, step=1e-12, ramp=8e-12, start_high=True)
+    return t, clock, fb, reset
+
+
+def test_divider_trials_known_answer(monkeypatch):
+    monkeypatch.setattr(mode_model, "TRIAL_RATIOS", (16, 8, 8))
+    period = 128e-12
+    releases = [0.1e-9, 4.0e-9, 6.6e-9]
+    t, clock, fb, reset = divider_waves(period, releases, [200e-12, 200e-12, 10e-12], (16, 8, 8), (26, 18, 10),
+                                        (0, 0, 1))
+    trials = mode_model.divider_trials(t, clock, fb, reset, VDD / 2, releases, period)
+    assert [trial["lost"] for trial in trials] == [0, 0, 1]
+    assert trials[0]["high"] == 8 and trials[1]["high"] == 4
+    assert trials[1]["counts"] == [8]
+    assert abs(trials[0]["delay"] - 90e-12) < 50 * FS
+    assert abs(trials[2]["lead"] - 10e-12) < 50 * FS
+    assert not any(trial["reset_high"] for trial in trials)
+    with pytest.raises(mode_model.ModelError):
+        mode_model.divider_trials(t, clock, fb, reset, VDD / 2, releases[:2], period)
+
+
+def test_divider_trials_output_high_under_reset(monkeypatch):
+    # fb held high by div_rst falls after four edges and rises at the eighth; the rise as div_rst holds it
+    # again belongs to no trial
+    monkeypatch.setattr(mode_model, "TRIAL_RATIOS", (8, 8))
+    period, delay = 128e-12, 90e-12
+    releases = [0.1e-9, 3.0e-9]
+    fb_edges, clock_edges, reset_edges = [], [], []
+    for release in releases:
+        rises = release + 60e-12 + period * np.arange(18)
+        clock_edges += [edge for rise in rises for edge in (rise, rise + period / 2)]
+        fb_edges += [rises[3] + delay, rises[7] + delay, rises[11] + delay, rises[15] + delay]
+        reset_edges += [release, rises[-1] + period]
+    fb_edges = fb_edges[:-1]
+    end = reset_edges[-1] + 300e-12
+    t, clock = square(clock_edges, end, step=1e-12, ramp=8e-12)
+    _, fb = square(fb_edges, end, step=1e-12, ramp=8e-12, start_high=True)
+    _, reset = square(reset_edges, end, step=1e-12, ramp=8e-12, start_high=True)
+    trials = mode_model.divider_trials(t, clock, fb, reset, VDD / 2, releases, period)
+    assert [trial["reset_high"] for trial in trials] == [True, True]
+    assert [trial["lost"] for trial in trials] == [0, 0]
+    assert trials[0]["counts"] == [8] and trials[0]["high"] == 4
+
+
+def test_detector_delays_known_answer():
+    cycle, count = 1e-9, 4
+    clocks = 150e-12 + cycle * np.arange(count)
+    ref_in = [edge for c in clocks for edge in (c, c + cycle / 2)]
+    ref = [edge for c in clocks for edge in (c + 30e-12, c + cycle / 2 + 34e-12)]
+    early, early_b = [], []
+    # cycle 0 is the spare; 1 late, 2 early, 3 late, each output 70 ps after ref and back low at mid-cycle
+    for k, c in enumerate(clocks):
+        outputs = early if k % 2 == 0 else early_b
+        outputs += [c + 30e-12 + (70e-12 if k != 3 else 72e-12), c + cycle * 0.9]
+    end = clocks[-1] + cycle
+    t, v_in = square(ref_in, end)
+    _, v_ref = square(ref, end)
+    _, v_early = square(early, end)
+    _, v_early_b = square(early_b, end)
+    delays = mode_model.detector_delays(t, v_in, v_ref, v_early, v_early_b, VDD, count, cycle)
+    assert abs(delays["refrx"] - 34e-12) < 5 * FS
+    assert abs(delays["pd"] - 72e-12) < 5 * FS
+    # a decision of the wrong sign fails
+    with pytest.raises(mode_model.ModelError):
+        mode_model.detector_delays(t, v_in, v_ref, v_early_b, v_early, VDD, count, cycle)
+    with pytest.raises(mode_model.ModelError):
+        mode_model.detector_delays(t, v_in, v_ref, v_early, v_early_b, VDD, count + 1, cycle)
 
 
 def test_model_figures():
-    text = "relock_16_8_ns = 636.1\nrelock_failures = 0\nrelock_ns = 776.06\nmin_period_ps = 248.19\n"
-    assert mode_model.model_figures(text) == {"relock_ns": 776.06, "min_period_ps": 248.19, "relock_failures": 0}
+    text = (CASES / "model_relock_output.txt").read_text()
+    figures = mode_model.model_figures(text)
+    assert figures["relock_ns"] == 776.06 and figures["min_period_ps"] == 246.5
+    assert figures["relock_failures"] == 0 and figures["relock_runs"] == 1152
     with pytest.raises(mode_model.ModelError):
-        mode_model.model_figures("relock_ns = 776\n")
+        mode_model.model_figures(text.replace("relock_ns = 776.06\n", ""))
     with pytest.raises(mode_model.ModelError):
-        mode_model.model_figures("relock_failures = 0\nrelock_ns = x\nmin_period_ps = 248\n")
+        mode_model.model_figures(text.replace("min_period_ps = 246.5", "min_period_ps = x"))
+    with pytest.raises(mode_model.ModelError):
+        mode_model.model_figures(text + "relock_ns = 800\n")
+    with pytest.raises(mode_model.ModelError):
+        mode_model.model_figures(text.replace("relock_failures = 0", "relock_failures = 1.5"))

@@ -171,6 +171,53 @@ def test_decision_fails_on_ragged_input():
         mode_pd.decision(t, early[:-1], early_b, 400e-12, VDD)
 
 
+# clear
+
+def clear_waves(stale, decided_at):
+    """early and early_b of a clear run: high (stale) or low after clear falls, then the decision at
+    decided_at, with 10 ps ramps."""
+    t = np.linspace(0, 2e-9, 2001)
+    start = float(stale)
+    step = np.clip((t - decided_at) / 10e-12, 0, 1)
+    early = VDD * (start + (1 - start) * step)
+    return t, early, VDD - early
+
+
+def test_clear_decisions_late_then_early():
+    t, early, early_b = clear_waves(False, mode_pd.CLEAR_CLOCK + 60e-12)
+    assert mode_pd.clear_decisions(t, early, early_b, VDD) == (0, 1)
+
+
+def test_clear_decisions_catch_a_stale_decision():
+    t, early, early_b = clear_waves(True, mode_pd.CLEAR_CLOCK + 60e-12)
+    with pytest.raises(measure.MeasureError, match="while clear was held"):
+        mode_pd.clear_decisions(t, early, early_b, VDD)
+
+
+def test_clear_decisions_catch_a_lost_decision():
+    t, early, early_b = clear_waves(False, 1.9e-9)
+    with pytest.raises(measure.MeasureError, match="no early decision"):
+        mode_pd.clear_decisions(t, early, early_b, VDD)
+
+
+def test_clear_decisions_swapped_outputs_fail():
+    t, early, early_b = clear_waves(False, mode_pd.CLEAR_CLOCK + 60e-12)
+    with pytest.raises(measure.MeasureError):
+        mode_pd.clear_decisions(t, early_b, early, VDD)
+
+
+def test_clear_decisions_fail_on_a_short_run():
+    t, early, early_b = clear_waves(False, mode_pd.CLEAR_CLOCK + 60e-12)
+    keep = t < mode_pd.CLEAR_CLOCK
+    with pytest.raises(measure.MeasureError):
+        mode_pd.clear_decisions(t[keep], early[keep], early_b[keep], VDD)
+
+
+def test_clear_run_reads_between_clear_and_the_clock():
+    assert mode_pd.CLEAR_DATA_LEAD < mode_pd.CLEAR_EDGE < mode_pd.CLEAR_HELD_END
+    assert mode_pd.CLEAR_HELD_END < mode_pd.DIVIDER_START < mode_pd.CLEAR_CLOCK - mode_pd.CLEAR_DATA_LEAD
+
+
 # resolution time
 
 @pytest.mark.parametrize("side", [0, 1])

@@ -9,7 +9,8 @@ module loop_settle (
     output wire pd_clear_o,
     output wire locked_o,
     output wire div_rst_o,
-    output wire dco_en_o
+    output wire dco_en_o,
+    output reg  held_o
 );
     // bridge levels pass through x between thresholds, so hold the last known level
     reg ref_clk = 1'b0;
@@ -55,7 +56,7 @@ module loop_settle (
     real t31 [0:31];
     real simulated [0:1023];
     integer code_index;
-    real t_start, t_div;
+    real t_start, t_div, hold_cycles;
     integer file, status, band_index;
     reg [8*16-1:0] key;
     real value;
@@ -69,6 +70,7 @@ module loop_settle (
             simulated[code_index] = -1.0;
         t_start = -1.0;
         t_div = -1.0;
+        hold_cycles = -1.0;
         file = $fopen("loop_settle.par", "r");
         if (file == 0) begin
             $display("loop_settle: loop_settle.par is missing");
@@ -90,6 +92,7 @@ module loop_settle (
                 "t31":    t31[band_index] = value;
                 "start":  t_start = value;
                 "div":    t_div = value;
+                "hold":   hold_cycles = value;
                 default: begin
                     $display("loop_settle: unknown key in loop_settle.par");
                     $finish;
@@ -97,8 +100,8 @@ module loop_settle (
             endcase
         end
         $fclose(file);
-        if (t_start < 0 || t_div < 0) begin
-            $display("loop_settle: loop_settle.par lacks start or div");
+        if (t_start < 0 || t_div < 0 || hold_cycles < 1) begin
+            $display("loop_settle: loop_settle.par lacks start, div or hold");
             $finish;
         end
     end
@@ -161,6 +164,18 @@ module loop_settle (
         end
     end
 
+    // the lock flag up for the hold, which ends the run
+    integer flagged = 0;
+    initial held_o = 1'b0;
+    always @(posedge logic_clk) begin
+        flagged = locked ? flagged + 1 : 0;
+        // the run ends at the stop without closing the files, so they are flushed here
+        if (flagged >= hold_cycles && !held_o) begin
+            $dumpflush;
+            held_o = 1'b1;
+        end
+    end
+
     // the logic's activity for its power figure, from the hand-over to ref
     initial begin
         @(posedge u_writer.handed);
@@ -168,9 +183,11 @@ module loop_settle (
         $dumpvars(0, u_logic);
     end
 
-    // one line a reference cycle for the bench
+    // one line a decision, at the falling edge that takes it, with the code that the decision moves from
     integer log;
     initial log = $fopen("loop_settle.log", "w");
-    always @(posedge logic_clk)
+    always @(negedge logic_clk) begin
         $fwrite(log, "%0t %0d %0d %0d %0d %0d\n", $realtime, early, popcount31(coarse_t), fine, locked, dco_en);
+        $fflush(log);
+    end
 endmodule

@@ -140,8 +140,9 @@ module loop_tran (
     assign out_en_o = 1'b1;
     assign locked_o = locked;
 
+    // one line a decision, at the falling edge that takes it, with the code that the decision moves from
     integer log;
     initial log = $fopen("loop_tran.log", "w");
-    always @(posedge logic_clk)
+    always @(negedge logic_clk)
         $fwrite(log, "%0t %0d %0d %0d %0d %0d\n", $realtime, early, $countones(coarse_t), fine, locked, dco_en);
 endmodule

@@ -1,6 +1,7 @@
 `timescale 1ps/1fs
-// Reset, then N, the preset word and preset mode, one register write a cycle.
-// N and the word come from preset.par in the run folder: lines "n <N> 0" and "preset <word> 0".
+// Reset, then preset mode, N, Step, the preset word, the gains and the gear-shift length, one register write a cycle.
+// preset.par in the run folder holds lines "n <N> 0", "kp <Kp> 0", "ki <KI register> 0", "gear <length> 0" and
+// "step <Step> 0" and "preset <word> 0".
 // Reset, the writes and the walk to the preset band run on a 50 ps setup clock while the DCO is
 // stopped, to save transistor time; the logic is handed to ref, between edges of both clocks,
 // once it is ready to release the divider, so that every release and decision is on ref.
@@ -13,7 +14,7 @@ module preset_writer (
     output reg  [3:0]  reg_addr,
     output reg  [15:0] reg_wdata
 );
-    integer n_ratio, preset_word, file, status, number;
+    integer n_ratio, preset_word, kp, ki, gear, step, file, status, number;
     reg [8*16-1:0] key;
     real unused;
 
@@ -24,6 +25,10 @@ module preset_writer (
         reg_wdata = 16'd0;
         n_ratio = -1;
         preset_word = -1;
+        kp = -1;
+        ki = -1;
+        gear = -1;
+        step = -1;
         file = $fopen("preset.par", "r");
         if (file == 0) begin
             $display("preset_writer: preset.par is missing");
@@ -37,14 +42,18 @@ module preset_writer (
             end
             if (key == "n") n_ratio = number;
             else if (key == "preset") preset_word = number;
+            else if (key == "kp") kp = number;
+            else if (key == "ki") ki = number;
+            else if (key == "gear") gear = number;
+            else if (key == "step") step = number;
             else begin
                 $display("preset_writer: unknown key in preset.par");
                 $finish;
             end
         end
         $fclose(file);
-        if (n_ratio < 8 || n_ratio > 16 || preset_word < 0) begin
-            $display("preset_writer: preset.par lacks n or preset");
+        if (n_ratio < 8 || n_ratio > 16 || preset_word < 0 || kp < 0 || kp > 15 || ki < 0 || ki > 7 || gear < 0 || gear > 63 || step < 1 || step > 31) begin
+            $display("preset_writer: preset.par lacks n, kp, ki, gear, step or preset");
             $finish;
         end
     end
@@ -59,7 +68,7 @@ module preset_writer (
         while (!frozen) begin
             #25 setup_clk = 1'b1;
             #25 setup_clk = 1'b0;
-            if (cycle > 8 && ready) frozen = 1'b1;
+            if (cycle > 12 && ready) frozen = 1'b1;
         end
     always @(negedge ref_clk)
         if (frozen) handed = 1'b1;
@@ -70,9 +79,16 @@ module preset_writer (
         reg_we <= 1'b0;
         case (cycle)
             2: rst_n <= 1'b1;
-            4: begin reg_we <= 1'b1; reg_addr <= 4'h0; reg_wdata <= n_ratio[15:0]; end
-            5: begin reg_we <= 1'b1; reg_addr <= 4'h5; reg_wdata <= preset_word[15:0]; end
-            6: begin reg_we <= 1'b1; reg_addr <= 4'h6; reg_wdata <= 16'h0002; end
+            // preset mode first, before the calibration that follows reset starts a trial; Step before the code,
+            // whose write restarts preset mode and latches Step, and both before the restart that N's write
+            // began can release the oscillator; the gains and the gear length are read only once tracking starts
+            4: begin reg_we <= 1'b1; reg_addr <= 4'h6; reg_wdata <= 16'h0002; end
+            5: begin reg_we <= 1'b1; reg_addr <= 4'h0; reg_wdata <= n_ratio[15:0]; end
+            6: begin reg_we <= 1'b1; reg_addr <= 4'h4; reg_wdata <= step[15:0]; end
+            7: begin reg_we <= 1'b1; reg_addr <= 4'h5; reg_wdata <= preset_word[15:0]; end
+            8: begin reg_we <= 1'b1; reg_addr <= 4'h1; reg_wdata <= kp[15:0]; end
+            9: begin reg_we <= 1'b1; reg_addr <= 4'h2; reg_wdata <= ki[15:0]; end
+            10: begin reg_we <= 1'b1; reg_addr <= 4'he; reg_wdata <= gear[15:0]; end
             default: ;
         endcase
     end

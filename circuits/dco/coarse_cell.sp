@@ -16,7 +16,11 @@ Nn_self r_out u_self vss vss nmos_lvt nfin=2 l=24n $ holds r_out low in a cell t
 Nn_turn r_out a_in turn_mid vss nmos_lvt nfin=10 l=24n $ turn-around pull-down, sized as the return path
 Nn_turn_next turn_mid u_next vss vss nmos_lvt nfin=10 l=24n $ as nn_turn
 
-* wire loads; stack nodes are shared diffusion and carry none
+* wire loads
 Ca_out a_out vss {0.15f*cscale*wscale}
 Cr_out r_out vss {0.15f*cscale*wscale}
+Cfwd_mid fwd_mid vss {0.15f*cscale*wscale}
+Cret_top ret_top vss {0.15f*cscale*wscale}
+Cret_mid ret_mid vss {0.15f*cscale*wscale}
+Cturn_mid turn_mid vss {0.15f*cscale*wscale}
 .ends dco_coarse_cell

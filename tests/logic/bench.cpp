@@ -1,8 +1,12 @@
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
+#include <cstdlib>
 #include <exception>
 #include <functional>
+#include <stdexcept>
 #include <string>
+#include <utility>
 #include <vector>
 
 #include "analysis.h"
@@ -52,6 +56,48 @@ template <typename... Values> std::string format(const char *pattern, Values... 
     return text;
 }
 
+// logic registers and status bits beyond those the model names
+constexpr int kRegGear = 14;
+constexpr int kRegFineStep = 15;
+constexpr int kStatusTrack = 3 << 4;
+constexpr int kStatusAtLimit = 1 << 6;
+constexpr int kStatusLossRun = 1 << 7;
+constexpr int kStatusLossLimit = 1 << 8;
+constexpr int kStatusLossCount = 1 << 9;
+
+// loss-of-lock run rule of the logic, phase in 1/64 ps
+constexpr int kLossRunMin = 16;
+constexpr int kLossRunPhase = 150 * 64;
+
+int loss_run(int ratio, int kp, int fine_step) {
+    if (kp <= 0 || fine_step <= 0)
+        throw std::runtime_error("the run rule needs Kp and Tf above zero");
+    int run = kLossRunMin + 1;
+    while (run * ratio * kp * fine_step <= kLossRunPhase)
+        ++run;
+    return run;
+}
+
+std::string loss_causes(int status) {
+    std::string text;
+    for (auto [bit, name] : {std::pair{kStatusLossRun, "run"}, {kStatusLossLimit, "limit"}, {kStatusLossCount, "count"}})
+        if (status & bit)
+            text += text.empty() ? name : std::string("+") + name;
+    return text.empty() ? "none" : text;
+}
+
+int longest_run(const std::vector<Change> &decisions, double from_ps) {
+    int longest = 0, run = 0, last = -1;
+    for (const Change &decision : decisions) {
+        if (decision.time_ps < from_ps)
+            continue;
+        run = decision.value == last ? run + 1 : 1;
+        last = decision.value;
+        longest = std::max(longest, run);
+    }
+    return longest;
+}
+
 // the detector's decision on the first compared edges of one calibration trial
 bool replica_leads(const LoopConfig &config, double main_period, double replica_period) {
     double fb = config.dco_start_ps + (15 + config.mmd.start_extra) * main_period + config.mmd.delay_ps;
@@ -86,6 +132,13 @@ Expected expected_calibration(const LoopConfig &config) {
         }
     result.ok = result.y >= 0;
     return result;
+}
+
+// the calibration decision after the reference edge that releases the trial
+double compared_arrival(const LoopConfig &config) {
+    double main_period = config.period(config.replica_band, kFineMax);
+    return config.logic_delay_ps + config.dco_start_ps + (15 + config.mmd.start_extra) * main_period +
+           config.mmd.delay_ps + config.pd_delay_ps;
 }
 
 LoopConfig quiet(LoopConfig config) {
@@ -183,11 +236,9 @@ void failed_calibration_case(Bench &bench, const std::string &name, const LoopCo
 
 void slow_trial_case(Bench &bench, const std::string &name, const LoopConfig &config) {
     Expected expected = expected_calibration(config);
-    double main_period = config.period(config.replica_band, kFineMax);
-    double arrival = config.dco_start_ps + (15 + config.mmd.start_extra) * main_period + config.mmd.delay_ps +
-                     config.logic_delay_ps;
-    bench.check(name + " setup", expected.ok && arrival > 4000,
-                format("compared edge %.0f ps after the reference edge that releases the trial", arrival));
+    double arrival = compared_arrival(config);
+    bench.check(name + " setup", expected.ok && arrival > config.ref_period_ps,
+                format("decision %.0f ps after the reference edge that releases the trial", arrival));
     Loop loop(config);
     loop.start();
     bool locked = loop.run_until_locked(5e6);
@@ -338,6 +389,227 @@ void frequency_jump_case(Bench &bench, const LoopConfig &base) {
         check_locked(bench, name, loop, 16);
 }
 
+// lock at N from a cold start
+bool lock_at(Loop &loop, int ratio) {
+    loop.start();
+    loop.run_cycles(4);
+    if (ratio != 16)
+        loop.write_register(reg::n_ratio, ratio);
+    return loop.run_until_locked(5e6);
+}
+
+// reference phase steps at 32 points of the locked limit cycle, with the detector's noise on
+void phase_step_case(Bench &bench, const LoopConfig &base, int ratio, double step_ps) {
+    std::string name = format("step_n%d_%s%.0f", ratio, step_ps < 0 ? "minus" : "plus", std::fabs(step_ps));
+    int held = 0, longest = 0, phases = 32, kp = 0, fine_step = 0;
+    double worst = 0;
+    std::string lost;
+    for (int phase = 0; phase < phases; ++phase) {
+        LoopConfig config = base;
+        config.seed = base.seed + 1000 * ratio + 100 * (step_ps < 0) + phase;
+        Loop loop(config);
+        if (!lock_at(loop, ratio)) {
+            lost += format(" %d (no first lock)", phase);
+            continue;
+        }
+        kp = loop.read_register(reg::kp);
+        fine_step = loop.read_register(kRegFineStep);
+        loop.run_cycles(32 + phase);
+        loop.run_until(loop.next_ref_edge() + config.ref_period_ps / 2);
+        double from = loop.next_ref_edge();
+        size_t changes = loop.locked_changes().size();
+        loop.ref_phase_step(step_ps);
+        std::vector<double> errors = locked_errors(loop, 192);
+        int status = loop.read_register(reg::status);
+        bool kept = loop.locked_changes().size() == changes && !(status & reg::status_loss_seen);
+        longest = std::max(longest, longest_run(loop.decisions(), from));
+        for (double error : errors)
+            worst = std::isnan(error) ? INFINITY : std::max(worst, std::fabs(error));
+        if (kept)
+            ++held;
+        else
+            lost += format(" %d (%s)", phase, loss_causes(status).c_str());
+    }
+    int threshold = loss_run(ratio, kp, fine_step);
+    bench.check(name + " no loss", held == phases,
+                format("%d of %d phases held lock, longest run after the step %d against %d, largest error %.1f ps%s%s",
+                       held, phases, longest, threshold, worst, lost.empty() ? "" : ", lost at", lost.c_str()));
+}
+
+// a change the loop cannot follow, made after lock by scaling every DCO period
+void sudden_loss_case(Bench &bench, const std::string &name, const LoopConfig &base, int ratio, double scale,
+                      int cause) {
+    LoopConfig config = quiet(base);
+    Loop loop(config);
+    if (!lock_at(loop, ratio)) {
+        bench.check(name + " first lock", false, "no lock before the change");
+        return;
+    }
+    loop.run_cycles(32);
+    double change = loop.now();
+    loop.set_period_scale(scale);
+    bool lost = loop.run_until_unlocked(64 * config.ref_period_ps);
+    double cycles = (loop.now() - change) / config.ref_period_ps;
+    bench.check(name + " detected", lost, format("N %d, periods scaled by %.4f, loss of lock %.1f cycles later", ratio, scale, cycles));
+    if (!lost)
+        return;
+    int status = loop.read_register(reg::status);
+    bench.check(name + " status", (status & reg::status_loss_seen) && (cause == 0 || (status & cause)),
+                format("status 0x%03x, loss by %s", status, loss_causes(status).c_str()));
+}
+
+// a DCO that drifts slowly until the word sits at one end, locked three LSB inside it
+void limit_case(Bench &bench, const LoopConfig &base, int ratio, bool top) {
+    std::string name = top ? "limit_top" : "limit_bottom";
+    LoopConfig config = quiet(base);
+    int band = top ? kBands - 1 : 0;
+    double target = config.ref_period_ps / ratio;
+    config = scaled(config, target / config.period(band, top ? kFineMax - 3 : 3));
+    config.mmd.fmax_ghz = config.div16.fmax_ghz = 1000;
+    Loop loop(config);
+    if (!lock_at(loop, ratio)) {
+        bench.check(name + " first lock", false, "no lock near the end of the word");
+        return;
+    }
+    loop.run_cycles(32);
+
+    // a 64th of a fine step a cycle, slower than the integral path follows
+    double rate = config.fine_step(band) / target / 64 * (top ? 1 : -1);
+    int cycles = 0;
+    while (loop.applied().locked && cycles < 4096) {
+        loop.set_period_scale(1 + rate * ++cycles);
+        loop.run_cycles(1);
+    }
+    bool lost = !loop.applied().locked;
+    bench.check(name + " detected", lost, format("N %d, loss of lock after %d cycles of drift", ratio, cycles));
+    if (!lost)
+        return;
+    int status = loop.read_register(reg::status);
+    bench.check(name + " loss", (status & reg::status_loss_seen) && (status & kStatusLossLimit),
+                format("status 0x%03x, loss by %s", status, loss_causes(status).c_str()));
+
+    // two LSB further out, the next acquisition ends at the same end and stays there
+    loop.set_period_scale(1 + rate * (cycles + 128));
+    int waited = 0;
+    status = 0;
+    while (!(status & kStatusAtLimit) && waited < 512) {
+        status = loop.read_register(reg::status);
+        ++waited;
+    }
+    bench.check(name + " status", (status & kStatusAtLimit) && (status & kStatusTrack) == kStatusTrack &&
+                                      !(status & reg::status_locked),
+                format("status 0x%03x after %d reads, word %d", status, waited, loop.read_register(reg::code)));
+}
+
+struct Pins {
+    bool div_rst;
+    bool dco_en;
+    bool cal_mode;
+};
+
+// releases whose divider left reset on the same reference edge as the DCO or later; one sample a cycle
+int early_releases(const std::vector<Pins> &samples, int &releases) {
+    int early = 0;
+    releases = 0;
+    for (size_t index = 0; index < samples.size(); ++index) {
+        if (!samples[index].dco_en || (index > 0 && samples[index - 1].dco_en))
+            continue;
+        ++releases;
+        if (index == 0 || samples[index - 1].div_rst || samples[index].div_rst)
+            ++early;
+    }
+    return early;
+}
+
+// the pins between reference edges, until locked
+bool sample_pins(Loop &loop, std::vector<Pins> &samples, int cycles) {
+    for (int cycle = 0; cycle < cycles; ++cycle) {
+        loop.run_until(loop.next_ref_edge() + loop.config().ref_period_ps / 2);
+        const LogicOutputs &pins = loop.applied();
+        samples.push_back(Pins{pins.div_rst, pins.dco_en, pins.cal_mode});
+        if (pins.locked)
+            return true;
+    }
+    return false;
+}
+
+void release_check_case(Bench &bench) {
+    int releases = 0;
+    std::vector<Pins> good = {{true, false, false}, {false, false, false}, {false, true, false}, {true, false, false},
+                              {false, false, false}, {false, true, false}};
+    std::vector<Pins> same_edge = {{true, false, false}, {false, true, false}};
+    std::vector<Pins> swapped = {{true, false, false}, {true, true, false}, {false, true, false}};
+    bool ok = early_releases(good, releases) == 0 && releases == 2 && early_releases(same_edge, releases) == 1 &&
+              early_releases(swapped, releases) == 1 && early_releases({{false, true, false}}, releases) == 1;
+    bench.check("release check", ok, "known sequences: two good releases, one on the same edge, one before the divider");
+}
+
+void release_case(Bench &bench, const LoopConfig &base) {
+    std::string name = "release";
+    Loop loop(quiet(base));
+    loop.start();
+    std::vector<Pins> start, relock, preset;
+    bool locked = sample_pins(loop, start, 2000);
+    loop.write_register(reg::n_ratio, 12);
+    locked = locked && sample_pins(loop, relock, 2000);
+    int word = loop.read_register(reg::code);
+    loop.write_register(reg::preset_code, word);
+    loop.write_register(reg::control, reg::control_preset);
+    locked = locked && sample_pins(loop, preset, 2000);
+    bench.check(name + " lock", locked, "cold start, a write of N and a preset start each lock");
+
+    int calibration = 0;
+    for (size_t index = 1; index < start.size(); ++index)
+        calibration += start[index].dco_en && !start[index - 1].dco_en && start[index].cal_mode;
+    int start_releases = 0, relock_releases = 0, preset_releases = 0;
+    int early = early_releases(start, start_releases) + early_releases(relock, relock_releases) +
+                early_releases(preset, preset_releases);
+    bench.check(name + " divider first", early == 0 && calibration >= 2 && start_releases - calibration == 10 &&
+                                             relock_releases == 10 && preset_releases == 1,
+                format("%d releases with the divider not out of reset a cycle before; %d calibration, %d + %d "
+                       "acquisition and %d preset trials",
+                       early, calibration, start_releases - calibration, relock_releases, preset_releases));
+}
+
+// the preset start runs the gear shift for the length in its register
+void gear_case(Bench &bench, const LoopConfig &base, int gear) {
+    std::string name = "gear" + std::to_string(gear);
+    LoopConfig config = quiet(base);
+    Loop loop(config);
+    if (!lock_at(loop, 16)) {
+        bench.check(name + " first lock", false, "no lock before the preset start");
+        return;
+    }
+    loop.run_cycles(32);
+    int word = loop.read_register(reg::code);
+    int step = loop.read_register(reg::default_step);
+    if (gear != 16)
+        loop.write_register(kRegGear, gear);
+    int length = loop.read_register(kRegGear);
+    loop.write_register(reg::preset_code, word - 4);
+    loop.write_register(reg::control, reg::control_preset);
+    bool locked = loop.run_until_locked(5e6);
+    bench.check(name + " lock", locked && length == gear, format("gear length %d, preset four LSB below lock", length));
+    if (!locked)
+        return;
+
+    // the largest word change in the first 16 updates and after them
+    double release = loop.dco_en_changes().back().time_ps;
+    double gear_end = release + 16.75 * config.ref_period_ps;
+    int first = 0, later = 0, last = -1;
+    for (const Change &change : loop.code_changes()) {
+        if (change.time_ps < release)
+            continue;
+        int now = change.value / 32 * (32 - step) + change.value % 32;
+        int &largest = change.time_ps < gear_end ? first : later;
+        if (last >= 0)
+            largest = std::max(largest, std::abs(now - last));
+        last = now;
+    }
+    bool ok = gear ? first >= 4 && later <= 3 : first <= 3 && later <= 3;
+    bench.check(name + " gains", ok, format("largest word change %d in the first 16 updates, %d after", first, later));
+}
+
 } // namespace
 
 int main(int argc, char **argv) {
@@ -387,8 +659,8 @@ int main(int argc, char **argv) {
     bench.run("slow_trial_4ns", [&] {
         LoopConfig config = quiet(base);
         double main = config.period(config.replica_band, kFineMax);
-        double fixed = config.dco_start_ps + config.mmd.delay_ps + config.logic_delay_ps;
-        double scale = (4100 - fixed) / (15 * main);
+        double transits = (15 + config.mmd.start_extra) * main;
+        double scale = (4100 - (compared_arrival(config) - transits)) / transits;
         slow_trial_case(bench, "slow_trial_4ns", scaled(config, scale));
     });
     bench.run("slow_trial_ss", [&] { slow_trial_case(bench, "slow_trial_ss", scaled(quiet(base), 6.9 / 5.0)); });
@@ -400,6 +672,28 @@ int main(int argc, char **argv) {
     bench.run("dither", [&] { band_edge_dither_case(bench, base); });
     bench.run("edge", [&] { band_edge_acquisition_case(bench, base); });
     bench.run("jump", [&] { frequency_jump_case(bench, base); });
+
+    for (int ratio : {8, 12, 16})
+        for (double step : {30.0, 60.0, -30.0, -60.0})
+            bench.run(format("step_n%d", ratio), [&] { phase_step_case(bench, base, ratio, step); });
+
+    // the ratio that the DCO must hold moves by one step of N
+    for (int ratio : {8, 12, 16}) {
+        int other = ratio == 16 ? 15 : ratio + 1;
+        std::string name = "ratio_n" + std::to_string(ratio);
+        bench.run(name, [&] { sudden_loss_case(bench, name, base, ratio, double(ratio) / other, 0); });
+    }
+    // 5% at N = 8 beats the decisions in runs shorter than the run rule
+    bench.run("jump_n8", [&] { sudden_loss_case(bench, "jump_n8", base, 8, 1.05, kStatusLossCount); });
+
+    bench.run("limit_bottom", [&] { limit_case(bench, base, 8, false); });
+    bench.run("limit_top", [&] { limit_case(bench, base, 16, true); });
+
+    bench.run("release check", [&] { release_check_case(bench); });
+    bench.run("release", [&] { release_case(bench, base); });
+
+    for (int gear : {16, 0})
+        bench.run("gear" + std::to_string(gear), [&] { gear_case(bench, base, gear); });
 
     return bench.finish();
 }
