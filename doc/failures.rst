@@ -157,6 +157,13 @@ The detector's replica input was tied to ground in the loop decks
    ground. It now comes through the bit driver held low, as the output stage of the replica's
    divider holds it while that divider is in reset.
 
+The Step write released the oscillator at band 0
+   With the Step's register write added before the preset word, the preset start that the write of
+   N had begun, still at the reset word 0, released the oscillator at band 0 before the preset word
+   arrived, and the settling run stopped on an unfitted band (hand rerun of the settling probe at
+   tt). The writer now sends Step and the preset word right after N, and the gains and gear length
+   after them, because the logic reads those only once tracking starts.
+
 Oscillator
 ----------
 
@@ -247,6 +254,19 @@ A short period after a fine-code change (open)
    In the stepped band-31 run at tt, the first period after the fine code changed from 6 to 8 was
    174.1 ps between periods of 180.1 and 177.4 ps. The switching sweep is not built yet, and it is
    the bench that must show whether a one-LSB step in lock gives such a period.
+
+The code capture register (open)
+   A register that captures the whole code at one ring instant stands on a branch and is not yet
+   run by the ``dco`` and ``loop`` benches. Its sweep at 16 ring phases met ``switch_period`` and
+   ``switch_step`` at tt, ss and ff, but at ss the 15 to 16 step inside band 30 gave one mixed round
+   4.5 ps short, because bit 3's loads took effect late through the latch and the bank's one-fin
+   bit inverter. Sizing the bank's inverters alone brought it to 4.1 ps. With the output tapped at
+   the line's input, every half period of ``dco_clk`` mixed old coarse with new fine code, which
+   gave +10 and -5 ps at ff across band 30 to 31, so the branch taps ``ret``. The register doubles
+   the ring's transistor count (556 to 1043), about 11 CPU-s a simulated nanosecond at a 2 ps
+   ceiling, and a cell that re-enters the line still meets one stale node, which leaves the first
+   new round at ss about 1 ps slow. Two wiring slips (swapped gate and source in the latch pass
+   devices, and in one synchroniser flop) were found in the first ff runs of the branch.
 
 Several edges in the ring after a large band jump
    A stepped run that went from band 31 straight to band 4 while the ring ran gave periods of 94 to
