@@ -20,8 +20,8 @@ TRIAL_LIMIT = 8
 
 # a trial starts from the state that 1 ns of transient reaches from every node at zero, with each source held at
 # its first value, because no operating-point method converges on this deck at ff, even from nodesets of each
-# block's own solution
-REST_START = "optran 0 0 0 2p 1n 0"
+# block's own solution; the rest state's own step is 1 ps, because at 2 ps its first trial at ff failed
+REST_START = "optran 0 0 0 1p 1n 0"
 
 # trials run at the 2 ps step of the period tables, so that a decision and the periods it is read against
 # carry the same step error

@@ -133,10 +133,13 @@ Performance
 Block figures
 ~~~~~~~~~~~~~
 
-All figures below come from the sign-off run of 2026-12-21 (``signoff run signoff/adpll.toml`` on a
-clean clone of commit ed1228b). They are schematic figures unless marked. Every transistor period
-that the loop bench compares runs at a 2 ps step ceiling, at which a 250 ps period comes out about
-0.75% long, so the DCO frequencies here are those of the table runs and not of the loop decks.
+The figures below are schematic figures unless marked. The loop, model, detector, spine, logic and
+flow figures come from the sign-off run of 2026-12-21 (``signoff run signoff/adpll.toml`` on a clean
+clone of commit 0d46fb0). In that run the ``dco`` bench stopped at ff, where the first calibration
+trial found no transient operating point with its rest state at a 2 ps step. The rest state went
+back to 1 ps, and the DCO figures come from the ``dco`` bench rerun at tt, ss and ff after that fix
+(``signoff sim signoff/adpll.toml dco --corner C``, the same day). Every transistor period that a
+bench compares with another runs at one 2 ps step ceiling.
 
 .. list-table::
    :header-rows: 1
@@ -147,70 +150,83 @@ that the loop bench compares runs at a 2 ps step ceiling, at which a 250 ps peri
      - ff
      - Bench
    * - DCO frequency, (0, 0) and (31, 31) (GHz)
-     - 1.299, 6.229
-     - 0.964, 4.495
-     - 1.655, 8.215
+     - 1.297, 6.524
+     - 0.965, 4.783
+     - 1.646, 8.479
      - ``dco``
    * - DCO coarse step, mean and spread over bands (ps)
-     - 18.86, 0.89
-     - 25.25, 0.80
-     - 14.92, 0.93
+     - 19.01, 0.72
+     - 25.54, 0.86
+     - 15.00, 1.29
      - ``dco``
    * - DCO fine step (ps) and fine range over coarse step (worst band)
-     - 0.800, 1.274
-     - 1.027, 1.252
-     - 0.654, 1.318
+     - 0.920, 1.481
+     - 1.145, 1.384
+     - 0.780, 1.543
+     - ``dco``
+   * - Fine-bit weights at band 31 (LSB), and the largest step back of the fine code (ps, negative
+       where every carry shortens the period)
+     - 0.94, 2.27, 4.21, 8.39, 16.68; -0.44
+     - 1.11, 2.41, 4.29, 8.46, 16.58; -0.70
+     - 0.85, 2.19, 4.30, 8.53, 16.45; -0.46
      - ``dco``
    * - Replica minus main period at band 31, f = 0, 15, 31 (ps)
-     - -0.92, -0.81, -0.58
-     - -0.78, -0.75, -0.75
-     - -0.33, -0.51, -0.57
+     - -0.56, -0.57, -0.75
+     - -0.81, -0.82, -0.84
+     - -0.39, -0.57, -0.71
      - ``dco``
    * - Calibration on transistors: x, y, Step
-     - 7, 8, 9
-     - 7, 8, 9
+     - 10, 11, 12
      - 8, 9, 10
+     - 11, 12, 13
      - ``dco``
    * - Crossing after calibration, smallest and largest (ps)
-     - 2.26, 3.06
-     - 3.98, 4.74
-     - 1.86, 2.72
+     - 1.28, 2.28
+     - 1.67, 2.50
+     - 0.69, 1.98
      - ``dco``
-   * - Preset code and its simulated period error (ps)
-     - (27, 12), -0.23
-     - (30, 29), -0.30
-     - (23, 18), +0.26
+   * - Step from the simulated bands near lock, preset code and its simulated period error (ps)
+     - 12, (26, 29), +0.11
+     - 10, (30, 17), -0.28
+     - 14, (23, 15), -0.16
      - ``loop``
    * - Settling run: lock from a 60 ps error at N = 16 (ns)
      - 128.0
      - 128.0
-     - 168.0
+     - 128.0
      - ``loop``, settling run (behavioural DCO and dividers, transistor ``refrx`` and ``bbpd``)
-   * - Ten cycles on transistors: count errors, correction (ps), peak-to-peak period (ps)
-     - 0, 36.7, 2.18
-     - 0, 46.4, 2.37
-     - no operating point
+   * - Ten cycles on transistors at Kp = 1, Ki = 2^-4: count errors, wrong moves, correction
+       against the start code's drift (ps), peak-to-peak period (ps)
+     - 0, 0, 146.9, 2.13
+     - 0, 0, 53.8, 2.79
+     - 0, 0, 53.5, 4.91
      - ``loop``, transistor run
+   * - The model on the same step: largest difference from the transistor run, share of the step
+     - 4.84% over 10 cycles
+     - 2.22% over 3 cycles
+     - 6.94% over 5 cycles
+     - ``loop``, model against the transistor run
    * - Power at 4 GHz: DCO, divider, receiver and detector, logic (mW)
-     - 0.093, 0.005, 0.002, 0.097
-     - 0.052, 0.005, 0.002, 0.118
-     - 0.162 (logic)
+     - 0.103, 0.005, 0.002, 0.152
+     - 0.068, 0.005, 0.002, 0.160
+     - 0.179, 0.006, 0.003, 0.203
      - ``loop``, transistor run; logic synthesised at the corner's library with the settling run's
        activity
    * - Loop power, replica off, spine excluded, and spine power (mW)
-     - 0.196, 0.171
-     - 0.176, 0.175
-     - not measured
+     - 0.262, 0.171
+     - 0.235, 0.175
+     - 0.391, 0.167
      - ``loop``
-   * - Relock over every change of N, and the shortest ungated period (model)
-     - 1008 ns, 249.14 ps
-     - 796 ns, 248.83 ps
-     - 896 ns, 249.48 ps
+   * - Relock over every change of N with seeded noise and start states, and the shortest period
+       including a whole-code update split across one ring traversal (model)
+     - 752.5 ns, 237.39 ps
+     - 744.5 ns, 245.15 ps
+     - 752.5 ns, 244.44 ps
      - ``model``
    * - Detector offset, worse mode, 20 seeds, abs(mean) + 3 sigma (ps)
-     - 2.19
-     - 3.51
-     - 1.51
+     - 1.53
+     - 2.25
+     - 1.54
      - ``pd``
    * - Leaf duty cycle and skew, 10 seeds
      -
@@ -218,31 +234,38 @@ that the loop bench compares runs at a 2 ps step ceiling, at which a 250 ps peri
      -
      - ``spine``
    * - Logic bench failures, and unknown output bits after reset
-     - 0 (one listed miss), 0
+     - 0 (no listed miss), 0
      -
      -
      - ``logic``
    * - Routed logic: setup and hold slack with a 5% derate, route violations, cells
-     - 0.203 ns, 0.022 ns, 0, 2648
+     - 0.173 ns, 0.021 ns, 0, 3382
      -
      -
      - ``flow``, slow and fast libraries
 
 Power is far below the plan's budget because the kit's devices carry no junction capacitance and
-the nets carry only their estimated wire loads.
+the nets carry only their estimated wire loads. The model's relock runs take the logic's output
+delays from the flow's constraints (500 ps after the launching edge), the DCO's jitter from a thermal
+estimate on the ring's measured power, and the detector's noise from kT/C on the ``fb`` wire over
+its measured slope, each with a fixed seed. The shortest period at tt misses its row only in the
+worst case of a code update that lands mid-traversal, which the code capture inside ``dco`` is to
+remove.
 
 .. figure:: tuning.png
 
-   DCO tuning from the ``dco`` bench's tables (schematic), sign-off run of 2026-12-21. The shaded
-   band is the 2.0 to 4.0 GHz output range.
+   DCO tuning from the ``dco`` bench's tables (schematic), rerun at each corner after the
+   rest-state fix on 2026-12-21. The shaded band is the 2.0 to 4.0 GHz output range.
 
 .. figure:: lock.png
 
-   Phase error at the detector at tt, sign-off run of 2026-12-21: the settling run (behavioural DCO
-   and dividers fitted at tt, transistor ``refrx`` and ``bbpd``, logic in ``d_cosim``) and the ten
-   cycles with every block on transistors, which start from the code word that the settling run
-   held (632, one LSB below the preset) with the same 60 ps error. The settling run's limit cycle is
-   about 25 ps peak.
+   Phase error at the detector at tt, sign-off run of 2026-12-21 on commit 0d46fb0: the settling
+   run (behavioural DCO and dividers fitted at tt, transistor ``refrx`` and ``bbpd``, logic in
+   ``d_cosim``, gear shift from the preset start) and the ten cycles with every block on
+   transistors at Kp = 1 and Ki = 2^-4. The transistor run starts from the word that the settling
+   run held (548, one LSB below the preset), whose period is 0.88 ps long at N = 16, so the error
+   first grows by about 14 ps a cycle less the proportional step, and turns once the integral has
+   moved the code.
 
 Random jitter and phase noise are not estimated yet. The noise bench is an open item.
 
@@ -251,7 +274,9 @@ Verification
 
 All figures come from ``signoff run signoff/adpll.toml``, which runs each bench at the corners that
 its rows name. The CPU minutes below are each bench's own ``cpu_minutes`` from the sign-off run of
-2026-12-21 on a machine of 8 cores, where the whole run took 57.5 minutes and 395 CPU-minutes.
+2026-12-21 on commit 0d46fb0, on a machine of 8 cores, where the whole run took 42 minutes. The
+``dco`` bench at ff stopped there after its table and first trial, so its figure is from the rerun
+after the fix, made on a loaded machine.
 
 .. list-table::
    :header-rows: 1
@@ -260,31 +285,35 @@ its rows name. The CPU minutes below are each bench's own ``cpu_minutes`` from t
      - What it runs
      - CPU minutes a corner
    * - ``dco``
-     - DCO table at f = 0 and 31 for every band, a start from enable, the replica and band-31 tables,
-       both calibration passes as transistor trials, T(c+1, Step) at every crossing
-     - 57.5 (tt), 76.0 (ss), 49.9 (ff); the plan's budget is 35
+     - DCO table at f = 0 and 31 for every band with the next stage as load, a start from enable,
+       the replica and band-31 tables, both calibration passes as transistor trials, T(c+1, Step)
+       at every crossing
+     - 30.8 (tt), 40.3 (ss), 38.7 (ff, rerun); the plan's budget is 35
    * - ``loop``
      - codes near lock and the preset search, the latency run, the settling probe and run, the
-       logic's power, the transistor probe and ten reference cycles on transistors
-     - 44.0 (tt), 41.2 (ss), not printed at ff, where the bench stopped; the plan's budget is 20
+       logic's power, the transistor probe and ten reference cycles on transistors, the model on
+       the same step
+     - 28.0 (tt), 27.1 (ss), 28.5 (ff); the plan's budget is 20
    * - ``model``
-     - DCO, replica, divider and detector figures, then every change of N in the model
-     - 16.2 (tt), 20.2 (ss), 13.6 (ff); the plan's budget is 4
+     - the bands the model visits, divider, replica and detector figures at the corner, then every
+       change of N with seeded noise, and the preset step
+     - 2.6 (tt), 2.6 (ss), 2.4 (ff); the plan's budget is 4
    * - ``pd``
-     - offsets at nominal devices and over 20 seeds in both modes, delays, power
-     - 8.2 (tt), 10.3 (ss), 9.4 (ff)
+     - offsets at nominal devices and over 20 seeds in both modes, the clear check, delays, power
+     - 9.3 (tt), 9.6 (ss), 9.2 (ff)
    * - ``spine``
      - duty, skew, power and gate pulses at nominal devices, then 10 seeds
-     - 2.0 (ss)
+     - 1.7 (ss)
    * - ``logic``
      - the logic bench around the model and the Icarus reset test
      - under 0.1, once
    * - ``flow``
      - the kit's stock OpenROAD flow on the logic
-     - 23.1, once
+     - 22.6, once
 
-The whole run is over the plan's CPU table, mostly in the ``dco`` and ``loop`` benches, which
-simulate more transistor time than the plan assumed.
+With the rerun's figure for the ``dco`` bench at ff the whole run comes to about 255 CPU-minutes,
+inside the plan's 300 and above its aim of 240. The ``dco`` bench at ss and the ``loop`` bench at
+every corner are still over their own budgets.
 
 Open items
 ----------

@@ -185,6 +185,13 @@ No operating point for the calibration trial at ff
    it moved the compared edges of one trial by 0.14 and 0.17 ps and their difference by 0.03 ps, and
    left every decision unchanged.
 
+The rest state at 2 ps failed at ff
+   With the rest state's own step raised from 1 to 2 ps together with the trials' step, the first
+   trial of pass 1 at ff (x = 9) failed its transient operating point on a time step too small at
+   ``coarse_t23`` in the sign-off run of 0d46fb0, once the detector's larger devices were in. The
+   same deck ran at a 1 ps rest step, with 1 ns and with 2 ns of rest. The rest state runs at 1 ps
+   again, and the trials at 2 ps.
+
 The bench ran three simulations on two workers
    The band-31 table of the main DCO was split over both workers while the replica's table ran
    beside it, so three ngspice processes ran at once on a budget of two. The main table now takes
