@@ -318,7 +318,7 @@ architectural. No requirement was eased.
        both runs.
      - moderate
      - The register map's replica band now reads 30. Results, README and datasheet are generated from
-       one sign-off run, and each loop row names its run.
+       one sign-off run, a bench rerun after it is named as such, and each loop row names its run.
      - Datasheet and README.
    * - L20
      - The replica's dummy load left out the spine's 1+1-fin input inverter.
