@@ -311,7 +311,7 @@ after the fix, made on a loaded machine.
      - the kit's stock OpenROAD flow on the logic
      - 22.6, once
 
-With the rerun's figure for the ``dco`` bench at ff the whole run comes to about 255 CPU-minutes,
+With the rerun's figure for the ``dco`` bench at ff the whole run comes to about 255 CPU-minutes (nearer 270 with the 1 ps rest state, whose ``dco`` run at tt took 38.6),
 inside the plan's 300 and above its aim of 240. The ``dco`` bench at ss and the ``loop`` bench at
 every corner are still over their own budgets.
 
