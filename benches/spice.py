@@ -3,6 +3,7 @@ import dataclasses
 import os
 import re
 import subprocess
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -62,14 +63,24 @@ def run(ctx, name, body, minutes=30):
     folder = ctx.dir / name
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.sp").write_text(deck(ctx, name, body))
-    try:
-        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                              timeout=minutes * 60)
-    except subprocess.TimeoutExpired:
-        raise SimError(f"{name}: ngspice ran past {minutes} minutes") from None
-    log = done.stdout + done.stderr
-    (folder / "run.log").write_text(log)
-    check(log, name, done.returncode)
+    with open(folder / "run.log", "w+") as output:
+        process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=output, stderr=subprocess.STDOUT,
+                                   text=True)
+        # waited for with wait4, so that each deck's own CPU time is kept beside its log
+        expired = threading.Event()
+        timer = threading.Timer(minutes * 60, lambda: (expired.set(), process.kill()))
+        timer.start()
+        try:
+            _, status, usage = os.wait4(process.pid, 0)
+        finally:
+            timer.cancel()
+        process.returncode = os.waitstatus_to_exitcode(status)
+        (folder / "cpu_s.txt").write_text(f"{usage.ru_utime + usage.ru_stime:.2f}\n")
+        if expired.is_set():
+            raise SimError(f"{name}: ngspice ran past {minutes} minutes")
+        output.seek(0)
+        log = output.read()
+    check(log, name, process.returncode)
     return log
 
 

@@ -1,0 +1,36 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import spice  # noqa: E402
+
+
+def context(tmp_path):
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text("* header\n")
+    netlist.write_text("* cells\n")
+    return spice.Context(header, netlist, tmp_path / "runs", "tt", 0.7, 25.0, 1, {})
+
+
+def test_a_run_keeps_its_log_and_cpu_time(tmp_path):
+    ctx = context(tmp_path)
+    log = spice.run(ctx, "divider", "v1 a 0 1\nr1 a b 1k\nr2 b 0 3k\n.control\nop\nprint v(b)\n.endc")
+    assert "v(b) = 7.500000e-01" in log
+    assert (ctx.dir / "divider" / "run.log").read_text() == log
+    seconds = float((ctx.dir / "divider" / "cpu_s.txt").read_text())
+    assert 0 <= seconds < 60
+
+
+def test_a_deck_with_an_error_fails(tmp_path):
+    ctx = context(tmp_path)
+    with pytest.raises(spice.SimError):
+        spice.run(ctx, "broken", "v1 a 0 1\nr1 a b 1k\n.include missing.spice\n.control\nop\n.endc")
+
+
+def test_a_run_past_its_time_fails(tmp_path):
+    ctx = context(tmp_path)
+    body = "v1 a 0 sin(0 1 1g)\nr1 a b 1k\nc1 b 0 1f\n.tran 0.01p 10u\n.control\nrun\n.endc"
+    with pytest.raises(spice.SimError, match="ran past"):
+        spice.run(ctx, "long", body, minutes=0.01)
