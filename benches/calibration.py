@@ -7,7 +7,7 @@ import numpy as np
 
 import measure
 import spice
-from dcorun import next_stage_loads, replica_periods, split
+from dcorun import BENCH_STEP, next_stage_loads, replica_periods, split
 from drive import COARSE, FINE, bits, driver, level_points
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -18,15 +18,18 @@ DIVIDER_LEAD = 0.4e-9
 READ_AFTER = 2 * REF_PERIOD
 TRIAL_LIMIT = 8
 
-# a trial starts from the state that 1 ns of transient reaches from every node at zero, with each source held at
-# its first value, because no operating-point method converges on this deck at ff, even from nodesets of each
-# block's own solution; the rest state's own step is 1 ps, because at 2 ps its first trial at ff failed
-REST_START = "optran 0 0 0 1p 1n 0"
+# a trial starts from every node at zero (uic), with each source at its first value, because no operating point
+# converges on this deck at ff; the dividers' reset and the held oscillators settle before release
+# trials run at the step of the period tables, so that a decision and the periods it is read against carry the
+# same step error
+TRIAL_STEP = BENCH_STEP
 
-# trials run at the 2 ps step of the period tables, so that a decision and the periods it is read against
-# carry the same step error
-TRIAL_STEP = 2e-12
-SETTLE = 0.5e-9
+# a period on the straight line between a band's fine codes 0 and 31 is a bound with this margin, over the fine
+# bank's departure from that line
+BOUND_MARGIN = 1.03
+
+# the detector settles within 120 ps of the compared edge at every corner, and its decision is read 0.3 ns after
+SETTLE = 0.35e-9
 
 
 class CalibrationError(RuntimeError):
@@ -65,18 +68,20 @@ def trial_deck(main, replica_fine, stop, vdd_probe="early.txt"):
               "crep_div rep_div 0 {0.5f*cscale*wscale}",
               "xpd ref fb rep_div cal_mode pd_clear early early_b vdd 0 bbpd",
               "cearly early 0 {0.5f*cscale*wscale}", "cearly_b early_b 0 {0.5f*cscale*wscale}",
-              f".tran {TRIAL_STEP:.3g} {stop:.6g}",
-              f".control\n{REST_START}\nrun\nwrdata {vdd_probe} v(fb) v(rep_div) v(early) v(early_b)\n.endc"]
+              f".tran {TRIAL_STEP:.3g} {stop:.6g} uic",
+              f".control\nrun\nwrdata {vdd_probe} v(fb) v(rep_div) v(early) v(early_b)\n.endc"]
     return "\n".join(lines)
 
 
 def read_decision(time, fb, rep_div, early, early_b, vdd):
     """The detector's decision after the first compared edges, with the edge times; fails on an unresolved output."""
     half = vdd / 2
+    # from every node at zero the dividers' outputs rise as the supply comes up: only edges after release count
     fb_rises = measure.crossings(time, fb, half, "rise")
     rep_rises = measure.crossings(time, rep_div, half, "rise")
+    fb_rises, rep_rises = fb_rises[fb_rises > RELEASE], rep_rises[rep_rises > RELEASE]
     if fb_rises.size == 0 or rep_rises.size == 0:
-        raise CalibrationError("a divider gave no edge in the trial")
+        raise CalibrationError("a divider gave no edge after release in the trial")
     compared = max(fb_rises[0], rep_rises[0])
     if compared > RELEASE + READ_AFTER - 0.5e-9:
         raise CalibrationError(f"the compared edge came {(compared - RELEASE) * 1e9:.2f} ns after release, "
@@ -162,8 +167,12 @@ def crossings(band_tops, step_periods):
     return band_tops[:-1] - step_periods[1:]
 
 
+def bound(table, band, fine):
+    return BOUND_MARGIN * (table[(band, 0)] + (table[(band, 31)] - table[(band, 0)]) * fine / 31)
+
+
 def trial_stop(periods_in_play):
-    return RELEASE + 16 * 1.05 * max(periods_in_play) + SETTLE
+    return RELEASE + 16 * BOUND_MARGIN * max(periods_in_play) + SETTLE
 
 
 def run_trials(ctx, label, trials, stop):
@@ -181,9 +190,9 @@ def calibrate(ctx, band, main_top, main_next, replica):
     """Both passes on transistors. main_top: T(K, 31); main_next: T(K+1, f) and replica: T_rep(K+1, f), f = 0..31.
     Returns (x, y, Step, record), with x or y None where the pass found no change."""
     record = []
-    stop = trial_stop([main_top, main_next[0], replica[0]])
 
     def first_pass(codes):
+        stop = trial_stop([main_top] + [replica[x] for x in codes])
         found = run_trials(ctx, "pass1", {x: ((band, 31), x) for x in codes}, stop)
         record.extend((1, x, *found[x]) for x in codes)
         return {x: found[x][0] for x in codes}
@@ -193,6 +202,7 @@ def calibrate(ctx, band, main_top, main_next, replica):
         return None, None, None, record
 
     def second_pass(codes):
+        stop = trial_stop([main_next[y] for y in codes] + [replica[x]])
         found = run_trials(ctx, "pass2", {y: ((band + 1, y), x) for y in codes}, stop)
         record.extend((2, y, *found[y]) for y in codes)
         return {y: found[y][0] for y in codes}
@@ -203,21 +213,28 @@ def calibrate(ctx, band, main_top, main_next, replica):
     return x, y, y + STEP_MARGIN, record
 
 
-def crossing_figures(ctx, band_tops):
-    """Calibrate on transistors, then simulate T(c + 1, Step) at every crossing. band_tops: T(c, 31), c = 0..31.
-    Prints the trial record and the crossing figures; a failed calibration is printed and fails the rows."""
+def crossing_figures(ctx, table):
+    """Calibrate on transistors, then simulate T(c + 1, Step) at every crossing. table: {(band, fine): period}
+    with fine 0 and 31 of every band, at the bench's step. Prints the trial record and the crossing figures; a
+    failed calibration is printed and fails the rows."""
     band = replica_band()
-    next_codes = [(band + 1, f) for f in range(32)]
+    band_tops = np.array([table[(c, 31)] for c in range(32)])
+    # codes 0 and 31 of band K+1 come from the table, which ran at the same step and load
+    inner = [(band + 1, f) for f in range(1, 31)]
+    inner_bounds = [bound(table, band + 1, f) for _, f in inner]
+    replica_bounds = [bound(table, band + 1, f) for f in range(32)]
     if ctx.workers > 1:
         # the replica's run takes one of the bench's workers, so the main table shares the others
         with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-            main_next = pool.submit(split, dataclasses.replace(ctx, workers=ctx.workers - 1), "main_next", next_codes,
-                                    light=True)
-            replica = pool.submit(replica_periods, ctx, "replica_table", list(range(32)), band + 1)
+            main_next = pool.submit(split, dataclasses.replace(ctx, workers=ctx.workers - 1), "main_next", inner,
+                                    light=True, bounds=inner_bounds, step=BENCH_STEP)
+            replica = pool.submit(replica_periods, ctx, "replica_table", list(range(32)), band + 1, replica_bounds,
+                                  BENCH_STEP)
             main_next, replica = main_next.result(), replica.result()
     else:
-        main_next = split(ctx, "main_next", next_codes, light=True)
-        replica = replica_periods(ctx, "replica_table", list(range(32)), band + 1)
+        main_next = split(ctx, "main_next", inner, light=True, bounds=inner_bounds, step=BENCH_STEP)
+        replica = replica_periods(ctx, "replica_table", list(range(32)), band + 1, replica_bounds, BENCH_STEP)
+    main_next = np.concatenate(([table[(band + 1, 0)]], main_next, [table[(band + 1, 31)]]))
     delta = replica - main_next
     print(f"replica_band = {band}")
     print(f"replica_delta_ps = {delta[0] * 1e12:.3f}")
@@ -235,8 +252,12 @@ def crossing_figures(ctx, band_tops):
         return None
     print(f"calibration_failed = 0\ncal_x = {x}\ncal_y = {y}\ncal_step = {step}")
 
-    at_step = split(ctx, "at_step", [(c, step) for c in range(1, 32)], light=True)
-    decrease = crossings(band_tops, np.concatenate(([np.nan], at_step)))
+    # T(K + 1, Step) is in main_next already
+    codes = [(c, step) for c in range(31, 0, -1) if c != band + 1]
+    found = split(ctx, "at_step", codes, light=True, bounds=[bound(table, c, step) for c, _ in codes],
+                  step=BENCH_STEP)
+    at_step = dict(zip(codes, found)) | {(band + 1, step): main_next[step]}
+    decrease = crossings(band_tops, np.array([np.nan] + [at_step[(c, step)] for c in range(1, 32)]))
     print("crossings_ps = " + " ".join(f"{value * 1e12:.2f}" for value in decrease))
     print(f"crossing_max_ps = {np.max(decrease) * 1e12:.3f}")
     print(f"crossing_min_ps = {np.min(decrease) * 1e12:.3f}")

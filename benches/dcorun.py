@@ -18,6 +18,19 @@ REPLICA_FINE = [f"rep_fine{i}" for i in range(5)]
 # the DCO's delay against tt: the kit inverter's ratio from the plan, for window sizes only
 CORNER_SLOWNESS = {"tt": 1.0, "ss": 1.45, "ff": 0.75}
 WINDOW_PERIODS = 2.8
+CEILING = 2e-12
+
+# the dco bench's step on its tables, trials and crossings, which are all differences of nearly equal periods
+BENCH_STEP = 2e-12
+
+# a code held against a bound on its period: the bits settle, then one whole period of either edge follows,
+# which the duty cycle of 0.47 to 0.57 on dco_clk leaves inside 1.57 periods from any phase. After a coarse
+# change a period is clean from 30 ps on; after a fine change one that starts within 100 ps can be 1.5 ps off
+# while the fine loads' inner nodes settle
+HOLD_SETTLE = 50e-12
+FINE_SETTLE = 120e-12
+HOLD_PERIODS = 1.6
+HOLD_START = 0.2e-9
 
 
 def loads():
@@ -54,7 +67,7 @@ def next_stage_loads(divider=False):
     return lines
 
 
-def stepped_deck(codes, windows, start, record, replica=False, light=False):
+def stepped_deck(codes, windows, start, record, replica=False, light=False, step=CEILING):
     """The dco (codes (c, f)) or the replica (codes f), stepped through codes, one window each; light cuts
     dco_clk's load at its next stage."""
     names = REPLICA_FINE if replica else COARSE + FINE
@@ -78,7 +91,7 @@ def stepped_deck(codes, windows, start, record, replica=False, light=False):
         lines.append("xdco dco_en " + " ".join(COARSE + FINE) + " dco_clk vdd 0 dco")
         lines += next_stage_loads() if light else loads()
     probe = "v(clock)" if replica else "v(dco_clk)"
-    lines.append(f".tran 2p {time:.6g}")
+    lines.append(f".tran {step:.3g} {time:.6g}")
     lines.append(f".control\nrun\nwrdata {record} {probe}\n.endc")
     return "\n".join(lines), time
 
@@ -89,21 +102,40 @@ def estimate_period(band, fine, corner):
     return (160.6e-12 + (31 - band) * 18.9e-12 + (31 - fine) * 0.8e-12) * CORNER_SLOWNESS.get(corner, 1.45)
 
 
-def periods(ctx, name, codes, replica=False, band=None, light=False):
-    """The period at each code, from the last whole period of its window (the code changes every window)."""
-    guess = [estimate_period(band if replica else code[0], code if replica else code[1], ctx.corner) for code in codes]
-    windows = [max(WINDOW_PERIODS * period, 0.45e-9) for period in guess]
-    start = 1e-9
-    body, stop = stepped_deck(codes, windows, start, "clock.txt", replica, light)
+def periods(ctx, name, codes, replica=False, band=None, light=False, bounds=None, step=CEILING):
+    """The period at each code, from the last whole period of its window (the code changes every window).
+    Without bounds each code is held for 2.8 estimated periods and measured between rising edges; with bounds
+    (the longest period each code can have) it is held for a settling time and HOLD_PERIODS bounds."""
+    if bounds is None:
+        guess = [estimate_period(band if replica else code[0], code if replica else code[1], ctx.corner)
+                 for code in codes]
+        windows = [max(WINDOW_PERIODS * period, 0.45e-9) for period in guess]
+    else:
+        fines = [code if replica else code[1] for code in codes]
+        settles = [HOLD_SETTLE] + [FINE_SETTLE if fine != before else HOLD_SETTLE
+                                   for before, fine in zip(fines, fines[1:])]
+        windows = [settle + HOLD_PERIODS * bound for settle, bound in zip(settles, bounds)]
+        # the first code follows enable, whose first period came out 0.36 ps longer than the settled one at tt,
+        # so it is held one bound more
+        windows[0] += bounds[0]
+    start = 1e-9 if bounds is None else HOLD_START
+    body, stop = stepped_deck(codes, windows, start, "clock.txt", replica, light, step)
     spice.run(ctx, name, body)
     time, (clock,) = spice.read_wrdata(ctx.dir / name / "clock.txt", 1)
     rises = measure.crossings(time, clock, ctx.vdd / 2, "rise")
+    falls = measure.crossings(time, clock, ctx.vdd / 2, "fall") if bounds is not None else None
     out, begin = [], start
     for code, window in zip(codes, windows):
-        inside = rises[(rises > begin + 0.15 * window) & (rises <= begin + window)]
-        if inside.size < 2:
-            raise RunError(f"{name}: code {code} gave {inside.size} edges in its window")
-        out.append(inside[-1] - inside[-2])
+        if bounds is None:
+            inside = rises[(rises > begin + 0.15 * window) & (rises <= begin + window)]
+            if inside.size < 2:
+                raise RunError(f"{name}: code {code} gave {inside.size} edges in its window")
+            out.append(inside[-1] - inside[-2])
+        else:
+            try:
+                out.append(measure.last_period(rises, falls, begin + settles[len(out)], begin + window))
+            except measure.MeasureError as error:
+                raise RunError(f"{name}: code {code}: {error}") from None
         begin += window
     return np.array(out)
 
@@ -112,15 +144,16 @@ def dco_periods(ctx, name, codes, light=False):
     return periods(ctx, name, codes, light=light)
 
 
-def replica_periods(ctx, name, fines, band):
-    return periods(ctx, name, fines, replica=True, band=band)
+def replica_periods(ctx, name, fines, band, bounds=None, step=CEILING):
+    return periods(ctx, name, fines, replica=True, band=band, bounds=bounds, step=step)
 
 
-def split(ctx, name, codes, replica=False, band=None, light=False):
+def split(ctx, name, codes, replica=False, band=None, light=False, bounds=None, step=CEILING):
     """The same as periods, with the codes shared over the bench's workers."""
-    parts = [codes[i::max(1, ctx.workers)] for i in range(max(1, ctx.workers))]
+    parts = [list(range(len(codes)))[i::max(1, ctx.workers)] for i in range(max(1, ctx.workers))]
     with concurrent.futures.ThreadPoolExecutor(max_workers=len(parts)) as pool:
-        futures = [pool.submit(periods, ctx, f"{name}_{i}", part, replica, band, light)
+        futures = [pool.submit(periods, ctx, f"{name}_{i}", [codes[k] for k in part], replica, band, light,
+                               None if bounds is None else [bounds[k] for k in part], step)
                    for i, part in enumerate(parts) if part]
         results = [future.result() for future in futures]
     out = np.empty(len(codes))

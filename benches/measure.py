@@ -83,3 +83,19 @@ def supply_power(t, current, vdd, start, end):
     cs = np.interp(ts, t, current)
     energy = np.sum(0.5 * (cs[1:] + cs[:-1]) * np.diff(ts)) * vdd
     return float(-energy / (end - start))
+
+
+def last_period(rises, falls, start, end):
+    """The last whole period inside [start, end], between two rising or two falling edges, whichever pair ends
+    later."""
+    found = []
+    for edges in (rises, falls):
+        edges = np.asarray(edges, dtype=float)
+        if edges.ndim != 1 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+            raise MeasureError("edge times must be numbers that rise")
+        inside = edges[(edges >= start) & (edges <= end)]
+        if inside.size >= 2:
+            found.append((inside[-1], inside[-1] - inside[-2]))
+    if not found:
+        raise MeasureError(f"no whole period between {start:g} and {end:g} s")
+    return max(found)[1]

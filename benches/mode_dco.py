@@ -10,6 +10,11 @@ import spice
 BANDS = 32
 FINE_TOP = 31
 
+# the longest period over the estimate: the sign-off tables came to 1.00, 0.93 and 1.05 of it at tt, ss and ff,
+# and doubled wires lengthened the periods by 7 to 12% at tt
+TABLE_BOUND = {"tt": 1.03, "ss": 0.96, "ff": 1.08}
+WIRE_BOUND = 0.15
+
 
 class TableError(ValueError):
     pass
@@ -82,16 +87,25 @@ def read_table(path):
     return table
 
 
+def table_bounds(ctx, codes):
+    wires = 1 + WIRE_BOUND * max(0.0, ctx.params.get("wscale", 1.0) - 1)
+    return [dcorun.estimate_period(band, fine, ctx.corner) * TABLE_BOUND.get(ctx.corner, 1.1) * wires
+            for band, fine in codes]
+
+
 def simulate(ctx, name, codes):
-    """Periods of the dco at a list of (band, fine) codes, shared over the workers."""
-    return dict(zip(codes, dcorun.split(ctx, name, list(codes), light=True)))
+    """Periods of the dco at a list of (band, fine) codes, shared over the workers, the fastest band first so that
+    the longer window after enable is short."""
+    codes = sorted(codes, key=lambda code: -code[0])
+    return dict(zip(codes, dcorun.split(ctx, name, codes, light=True, bounds=table_bounds(ctx, codes),
+                                        step=dcorun.BENCH_STEP)))
 
 
 def single_edge(ctx, name="enable"):
     """From enable, the longest ring must run with one edge in flight: every period equal, none short."""
     window = 4 * dcorun.estimate_period(0, 0, ctx.corner)
-    start = 1e-9
-    body, _ = dcorun.stepped_deck([(0, 0)], [window], start, "clock.txt", light=True)
+    start = dcorun.HOLD_START
+    body, _ = dcorun.stepped_deck([(0, 0)], [window], start, "clock.txt", light=True, step=dcorun.BENCH_STEP)
     spice.run(ctx, name, body)
     time, (clock,) = spice.read_wrdata(ctx.dir / name / "clock.txt", 1)
     rises = measure.crossings(time, clock, ctx.vdd / 2, "rise")
@@ -114,5 +128,4 @@ def run(ctx):
     periods = single_edge(ctx)
     print(f"enable_first_period_ps = {periods[0] * 1e12:.2f}")
 
-    tops = np.array([table[(band, FINE_TOP)] for band in range(BANDS)])
-    calibration.crossing_figures(ctx, tops)
+    calibration.crossing_figures(ctx, table)

@@ -133,6 +133,23 @@ def test_read_decision():
         calibration.read_decision(t, np.zeros_like(t), rep, high, low, 0.7)
 
 
+@pytest.mark.parametrize("first, second", [(3.0e-9, 2.9e-9), (2.9e-9, 3.0e-9)])
+def test_read_decision_skips_the_power_up_edge(first, second):
+    # both dividers' outputs rise from zero at 5 ps, fall in the count and rise on the compared edge
+    t = np.linspace(0, 5e-9, 5001)
+    release = calibration.RELEASE
+
+    def divider(edge):
+        return np.where((t > 5e-12) & (t < release + 1.5e-9), 0.7, 0.0) + np.where(t > release + edge, 0.7, 0.0)
+
+    high, low = np.full_like(t, 0.7), np.zeros_like(t)
+    leads, t_fb, t_rep = calibration.read_decision(t, divider(first), divider(second), high, low, 0.7)
+    assert abs(t_fb - first) < 1.5e-12 and abs(t_rep - second) < 1.5e-12
+    with pytest.raises(calibration.CalibrationError, match="after release"):
+        stuck = np.where(t > 5e-12, 0.7, 0.0)
+        calibration.read_decision(t, stuck, divider(second), high, low, 0.7)
+
+
 def test_replica_band_is_read_from_the_logic(tmp_path):
     assert 0 <= calibration.replica_band() <= 30
     bad = tmp_path / "x.sv"
@@ -180,26 +197,37 @@ def test_replica_netlist_holds_band_k_plus_one():
     assert cells - 2 == 31 - (calibration.replica_band() + 1)
 
 
-def test_trial_deck_starts_from_a_settled_transient():
+def test_trial_deck_starts_from_zero_at_the_bench_step():
     deck = calibration.trial_deck((30, 31), 7, 5e-9).splitlines()
-    control = deck[deck.index(".control"):]
-    start = control.index(calibration.REST_START)
-    assert start < control.index("run")
-    words = calibration.REST_START.split()
-    assert words[:4] == ["optran", "0", "0", "0"]
-    # ngspice 45 reads the step before the length, and refuses a step longer than the length
-    assert float(words[4].rstrip("p")) * 1e-12 < float(words[5].rstrip("n")) * 1e-9
+    tran = [line.split() for line in deck if line.startswith(".tran")]
+    assert len(tran) == 1
+    assert tran[0][3] == "uic"
+    assert abs(float(tran[0][1]) - dcorun.BENCH_STEP) < 1e-18
+    assert abs(float(tran[0][2]) - 5e-9) < 1e-18
+    assert not any("optran" in line for line in deck)
+
+
+@pytest.mark.parametrize("periods", [[172e-12, 170e-12, 171e-12], [170e-12, 171e-12, 172e-12]])
+def test_trial_stop_follows_the_longest_period(periods):
+    stop = calibration.trial_stop(periods)
+    assert abs(stop - (0.6e-9 + 16 * 1.03 * 172e-12 + 0.35e-9)) < 1e-15
+    # room for the decision after the sixteenth period of the slower oscillator
+    assert stop - (calibration.RELEASE + 16 * 172e-12) > 0.3e-9
 
 
 class Stop(Exception):
     pass
 
 
+def linear_table(top=172e-12, coarse=19e-12, fine_range=28e-12):
+    return {(c, f): top + (31 - c) * coarse + (31 - f) / 31 * fine_range for c in range(32) for f in (0, 31)}
+
+
 @pytest.mark.parametrize("workers", [1, 2, 3])
 def test_tables_before_calibration_keep_to_the_workers(monkeypatch, workers):
     lock, running, peak = threading.Lock(), [0], [0]
 
-    def fake_periods(ctx, name, codes, replica=False, band=None, light=False):
+    def fake_periods(ctx, name, codes, replica=False, band=None, light=False, bounds=None, step=None):
         with lock:
             running[0] += 1
             peak[0] = max(peak[0], running[0])
@@ -213,9 +241,47 @@ def test_tables_before_calibration_keep_to_the_workers(monkeypatch, workers):
 
     monkeypatch.setattr(dcorun, "periods", fake_periods)
     monkeypatch.setattr(calibration, "replica_periods",
-                        lambda ctx, name, fines, band: fake_periods(ctx, name, fines, True, band))
+                        lambda ctx, name, fines, band, bounds, step: fake_periods(ctx, name, fines, True, band))
     monkeypatch.setattr(calibration, "calibrate", stop)
     ctx = spice.Context(Path("header.spice"), Path("cells.spice"), Path("run"), "tt", 0.7, 25.0, workers, {})
     with pytest.raises(Stop):
-        calibration.crossing_figures(ctx, np.full(32, 250e-12))
+        calibration.crossing_figures(ctx, linear_table())
     assert peak[0] == workers
+
+
+def test_crossings_simulate_each_code_once_at_the_bench_step(monkeypatch, capsys):
+    table, above, asked = linear_table(), calibration.replica_band() + 1, []
+
+    def fake_periods(ctx, name, codes, replica=False, band=None, light=False, bounds=None, step=None):
+        asked.append((name, replica, list(codes), list(bounds), step))
+        if replica:
+            return np.array([table[(above, 0)] - 0.9e-12 * f - 0.5e-12 for f in codes])
+        # band K+1 a little shorter than the table's straight line, so that its own periods are read
+        return np.array([table[(c, 0)] - 0.9e-12 * f - (0.25e-12 if c == above else 0.0) for c, f in codes])
+
+    monkeypatch.setattr(dcorun, "periods", fake_periods)
+    monkeypatch.setattr(calibration, "replica_periods",
+                        lambda ctx, name, fines, band, bounds, step:
+                        fake_periods(ctx, name, fines, True, band, bounds=bounds, step=step))
+    monkeypatch.setattr(calibration, "calibrate", lambda ctx, k, top, main_next, replica: (10, 11, 12, []))
+    ctx = spice.Context(Path("header.spice"), Path("cells.spice"), Path("run"), "tt", 0.7, 25.0, 2, {})
+    decrease = calibration.crossing_figures(ctx, table)
+
+    main = [code for name, replica, codes, _, _ in asked if name.startswith("main_next") and not replica
+            for code in codes]
+    at_step = [code for name, replica, codes, _, _ in asked if name.startswith("at_step") for code in codes]
+    assert sorted(main) == [(above, f) for f in range(1, 31)]
+    assert sorted(at_step) == [(c, 12) for c in range(1, 32) if c != above]
+    assert all(abs(step - dcorun.BENCH_STEP) < 1e-18 for *_, step in asked)
+    # each bound on the straight line of its band, 3% over
+    for name, replica, codes, bounds, _ in asked:
+        for code, bound in zip(codes, bounds):
+            band, fine = (above, code) if replica else code
+            line = 172e-12 + (31 - band) * 19e-12 + (31 - fine) / 31 * 28e-12
+            assert abs(bound - 1.03 * line) < 1e-17
+
+    # T(K + 1, 12) from main_next, 0.25 ps shorter, and the others from at_step
+    assert abs(decrease[above - 1] - 2.05e-12) < 1e-15
+    assert abs(decrease[4] - 1.80e-12) < 1e-15
+    printed = capsys.readouterr().out
+    assert "replica_delta_f0_f15_f31_ps = -0.500 -0.250 -0.400" in printed

@@ -106,3 +106,39 @@ def test_wrdata_repeated_and_backward_time(tmp_path):
     path.write_text("0 0\n2 1\n1 2\n")
     with pytest.raises(spice.SimError):
         spice.read_wrdata(path)
+
+
+def test_last_period_known_answer():
+    # a 300 ps clock at 40% duty, 50 ps late, held from 40 ps to 1.0 ns
+    t, v = square(300e-12, 0.4, 5, edge=2e-12, delay=50e-12)
+    rises, falls = measure.crossings(t, v, 0.35, "rise"), measure.crossings(t, v, 0.35, "fall")
+    period = measure.last_period(rises, falls, 40e-12, 1.0e-9)
+    assert abs(period - 300e-12) < 5e-15
+
+
+@pytest.mark.parametrize("rises, falls, want", [
+    ([100e-12, 340e-12, 580e-12], [210e-12, 460e-12], 240e-12),
+    ([100e-12, 350e-12], [210e-12, 455e-12, 700e-12], 245e-12),
+])
+def test_last_period_takes_the_pair_that_ends_later(rises, falls, want):
+    # unequal rise and fall periods, the later pair once of each kind
+    got = measure.last_period(np.array(rises), np.array(falls), 50e-12, 800e-12)
+    assert abs(got - want) < 1e-15
+
+
+def test_last_period_ignores_edges_outside_the_window():
+    rises = np.array([100e-12, 400e-12, 690e-12, 990e-12])
+    falls = np.array([250e-12, 545e-12, 840e-12])
+    # the pair 690 to 990 ps ends past 900 ps, and 100 ps starts before the window
+    assert abs(measure.last_period(rises, falls, 150e-12, 900e-12) - 295e-12) < 1e-15
+
+
+@pytest.mark.parametrize("rises, falls", [
+    ([100e-12], [250e-12]),
+    ([], []),
+    ([100e-12, float("nan")], [250e-12, 500e-12]),
+    ([400e-12, 100e-12], [250e-12]),
+])
+def test_last_period_without_a_whole_period_fails(rises, falls):
+    with pytest.raises(measure.MeasureError):
+        measure.last_period(np.array(rises), np.array(falls), 0.0, 1e-9)

@@ -6,7 +6,9 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
+import dcorun  # noqa: E402
 import mode_dco  # noqa: E402
+import spice  # noqa: E402
 import test_circuits  # noqa: E402
 
 
@@ -84,3 +86,15 @@ def test_fine_bank_spreads_the_large_bits_over_the_nodes():
         assert [enables.count(f"enable{bit}") for enables in per_node.values()] == [2 ** bit // 4] * 4
     assert sorted(enable for enables in per_node.values() for enable in enables
                   if enable not in ("enable2", "enable3", "enable4")) == ["enable0", "enable1", "enable1", "vss"]
+
+
+@pytest.mark.parametrize("corner, wscale, factor", [("tt", 1.0, 1.03), ("ss", 1.0, 0.96), ("ff", 1.0, 1.08),
+                                                     ("tt", 2.0, 1.03 * 1.15), ("ss", 2.0, 0.96 * 1.15)])
+def test_table_bounds_by_corner_and_wires(corner, wscale, factor):
+    ctx = spice.Context(Path("header.spice"), Path("cells.spice"), Path("run"), corner, 0.7, 25.0, 2,
+                        {"wscale": wscale})
+    codes = [(0, 0), (31, 31)]
+    bounds = mode_dco.table_bounds(ctx, codes)
+    for code, bound in zip(codes, bounds):
+        assert abs(bound - factor * dcorun.estimate_period(*code, corner)) < 1e-18
+    assert bounds[0] > 3 * bounds[1]

@@ -1,0 +1,107 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+
+import dcorun  # noqa: E402
+import spice  # noqa: E402
+
+VDD = 0.7
+
+
+def clock_file(path, edges, ramp=4e-12):
+    """A clock that toggles at each edge time (rising first), crossing VDD / 2 exactly there."""
+    points, level = [(0.0, 0.0)], 0.0
+    for edge in edges:
+        new = VDD - level
+        points += [(edge - ramp / 2, level), (edge + ramp / 2, new)]
+        level = new
+    points.append((edges[-1] + 50e-12, level))
+    path.write_text("".join(f"{t:.15e} {v:.6e}\n" for t, v in points))
+
+
+def edges_of(periods, windows, start, phase):
+    """Edge times of a ring whose period changes to periods[k] when window k begins."""
+    edges, time, begin = [], start - 40e-12 + phase, start
+    for period, window in zip(periods, windows):
+        while time < begin + window:
+            if time > begin - 100e-12:
+                edges.append(time)
+            time += period / 2
+        begin += window
+    return edges
+
+
+@pytest.fixture
+def bench(monkeypatch, tmp_path):
+    ctx = spice.Context(Path("header.spice"), Path("cells.spice"), tmp_path, "tt", VDD, 25.0, 1, {})
+    made = {}
+
+    def fake_run(ctx, name, body):
+        (ctx.dir / name).mkdir(parents=True, exist_ok=True)
+        made["body"] = body
+        clock_file(ctx.dir / name / "clock.txt", made["edges"])
+        return ""
+
+    monkeypatch.setattr(spice, "run", fake_run)
+    return ctx, made
+
+
+@pytest.mark.parametrize("phase", [0.0, 37e-12, 121e-12])
+def test_held_codes_give_their_own_periods(bench, phase):
+    ctx, made = bench
+    codes, truth = [(0, 0), (1, 0), (2, 0)], [300e-12, 260e-12, 330e-12]
+    bounds = [310e-12, 270e-12, 335e-12]
+    windows = [dcorun.HOLD_SETTLE + dcorun.HOLD_PERIODS * bound for bound in bounds]
+    windows[0] += bounds[0]
+    made["edges"] = edges_of(truth, windows, dcorun.HOLD_START, phase)
+    got = dcorun.periods(ctx, "table", codes, light=True, bounds=bounds, step=3e-12)
+    assert np.all(np.abs(got - np.array(truth)) < 5e-15)
+    assert ".tran 3e-12 " in made["body"]
+
+
+def test_a_fine_change_is_held_longer(bench):
+    ctx, made = bench
+    codes, truth = [(31, 0), (31, 1), (31, 1), (31, 2)], [181e-12, 180e-12, 180e-12, 179e-12]
+    bounds = [190e-12] * 4
+    settles = [dcorun.HOLD_SETTLE, dcorun.FINE_SETTLE, dcorun.HOLD_SETTLE, dcorun.FINE_SETTLE]
+    windows = [settle + dcorun.HOLD_PERIODS * bound for settle, bound in zip(settles, bounds)]
+    windows[0] += bounds[0]
+    made["edges"] = edges_of(truth, windows, dcorun.HOLD_START, 0.0)
+    got = dcorun.periods(ctx, "main_next", codes, light=True, bounds=bounds)
+    assert np.all(np.abs(got - np.array(truth)) < 5e-15)
+    # fine0 rises as code 1 begins and falls as code 2 begins
+    pwl = next(line for line in made["body"].splitlines() if line.startswith("vfine0 "))
+    times = [float(word) for word in pwl[pwl.index("(") + 1:pwl.index(")")].split()[0::2]]
+    begins = dcorun.HOLD_START + np.cumsum(windows)
+    assert abs(times[1] - begins[0]) < 1e-17 and abs(times[3] - begins[2]) < 1e-17
+
+
+def test_a_code_held_too_short_fails(bench):
+    ctx, made = bench
+    codes, truth = [(0, 0), (1, 0)], [300e-12, 400e-12]
+    bounds = [310e-12, 200e-12]
+    windows = [dcorun.HOLD_SETTLE + dcorun.HOLD_PERIODS * bound for bound in bounds]
+    windows[0] += bounds[0]
+    made["edges"] = edges_of(truth, windows, dcorun.HOLD_START, 0.0)
+    with pytest.raises(dcorun.RunError, match=r"code \(1, 0\)"):
+        dcorun.periods(ctx, "table", codes, light=True, bounds=bounds)
+
+
+def test_split_keeps_each_code_with_its_bound(monkeypatch):
+    seen = []
+
+    def fake_periods(ctx, name, codes, replica=False, band=None, light=False, bounds=None, step=None):
+        seen.extend(zip(codes, bounds))
+        return np.array([bound for bound in bounds])
+
+    monkeypatch.setattr(dcorun, "periods", fake_periods)
+    ctx = spice.Context(Path("header.spice"), Path("cells.spice"), Path("run"), "tt", VDD, 25.0, 2, {})
+    codes = [(c, 31) for c in range(5)]
+    bounds = [100e-12 * (c + 1) for c in range(5)]
+    out = dcorun.split(ctx, "table", codes, bounds=bounds, step=3e-12)
+    assert sorted(seen) == list(zip(codes, bounds))
+    assert list(out) == bounds
