@@ -18,8 +18,6 @@ DIVIDER_LEAD = 0.4e-9
 READ_AFTER = 2 * REF_PERIOD
 TRIAL_LIMIT = 8
 
-# a trial starts from every node at zero (uic), with each source at its first value, because no operating point
-# converges on this deck at ff; the dividers' reset and the held oscillators settle before release
 # trials run at the step of the period tables, so that a decision and the periods it is read against carry the
 # same step error
 TRIAL_STEP = BENCH_STEP
@@ -68,6 +66,8 @@ def trial_deck(main, replica_fine, stop, vdd_probe="early.txt"):
               "crep_div rep_div 0 {0.5f*cscale*wscale}",
               "xpd ref fb rep_div cal_mode pd_clear early early_b vdd 0 bbpd",
               "cearly early 0 {0.5f*cscale*wscale}", "cearly_b early_b 0 {0.5f*cscale*wscale}",
+              # no operating point converges on this deck at ff, so it starts from every node at zero; the held
+              # blocks reach their rest state within 0.1 ns, before the dividers leave reset at 0.2 ns
               f".tran {TRIAL_STEP:.3g} {stop:.6g} uic",
               f".control\nrun\nwrdata {vdd_probe} v(fb) v(rep_div) v(early) v(early_b)\n.endc"]
     return "\n".join(lines)

@@ -20,7 +20,8 @@ CORNER_SLOWNESS = {"tt": 1.0, "ss": 1.45, "ff": 0.75}
 WINDOW_PERIODS = 2.8
 CEILING = 2e-12
 
-# the dco bench's step on its tables, trials and crossings, which are all differences of nearly equal periods
+# the dco bench's step on its tables, trials and crossings. Against 2 ps, 2.5 ps moved the fine ratio by 2.3% and
+# 3 ps by 12%, because the coarser step scatters single periods by 0.1 and 0.35 ps
 BENCH_STEP = 2e-12
 
 # a code held against a bound on its period: the bits settle, then one whole period of either edge follows,
