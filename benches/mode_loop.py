@@ -8,7 +8,7 @@ import calibration
 import logic_power
 import measure
 import spice
-from dcorun import dco_periods, loads, split
+from dcorun import dco_periods, next_stage_loads, split
 from drive import COARSE, DEFAULT_STEP, FINE, NSEL, bits, driver, level_points, word
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -33,7 +33,9 @@ class LoopError(RuntimeError):
     pass
 
 
-SURVEY_BANDS = (0, 10, 20, 26, 31)
+# the lock band is 26 at tt, and near 30 at ss and 22 at ff from the dco's corner slowness; each window lasts 2.8
+# periods, so the slow bands are left out
+SURVEY_BANDS = (16, 22, 26, 31)
 
 
 def lock_band_guess(bands, tops, target):
@@ -42,7 +44,7 @@ def lock_band_guess(bands, tops, target):
     if np.any(np.diff(tops) >= 0):
         raise LoopError("T(c, 31) does not fall with the band")
     if tops[0] < target or tops[-1] > target:
-        raise LoopError(f"the dco does not span {target * 1e12:.0f} ps at this corner")
+        raise LoopError(f"bands {bands[0]:.0f} to {bands[-1]:.0f} do not span {target * 1e12:.0f} ps at this corner")
     crossing = np.interp(-target, -tops, bands)
     return int(max(1, min(30, np.ceil(crossing))))
 
@@ -50,12 +52,12 @@ def lock_band_guess(bands, tops, target):
 def near_lock(ctx):
     """Band and fine code nearest N x T = 4 ns, with T(c, 0) and T(c, 31) of that band and its neighbours."""
     target = REF_PERIOD / N_RATIO
-    survey = dco_periods(ctx, "band_survey", [(band, 31) for band in SURVEY_BANDS])
+    survey = dco_periods(ctx, "band_survey", [(band, 31) for band in SURVEY_BANDS], light=True)
     print("survey_periods_ps = " + " ".join(f"{p * 1e12:.1f}" for p in survey))
     band = lock_band_guess(SURVEY_BANDS, survey, target)
     for _ in range(3):
         bands = [band - 1, band, band + 1]
-        periods = split(ctx, f"bands_{band}", [(b, f) for b in bands for f in (0, 31)])
+        periods = split(ctx, f"bands_{band}", [(b, f) for b in bands for f in (0, 31)], light=True)
         fit = {b: (periods[2 * i], periods[2 * i + 1]) for i, b in enumerate(bands)}
         # the lock band is the first whose top reaches the target; move once if the guess was off
         if fit[band - 1][1] <= target and band > 1:
@@ -136,7 +138,7 @@ def preset_search(ctx, band, fine, lowest, target):
     for round_index in range(PRESET_ROUNDS):
         codes = [(band, f) for f in range(fine - PRESET_SPAN, fine + PRESET_SPAN + 1)
                  if lowest <= f <= 31 and (band, f) not in periods]
-        periods |= dict(zip(codes, split(ctx, f"preset_{round_index}", codes)))
+        periods |= dict(zip(codes, split(ctx, f"preset_{round_index}", codes, light=True)))
         best = nearest_code(periods, target)
         if best is not None:
             error = periods[best] - target
@@ -172,7 +174,7 @@ def latencies(ctx, band, fine, expected=None, ceiling=None):
     lines.append(driver("dco_en", "dco_en", level_points([(0.0, False), (enable, True)])))
     lines.append(driver("div_rst", "div_rst", level_points([(0.0, True), (release, False)])))
     lines.append("xdco dco_en " + " ".join(COARSE + FINE) + " dco_clk vdd 0 dco")
-    lines += loads()
+    lines += next_stage_loads(divider=True)
     lines.append(f".tran 1p {stop:.6g}" + (f" 0 {ceiling:.6g}" if ceiling else ""))
     lines.append(".control\nrun\nwrdata start.txt v(dco_en) v(dco_clk) v(fb)\n.endc")
     spice.run(ctx, "start", "\n".join(lines))
@@ -244,9 +246,29 @@ def write_par(path, lines):
 REPLICA_DIVIDER_OFF = driver("rep_div", "rep_div", level_points([(0.0, False)]))
 
 
+# the kit's devices hold attocoulombs, far below the default chgtol of 1e-14 C, so the truncation-error control never
+# cut a step and the detector's regenerative edges ran at the ceiling; at 4 to 10 ps, and at 2 ps at ff, the run
+# stopped on a time step too small about 50 ps after a reference edge. At 1e-18 C the control refines each edge.
+SETTLE_CHGTOL = 1e-18
+SETTLE_CEILING = 20e-12
+# the logic's outputs land this long after their Verilog time, longer than the ceiling, so d_cosim never cuts back a
+# step that the logic has run past; the behavioural divider sends fb as much earlier, so fb lands on its own time
+SETTLE_COSIM_DELAY = 22e-12
+
+
+def settle_divider_delay(divider):
+    """The behavioural divider's delay that lands fb one divider delay after its dco edge, through the cosimulation."""
+    early = divider - SETTLE_COSIM_DELAY
+    if early <= 0:
+        raise LoopError(f"the divider delay {divider * 1e12:.2f} ps is shorter than the cosimulation delay")
+    return early
+
+
 def settle_deck(shift, shift_after, stop, vdd):
-    lines = [".options method=trap", "vsup vdd 0 {vdd}", reference(shift, shift_after), BRIDGES,
-             ".model settle d_cosim simulation=\"ivlng\" sim_args=[\"./loop_settle.vvp\"] delay=1e-15",
+    lines = [f".options method=trap chgtol={SETTLE_CHGTOL:g}", "vsup vdd 0 {vdd}", reference(shift, shift_after),
+             BRIDGES,
+             ".model settle d_cosim simulation=\"ivlng\" sim_args=[\"./loop_settle.vvp\"] "
+             f"delay={SETTLE_COSIM_DELAY:g}",
              "xrx ref_in ref vdd 0 refrx",
              "cref ref 0 {2f*cscale*wscale}",
              "xpd ref fb_n rep_div cal_n clr_n early early_b vdd 0 bbpd",
@@ -261,8 +283,7 @@ def settle_deck(shift, shift_after, stop, vdd):
              "rclr clr_s clr_n {2k*rscale}", "cclr clr_n 0 {0.5f*cscale*wscale}",
              "rlocked locked_a 0 1meg",
              "rheld held_a 0 1meg",
-             # at ff a 2 ps ceiling stopped on a time step too small 53 ps after a reference edge
-             f".tran 1p {stop:.6g} 0 1p",
+             f".tran 1p {stop:.6g} 0 {SETTLE_CEILING:g}",
              # the run ends once the lock flag has held, and quit ends the log after the stop
              f".control\nstop when v(held_a) > {vdd / 2:.4g}\nrun\n"
              "wrdata settle.txt v(ref) v(fb_n) v(locked_a) v(early) v(held_a)\nquit\n.endc"]
@@ -334,7 +355,7 @@ def settle(ctx, fit, table, start, divider, preset, step, shift, first_compare):
     run = "settle" if shift is not None else "settle_probe"
     link_cosim(ctx, run, "loop_settle")
     folder = ctx.dir / run
-    par = [("start", 0, start * 1e12), ("div", 0, divider * 1e12)]
+    par = [("start", 0, start * 1e12), ("div", 0, settle_divider_delay(divider) * 1e12)]
     for band, (bottom, top) in fit.items():
         par += [("t0", band, bottom * 1e12), ("t31", band, top * 1e12)]
     par += [("t", band * 32 + fine, period * 1e12) for (band, fine), period in sorted(table.items())]

@@ -102,7 +102,9 @@ def test_preset_error_bound_takes_the_larger_step():
 
 
 def fake_split(table, calls):
-    def split(ctx, name, codes):
+    def split(ctx, name, codes, light=False):
+        if not light:
+            raise AssertionError("the preset search runs on the next-stage load")
         calls.append(list(codes))
         return np.array([table[code] for code in codes])
     return split
@@ -437,3 +439,21 @@ def test_preset_code_prefers_the_band_that_holds_the_target_centrally():
     assert (band, fine) == (26, 26) and abs(period - (276.6e-12 - 26 * 28.37e-12 / 31)) < 1e-15
     # a target outside every range takes the nearest end
     assert mode_loop.preset_code(fit, [26, 27], 12, 200e-12)[:2] == (27, 31)
+
+
+def test_settle_divider_sends_fb_early_by_the_cosimulation_delay():
+    assert mode_loop.SETTLE_COSIM_DELAY == 22e-12
+    assert abs(mode_loop.settle_divider_delay(91.65e-12) - 69.65e-12) < 1e-15
+    with pytest.raises(mode_loop.LoopError):
+        mode_loop.settle_divider_delay(mode_loop.SETTLE_COSIM_DELAY)
+    with pytest.raises(mode_loop.LoopError):
+        mode_loop.settle_divider_delay(10e-12)
+
+
+def test_settle_deck_delay_exceeds_its_ceiling():
+    deck = mode_loop.settle_deck(-20e-12, 7e-9, 400e-9, 0.7)
+    tran = [line for line in deck.splitlines() if line.startswith(".tran")]
+    assert tran == [f".tran 1p 4e-07 0 {mode_loop.SETTLE_CEILING:g}"]
+    delay = float(deck.split(" delay=")[1].split()[0])
+    assert delay == mode_loop.SETTLE_COSIM_DELAY > mode_loop.SETTLE_CEILING
+    assert f"chgtol={mode_loop.SETTLE_CHGTOL:g}" in deck
