@@ -63,9 +63,10 @@ def run(ctx, name, body, minutes=30):
     folder = ctx.dir / name
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.sp").write_text(deck(ctx, name, body))
-    with open(folder / "run.log", "w+") as output:
-        process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=output, stderr=subprocess.STDOUT,
-                                   text=True)
+    # the two streams go to separate files, because ngspice buffers only its standard output, and a shared file
+    # would take messages into the middle of a listing's lines
+    with open(folder / "stdout.txt", "w+") as output, open(folder / "stderr.txt", "w+") as errors:
+        process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=output, stderr=errors, text=True)
         # waited for with wait4, so that each deck's own CPU time is kept beside its log
         expired = threading.Event()
         timer = threading.Timer(minutes * 60, lambda: (expired.set(), process.kill()))
@@ -79,7 +80,11 @@ def run(ctx, name, body, minutes=30):
         if expired.is_set():
             raise SimError(f"{name}: ngspice ran past {minutes} minutes")
         output.seek(0)
-        log = output.read()
+        errors.seek(0)
+        log = output.read() + errors.read()
+    (folder / "stdout.txt").unlink()
+    (folder / "stderr.txt").unlink()
+    (folder / "run.log").write_text(log)
     check(log, name, process.returncode)
     return log
 

@@ -34,3 +34,12 @@ def test_a_run_past_its_time_fails(tmp_path):
     body = "v1 a 0 sin(0 1 1g)\nr1 a b 1k\nc1 b 0 1f\n.tran 0.01p 10u\n.control\nrun\n.endc"
     with pytest.raises(spice.SimError, match="ran past"):
         spice.run(ctx, "long", body, minutes=0.01)
+
+
+def test_the_log_keeps_standard_output_whole_before_the_messages(tmp_path):
+    ctx = context(tmp_path)
+    body = ("v1 a 0 1\nr1 a b 1k\nr2 b 0 3k\n.control\nop\necho first line of the listing\n"
+            "echo second line\n.endc")
+    log = spice.run(ctx, "streams", body)
+    assert "first line of the listing\nsecond line\n" in log
+    assert sorted(path.name for path in (ctx.dir / "streams").iterdir()) == ["cpu_s.txt", "deck.sp", "run.log"]
