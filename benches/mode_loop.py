@@ -374,7 +374,9 @@ def settle(ctx, fit, table, start, divider, preset, step, shift, first_compare):
 
 
 def detector_delay(time, ref, early, vdd):
-    """Median time from a ref rise at the detector to a change of its decision, over the edges that changed it."""
+    """Longest time from a ref rise at the detector to a change of its decision, over the edges that changed it.
+    Raising and lowering decisions settle about 17 ps apart, so a median would flip between them with the count,
+    and the model bench takes the slower too."""
     ref_rises = measure.crossings(time, ref, vdd / 2, "rise")
     changes = np.sort(np.concatenate([measure.crossings(time, early, vdd / 2, edge) for edge in ("rise", "fall")]))
     delays = []
@@ -384,7 +386,7 @@ def detector_delay(time, ref, early, vdd):
             delays.append(after[0] - rise)
     if len(delays) < 3:
         raise LoopError(f"the decision changed after only {len(delays)} reference edges")
-    return float(np.median(delays))
+    return float(np.max(delays))
 
 
 def detector_offset(errors, up):

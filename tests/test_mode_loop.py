@@ -328,6 +328,17 @@ def test_detector_delay_known_answer():
         mode_loop.detector_delay(t, ref, np.zeros_like(t), 0.7)
 
 
+def test_detector_delay_takes_the_slower_decision_whatever_the_count():
+    refs = 1e-9 + 4e-9 * np.arange(8)
+    t, ref = edges(refs, 34e-9)
+    for count in (4, 5):
+        # rises 52 ps after its edge, falls 69 ps after the next, alternately
+        changes = refs[1:1 + count] + np.where(np.arange(count) % 2 == 0, 52e-12, 69e-12)
+        levels = np.clip((t[:, None] - changes) / 10e-12 + 0.5, 0, 1)
+        early = 0.7 * np.sum(levels * np.where(np.arange(count) % 2 == 0, 1, -1), axis=1)
+        assert abs(mode_loop.detector_delay(t, ref, early, 0.7) - 69e-12) < 5e-15
+
+
 def test_refrx_delay_known_answer():
     t, ref = edges([1.02e-9 + 31e-12, 5.02e-9 + 31e-12], 8e-9)
     assert abs(mode_loop.refrx_delay(t, ref, 0.7) - 31e-12) < 5e-15
