@@ -1,9 +1,7 @@
 import os
 import re
 import shutil
-import signal
 import subprocess
-import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -11,7 +9,6 @@ TOP = "adpll_logic"
 SCOPE = ("loop_settle", "u_logic")
 REF_PERIOD_NS = 4.0
 MIN_REF_CYCLES = 50
-MINUTES = 5
 
 LIBRARY_CORNERS = {"tt": "TT", "ss": "SS", "ff": "FF"}
 LIBRARY_FILES = ("asap7sc7p5t_AO_LVT_{}_nldm_211120.lib.gz",
@@ -399,30 +396,17 @@ yosys write_verilog -noattr -nohex -nodec netlist.v
 """
 
 
-def run(command, folder, log_name, minutes=MINUTES):
+def run(command, folder, log_name):
     """Run a tool in folder and return its CPU seconds."""
     env = dict(os.environ, TMPDIR="/tmp")
-    name = Path(command[0]).name
-    deadline = time.monotonic() + minutes * 60
     with open(folder / log_name, "w") as log:
-        process = subprocess.Popen(command, cwd=folder, env=env, stdout=log, stderr=subprocess.STDOUT,
-                                   start_new_session=True)
+        process = subprocess.Popen(command, cwd=folder, env=env, stdout=log, stderr=subprocess.STDOUT)
         # wait4 gives this child's own CPU time, which the bench's other children would blur
-        while True:
-            pid, status, usage = os.wait4(process.pid, os.WNOHANG)
-            if pid:
-                break
-            if time.monotonic() > deadline:
-                # Yosys runs abc as a child of its own, so the whole group is stopped
-                os.killpg(process.pid, signal.SIGKILL)
-                os.wait4(process.pid, 0)
-                process.returncode = -9
-                raise LogicPowerError(f"{name} ran past {minutes} minutes")
-            time.sleep(0.05)
+        _, status, usage = os.wait4(process.pid, 0)
     process.returncode = os.waitstatus_to_exitcode(status)
     if process.returncode != 0:
         tail = read(folder / log_name).splitlines()[-3:]
-        raise LogicPowerError(f"{name} failed (exit {process.returncode}): " + " | ".join(tail))
+        raise LogicPowerError(f"{Path(command[0]).name} failed (exit {process.returncode}): " + " | ".join(tail))
     return usage.ru_utime + usage.ru_stime
 
 

@@ -128,7 +128,7 @@ def read_metrics(path):
         raise FlowError(f"{path}: {error}") from None
 
 
-def run_flow(work, minutes=30):
+def run_flow(work):
     flow_home = os.environ.get("FLOW_HOME")
     if not flow_home or not Path(flow_home, "Makefile").is_file():
         raise FlowError("FLOW_HOME does not hold the flow's Makefile")
@@ -136,11 +136,7 @@ def run_flow(work, minutes=30):
     command = ["make", "-f", str(Path(flow_home, "Makefile")), f"DESIGN_CONFIG={CONFIG}", "NUM_CORES=4"]
     env = dict(os.environ, TMPDIR="/tmp")
     with open(work / "flow.log", "w") as log:
-        try:
-            done = subprocess.run(command, cwd=work, env=env, stdout=log, stderr=subprocess.STDOUT,
-                                  timeout=minutes * 60)
-        except subprocess.TimeoutExpired:
-            raise FlowError(f"the flow ran past {minutes} minutes") from None
+        done = subprocess.run(command, cwd=work, env=env, stdout=log, stderr=subprocess.STDOUT)
     if done.returncode != 0:
         tail = read(work / "flow.log").splitlines()[-5:]
         raise FlowError(f"the flow failed (exit {done.returncode}): " + " | ".join(tail))

@@ -65,11 +65,8 @@ def reset_figures(text):
     return unknown
 
 
-def run_tool(command, folder, timeout):
-    try:
-        done = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise LogicError(f"{command[0]} ran past {timeout} s") from None
+def run_tool(command, folder):
+    done = subprocess.run(command, cwd=folder, capture_output=True, text=True)
     return done.stdout + done.stderr
 
 
@@ -77,7 +74,7 @@ def run(ctx):
     bench = BUILD / "model" / "logic_bench"
     if not bench.is_file():
         raise LogicError(f"{bench} is missing: run make first")
-    text = run_tool([str(bench), str(ROOT / "tests/cases/model_tt_plan.txt")], ctx.dir, 600)
+    text = run_tool([str(bench), str(ROOT / "tests/cases/model_tt_plan.txt")], ctx.dir)
     (ctx.dir / "logic_bench.log").write_text(text)
     listed = listed_misses((ROOT / "tests/logic/misses.txt").read_text())
     failures, misses = bench_figures(text, listed)
@@ -88,9 +85,9 @@ def run(ctx):
 
     sources = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
     compiled = ctx.dir / "reset_tb.vvp"
-    text = run_tool(["iverilog", "-g2012", "-o", str(compiled), str(ROOT / "tests/logic/reset_tb.sv"), *sources], ctx.dir, 120)
+    text = run_tool(["iverilog", "-g2012", "-o", str(compiled), str(ROOT / "tests/logic/reset_tb.sv"), *sources], ctx.dir)
     if not compiled.is_file():
         raise LogicError(f"iverilog failed: {text[:300]}")
-    text = run_tool(["vvp", "-n", str(compiled)], ctx.dir, 120)
+    text = run_tool(["vvp", "-n", str(compiled)], ctx.dir)
     (ctx.dir / "reset_tb.log").write_text(text)
     print(f"reset_unknown_bits = {reset_figures(text)}")

@@ -557,7 +557,7 @@ def transistor_probe(ctx, preset, step, first_time):
     write_par(folder / "preset.par", preset_lines(preset, 0, step))
     # the first fb edge lies within the reference's shift of its edge, and a later one leaves no compare, which fails
     stop = first_time + REF_PERIOD / 8
-    spice.run(ctx, run, tran_deck(0.0, first_time - REF_PERIOD / 2, stop), minutes=15)
+    spice.run(ctx, run, tran_deck(0.0, first_time - REF_PERIOD / 2, stop))
     check_cosim_log(folder)
     time, (ref, fb, *_) = spice.read_wrdata(folder / "tran.txt", 4 + len(SUPPLIES))
     times, errors = phase_errors(time, ref, fb, ctx.vdd)
@@ -571,7 +571,7 @@ def transistor_run(ctx, preset, step, shift, first_time):
     write_par(folder / "preset.par", preset_lines(preset, 0, step))
     # the last compare's fb edge lies within the 60 ps step of its ref edge
     stop = first_time + (TRAN_CYCLES + 0.1) * REF_PERIOD
-    spice.run(ctx, run, tran_deck(shift, first_time - REF_PERIOD / 2, stop), minutes=35)
+    spice.run(ctx, run, tran_deck(shift, first_time - REF_PERIOD / 2, stop))
     check_cosim_log(folder)
     time, (ref, fb, clock, enable, *currents) = spice.read_wrdata(folder / "tran.txt", 4 + len(SUPPLIES))
     times, errors = phase_errors(time, ref, fb, ctx.vdd)

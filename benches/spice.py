@@ -3,7 +3,6 @@ import dataclasses
 import os
 import re
 import subprocess
-import threading
 from pathlib import Path
 
 import numpy as np
@@ -58,7 +57,7 @@ def deck(ctx, name, body):
                       body.strip(), ".end", ""])
 
 
-def run(ctx, name, body, minutes=30):
+def run(ctx, name, body):
     """Write <dir>/<name>/deck.sp, run ngspice there and return the log; any error raises SimError."""
     folder = ctx.dir / name
     folder.mkdir(parents=True, exist_ok=True)
@@ -67,18 +66,11 @@ def run(ctx, name, body, minutes=30):
     # would take messages into the middle of a listing's lines
     with open(folder / "stdout.txt", "w+") as output, open(folder / "stderr.txt", "w+") as errors:
         process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=output, stderr=errors, text=True)
-        # waited for with wait4, so that each deck's own CPU time is kept beside its log
-        expired = threading.Event()
-        timer = threading.Timer(minutes * 60, lambda: (expired.set(), process.kill()))
-        timer.start()
-        try:
-            _, status, usage = os.wait4(process.pid, 0)
-        finally:
-            timer.cancel()
+        # waited for with wait4, so that each deck's own CPU time is kept beside its log; the bench's only time
+        # limit is the one the sign-off configuration sets on the whole bench
+        _, status, usage = os.wait4(process.pid, 0)
         process.returncode = os.waitstatus_to_exitcode(status)
         (folder / "cpu_s.txt").write_text(f"{usage.ru_utime + usage.ru_stime:.2f}\n")
-        if expired.is_set():
-            raise SimError(f"{name}: ngspice ran past {minutes} minutes")
         output.seek(0)
         errors.seek(0)
         log = output.read() + errors.read()
@@ -138,8 +130,8 @@ def read_wrdata(path, columns=None):
     return time[keep], [data[keep, 2 * i + 1] for i in range(data.shape[1] // 2)]
 
 
-def run_many(ctx, jobs, minutes=30):
+def run_many(ctx, jobs):
     """Run (name, body) pairs on ctx.workers processes; returns the logs in order."""
     with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, ctx.workers)) as pool:
-        futures = [pool.submit(run, ctx, name, body, minutes) for name, body in jobs]
+        futures = [pool.submit(run, ctx, name, body) for name, body in jobs]
         return [future.result() for future in futures]

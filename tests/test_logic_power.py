@@ -334,8 +334,6 @@ def test_tool_failures(tmp_path):
     assert (tmp_path / "ok.log").read_text() == "done\n"
     with pytest.raises(LogicPowerError):
         logic_power.run(["/bin/sh", "-c", "echo broken; exit 3"], tmp_path, "fail.log")
-    with pytest.raises(LogicPowerError):
-        logic_power.run(["/bin/sh", "-c", "sleep 10"], tmp_path, "slow.log", minutes=0.005)
 
 
 def test_missing_libraries(tmp_path, monkeypatch):

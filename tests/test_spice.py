@@ -29,13 +29,6 @@ def test_a_deck_with_an_error_fails(tmp_path):
         spice.run(ctx, "broken", "v1 a 0 1\nr1 a b 1k\n.include missing.spice\n.control\nop\n.endc")
 
 
-def test_a_run_past_its_time_fails(tmp_path):
-    ctx = context(tmp_path)
-    body = "v1 a 0 sin(0 1 1g)\nr1 a b 1k\nc1 b 0 1f\n.tran 0.01p 10u\n.control\nrun\n.endc"
-    with pytest.raises(spice.SimError, match="ran past"):
-        spice.run(ctx, "long", body, minutes=0.01)
-
-
 def test_the_log_keeps_standard_output_whole_before_the_messages(tmp_path):
     ctx = context(tmp_path)
     body = ("v1 a 0 1\nr1 a b 1k\nr2 b 0 3k\n.control\nop\necho first line of the listing\n"
