@@ -133,13 +133,9 @@ Performance
 Block figures
 ~~~~~~~~~~~~~
 
-The figures below are schematic figures unless marked. The loop, model, detector, spine, logic and
-flow figures come from the sign-off run of 2026-12-21 (``signoff run signoff/adpll.toml`` on a clean
-clone of commit 0d46fb0). In that run the ``dco`` bench stopped at ff, where the first calibration
-trial found no transient operating point with its rest state at a 2 ps step. The rest state went
-back to 1 ps, and the DCO figures come from the ``dco`` bench rerun at tt, ss and ff after that fix
-(``signoff sim signoff/adpll.toml dco --corner C``, the same day). Every transistor period that a
-bench compares with another runs at one 2 ps step ceiling.
+The figures below are schematic figures unless marked. They come from the sign-off run of
+2026-12-21 (``signoff run signoff/adpll.toml`` on a clean clone of commit 1bd44ee). Every transistor
+period that a bench compares with another runs at one 2 ps step ceiling.
 
 .. list-table::
    :header-rows: 1
@@ -150,30 +146,30 @@ bench compares with another runs at one 2 ps step ceiling.
      - ff
      - Bench
    * - DCO frequency, (0, 0) and (31, 31) (GHz)
-     - 1.297, 6.524
-     - 0.965, 4.783
-     - 1.646, 8.479
+     - 1.297, 6.525
+     - 0.965, 4.784
+     - 1.647, 8.477
      - ``dco``
    * - DCO coarse step, mean and spread over bands (ps)
-     - 19.01, 0.72
-     - 25.54, 0.86
-     - 15.00, 1.29
+     - 19.01, 0.90
+     - 25.54, 0.83
+     - 15.00, 0.89
      - ``dco``
    * - DCO fine step (ps) and fine range over coarse step (worst band)
-     - 0.920, 1.481
-     - 1.145, 1.384
-     - 0.780, 1.543
+     - 0.919, 1.475
+     - 1.146, 1.385
+     - 0.778, 1.546
      - ``dco``
    * - Fine-bit weights at band 31 (LSB), and the largest step back of the fine code (ps, negative
        where every carry shortens the period)
-     - 0.94, 2.27, 4.21, 8.39, 16.68; -0.44
-     - 1.11, 2.41, 4.29, 8.46, 16.58; -0.70
-     - 0.85, 2.19, 4.30, 8.53, 16.45; -0.46
+     - 0.93, 2.30, 4.21, 8.41, 16.60; -0.53
+     - 1.12, 2.41, 4.27, 8.44, 16.80; -0.70
+     - 1.30, 2.28, 4.11, 8.22, 16.65; -0.36
      - ``dco``
    * - Replica minus main period at band 31, f = 0, 15, 31 (ps)
-     - -0.56, -0.57, -0.75
-     - -0.81, -0.82, -0.84
-     - -0.39, -0.57, -0.71
+     - -0.78, -0.54, -0.80
+     - -0.80, -0.82, -0.83
+     - -0.39, -0.71, -0.34
      - ``dco``
    * - Calibration on transistors: x, y, Step
      - 10, 11, 12
@@ -181,9 +177,9 @@ bench compares with another runs at one 2 ps step ceiling.
      - 11, 12, 13
      - ``dco``
    * - Crossing after calibration, smallest and largest (ps)
-     - 1.28, 2.28
-     - 1.67, 2.50
-     - 0.69, 1.98
+     - 1.41, 2.36
+     - 1.68, 2.51
+     - 0.97, 2.02
      - ``dco``
    * - Step from the simulated bands near lock, preset code and its simulated period error (ps)
      - 12, (26, 29), +0.11
@@ -197,24 +193,24 @@ bench compares with another runs at one 2 ps step ceiling.
      - ``loop``, settling run (behavioural DCO and dividers, transistor ``refrx`` and ``bbpd``)
    * - Ten cycles on transistors at Kp = 1, Ki = 2^-4: count errors, wrong moves, correction
        against the start code's drift (ps), peak-to-peak period (ps)
-     - 0, 0, 146.9, 2.13
+     - 0, 0, 146.3, 2.13
      - 0, 0, 53.8, 2.79
-     - 0, 0, 53.5, 4.91
+     - 0, 0, 53.6, 4.91
      - ``loop``, transistor run
    * - The model on the same step: largest difference from the transistor run, share of the step
-     - 4.84% over 10 cycles
-     - 2.22% over 3 cycles
-     - 6.94% over 5 cycles
+     - 4.82% over 10 cycles
+     - 2.28% over 3 cycles
+     - 7.50% over 5 cycles
      - ``loop``, model against the transistor run
    * - Power at 4 GHz: DCO, divider, receiver and detector, logic (mW)
-     - 0.103, 0.005, 0.002, 0.152
+     - 0.103, 0.005, 0.002, 0.153
      - 0.068, 0.005, 0.002, 0.160
      - 0.179, 0.006, 0.003, 0.203
      - ``loop``, transistor run; logic synthesised at the corner's library with the settling run's
        activity
    * - Loop power, replica off, spine excluded, and spine power (mW)
-     - 0.262, 0.171
-     - 0.235, 0.175
+     - 0.263, 0.171
+     - 0.235, 0.176
      - 0.391, 0.167
      - ``loop``
    * - Relock over every change of N with seeded noise and start states, and the shortest period
@@ -254,12 +250,12 @@ remove.
 
 .. figure:: tuning.png
 
-   DCO tuning from the ``dco`` bench's tables (schematic), rerun at each corner after the
-   rest-state fix on 2026-12-21. The shaded band is the 2.0 to 4.0 GHz output range.
+   DCO tuning from the ``dco`` bench's tables (schematic), sign-off run of 2026-12-21 on commit
+   1bd44ee. The shaded band is the 2.0 to 4.0 GHz output range.
 
 .. figure:: lock.png
 
-   Phase error at the detector at tt, sign-off run of 2026-12-21 on commit 0d46fb0: the settling
+   Phase error at the detector at tt, sign-off run of 2026-12-21 on commit 1bd44ee: the settling
    run (behavioural DCO and dividers fitted at tt, transistor ``refrx`` and ``bbpd``, logic in
    ``d_cosim``, gear shift from the preset start) and the ten cycles with every block on
    transistors at Kp = 1 and Ki = 2^-4. The transistor run starts from the word that the settling
@@ -274,9 +270,9 @@ Verification
 
 All figures come from ``signoff run signoff/adpll.toml``, which runs each bench at the corners that
 its rows name. The CPU minutes below are each bench's own ``cpu_minutes`` from the sign-off run of
-2026-12-21 on commit 0d46fb0, on a machine of 8 cores, where the whole run took 42 minutes. The
-``dco`` bench at ff stopped there after its table and first trial, so its figure is from the rerun
-after the fix, made on a loaded machine.
+2026-12-21 on commit 1bd44ee, on a machine of 8 cores, where the whole run took 65 minutes. Other
+simulations shared the machine for most of that run (load average 15 to 18), and the same decks
+took about a third more CPU time than on the quiet machine, so these figures are high.
 
 .. list-table::
    :header-rows: 1
@@ -285,35 +281,37 @@ after the fix, made on a loaded machine.
      - What it runs
      - CPU minutes a corner
    * - ``dco``
-     - DCO table at f = 0 and 31 for every band with the next stage as load, a start from enable,
-       the replica and band-31 tables, both calibration passes as transistor trials, T(c+1, Step)
-       at every crossing
-     - 30.8 (tt), 40.3 (ss), 38.7 (ff, rerun); the plan's budget is 35
+     - DCO table at f = 0 and 31 for every band with the next stage as load, each code held for
+       its settling and 1.6 bounds on its period, a start from enable, the replica and band-31
+       tables, both calibration passes as transistor trials, T(c+1, Step) at every crossing
+     - 30.0 (tt), 35.7 (ss), 25.2 (ff); the plan's budget is 35
    * - ``loop``
      - codes near lock and the preset search, the latency run, the settling probe and run, the
        logic's power, the transistor probe and ten reference cycles on transistors, the model on
        the same step
-     - 28.0 (tt), 27.1 (ss), 28.5 (ff); the plan's budget is 20
+     - 27.1 (tt), 25.6 (ss), 28.5 (ff); the plan's budget is 20
    * - ``model``
      - the bands the model visits, divider, replica and detector figures at the corner, then every
        change of N with seeded noise, and the preset step
-     - 2.6 (tt), 2.6 (ss), 2.4 (ff); the plan's budget is 4
+     - 3.5 (tt), 3.5 (ss), 3.1 (ff); the plan's budget is 4
    * - ``pd``
      - offsets at nominal devices and over 20 seeds in both modes, the clear check, delays, power
-     - 9.3 (tt), 9.6 (ss), 9.2 (ff)
+     - 12.5 (tt), 13.5 (ss), 15.3 (ff)
    * - ``spine``
      - duty, skew, power and gate pulses at nominal devices, then 10 seeds
-     - 1.7 (ss)
+     - 2.9 (ss)
    * - ``logic``
      - the logic bench around the model and the Icarus reset test
      - under 0.1, once
    * - ``flow``
      - the kit's stock OpenROAD flow on the logic
-     - 22.6, once
+     - 31.6, once
 
-With the rerun's figure for the ``dco`` bench at ff the whole run comes to about 255 CPU-minutes (nearer 270 with the 1 ps rest state, whose ``dco`` run at tt took 38.6),
-inside the plan's 300 and above its aim of 240. The ``dco`` bench at ss and the ``loop`` bench at
-every corner are still over their own budgets.
+The whole run comes to 258 CPU-minutes, inside the plan's 300 and above its aim of 240. The
+``loop`` bench is still over its own budget at every corner, the ``dco`` bench at ss by 0.7
+CPU-minutes, and so are the ``pd``, ``spine``,
+``logic`` and ``flow`` benches together (76 against 20), where the detector's 20 seeds at every
+corner and the flow's detailed router take most.
 
 Open items
 ----------

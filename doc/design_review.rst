@@ -275,17 +275,23 @@ architectural. No requirement was eased.
      - A clean-clone CI took 292 CPU-minutes with the ``dco`` and ``loop`` benches stopping early, and
        would take about 450 complete.
      - serious
-     - The doubled-wire rows left CI. Tables use the next stage as load. Model bench cut to about
-       3 CPU-minutes, and the settling run stops once lock has held. The ``dco`` and ``loop``
-       benches are still over their budgets (open).
+     - The doubled-wire rows left CI. Tables use the next stage as load, and each code is held for
+       its settling and 1.6 bounds on its period. Trials start from every node at zero. The
+       settling run stops once lock has held and runs at a 20 ps ceiling with a charge tolerance
+       that lets the step control act. Model bench cut to about 3 CPU-minutes. No bench holds a
+       time limit of its own. The ``loop`` bench is still over its budget (open).
      - ``cpu_minutes`` of every bench, in the datasheet's verification table.
    * - L14
      - Tests with default tolerances on values in seconds could not fail, and 10 of 19 mutations of
        measurement code survived.
      - moderate
      - Tolerances in femtoseconds and known-answer tests for the measurement code changed or added
-       since.
-     - Unit tests.
+       since, including each function the finding named.
+     - Unit tests. A mutation run on commit 1bd44ee applied 16 slips, one at a time, to ``latencies``
+       and its start figures, ``refrx_delay``, the lock window, ``count_errors``, ``trial_stop``,
+       ``read_decision``, ``split``, the stepped ``periods`` and ``last_period`` (an edge one late,
+       falling for rising, a factor of N or two, a flipped decision, swapped parts, the settling
+       left in), and the unit tests failed on every one.
    * - L15
      - ``make`` alone built only the Verilated logic, so the README's set-up left out the model and
        the cosimulation images.
@@ -375,9 +381,11 @@ arithmetic.
    * - V5
      - At 48 us a transistor-point the CPU table of 240 minutes cannot hold.
      - serious
-     - In part. Tables use the next stage as load, trials run at the tables' 2 ps step, and the
-       model bench simulates only what its runs need. Each choice is recorded in the failure notes
-       with the runs it was judged from. The ``dco`` and ``loop`` benches are still over budget.
+     - In part. Tables use the next stage as load and bounded windows, trials run at the tables'
+       2 ps step, the settling run's step follows its edges, and the model bench simulates only
+       what its runs need. Each choice, and each step or option tried and rejected, is recorded in
+       the failure notes with the runs it was judged from. The ``loop`` bench is still over budget,
+       and the code register will add about 400 transistors to every DCO deck.
      - ``cpu_minutes`` of every bench. ``signoff/pending``: ``cpu_table``.
    * - V6
      - A loop that slips cycles beats its decisions in runs of 8 to 15 and would stay locked for

@@ -31,8 +31,9 @@ Waveform time did not rise
 
 The settling run took 1.8 CPU-s a simulated nanosecond
    With the step ceiling left at the 1 ps print step, the settling probe (transistor ``refrx`` and
-   ``bbpd``, everything else in Verilog) spent 102 s on 56 ns. The settling run now sets a 2 ps
-   ceiling, and the truncation-error control refines the steps at every edge.
+   ``bbpd``, everything else in Verilog) spent 102 s on 56 ns. The settling run then set a 2 ps
+   ceiling, on the belief that the truncation-error control would refine the steps at every edge.
+   At ngspice's default charge tolerance it did not (see the settling run's step below).
 
 Settling runs stopped on a time step too small
    With a 10 ps ceiling the settling run stopped at the first reference edge, and with 4 ps at
@@ -116,8 +117,9 @@ The settling run stopped at ff
    signoff/adpll.toml loop --corner ff`` at 100.9 ns, after two time reversals in the Icarus
    interface. A 3 ps cosimulation delay moved the stop to 40.9 ns. With a 1 ps ceiling the same deck
    (rerun by hand) ran its 600 ns clean at ff and locked in 168 ns, and at tt it gave the 128 ns of
-   the 2 ps run. The settling run and its probe now use a 1 ps ceiling at every corner. Its
-   oscillator and dividers are behavioural, so no compared transistor period depends on this step.
+   the 2 ps run. The settling run and its probe then used a 1 ps ceiling at every corner, until the
+   charge tolerance below. Its oscillator and dividers are behavioural, so no compared transistor
+   period depends on this step.
 
 No operating point for the transistor loop at ff
    In the sign-off run of ed1228b the settling run at ff locked in 168 ns, but the transistor
@@ -163,6 +165,39 @@ The Step write released the oscillator at band 0
    arrived, and the settling run stopped on an unfitted band (hand rerun of the settling probe at
    tt). The writer now sends Step and the preset word right after N, and the gains and gear length
    after them, because the logic reads those only once tracking starts.
+
+The settling run's step never left its ceiling
+   The settling run cost 829 CPU-s at tt, 70% of the loop bench, because its step sat at the 1 ps
+   ceiling even through the detector's edges. At a 5 ps ceiling the tt probe stopped on a time step
+   too small at 1.07 ns, where the detector's clock buffer rose from 0.05 to 0.35 V in one step, and
+   it stopped the same way with any cosimulation delay, with either bridge replaced by a fixed input,
+   and in a deck of the receiver and detector alone. The kit's devices hold attocoulombs, far below
+   ngspice's default charge tolerance of 1e-14 C, so the truncation-error control never acted. With
+   ``chgtol`` at 1e-18 the control refines each edge, and the probe gave a first error of -125.39 ps
+   at 10, 20 and 40 ps ceilings against -125.54 ps at 1 ps (1e-17 moved it to -125.07 ps and was not
+   taken). The settling run now uses a 20 ps ceiling with that tolerance and a 22 ps cosimulation
+   delay, longer than the ceiling so that the interface never cuts a step back, and the behavioural
+   divider's delay is shortened by the same 22 ps. The old 1 fs delay had in fact been 1 ps, the
+   parameter's lower limit. Hand reruns of the old and new settling decks gave lock at 128.01 and
+   128.03 ns at tt, ss and ff, identical decisions through acquisition (all 85 at ss), and 247, 212
+   and 281 CPU-s against 829, 751 and 751 (loop bench runs at each corner made while building this
+   landing).
+
+Cost of the loop bench
+   The band survey, band fits and preset search now load ``dco_clk`` with its next stage. On the
+   same preset deck at tt this took 60.0 s against 70.6 s and moved the periods by at most 1.5 fs.
+   The band survey starts at band 16, which spans 250 ps at every corner. On the tt latency deck a
+   relative tolerance of 2e-3 cut Newton iterations by 1.4%, KLU took 136 s against 131 s, and a 3 ps
+   ceiling moved the period from 250.07 to 252.41 ps and stopped at ff, so none of them was taken.
+   The ten-cycle transistor run, at the 2 ps step of the code tables it is compared with, is now
+   about 60% of the bench, which took 31.8, 26.5 and 33.3 CPU-minutes at tt, ss and ff on a machine
+   at a load of 10 to 13 (open against the plan's 20).
+
+The model twin's detector delay flipped with the sample count
+   The loop bench gave the model twin the median of the detector's delays, but raising and lowering
+   decisions settle near 52.5 and 69.2 ps, so the median was 62.93 ps with 26 samples and 69.08 ps
+   with 25, and model_agreement at tt moved from 4.84 to 7.26% with no change to the circuit. The
+   twin now takes the slower decision, as the model bench does.
 
 Oscillator
 ----------
@@ -232,8 +267,43 @@ Cost of the DCO table
    by at most 3 fs and cut a run from 513 s to 371 s. Holding each code for 2.5 periods instead of
    2.8 changed twelve periods by up to 0.10 ps and saved nothing, because the 0.45 ns window floor
    binds at the top bands. A relative tolerance of 3e-3 changed periods by 0.04 ps and saved
-   nothing. The bench costs 43.6, 53.8 and 35.3 CPU-minutes at tt, ss and ff against the plan's 35
-   (open).
+   nothing. The bench then cost 43.6, 53.8 and 35.3 CPU-minutes at tt, ss and ff against the plan's
+   35.
+
+   Each code is now held for its settling time and 1.6 bounds on its period, where the bound is the
+   period estimate scaled for the corner and the wire load, and the period is read between the last
+   two rising or the last two falling edges, whichever pair ends later (the output's duty cycle of 0.47
+   to 0.57 leaves one whole period inside 1.57). Trials start from every node at zero, each pass's
+   trial lasts 16 periods of its own codes and 0.35 ns, and no code is simulated twice. Against the
+   old windows at 2 ps, the fine ratio moved by -0.36, +0.01 and +0.20% and the crossings by 0.15,
+   0.04 and 0.24 ps rms at tt, ss and ff, within the 0.05 to 0.17 ps scatter of one period. The table
+   and crossing decks need 0.56 to 0.66 of their old time points, and the bench took 32.4, 40.7 and
+   29.2 CPU-minutes at tt, ss and ff on a machine at a load of 7 to 11 (bench runs made while building
+   this landing). A 3 ps step cut the table's CPU by 28% but moved coarse steps by up to 10% and the
+   fine ratio from 1.475 to 1.302, and 2.5 ps saved 11% and moved the fine ratio by 2.3%, so the step
+   stays at 2 ps. Neither a relative tolerance of 3e-3, nor tighter absolute tolerances, nor gear
+   integration saved time on a 5 ns table deck (open against the plan's 35 with the code register).
+
+A false edge in trials from every node at zero
+   With the trials started from every node at zero, each divider's output rose at 3 ps as the supply
+   came up, and the decision reader took it as the compared edge, so the printed edge times were
+   -0.597 ns after release and their timing checks did nothing, though the decision was right. Only
+   edges after release count now. The edge times then match the old rest-state runs within 1 ps at
+   every corner.
+
+Fine code changes settle slowly
+   In the stepped tables a period that began within 60 ps of a fine-code change was up to 1.3 to
+   1.5 ps off at tt and ff, and at ss on the replica up to 1.2 ps within 100 ps, while the inner nodes
+   of the fine loads settled. Coarse changes were clean after 30 ps. A code is now held 120 ps after
+   a fine change and 50 ps after a coarse one before its bounded periods.
+
+The first periods after enable run long
+   At tt the first period after enable at band 0 is 0.36 ps longer than the settled one (771.56
+   against 771.20 ps), and on the replica at band 31 the first three are 181.47, 181.16 and
+   180.93 ps. The old decks measured the second period of their first code, so the replica-to-main
+   difference of -0.559 ps at tt carried about 0.2 ps of this. The first code of a deck is now held
+   one bound longer, and the difference is -0.782 ps.
+
 
 Fine stage too slow to settle
    The first fine bank put all 31 loads on one weakly driven node, which did not settle within half
@@ -289,6 +359,19 @@ Stepped windows too short
 
 Detector and receiver
 ---------------------
+
+Messages split a listing's line
+   Once each ngspice run wrote both output streams into one file, a gmin-stepping note from the
+   error stream landed inside a line of the detector's device listing, and the ``pd`` bench failed
+   to read it. The streams are now kept apart and joined after the run.
+
+A 2 ps ceiling on the detector's runs
+   With the detector's decision trains at a 2 ps ceiling instead of 1 ps, the nominal offsets at tt
+   moved from -0.364 to -0.166 ps (normal) and from -0.216 to -0.033 ps (calibration), four times
+   the search's 0.05 ps resolution, and the resolve time from 58.8 to 68.7 ps; the power run at
+   2 ps stopped on a time step too small at 6.1 ns. The bench took 9.78 CPU-minutes against 9.27
+   (``signoff sim signoff/adpll.toml pd --corner tt``, on a loaded machine), so the detector keeps
+   its 1 ps ceiling.
 
 Devices were not simulated
    Devices written with a ``P`` prefix are not OSDI instances in ngspice. Every device is written
@@ -414,6 +497,14 @@ A whole-code update at any ring phase
 
 Logic and flow
 --------------
+
+Detailed routing sets the flow's cost
+   The detailed router takes about 15.6 of the flow bench's 22.6 CPU-minutes (sign-off run of
+   0d46fb0), 4:20 and 4:35 in its first two iterations at 30% utilisation and a placement density
+   of 0.45. At 20% and 0.30 those iterations took 6:50 and 7:54, and at 45% and 0.60 5:46 and 7:19
+   (``signoff sim signoff/adpll.toml flow --corner tt``, on a machine at a load of 10 to 12), so the
+   flow keeps its set-up (open against the plan's 20 CPU-minutes for the detector, spine, logic and
+   flow benches together).
 
 Router violations counted as clean
    The detailed router exits 0 with violations left in place, and writes an empty report when it is
