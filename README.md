@@ -31,9 +31,9 @@ codes and a 60 ps phase error at N = 16, the settling run (behavioural DCO and d
 the corner, transistor `refrx` and `bbpd`, the logic in `d_cosim`) locks in 128 ns at tt, ss and
 ff. Ten reference cycles with every block on transistors then count 16 in every cycle, move the
 code against the error at every decision, and keep the period within 2.1 to 4.9 ps peak to peak.
-The C++ model follows that run within 7% of the step. The DCO covers 2.0 to 4.0 GHz at every
-corner with a fine range of at least 1.38 coarse steps, and the calibrated crossings are 0.69 to
-2.50 ps. The model relocks over every change of N in 745 to 753 ns with seeded noise. Its shortest
+The C++ model follows that run within 7.5% of the step. The DCO covers 2.0 to 4.0 GHz at every
+corner with a fine range of at least 1.38 coarse steps, and the calibrated crossings are 0.97 to
+2.51 ps. The model relocks over every change of N in 745 to 753 ns with seeded noise. Its shortest
 period at tt, 237.4 ps, misses 238 ps only in the worst case of a code update split across one ring
 traversal, which the code capture inside `dco` is to remove. The switching, mismatch and jitter
 rows are not built yet. `signoff/pending` gives the cause of every open row.
