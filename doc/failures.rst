@@ -345,6 +345,30 @@ The code capture register (open)
    new round at ss about 1 ps slow. Two wiring slips (swapped gate and source in the latch pass
    devices, and in one synchroniser flop) were found in the first ff runs of the branch.
 
+   A second build on the present ring uses ten transistors a coarse bit (a master pass gate, a
+   clocked-inverter slave, a one-fin keeper 60 nm long and a 12-fin driver) and six a fine bit, 973
+   in ``dco`` against 558. A pass gate in front of the fine bank's bit inverters left the fine bits
+   settling 13.9 ps after the edge reached the first fine node at ss, and ``coarse_t30`` 8.3 ps late,
+   so one round across band 30 to 31 came out 21 ps off. Clocked bit inverters fed from the bus,
+   ``ret`` straight into the transfer gate and larger window buffers brought the slack at band 31 to
+   4.5 ps (fine) and 17.8 ps (coarse) at ss. At tt its ``dco`` bench met every DCO row and both switch
+   rows (shortest period 248.78 ps, largest change 2.44 ps) but took 121 CPU-minutes. At ss its
+   first table deck ran past the bench's former 30-minute limit on one ngspice run, and at ff no
+   operating point converged at band 0 until each deck started from a transient rest state. When
+   cell 0 leaves the line at band 30 to 31 at ss, its return is pulled low only by a two-fin device,
+   and one half round comes out 4.4 ps long.
+
+The load request's latency
+   A first request protocol toggled ``code_load`` on the rising edge of the reference after the
+   falling-edge bus update, so a decision acted one compare later than before. In the model the
+   locked swing at N = 16 grew from 65 to 92 ps peak to peak at tt and relock to 2328 ns, and a
+   transistor settling run at tt on the register's first build lost lock to a +-48 ps limit cycle.
+   The request now leaves on the same falling edge as the bus, and relies on the synchroniser's
+   latency of at least one ring period. The flow could not hold both within 200 ps of that edge:
+   the slow library's clock tree alone takes about 140 ps, and with bus flops that hold their value
+   inverted and drive only their port buffer the bound met is 248 ps, two picoseconds inside one
+   period at 4 GHz, so the synchroniser needs half a period more (both on branches, open).
+
 Several edges in the ring after a large band jump
    A stepped run that went from band 31 straight to band 4 while the ring ran gave periods of 94 to
    661 ps. Inserting many gated cells into a running ring leaves more than one edge in it. The
