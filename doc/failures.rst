@@ -362,13 +362,13 @@ The load request's latency
    A first request protocol toggled ``code_load`` on the rising edge of the reference after the
    falling-edge bus update, so a decision acted one compare later than before. In the model the
    locked swing at N = 16 grew from 65 to 92 ps peak to peak at tt and relock from 769 to 2329 ns
-   (the same measured parameters in both models), and a
-   transistor settling run at tt on the register's first build lost lock to a +-48 ps limit cycle.
-   The request now leaves on the same falling edge as the bus, and relies on the synchroniser's
-   latency of at least one ring period. The flow could not hold both within 200 ps of that edge:
-   the slow library's clock tree alone takes about 140 ps, and with bus flops that hold their value
-   inverted and drive only their port buffer the bound met is 248 ps, two picoseconds inside one
-   period at 4 GHz, so the synchroniser needs half a period more (both on branches, open).
+   (the same measured parameters in both models), and a transistor settling run at tt on the
+   register's first build lost lock to a +-48 ps limit cycle. The request now leaves on the same
+   falling edge as the bus, and relies on the synchroniser's latency of at least one ring period.
+   The flow could not hold both within 200 ps of that edge: the slow library's clock tree alone
+   takes about 140 ps, and with bus flops that hold their value inverted and drive only their port
+   buffer the bound met is 248 ps, two picoseconds inside one period at 4 GHz, so the synchroniser
+   needs half a period more (both on branches, open).
 
 Several edges in the ring after a large band jump
    A stepped run that went from band 31 straight to band 4 while the ring ran gave periods of 94 to
