@@ -7,7 +7,7 @@ import numpy as np
 
 import measure
 import spice
-from dcorun import BENCH_STEP, next_stage_loads, replica_periods, split
+from dcorun import CEILING, next_stage_loads, replica_periods, split
 from drive import COARSE, FINE, bits, driver, level_points
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -20,7 +20,7 @@ TRIAL_LIMIT = 8
 
 # trials run at the step of the period tables, so that a decision and the periods it is read against carry the
 # same step error
-TRIAL_STEP = BENCH_STEP
+TRIAL_STEP = CEILING
 
 # a period on the straight line between a band's fine codes 0 and 31 is a bound with this margin, over the fine
 # bank's departure from that line
@@ -227,13 +227,13 @@ def crossing_figures(ctx, table):
         # the replica's run takes one of the bench's workers, so the main table shares the others
         with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
             main_next = pool.submit(split, dataclasses.replace(ctx, workers=ctx.workers - 1), "main_next", inner,
-                                    light=True, bounds=inner_bounds, step=BENCH_STEP)
+                                    light=True, bounds=inner_bounds, step=CEILING)
             replica = pool.submit(replica_periods, ctx, "replica_table", list(range(32)), band + 1, replica_bounds,
-                                  BENCH_STEP)
+                                  CEILING)
             main_next, replica = main_next.result(), replica.result()
     else:
-        main_next = split(ctx, "main_next", inner, light=True, bounds=inner_bounds, step=BENCH_STEP)
-        replica = replica_periods(ctx, "replica_table", list(range(32)), band + 1, replica_bounds, BENCH_STEP)
+        main_next = split(ctx, "main_next", inner, light=True, bounds=inner_bounds, step=CEILING)
+        replica = replica_periods(ctx, "replica_table", list(range(32)), band + 1, replica_bounds, CEILING)
     main_next = np.concatenate(([table[(band + 1, 0)]], main_next, [table[(band + 1, 31)]]))
     delta = replica - main_next
     print(f"replica_band = {band}")
@@ -255,7 +255,7 @@ def crossing_figures(ctx, table):
     # T(K + 1, Step) is in main_next already
     codes = [(c, step) for c in range(31, 0, -1) if c != band + 1]
     found = split(ctx, "at_step", codes, light=True, bounds=[bound(table, c, step) for c, _ in codes],
-                  step=BENCH_STEP)
+                  step=CEILING)
     at_step = dict(zip(codes, found)) | {(band + 1, step): main_next[step]}
     decrease = crossings(band_tops, np.array([np.nan] + [at_step[(c, step)] for c in range(1, 32)]))
     print("crossings_ps = " + " ".join(f"{value * 1e12:.2f}" for value in decrease))

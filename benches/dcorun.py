@@ -18,11 +18,10 @@ REPLICA_FINE = [f"rep_fine{i}" for i in range(5)]
 # the DCO's delay against tt: the kit inverter's ratio from the plan, for window sizes only
 CORNER_SLOWNESS = {"tt": 1.0, "ss": 1.45, "ff": 0.75}
 WINDOW_PERIODS = 2.8
-CEILING = 2e-12
 
-# the dco bench's step on its tables, trials and crossings. Against 2 ps, 2.5 ps moved the fine ratio by 2.3% and
-# 3 ps by 12%, because the coarser step scatters single periods by 0.1 and 0.35 ps
-BENCH_STEP = 2e-12
+# the step of every period deck, and of the trials and transistor runs compared with them. Against 2 ps, 2.5 ps
+# moved the fine ratio by 2.3% and 3 ps by 12%, because the coarser step scatters single periods by 0.1 and 0.35 ps
+CEILING = 2e-12
 
 # a code held against a bound on its period: the bits settle, then one whole period of either edge follows,
 # which the duty cycle of 0.47 to 0.57 on dco_clk leaves inside 1.57 periods from any phase. After a coarse

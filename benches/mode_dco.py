@@ -98,14 +98,14 @@ def simulate(ctx, name, codes):
     the longer window after enable is short."""
     codes = sorted(codes, key=lambda code: -code[0])
     return dict(zip(codes, dcorun.split(ctx, name, codes, light=True, bounds=table_bounds(ctx, codes),
-                                        step=dcorun.BENCH_STEP)))
+                                        step=dcorun.CEILING)))
 
 
 def single_edge(ctx, name="enable"):
     """From enable, the longest ring must run with one edge in flight: every period equal, none short."""
     window = 4 * dcorun.estimate_period(0, 0, ctx.corner)
     start = dcorun.HOLD_START
-    body, _ = dcorun.stepped_deck([(0, 0)], [window], start, "clock.txt", light=True, step=dcorun.BENCH_STEP)
+    body, _ = dcorun.stepped_deck([(0, 0)], [window], start, "clock.txt", light=True, step=dcorun.CEILING)
     spice.run(ctx, name, body)
     time, (clock,) = spice.read_wrdata(ctx.dir / name / "clock.txt", 1)
     rises = measure.crossings(time, clock, ctx.vdd / 2, "rise")

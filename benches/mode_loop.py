@@ -8,7 +8,7 @@ import calibration
 import logic_power
 import measure
 import spice
-from dcorun import dco_periods, next_stage_loads, split
+from dcorun import CEILING, dco_periods, next_stage_loads, split
 from drive import COARSE, DEFAULT_STEP, FINE, NSEL, bits, driver, level_points, word
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -25,8 +25,6 @@ LOCK_LIMIT = 1000e-9
 SETTLE_CYCLES = int(np.ceil((LOCK_LIMIT + LOCK_HOLD) / REF_PERIOD)) + 4
 # the settling run stops once the lock flag has been up for the hold and two cycles more
 HOLD_CYCLES = int(np.ceil(LOCK_HOLD / REF_PERIOD)) + 2
-# every transistor period that the loop is compared with runs at this step ceiling
-CEILING = 2e-12
 
 
 class LoopError(RuntimeError):

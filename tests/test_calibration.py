@@ -202,7 +202,7 @@ def test_trial_deck_starts_from_zero_at_the_bench_step():
     tran = [line.split() for line in deck if line.startswith(".tran")]
     assert len(tran) == 1
     assert tran[0][3] == "uic"
-    assert abs(float(tran[0][1]) - dcorun.BENCH_STEP) < 1e-18
+    assert abs(float(tran[0][1]) - dcorun.CEILING) < 1e-18
     assert abs(float(tran[0][2]) - 5e-9) < 1e-18
     assert not any("optran" in line for line in deck)
 
@@ -272,7 +272,7 @@ def test_crossings_simulate_each_code_once_at_the_bench_step(monkeypatch, capsys
     at_step = [code for name, replica, codes, _, _ in asked if name.startswith("at_step") for code in codes]
     assert sorted(main) == [(above, f) for f in range(1, 31)]
     assert sorted(at_step) == [(c, 12) for c in range(1, 32) if c != above]
-    assert all(abs(step - dcorun.BENCH_STEP) < 1e-18 for *_, step in asked)
+    assert all(abs(step - dcorun.CEILING) < 1e-18 for *_, step in asked)
     # each bound on the straight line of its band, 3% over
     for name, replica, codes, bounds, _ in asked:
         for code, bound in zip(codes, bounds):
