@@ -1,10 +1,14 @@
-.subckt dco dco_en coarse_t0 coarse_t1 coarse_t2 coarse_t3 coarse_t4 coarse_t5 coarse_t6 coarse_t7 coarse_t8 coarse_t9 coarse_t10 coarse_t11 coarse_t12 coarse_t13 coarse_t14 coarse_t15 coarse_t16 coarse_t17 coarse_t18 coarse_t19 coarse_t20 coarse_t21 coarse_t22 coarse_t23 coarse_t24 coarse_t25 coarse_t26 coarse_t27 coarse_t28 coarse_t29 coarse_t30 fine0 fine1 fine2 fine3 fine4 dco_clk vdd vss
+.subckt dco dco_en coarse_t0 coarse_t1 coarse_t2 coarse_t3 coarse_t4 coarse_t5 coarse_t6 coarse_t7 coarse_t8 coarse_t9 coarse_t10 coarse_t11 coarse_t12 coarse_t13 coarse_t14 coarse_t15 coarse_t16 coarse_t17 coarse_t18 coarse_t19 coarse_t20 coarse_t21 coarse_t22 coarse_t23 coarse_t24 coarse_t25 coarse_t26 coarse_t27 coarse_t28 coarse_t29 coarse_t30 fine_b0 fine_b1 fine_b2 fine_b3 fine_b4 dco_clk tap_fine tap_return vdd vss
 
 Xstart dco_en ret start node0 node1 node2 node3 line_in vdd vss dco_ring_start
-Xfine node0 node1 node2 node3 fine0 fine1 fine2 fine3 fine4 vdd vss dco_fine_bank
+Xfine node0 node1 node2 node3 fine_b0 fine_b1 fine_b2 fine_b3 fine_b4 vdd vss dco_fine_bank
 * output taken right after the enable gate, so the first edge after enable leaves at a delay that no
 * code changes, and the offsets of both calibration passes cancel
 Xbuffer start dco_clk vdd vss dco_output_buffer
+
+* capture windows: tap_fine follows node3 and tap_return follows the start, each one stage early
+Xtap_fine node2 tap_fine vdd vss dco_tap_buffer
+Xtap_return r_head tap_return vdd vss dco_tap_buffer
 
 * the first cell always passes, so the head sees the same neighbours as any cell of the line
 Xpre line_in a_head r_head ret vss vss vdd vss dco_coarse_cell

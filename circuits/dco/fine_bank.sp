@@ -1,16 +1,4 @@
-.subckt dco_fine_bank node0 node1 node2 node3 fine0 fine1 fine2 fine3 fine4 vdd vss
-
-* bit inverters: a set bit disables its loads, so frequency rises with the code
-Np_bit0 enable0 fine0 vdd vdd pmos_lvt nfin=1 l=20n $ drives one two-fin gate, static
-Nn_bit0 enable0 fine0 vss vss nmos_lvt nfin=1 l=20n $ as the pmos
-Np_bit1 enable1 fine1 vdd vdd pmos_lvt nfin=1 l=20n $ drives 2 two-fin gates, static
-Nn_bit1 enable1 fine1 vss vss nmos_lvt nfin=1 l=20n $ as the pmos
-Np_bit2 enable2 fine2 vdd vdd pmos_lvt nfin=1 l=20n $ drives 4 two-fin gates, static
-Nn_bit2 enable2 fine2 vss vss nmos_lvt nfin=1 l=20n $ as the pmos
-Np_bit3 enable3 fine3 vdd vdd pmos_lvt nfin=1 l=20n $ drives 8 two-fin gates, static
-Nn_bit3 enable3 fine3 vss vss nmos_lvt nfin=1 l=20n $ as the pmos
-Np_bit4 enable4 fine4 vdd vdd pmos_lvt nfin=1 l=20n $ drives 16 two-fin gates, static
-Nn_bit4 enable4 fine4 vss vss nmos_lvt nfin=1 l=20n $ as the pmos
+.subckt dco_fine_bank node0 node1 node2 node3 enable0 enable1 enable2 enable3 enable4 vdd vss
 
 * a load is worth a different delay on each node, so bits 2 to 4 put a quarter of their loads on every
 * node, and bit 0, bit 1 and a load held off fill each node to eight
@@ -50,11 +38,4 @@ Xload4_12 node3 enable4 vdd vss dco_fine_load
 Xload4_13 node3 enable4 vdd vss dco_fine_load
 Xload4_14 node3 enable4 vdd vss dco_fine_load
 Xload4_15 node3 enable4 vdd vss dco_fine_load
-
-* wire loads
-Cenable0 enable0 vss {0.15f*cscale*wscale}
-Cenable1 enable1 vss {0.15f*cscale*wscale}
-Cenable2 enable2 vss {0.15f*cscale*wscale}
-Cenable3 enable3 vss {0.15f*cscale*wscale}
-Cenable4 enable4 vss {0.15f*cscale*wscale}
 .ends dco_fine_bank
