@@ -7,7 +7,7 @@ import numpy as np
 
 import measure
 import spice
-from dcorun import CEILING, next_stage_loads, replica_periods, split
+from dcorun import CEILING, next_stage_loads, replica_periods, split, static_dco
 from drive import COARSE, FINE, bits, driver, level_points
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -58,8 +58,8 @@ def trial_deck(main, replica_fine, stop, vdd_probe="early.txt"):
     lines.append(driver("cal_mode", "cal_mode", level_points([(0.0, True)])))
     lines += ["vref_src ref_src 0 pwl(0 0 {0} 0 {1} {{vdd}})".format(RELEASE - 40e-12, RELEASE),
               "rref ref_src ref_in {1k*rscale}", "cref_in ref_in 0 {0.15f*cscale*wscale}",
-              "xrx ref_in ref vdd 0 refrx", "cref ref 0 {2f*cscale*wscale}",
-              "xdco dco_en " + " ".join(COARSE + FINE) + " dco_clk vdd 0 dco"]
+              "xrx ref_in ref vdd 0 refrx", "cref ref 0 {2f*cscale*wscale}"]
+    lines += static_dco()
     lines += next_stage_loads(divider=True)
     lines += ["xrep rep_en rep_fine0 rep_fine1 rep_fine2 rep_fine3 rep_fine4 rep_clk vdd 0 dco_replica",
               "xdiv rep_clk div_rst rep_div vdd 0 div16",
@@ -215,8 +215,8 @@ def calibrate(ctx, band, main_top, main_next, replica):
 
 def crossing_figures(ctx, table):
     """Calibrate on transistors, then simulate T(c + 1, Step) at every crossing. table: {(band, fine): period}
-    with fine 0 and 31 of every band, at the bench's step. Prints the trial record and the crossing figures; a
-    failed calibration is printed and fails the rows."""
+    with fine 0 and 31 of every band, at the bench's step. Prints the trial record and the crossing figures, and
+    returns the crossings and Step; a failed calibration is printed and fails the rows."""
     band = replica_band()
     band_tops = np.array([table[(c, 31)] for c in range(32)])
     # codes 0 and 31 of band K+1 come from the table, which ran at the same step and load
@@ -249,7 +249,7 @@ def crossing_figures(ctx, table):
     print(f"calibration_trials = {len(record)}")
     if step is None:
         print(f"calibration_failed = 1\ncal_x = {x if x is not None else 'none'}")
-        return None
+        return None, None
     print(f"calibration_failed = 0\ncal_x = {x}\ncal_y = {y}\ncal_step = {step}")
 
     # T(K + 1, Step) is in main_next already
@@ -261,4 +261,4 @@ def crossing_figures(ctx, table):
     print("crossings_ps = " + " ".join(f"{value * 1e12:.2f}" for value in decrease))
     print(f"crossing_max_ps = {np.max(decrease) * 1e12:.3f}")
     print(f"crossing_min_ps = {np.min(decrease) * 1e12:.3f}")
-    return decrease
+    return decrease, step

@@ -33,6 +33,19 @@ HOLD_PERIODS = 1.6
 HOLD_START = 0.2e-9
 
 
+def static_dco(enable="dco_en", coarse=COARSE, fine=FINE, supply="vdd"):
+    """The dco with a static code, its pins as the capture drives them: the fine bits through the capture's own bit
+    drivers, and the taps loaded by the capture's window stage, which stays shut with no load request."""
+    enables = [f"fine_b{i}" for i in range(len(FINE))]
+    lines = [f"xfine_drive {' '.join(fine)} {' '.join(enables)} {supply} 0 capture_fine_drive"]
+    lines += [f"c{net} {net} 0 {{0.15f*cscale*wscale}}" for net in enables]
+    lines.append(f"xdco {enable} {' '.join(coarse)} {' '.join(enables)} dco_clk tap_fine tap_return {supply} 0 dco")
+    windows = ["window_clk", "fine_open", "fine_open_b", "coarse_open", "coarse_open_b"]
+    lines.append(f"xwindow {enable} 0 tap_fine tap_return {' '.join(windows)} {supply} 0 capture_window")
+    lines += [f"c{net} {net} 0 {{0.15f*cscale*wscale}}" for net in ["tap_fine", "tap_return"] + windows]
+    return lines
+
+
 def loads():
     """What dco_clk drives in the loop: mmd at N = 16, the spine's input with its leaves, and the wire."""
     lines = ["cdco_clk dco_clk 0 {1f*cscale*wscale}",
@@ -88,7 +101,7 @@ def stepped_deck(codes, windows, start, record, replica=False, light=False, step
         lines += ["xrep rep_en " + " ".join(REPLICA_FINE) + " clock vdd 0 dco_replica",
                   "xdiv clock div_rst rep_div vdd 0 div16", "crep_div rep_div 0 {0.5f*cscale*wscale}"]
     else:
-        lines.append("xdco dco_en " + " ".join(COARSE + FINE) + " dco_clk vdd 0 dco")
+        lines += static_dco()
         lines += next_stage_loads() if light else loads()
     probe = "v(clock)" if replica else "v(dco_clk)"
     lines.append(f".tran {step:.3g} {time:.6g}")

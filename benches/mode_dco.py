@@ -6,6 +6,9 @@ import calibration
 import dcorun
 import measure
 import spice
+import switching
+from drive import DEFAULT_STEP
+from mode_model import SDC, sdc_logic_delays
 
 BANDS = 32
 FINE_TOP = 31
@@ -128,4 +131,9 @@ def run(ctx):
     periods = single_edge(ctx)
     print(f"enable_first_period_ps = {periods[0] * 1e12:.2f}")
 
-    calibration.crossing_figures(ctx, table)
+    _, step = calibration.crossing_figures(ctx, table)
+
+    # a failed calibration leaves the logic's default Step, and the crossing rows fail on their own
+    _, bus_bound = sdc_logic_delays(SDC.read_text())
+    print(f"switch_bus_bound_ps = {bus_bound:.0f}")
+    switching.run(ctx, table, DEFAULT_STEP if step is None else step, bus_bound * 1e-12)

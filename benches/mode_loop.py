@@ -8,7 +8,7 @@ import calibration
 import logic_power
 import measure
 import spice
-from dcorun import CEILING, dco_periods, next_stage_loads, split
+from dcorun import CEILING, dco_periods, next_stage_loads, split, static_dco
 from drive import COARSE, DEFAULT_STEP, FINE, NSEL, bits, driver, level_points, word
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -112,20 +112,26 @@ PRESET_SPAN = 2
 PRESET_ROUNDS = 4
 
 
-def nearest_code(periods, target):
+def nearest_code(periods, target, lowest=0):
     """The simulated code nearest the target, if its neighbours on both sides were simulated too; else None.
-    periods: {(band, fine): period}, one band."""
+    At the lowest code of the band (Step, below which the word lies in the band beneath) the code counts when the
+    target lies no further beyond it than half the step to the code above: the target then sits in the crossing's
+    gap, and this is the nearest word. periods: {(band, fine): period}, one band."""
     best = min(periods, key=lambda code: abs(periods[code] - target))
     band, fine = best
-    if (band, fine - 1) not in periods or (band, fine + 1) not in periods:
+    above = periods.get((band, fine + 1))
+    if fine == lowest and above is not None and target - periods[best] <= (periods[best] - above) / 2:
+        return best
+    if (band, fine - 1) not in periods or above is None:
         return None
     return best
 
 
 def preset_error_bound(periods, code):
-    """Half the larger of the two steps next to the code: the error of the nearest code in a bank that bows."""
+    """Half the larger of the steps next to the code that were simulated: the error of the nearest code in a bank
+    that bows."""
     band, fine = code
-    steps = [abs(periods[(band, fine + side)] - periods[code]) for side in (-1, 1)]
+    steps = [abs(periods[(band, fine + side)] - periods[code]) for side in (-1, 1) if (band, fine + side) in periods]
     return max(steps) / 2
 
 
@@ -137,7 +143,7 @@ def preset_search(ctx, band, fine, lowest, target):
         codes = [(band, f) for f in range(fine - PRESET_SPAN, fine + PRESET_SPAN + 1)
                  if lowest <= f <= 31 and (band, f) not in periods]
         periods |= dict(zip(codes, split(ctx, f"preset_{round_index}", codes, light=True)))
-        best = nearest_code(periods, target)
+        best = nearest_code(periods, target, lowest)
         if best is not None:
             error = periods[best] - target
             if abs(error) > preset_error_bound(periods, best):
@@ -171,7 +177,7 @@ def latencies(ctx, band, fine, expected=None, ceiling=None):
     stop = np.ceil(stop / 0.1e-9 - 1e-6) * 0.1e-9
     lines.append(driver("dco_en", "dco_en", level_points([(0.0, False), (enable, True)])))
     lines.append(driver("div_rst", "div_rst", level_points([(0.0, True), (release, False)])))
-    lines.append("xdco dco_en " + " ".join(COARSE + FINE) + " dco_clk vdd 0 dco")
+    lines += static_dco()
     lines += next_stage_loads(divider=True)
     lines.append(f".tran 1p {stop:.6g}" + (f" 0 {ceiling:.6g}" if ceiling else ""))
     lines.append(".control\nrun\nwrdata start.txt v(dco_en) v(dco_clk) v(fb)\n.endc")
@@ -452,7 +458,7 @@ def tran_deck(shift, shift_after, stop):
               REPLICA_DIVIDER_OFF,
               "cearly early 0 {0.5f*cscale*wscale}",
               "cearly_b early_b 0 {0.5f*cscale*wscale}",
-              "xdco dco_en_n " + " ".join(pins[name] for name in COARSE + FINE) + " dco_clk vdd_dco 0 dco",
+              *static_dco("dco_en_n", [pins[name] for name in COARSE], [pins[name] for name in FINE], "vdd_dco"),
               "cdco_clk dco_clk 0 {1f*cscale*wscale}",
               "xmmd dco_clk " + " ".join(pins[name] for name in NSEL) + " div_rst_n fb vdd_mmd 0 mmd",
               "cfb fb 0 {0.5f*cscale*wscale}",

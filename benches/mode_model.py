@@ -10,7 +10,7 @@ import measure
 import mode_div
 import mode_pd
 import spice
-from dcorun import REPLICA_FINE, estimate_period
+from dcorun import REPLICA_FINE, estimate_period, static_dco
 from drive import COARSE, FINE, NSEL, bits, driver, level_points
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -216,8 +216,8 @@ def dco_deck(codes, windows, ratio):
     lines.append(driver("dco_en", "dco_en", level_points([(0.0, False), (ENABLE, True)])))
     lines.append(driver("div_rst", "div_rst", level_points([(0.0, True), (RELEASE, False)])))
     lines += [driver(f"nsel{i}", f"nsel{i}", level_points([(0.0, bool(ratio >> i & 1))])) for i in range(5)]
-    lines += ["xdco dco_en " + " ".join(COARSE + FINE) + " dco_clk vdd_ring 0 dco",
-              "cdco_clk dco_clk 0 {1f*cscale*wscale}",
+    lines += static_dco(supply="vdd_ring")
+    lines += ["cdco_clk dco_clk 0 {1f*cscale*wscale}",
               "xmmd dco_clk " + " ".join(f"nsel{i}" for i in range(5)) + " div_rst fb vdd 0 mmd",
               "cfb fb 0 {0.5f*cscale*wscale}",
               "xspine dco_clk out_en leaf0 leaf1 leaf2 leaf3 vdd 0 spine",

@@ -265,7 +265,8 @@ def test_crossings_simulate_each_code_once_at_the_bench_step(monkeypatch, capsys
                         fake_periods(ctx, name, fines, True, band, bounds=bounds, step=step))
     monkeypatch.setattr(calibration, "calibrate", lambda ctx, k, top, main_next, replica: (10, 11, 12, []))
     ctx = spice.Context(Path("header.spice"), Path("cells.spice"), Path("run"), "tt", 0.7, 25.0, 2, {})
-    decrease = calibration.crossing_figures(ctx, table)
+    decrease, step = calibration.crossing_figures(ctx, table)
+    assert step == 12
 
     main = [code for name, replica, codes, _, _ in asked if name.startswith("main_next") and not replica
             for code in codes]

@@ -105,3 +105,18 @@ def test_split_keeps_each_code_with_its_bound(monkeypatch):
     out = dcorun.split(ctx, "table", codes, bounds=bounds, step=3e-12)
     assert sorted(seen) == list(zip(codes, bounds))
     assert list(out) == bounds
+
+
+def test_a_static_dco_takes_its_fine_bits_through_the_capture_drivers_and_loads_its_taps():
+    lines = dcorun.static_dco("dco_en_n", [f"c{i}" for i in range(31)], [f"f{i}" for i in range(5)], "vdd_dco")
+    drive = [line for line in lines if line.endswith("capture_fine_drive")]
+    assert drive == ["xfine_drive f0 f1 f2 f3 f4 fine_b0 fine_b1 fine_b2 fine_b3 fine_b4 vdd_dco 0 capture_fine_drive"]
+    dco = [line.split() for line in lines if line.endswith(" dco")]
+    assert len(dco) == 1
+    assert dco[0][1] == "dco_en_n" and dco[0][2:33] == [f"c{i}" for i in range(31)]
+    assert dco[0][33:38] == [f"fine_b{i}" for i in range(5)] and dco[0][38:41] == ["dco_clk", "tap_fine", "tap_return"]
+    window = [line.split() for line in lines if line.endswith("capture_window")]
+    # the window stage sees the taps, with no load request
+    assert window[0][1:5] == ["dco_en_n", "0", "tap_fine", "tap_return"]
+    loaded = {line.split()[1] for line in lines if line.startswith("c")}
+    assert {"tap_fine", "tap_return", "fine_b0", "fine_b4"} <= loaded

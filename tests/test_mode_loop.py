@@ -94,6 +94,19 @@ def test_nearest_code_needs_both_neighbours():
     assert mode_loop.nearest_code(periods, periods[(27, 10)] + 5e-12) is None
 
 
+def test_nearest_code_at_step_needs_the_target_inside_the_band():
+    periods = bank(range(12, 15))
+    # the period falls with the code: a target between 12 and 13 lies inside the band
+    assert mode_loop.nearest_code(periods, periods[(27, 12)] - 0.1e-12, lowest=12) == (27, 12)
+    # a target a little above the period at 12 sits in the crossing's gap, and 12 is the nearest word
+    assert mode_loop.nearest_code(periods, periods[(27, 12)] + 0.1e-12, lowest=12) == (27, 12)
+    # beyond half a step it lies in the band beneath
+    assert mode_loop.nearest_code(periods, periods[(27, 12)] + 0.5e-12, lowest=12) is None
+    # away from the lowest code both neighbours are still needed
+    assert mode_loop.nearest_code(periods, periods[(27, 12)] - 0.1e-12, lowest=11) is None
+    assert abs(mode_loop.preset_error_bound(periods, (27, 12)) - 0.4e-12) < 1e-15
+
+
 def test_preset_error_bound_takes_the_larger_step():
     periods = bank(range(13, 19))
     # 15 to 16 steps back by 1.0 - 0.8 = 0.2 ps, 14 to 15 is 0.8 ps

@@ -1,0 +1,150 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+
+import switching  # noqa: E402
+from drive import bits  # noqa: E402
+
+PS = 1e-12
+FS = 1e-15
+
+
+def edges(periods, start=1e-9):
+    return start + np.concatenate(([0.0], np.cumsum(periods)))
+
+
+def test_shortest_period_and_largest_change_known_answer():
+    rises = edges([250 * PS] * 6 + [240 * PS] + [250 * PS] * 6)
+    falls = edges([250 * PS] * 13, start=1.125e-9)
+    shortest, largest = switching.switching_figures(rises, falls, 0.0)
+    assert abs(shortest - 240 * PS) < 1 * FS
+    assert abs(largest - 10 * PS) < 1 * FS
+
+
+def test_either_edge_kind_can_hold_the_worst_in_both_orders():
+    plain = edges([250 * PS] * 13)
+    short = edges([250 * PS] * 6 + [243 * PS] + [250 * PS] * 6)
+    shorter = edges([250 * PS] * 6 + [241 * PS] + [250 * PS] * 6)
+    for rises, falls in ((short, shorter), (shorter, short), (plain, shorter), (shorter, plain)):
+        shortest, largest = switching.switching_figures(rises, falls, 0.0)
+        assert abs(shortest - 241 * PS) < 1 * FS
+        assert abs(largest - 9 * PS) < 1 * FS
+
+
+def test_a_rise_counts_as_much_as_a_fall():
+    jump = edges([250 * PS] * 6 + [262 * PS] + [250 * PS] * 6)
+    dip = edges([250 * PS] * 6 + [240 * PS] + [250 * PS] * 6)
+    _, largest = switching.switching_figures(jump, dip, 0.0)
+    assert abs(largest - 12 * PS) < 1 * FS
+    _, largest = switching.switching_figures(dip, jump, 0.0)
+    assert abs(largest - 12 * PS) < 1 * FS
+
+
+def test_periods_before_begin_are_left_out():
+    rises = edges([200 * PS] + [250 * PS] * 8)
+    falls = edges([250 * PS] * 9)
+    shortest, largest = switching.switching_figures(rises, falls, 1.1e-9)
+    assert abs(shortest - 250 * PS) < 1 * FS
+    assert largest < 1 * FS
+
+
+@pytest.mark.parametrize("rises", [np.array([1e-9, 1.25e-9]), np.array([1e-9, np.nan, 1.5e-9, 1.75e-9]),
+                                   np.array([1e-9, 1.5e-9, 1.25e-9, 1.75e-9])])
+def test_too_few_or_garbled_edges_fail(rises):
+    with pytest.raises(switching.SwitchError):
+        switching.switching_figures(rises, edges([250 * PS] * 8), 0.0)
+
+
+def test_requests_meet_sixteen_ring_phases_each_way():
+    period, bound, start = 250 * PS, 500 * PS, 2e-9
+    plan = switching.events((26, 31), (27, 12), period, bound, start)
+    assert len(plan) == 2 * switching.PHASES
+    assert [code for _, code, _ in plan[:4]] == [(27, 12), (26, 31), (27, 12), (26, 31)]
+    for way in (0, 1):
+        phases = np.sort([((time - start) / period) % 1 for time, _, _ in plan[way::2]])
+        assert np.allclose(np.diff(phases), 1 / 16, atol=1e-9)
+    spacing = np.diff([time for time, _, _ in plan])
+    assert np.all(spacing > 4 * period + bound / 10)
+
+
+def test_moving_bits_spread_over_the_bus_bound_and_take_turns_at_the_end():
+    bound = 500 * PS
+    plan = switching.events((26, 31), (27, 12), 250 * PS, bound, 0.0)
+    moving = switching.changed((26, 31), (27, 12))
+    assert sorted(moving) == sorted(["coarse_t26", "fine0", "fine1", "fine4"])
+    last = set()
+    for _, _, delays in plan:
+        assert sorted(delays) == sorted(moving)
+        assert min(delays.values()) == 0.0 and abs(max(delays.values()) - bound) < 1 * FS
+        last.add(max(delays, key=delays.get))
+    assert last == set(moving)
+
+
+def test_the_same_code_twice_fails():
+    with pytest.raises(switching.SwitchError):
+        switching.events((5, 3), (5, 3), 250 * PS, 500 * PS, 0.0)
+
+
+def test_deck_toggles_the_request_and_moves_each_bit_at_its_delay():
+    plan = [(2e-9, (27, 12), {"coarse_t26": 0.5e-9, "fine0": 0.0, "fine1": 0.25e-9, "fine4": 0.1e-9})]
+    deck = switching.sweep_deck((26, 31), plan, 3e-9, "clock.txt")
+    assert "vdd 0 dco_capture" in deck and "vdd 0 dco\n" in deck
+    lines = {line.split()[0]: line for line in deck.splitlines() if line}
+    assert "2e-09 0 2.02e-09 {vdd}" in lines["vcode_load"]
+    assert "2.5e-09 0 2.52e-09 {vdd}" in lines["vbus_coarse_t26"]
+    assert "2e-09 {vdd} 2.02e-09 0" in lines["vbus_fine0"]
+    assert "2.1e-09 {vdd} 2.12e-09 0" in lines["vbus_fine4"]
+    assert "pwl(0 0)" in lines["vbus_fine2"] or "2e-09" not in lines["vbus_fine2"]
+    for name in ["code_load", "dco_en"] + switching.BUS:
+        assert f"r{name}" in lines and f"c{name}" in lines
+
+
+def test_window_slack_known_answer_and_a_late_bit():
+    deadlines = np.array([90, 130, 210, 260]) * PS
+    slack = switching.window_slack([100 * PS], [[110 * PS], [120 * PS]], deadlines, 60 * PS)
+    assert abs(slack - 10 * PS) < 1 * FS
+    late = switching.window_slack([100 * PS], [[110 * PS], [136 * PS]], deadlines, 60 * PS)
+    assert abs(late + 6 * PS) < 1 * FS
+
+
+def test_window_slack_takes_the_worst_opening_in_both_orders():
+    deadlines = np.array([130, 330]) * PS
+    first, second = [[120 * PS, 325 * PS]], [[125 * PS, 320 * PS]]
+    for settles in (first, second):
+        slack = switching.window_slack([100 * PS, 280 * PS], settles, deadlines, 60 * PS)
+        assert abs(slack - 5 * PS) < 1 * FS
+
+
+def test_window_slack_needs_a_bit_and_a_deadline():
+    with pytest.raises(switching.SwitchError):
+        switching.window_slack([100 * PS], [[]], [130 * PS], 60 * PS)
+    with pytest.raises(switching.SwitchError):
+        switching.window_slack([100 * PS], [[110 * PS]], [90 * PS], 60 * PS)
+
+
+def linear_table(top=153e-12, coarse=19e-12, fine_range=27e-12):
+    return {(c, f): top + (31 - c) * coarse + (fine_range if f == 0 else 0.0) for c in range(32) for f in (0, 31)}
+
+
+def test_cases_take_the_crossing_nearest_4_ghz_from_below_and_the_band_of_lock():
+    table = linear_table()
+    chosen = switching.cases(table, 12, 250e-12)
+    # T(c, f) = 153 + 19 (31 - c) + 27 (31 - f) / 31 ps: T(26, 12) is 264.5 ps and T(27, 12) 245.5 ps,
+    # so the step from (25, 31) is the last that lands at or above 250 ps
+    assert chosen["crossing"] == ((25, 31), (26, 12))
+    # the middle of band 26 is 261.5 ps, of band 27 242.5 ps, of band 25 280.5 ps
+    assert chosen["carry"] == ((27, 15), (27, 16))
+    # 0.94 times: T(26, 12) is 248.7 ps and T(25, 12) 266.5 ps, so the crossing moves down a band
+    faster = {code: period * 0.94 for code, period in table.items()}
+    assert switching.cases(faster, 12, 250e-12)["crossing"] == ((24, 31), (25, 12))
+    with pytest.raises(switching.SwitchError):
+        switching.cases({code: period * 0.3 for code, period in table.items()}, 12, 250e-12)
+
+
+def test_carry_is_one_lsb_across_bit_four():
+    assert switching.changed((27, 15), (27, 16)) == ["fine0", "fine1", "fine2", "fine3", "fine4"]
+    assert bits(27, 16)["fine4"] and not bits(27, 15)["fine4"]
