@@ -16,6 +16,7 @@ REF_IN_EDGE = 50e-12
 REF_IN_OHMS = 100.0
 SPAN = 40e-12
 POINTS = 16
+NOMINAL_POINTS = 8
 RESOLUTION = 0.05e-12
 REF_PERIOD = 4e-9
 POWER_CYCLES = 4
@@ -30,7 +31,11 @@ CLEAR_DATA_LEAD = 30e-12
 
 SEEDS = range(1, 21)
 MISMATCHED = ("n.xbbpd.", "n.xrefrx.")
-SEED_SPREAD = 1.5e-12
+# the seeds' offsets sit within 1.2 ps of the nominal one at tt and ff and 1.9 ps at ss; a search whose
+# bracket misses reaches beyond it in a fourth run, and three rounds of 4, 3 and 2 skews reach the resolution
+SEED_SPREAD = 0.9e-12
+SEED_FIRST = 4
+SEED_POINTS = 3
 
 MODES = {
     # mode: (cal_mode, clock pin, data pin)
@@ -192,10 +197,13 @@ class Detector:
     """Runs of the detector in one mode: a train of decisions, one per cycle, with the given
     threshold offsets (if any) set on its transistors."""
 
-    def __init__(self, ctx, mode, shifts=(), cycle=CYCLE, label=None):
+    def __init__(self, ctx, mode, shifts=(), cycle=CYCLE, label=None, start=None):
         self.ctx, self.mode, self.shifts, self.cycle = ctx, mode, list(shifts), cycle
         self.label = label or mode
         self.runs = 0
+        # every train of a mode starts from the same source levels, so the first run's operating point
+        # serves the later ones, and another detector's as a guess
+        self.start = start
 
     def train(self, skews, cycle=None, tag="train"):
         vdd = self.ctx.vdd
@@ -208,6 +216,7 @@ class Detector:
         body = "\n".join([
             stimulus(self.mode, clocks, data, cycle / 2, vdd),
             LOADS,
+            nodesets(self.start) if self.start else "",
             ".options method=trap",
             ".control",
             mismatch.control(self.shifts) if self.shifts else "",
@@ -220,6 +229,8 @@ class Detector:
         log = spice.run(self.ctx, name, body)
         if self.shifts:
             mismatch.check(log, self.shifts, name)
+        if self.start is None:
+            self.start = operating_point(log)
         t, (clock, data_wave, early, early_b, sa_p, sa_n) = spice.read_wrdata(self.ctx.dir / name / "wave.txt", 6)
         level = vdd / 2
         clock_edges = measure.crossings(t, clock, level, "rise")
@@ -250,6 +261,35 @@ class Detector:
 
         (low, high), _ = bisect(decide, low, high, **search)
         return 0.5 * (pin_skews[low] + pin_skews[high]), low, high
+
+
+def operating_point(log):
+    """Node voltages of the initial transient solution that ngspice prints, without branch currents and
+    device-internal nodes."""
+    _, found, table = log.partition("Initial Transient Solution")
+    if not found:
+        raise measure.MeasureError("the log holds no initial transient solution")
+    points = {}
+    for line in table.splitlines()[5:]:
+        words = line.split()
+        if not words:
+            break
+        if len(words) != 2:
+            raise measure.MeasureError(f"unexpected operating point line: {line.strip()[:120]}")
+        try:
+            volts = float(words[1])
+        except ValueError:
+            raise measure.MeasureError(f"unexpected operating point line: {line.strip()[:120]}") from None
+        if "#" not in words[0]:
+            points[words[0]] = volts
+    if not points:
+        raise measure.MeasureError("the initial transient solution holds no node")
+    return points
+
+
+def nodesets(points):
+    # a guess for the operating point: gmin stepping from nothing took 7% of a train's iterations
+    return "\n".join(f".nodeset v({node})={volts:.6e}" for node, volts in points.items())
 
 
 def resolve_time(t, sa_p, sa_n, start, end, vdd):
@@ -358,10 +398,11 @@ def resolve_figure(ctx, mode, centre):
     return max(r["resolve"] for r in results)
 
 
-def seed_offset(ctx, devices, seed, mode, centre):
+def seed_offset(ctx, devices, seed, mode, centre, start=None):
     """Offset in one mode with one seed's threshold offsets, searched from the nominal centre."""
-    detector = Detector(ctx, mode, mismatch.offsets(devices, seed), label=f"seed{seed}_{mode}")
-    offset, _, _ = detector.offset(centre - SEED_SPREAD, centre + SEED_SPREAD, first=4, points=4, reach=SPAN)
+    detector = Detector(ctx, mode, mismatch.offsets(devices, seed), label=f"seed{seed}_{mode}", start=start)
+    offset, _, _ = detector.offset(centre - SEED_SPREAD, centre + SEED_SPREAD, first=SEED_FIRST, points=SEED_POINTS,
+                                   reach=SPAN)
     return offset
 
 
@@ -388,7 +429,9 @@ def run(ctx):
 
     pool = concurrent.futures.ThreadPoolExecutor(max_workers=max(1, ctx.workers))
     try:
-        nominal = {mode: pool.submit(Detector(ctx, mode).offset) for mode in MODES}
+        detectors = {mode: Detector(ctx, mode) for mode in MODES}
+        nominal = {mode: pool.submit(detectors[mode].offset, first=NOMINAL_POINTS, points=NOMINAL_POINTS)
+                   for mode in MODES}
         power = pool.submit(power_run, ctx)
         cleared = pool.submit(clear_run, ctx)
         centres, figures = {}, {}
@@ -397,8 +440,8 @@ def run(ctx):
             figures[f"offset_{mode}_ps"] = offset * 1e12
             centres[mode] = 0.5 * (low + high)
         resolve = [pool.submit(resolve_figure, ctx, mode, centres[mode]) for mode in MODES]
-        seeds = {mode: [pool.submit(seed_offset, ctx, devices, seed, mode, centres[mode]) for seed in SEEDS]
-                 for mode in MODES}
+        seeds = {mode: [pool.submit(seed_offset, ctx, devices, seed, mode, centres[mode], detectors[mode].start)
+                        for seed in SEEDS] for mode in MODES}
         figures.update(power.result())
         cleared.result()
         figures["resolve_ps"] = max(job.result() for job in resolve) * 1e12

@@ -297,3 +297,89 @@ def test_worse_mode_either_order():
 def test_worse_mode_fails_on_missing_or_garbled_mode(spreads):
     with pytest.raises(measure.MeasureError):
         mode_pd.worse_mode(spreads)
+
+
+# seed search
+
+@pytest.mark.parametrize("offset", [-0.87e-12, -0.02e-12, 0.41e-12])
+def test_seed_search_takes_three_rounds_inside_its_bracket(offset):
+    calls = []
+    (low, high), _ = mode_pd.bisect(threshold_detector(offset, calls), -mode_pd.SEED_SPREAD, mode_pd.SEED_SPREAD,
+                                    first=mode_pd.SEED_FIRST, points=mode_pd.SEED_POINTS, reach=mode_pd.SPAN)
+    assert [len(call) for call in calls] == [4, 3, 2]
+    assert low < offset <= high
+    assert high - low <= 0.05e-12 * (1 + 1e-9)
+
+
+@pytest.mark.parametrize("offset", [-1.17e-12, 1.6e-12])
+def test_seed_search_reaches_beyond_its_bracket(offset):
+    calls = []
+    (low, high), _ = mode_pd.bisect(threshold_detector(offset, calls), -mode_pd.SEED_SPREAD, mode_pd.SEED_SPREAD,
+                                    first=mode_pd.SEED_FIRST, points=mode_pd.SEED_POINTS, reach=mode_pd.SPAN)
+    assert len(calls) == 4
+    assert low < offset <= high
+    assert high - low <= 0.05e-12 * (1 + 1e-9)
+
+
+# operating point
+
+TRAIN_LOG = """Circuit: * seed1_normal_bisect_0 at tt
+Initial Transient Solution
+--------------------------
+
+Node                                   Voltage
+----                                   -------
+cal_mode                           3.01684e-09
+xbbpd.sa_p                                 0.7
+xbbpd.xlatch.pq2                      0.490711
+n.xbbpd.xlatch.nnset#dbody                0.25
+vclear#branch                     -1.41562e-10
+
+No. of Data Rows : 1746
+"""
+
+
+def test_operating_point_reads_nodes_only():
+    assert mode_pd.operating_point(TRAIN_LOG) == {"cal_mode": 3.01684e-09, "xbbpd.sa_p": 0.7,
+                                                  "xbbpd.xlatch.pq2": 0.490711}
+
+
+@pytest.mark.parametrize("log", ["No. of Data Rows : 1746\n",
+                                 TRAIN_LOG.replace("0.490711", "0.490711 V"),
+                                 TRAIN_LOG.replace("0.490711", "nothing"),
+                                 TRAIN_LOG.split("cal_mode")[0] + "\n"])
+def test_operating_point_fails_on_missing_or_garbled_table(log):
+    with pytest.raises(measure.MeasureError):
+        mode_pd.operating_point(log)
+
+
+def test_nodesets_known_lines():
+    assert mode_pd.nodesets({"cal_mode": 0.0, "xbbpd.sa_p": 0.7}).splitlines() == [
+        ".nodeset v(cal_mode)=0.000000e+00", ".nodeset v(xbbpd.sa_p)=7.000000e-01"]
+
+
+class Written(Exception):
+    pass
+
+
+@pytest.fixture
+def decks(monkeypatch, tmp_path):
+    written = []
+
+    def run(ctx, name, body):
+        written.append(body)
+        raise Written
+
+    monkeypatch.setattr(mode_pd.spice, "run", run)
+    ctx = mode_pd.spice.Context(tmp_path / "h", tmp_path / "n", tmp_path, "tt", VDD, 25.0, 2, {})
+    return ctx, written
+
+
+def test_train_sets_the_nodeset_it_is_given(decks):
+    ctx, written = decks
+    for start in (None, {"xbbpd.sa_p": 0.7}):
+        with pytest.raises(Written):
+            mode_pd.Detector(ctx, "normal", start=start).train([0.0])
+    assert ".nodeset" not in written[0]
+    assert written[1].index(".nodeset v(xbbpd.sa_p)=7.000000e-01") < written[1].index(".control")
+
