@@ -114,13 +114,13 @@ PRESET_ROUNDS = 4
 
 def nearest_code(periods, target, lowest=0):
     """The simulated code nearest the target, if its neighbours on both sides were simulated too; else None.
-    At the lowest code of the band (Step, below which the word lies in the band beneath) the code counts when the
-    target lies no further beyond it than half the step to the code above: the target then sits in the crossing's
-    gap, and this is the nearest word. periods: {(band, fine): period}, one band."""
+    The lowest code of the band (Step, below which the word lies in the band beneath) needs only the code above,
+    because a target beyond it lies in the crossing's gap, where it is the nearest word that this band holds.
+    periods: {(band, fine): period}, one band."""
     best = min(periods, key=lambda code: abs(periods[code] - target))
     band, fine = best
     above = periods.get((band, fine + 1))
-    if fine == lowest and above is not None and target - periods[best] <= (periods[best] - above) / 2:
+    if fine == lowest and above is not None and above <= target:
         return best
     if (band, fine - 1) not in periods or above is None:
         return None
@@ -135,9 +135,10 @@ def preset_error_bound(periods, code):
     return max(steps) / 2
 
 
-def preset_search(ctx, band, fine, lowest, target):
+def preset_search(ctx, band, fine, lowest, target, beneath=None):
     """Move the fine code by the simulated error until the code nearest the target is found, at the step of
-    the transistor run. Returns the code and every simulated period."""
+    the transistor run. beneath is the period of the band beneath at fine code 31; a target in the crossing's
+    gap nearer the lowest code than that takes the lowest code. Returns the code and every simulated period."""
     periods = {}
     for round_index in range(PRESET_ROUNDS):
         codes = [(band, f) for f in range(fine - PRESET_SPAN, fine + PRESET_SPAN + 1)
@@ -146,7 +147,10 @@ def preset_search(ctx, band, fine, lowest, target):
         best = nearest_code(periods, target, lowest)
         if best is not None:
             error = periods[best] - target
-            if abs(error) > preset_error_bound(periods, best):
+            gap = best[1] == lowest and error < 0
+            if gap and (beneath is None or beneath - target < -error):
+                raise LoopError(f"the target lies beyond fine code {lowest} of band {band}, nearer the band beneath")
+            if not gap and abs(error) > preset_error_bound(periods, best):
                 raise LoopError(f"code {best} is {error * 1e12:.2f} ps off and no neighbour is nearer")
             return best, periods
         nearest = min(periods, key=lambda code: abs(periods[code] - target))
@@ -740,7 +744,8 @@ def run(ctx):
     band, fine, fit, step = near_lock(ctx)
     print(f"crossing_step = {step}")
     lowest = 0 if band == 0 else step
-    (band, fine), table = preset_search(ctx, band, fine, lowest, target)
+    beneath = fit[band - 1][1] if band - 1 in fit else None
+    (band, fine), table = preset_search(ctx, band, fine, lowest, target, beneath)
     preset = word(band, fine, step)
     print(f"preset_band = {band}\npreset_fine = {fine}\npreset_word = {preset}")
     print(f"preset_period_ps = {table[(band, fine)] * 1e12:.3f}")

@@ -98,13 +98,28 @@ def test_nearest_code_at_step_needs_the_target_inside_the_band():
     periods = bank(range(12, 15))
     # the period falls with the code: a target between 12 and 13 lies inside the band
     assert mode_loop.nearest_code(periods, periods[(27, 12)] - 0.1e-12, lowest=12) == (27, 12)
-    # a target a little above the period at 12 sits in the crossing's gap, and 12 is the nearest word
-    assert mode_loop.nearest_code(periods, periods[(27, 12)] + 0.1e-12, lowest=12) == (27, 12)
-    # beyond half a step it lies in the band beneath
-    assert mode_loop.nearest_code(periods, periods[(27, 12)] + 0.5e-12, lowest=12) is None
+    # a target above the period at 12 sits in the crossing's gap, and 12 is the nearest word of this band
+    assert mode_loop.nearest_code(periods, periods[(27, 12)] + 0.3e-12, lowest=12) == (27, 12)
     # away from the lowest code both neighbours are still needed
     assert mode_loop.nearest_code(periods, periods[(27, 12)] - 0.1e-12, lowest=11) is None
     assert abs(mode_loop.preset_error_bound(periods, (27, 12)) - 0.4e-12) < 1e-15
+
+
+def test_preset_search_takes_the_lowest_code_when_the_target_lies_in_the_crossing_gap(monkeypatch):
+    periods = bank(range(12, 20), back_ps=0.0)
+    target = periods[(27, 12)] + 0.6e-12
+    monkeypatch.setattr(mode_loop, "split", lambda ctx, name, codes, light: [periods[code] for code in codes])
+    # the band beneath ends 2 ps above the lowest code, so the target is nearer this band
+    code, simulated = mode_loop.preset_search(None, 27, 12, 12, target, periods[(27, 12)] + 2e-12)
+    assert code == (27, 12) and sorted(simulated) == [(27, 12), (27, 13), (27, 14)]
+    # nearer the band beneath, or with no band beneath, the search fails
+    with pytest.raises(mode_loop.LoopError):
+        mode_loop.preset_search(None, 27, 12, 12, target, periods[(27, 12)] + 1e-12)
+    with pytest.raises(mode_loop.LoopError):
+        mode_loop.preset_search(None, 27, 12, 12, target)
+    # inside the band the half-LSB rule still holds: a target between codes is met by the nearer one
+    code, _ = mode_loop.preset_search(None, 27, 12, 12, periods[(27, 15)] + 0.3e-12, periods[(27, 12)] + 2e-12)
+    assert code == (27, 15)
 
 
 def test_preset_error_bound_takes_the_larger_step():
