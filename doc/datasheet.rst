@@ -25,6 +25,28 @@ ring) and a fine code f = 0..31 (``fine``, a binary bank of switched NAND loads)
 word maps onto (c, f) with the calibrated Step and with hysteresis. A word that dithers at a band
 edge stays in one band.
 
+Code capture
+~~~~~~~~~~~~
+
+``dco_capture`` holds the code that the ring runs on. The logic toggles ``code_load`` on the falling
+edge of ``ref`` that launches a new word. Four flops clocked by the ring bring the request into the
+ring's time and open a load period of one ring period, 2.5 to 3.5 periods after the request arrives.
+At any period of 238 ps or more that is at least 595 ps, so the bus has settled within the 500 ps
+that the flow's constraints allow it. In the load period each bit's latch opens once. The fine
+latches open as the edge leaves the fine stage, and the fine bank's enables settle while the fine
+nodes are idle. The coarse latches open when the edge is back between the line's return and the
+last fine node, so the coarse line changes while the edge is in the start and fine stage. Every
+latch closes as ``node3`` falls, so the whole word is taken at one ring instant. The round after a
+capture runs wholly on the new code, and every round before it wholly on the old. While ``dco_en``
+is low every latch is open, so a start runs on the code on the bus.
+
+The fine bank's bit drivers are the latches' output stage, sized to their loads and wires. A bench
+with a static code drives ``dco`` through the same drivers (``capture_fine_drive``) and loads the
+taps with the capture's window stage. The coarse pins of those benches are driven through the
+logic's bit driver (2 kOhm and 0.5 fF), weaker than the capture's 12-fin driver, which only lengthens
+their settling. The replica takes the same fine drivers and no register, because its code is static
+through a calibration trial.
+
 Calibration
 ~~~~~~~~~~~
 
@@ -75,8 +97,11 @@ Ports
      - ``ref fb rep_div cal_mode clear`` to ``early early_b``
      - StrongARM bang-bang detector with a calibration input mux and an output latch
    * - ``dco``
-     - ``dco_en coarse_t0..30 fine0..4`` to ``dco_clk``
-     - cascaded DCO
+     - ``dco_en coarse_t0..30 fine_b0..4`` to ``dco_clk tap_fine tap_return``
+     - cascaded DCO; ``fine_b`` are the fine bank's enables, ``tap_fine`` and ``tap_return`` time the capture
+   * - ``dco_capture``
+     - ``dco_en code_load coarse_t0..30 fine0..4 tap_fine tap_return`` to ``cap_t0..30 cap_fine_b0..4``
+     - the code register: load-request synchroniser, one latch a bit, the bit drivers of both banks
    * - ``dco_replica``
      - ``rep_en rep_fine0..4`` to ``rep_clk``
      - the DCO pruned to band 31, with a dummy load equal to that of ``dco_clk``
@@ -247,6 +272,17 @@ estimate on the ring's measured power, and the detector's noise from kT/C on the
 its measured slope, each with a fixed seed. The shortest period at tt misses its row only in the
 worst case of a code update that lands mid-traversal, which the code capture inside ``dco`` is to
 remove.
+
+Doubled wire loads
+~~~~~~~~~~~~~~~~~~
+
+The specification's stretch rows repeat the DCO rows with every wire load doubled, in their own
+configuration run by ``make wires2``, which is not built yet. Tables of the DCO with doubled wires at
+ss, run with the ``dco`` bench's table code on the sign-off header of ss before the code capture was
+added, gave T(31, 31) = 234.39 ps, 15.6 ps inside the 250 ps of 4 GHz, and a fine ratio of 1.104 at
+band 3 (1.116 at band 30), under the stretch row's 1.2. The stretch row ``dco_overlap_wires2`` is
+therefore expected to be missed at ss. Cutting the ring's two fixed inverters raised the ratio only to
+1.141 (failure notes, Oscillator).
 
 .. figure:: tuning.png
 

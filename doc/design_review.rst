@@ -394,3 +394,119 @@ arithmetic.
      - Loss of lock when the ``fb`` count over a 32-cycle window is not 32.
      - Logic bench: a frequency step of 5% at N = 8 and a change of the needed N, each caught by the
        count rule.
+
+Review of the corners landing
+-----------------------------
+
+The landing that brought the DCO and the loop to tt, ss and ff was read by one reviewer who had no
+part in it. It read the netlists, the benches and the logs of a clean-clone sign-off run, and reran
+short decks of its own: the loop's hand-over at tt, a one-LSB fine-carry dither through the loop's bit
+driver at ss and ff, and the DCO at ss with doubled wires. The plan was revised where a finding was
+architectural, and no requirement was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - M1
+     - The ten transistor cycles start from the settling run's rounded mean word, 0.88 ps a period
+       slow, so the phase drifts 14 ps a cycle and ``lock_correction`` credits the drift. With no
+       reversal in ten cycles a detector stuck at "raise" passes.
+     - serious
+     - Open. The settled state (band, fine, integral with its fraction, gear) is to be handed over,
+       the run to go two cycles past its first reversal, and the correction to be the error removed.
+     - ``signoff/pending``: ``loop_handover``.
+   * - M2
+     - The settling run locks in band 27 on a straight-line model of that band while the transistor
+       run starts in band 26, two LSB from the crossing.
+     - serious
+     - Open, with M1. The behavioural DCO is to take simulated periods where the settled loop sits.
+     - ``signoff/pending``: ``loop_handover``.
+   * - M3
+     - A one-LSB dither at the fine carry 15 to 16 through a one-fin bit inverter gave 245.05 ps at ff
+       and 245.24 ps at ss, because bit 4 switched last. The model takes an in-band change as whole.
+     - serious
+     - In part. Every fine bit driver is sized to its loads and wire and sits in ``dco_capture`` as
+       its latch's output stage, and the fine bits change while the fine stage is idle. The
+       switching sweep steps 15 to 16 and back in the band of lock at 16 ring phases each way. The
+       model's split of an in-band update by the bits' timing is open.
+     - Bench ``dco``: ``switch_carry_min_period_ps`` and ``switch_carry_step_ps`` at every corner,
+       rows ``switch_period`` and ``switch_step``. ``signoff/pending``: ``model_capture``.
+   * - M4
+     - With doubled wires at ss, T(31, 31) is 234.4 ps and the fine ratio at band 30 is 1.116, under
+       the stretch row's 1.2.
+     - moderate
+     - Figures stated with the stretch rows in the datasheet; cutting the ring's fixed delay was
+       tried and is recorded in the failure notes.
+     - ``signoff/pending``: ``make_wires2``.
+   * - M5
+     - ``model_agreement`` forces the first error equal, so at ss a fine-step error up to 0.44 passes.
+     - moderate
+     - Open.
+     - ``signoff/pending``: ``model_agreement_span``.
+   * - M6
+     - Typed model parameters: the DCO's and detector's noise, fine bits 0 to 3 taken as binary, one
+       fine range for every band, the twin's divider limit and logic delay.
+     - moderate
+     - Open. The noise figures are listed under ``random_jitter``.
+     - ``signoff/pending``: ``model_parameters``, ``random_jitter``.
+   * - M7
+     - The loss-of-lock fine-step register defaults to 0.797 ps against 0.919, 1.146 and 0.778 ps
+       measured.
+     - moderate
+     - Open.
+     - ``signoff/pending``: ``loss_of_lock_step``.
+   * - M8
+     - The sign-off run took 304 CPU-minutes, and the register, the sweep, mismatch, noise and the
+       faults were still to come.
+     - serious
+     - In part. The capture is its own block, so the static DCO runs keep the ring's size, and every
+       deck uses KLU. The CPU table of the plan holds the whole run to 400 CPU-minutes.
+     - ``cpu_minutes`` of every bench; the datasheet's verification table. ``signoff/pending``:
+       ``cpu_table``.
+
+A further reviewer read the revised plan against the landed netlists, RTL and constraints by
+reading and arithmetic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - W1
+     - The logic's only preset is a word, which seeds the integral's fraction at one half in the lowest
+       band that holds it; at ff a stuck detector reaches the dead zone with no wrong move.
+     - serious
+     - Open. A preset of band, fine code and fraction through the code filter's load path.
+     - ``signoff/pending``: ``loop_handover``.
+   * - W2
+     - The CPU table of 240 did not close: about 400 to 480 CPU-minutes at the cost of a loaded
+       machine.
+     - serious
+     - Budgets from transistors times simulated time; the whole run held to 400 CPU-minutes and 75
+       minutes on 8 cores, and a machine of at least 4 cores stated as CI's need.
+     - ``cpu_minutes`` of every bench; the datasheet's verification table.
+   * - W3
+     - The bus may settle 520 ps after the falling edge while the request leaves on that edge; a late
+       coarse bit gives one round of new fine and old coarse code.
+     - serious
+     - In part. The synchroniser opens the latches at least 2.5 ring periods after the request, 595 ps
+       at 238 ps, beyond the constraints' 500 ps bound, and the sweep moves the bits anywhere
+       within that bound. The logic's request is open.
+     - Bench ``dco``: the switching sweep with the bits spread over ``switch_bus_bound_ps``.
+       ``signoff/pending``: ``logic_code_load``.
+   * - W4
+     - The model's split of an in-band update needs the capture's bit timing, which the ``model``
+       bench never measures.
+     - serious
+     - Open. A short ``dco_capture`` deck in the ``model`` bench.
+     - ``signoff/pending``: ``model_capture``.

@@ -332,9 +332,24 @@ A short period after a fine-code change (open)
    174.1 ps between periods of 180.1 and 177.4 ps. The switching sweep is not built yet, and it is
    the bench that must show whether a one-LSB step in lock gives such a period.
 
-The code capture register (open)
-   A register that captures the whole code at one ring instant stands on a branch and is not yet
-   run by the ``dco`` and ``loop`` benches. Its sweep at 16 ring phases met ``switch_period`` and
+Cutting the ring's fixed delay left the doubled-wire overlap short
+   With every wire load doubled at ss, T(31, 31) was 234.39 ps and the fine ratio 1.104 at band 3
+   (30.94 over 28.03 ps; 1.116 at band 30). In a trial netlist the two fixed inverters between the
+   last fine node and the line driver were cut, so ``node3`` drives the line driver, and the bench's
+   table code ran on the sign-off headers of ss and ff. At ss with doubled wires T(31, 31) fell to
+   211.80 ps and T(0, 0) by 21.5 ps, and the coarse step stayed at 27.92 ps. The fine range rose
+   only from 30.9 to 31.9 ps, so the ratio came to 1.141, still under the stretch row's 1.2. With
+   nominal wires fmax rose from 4.784 to 5.202 GHz at ss and from 8.477 to 9.185 GHz at ff, the fine
+   ratio from 1.385 to 1.435 and from 1.546 to 1.614, and fmin at ff from 1.647 to 1.669 GHz. The
+   fixed delay does not enter the ratio, and the cut only frees period margin. Fine-node drivers of
+   32 nm instead of 28 nm on the cut ring gave 1.248 with T(31, 31) at 223.66 ps at ss with doubled
+   wires, and 36 nm gave 1.357 with 235.71 ps. The cut was not taken: it also takes two stages from
+   the time that the code capture has at band 31, and tt, the crossing rows and the capture's slack
+   were not run on it. The cut with 32 nm drivers is the candidate for the doubled-wire rows.
+
+The code capture register on its branches
+   The first two builds of a register that captures the whole code at one ring instant stood on
+   branches that did not land, and were not run by the ``dco`` and ``loop`` benches. Its sweep at 16 ring phases met ``switch_period`` and
    ``switch_step`` at tt, ss and ff, but at ss the 15 to 16 step inside band 30 gave one mixed round
    4.5 ps short, because bit 3's loads took effect late through the latch and the bank's one-fin
    bit inverter. Sizing the bank's inverters alone brought it to 4.1 ps. With the output tapped at
@@ -357,6 +372,38 @@ The code capture register (open)
    operating point converged at band 0 until each deck started from a transient rest state. When
    cell 0 leaves the line at band 30 to 31 at ss, its return is pulled low only by a two-fin device,
    and one half round comes out 4.4 ps long.
+
+The code capture as its own block
+   The third build, ``dco_capture``, is a cell beside ``dco`` and was designed afresh from the notes
+   above, because the branches did not survive. It holds one latch a bit and a four-flop
+   synchroniser, and every latch closes as ``node3`` falls. Its first form received the bus through
+   an inverter and drove each coarse bit through two stages after the latch, with the coarse window
+   decoded from ``ret`` by a three-input gate. In a hand deck of ``dco`` and ``dco_capture`` at tt
+   that stepped (26, 31) to (27, 12) and back, ``coarse_t26`` settled 76 ps after the start edge, so
+   the re-entering cell met a stale node and one period going down came out 243.8 ps between
+   247.3 and 249.5 ps. With the bus straight into the pass gate, one driver stage and the coarse
+   window taken from the fine window by one gate, the bit settled 46 ps after the start edge and
+   every period lay within 0.6 ps of the old or new code.
+
+A mixed round from slow fine bits at ss
+   In the same hand deck at ss, stepping (29, 31) to (30, 9), the fine bits passed a latch, its
+   output inverter and the bank's own bit inverter, and bit 4 settled 6 ps after the start edge that
+   they had to beat. One period came out 254.6 ps among 261.7 and 260.8 ps. The bank's bit drivers
+   moved into ``dco_capture`` as the latches' output stage, the fine window was taken one stage
+   earlier from ``node2``, and the coarse window from ``r_head``, so ``dco``'s fine pins are now the
+   bank's enables. The same deck then stayed within 0.9 ps of the old or new code, and the
+   periods that straddle a change lie between the two codes' half rounds.
+
+Small fine bits settled last
+   At band 31 at tt, bits 0 and 1 (one-fin pass gates and drivers on 0.15 fF of wire) took 24 and
+   28 ps after the window opened, against 13.5 ps for bit 4, and left 0.9 ps of slack to the next
+   start edge. Two-fin pass gates and drivers for the small bits, and keepers 80 nm long, brought
+   the slack to 18.5 ps at tt and 26.6 ps at ss in a two-phase sweep of the bench's own code.
+
+No operating point for the switching sweep at ff
+   The first sweep deck at ff found no operating point (its latches and flops hold nodes with no DC
+   path). The sweep now starts from every node at zero, as the calibration trials do, and the held
+   blocks reach their rest state before the oscillator is enabled.
 
 The load request's latency
    A first request protocol toggled ``code_load`` on the rising edge of the reference after the
@@ -445,6 +492,25 @@ A stale decision after clear
    latch now arms only after the StrongARM has been reset following ``clear``, and ``early_b`` is
    high while ``clear`` is held. The ``pd`` bench makes the StrongARM decide while ``clear`` is held
    and fails unless the latch reads late after ``clear`` and early after the next clock edge.
+
+The detector bench over its CPU budget
+   The pd bench took 17.7, 18.5 and 16.1 CPU-minutes at tt, ss and ff in the clean-clone sign-off
+   run against 5, 81% of it in the 40 seed searches at the 1 ps ceiling, which the detector's busy
+   300 ps cycle keeps: the StrongARM resolves 60 to 80 ps after the clock and resets about 75 ps
+   after it falls. With ``chgtol`` at 1e-17 and a 10 ps ceiling the tt bench moved the seed offsets
+   by at most 0.069 ps, but at ss one search's decisions were not monotone in skew and at ff a
+   resolve run stopped on a time step too small at ``cal_mode``. 3e-17 moved the offsets by 0.04 ps,
+   and 1e-16, a 20 ps ceiling or ``vntol`` 1e-4 failed the same ways. 1e-18 kept 1 ps steps and cost
+   more, and KLU with 1e-17 took 16% more Newton iterations. The step stays at 1 ps, where a 0.5 ps
+   ceiling moves the tt offsets by -0.04 ps. The seed searches now start from 0.9 ps either side of
+   the nominal centre with rounds of 4, 3 and 2 skews, the nominal searches use rounds of 8, and the
+   seed runs take the nominal run's operating point as a nodeset in place of gmin stepping. Every
+   seed's offset moved by at most 0.040 ps (abs(mean) + 3 sigma 1.541, 2.222 and 1.526 ps against
+   1.532, 2.249 and 1.542), the time points fell by 8 to 10%, and a tt run beside the old bench
+   took 12.88 against 14.83 CPU-minutes (``signoff sim signoff/adpll.toml pd`` at each corner). The
+   printed resolve time, the slowest of four decisions next to the nominal centre, moved from 58.8
+   to 73.5 ps at tt because the centre lands elsewhere on the coarser grid. The bench remains over
+   its budget.
 
 Divider
 -------

@@ -4,7 +4,9 @@ murtileadpll is a per-tile all-digital PLL for a many-core accelerator, on ASAP7
 FinFETs. It multiplies a 250 MHz reference by an integer N of 8 to 16 to give 2.0 to 4.0 GHz in
 250 MHz steps, and drives a four-leaf clock spine. The oscillator is a cascaded DCO: a coarse line of
 multiplexed delay cells sets the band, and a 5-bit bank of switched NAND-gate loads sets the fine
-code. The coarse-to-fine crossing is calibrated on chip. A pruned replica DCO, a divide-by-16 copy
+code. A code register beside the ring (`dco_capture`) takes each new word at one ring instant, once a
+load request has been brought into the ring's time, so that a code change never splits across a
+round of the ring. The coarse-to-fine crossing is calibrated on chip. A pruned replica DCO, a divide-by-16 copy
 of the feedback divider and the loop's own bang-bang detector find the fine code (Step) that makes
 each band crossing monotone and small. The replica is then powered down.
 
@@ -20,8 +22,8 @@ This is a pre-layout design on predictive models. The datasheet is `doc/datashee
  rep_div -----> |   bbpd   |                   |  (SV) | - rep_en rep_fine[4:0] cal_mode |
                 | mux + SA |                   +-------+ - n_sel div_rst out_en          |
                 +----------+                                                             v
- dco_replica (band K+1, x) - rep_clk -> div16 -> rep_div       dco - dco_clk -+-> mmd (N = 8..16) -> fb
-                                                                              +-> spine -> leaf[3:0]
+ dco_replica (band K+1, x) - rep_clk -> div16 -> rep_div  dco_capture -> dco - dco_clk -+-> mmd (N = 8..16) -> fb
+                                                                                        +-> spine -> leaf[3:0]
 ```
 
 ## Results
