@@ -141,7 +141,9 @@ def preset_search(ctx, band, fine, lowest, target, beneath=None):
     gap nearer the lowest code than that takes the lowest code. Returns the code and every simulated period."""
     periods = {}
     for round_index in range(PRESET_ROUNDS):
-        codes = [(band, f) for f in range(fine - PRESET_SPAN, fine + PRESET_SPAN + 1)
+        # five codes a round, shifted inside the band at its ends, because the model twin fits the band on them
+        first = min(max(lowest, fine - PRESET_SPAN), 31 - 2 * PRESET_SPAN)
+        codes = [(band, f) for f in range(first, first + 2 * PRESET_SPAN + 1)
                  if lowest <= f <= 31 and (band, f) not in periods]
         periods |= dict(zip(codes, split(ctx, f"preset_{round_index}", codes, light=True)))
         best = nearest_code(periods, target, lowest)

@@ -111,7 +111,7 @@ def test_preset_search_takes_the_lowest_code_when_the_target_lies_in_the_crossin
     monkeypatch.setattr(mode_loop, "split", lambda ctx, name, codes, light: [periods[code] for code in codes])
     # the band beneath ends 2 ps above the lowest code, so the target is nearer this band
     code, simulated = mode_loop.preset_search(None, 27, 12, 12, target, periods[(27, 12)] + 2e-12)
-    assert code == (27, 12) and sorted(simulated) == [(27, 12), (27, 13), (27, 14)]
+    assert code == (27, 12) and sorted(simulated) == [(27, f) for f in range(12, 17)]
     # nearer the band beneath, or with no band beneath, the search fails
     with pytest.raises(mode_loop.LoopError):
         mode_loop.preset_search(None, 27, 12, 12, target, periods[(27, 12)] + 1e-12)
