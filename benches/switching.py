@@ -26,13 +26,13 @@ def interpolated(table, band, fine):
     return table[(band, 0)] + (table[(band, 31)] - table[(band, 0)]) * fine / 31
 
 
-def crossing_near(table, step, target):
+def crossing_near(table, target):
     """The crossing (c, 31) to (c + 1, Step) nearest the target period from below in frequency: the highest band c
-    whose step lands on a period at or above the target. A crossing above the top output frequency is never used
-    in lock."""
-    found = [c for c in range(31) if interpolated(table, c + 1, step) >= target]
+    whose top code is still at or above the target. The loop, locked at or below the top output frequency, meets
+    this crossing as it rises, and where the target lies in the crossing's gap it dithers across it."""
+    found = [c for c in range(31) if table[(c, 31)] >= target]
     if not found:
-        raise SwitchError(f"no crossing lands at or above {target * 1e12:.1f} ps")
+        raise SwitchError(f"no band reaches {target * 1e12:.1f} ps at its top code")
     return max(found)
 
 
@@ -171,7 +171,7 @@ def top_band_slack(ctx, step, table):
 def cases(table, step, target):
     """The one-LSB steps that the sweep runs: across the crossing nearest the target period, and the fine carry 15
     to 16 inside the band where the loop locks."""
-    crossing = crossing_near(table, step, target)
+    crossing = crossing_near(table, target)
     band = lock_band(table, target)
     return {"crossing": ((crossing, 31), (crossing + 1, step)), "carry": ((band, 15), (band, 16))}
 

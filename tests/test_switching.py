@@ -133,14 +133,14 @@ def linear_table(top=153e-12, coarse=19e-12, fine_range=27e-12):
 def test_cases_take_the_crossing_nearest_4_ghz_from_below_and_the_band_of_lock():
     table = linear_table()
     chosen = switching.cases(table, 12, 250e-12)
-    # T(c, f) = 153 + 19 (31 - c) + 27 (31 - f) / 31 ps: T(26, 12) is 264.5 ps and T(27, 12) 245.5 ps,
-    # so the step from (25, 31) is the last that lands at or above 250 ps
+    # T(c, 31) = 153 + 19 (31 - c) ps: 248 ps at c = 26, 267 ps at c = 25, so the crossing from (25, 31) is the
+    # last whose top code lies at or above 250 ps
     assert chosen["crossing"] == ((25, 31), (26, 12))
     # the middle of band 26 is 261.5 ps, of band 27 242.5 ps, of band 25 280.5 ps
     assert chosen["carry"] == ((27, 15), (27, 16))
-    # 0.94 times: T(26, 12) is 248.7 ps and T(25, 12) 266.5 ps, so the crossing moves down a band
-    faster = {code: period * 0.94 for code, period in table.items()}
-    assert switching.cases(faster, 12, 250e-12)["crossing"] == ((24, 31), (25, 12))
+    # 1.01 times: T(26, 31) is 250.5 ps, so the crossing that straddles 250 ps is taken
+    slower = {code: period * 1.01 for code, period in table.items()}
+    assert switching.cases(slower, 12, 250e-12)["crossing"] == ((26, 31), (27, 12))
     with pytest.raises(switching.SwitchError):
         switching.cases({code: period * 0.3 for code, period in table.items()}, 12, 250e-12)
 
