@@ -159,7 +159,7 @@ Block figures
 ~~~~~~~~~~~~~
 
 The figures below are schematic figures unless marked. They come from the sign-off run of
-2026-12-21 (``signoff run signoff/adpll.toml`` on a clean clone of commit 1bd44ee). Every transistor
+2026-12-21 (``signoff run signoff/adpll.toml`` on a clean clone of commit 5d34dea). Every transistor
 period that a bench compares with another runs at one 2 ps step ceiling.
 
 .. list-table::
@@ -171,45 +171,62 @@ period that a bench compares with another runs at one 2 ps step ceiling.
      - ff
      - Bench
    * - DCO frequency, (0, 0) and (31, 31) (GHz)
-     - 1.297, 6.525
-     - 0.965, 4.784
-     - 1.647, 8.477
+     - 1.291, 6.375
+     - 0.961, 4.681
+     - 1.640, 8.296
      - ``dco``
    * - DCO coarse step, mean and spread over bands (ps)
-     - 19.01, 0.90
-     - 25.54, 0.83
-     - 15.00, 0.89
+     - 18.99, 1.00
+     - 25.52, 0.86
+     - 14.99, 1.17
      - ``dco``
    * - DCO fine step (ps) and fine range over coarse step (worst band)
-     - 0.919, 1.475
-     - 1.146, 1.385
-     - 0.778, 1.546
+     - 0.926, 1.475
+     - 1.153, 1.394
+     - 0.784, 1.573
      - ``dco``
    * - Fine-bit weights at band 31 (LSB), and the largest step back of the fine code (ps, negative
        where every carry shortens the period)
-     - 0.93, 2.30, 4.21, 8.41, 16.60; -0.53
-     - 1.12, 2.41, 4.27, 8.44, 16.80; -0.70
-     - 1.30, 2.28, 4.11, 8.22, 16.65; -0.36
+     - 1.15, 2.47, 4.31, 8.52, 16.57; -0.52
+     - 1.12, 2.38, 4.26, 8.45, 16.57; -0.73
+     - 0.98, 2.22, 4.34, 8.70, 16.44; -0.35
      - ``dco``
    * - Replica minus main period at band 31, f = 0, 15, 31 (ps)
-     - -0.78, -0.54, -0.80
-     - -0.80, -0.82, -0.83
-     - -0.39, -0.71, -0.34
+     - -0.39, -0.23, -0.42
+     - -0.27, -0.26, -0.24
+     - -0.45, -0.14, -0.14
      - ``dco``
    * - Calibration on transistors: x, y, Step
      - 10, 11, 12
-     - 8, 9, 10
-     - 11, 12, 13
+     - 9, 10, 11
+     - 12, 13, 14
      - ``dco``
    * - Crossing after calibration, smallest and largest (ps)
-     - 1.41, 2.36
-     - 1.68, 2.51
-     - 0.97, 2.02
+     - 1.29, 2.24
+     - 2.69, 3.56
+     - 1.62, 2.54
      - ``dco``
+   * - Switching sweep across the crossing nearest 4 GHz, 16 ring phases each way, bits over the
+       500 ps bus bound: crossing, shortest period (ps), largest change (ps)
+     - (26, 31) to (27, 12), 248.18, 3.21
+     - (29, 31) to (30, 11), 260.69, 3.07
+     - (22, 31) to (23, 14), 252.82, 2.62
+     - ``dco``, with ``dco_capture``
+   * - The same for the fine carry 15 to 16 in the band of lock
+     - band 27, 245.21, 1.17
+     - band 30, 254.75, 1.38
+     - band 23, 251.29, 0.97
+     - ``dco``, with ``dco_capture``
+   * - Capture slack at band 31, settled bus: fine bits before the next start edge, ``coarse_t30``
+       before the edge reaches the head cell (ps)
+     -
+     - 26.5, 35.2
+     - 13.7, 15.2
+     - ``dco``, with ``dco_capture``
    * - Step from the simulated bands near lock, preset code and its simulated period error (ps)
-     - 12, (26, 29), +0.11
-     - 10, (30, 17), -0.28
-     - 14, (23, 15), -0.16
+     - 12, (27, 12), -0.68
+     - 11, (30, 21), -0.43
+     - 14, (23, 18), +0.15
      - ``loop``
    * - Settling run: lock from a 60 ps error at N = 16 (ns)
      - 128.0
@@ -218,36 +235,36 @@ period that a bench compares with another runs at one 2 ps step ceiling.
      - ``loop``, settling run (behavioural DCO and dividers, transistor ``refrx`` and ``bbpd``)
    * - Ten cycles on transistors at Kp = 1, Ki = 2^-4: count errors, wrong moves, correction
        against the start code's drift (ps), peak-to-peak period (ps)
-     - 0, 0, 146.3, 2.13
-     - 0, 0, 53.8, 2.79
-     - 0, 0, 53.6, 4.91
+     - 0, 0, 244.7, 3.94
+     - 0, 0, 166.0, 2.69
+     - 0, 0, 83.0, 2.31
      - ``loop``, transistor run
    * - The model on the same step: largest difference from the transistor run, share of the step
-     - 4.82% over 10 cycles
-     - 2.28% over 3 cycles
-     - 7.50% over 5 cycles
+     - 12.95% over 8 cycles
+     - 1.70% over 9 cycles
+     - 11.97% over 6 cycles
      - ``loop``, model against the transistor run
    * - Power at 4 GHz: DCO, divider, receiver and detector, logic (mW)
-     - 0.103, 0.005, 0.002, 0.153
-     - 0.068, 0.005, 0.002, 0.160
-     - 0.179, 0.006, 0.003, 0.203
+     - 0.111, 0.005, 0.002, 0.173
+     - 0.069, 0.005, 0.002, 0.158
+     - 0.182, 0.006, 0.003, 0.198
      - ``loop``, transistor run; logic synthesised at the corner's library with the settling run's
        activity
    * - Loop power, replica off, spine excluded, and spine power (mW)
-     - 0.263, 0.171
-     - 0.235, 0.176
-     - 0.391, 0.167
+     - 0.292, 0.171
+     - 0.234, 0.175
+     - 0.389, 0.167
      - ``loop``
    * - Relock over every change of N with seeded noise and start states, and the shortest period
        including a whole-code update split across one ring traversal (model)
-     - 752.5 ns, 237.39 ps
-     - 744.5 ns, 245.15 ps
-     - 752.5 ns, 244.44 ps
+     - 740.5 ns, 240.35 ps
+     - 840.5 ns, 224.01 ps
+     - 728.5 ns, 247.07 ps
      - ``model``
    * - Detector offset, worse mode, 20 seeds, abs(mean) + 3 sigma (ps)
-     - 1.53
-     - 2.25
      - 1.54
+     - 2.22
+     - 1.53
      - ``pd``
    * - Leaf duty cycle and skew, 10 seeds
      -
@@ -269,35 +286,35 @@ Power is far below the plan's budget because the kit's devices carry no junction
 the nets carry only their estimated wire loads. The model's relock runs take the logic's output
 delays from the flow's constraints (500 ps after the launching edge), the DCO's jitter from a thermal
 estimate on the ring's measured power, and the detector's noise from kT/C on the ``fb`` wire over
-its measured slope, each with a fixed seed. The shortest period at tt misses its row only in the
-worst case of a code update that lands mid-traversal, which the code capture inside ``dco`` is to
-remove.
+its measured slope, each with a fixed seed. The model still takes a code update whole and splits it
+at its worst across one ring traversal at the crossing whose top period lies nearest 250 ps. At ss
+that is now the crossing from band 30 to 31, whose periods lie below 238 ps, so the model's shortest
+period at ss misses its row. On transistors ``dco_capture`` takes the word at one ring instant, and
+the switching sweep above meets both switching rows at every corner. At tt the loop locks in the
+crossing's gap between (26, 31) and (27, 12), so the transistor run dithers across that crossing.
+The ten transistor cycles still start from the settling run's word rather than its whole state, so
+the correction includes the start code's drift (``signoff/pending``, ``loop_handover``).
 
-Doubled wire loads
-~~~~~~~~~~~~~~~~~~
-
-The specification's stretch rows repeat the DCO rows with every wire load doubled, in their own
-configuration run by ``make wires2``, which is not built yet. Tables of the DCO with doubled wires at
-ss, run with the ``dco`` bench's table code on the sign-off header of ss before the code capture was
-added, gave T(31, 31) = 234.39 ps, 15.6 ps inside the 250 ps of 4 GHz, and a fine ratio of 1.104 at
-band 3 (1.116 at band 30), under the stretch row's 1.2. The stretch row ``dco_overlap_wires2`` is
-therefore expected to be missed at ss. Cutting the ring's two fixed inverters raised the ratio only to
-1.141 (failure notes, Oscillator).
+At band 31 two and a half ring periods (under 300 ps at ff) are shorter than the bus bound, so the
+capture's slack there is measured with a settled bus. In lock the loop stays below band 31 at every
+corner (bands 27, 30 and 23 at tt, ss and ff at N = 16), and acquisition trials load their code while
+``dco_en`` is low.
 
 .. figure:: tuning.png
 
    DCO tuning from the ``dco`` bench's tables (schematic), sign-off run of 2026-12-21 on commit
-   1bd44ee. The shaded band is the 2.0 to 4.0 GHz output range.
+   5d34dea. The shaded band is the 2.0 to 4.0 GHz output range.
 
 .. figure:: lock.png
 
-   Phase error at the detector at tt, sign-off run of 2026-12-21 on commit 1bd44ee: the settling
+   Phase error at the detector at tt, sign-off run of 2026-12-21 on commit 5d34dea: the settling
    run (behavioural DCO and dividers fitted at tt, transistor ``refrx`` and ``bbpd``, logic in
    ``d_cosim``, gear shift from the preset start) and the ten cycles with every block on
-   transistors at Kp = 1 and Ki = 2^-4. The transistor run starts from the word that the settling
-   run held (548, one LSB below the preset), whose period is 0.88 ps long at N = 16, so the error
-   first grows by about 14 ps a cycle less the proportional step, and turns once the integral has
-   moved the code.
+   transistors at Kp = 1 and Ki = 2^-4. At tt the lock lies in the gap of the crossing from
+   (26, 31) to (27, 12), and the settling run holds words 551 and 552 on either side of it. The
+   transistor run starts from word 551 at (26, 31), whose period is 1.4 ps long at N = 16, so the
+   error first grows by the drift of about 23 ps a cycle less the proportional step, and falls once
+   the code has crossed to (27, 12).
 
 Random jitter and phase noise are not estimated yet. The noise bench is an open item.
 
@@ -306,9 +323,9 @@ Verification
 
 All figures come from ``signoff run signoff/adpll.toml``, which runs each bench at the corners that
 its rows name. The CPU minutes below are each bench's own ``cpu_minutes`` from the sign-off run of
-2026-12-21 on commit 1bd44ee, on a machine of 8 cores, where the whole run took 65 minutes. Other
-simulations shared the machine for most of that run (load average 15 to 18), and the same decks
-took about a third more CPU time than on the quiet machine, so these figures are high.
+2026-12-21 on a clean clone of commit 5d34dea, on a machine of 8 cores with nothing else running,
+where ``.ci/run`` took 42.5 minutes and 311 CPU-minutes (user and system time). CI needs a machine of
+at least 4 cores: 120 minutes on 2 cores hold only 240 CPU-minutes.
 
 .. list-table::
    :header-rows: 1
@@ -319,35 +336,38 @@ took about a third more CPU time than on the quiet machine, so these figures are
    * - ``dco``
      - DCO table at f = 0 and 31 for every band with the next stage as load, each code held for
        its settling and 1.6 bounds on its period, a start from enable, the replica and band-31
-       tables, both calibration passes as transistor trials, T(c+1, Step) at every crossing
-     - 30.0 (tt), 35.7 (ss), 25.2 (ff); the plan's budget is 35
+       tables, both calibration passes as transistor trials, T(c+1, Step) at every crossing; then
+       the switching sweep with ``dco_capture``, two runs of 32 requests, and at ss and ff the
+       capture's slack at band 31
+     - 50.8 (tt), 56.3 (ss), 50.1 (ff), of which the sweep 21.9, 21.2, 24.3; the plan's budgets are 30 for
+       the static runs and 15 for the sweep
    * - ``loop``
      - codes near lock and the preset search, the latency run, the settling probe and run, the
        logic's power, the transistor probe and ten reference cycles on transistors, the model on
        the same step
-     - 27.1 (tt), 25.6 (ss), 28.5 (ff); the plan's budget is 20
+     - 26.2 (tt), 24.9 (ss), 28.0 (ff); the plan's budget is 25
    * - ``model``
      - the bands the model visits, divider, replica and detector figures at the corner, then every
        change of N with seeded noise, and the preset step
-     - 3.5 (tt), 3.5 (ss), 3.1 (ff); the plan's budget is 4
+     - 3.2 (tt), 2.9 (ss), 2.8 (ff); the plan's budget is 6
    * - ``pd``
      - offsets at nominal devices and over 20 seeds in both modes, the clear check, delays, power
-     - 12.5 (tt), 13.5 (ss), 15.3 (ff)
+     - 12.1 (tt), 12.5 (ss), 10.5 (ff); the plan's budget is 5
    * - ``spine``
      - duty, skew, power and gate pulses at nominal devices, then 10 seeds
-     - 2.9 (ss)
+     - 2.4 (ss)
    * - ``logic``
      - the logic bench around the model and the Icarus reset test
      - under 0.1, once
    * - ``flow``
      - the kit's stock OpenROAD flow on the logic
-     - 31.6, once
+     - 27.0, once; the plan's budget is 20
 
-The whole run comes to 258 CPU-minutes, inside the plan's 300 and above its aim of 240. The
-``loop`` bench is still over its own budget at every corner, the ``dco`` bench at ss by 0.7
-CPU-minutes, and so are the ``pd``, ``spine``,
-``logic`` and ``flow`` benches together (76 against 20), where the detector's 20 seeds at every
-corner and the flow's detailed router take most.
+The whole run is inside the plan's cap of 400 CPU-minutes and 75 minutes on 8 cores, and a little
+above its aim of 300. The switching sweep is over its own budget at every corner, because each of
+its 64 requests needs four and a quarter ring periods for the synchroniser's latency and the periods
+after it. The ``dco`` bench's static runs are over theirs at ss (35.1), the ``loop`` bench at ff,
+``pd`` at every corner and the flow (``signoff/pending``, ``cpu_table``).
 
 Open items
 ----------

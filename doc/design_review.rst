@@ -126,9 +126,11 @@ that reading. Each was taken with the first closed loop.
        bit of a crossing arrives before the fine bits, one round runs at (c+1, 31), 232 ps at tt.
        Within a band, 15 to 16 can pass through 31.
      - serious
-     - Open. The code is not yet latched inside ``dco`` by a strobe synchronised to ``dco_clk``, and
-       the switching sweep does not yet skew the bits.
-     - ``signoff/pending``: ``dco_code_strobe`` and the switching rows.
+     - ``dco_capture`` latches the whole word at one ring instant after a load request synchronised
+       to the ring, and the switching sweep spreads the moving bits over the bus bound. The logic's
+       request is open.
+     - Bench ``dco``: rows ``switch_period`` and ``switch_step``. ``signoff/pending``:
+       ``logic_code_load``.
    * - S3
      - An 18 ps coarse step needs multiplexed gates faster than the kit's inverter. At 8 ps a transit
        Tc is 32 ps, Tf must be 1.71 ps at ss, and the calibrated crossing reaches 5.3 ps.
@@ -212,9 +214,10 @@ architectural. No requirement was eased.
      - Nothing in ``dco`` times a code change to the ring. On a short test line a one-LSB crossing
        step gave a 29.6 ps period change and a period 4.5% short.
      - serious
-     - Open. The code is to be captured inside ``dco`` in one register at one ring instant, from a
-       settled bus, with re-entering cells held at the ring's level.
-     - ``signoff/pending``: ``dco_code_strobe``, ``switch_period``, ``switch_step``.
+     - ``dco_capture``, a block beside ``dco``, takes the word at one ring instant from a bus that
+       has settled. A re-entering cell's nodes settle before the edge arrives, because the coarse
+       bits change as the edge enters the start stage; no cell holds a level of its own.
+     - Bench ``dco``: rows ``switch_period`` and ``switch_step`` at every corner.
    * - L6
      - The fine bank's bit weights were 1.01, 2.29, 4.48, 9.85 and 14.82 LSB, and the period stepped
        back 1.72 ps at 15 to 16, because a load is worth a different delay on each fine node.
@@ -357,14 +360,17 @@ arithmetic.
      - Two latch banks sampling the bus in different windows take a change between them as new coarse
        with old fine code. At ss across (30, 31) to (31, Step) one period comes out 234.6 ps.
      - serious
-     - Open. The whole code is to be captured in one register at one ring instant.
-     - ``signoff/pending``: ``switch_period``, ``switch_step``.
+     - ``dco_capture`` takes the whole word at one ring instant: every latch closes as ``node3``
+       falls.
+     - Bench ``dco``: rows ``switch_period`` and ``switch_step``.
    * - V2
      - At band 31 the edge is in the coarse line for one gate, too short to decode, latch and drive 16
        loads.
      - serious
-     - Open. The capture is to happen as the edge leaves the last fine node.
-     - ``signoff/pending``: the switching sweep at band 31 at ss and ff.
+     - The fine latches open as the edge leaves the fine stage, and the fine bank's drivers are the
+       latches' output stage.
+     - Bench ``dco``: ``capture_fine_slack_band31_ps`` and ``capture_coarse_slack_band31_ps`` at ss
+       and ff.
    * - V3
      - A 4 MHz gear with Ki held at 2^-4 is integral-dominated, and its oscillation grows.
      - serious

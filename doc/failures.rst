@@ -347,6 +347,15 @@ Cutting the ring's fixed delay left the doubled-wire overlap short
    the time that the code capture has at band 31, and tt, the crossing rows and the capture's slack
    were not run on it. The cut with 32 nm drivers is the candidate for the doubled-wire rows.
 
+The switching sweep over its CPU budget
+   Each request needs the synchroniser's latency (at most 3.5 ring periods after it arrives, with
+   the load period's end) and a period after it, so requests are spaced by 4.25 periods and 1/32
+   more, and the 64 requests of the two cases take about 140 ns of a 1,000-transistor deck. KLU is
+   used on the sweep as on every deck. In the first clean-clone run of this landing the sweep took
+   20.0, 18.0 and 22.9 CPU-minutes at tt, ss and ff against 15. A spacing of 4.5 periods and a lead of
+   six periods, the first build, cost about 8% more; 4 periods would let the next request's bits move
+   before the last load period has closed.
+
 The code capture register on its branches
    The first two builds of a register that captures the whole code at one ring instant stood on
    branches that did not land, and were not run by the ``dco`` and ``loop`` benches. Its sweep at 16 ring phases met ``switch_period`` and
@@ -391,14 +400,37 @@ A mixed round from slow fine bits at ss
    they had to beat. One period came out 254.6 ps among 261.7 and 260.8 ps. The bank's bit drivers
    moved into ``dco_capture`` as the latches' output stage, the fine window was taken one stage
    earlier from ``node2``, and the coarse window from ``r_head``, so ``dco``'s fine pins are now the
-   bank's enables. The same deck then stayed within 0.9 ps of the old or new code, and the
-   periods that straddle a change lie between the two codes' half rounds.
+   bank's enables. The same deck then stayed within 0.9 ps of the old or new code in every period
+   between rising edges. A period between falling edges that straddles a change holds one half
+   round of each code, and the two half rounds of a band differ, so it can lie outside both codes'
+   periods (by up to 2.3 ps at ss across bands 30 and 31).
 
 Small fine bits settled last
    At band 31 at tt, bits 0 and 1 (one-fin pass gates and drivers on 0.15 fF of wire) took 24 and
    28 ps after the window opened, against 13.5 ps for bit 4, and left 0.9 ps of slack to the next
    start edge. Two-fin pass gates and drivers for the small bits, and keepers 80 nm long, brought
    the slack to 18.5 ps at tt and 26.6 ps at ss in a two-phase sweep of the bench's own code.
+
+The sweep's crossing below 238 ps at ss
+   The first sweep took the crossing whose top code lay nearest 250 ps. At ss that is the crossing
+   from band 30 to 31, whose codes run at 238.7 and 236.7 ps, so the shortest period came out
+   233.7 ps with no switching fault at all (``signoff sim signoff/adpll.toml dco --corner ss``). A
+   second rule took the highest crossing that lands at or above 250 ps, which at tt skipped the
+   crossing from (26, 31) at 251.4 ps to (27, 12) at 249.3 ps, the very one the loop dithers across
+   there (first clean-clone run of this landing). The sweep now takes the highest band whose top code
+   lies at or above 250 ps, the crossing that the loop meets as it rises from a code at or below
+   4 GHz: (26, 31) at tt, (29, 31) at ss and (22, 31) at ff.
+
+The loop's target in the crossing's gap at tt
+   With the capture's taps the ring slowed by 1 to 2%, and at tt 250 ps fell between (26, 31) at
+   251.4 ps and (27, 12) at 249.3 ps, the gap of that crossing. The preset search, which needs a
+   simulated code on both sides of the target, stopped on the band's lowest code
+   (``signoff sim signoff/adpll.toml loop --corner tt``). At the lowest code a target in the gap now
+   takes that code when it lies nearer it than the band beneath's top code, with the error printed
+   (-0.68 ps at tt). The search's five codes a round then shrank to three at the band's edge, and the
+   model twin, which fits the band on five, gave no figure; the round now shifts inside the band.
+   The settling run locks across the crossing in 128.0 ns, and the model twin follows the
+   transistor run within 12.95% of the step.
 
 No operating point for the switching sweep at ff
    The first sweep deck at ff found no operating point (its latches and flops hold nodes with no DC
@@ -583,8 +615,10 @@ Divider trials at ff
 A whole-code update at any ring phase
    The shortest period of the model now includes a code update split across one traversal of the
    ring, at the crossing nearest each N's period. At tt that worst case is 237.4 ps against the
-   238 ps of the row, from the 28.4 ps fine range and a Step of about 13. Without a code captured
-   inside ``dco`` at one ring instant this case stands (open).
+   238 ps of the row, from the 28.4 ps fine range and a Step of about 13. With the capture's taps
+   the crossing nearest 250 ps at ss became the one from band 30 to 31, and the same worst case
+   came to 224.0 ps there (tt 240.3 ps). On transistors ``dco_capture`` now takes the word at one
+   ring instant, but the model keeps this case until it takes the capture's timing (open).
 
 Logic and flow
 --------------
