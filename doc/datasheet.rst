@@ -28,17 +28,19 @@ edge stays in one band.
 Code capture
 ~~~~~~~~~~~~
 
-``dco_capture`` holds the code that the ring runs on. The logic toggles ``code_load`` on the falling
-edge of ``ref`` that launches a new word. Four flops clocked by the ring bring the request into the
-ring's time and open a load period of one ring period, 2.5 to 3.5 periods after the request arrives.
-At any period of 238 ps or more that is at least 595 ps, so the bus has settled within the 500 ps
-that the flow's constraints allow it. In the load period each bit's latch opens once. The fine
-latches open as the edge leaves the fine stage, and the fine bank's enables settle while the fine
-nodes are idle. The coarse latches open when the edge is back between the line's return and the
-last fine node, so the coarse line changes while the edge is in the start and fine stage. Every
-latch closes as ``node3`` falls, so the whole word is taken at one ring instant. The round after a
-capture runs wholly on the new code, and every round before it wholly on the old. While ``dco_en``
-is low every latch is open, so a start runs on the code on the bus.
+``dco_capture`` holds the code that the ring runs on. ``code_load`` toggles on the falling edge of
+``ref`` that launches a new word. The logic does not drive it yet, so the loop's benches still run
+``dco`` on static drivers (``signoff/pending``, ``logic_code_load`` and ``loop_capture``). Four
+flops clocked by the ring bring the request into the ring's time and open a load period of one ring
+period, 2.5 to 3.5 periods after the request arrives. At any period of 238 ps or more that is at
+least 595 ps, so the bus has settled within the 500 ps that the flow's constraints allow it. In the
+load period each bit's latch opens once. The fine latches open as the edge leaves the fine stage,
+and the fine bank's enables settle while the fine nodes are idle. The coarse latches open when the
+edge is back between the line's return and the last fine node, so the coarse line changes while the
+edge is in the start and fine stage. Every latch closes as ``node3`` falls, so the whole word is
+taken at one ring instant. The round after a capture runs wholly on the new code, and every round
+before it wholly on the old. While ``dco_en`` is low every latch is open, so a start runs on the
+code on the bus.
 
 The fine bank's bit drivers are the latches' output stage, sized to their loads and wires. A bench
 with a static code drives ``dco`` through the same drivers (``capture_fine_drive``) and loads the
