@@ -302,6 +302,17 @@ capture's slack there is measured with a settled bus. In lock the loop stays bel
 corner (bands 27, 30 and 23 at tt, ss and ff at N = 16), and acquisition trials load their code while
 ``dco_en`` is low.
 
+Doubled wire loads
+~~~~~~~~~~~~~~~~~~
+
+The specification's stretch rows repeat the DCO rows with every wire load doubled, in their own
+configuration run by ``make wires2``, which is not built yet. Tables of the DCO with doubled wires at
+ss (schematic, run with the ``dco`` bench's table code on the sign-off header of ss, on the ring as it
+stood before the capture's taps were added) gave T(31, 31) = 234.39 ps, 15.6 ps inside the 250 ps of
+4 GHz, and a fine ratio of 1.104 at band 3 (1.116 at band 30), under the stretch row's 1.2. The
+stretch row ``dco_overlap_wires2`` is therefore expected to be missed at ss. Cutting the ring's two
+fixed inverters raised the ratio only to 1.141 (failure notes, Oscillator).
+
 .. figure:: tuning.png
 
    DCO tuning from the ``dco`` bench's tables (schematic), sign-off run of 2026-12-21 on commit

@@ -411,6 +411,15 @@ Small fine bits settled last
    start edge. Two-fin pass gates and drivers for the small bits, and keepers 80 nm long, brought
    the slack to 18.5 ps at tt and 26.6 ps at ss in a two-phase sweep of the bench's own code.
 
+The replica lost its match to the capture's taps
+   The capture's two tap buffers load ``node2`` and ``r_head`` of the main ring, and the replica at
+   first had none. In the ``dco`` bench at tt, ss and ff (``signoff sim``, before the fix) the
+   replica ran 4.5 and 5.7 ps faster than the main ring at band 31 (tt, ss), against -0.78 and
+   -0.80 ps before, and pass 1 found x = 6, 5 and 8, a few codes from the x = 0 that fails
+   calibration. Step still came out right, because pass 2 cancels the replica's offset. The replica
+   now carries dummy copies of both taps. In the clean-clone run of 5d34dea the difference is
+   -0.39, -0.27 and -0.45 ps and x is 10, 9 and 12.
+
 The sweep's crossing below 238 ps at ss
    The first sweep took the crossing whose top code lay nearest 250 ps. At ss that is the crossing
    from band 30 to 31, whose codes run at 238.7 and 236.7 ps, so the shortest period came out
