@@ -65,6 +65,16 @@ def reset_figures(text):
     return unknown
 
 
+def request_figures(text):
+    """(new words, request errors) of the load-request check; a run that saw no new word checks nothing."""
+    words, errors = figure(text, "code_words"), figure(text, "code_load_errors")
+    if verdict(text, "CODE_LOAD PASS", "CODE_LOAD FAIL") != (errors == 0 and words > 0):
+        raise LogicError("the verdict disagrees with the request check's counts")
+    if words == 0:
+        raise LogicError("the request check saw no new word")
+    return words, errors
+
+
 def run_tool(command, folder):
     done = subprocess.run(command, cwd=folder, capture_output=True, text=True)
     return done.stdout + done.stderr
@@ -81,13 +91,21 @@ def run(ctx):
     for miss in misses:
         print(f"listed miss: {miss} ({listed[miss]})")
     print(f"listed_misses = {len(misses)}")
-    print(f"failures = {failures}")
 
     sources = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
-    compiled = ctx.dir / "reset_tb.vvp"
-    text = run_tool(["iverilog", "-g2012", "-o", str(compiled), str(ROOT / "tests/logic/reset_tb.sv"), *sources], ctx.dir)
-    if not compiled.is_file():
-        raise LogicError(f"iverilog failed: {text[:300]}")
-    text = run_tool(["vvp", "-n", str(compiled)], ctx.dir)
-    (ctx.dir / "reset_tb.log").write_text(text)
-    print(f"reset_unknown_bits = {reset_figures(text)}")
+    texts = {}
+    for name in ("reset_tb", "code_load_tb"):
+        compiled = ctx.dir / f"{name}.vvp"
+        text = run_tool(["iverilog", "-g2012", "-o", str(compiled), str(ROOT / f"tests/logic/{name}.sv"), *sources],
+                        ctx.dir)
+        if not compiled.is_file():
+            raise LogicError(f"iverilog failed on {name}: {text[:300]}")
+        texts[name] = run_tool(["vvp", "-n", str(compiled)], ctx.dir)
+        (ctx.dir / f"{name}.log").write_text(texts[name])
+
+    # a word that reaches the bus without its request, or a request without a word, is a failed check
+    words, errors = request_figures(texts["code_load_tb"])
+    print(f"code_words = {words}")
+    print(f"code_load_errors = {errors}")
+    print(f"failures = {failures + errors}")
+    print(f"reset_unknown_bits = {reset_figures(texts['reset_tb'])}")

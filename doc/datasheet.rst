@@ -28,9 +28,9 @@ edge stays in one band.
 Code capture
 ~~~~~~~~~~~~
 
-``dco_capture`` holds the code that the ring runs on. ``code_load`` toggles on the falling edge of
-``ref`` that launches a new word. The logic does not drive it yet, so the loop's benches still run
-``dco`` on static drivers (``signoff/pending``, ``logic_code_load`` and ``loop_capture``). Four
+``dco_capture`` holds the code that the ring runs on. The logic toggles ``code_load`` on the falling
+edge of ``ref`` that launches a new word, and only then, so a write of the word already on the bus
+sends no request. Four
 flops clocked by the ring bring the request into the ring's time and open a load period of one ring
 period, 2.5 to 3.5 periods after the request arrives. At any period of 238 ps or more that is at
 least 595 ps, so the bus has settled within the 500 ps that the flow's constraints allow it. In the
@@ -117,7 +117,7 @@ Ports
      - ``dco_clk out_en`` to ``leaf0..3``
      - glitch-free output gate, buffer and four-leaf inverter tree
    * - ``adpll_logic``
-     - ``ref_clk rst_n early fb reg_*`` to codes, enables and ``reg_rdata``
+     - ``ref_clk rst_n early fb reg_*`` to ``coarse_t fine code_load``, enables and ``reg_rdata``
      - sequencer, calibration, acquisition, PI filter, lock detection, registers
 
 Every analog block uses supplies ``vdd vss``.
@@ -370,7 +370,8 @@ at least 4 cores: 120 minutes on 2 cores hold only 240 CPU-minutes.
      - duty, skew, power and gate pulses at nominal devices, then 10 seeds
      - 2.4 (ss)
    * - ``logic``
-     - the logic bench around the model and the Icarus reset test
+     - the logic bench around the model, the Icarus reset test, and an Icarus check that
+       ``code_load`` toggles with each new word on the falling edge and never without one
      - under 0.1, once
    * - ``flow``
      - the kit's stock OpenROAD flow on the logic

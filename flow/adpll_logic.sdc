@@ -21,11 +21,14 @@ set_load 2.0 [all_outputs]
 
 set_input_delay -clock ref_clk -max $io_delay [get_ports $data_inputs]
 set_input_delay -clock ref_clk -min 100 [get_ports $data_inputs]
-# The loop's outputs settle within 500 ps of the edge that launches them, because the model and the
-# DCO's code capture count on that. The code bus leaves on the falling edge of ref, so its bound is
-# taken from that edge. The register read is combinational from reg_addr and keeps the interface's
-# own budget.
-set code_outputs [list {coarse_t[*]} {fine[*]}]
+# The loop's outputs settle within 500 ps of the edge that launches them (3480 ps of output delay in
+# a 4 ns cycle, less the setup uncertainty), because the model and the DCO's code capture count on
+# that. The code bus and its load request leave on the falling edge of ref, so their bound is taken
+# from that edge. The capture's window opens at least 2.5 ring periods after the request toggles,
+# 595 ps at the shortest period of 238 ps, which covers the bus's latest settling (500 ps) less the
+# request's earliest arrival (0 ps, the minimum output delay) and leaves 95 ps for the latches'
+# setup. The register read is combinational from reg_addr and keeps the interface's own budget.
+set code_outputs [list {coarse_t[*]} {fine[*]} code_load]
 set edge_outputs [list dco_en rep_en {rep_fine[*]} cal_mode pd_clear {n_sel[*]} div_rst out_en locked]
 set_output_delay -clock ref_clk -max $io_delay [get_ports {reg_rdata[*]}]
 set_output_delay -clock ref_clk -min 0 [get_ports {reg_rdata[*]}]

@@ -15,6 +15,7 @@ module adpll_logic #(
     output logic [15:0] reg_rdata,
     output logic [30:0] coarse_t,
     output logic [4:0]  fine,
+    output logic        code_load,
     output logic        dco_en,
     output logic        rep_en,
     output logic [4:0]  rep_fine,
@@ -351,9 +352,9 @@ module adpll_logic #(
     assign final_fine = sar_resolved[4:0];
 
     // code control
-    logic       code_load;
-    logic [4:0] code_load_band;
-    logic [4:0] code_load_fine;
+    logic       word_load;
+    logic [4:0] word_load_band;
+    logic [4:0] word_load_fine;
     logic       code_seed;
     logic       code_update;
     logic       code_up;
@@ -367,9 +368,9 @@ module adpll_logic #(
     assign ki = ki_shift > 3'd4 ? 5'd0 : 5'd16 >> ki_shift;
 
     always_comb begin
-        code_load = 1'b0;
-        code_load_band = '0;
-        code_load_fine = '0;
+        word_load = 1'b0;
+        word_load_band = '0;
+        word_load_fine = '0;
         code_seed = 1'b0;
         code_update = 1'b0;
         code_up = !early;
@@ -378,19 +379,19 @@ module adpll_logic #(
         case (state)
             CALIBRATE:
                 if (tick == TICK_CODE && !cal_fail && !cal_finish) begin
-                    code_load = 1'b1;
-                    code_load_band = second_pass_next ? REPLICA_BAND + 5'd1 : REPLICA_BAND;
-                    code_load_fine = second_pass_next ? cal_y_next : 5'd31;
+                    word_load = 1'b1;
+                    word_load_band = second_pass_next ? REPLICA_BAND + 5'd1 : REPLICA_BAND;
+                    word_load_fine = second_pass_next ? cal_y_next : 5'd31;
                 end
             ACQUIRE:
                 if (tick == TICK_CODE) begin
-                    code_load = 1'b1;
-                    code_load_band = trial_band;
-                    code_load_fine = trial_fine;
+                    word_load = 1'b1;
+                    word_load_band = trial_band;
+                    word_load_fine = trial_fine;
                 end else if (tick == TICK_ACQ_END) begin
-                    code_load = 1'b1;
-                    code_load_band = final_band;
-                    code_load_fine = final_fine;
+                    word_load = 1'b1;
+                    word_load_band = final_band;
+                    word_load_fine = final_fine;
                 end
             PRESET: begin
                 code_seed = tick == TICK_CLEAR;
@@ -407,10 +408,10 @@ module adpll_logic #(
 
     code_filter filter (
         .clk(ref_clk), .rst_n(rst_sync_n),
-        .load(code_load), .load_band(code_load_band), .load_fine(code_load_fine),
+        .load(word_load), .load_band(word_load_band), .load_fine(word_load_fine),
         .seed(code_seed), .seed_code(preset_code),
         .update(code_update), .up(code_up), .kp(code_kp), .ki(code_ki), .step(step),
-        .band(band), .fine(fine), .coarse_t(coarse_t), .code(code), .settled(code_settled),
+        .band(band), .fine(fine), .coarse_t(coarse_t), .request(code_load), .code(code), .settled(code_settled),
         .at_top(code_at_top), .at_bottom(code_at_bottom)
     );
 

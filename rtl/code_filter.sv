@@ -16,6 +16,7 @@ module code_filter (
     output logic [4:0]  band,
     output logic [4:0]  fine,
     output logic [30:0] coarse_t,
+    output logic        request,
     output logic [9:0]  code,
     output logic        settled,
     output logic        at_top,
@@ -68,6 +69,21 @@ module code_filter (
     // the code moves on the falling edge, half a cycle after the detector's decision, so that it acts on
     // the next compare; on the rising edge it would act only on the one after, with a limit cycle about 1.5
     // times as large
+    // the dco's capture takes a word only when request toggles, so it toggles with each new word and never
+    // for a write of the same word
+    logic [4:0] fine_next;
+    logic       moves;
+
+    assign fine_next = load ? load_fine : seed ? 5'd0 : up ? fine_raise : fine_lower;
+    assign moves = (load || seed || update) && (band_next != band || fine_next != fine);
+
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n)
+            request <= 1'b0;
+        else if (moves)
+            request <= !request;
+    end
+
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
             integral <= '0;

@@ -46,3 +46,17 @@ def test_reset_with_finish_note():
     assert mode_logic.reset_figures(text) == 0
     with pytest.raises(mode_logic.LogicError):
         mode_logic.reset_figures("reset_unknown_bits = 0\nRESET PASS\nRESET FAIL\n")
+
+
+def test_request():
+    text = "error at 5: x\ncode_words = 12\ncode_load_errors = 1\nCODE_LOAD FAIL\n"
+    assert mode_logic.request_figures(text) == (12, 1)
+    assert mode_logic.request_figures("code_words = 7\ncode_load_errors = 0\nCODE_LOAD PASS\n") == (7, 0)
+
+
+@pytest.mark.parametrize("text", ["code_words = 0\ncode_load_errors = 0\nCODE_LOAD FAIL\n",
+                                  "code_words = 3\ncode_load_errors = 2\nCODE_LOAD PASS\n",
+                                  "code_words = 3\nCODE_LOAD PASS\n", "code_words = 3\ncode_load_errors = 0\n", ""])
+def test_request_garbled(text):
+    with pytest.raises(mode_logic.LogicError):
+        mode_logic.request_figures(text)

@@ -38,8 +38,8 @@ module loop_settle (
     adpll_logic u_logic (
         .ref_clk(logic_clk), .rst_n(rst_n), .early(early), .fb(fb),
         .reg_we(reg_we), .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_rdata(reg_rdata),
-        .coarse_t(coarse_t), .fine(fine), .dco_en(dco_en), .rep_en(rep_en), .rep_fine(rep_fine),
-        .cal_mode(cal_mode), .pd_clear(pd_clear), .n_sel(n_sel), .div_rst(div_rst),
+        .coarse_t(coarse_t), .fine(fine), .code_load(), .dco_en(dco_en), .rep_en(rep_en),
+        .rep_fine(rep_fine), .cal_mode(cal_mode), .pd_clear(pd_clear), .n_sel(n_sel), .div_rst(div_rst),
         .out_en(out_en), .locked(locked)
     );
 

@@ -13,6 +13,7 @@ module reset_tb;
     logic [15:0] reg_rdata;
     logic [30:0] coarse_t;
     logic [4:0]  fine;
+    logic        code_load;
     logic        dco_en;
     logic        rep_en;
     logic [4:0]  rep_fine;
@@ -26,21 +27,21 @@ module reset_tb;
     adpll_logic dut (
         .ref_clk(ref_clk), .rst_n(rst_n), .early(early), .fb(fb),
         .reg_we(reg_we), .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_rdata(reg_rdata),
-        .coarse_t(coarse_t), .fine(fine), .dco_en(dco_en), .rep_en(rep_en), .rep_fine(rep_fine),
-        .cal_mode(cal_mode), .pd_clear(pd_clear), .n_sel(n_sel), .div_rst(div_rst),
+        .coarse_t(coarse_t), .fine(fine), .code_load(code_load), .dco_en(dco_en), .rep_en(rep_en),
+        .rep_fine(rep_fine), .cal_mode(cal_mode), .pd_clear(pd_clear), .n_sel(n_sel), .div_rst(div_rst),
         .out_en(out_en), .locked(locked)
     );
 
     always #2 ref_clk = ~ref_clk;
 
-    logic [69:0] outputs;
+    logic [70:0] outputs;
 
-    assign outputs = {reg_rdata, coarse_t, fine, dco_en, rep_en, rep_fine, cal_mode, pd_clear,
+    assign outputs = {reg_rdata, coarse_t, fine, code_load, dco_en, rep_en, rep_fine, cal_mode, pd_clear,
                       n_sel, div_rst, out_en, locked};
 
-    function automatic int unknown_bits(input logic [69:0] value);
+    function automatic int unknown_bits(input logic [70:0] value);
         int count = 0;
-        for (int i = 0; i < 70; i++)
+        for (int i = 0; i < 71; i++)
             if (value[i] === 1'bx || value[i] === 1'bz)
                 count++;
         return count;
