@@ -127,10 +127,10 @@ that reading. Each was taken with the first closed loop.
        Within a band, 15 to 16 can pass through 31.
      - serious
      - ``dco_capture`` latches the whole word at one ring instant after a load request synchronised
-       to the ring, and the switching sweep spreads the moving bits over the bus bound. The logic's
-       request is open.
-     - Bench ``dco``: rows ``switch_period`` and ``switch_step``. ``signoff/pending``:
-       ``logic_code_load``.
+       to the ring, and the switching sweep spreads the moving bits over the bus bound. The logic
+       toggles the request with each new word on the bus's falling edge.
+     - Bench ``dco``: rows ``switch_period`` and ``switch_step``. Bench ``logic``: the request
+       check, and the planted fault ``request_band_only``.
    * - S3
      - An 18 ps coarse step needs multiplexed gates faster than the kit's inverter. At 8 ps a transit
        Tc is 32 ps, Tf must be 1.71 ps at ss, and the calibrated crossing reaches 5.3 ps.
@@ -505,11 +505,12 @@ reading and arithmetic.
      - The bus may settle 520 ps after the falling edge while the request leaves on that edge; a late
        coarse bit gives one round of new fine and old coarse code.
      - serious
-     - In part. The synchroniser opens the latches at least 2.5 ring periods after the request, 595 ps
+     - Closed. The synchroniser opens the latches at least 2.5 ring periods after the request, 595 ps
        at 238 ps, beyond the constraints' 500 ps bound, and the sweep moves the bits anywhere
-       within that bound. The logic's request is open.
-     - Bench ``dco``: the switching sweep with the bits spread over ``switch_bus_bound_ps``.
-       ``signoff/pending``: ``logic_code_load``.
+       within that bound. The request leaves on the bus's edge under the same output delay, and the
+       constraints state the bound that the latency covers.
+     - Bench ``dco``: the switching sweep with the bits spread over ``switch_bus_bound_ps``. Bench
+       ``flow`` with the request (run of 505f84d: setup slack 0.150 ns, hold 0.019 ns, no violations).
    * - W4
      - The model's split of an in-band update needs the capture's bit timing, which the ``model``
        bench never measures.
