@@ -10,7 +10,8 @@ import measure
 import mode_div
 import mode_pd
 import spice
-from dcorun import REPLICA_FINE, estimate_period, static_dco
+import switching
+from dcorun import HOLD_START, REPLICA_FINE, estimate_period, static_dco
 from drive import COARSE, FINE, NSEL, bits, driver, level_points
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -64,6 +65,13 @@ RING_NOISE_FACTOR = 8 / 3
 NOISE_GAMMA = 1.0
 THRESHOLD_V = 0.25
 FB_WIRE = 0.5e-15
+
+# capture decks: the first requests of the dco bench's sweep, two each way, and the register's step margin. A
+# deck stops five periods after its last request, once that request's round start (3.6 periods after it at most at
+# tt) has two edges of each kind after it
+CAPTURE_REQUESTS = 4
+CAPTURE_TAIL_PERIODS = 5
+STEP_MARGIN = 1
 
 
 class ModelError(RuntimeError):
@@ -200,6 +208,143 @@ def sdc_logic_delays(text):
     if rise <= 0 or fall <= 0:
         raise ModelError("the constraints leave the logic's outputs no time")
     return rise, fall
+
+
+def table_period(bottom, top, weights, fine):
+    """The model's period at a fine code from its band's ends and the fine bits' weights."""
+    on = sum(weight for bit, weight in enumerate(weights) if fine >> bit & 1)
+    return bottom - (bottom - top) * on / sum(weights)
+
+
+def crossing_step(bottoms, tops, weights, band):
+    """Step at the crossing from band to band + 1 as calibration finds it on the table: the margin above the
+    lowest fine code of the upper band that is no slower than the lower band's top code."""
+    for fine in range(32):
+        if table_period(bottoms[band + 1], tops[band + 1], weights, fine) <= tops[band]:
+            if fine + STEP_MARGIN > 31:
+                break
+            return fine + STEP_MARGIN
+    raise ModelError(f"the fine range of band {band + 1} does not reach back to T({band}, 31)")
+
+
+def capture_cases(bottoms, tops, weights, target):
+    """The sweep's two cases on the model's table: the crossing nearest the target from below in frequency, and
+    the fine carry 15 to 16 in the band of lock."""
+    table = {(c, 0): bottoms[c] for c in range(32)} | {(c, 31): tops[c] for c in range(32)}
+    try:
+        crossing = switching.crossing_near(table, target)
+        band = switching.lock_band(table, target)
+    except switching.SwitchError as error:
+        raise ModelError(str(error)) from None
+    step = crossing_step(bottoms, tops, weights, crossing)
+    return {"crossing": ((crossing, 31), (crossing + 1, step)), "carry": ((band, 15), (band, 16))}
+
+
+def capture_starts(requests, changes, rises, falls):
+    """For each request, the dco_clk edge of either kind that starts the first round on the new word: the first
+    edge after the earliest change of a captured fine bit. Every captured fine bit that the word moves must change
+    once between its request and the next, and before that edge."""
+    requests = np.asarray(requests, dtype=float)
+    if requests.size == 0 or np.any(np.diff(requests) <= 0):
+        raise ModelError("the requests are missing or do not rise")
+    if not changes:
+        raise ModelError("no captured fine bit moves")
+    edges = np.sort(np.concatenate([np.asarray(rises, dtype=float), np.asarray(falls, dtype=float)]))
+    ends = np.append(requests[1:], np.inf)
+    starts = []
+    for request, end in zip(requests, ends):
+        moved = []
+        for net in changes:
+            net = np.asarray(net, dtype=float)
+            inside = net[(net > request) & (net < end)]
+            if inside.size != 1:
+                raise ModelError(f"a captured bit changed {inside.size} times after the request at "
+                                 f"{request * 1e9:.3f} ns")
+            moved.append(inside[0])
+        later = edges[edges > min(moved)]
+        if later.size == 0:
+            raise ModelError(f"no dco_clk edge after the capture of the request at {request * 1e9:.3f} ns")
+        if max(moved) >= later[0]:
+            raise ModelError(f"a captured fine bit of the request at {request * 1e9:.3f} ns changed "
+                             f"{(max(moved) - later[0]) * 1e12:.1f} ps after its round started")
+        starts.append(later[0])
+    return np.array(starts)
+
+
+def capture_figures(requests, starts, rises, falls):
+    """Latency of each request to the first whole period between rising edges on its word, in periods of the old
+    word, and how far each switch's shortest period falls below the shorter whole word. Words alternate from the
+    first, and a whole period lies between two round starts, the first request standing in for the first start.
+    A switch's periods are those of either edge kind that end at or after its round start and begin no later
+    than the first edge of both kinds on the new word."""
+    requests, starts = np.asarray(requests, dtype=float), np.asarray(starts, dtype=float)
+    if requests.size < 2:
+        raise ModelError("two requests are needed, one each way")
+    if starts.size != requests.size or np.any(starts <= requests):
+        raise ModelError("each request needs a round start after it")
+    kinds = []
+    for edges in (rises, falls):
+        edges = np.asarray(edges, dtype=float)
+        if edges.ndim != 1 or edges.size < 2 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+            raise ModelError("edge times must be numbers that rise")
+        kinds.append(edges)
+    bounds = np.concatenate(([requests[0]], starts, [np.inf]))
+    whole = [[], []]
+    for k in range(bounds.size - 1):
+        for edges in kinds:
+            begin, end = edges[:-1], edges[1:]
+            inside = (begin >= bounds[k]) & (end <= bounds[k + 1])
+            whole[k % 2] += list(end[inside] - begin[inside])
+    if not whole[0] or not whole[1]:
+        raise ModelError("a word has no whole period between its round starts")
+    words = [float(np.median(periods)) for periods in whole]
+
+    latency, shortening = [], []
+    for k, (request, start) in enumerate(zip(requests, starts)):
+        old, new = words[k % 2], words[(k + 1) % 2]
+        firsts = [edges[edges >= start] for edges in kinds]
+        if any(first.size < 2 for first in firsts):
+            raise ModelError(f"no whole period after the round start at {start * 1e9:.3f} ns")
+        latency.append((firsts[0][0] - request) / old)
+        last = max(first[0] for first in firsts)
+        switch = np.concatenate([np.diff(edges)[(edges[1:] >= start) & (edges[:-1] <= last)] for edges in kinds])
+        shortening.append(min(old, new) - float(switch.min()))
+    return np.array(latency), np.array(shortening), words
+
+
+def capture_latency(latencies):
+    """Bracket of the latency that the model takes: a word applies from the first rising edge at least this many
+    periods after its request, so each request's latency lies in [L, L + 1) periods."""
+    latencies = np.asarray(latencies, dtype=float)
+    if latencies.size == 0 or not np.all(np.isfinite(latencies)) or np.any(latencies <= 0):
+        raise ModelError("no latency, or one that is not a positive number")
+    low, high = float(latencies.max()) - 1, float(latencies.min())
+    if not low < high:
+        raise ModelError(f"the latencies span a period or more: {latencies.min():.3f} to {latencies.max():.3f}")
+    return low, high
+
+
+def capture_run(ctx, name, first, second, period, bound):
+    """A short sweep of dco_capture with dco between two words; the requests, captured fine bits and edges."""
+    start = HOLD_START + switching.LEAD_PERIODS * period
+    plan = switching.events(first, second, period, bound, start)[:CAPTURE_REQUESTS]
+    stop = plan[-1][0] + CAPTURE_TAIL_PERIODS * period
+    fine = [f"cap_fine_b{i}" for i in range(5) if f"fine{i}" in switching.changed(first, second)]
+    probes = ["v(dco_clk)", "v(code_load)"] + [f"v({net})" for net in fine]
+    spice.run(ctx, name, switching.sweep_deck(first, plan, stop, "capture.txt", probes))
+    time, columns = spice.read_wrdata(ctx.dir / name / "capture.txt", len(probes))
+    level = ctx.vdd / 2
+
+    def both(values):
+        return np.sort(np.concatenate([measure.crossings(time, values, level, edge) for edge in ("rise", "fall")]))
+
+    rises = measure.crossings(time, columns[0], level, "rise")
+    falls = measure.crossings(time, columns[0], level, "fall")
+    requests = both(columns[1])
+    if requests.size != len(plan):
+        raise ModelError(f"{name}: code_load toggled {requests.size} times, not {len(plan)}")
+    starts = capture_starts(requests, [both(values) for values in columns[2:]], rises, falls)
+    return capture_figures(requests, starts, rises, falls)
 
 
 def dco_deck(codes, windows, ratio):
@@ -464,6 +609,8 @@ def run(ctx):
     # the band only steps up: cells inserted into a running ring can leave several edges in it
     codes = [(bands[0], 31)] + [(bands[1], fine) for fine in FINE_CODES]
 
+    logic_rise, logic_fall = sdc_logic_delays(SDC.read_text())
+
     with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, ctx.workers)) as pool:
         ring = pool.submit(dco_run, ctx, codes)
         side = [pool.submit(replica_run, ctx, replica + 1), pool.submit(delay_run, ctx),
@@ -471,11 +618,21 @@ def run(ctx):
         ring = ring.result()
         top8, top16, bottom16, half16 = ring["periods"]
         bottoms, tops = band_table((bands[0], bands[1]), (top8, top16), bottom16 - top16)
+        weights = fine_weights(bottom16, top16, half16)
         divider = pool.submit(divider_run, ctx, tops[31], ring["start"], ring["divider_delay"])
+
+        # the capture's timing at the sweep's two cases, with the bits spread over the bus bound
+        cases = capture_cases(bottoms, tops, weights, REF_PERIOD / 16)
+        capture = {case: pool.submit(capture_run, ctx, f"capture_{case}", first, second,
+                                     table_period(bottoms[first[0]], tops[first[0]], weights, first[1]),
+                                     logic_fall * 1e-12)
+                   for case, (first, second) in cases.items()}
         replica_figures, delays, normal, cal = (job.result() for job in side)
         divider = divider.result()
+        capture = {case: job.result() for case, job in capture.items()}
 
-    weights = fine_weights(bottom16, top16, half16)
+    latency = capture_latency(np.concatenate([capture[case][0] for case in cases]))
+    shortening = {case: float(capture[case][1].max()) for case in cases}
     # an edge inside the bracket may go either way, so the model loses it
     release = divider["release"][1]
     if divider["release"][1] >= ENABLE - RELEASE + ring["start"]:
@@ -484,7 +641,6 @@ def run(ctx):
                  for power, period in ((ring["powers"][0], top8), (ring["powers"][1], top16)))
     noise = sampling_noise(ring["fb_slope"], FB_WIRE * ctx.params.get("cscale", 1.0) * ctx.params.get("wscale", 1.0),
                            ctx.temp)
-    logic_rise, logic_fall = sdc_logic_delays(SDC.read_text())
 
     values = {"ref_period_ps": REF_PERIOD * 1e12, "refrx_delay_ps": delays["refrx"] * 1e12, "ref_jitter_ps": 0.0}
     for c in range(32):
@@ -503,6 +659,9 @@ def run(ctx):
                    f"{name}_release_ps": release * 1e12, f"{name}_reset_high": int(divider["reset_high"])}
     values |= {"pd_delay_ps": delays["pd"] * 1e12, "pd_offset_normal_ps": normal * 1e12, "pd_offset_cal_ps": cal * 1e12,
                "pd_noise_ps": noise * 1e12, "logic_delay_ps": logic_rise, "logic_fall_delay_ps": logic_fall, "seed": 1}
+    # the latency's upper end, at which the model takes no word sooner than the capture does
+    values |= {"capture_latency_periods": latency[1], "capture_carry_shortening_ps": shortening["carry"] * 1e12,
+               "capture_crossing_shortening_ps": shortening["crossing"] * 1e12}
     path = ctx.dir / "model_params.txt"
     path.write_text(parameter_text(values))
 
@@ -534,6 +693,16 @@ def run(ctx):
     print(f"dco_jitter_ps = {jitter * 1e12:.4f}")
     print(f"pd_noise_ps = {noise * 1e12:.4f}")
     print(f"logic_delay_ps = {logic_rise:.1f} {logic_fall:.1f}")
+    for case, (first, second) in cases.items():
+        latencies, shortenings, words = capture[case]
+        print(f"capture_{case}_codes = {first[0]} {first[1]} {second[0]} {second[1]}")
+        print(f"capture_{case}_periods_ps = {words[0] * 1e12:.2f} {words[1] * 1e12:.2f}")
+        print(f"capture_{case}_latency_periods = {' '.join(f'{value:.3f}' for value in latencies)}")
+        print(f"capture_{case}_shortening_ps = {' '.join(f'{value * 1e12:.3f}' for value in shortenings)}")
+    print(f"capture_latency_periods = {latency[0]:.3f} {latency[1]:.3f}")
+    print(f"capture_latency_ps = {latency[1] * capture['carry'][2][0] * 1e12:.1f}")
+    print(f"capture_carry_shortening_ps = {shortening['carry'] * 1e12:.3f}")
+    print(f"capture_crossing_shortening_ps = {shortening['crossing'] * 1e12:.3f}")
 
     text = run_model(ctx, ["preset", str(path), "-1", f"{PRESET_ERROR_PS:g}"], "model_preset.log", accept_failure=True)
     preset = model_figures(text, ("preset_word", "preset_band", "preset_fine", "initial_ps"), ())

@@ -1,5 +1,6 @@
 #include "config.h"
 
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <string>
@@ -62,6 +63,14 @@ LoopConfig LoopConfig::from(const Params &params) {
     config.pd_offset_cal_ps = params.real("pd_offset_cal_ps");
     config.pd_noise_ps = params.real("pd_noise_ps");
 
+    config.captured = params.has("capture_latency_periods");
+    config.capture = {};
+    if (config.captured) {
+        config.capture.latency_periods = params.real("capture_latency_periods");
+        config.capture.carry_shortening_ps = params.real("capture_carry_shortening_ps");
+        config.capture.crossing_shortening_ps = params.real("capture_crossing_shortening_ps");
+    }
+
     config.logic_delay_ps = params.real("logic_delay_ps");
     config.logic_fall_delay_ps = params.real_or("logic_fall_delay_ps", config.logic_delay_ps);
     config.seed = static_cast<uint64_t>(params.integer("seed"));
@@ -96,6 +105,12 @@ void LoopConfig::validate() const {
         check(div->release_ps >= 0 && div->release_ps < ref_period_ps, "divider release_ps within a reference period");
         check(div->start_extra >= -4 && div->start_extra <= 8, "divider start_extra from -4 to 8");
     }
+    if (captured) {
+        check(capture.latency_periods >= 0 && capture.latency_periods <= 8, "capture latency from 0 to 8 periods");
+        check(std::fabs(capture.carry_shortening_ps) < period_fine31_ps[kBands - 1] / 4 &&
+                  std::fabs(capture.crossing_shortening_ps) < period_fine31_ps[kBands - 1] / 4,
+              "capture shortenings within a quarter of the shortest period");
+    }
     check(pd_delay_ps > 0, "pd_delay_ps > 0");
     check(std::fabs(pd_offset_normal_ps) + 5 * pd_noise_ps < pd_delay_ps &&
               std::fabs(pd_offset_cal_ps) + 5 * pd_noise_ps < pd_delay_ps,
@@ -125,4 +140,15 @@ double LoopConfig::replica_period(int fine) const {
             on += fine_weight[bit];
     }
     return replica_fine0_ps - (replica_fine0_ps - replica_fine31_ps) * on / weights;
+}
+
+double LoopConfig::switching_period(int band_before, int fine_before, int band_after, int fine_after) const {
+    double whole = std::min(period(band_before, fine_before), period(band_after, fine_after));
+    if (captured)
+        return whole - (band_after != band_before ? capture.crossing_shortening_ps : capture.carry_shortening_ps);
+
+    // at its worst a word split across the ring puts one traversal on the new band with the old fine code,
+    // or the reverse, and the other on a whole word
+    double mixed = std::min(period(band_after, fine_before), period(band_before, fine_after));
+    return std::min(whole, (mixed + whole) / 2);
 }

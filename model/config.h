@@ -19,6 +19,13 @@ struct DividerConfig {
     bool reset_high;      // the output is high while div_rst holds the divider, and falls after high_cycles
 };
 
+// dco_capture takes a word at a ring instant once its request has passed the synchroniser
+struct CaptureConfig {
+    double latency_periods;          // a word applies from the first DCO edge this many periods after its request
+    double carry_shortening_ps;      // shortest switching period of an update inside a band, below the shorter word
+    double crossing_shortening_ps;   // the same across a band crossing
+};
+
 struct LoopConfig {
     double ref_period_ps;
     double refrx_delay_ps;
@@ -43,6 +50,10 @@ struct LoopConfig {
     double pd_offset_cal_ps;
     double pd_noise_ps;
 
+    // without a capture a word lands at any ring phase, as on static code pins
+    bool captured;
+    CaptureConfig capture;
+
     double logic_delay_ps;        // outputs launched on the rising edge of ref
     double logic_fall_delay_ps;   // outputs launched on the falling edge
     uint64_t seed;
@@ -52,5 +63,7 @@ struct LoopConfig {
 
     double period(int band, int fine) const;
     double replica_period(int fine) const;
+    // shortest period that a switch between two words can give
+    double switching_period(int band_before, int fine_before, int band_after, int fine_after) const;
     double fine_step(int band) const { return (period_fine0_ps[band] - period_fine31_ps[band]) / kFineMax; }
 };

@@ -219,14 +219,22 @@ void Loop::apply(const LogicOutputs &outputs) {
             ++thermometer_errors_;
         if (first || band != band_)
             band_changes_.push_back(Change{now_, band});
-        if (!first)
-            record_switching(before, outputs, band_);
         band_ = band;
         code_changes_.push_back(Change{now_, band * 32 + outputs.fine});
+
+        // the change is the load request; a stopped ring loads the word at once
+        if (config_.captured && dco_.running && outputs.dco_en) {
+            double latency = config_.capture.latency_periods * config_.period(ring_band_, ring_fine_) * period_scale_;
+            request_due_ = std::min(request_due_, now_ + latency);
+        } else {
+            take_word(before.out_en);
+        }
     }
 
     if (first || outputs.dco_en != before.dco_en) {
         dco_en_changes_.push_back(Change{now_, outputs.dco_en});
+        if (!outputs.dco_en)
+            take_word(false);
         ++dco_.generation;
         dco_.running = outputs.dco_en;
         if (outputs.dco_en)
@@ -266,18 +274,16 @@ void Loop::release_dividers(double time) {
     divider_hold(div16_, Kind::ReplicaDiv, false, 16, time);
 }
 
-// A whole code update that lands at an arbitrary ring phase runs part of one period on the old code and
-// the rest on the new. The worst split puts one traversal of the ring on the new band with the old fine
-// code (or the reverse) and the other traversal on a whole code.
-void Loop::record_switching(const LogicOutputs &before, const LogicOutputs &after, int band_before) {
-    if (!before.out_en || !dco_.running)
+// the ring takes the word on the bus, which is the latest one
+void Loop::take_word(bool ungated) {
+    request_due_ = std::numeric_limits<double>::infinity();
+    if (band_ == ring_band_ && applied_.fine == ring_fine_ && !ring_changes_.empty())
         return;
-    int band_after = static_cast<int>(std::bitset<32>(after.coarse_t & 0x7fffffffu).count());
-    double old_period = config_.period(band_before, before.fine);
-    double new_period = config_.period(band_after, after.fine);
-    double whole = std::min(old_period, new_period);
-    double mixed = std::min(config_.period(band_after, before.fine), config_.period(band_before, after.fine));
-    switching_.add(std::min(whole, (mixed + whole) / 2) * period_scale_);
+    if (ungated && dco_.running && !ring_changes_.empty())
+        switching_.add(config_.switching_period(ring_band_, ring_fine_, band_, applied_.fine) * period_scale_);
+    ring_band_ = band_;
+    ring_fine_ = applied_.fine;
+    ring_changes_.push_back(Change{now_, ring_code()});
 }
 
 void Loop::divider_hold(Divider &divider, Kind output, bool held, int ratio, double time) {
@@ -382,7 +388,9 @@ void Loop::handle(const Event &event) {
             ungated_.add(now_ - dco_.last_edge);
         dco_.last_edge = now_;
         dco_.out_en_at_last_edge = applied_.out_en;
-        double period = config_.period(band_, applied_.fine) * period_scale_ + gaussian(config_.dco_jitter_ps);
+        if (now_ >= request_due_)
+            take_word(applied_.out_en);
+        double period = config_.period(ring_band_, ring_fine_) * period_scale_ + gaussian(config_.dco_jitter_ps);
         dco_.next_edge = now_ + period;
         schedule(dco_.next_edge, Kind::DcoRise, dco_.generation);
         divider_edge(mmd_, applied_.n_sel, Kind::Fb, now_);

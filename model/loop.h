@@ -92,6 +92,8 @@ class Loop {
     const LoopConfig &config() const { return config_; }
     const LogicOutputs &applied() const { return applied_; }
     int band() const { return band_; }
+    // the word that the ring runs on, band * 32 + fine
+    int ring_code() const { return ring_band_ * 32 + ring_fine_; }
 
     // records
     const std::vector<Change> &locked_changes() const { return locked_changes_; }
@@ -100,6 +102,7 @@ class Loop {
     const std::vector<Change> &cal_mode_changes() const { return cal_mode_changes_; }
     const std::vector<Change> &band_changes() const { return band_changes_; }
     const std::vector<Change> &code_changes() const { return code_changes_; }
+    const std::vector<Change> &ring_changes() const { return ring_changes_; }
     const std::vector<Change> &decisions() const { return decisions_; }
     const std::vector<double> &ref_rises() const { return ref_rises_; }
     const std::vector<double> &fb_rises() const { return fb_rises_; }
@@ -114,7 +117,7 @@ class Loop {
 
     // ungated periods at the spine input since the last clear
     const Extremes &ungated() const { return ungated_; }
-    // shortest period that each ungated code update could give if it landed at any ring phase
+    // shortest period that each ungated code update could give as the ring takes it
     const Extremes &switching() const { return switching_; }
     void clear_ungated() {
         ungated_ = Extremes();
@@ -167,7 +170,7 @@ class Loop {
     void divider_edge(Divider &divider, int ratio, Kind output, double time);
     void divider_hold(Divider &divider, Kind output, bool held, int ratio, double time);
     void release_dividers(double time);
-    void record_switching(const LogicOutputs &before, const LogicOutputs &after, int band_before);
+    void take_word(bool ungated);
     double gaussian(double sigma);
 
     LoopConfig config_;
@@ -194,6 +197,9 @@ class Loop {
     LogicOutputs applied_;
     std::deque<LogicOutputs> pending_;
     int band_ = 0;
+    int ring_band_ = 0;
+    int ring_fine_ = 0;
+    double request_due_ = std::numeric_limits<double>::infinity();
 
     Oscillator dco_, replica_;
     Divider mmd_, div16_;
@@ -211,7 +217,7 @@ class Loop {
     double last_write_edge_ = 0;
 
     std::vector<Change> locked_changes_, out_en_changes_, dco_en_changes_, cal_mode_changes_;
-    std::vector<Change> band_changes_, code_changes_, decisions_;
+    std::vector<Change> band_changes_, code_changes_, ring_changes_, decisions_;
     std::vector<double> ref_rises_, fb_rises_;
     long miscounts_ = 0;
     long lost_start_edges_ = 0;

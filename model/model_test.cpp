@@ -199,14 +199,92 @@ void step_sign() {
     }
 }
 
-// T(26,31) = 257.0, T(27,9) = 263.4 - 7.2, T(27,31) = 238.6: one traversal on band 27 with fine 31
+LoopConfig captured(double latency, double carry, double crossing) {
+    char keys[160];
+    std::snprintf(keys, sizeof keys,
+                  "capture_latency_periods = %g\ncapture_carry_shortening_ps = %g\ncapture_crossing_shortening_ps = %g\n",
+                  latency, carry, crossing);
+    return LoopConfig::from(Params::parse(plan_text() + keys, "captured"));
+}
+
+// T(c,31) = 165 + 18.4 (31 - c) and T(c,0) = T(c,31) + 24.8: T(26,31) = 257.0, T(27,9) = 256.2, T(27,31) = 238.6,
+// T(27,15) = 251.4, T(27,16) = 250.6, T(25,31) = 275.4, T(26,9) = 274.6
 void crossing_switch() {
-    LoopConfig config = plan();
-    expect(near(crossing_switch_min(config, 250, 9), (238.6 + 256.2) / 2, 1e-9), "one-instant switch across (26,31)");
-    expect(near(crossing_switch_min(config, 240, 9), crossing_switch_min(config, 238.6, 9), 1e-12),
-           "the crossing nearest the period");
-    expect(crossing_switch_min(config, 250, 9) < std::min(config.period(26, 31), config.period(27, 9)),
-           "the split period is shorter than both codes");
+    LoopConfig split = plan();
+    expect(!split.captured, "a file without capture keys takes words at any ring phase");
+    expect(near(crossing_switch_min(split, 250, 9), (238.6 + 256.2) / 2, 1e-9), "one traversal split across (26,31)");
+
+    LoopConfig config = captured(3, 0.3, 1.2);
+    expect(config.captured, "capture keys read");
+    expect(near(crossing_switch_min(config, 250, 9), 255.0, 1e-9), "captured crossing below the shorter word");
+    expect(near(crossing_switch_min(config, 245, 9), 255.0, 1e-9), "the crossing below the period, not the nearest");
+    expect(near(crossing_switch_min(config, 257.0, 9), 255.0, 1e-9), "a top code at the period is at or above it");
+    expect(near(crossing_switch_min(config, 257.01, 9), 274.6 - 1.2, 1e-9), "a top code just short of the period");
+    expect(near(crossing_switch_min(config, 100, 9), config.period(31, 9) - 1.2, 1e-9), "the highest crossing");
+    expect(throws([&] { crossing_switch_min(config, 800, 9); }), "no band at the period refused");
+
+    // both orders of each switch, the crossing's and the carry's shortening kept apart
+    for (bool up : {true, false}) {
+        int a = up ? 26 : 27, fa = up ? 31 : 9, b = up ? 27 : 26, fb = up ? 9 : 31;
+        expect(near(config.switching_period(a, fa, b, fb), 255.0, 1e-9), "crossing either way");
+        int from = up ? 15 : 16, to = up ? 16 : 15;
+        expect(near(config.switching_period(27, from, 27, to), 250.3, 1e-9), "carry either way");
+    }
+    expect(near(captured(3, -0.4, 1.2).switching_period(27, 15, 27, 16), 251.0, 1e-9),
+           "a switch that runs longer than the shorter word");
+
+    expect(throws([&] { LoopConfig::from(Params::parse(plan_text() + "capture_latency_periods = 3\n", "t")); }),
+           "a latency without its shortenings refused");
+    expect(throws([&] { LoopConfig::from(Params::parse(plan_text() + "capture_carry_shortening_ps = 0.3\n", "t")); }),
+           "a shortening without its latency refused");
+    expect(throws([&] { captured(-1, 0.3, 1.2); }), "a negative latency refused");
+    expect(throws([&] { captured(3, 0.3, 60); }), "a shortening of a quarter period refused");
+}
+
+// a word applies from the first ring edge at least the latency after its request, and its switch is recorded by
+// the capture's rule
+void capture_latency() {
+    for (double latency : {-1.0, 0.0, 3.0}) {
+        LoopConfig config = latency < 0 ? plan() : captured(latency, 0.3, 1.2);
+        config.dco_jitter_ps = 0;
+        config.pd_noise_ps = 0;
+        Loop loop(config);
+        loop.start();
+        bool locked = loop.run_until_locked(5e6);
+        expect(locked, "lock for the capture latency");
+        if (!locked)
+            continue;
+        loop.clear_ungated();
+        double from = loop.now();
+        loop.run_cycles(64);
+        int checked = 0, wrong = 0;
+        double shortest = INFINITY;
+        const std::vector<Change> &bus = loop.code_changes(), &ring = loop.ring_changes();
+        for (size_t k = 1; k < ring.size(); ++k) {
+            if (ring[k].time_ps <= from)
+                continue;
+            const Change *request = nullptr;
+            for (const Change &change : bus)
+                if (change.time_ps <= ring[k].time_ps)
+                    request = &change;
+            if (!request || request->value != ring[k].value) {
+                ++wrong;
+                continue;
+            }
+            double period = config.period(ring[k - 1].value / 32, ring[k - 1].value % 32);
+            double after = ring[k].time_ps - request->time_ps;
+            ++checked;
+            if (latency < 0)
+                wrong += after != 0;
+            else
+                wrong += after < latency * period - 1e-6 || after >= (latency + 1) * period;
+            shortest = std::min(shortest, config.switching_period(ring[k - 1].value / 32, ring[k - 1].value % 32,
+                                                                  ring[k].value / 32, ring[k].value % 32));
+        }
+        std::string name = latency < 0 ? "no capture" : "latency " + std::to_string(latency);
+        expect(checked > 4 && wrong == 0, "words taken at their ring edge, " + name);
+        expect(near(loop.switching().min, shortest, 1e-9), "switch recorded by the capture's rule, " + name);
+    }
 }
 
 // the logic releases the dividers a reference cycle before the oscillators; a divider released with its
@@ -297,6 +375,7 @@ int main() {
     divider_count();
     step_sign();
     crossing_switch();
+    capture_latency();
     divider_release();
     output_delays();
     phase_kick();

@@ -4,6 +4,7 @@
 #include <cmath>
 #include <random>
 #include <stdexcept>
+#include <string>
 
 #include "analysis.h"
 #include "registers.h"
@@ -116,14 +117,13 @@ Relock relock(const LoopConfig &config, int from, int to, int phase, int phases)
 }
 
 double crossing_switch_min(const LoopConfig &config, double period_ps, int step) {
-    int nearest = 0;
-    for (int band = 1; band < kBands - 1; ++band)
-        if (std::fabs(config.period(band, kFineMax) - period_ps) < std::fabs(config.period(nearest, kFineMax) - period_ps))
-            nearest = band;
-    double top = config.period(nearest, kFineMax);
-    double next = config.period(nearest + 1, step);
-    double mixed = std::min(config.period(nearest + 1, kFineMax), config.period(nearest, step));
-    return (mixed + std::min(top, next)) / 2;
+    int band = -1;
+    for (int c = 0; c < kBands - 1; ++c)
+        if (config.period(c, kFineMax) >= period_ps)
+            band = c;
+    if (band < 0)
+        throw std::runtime_error("no band reaches " + std::to_string(period_ps) + " ps at its top code");
+    return config.switching_period(band, kFineMax, band + 1, step);
 }
 
 StepResponse step_response(const LoopConfig &config, double step_ps, int cycles, int settle_cycles) {

@@ -69,8 +69,8 @@ PresetResponse preset_response(const LoopConfig &config, int word, double initia
 // band and fine that a preset word settles to, walking up one band a cycle from band 0
 void preset_code(int word, int step, int &band, int &fine);
 
-// shortest period that a one-LSB code step across the crossing nearest a period could give, the whole
-// code landing at any ring phase
+// shortest period that a one-LSB step across the crossing could give, at the crossing that the loop meets as
+// it rises to the period: the highest band whose top code is still at or above it
 double crossing_switch_min(const LoopConfig &config, double period_ps, int step);
 
 // locked phase error at the detector over the next cycles; NaN where fb is missing

@@ -245,3 +245,109 @@ def test_model_figures():
         mode_model.model_figures(text + "relock_ns = 800\n")
     with pytest.raises(mode_model.ModelError):
         mode_model.model_figures(text.replace("relock_failures = 0", "relock_failures = 1.5"))
+
+
+PS = 1e-12
+
+
+def binary_table(top=153e-12, coarse=19e-12, fine_range=27e-12):
+    tops = top + coarse * (31 - np.arange(32))
+    return tops + fine_range, tops
+
+
+def test_crossing_step_and_cases_known_answer():
+    weights = [1, 2, 4, 8, 16]
+    assert mode_model.table_period(263.4 * PS, 238.6 * PS, weights, 9) == pytest.approx(256.2 * PS, abs=FS)
+    assert mode_model.table_period(263.4 * PS, 238.6 * PS, [1, 2, 4, 8, 17], 16) == pytest.approx(
+        (263.4 - 24.8 * 17 / 32) * PS, abs=FS)
+    bottoms, tops = binary_table()
+    # T(25, 31) = 267 ps; T(26, f) = 275 - 27 f / 31 ps first comes to it at f = 10
+    assert mode_model.crossing_step(bottoms, tops, weights, 25) == 11
+    cases = mode_model.capture_cases(bottoms, tops, weights, 250 * PS)
+    assert cases == {"crossing": ((25, 31), (26, 11)), "carry": ((27, 15), (27, 16))}
+    # no Step where the upper band never comes down to the lower band's top, or only at its top code
+    for table in (binary_table(top=800 * PS, coarse=-19 * PS), binary_table(fine_range=600 * PS)):
+        with pytest.raises(mode_model.ModelError):
+            mode_model.crossing_step(*table, weights, 25)
+    with pytest.raises(mode_model.ModelError):
+        mode_model.capture_cases(bottoms * 0.3, tops * 0.3, weights, 250 * PS)
+
+
+def ring_edges(first, switches, old=125 * PS, new=124.5 * PS, dip=0.5 * PS, count=80):
+    """Rising and falling dco_clk edges from first on, each half period of the word in force; at each edge index in
+    switches the other word takes over, and its first half period is dip short."""
+    halves, words, word = [], (old, new), 0
+    for index in range(count):
+        if index in switches:
+            word = 1 - word
+            halves.append(words[word] - dip)
+        else:
+            halves.append(words[word])
+    edges = first + np.concatenate(([0.0], np.cumsum(halves)))
+    return edges, edges[0::2], edges[1::2]
+
+
+def test_capture_starts_and_figures_known_answer():
+    # switches at falling edges 11 and 31 (the first edge is a rise); requests 3.1 and 3.4 periods before
+    # the rise that follows, captured fine bits 60 ps before each round start
+    edges, rises, falls = ring_edges(1e-9, (11, 31))
+    starts = edges[[11, 31]]
+    requests = np.array([edges[12] - 3.1 * 250 * PS, edges[32] - 3.4 * 249 * PS])
+    changes = [starts - 60 * PS, starts - 55 * PS]
+    found = mode_model.capture_starts(requests, changes, rises, falls)
+    assert np.allclose(found, starts, atol=FS / 10)
+    latency, shortening, words = mode_model.capture_figures(requests, found, rises, falls)
+    assert words == pytest.approx([250 * PS, 249 * PS], abs=FS)
+    assert latency == pytest.approx([3.1, 3.4], abs=1e-9)
+    # going to the shorter word the falling period from the start holds the short half and a whole one,
+    # 124 + 124.5 ps, 0.5 ps under 249 ps; going back the shortest is the rising period of 124.5 + 124.5 ps
+    assert shortening == pytest.approx([0.5 * PS, 0.0], abs=FS)
+    # the same at rising starts, the other way round
+    edges, rises, falls = ring_edges(1e-9, (10, 30), old=124.5 * PS, new=125 * PS, dip=1 * PS)
+    requests = edges[[10, 30]] - 3.0 * 249 * PS
+    found = mode_model.capture_starts(requests, [edges[[10, 30]] - 60 * PS], rises, falls)
+    latency, shortening, words = mode_model.capture_figures(requests, found, rises, falls)
+    assert words == pytest.approx([249 * PS, 250 * PS], abs=FS)
+    assert latency == pytest.approx([3.0, 3.0 * 249 / 250], abs=1e-9)
+    assert shortening == pytest.approx([0.5 * PS, 1.0 * PS], abs=FS)
+
+
+def test_capture_starts_refuses_a_bit_that_does_not_move_once():
+    edges, rises, falls = ring_edges(1e-9, (11, 31))
+    starts = edges[[11, 31]]
+    requests = starts - 800 * PS
+    for changes in ([starts - 60 * PS, [starts[0] - 60 * PS]], [np.sort(np.append(starts - 60 * PS, starts[0]))], []):
+        with pytest.raises(mode_model.ModelError):
+            mode_model.capture_starts(requests, changes, rises, falls)
+    with pytest.raises(mode_model.ModelError):
+        mode_model.capture_starts(requests[::-1], [starts - 60 * PS], rises, falls)
+    with pytest.raises(mode_model.ModelError):
+        mode_model.capture_starts(requests, [[starts[0] - 60 * PS, edges[-1] + 10 * PS]], rises, falls)
+    # a bit that settles after the round start leaves a mixed round
+    with pytest.raises(mode_model.ModelError):
+        mode_model.capture_starts(requests, [starts - 60 * PS, starts + [-60 * PS, 10 * PS]], rises, falls)
+
+
+def test_capture_figures_refuses():
+    edges, rises, falls = ring_edges(1e-9, (11, 31))
+    starts = edges[[11, 31]]
+    requests = starts - 800 * PS
+    with pytest.raises(mode_model.ModelError):
+        mode_model.capture_figures(requests[:1], starts[:1], rises, falls)
+    with pytest.raises(mode_model.ModelError):
+        mode_model.capture_figures(requests, starts - 900 * PS, rises, falls)
+    garbled = rises.copy()
+    garbled[5] = np.nan
+    with pytest.raises(mode_model.ModelError):
+        mode_model.capture_figures(requests, starts, garbled, falls)
+    with pytest.raises(mode_model.ModelError):
+        mode_model.capture_figures(requests, edges[[11, 79]], rises, falls)
+
+
+def test_capture_latency_bracket():
+    low, high = mode_model.capture_latency([2.86, 3.55, 3.24, 2.93])
+    assert (low, high) == pytest.approx((2.55, 2.86), abs=1e-12)
+    assert mode_model.capture_latency([3.55, 2.86]) == pytest.approx((2.55, 2.86), abs=1e-12)
+    for latencies in ([2.8, 3.9], [], [3.0, np.nan], [-0.5, 0.2]):
+        with pytest.raises(mode_model.ModelError):
+            mode_model.capture_latency(latencies)
