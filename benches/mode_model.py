@@ -66,11 +66,8 @@ NOISE_GAMMA = 1.0
 THRESHOLD_V = 0.25
 FB_WIRE = 0.5e-15
 
-# capture decks: the first requests of the dco bench's sweep, two each way, and the register's step margin. A
-# deck stops five periods after its last request, once that request's round start (3.6 periods after it at most at
-# tt) has two edges of each kind after it
+# capture decks: the first requests of the dco bench's sweep, two each way, and the register's step margin
 CAPTURE_REQUESTS = 4
-CAPTURE_TAIL_PERIODS = 5
 STEP_MARGIN = 1
 
 
@@ -328,7 +325,7 @@ def capture_run(ctx, name, first, second, period, bound):
     """A short sweep of dco_capture with dco between two words; the requests, captured fine bits and edges."""
     start = HOLD_START + switching.LEAD_PERIODS * period
     plan = switching.events(first, second, period, bound, start)[:CAPTURE_REQUESTS]
-    stop = plan[-1][0] + CAPTURE_TAIL_PERIODS * period
+    stop = plan[-1][0] + (switching.SPACING_PERIODS + 2) * period
     fine = [f"cap_fine_b{i}" for i in range(5) if f"fine{i}" in switching.changed(first, second)]
     probes = ["v(dco_clk)", "v(code_load)"] + [f"v({net})" for net in fine]
     spice.run(ctx, name, switching.sweep_deck(first, plan, stop, "capture.txt", probes))

@@ -222,7 +222,8 @@ void Loop::apply(const LogicOutputs &outputs) {
         band_ = band;
         code_changes_.push_back(Change{now_, band * 32 + outputs.fine});
 
-        // the change is the load request; a stopped ring loads the word at once
+        // the change stands for the load request, which leaves with the bus under the same bound; a stopped ring
+        // loads the word at once
         if (config_.captured && dco_.running && outputs.dco_en) {
             double latency = config_.capture.latency_periods * config_.period(ring_band_, ring_fine_) * period_scale_;
             request_due_ = std::min(request_due_, now_ + latency);
