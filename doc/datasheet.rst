@@ -257,12 +257,19 @@ period that a bench compares with another runs at one 2 ps step ceiling.
      - 0.234, 0.175
      - 0.389, 0.167
      - ``loop``
+   * - Capture timing from the model bench's own deck: request to the first period on the new word
+       (ring periods), and the shortest switching period below the shorter word at the fine carry
+       and at the crossing (ps)
+     - 2.86 to 3.59; 0.31, 1.18
+     - 2.88 to 3.61; 0.48, 0.02
+     - 2.96 to 3.91; 0.29, 0.15
+     - ``model``, with ``dco_capture``; ``signoff sim`` runs of 4adde6f
    * - Relock over every change of N with seeded noise and start states, and the shortest period
-       including a whole-code update split across one ring traversal (model)
-     - 740.5 ns, 240.35 ps
-     - 840.5 ns, 224.01 ps
-     - 728.5 ns, 247.07 ps
-     - ``model``
+       with each word taken through the capture's measured timing (model)
+     - 800.5 ns, 246.25 ps
+     - 928.5 ns, 245.37 ps
+     - 736.5 ns, 247.79 ps
+     - ``model``; ``signoff sim`` runs of 4adde6f
    * - Detector offset, worse mode, 20 seeds, abs(mean) + 3 sigma (ps)
      - 1.54
      - 2.22
@@ -288,11 +295,15 @@ Power is far below the plan's budget because the kit's devices carry no junction
 the nets carry only their estimated wire loads. The model's relock runs take the logic's output
 delays from the flow's constraints (500 ps after the launching edge), the DCO's jitter from a thermal
 estimate on the ring's measured power, and the detector's noise from kT/C on the ``fb`` wire over
-its measured slope, each with a fixed seed. The model still takes a code update whole and splits it
-at its worst across one ring traversal at the crossing whose top period lies nearest 250 ps. At ss
-that is now the crossing from band 30 to 31, whose periods lie below 238 ps, so the model's shortest
-period at ss misses its row. On transistors ``dco_capture`` takes the word at one ring instant, and
-the switching sweep above meets both switching rows at every corner. At tt the loop locks in the
+its measured slope, each with a fixed seed. The model takes each word as ``dco_capture`` does. A
+word applies from the first ring edge that comes the capture's shortest latency after the bus has
+settled, and each switch counts as the shorter of the two words' periods less the shortening that the
+model bench measured, for an update inside a band and for a crossing. The bench measures both on its
+own short deck of ``dco_capture`` and ``dco``, at the sweep's crossing and carry with two requests
+each way. The crossing that the model checks is the one that the sweep runs, and at every corner
+the model's shortest period is a locked period. The figures of both model rows come from ``signoff
+sim signoff/adpll.toml model`` at each corner on commit 4adde6f, not from the sign-off run above. On
+transistors the switching sweep meets both switching rows at every corner. At tt the loop locks in the
 crossing's gap between (26, 31) and (27, 12), so the transistor run dithers across that crossing.
 The ten transistor cycles still start from the settling run's word rather than its whole state, so
 the correction includes the start code's drift (``signoff/pending``, ``loop_handover``).
@@ -360,9 +371,11 @@ at least 4 cores: 120 minutes on 2 cores hold only 240 CPU-minutes.
        the same step
      - 26.2 (tt), 24.9 (ss), 28.0 (ff); the plan's budget is 25
    * - ``model``
-     - the bands the model visits, divider, replica and detector figures at the corner, then every
-       change of N with seeded noise, and the preset step
-     - 3.2 (tt), 2.9 (ss), 2.8 (ff); the plan's budget is 6
+     - the bands the model visits, divider, replica and detector figures at the corner, a short deck
+       of ``dco_capture`` with ``dco`` at the crossing and the carry, then every change of N with
+       seeded noise, and the preset step
+     - 3.2 (tt), 2.9 (ss), 2.8 (ff) before the capture deck, and 5.2, 5.4 and 5.1 with it in
+       ``signoff sim`` runs of 4adde6f on a shared machine; the plan's budget is 6
    * - ``pd``
      - offsets at nominal devices and over 20 seeds in both modes, the clear check, delays, power
      - 12.1 (tt), 12.5 (ss), 10.5 (ff); the plan's budget is 5

@@ -437,12 +437,14 @@ architectural, and no requirement was eased.
      - A one-LSB dither at the fine carry 15 to 16 through a one-fin bit inverter gave 245.05 ps at ff
        and 245.24 ps at ss, because bit 4 switched last. The model takes an in-band change as whole.
      - serious
-     - In part. Every fine bit driver is sized to its loads and wire and sits in ``dco_capture`` as
+     - Every fine bit driver is sized to its loads and wire and sits in ``dco_capture`` as
        its latch's output stage, and the fine bits change while the fine stage is idle. The
        switching sweep steps 15 to 16 and back in the band of lock at 16 ring phases each way. The
-       model's split of an in-band update by the bits' timing is open.
+       model counts an in-band update as the shorter word less the shortening that its own bench
+       measures at that carry.
      - Bench ``dco``: ``switch_carry_min_period_ps`` and ``switch_carry_step_ps`` at every corner,
-       rows ``switch_period`` and ``switch_step``. ``signoff/pending``: ``model_capture``.
+       rows ``switch_period`` and ``switch_step``. Bench ``model``: ``capture_carry_shortening_ps``,
+       row ``short_period``.
    * - M4
      - With doubled wires at ss, T(31, 31) is 234.4 ps and the fine ratio at band 30 is 1.116, under
        the stretch row's 1.2.
@@ -514,5 +516,7 @@ reading and arithmetic.
      - The model's split of an in-band update needs the capture's bit timing, which the ``model``
        bench never measures.
      - serious
-     - Open. A short ``dco_capture`` deck in the ``model`` bench.
-     - ``signoff/pending``: ``model_capture``.
+     - A short ``dco_capture`` deck in the ``model`` bench gives the request's latency and the
+       switching periods at the crossing and the carry, and the model takes each word through them.
+     - Bench ``model``: ``capture_latency_periods``, ``capture_carry_shortening_ps`` and
+       ``capture_crossing_shortening_ps``, rows ``relock`` and ``short_period``.

@@ -626,8 +626,30 @@ A whole-code update at any ring phase
    ring, at the crossing nearest each N's period. At tt that worst case is 237.4 ps against the
    238 ps of the row, from the 28.4 ps fine range and a Step of about 13. With the capture's taps
    the crossing nearest 250 ps at ss became the one from band 30 to 31, and the same worst case
-   came to 224.0 ps there (tt 240.3 ps). On transistors ``dco_capture`` now takes the word at one
-   ring instant, but the model keeps this case until it takes the capture's timing (open).
+   came to 224.0 ps there (tt 240.3 ps). On transistors ``dco_capture`` takes the word at one ring
+   instant, and the model now takes the capture's timing instead (below).
+
+The model takes the capture's timing
+   The model bench runs a short deck of ``dco_capture`` with ``dco`` on the switching sweep's two
+   cases, the crossing nearest 4 GHz and the fine carry 15 to 16 in the band of lock, with two
+   requests each way and the bits spread over the 500 ps bus bound. At tt the first period between
+   rising edges on the new word began 2.86 to 3.59 ring periods after the request, and the shortest
+   period of a switch lay at most 0.31 ps (carry) and 1.18 ps (crossing) below the shorter of the two
+   words. The model now applies a word from the first ring edge that comes 2.86 periods after the
+   bus has settled, and counts each switch as the shorter word less the measured shortening. The
+   crossing is chosen as the sweep chooses it, which at ss is the one from band 29 to 30. The model's
+   shortest period is 246.3, 245.4 and 247.8 ps at tt, ss and ff, set each time by the locked
+   periods, and relock rose from 740.5, 840.5 and 728.5 ns to 800.5, 928.5 and 736.5 ns, because a
+   word now acts about three ring periods later (``signoff sim signoff/adpll.toml model`` at each
+   corner, runs of 4adde6f).
+
+The capture deck's start and stop
+   With the requests two ring periods after enable instead of the sweep's four, the first carry
+   request at tt gave 0.87 periods to the first period on the new word, against 2.9 to 3.6 periods
+   for the other three. With a stop five periods after the last request, the last round start at ff
+   had one falling edge after it, because the latency there reached 3.9 periods. The deck keeps the
+   sweep's lead and stop, and the bench fails when the requests' latencies span a whole period or
+   when a captured fine bit changes after its round has started.
 
 Logic and flow
 --------------
