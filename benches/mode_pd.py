@@ -1,4 +1,6 @@
 import concurrent.futures
+import os
+import subprocess
 
 import numpy as np
 
@@ -20,6 +22,7 @@ NOMINAL_POINTS = 8
 RESOLUTION = 0.05e-12
 REF_PERIOD = 4e-9
 POWER_CYCLES = 4
+POWER_TAIL = 0.25e-9
 RESOLVE_SKEWS = (-0.1e-12, -0.01e-12, 0.01e-12, 0.1e-12)
 RESOLVE_CYCLE = 1e-9
 CLEAR_END = 50e-12
@@ -31,11 +34,16 @@ CLEAR_DATA_LEAD = 30e-12
 
 SEEDS = range(1, 21)
 MISMATCHED = ("n.xbbpd.", "n.xrefrx.")
-# the seeds' offsets sit within 1.2 ps of the nominal one at tt and ff and 1.9 ps at ss; a search whose
-# bracket misses reaches beyond it in a fourth run, and three rounds of 4, 3 and 2 skews reach the resolution
-SEED_SPREAD = 0.9e-12
-SEED_FIRST = 4
-SEED_POINTS = 3
+# the seeds' offsets sit within 1.2 ps of the nominal one at tt and ff and 1.9 ps at ss; 64 steps of the
+# resolution take six decisions, and a search whose span misses reaches beyond it
+SEED_SPREAD = 1.6e-12
+
+# traces
+READ = 0.8
+HOLD = 0.82
+SPARE_LEAD = 30e-12
+TRACE_CYCLES = 64
+PROOF_FAR = 30e-12
 
 MODES = {
     # mode: (cal_mode, clock pin, data pin)
@@ -81,29 +89,47 @@ cearlypin early_pin 0 0.5f
 LOADS = "\n" + driver("clear", "clear", level_points([(0.0, True), (CLEAR_END, False)])) + SURROUNDINGS
 
 
-def pulses(rises, width, edge, vdd, invert=False):
-    """PWL text for pulses of the given width starting at each rise time, ramps of length edge."""
+def pulse_points(rises, width, edge, vdd, invert=False, holds=()):
+    """PWL points of pulses of the given width starting at each rise time, ramps of length edge; a hold is a
+    corner at the resting level after the pulse of the same index."""
     low, high = (vdd, 0.0) if invert else (0.0, vdd)
+    if holds and len(holds) != len(rises):
+        raise ValueError("one hold for each pulse")
     points = [(0.0, low)]
-    for rise in sorted(rises):
+    for index, rise in enumerate(rises):
         if rise - edge / 2 <= points[-1][0]:
-            raise ValueError("pulses overlap or start before zero")
+            raise ValueError("pulses overlap, start before zero or are out of order")
         points += [(rise - edge / 2, low), (rise + edge / 2, high),
                    (rise + width - edge / 2, high), (rise + width + edge / 2, low)]
-    return "pwl(" + " ".join(f"{t:.6e} {v:g}" for t, v in points) + ")"
+        if holds:
+            if holds[index] <= points[-1][0]:
+                raise ValueError("a hold falls inside its pulse")
+            points.append((holds[index], low))
+    return points
+
+
+def pwl_values(points):
+    return " ".join(f"{t:.6e} {v:g}" for t, v in points)
+
+
+def pulses(rises, width, edge, vdd, invert=False, holds=()):
+    """PWL text for pulses of the given width starting at each rise time, ramps of length edge."""
+    order = sorted(range(len(rises)), key=lambda i: rises[i])
+    rises, holds = [rises[i] for i in order], [holds[i] for i in order] if holds else ()
+    return "pwl(" + pwl_values(pulse_points(rises, width, edge, vdd, invert, holds)) + ")"
 
 
 def still(vdd, invert=False):
     return f"dc {vdd if invert else 0.0:g}"
 
 
-def stimulus(mode, clock_times, data_times, width, vdd):
+def stimulus(mode, clock_times, data_times, width, vdd, holds=()):
     """Sources for one run: the clock and data edges at the driver inputs of the chosen mode."""
     cal, clock_pin, data_pin = MODES[mode]
     sources = {"ref": still(vdd), "fb": still(vdd, invert=True), "rep_div": still(vdd, invert=True)}
     sources[clock_pin] = pulses(clock_times, width, REF_IN_EDGE if clock_pin == "ref" else SOURCE_EDGE,
                                 vdd, invert=clock_pin != "ref")
-    sources[data_pin] = pulses(data_times, width, SOURCE_EDGE, vdd, invert=True)
+    sources[data_pin] = pulses(data_times, width, SOURCE_EDGE, vdd, invert=True, holds=holds)
     return "\n".join([
         f".param ohms={REF_IN_OHMS:g}",
         driver("cal_mode", "cal_mode", level_points([(0.0, bool(cal))])),
@@ -188,6 +214,81 @@ def bisect(decide, low, high, resolution=RESOLUTION, first=POINTS, points=POINTS
     return bracket, tried
 
 
+def search(decide, low, high, resolution=RESOLUTION, reach=0.0):
+    """Bisection one skew at a time on a grid of the resolution from low to high: the bracket (last early
+    skew, first late skew) one grid step wide, and every (skew, decision) tried in the order asked.
+
+    decide(skew) returns 1 for early and 0 for late. An end of the span is decided only when the bracket
+    closes on it. When that end decides the other way, the search moves beyond it by the last span, which
+    doubles each time, at most reach outside [low, high], so with no reach a span that misses the offset fails.
+    """
+    if not low < high:
+        raise ValueError("low must be below high")
+    if resolution <= 0 or reach < 0:
+        raise ValueError("the resolution must be positive and the reach not negative")
+    steps = round((high - low) / resolution)
+    if steps < 1 or abs(steps * resolution - (high - low)) > 1e-6 * resolution:
+        raise ValueError("the span must be a whole number of resolution steps")
+    limit = int(np.floor(reach / resolution * (1 + 1e-9)))
+    tried, known = [], {}
+
+    def ask(index):
+        skew = low + index * resolution
+        answer = decide(skew)
+        if answer not in (0, 1):
+            raise measure.MeasureError(f"decision {answer!r} at {skew:g} s is neither early nor late")
+        tried.append((skew, answer))
+        known[index] = answer
+        return answer
+
+    early, late, span = 0, steps, steps
+    while True:
+        while late - early > 1:
+            middle = (early + late) // 2
+            if ask(middle):
+                early = middle
+            else:
+                late = middle
+        if early not in known and not ask(early):
+            late, early = early, max(early - span, -limit)
+            span *= 2
+            if early == late:
+                raise measure.MeasureError("the span does not bracket the offset")
+            continue
+        if late not in known and ask(late):
+            early, late = late, min(late + span, steps + limit)
+            span *= 2
+            if early == late:
+                raise measure.MeasureError("the span does not bracket the offset")
+            continue
+        break
+    bracket = flip([skew for skew, _ in tried], [answer for _, answer in tried])
+    return bracket, tried
+
+
+def independent(skews, decisions, low, high):
+    """Raise unless every cycle at low decided early and every cycle at high late, each after cycles of
+    both signs; the first cycle only sets the history."""
+    if len(skews) != len(decisions) or len(skews) < 2:
+        raise measure.MeasureError("the proof needs a decision for each skew, two of them at least")
+    history = {low: set(), high: set()}
+    for previous, skew, decision in zip(decisions, skews[1:], decisions[1:]):
+        if skew not in history:
+            continue
+        want = 1 if skew == low else 0
+        if decision != want:
+            raise measure.MeasureError(f"the decision at {skew:g} s turned after a cycle that decided {previous}")
+        history[skew].add(previous)
+    for skew, seen in history.items():
+        if seen != {0, 1}:
+            raise measure.MeasureError(f"the skew {skew:g} s was not decided after cycles of both signs")
+
+
+def proof_skews(low, high):
+    """Skews that decide both ends of a bracket after an early and after a late cycle, near and far."""
+    return [high, low, low, high, high, high + PROOF_FAR, low, low - PROOF_FAR, high]
+
+
 def interleave(count):
     """An order of count points in which neighbours in skew are rarely neighbours in time."""
     return sorted(range(count), key=lambda i: (int(f"{i:016b}"[::-1], 2), i))
@@ -248,7 +349,7 @@ class Detector:
             })
         return results
 
-    def offset(self, low=-SPAN, high=SPAN, **search):
+    def offset(self, low=-SPAN, high=SPAN, **rounds):
         """Offset by bisection: the pin skew (data minus clock) at which early turns to late, and the
         bracket in source skew."""
         pin_skews = {}
@@ -259,8 +360,176 @@ class Detector:
                 pin_skews[skew] = result["skew"]
             return [result["early"] for result in results]
 
-        (low, high), _ = bisect(decide, low, high, **search)
+        (low, high), _ = bisect(decide, low, high, **rounds)
         return 0.5 * (pin_skews[low] + pin_skews[high]), low, high
+
+    def traced_offset(self, low, high, reach=0.0, prove=False):
+        """Offset by bisection in one trace, one decision a cycle. With prove, the trace goes on to decide
+        both ends of the bracket after cycles of each sign, and a decision that turns raises."""
+        trace = Trace(self, "trace")
+        try:
+            (low, high), tried = search(trace.decide, low, high, reach=reach)
+            asked = [skew for skew, _ in tried]
+            if prove:
+                skews = proof_skews(low, high)
+                decisions = [trace.decide(skew) for skew in skews]
+                independent([asked[-1]] + skews, [tried[-1][1]] + decisions, low, high)
+        except BaseException:
+            trace.abandon()
+            raise
+        pins = trace.close()
+        return 0.5 * (pins[asked.index(low)] + pins[asked.index(high)]), low, high
+
+
+class Session:
+    """One ngspice process in pipe mode, led command by command, so that a transient can pause, take new
+    source points and go on."""
+
+    def __init__(self, ctx, name, body):
+        self.name, self.folder = name, ctx.dir / name
+        self.folder.mkdir(parents=True, exist_ok=True)
+        (self.folder / "deck.sp").write_text(spice.deck(ctx, name, body))
+        self.log, self.marks = [], 0
+        self.process = subprocess.Popen(["ngspice", "-p", "deck.sp"], cwd=self.folder, stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
+
+    def command(self, *lines):
+        """Run the lines and return what ngspice printed for them; an error in it raises."""
+        self.marks += 1
+        mark = f"pd_mark_{self.marks}"
+        self.process.stdin.write("\n".join(lines) + f"\necho {mark}\n")
+        self.process.stdin.flush()
+        printed = []
+        for line in self.process.stdout:
+            if line.strip() == mark:
+                break
+            printed.append(line)
+        else:
+            self.log += printed
+            raise spice.SimError(f"{self.name}: ngspice stopped during {lines[-1][:80]}")
+        self.log += printed
+        text = "".join(printed)
+        bad = spice.ERROR.search(text)
+        if bad:
+            raise spice.SimError(f"{self.name}: {bad[0].strip()[:200]}")
+        return text
+
+    def advance(self, until, *lines):
+        """Run the transient on to the first time point after until."""
+        text = self.command("delete all", f"stop when time > {until:.6e}", *lines)
+        paused(text, self.name)
+        return text
+
+    def close(self):
+        """End ngspice and keep its log and CPU time beside the deck; returns the log."""
+        try:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.close()
+        except OSError:
+            pass
+        self.log += self.process.stdout.readlines()
+        self.process.stdout.close()
+        _, status, usage = os.wait4(self.process.pid, 0)
+        self.process.returncode = os.waitstatus_to_exitcode(status)
+        (self.folder / "cpu_s.txt").write_text(f"{usage.ru_utime + usage.ru_stime:.2f}\n")
+        log = "".join(self.log)
+        (self.folder / "run.log").write_text(log)
+        if self.process.returncode != 0:
+            raise spice.SimError(f"{self.name}: ngspice exit code {self.process.returncode}")
+        bad = spice.ERROR.search(log)
+        if bad:
+            raise spice.SimError(f"{self.name}: {bad[0].strip()[:200]}")
+        return log
+
+    def abandon(self):
+        if self.process.poll() is None:
+            self.process.kill()
+        self.process.wait()
+
+
+def paused(text, name):
+    """Raise unless a transient's output shows that it paused on its stop condition."""
+    if "condition met" not in text or "interrupted" not in text:
+        raise spice.SimError(f"{name}: the transient did not pause where it was told to")
+
+
+class Trace:
+    """One detector in one transient that decides one skew a cycle, each chosen after the last decision.
+    The run pauses after each decision, and the data source takes the next pulse."""
+
+    def __init__(self, detector, tag, cycles=TRACE_CYCLES):
+        self.detector, self.cycles = detector, cycles
+        ctx, cycle = detector.ctx, detector.cycle
+        self.clocks = [CLOCK_START + k * cycle for k in range(cycles + 1)]
+        # the first cycle is a spare so that every counted decision follows a real one
+        self.rises = [self.clocks[0] - SPARE_LEAD]
+        self.name = f"{detector.label}_{tag}"
+        self.data_source = {"fb": "vfb_src", "rep_div": "vrep_src"}[MODES[detector.mode][2]]
+        body = "\n".join([
+            stimulus(detector.mode, self.clocks, self.rises, cycle / 2, ctx.vdd, self.holds()),
+            LOADS,
+            nodesets(detector.start) if detector.start else "",
+            ".options method=trap",
+        ])
+        self.session = Session(ctx, self.name, body)
+        try:
+            if detector.shifts:
+                self.session.command(mismatch.control(detector.shifts))
+            stop = self.clocks[-1] + cycle
+            text = self.session.advance(self.read_time(0), f"tran 0.5p {stop:.6e} 0 1p")
+        except BaseException:
+            self.session.abandon()
+            raise
+        if detector.start is None:
+            detector.start = operating_point(text)
+
+    def holds(self):
+        # each pulse ends on a corner at its resting level just after the read, so that the breakpoint the
+        # source sets there is still a corner when the next pulse is put in behind it
+        return [self.clocks[k] + HOLD * self.detector.cycle for k in range(len(self.rises))]
+
+    def read_time(self, k):
+        return self.clocks[k] + READ * self.detector.cycle
+
+    def decide(self, skew):
+        k = len(self.rises)
+        if k > self.cycles:
+            raise measure.MeasureError(f"{self.name}: more than {self.cycles} decisions")
+        rise = self.clocks[k] + skew
+        if rise - SOURCE_EDGE / 2 <= self.clocks[k - 1] + HOLD * self.detector.cycle:
+            raise measure.MeasureError(f"{self.name}: a skew of {skew:g} s starts before the last read")
+        self.rises.append(rise)
+        vdd = self.detector.ctx.vdd
+        points = pulse_points(self.rises, self.detector.cycle / 2, SOURCE_EDGE, vdd, invert=True,
+                              holds=self.holds())
+        self.session.advance(self.read_time(k), f"alter @{self.data_source}[pwl] = [ {pwl_values(points)} ]",
+                             "resume")
+        self.session.command("wrdata decision.txt v(early) v(early_b)")
+        t, (early, early_b) = spice.read_wrdata(self.session.folder / "decision.txt", 2)
+        return decision(t, early, early_b, self.read_time(k), vdd)
+
+    def close(self):
+        """End the run; returns the skew at the pins for each counted cycle."""
+        _, clock_pin, data_pin = MODES[self.detector.mode]
+        try:
+            self.session.command(f"wrdata wave.txt v({clock_pin}) v({data_pin})")
+        except BaseException:
+            self.session.abandon()
+            raise
+        log = self.session.close()
+        if self.detector.shifts:
+            mismatch.check(log, self.detector.shifts, self.name)
+        t, (clock, data) = spice.read_wrdata(self.session.folder / "wave.txt", 2)
+        level = self.detector.ctx.vdd / 2
+        clock_edges = measure.crossings(t, clock, level, "rise")
+        data_edges = measure.crossings(t, data, level, "rise")
+        if clock_edges.size != len(self.rises) or data_edges.size != len(self.rises):
+            raise measure.MeasureError(f"{self.name}: {clock_edges.size} clock and {data_edges.size} data edges, "
+                                       f"expected {len(self.rises)}")
+        return list(data_edges[1:] - clock_edges[1:])
+
+    def abandon(self):
+        self.session.abandon()
 
 
 def operating_point(log):
@@ -309,7 +578,7 @@ def power_run(ctx):
     clocks = [CLOCK_START + k * REF_PERIOD for k in range(POWER_CYCLES + 1)]
     lead = 40e-12
     data = [c + (-lead if k % 2 == 0 else lead) for k, c in enumerate(clocks)]
-    stop = clocks[-1] + REF_PERIOD
+    stop = clocks[-1] + REF_PERIOD / 2 + POWER_TAIL
     body = "\n".join([
         stimulus("normal", clocks, data, REF_PERIOD / 2, vdd),
         LOADS,
@@ -401,9 +670,25 @@ def resolve_figure(ctx, mode, centre):
 def seed_offset(ctx, devices, seed, mode, centre, start=None):
     """Offset in one mode with one seed's threshold offsets, searched from the nominal centre."""
     detector = Detector(ctx, mode, mismatch.offsets(devices, seed), label=f"seed{seed}_{mode}", start=start)
-    offset, _, _ = detector.offset(centre - SEED_SPREAD, centre + SEED_SPREAD, first=SEED_FIRST, points=SEED_POINTS,
-                                   reach=SPAN)
+    offset, _, _ = detector.traced_offset(centre - SEED_SPREAD, centre + SEED_SPREAD, reach=SPAN)
     return offset
+
+
+def proven_offset(ctx, mode, centre, start):
+    """Offset at nominal devices from a trace like the seeds', which then proves that a decision does not
+    depend on the cycle before it."""
+    detector = Detector(ctx, mode, label=f"{mode}_proof", start=start)
+    offset, _, _ = detector.traced_offset(centre - SEED_SPREAD, centre + SEED_SPREAD, reach=SPAN, prove=True)
+    return offset
+
+
+def agreement(traced, nominal, mode, tolerance=2 * RESOLUTION):
+    """Raise unless the traced offset at nominal devices is within tolerance of the nominal runs' offset."""
+    if not (np.isfinite(traced) and np.isfinite(nominal)):
+        raise measure.MeasureError(f"{mode}: an offset at nominal devices is not a number")
+    if abs(traced - nominal) > tolerance * (1 + 1e-9):
+        raise measure.MeasureError(f"{mode}: the trace puts the nominal offset at {traced * 1e12:.3f} ps, the separate "
+                                   f"runs at {nominal * 1e12:.3f} ps")
 
 
 def spread(offsets):
@@ -439,17 +724,23 @@ def run(ctx):
             offset, low, high = job.result()
             figures[f"offset_{mode}_ps"] = offset * 1e12
             centres[mode] = 0.5 * (low + high)
+        proofs = {mode: pool.submit(proven_offset, ctx, mode, centres[mode], detectors[mode].start) for mode in MODES}
         resolve = [pool.submit(resolve_figure, ctx, mode, centres[mode]) for mode in MODES]
         seeds = {mode: [pool.submit(seed_offset, ctx, devices, seed, mode, centres[mode], detectors[mode].start)
                         for seed in SEEDS] for mode in MODES}
         figures.update(power.result())
         cleared.result()
         figures["resolve_ps"] = max(job.result() for job in resolve) * 1e12
+        traced = {mode: job.result() for mode, job in proofs.items()}
         found = {mode: np.array([job.result() for job in jobs]) for mode, jobs in seeds.items()}
     except BaseException:
         pool.shutdown(wait=True, cancel_futures=True)
         raise
     pool.shutdown()
+
+    # the seeds are searched in traces and the nominal offsets in separate runs, so the two must agree
+    for mode in MODES:
+        agreement(traced[mode], figures[f"offset_{mode}_ps"] * 1e-12, mode)
 
     spreads = {}
     for mode in MODES:

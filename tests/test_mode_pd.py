@@ -1,3 +1,4 @@
+import io
 import sys
 from pathlib import Path
 
@@ -301,24 +302,143 @@ def test_worse_mode_fails_on_missing_or_garbled_mode(spreads):
 
 # seed search
 
-@pytest.mark.parametrize("offset", [-0.87e-12, -0.02e-12, 0.41e-12])
-def test_seed_search_takes_three_rounds_inside_its_bracket(offset):
-    calls = []
-    (low, high), _ = mode_pd.bisect(threshold_detector(offset, calls), -mode_pd.SEED_SPREAD, mode_pd.SEED_SPREAD,
-                                    first=mode_pd.SEED_FIRST, points=mode_pd.SEED_POINTS, reach=mode_pd.SPAN)
-    assert [len(call) for call in calls] == [4, 3, 2]
-    assert low < offset <= high
-    assert high - low <= 0.05e-12 * (1 + 1e-9)
+def single(offset, calls=None):
+    decide = threshold_detector(offset, calls)
+    return lambda skew: decide([skew])[0]
 
 
-@pytest.mark.parametrize("offset", [-1.17e-12, 1.6e-12])
-def test_seed_search_reaches_beyond_its_bracket(offset):
+@pytest.mark.parametrize("offset", [-1.53e-12, -0.02e-12, 0.013e-12, 0.41e-12, 1.54e-12])
+def test_search_takes_six_decisions_inside_the_seed_span(offset):
     calls = []
-    (low, high), _ = mode_pd.bisect(threshold_detector(offset, calls), -mode_pd.SEED_SPREAD, mode_pd.SEED_SPREAD,
-                                    first=mode_pd.SEED_FIRST, points=mode_pd.SEED_POINTS, reach=mode_pd.SPAN)
-    assert len(calls) == 4
+    (low, high), tried = mode_pd.search(single(offset, calls), -mode_pd.SEED_SPREAD, mode_pd.SEED_SPREAD)
+    assert len(calls) == 6
     assert low < offset <= high
-    assert high - low <= 0.05e-12 * (1 + 1e-9)
+    assert high - low == pytest.approx(0.05e-12, abs=1e-18)
+    assert [s for s, _ in tried] == [c[0] for c in calls]
+
+
+def test_search_starts_at_the_centre_and_halves():
+    calls = []
+    mode_pd.search(single(0.33e-12, calls), -0.8e-12, 0.8e-12)
+    assert [c[0] for c in calls] == pytest.approx([0.0, 0.4e-12, 0.2e-12, 0.3e-12, 0.35e-12], abs=1e-18)
+
+
+def test_search_lands_on_the_grid_of_the_resolution():
+    (low, high), _ = mode_pd.search(single(-0.3374e-12), -1.1374e-12, 0.4626e-12)
+    assert low == pytest.approx(-0.3874e-12, abs=1e-18)
+    assert high == pytest.approx(-0.3374e-12, abs=1e-18)
+
+
+@pytest.mark.parametrize("offset", [-0.79e-12, 0.8e-12])
+def test_search_decides_an_end_only_when_it_closes_on_it(offset):
+    calls = []
+    (low, high), _ = mode_pd.search(single(offset, calls), -0.8e-12, 0.8e-12)
+    assert len(calls) == 6
+    assert low < offset <= high
+
+
+@pytest.mark.parametrize("offset", [-1.17e-12, 1.6e-12, -2.55e-12, 37.3e-12])
+def test_search_reaches_beyond_its_span(offset):
+    calls = []
+    (low, high), _ = mode_pd.search(single(offset, calls), -0.8e-12, 0.8e-12, reach=mode_pd.SPAN)
+    assert low < offset <= high
+    assert high - low == pytest.approx(0.05e-12, abs=1e-18)
+    outside = [c[0] for c in calls if abs(c[0]) > 0.8e-12 + 1e-18]
+    assert outside and all(np.sign(s) == np.sign(offset) for s in outside)
+
+
+@pytest.mark.parametrize("offset", [-41e-12, 41.5e-12])
+def test_search_stops_at_its_reach(offset):
+    with pytest.raises(measure.MeasureError, match="does not bracket"):
+        mode_pd.search(single(offset), -0.8e-12, 0.8e-12, reach=mode_pd.SPAN)
+
+
+@pytest.mark.parametrize("offset", [-0.9e-12, 0.85e-12])
+def test_search_without_reach_fails_when_the_span_misses(offset):
+    with pytest.raises(measure.MeasureError, match="does not bracket"):
+        mode_pd.search(single(offset), -0.8e-12, 0.8e-12)
+
+
+def test_search_sign_is_data_minus_clock():
+    (low, high), _ = mode_pd.search(single(-5e-12), -40e-12, 40e-12)
+    assert 0.5 * (low + high) == pytest.approx(-5e-12, abs=0.03e-12)
+
+
+@pytest.mark.parametrize("answer", [2, None, -1])
+def test_search_fails_on_a_garbled_decision(answer):
+    with pytest.raises(measure.MeasureError):
+        mode_pd.search(lambda skew: answer, -0.8e-12, 0.8e-12)
+
+
+@pytest.mark.parametrize("low, high", [(0.0, 0.0), (0.0, 0.07e-12), (0.0, 0.01e-12)])
+def test_search_rejects_a_span_off_the_grid(low, high):
+    with pytest.raises(ValueError):
+        mode_pd.search(single(0.0), low, high)
+
+
+# independence of the previous cycle
+
+def hysteresis(offset, band):
+    """A detector whose threshold moves by band towards its last decision."""
+    state = {"last": 1}
+
+    def decide(skew):
+        threshold = offset + (band if state["last"] else -band)
+        state["last"] = 1 if skew < threshold else 0
+        return state["last"]
+    return decide
+
+
+def prove(decide, low, high, last):
+    skews = [last] + mode_pd.proof_skews(low, high)
+    return skews, [decide(s) for s in skews]
+
+
+def test_proof_passes_a_detector_without_memory():
+    low, high = -0.35e-12, -0.30e-12
+    skews, decisions = prove(single(-0.32e-12), low, high, low)
+    mode_pd.independent(skews, decisions, low, high)
+
+
+@pytest.mark.parametrize("offset", [-0.345e-12, -0.305e-12])
+def test_proof_catches_a_memory_of_a_few_femtoseconds(offset):
+    low, high = -0.35e-12, -0.30e-12
+    skews, decisions = prove(hysteresis(offset, 0.01e-12), low, high, high)
+    with pytest.raises(measure.MeasureError, match="turned"):
+        mode_pd.independent(skews, decisions, low, high)
+
+
+def test_proof_decides_each_end_after_both_signs_near_and_far():
+    low, high = 1.0e-12, 1.05e-12
+    skews = mode_pd.proof_skews(low, high)
+    before = {(b, a) for b, a in zip(skews, skews[1:]) if a in (low, high)}
+    assert {(high, low), (low, low), (low, high), (high, high)} <= before
+    assert (high + mode_pd.PROOF_FAR, low) in before and (low - mode_pd.PROOF_FAR, high) in before
+
+
+def test_proof_fails_without_both_signs():
+    low, high = 0.0, 0.05e-12
+    with pytest.raises(measure.MeasureError, match="both signs"):
+        mode_pd.independent([high, low, low, high], [0, 1, 1, 0], low, high)
+
+
+@pytest.mark.parametrize("skews, decisions", [([0.0], [1]), ([0.0, 0.05e-12], [1])])
+def test_proof_fails_on_missing_decisions(skews, decisions):
+    with pytest.raises(measure.MeasureError):
+        mode_pd.independent(skews, decisions, 0.0, 0.05e-12)
+
+
+# nominal agreement
+
+@pytest.mark.parametrize("traced", [-0.337e-12 + 0.099e-12, -0.337e-12 - 0.099e-12])
+def test_agreement_within_two_steps(traced):
+    mode_pd.agreement(traced, -0.337e-12, "normal")
+
+
+@pytest.mark.parametrize("traced", [-0.337e-12 + 0.102e-12, -0.337e-12 - 0.102e-12, float("nan")])
+def test_agreement_fails_beyond_two_steps_or_on_nan(traced):
+    with pytest.raises(measure.MeasureError):
+        mode_pd.agreement(traced, -0.337e-12, "normal")
 
 
 # operating point
@@ -383,3 +503,148 @@ def test_train_sets_the_nodeset_it_is_given(decks):
     assert ".nodeset" not in written[0]
     assert written[1].index(".nodeset v(xbbpd.sa_p)=7.000000e-01") < written[1].index(".control")
 
+
+
+# traces
+
+class FakeSession:
+    """Stands in for ngspice: records commands and writes a latch that reads early below the offset."""
+
+    def __init__(self, ctx, name, body, offset=0.0):
+        self.folder = ctx.dir / name
+        self.folder.mkdir(parents=True)
+        self.body, self.lines, self.offset = body, [], offset
+        self.closed = self.abandoned = False
+
+    def command(self, *lines):
+        self.lines += lines
+        if lines[0].startswith("wrdata decision.txt"):
+            points = [float(x) for x in self.alters()[-1].split()]
+            # the last pulse's rise is the middle of its first ramp
+            rise = 0.5 * (points[-10] + points[-8])
+            k = round((rise - mode_pd.CLOCK_START) / mode_pd.CYCLE)
+            early = rise - (mode_pd.CLOCK_START + k * mode_pd.CYCLE) < self.offset
+            end = mode_pd.CLOCK_START + (k + 1) * mode_pd.CYCLE
+            level = VDD if early else 0.0
+            (self.folder / "decision.txt").write_text(f"0 {level} 0 {VDD - level}\n{end} {level} {end} {VDD - level}\n")
+        return ""
+
+    def advance(self, until, *lines):
+        self.lines += [f"stop when time > {until:.6e}", *lines]
+        return ""
+
+    def alters(self):
+        return [line.split("[ ")[1].rstrip(" ]") for line in self.lines if line.startswith("alter")]
+
+    def abandon(self):
+        self.abandoned = True
+
+
+@pytest.fixture
+def traces(monkeypatch, tmp_path):
+    made = []
+
+    def session(ctx, name, body):
+        made.append(FakeSession(ctx, name, body, offset=0.37e-12))
+        return made[-1]
+
+    monkeypatch.setattr(mode_pd, "Session", session)
+    ctx = mode_pd.spice.Context(tmp_path / "h", tmp_path / "n", tmp_path, "tt", VDD, 25.0, 2, {})
+    return ctx, made
+
+
+@pytest.mark.parametrize("mode, source", [("normal", "vfb_src"), ("cal", "vrep_src")])
+def test_trace_puts_each_pulse_behind_the_last_read(traces, mode, source):
+    ctx, made = traces
+    trace = mode_pd.Trace(mode_pd.Detector(ctx, mode, start={"early": 0.0}), "trace")
+    assert trace.decide(0.3e-12) == 1
+    assert trace.decide(0.4e-12) == 0
+    session = made[0]
+    alter = [line for line in session.lines if line.startswith("alter")][-1]
+    assert alter.startswith(f"alter @{source}[pwl] = [ ")
+    points = [float(x) for x in session.alters()[-1].split()]
+    times, levels = points[0::2], points[1::2]
+    cycle, start = mode_pd.CYCLE, mode_pd.CLOCK_START
+    # spare, then two pulses, each with a hold at 0.82 of its cycle
+    rises = [start - 30e-12, start + cycle + 0.3e-12, start + 2 * cycle + 0.4e-12]
+    want = [0.0]
+    for k, rise in enumerate(rises):
+        want += [rise - 10e-12, rise + 10e-12, rise + cycle / 2 - 10e-12, rise + cycle / 2 + 10e-12,
+                 start + k * cycle + 0.82 * cycle]
+    assert times == pytest.approx(want, abs=1e-18)
+    assert levels == [VDD] + [VDD, 0.0, 0.0, VDD, VDD] * 3
+    stops = [line for line in session.lines if line.startswith("stop when")]
+    assert stops[-1] == f"stop when time > {start + 2 * cycle + 0.8 * cycle:.6e}"
+    assert stops[0] == f"stop when time > {start + 0.8 * cycle:.6e}"
+
+
+def test_trace_rejects_a_pulse_before_the_last_read(traces):
+    ctx, made = traces
+    trace = mode_pd.Trace(mode_pd.Detector(ctx, "cal", start={"early": 0.0}), "trace")
+    with pytest.raises(measure.MeasureError, match="before the last read"):
+        trace.decide(-46e-12)
+    assert trace.decide(-40e-12) == 1
+
+
+def test_trace_stops_at_its_cycle_count(traces):
+    ctx, made = traces
+    trace = mode_pd.Trace(mode_pd.Detector(ctx, "cal", start={"early": 0.0}), "trace", cycles=2)
+    trace.decide(0.0)
+    trace.decide(0.0)
+    with pytest.raises(measure.MeasureError, match="more than 2"):
+        trace.decide(0.0)
+
+
+def test_trace_sets_shifts_before_the_transient(traces):
+    ctx, made = traces
+    mode_pd.Trace(mode_pd.Detector(ctx, "normal", [("n.xbbpd.xsa.nninp", 1e-3)], start={"early": 0.0}), "t")
+    lines = made[0].lines
+    assert lines[0].startswith("alter @n.xbbpd.xsa.nninp[delvtrand] = 1.000000e-03")
+    assert lines.index("stop when time > 3.900000e-10") < [i for i, line in enumerate(lines)
+                                                              if line.startswith("tran ")][0]
+    assert ".nodeset v(early)=0.000000e+00" in made[0].body
+
+
+def test_pulse_points_with_holds():
+    points = mode_pd.pulse_points([100e-12], 50e-12, 20e-12, VDD, invert=True, holds=[200e-12])
+    assert [t for t, _ in points] == pytest.approx([0.0, 90e-12, 110e-12, 140e-12, 160e-12, 200e-12], abs=1e-18)
+    assert [v for _, v in points] == [VDD, VDD, 0.0, 0.0, VDD, VDD]
+    with pytest.raises(ValueError):
+        mode_pd.pulse_points([100e-12], 50e-12, 20e-12, VDD, holds=[155e-12])
+    with pytest.raises(ValueError):
+        mode_pd.pulse_points([100e-12, 400e-12], 50e-12, 20e-12, VDD, holds=[200e-12])
+
+
+def test_paused_needs_the_stop_condition():
+    mode_pd.paused("1 : condition met: stop  when time > 3.9e-10\ntran simulation interrupted\n", "t")
+    for text in ("No. of Data Rows : 1753\n", "condition met\n", ""):
+        with pytest.raises(mode_pd.spice.SimError):
+            mode_pd.paused(text, "t")
+
+
+class FakeProcess:
+    def __init__(self, lines):
+        self.stdin = io.StringIO()
+        self.stdout = iter(lines)
+
+
+@pytest.mark.parametrize("lines, error", [
+    (["ngspice 3 -> tran\n", "doAnalyses: TRAN:  Timestep too small; time = 6.1e-09\n", "pd_mark_1\n"],
+     "too small"),
+    (["ngspice 3 -> tran\n"], "stopped"),
+])
+def test_session_command_raises_on_errors_and_a_lost_process(monkeypatch, tmp_path, lines, error):
+    monkeypatch.setattr(mode_pd.subprocess, "Popen", lambda *a, **k: FakeProcess(lines))
+    ctx = mode_pd.spice.Context(tmp_path / "h", tmp_path / "n", tmp_path, "tt", VDD, 25.0, 2, {})
+    session = mode_pd.Session(ctx, "t", "")
+    with pytest.raises(mode_pd.spice.SimError, match=error):
+        session.command("tran 0.5p 1n 0 1p")
+
+
+def test_session_command_returns_what_came_before_its_mark(monkeypatch, tmp_path):
+    lines = ["ngspice 2 -> print x\n", "x = 1.0\n", "ngspice 3 -> echo pd_mark_1\n", "pd_mark_1\n", "later\n"]
+    monkeypatch.setattr(mode_pd.subprocess, "Popen", lambda *a, **k: FakeProcess(lines))
+    ctx = mode_pd.spice.Context(tmp_path / "h", tmp_path / "n", tmp_path, "tt", VDD, 25.0, 2, {})
+    session = mode_pd.Session(ctx, "t", "")
+    assert session.command("print x") == "ngspice 2 -> print x\nx = 1.0\nngspice 3 -> echo pd_mark_1\n"
+    assert session.process.stdin.getvalue() == "print x\necho pd_mark_1\n"
