@@ -44,6 +44,8 @@ HOLD = 0.82
 SPARE_LEAD = 30e-12
 TRACE_CYCLES = 64
 PROOF_FAR = 30e-12
+# the nominal runs' bracket is no wider than the resolution around the centre
+PROOF_SPREAD = 2 * RESOLUTION
 
 MODES = {
     # mode: (cal_mode, clock pin, data pin)
@@ -678,7 +680,7 @@ def proven_offset(ctx, mode, centre, start):
     """Offset at nominal devices from a trace like the seeds', which then proves that a decision does not
     depend on the cycle before it."""
     detector = Detector(ctx, mode, label=f"{mode}_proof", start=start)
-    offset, _, _ = detector.traced_offset(centre - SEED_SPREAD, centre + SEED_SPREAD, reach=SPAN, prove=True)
+    offset, _, _ = detector.traced_offset(centre - PROOF_SPREAD, centre + PROOF_SPREAD, reach=SPAN, prove=True)
     return offset
 
 

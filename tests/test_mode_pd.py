@@ -648,3 +648,13 @@ def test_session_command_returns_what_came_before_its_mark(monkeypatch, tmp_path
     session = mode_pd.Session(ctx, "t", "")
     assert session.command("print x") == "ngspice 2 -> print x\nx = 1.0\nngspice 3 -> echo pd_mark_1\n"
     assert session.process.stdin.getvalue() == "print x\necho pd_mark_1\n"
+
+
+@pytest.mark.parametrize("offset", [-0.024e-12, 0.0, 0.024e-12])
+def test_proof_search_takes_two_decisions_around_the_nominal_centre(offset):
+    calls = []
+    (low, high), _ = mode_pd.search(single(offset, calls), -mode_pd.PROOF_SPREAD, mode_pd.PROOF_SPREAD,
+                                    reach=mode_pd.SPAN)
+    assert len(calls) == 2
+    assert low < offset <= high
+    assert high - low == pytest.approx(0.05e-12, abs=1e-18)
