@@ -418,6 +418,7 @@ class Session:
 
     def advance(self, until, *lines):
         """Run the transient on to the first time point after until."""
+        # the last stop condition still holds and would pause the run again at once
         text = self.command("delete all", f"stop when time > {until:.6e}", *lines)
         paused(text, self.name)
         return text
@@ -447,6 +448,7 @@ class Session:
         if self.process.poll() is None:
             self.process.kill()
         self.process.wait()
+        (self.folder / "run.log").write_text("".join(self.log))
 
 
 def paused(text, name):
