@@ -43,7 +43,9 @@ READ = 0.8
 HOLD = 0.82
 SPARE_LEAD = 30e-12
 TRACE_CYCLES = 64
-PROOF_FAR = 30e-12
+# at ss a late pulse that still falls 30 ps into the reset turned the next decision at the bracket's early
+# end, so the proof goes as far late as a search steps, twice its span, and as far early as the spare
+PROOF_LATE = 2 * SEED_SPREAD
 # the nominal runs' bracket is no wider than the resolution around the centre
 PROOF_SPREAD = 2 * RESOLUTION
 
@@ -288,7 +290,7 @@ def independent(skews, decisions, low, high):
 
 def proof_skews(low, high):
     """Skews that decide both ends of a bracket after an early and after a late cycle, near and far."""
-    return [high, low, low, high, high, high + PROOF_FAR, low, low - PROOF_FAR, high]
+    return [high, low, low, high, high, high + PROOF_LATE, low, low - SPARE_LEAD, high]
 
 
 def interleave(count):

@@ -553,6 +553,14 @@ The detector bench over its CPU budget
    to 73.5 ps at tt because the centre lands elsewhere on the coarser grid. The bench remains over
    its budget.
 
+The detector's power run at a coarser step
+   The power run spends most of its 1 ps steps in the quiet part of each 4 ns reference period. Rerun
+   by hand from the tt deck of a ``signoff sim`` run of 5579983, it stopped on a time step too small
+   at a 2 ps ceiling (at 6.1 ns, at ``vrep_src``'s branch with trap and at ``vblk``'s with gear of
+   order 2) and at a 5 ps ceiling (at ``cal_mode``, at 0.2 ns with trap and 12.2 ns with gear). The run
+   keeps its 1 ps ceiling and now ends 0.25 ns after the last clock edge falls, which gave the same
+   figures with 18,535 time points in place of 20,285.
+
 Divider
 -------
 

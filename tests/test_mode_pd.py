@@ -413,7 +413,7 @@ def test_proof_decides_each_end_after_both_signs_near_and_far():
     skews = mode_pd.proof_skews(low, high)
     before = {(b, a) for b, a in zip(skews, skews[1:]) if a in (low, high)}
     assert {(high, low), (low, low), (low, high), (high, high)} <= before
-    assert (high + mode_pd.PROOF_FAR, low) in before and (low - mode_pd.PROOF_FAR, high) in before
+    assert (high + 3.2e-12, low) in before and (low - 30e-12, high) in before
 
 
 def test_proof_fails_without_both_signs():
