@@ -1,6 +1,7 @@
 import concurrent.futures
 import os
 import subprocess
+import sys
 
 import numpy as np
 
@@ -38,13 +39,17 @@ MISMATCHED = ("n.xbbpd.", "n.xrefrx.")
 # resolution take six decisions, and a search whose span misses reaches beyond it
 SEED_SPREAD = 1.6e-12
 
+RETRY_SPREAD = 0.9e-12
+RETRY_FIRST = 4
+RETRY_POINTS = 3
+
 # traces
 READ = 0.8
 HOLD = 0.82
 SPARE_LEAD = 30e-12
 TRACE_CYCLES = 64
 # at ss a late pulse that still falls 30 ps into the reset turned the next decision at the bracket's early
-# end, so the proof goes as far late as a search steps, twice its span, and as far early as the spare
+# end, so the proof goes as far late as a search steps before its second reach, and as far early as the spare
 PROOF_LATE = 2 * SEED_SPREAD
 # the nominal runs' bracket is no wider than the resolution around the centre
 PROOF_SPREAD = 2 * RESOLUTION
@@ -676,7 +681,16 @@ def resolve_figure(ctx, mode, centre):
 def seed_offset(ctx, devices, seed, mode, centre, start=None):
     """Offset in one mode with one seed's threshold offsets, searched from the nominal centre."""
     detector = Detector(ctx, mode, mismatch.offsets(devices, seed), label=f"seed{seed}_{mode}", start=start)
-    offset, _, _ = detector.traced_offset(centre - SEED_SPREAD, centre + SEED_SPREAD, reach=SPAN)
+    try:
+        offset, _, _ = detector.traced_offset(centre - SEED_SPREAD, centre + SEED_SPREAD, reach=SPAN)
+    except measure.MeasureError as error:
+        if not str(error).startswith("no full decision"):
+            raise
+        # a skew within femtoseconds of the threshold leaves the latch undecided at the read, so the seed is
+        # searched again in separate runs, whose skews come in another order on the same grid
+        print(f"seed {seed} in {mode} mode: {error}; searched again in separate runs", file=sys.stderr)
+        offset, _, _ = detector.offset(centre - RETRY_SPREAD, centre + RETRY_SPREAD, first=RETRY_FIRST,
+                                       points=RETRY_POINTS, reach=SPAN)
     return offset
 
 

@@ -561,6 +561,16 @@ The detector's power run at a coarser step
    keeps its 1 ps ceiling and now ends 0.25 ns after the last clock edge falls, which gave the same
    figures with 18,535 time points in place of 20,285.
 
+The detector's proof of independence at ss
+   The seed searches now decide one skew a cycle in one transient, and a trace at nominal devices
+   proves that the decision at each end of the bracket does not depend on the cycle before it. In a
+   ``signoff sim`` run of 47df75c at ss, the bracket's early end decided late in both modes after a
+   cycle whose data came 30 ps late, while every cycle of either sign within the bracket left it
+   alone. Such a pulse still falls 30 ps into the 150 ps reset. Until a seed's offset lies more than
+   4.8 ps from the nominal one, a search steps at most 3.2 ps from one cycle to the next, so the
+   proof's late cycle now sits 3.2 ps beyond the bracket, and its early one stays 30 ps ahead like
+   the spare cycle that comes before every search.
+
 Divider
 -------
 

@@ -658,3 +658,29 @@ def test_proof_search_takes_two_decisions_around_the_nominal_centre(offset):
     assert len(calls) == 2
     assert low < offset <= high
     assert high - low == pytest.approx(0.05e-12, abs=1e-18)
+
+
+@pytest.mark.parametrize("message, retried", [("no full decision at 1.89e-09 s", True),
+                                              ("the span does not bracket the offset", False)])
+def test_seed_searched_again_only_after_an_undecided_latch(monkeypatch, tmp_path, message, retried):
+    asked = []
+
+    def traced(self, low, high, reach=0.0, prove=False):
+        raise measure.MeasureError(message)
+
+    def rounds(self, low, high, **search):
+        asked.append((low, high, search))
+        return 0.31e-12, 0.3e-12, 0.35e-12
+
+    monkeypatch.setattr(mode_pd.Detector, "traced_offset", traced)
+    monkeypatch.setattr(mode_pd.Detector, "offset", rounds)
+    ctx = mode_pd.spice.Context(tmp_path / "h", tmp_path / "n", tmp_path, "tt", VDD, 25.0, 2, {})
+    devices = [("n.xbbpd.xsa.nninp", 8, 40e-9)]
+    if not retried:
+        with pytest.raises(measure.MeasureError, match="bracket"):
+            mode_pd.seed_offset(ctx, devices, 3, "normal", 0.1e-12)
+        return
+    assert mode_pd.seed_offset(ctx, devices, 3, "normal", 0.1e-12) == pytest.approx(0.31e-12, abs=1e-18)
+    low, high, search = asked[0]
+    assert (low, high) == pytest.approx((-0.8e-12, 1.0e-12), abs=1e-18)
+    assert search == {"first": 4, "points": 3, "reach": mode_pd.SPAN}
