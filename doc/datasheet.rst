@@ -364,8 +364,13 @@ at least 4 cores: 120 minutes on 2 cores hold only 240 CPU-minutes.
        change of N with seeded noise, and the preset step
      - 3.2 (tt), 2.9 (ss), 2.8 (ff); the plan's budget is 6
    * - ``pd``
-     - offsets at nominal devices and over 20 seeds in both modes, the clear check, delays, power
-     - 12.1 (tt), 12.5 (ss), 10.5 (ff); the plan's budget is 5
+     - offsets at nominal devices and over 20 seeds in both modes, each seed searched one skew a
+       cycle in one transient, a trace at nominal devices that proves each decision independent
+       of the cycle before it, the clear check, delays, power
+     - 12.1 (tt), 12.5 (ss), 10.5 (ff) in the run above; since then, in ``signoff sim`` runs on a
+       shared machine, not the CI run, 5.03 (tt, commit 47df75c), 5.80 (ss, f6ee3a3) and 5.16
+       (ff, 0b9e7ea), where the bench before the change took 7.27, 7.91 and 7.20; the plan's budget
+       is 5
    * - ``spine``
      - duty, skew, power and gate pulses at nominal devices, then 10 seeds
      - 2.4 (ss)

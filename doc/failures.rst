@@ -571,6 +571,14 @@ The detector's proof of independence at ss
    proof's late cycle now sits 3.2 ps beyond the bracket, and its early one stays 30 ps ahead like
    the spare cycle that comes before every search.
 
+An undecided latch in a seed's trace
+   In a ``signoff sim`` run of 0b9e7ea at ss, the trace of seed 3 in normal mode stopped because
+   ``early`` stood at 0.535 V at the read, 240 ps after its clock edge: the skew lay within
+   femtoseconds of that seed's threshold. The separate runs of the bench before had decided the same
+   grid point in another order. A trace that meets an undecided latch now hands its seed to separate
+   runs with the old rounds of 4, 3 and 2 skews. In the run of f6ee3a3 at ss that seed was searched
+   again so, and every seed's offset matched the bench before within 0.001 ps.
+
 Divider
 -------
 
