@@ -553,6 +553,32 @@ The detector bench over its CPU budget
    to 73.5 ps at tt because the centre lands elsewhere on the coarser grid. The bench remains over
    its budget.
 
+The detector's power run at a coarser step
+   The power run spends most of its 1 ps steps in the quiet part of each 4 ns reference period. Rerun
+   by hand from the tt deck of a ``signoff sim`` run of 5579983, it stopped on a time step too small
+   at a 2 ps ceiling (at 6.1 ns, at ``vrep_src``'s branch with trap and at ``vblk``'s with gear of
+   order 2) and at a 5 ps ceiling (at ``cal_mode``, at 0.2 ns with trap and 12.2 ns with gear). The run
+   keeps its 1 ps ceiling and now ends 0.25 ns after the last clock edge falls, which gave the same
+   figures with 18,535 time points in place of 20,285.
+
+The detector's proof of independence at ss
+   The seed searches now decide one skew a cycle in one transient, and a trace at nominal devices
+   proves that the decision at each end of the bracket does not depend on the cycle before it. In a
+   ``signoff sim`` run of 47df75c at ss, the bracket's early end decided late in both modes after a
+   cycle whose data came 30 ps late, while every cycle of either sign within the bracket left it
+   alone. Such a pulse still falls 30 ps into the 150 ps reset. Until a seed's offset lies more than
+   4.8 ps from the nominal one, a search steps at most 3.2 ps from one cycle to the next, so the
+   proof's late cycle now sits 3.2 ps beyond the bracket, and its early one stays 30 ps ahead like
+   the spare cycle that comes before every search.
+
+An undecided latch in a seed's trace
+   In a ``signoff sim`` run of 0b9e7ea at ss, the trace of seed 3 in normal mode stopped because
+   ``early`` stood at 0.535 V at the read, 240 ps after its clock edge: the skew lay within
+   femtoseconds of that seed's threshold. The separate runs of the bench before had decided the same
+   grid point in another order. A trace that meets an undecided latch now hands its seed to separate
+   runs with the old rounds of 4, 3 and 2 skews. In the run of f6ee3a3 at ss that seed was searched
+   again so, and every seed's offset matched the bench before within 0.001 ps.
+
 Divider
 -------
 
