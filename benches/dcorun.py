@@ -46,6 +46,16 @@ def static_dco(enable="dco_en", coarse=COARSE, fine=FINE, supply="vdd"):
     return lines
 
 
+def captured_dco(enable="dco_en", coarse=COARSE, fine=FINE, request="code_load", supply="vdd"):
+    """dco_capture and dco, the code taken from the bus on each toggle of the load request."""
+    captured = [f"cap_t{i}" for i in range(len(coarse))] + [f"cap_fine_b{i}" for i in range(len(fine))]
+    lines = [f"xcapture {enable} {request} {' '.join(coarse)} {' '.join(fine)} tap_fine tap_return "
+             f"{' '.join(captured)} {supply} 0 dco_capture",
+             f"xdco {enable} {' '.join(captured)} dco_clk tap_fine tap_return {supply} 0 dco"]
+    lines += [f"c{net} {net} 0 {{0.15f*cscale*wscale}}" for net in captured + ["tap_fine", "tap_return"]]
+    return lines
+
+
 def loads():
     """What dco_clk drives in the loop: mmd at N = 16, the spine's input with its leaves, and the wire."""
     lines = ["cdco_clk dco_clk 0 {1f*cscale*wscale}",

@@ -7,8 +7,9 @@ import numpy as np
 import calibration
 import logic_power
 import measure
+import mode_model
 import spice
-from dcorun import CEILING, dco_periods, next_stage_loads, split, static_dco
+from dcorun import CEILING, captured_dco, dco_periods, next_stage_loads, split
 from drive import COARSE, DEFAULT_STEP, FINE, NSEL, bits, driver, level_points, word
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -183,9 +184,12 @@ def latencies(ctx, band, fine, expected=None, ceiling=None):
     stop = np.ceil(stop / 0.1e-9 - 1e-6) * 0.1e-9
     lines.append(driver("dco_en", "dco_en", level_points([(0.0, False), (enable, True)])))
     lines.append(driver("div_rst", "div_rst", level_points([(0.0, True), (release, False)])))
-    lines += static_dco()
+    lines.append(driver("code_load", "code_load", level_points([(0.0, False)])))
+    lines += captured_dco()
     lines += next_stage_loads(divider=True)
-    lines.append(f".tran 1p {stop:.6g}" + (f" 0 {ceiling:.6g}" if ceiling else ""))
+    # no operating point converges on the capture's held nodes at ff, so the run starts from every node at zero; the
+    # held blocks come to rest long before the release
+    lines.append(f".tran 1p {stop:.6g}" + (f" 0 {ceiling:.6g}" if ceiling else "") + " uic")
     lines.append(".control\nrun\nwrdata start.txt v(dco_en) v(dco_clk) v(fb)\n.endc")
     spice.run(ctx, "start", "\n".join(lines))
     time, (en, clock, fb) = spice.read_wrdata(ctx.dir / "start" / "start.txt", 3)
@@ -441,7 +445,7 @@ def locked_word(rows, step=DEFAULT_STEP, cycles=LOCKED_CYCLES):
     return int(np.rint(np.mean(words))), float(np.ptp(words)), int(np.count_nonzero(tail[:, 4] == 1))
 
 
-LOGIC_OUT = COARSE + FINE + ["dco_en", "cal_mode", "pd_clear"] + NSEL + ["div_rst", "out_en"]
+LOGIC_OUT = COARSE + FINE + ["code_load", "dco_en", "cal_mode", "pd_clear"] + NSEL + ["div_rst", "out_en"]
 SUPPLIES = ("rx", "pd", "dco", "mmd", "spine")
 
 
@@ -451,7 +455,14 @@ SUPPLIES = ("rx", "pd", "dco", "mmd", "spine")
 TRAN_COSIM_DELAY = 3e-12
 
 
-def tran_deck(shift, shift_after, stop):
+def captured_probes(band):
+    """The request and the captured bits that a run near the band can move: every fine bit, and the coarse bits of
+    three bands each side."""
+    coarse = [f"cap_t{i}" for i in range(max(0, band - 3), min(31, band + 3))]
+    return ["v(code_load_n)"] + [f"v({net})" for net in coarse + [f"cap_fine_b{i}" for i in range(5)]]
+
+
+def tran_deck(shift, shift_after, stop, band):
     pins = {name: f"{name}_n" for name in LOGIC_OUT}
     lines = [".options method=trap"]
     lines += [f"vdd_{block} vdd_{block} 0 {{vdd}}" for block in SUPPLIES]
@@ -464,7 +475,8 @@ def tran_deck(shift, shift_after, stop):
               REPLICA_DIVIDER_OFF,
               "cearly early 0 {0.5f*cscale*wscale}",
               "cearly_b early_b 0 {0.5f*cscale*wscale}",
-              *static_dco("dco_en_n", [pins[name] for name in COARSE], [pins[name] for name in FINE], "vdd_dco"),
+              *captured_dco("dco_en_n", [pins[name] for name in COARSE], [pins[name] for name in FINE],
+                            pins["code_load"], "vdd_dco"),
               "cdco_clk dco_clk 0 {1f*cscale*wscale}",
               "xmmd dco_clk " + " ".join(pins[name] for name in NSEL) + " div_rst_n fb vdd_mmd 0 mmd",
               "cfb fb 0 {0.5f*cscale*wscale}",
@@ -484,7 +496,7 @@ def tran_deck(shift, shift_after, stop):
     # (optran) converges once but fails when the cosimulation asks for the second.
     lines.append(f".tran 1p {stop:.6g} 0 {CEILING:g} uic")
     probes = " ".join(["v(ref)", "v(fb)", "v(dco_clk)", "v(dco_en_n)"] + [f"i(vdd_{block})" for block in SUPPLIES])
-    lines.append(f".control\nrun\nwrdata tran.txt {probes}\n.endc")
+    lines.append(f".control\nrun\nwrdata tran.txt {probes}\nwrdata capture.txt {' '.join(captured_probes(band))}\n.endc")
     return "\n".join(lines)
 
 
@@ -567,7 +579,7 @@ def transistor_probe(ctx, preset, step, first_time):
     write_par(folder / "preset.par", preset_lines(preset, 0, step))
     # the first fb edge lies within the reference's shift of its edge, and a later one leaves no compare, which fails
     stop = first_time + REF_PERIOD / 8
-    spice.run(ctx, run, tran_deck(0.0, first_time - REF_PERIOD / 2, stop))
+    spice.run(ctx, run, tran_deck(0.0, first_time - REF_PERIOD / 2, stop, preset // (32 - step)))
     check_cosim_log(folder)
     time, (ref, fb, *_) = spice.read_wrdata(folder / "tran.txt", 4 + len(SUPPLIES))
     times, errors = phase_errors(time, ref, fb, ctx.vdd)
@@ -581,9 +593,12 @@ def transistor_run(ctx, preset, step, shift, first_time):
     write_par(folder / "preset.par", preset_lines(preset, 0, step))
     # the last compare's fb edge lies within the 60 ps step of its ref edge
     stop = first_time + (TRAN_CYCLES + 0.1) * REF_PERIOD
-    spice.run(ctx, run, tran_deck(shift, first_time - REF_PERIOD / 2, stop))
+    band = preset // (32 - step)
+    spice.run(ctx, run, tran_deck(shift, first_time - REF_PERIOD / 2, stop, band))
     check_cosim_log(folder)
     time, (ref, fb, clock, enable, *currents) = spice.read_wrdata(folder / "tran.txt", 4 + len(SUPPLIES))
+    probes = captured_probes(band)
+    capture_time, (request, *bits) = spice.read_wrdata(folder / "capture.txt", len(probes))
     times, errors = phase_errors(time, ref, fb, ctx.vdd)
     # fb can rise as the divider leaves reset, before the oscillator runs; compares start with the first
     keep = times >= first_time - REF_PERIOD / 4
@@ -602,7 +617,45 @@ def transistor_run(ctx, preset, step, shift, first_time):
     window = (time[-1] - 5 * REF_PERIOD, time[-1])
     power = {block: measure.supply_power(time, current, ctx.vdd, *window)
              for block, current in zip(SUPPLIES, currents)}
-    return times, errors, counts, count_errors, period_pp, power
+
+    # the synchroniser settles within four periods of the ring's start
+    clock_falls = measure.crossings(time, clock, half, "fall")
+    both = lambda values: np.sort(np.concatenate([measure.crossings(capture_time, values, half, edge)
+                                                 for edge in ("rise", "fall")]))
+    delays = request_latencies(both(request), [both(values) for values in bits], clock_rises, clock_falls,
+                               clock_rises[0] + 4 * REF_PERIOD / N_RATIO)
+    return times, errors, counts, count_errors, period_pp, power, delays
+
+
+def request_latencies(requests, captured, rises, falls, running):
+    """Latency of each load request made while the ring runs, in periods of the word before it: from the request
+    to the first rising edge of dco_clk in a round on the new word. That round starts at the first edge of either
+    kind after the earliest change of a captured bit, which must come before the next request. A request with
+    fewer than four periods of run after it is left out."""
+    requests, rises = np.asarray(requests, dtype=float), np.asarray(rises, dtype=float)
+    if rises.size < 3 or np.any(np.diff(rises) <= 0) or np.any(np.diff(requests) <= 0):
+        raise LoopError("the edges or the requests do not rise")
+    edges = np.sort(np.concatenate([rises, np.asarray(falls, dtype=float)]))
+    changes = np.sort(np.concatenate([np.asarray(net, dtype=float) for net in captured])) if captured else np.array([])
+    out = []
+    for request, end in zip(requests, np.append(requests[1:], np.inf)):
+        before = rises[rises <= request]
+        if request < running or before.size < 2:
+            continue
+        period = before[-1] - before[-2]
+        if rises[-1] < request + 4 * period:
+            continue
+        moved = changes[(changes > request) & (changes < end)]
+        if moved.size == 0:
+            raise LoopError(f"the capture took no bit of the request at {request * 1e9:.3f} ns")
+        start = edges[edges > moved[0]]
+        first = rises[rises >= start[0]] if start.size else start
+        if first.size == 0:
+            raise LoopError(f"no dco_clk edge after the capture of the request at {request * 1e9:.3f} ns")
+        out.append((first[0] - request) / period)
+    if not out:
+        raise LoopError("no load request while the ring ran")
+    return np.array(out)
 
 
 MODEL = ROOT / "build" / "model" / "adpll_model"
@@ -754,9 +807,16 @@ def run(ctx):
     print(f"preset_error_ps = {(table[(band, fine)] - target) * 1e12:.3f}")
     print("preset_table_ps = " + " ".join(f"{f}:{p * 1e12:.2f}" for (_, f), p in sorted(table.items())))
     start, divider, period = latencies(ctx, band, fine, ceiling=CEILING)
+    # the preset decks load dco_clk with its next stage alone, while the start run and the transistor cycles
+    # drive the counting divider and the capture's synchroniser, which lengthen the period by about 0.1 ps at tt.
+    # The settling run and the model twin take every simulated period moved by the difference at the preset code
+    load_shift = period - table[(band, fine)]
+    table = {code: value + load_shift for code, value in table.items()}
+    fit = {c: (bottom + load_shift, top + load_shift) for c, (bottom, top) in fit.items()}
     fit, delta = refit(fit, band, fine, table[(band, fine)])
     print(f"dco_start_ps = {start * 1e12:.2f}\ndiv_delay_ps = {divider * 1e12:.2f}")
-    print(f"start_run_period_ps = {period * 1e12:.3f}\nfit_shift_ps = {delta * 1e12:.3f}")
+    print(f"start_run_period_ps = {period * 1e12:.3f}\nload_shift_ps = {load_shift * 1e12:.3f}")
+    print(f"fit_shift_ps = {delta * 1e12:.3f}")
 
     # probe: where the first compare falls with no shift, so that the shift gives the 60 ps error
     probe_time, times, errors, _, (probe_ref, _) = settle(ctx, fit, table, start, divider, preset, step, None, 0.0)
@@ -796,8 +856,8 @@ def run(ctx):
     tran_first_time, tran_first = transistor_probe(ctx, locked_code, step, first_time)
     tran_shift = tran_first - PHASE_ERROR
     print(f"tran_first_error_ps = {tran_first * 1e12:.2f}\ntran_shift_ps = {tran_shift * 1e12:.2f}")
-    times, errors, counts, count_errors, period_pp, power = transistor_run(ctx, locked_code, step, tran_shift,
-                                                                           tran_first_time)
+    times, errors, counts, count_errors, period_pp, power, request_delays = transistor_run(
+        ctx, locked_code, step, tran_shift, tran_first_time)
     if abs(errors[0] - PHASE_ERROR) > 5e-12:
         raise LoopError(f"the transistor run started at {errors[0] * 1e12:.1f} ps, not 60 ps")
     write_errors(ctx.dir / "tran_errors.csv", times, errors)
@@ -806,6 +866,7 @@ def run(ctx):
     print("tran_counts = " + " ".join(str(c) for c in counts))
     print(f"count_errors = {count_errors}")
     print(f"period_pp_ps = {period_pp * 1e12:.2f}")
+    print("tran_request_latency_periods = " + " ".join(f"{value:.3f}" for value in request_delays))
 
     # each decision against the error, and the correction against the start code's own drift; the run ends
     # before the falling edge that takes the last compare's decision
@@ -843,6 +904,12 @@ def run(ctx):
         print(f"pd_offset_bound_ps = {offset_bound * 1e12:.2f}")
         values, residual = model_parameters(fit, table, band, start, divider, refrx, pd_delay, offset,
                                             calibration.replica_band())
+        # the twin takes each word at the first ring edge at least this late, as the transistor run's capture did
+        try:
+            values["capture_latency_periods"] = mode_model.capture_latency(request_delays)[1]
+        except mode_model.ModelError as error:
+            raise LoopError(str(error)) from None
+        print(f"model_capture_latency_periods = {values['capture_latency_periods']:.3f}")
         print(f"model_fine_fit_ps = {residual * 1e12:.3f}")
         model_errors, model_up = model_step(ctx, values, locked_code, errors[0], len(errors), step)
         print("model_errors_ps = " + " ".join(f"{e * 1e12:.1f}" for e in model_errors))

@@ -4,10 +4,9 @@ import numpy as np
 
 import measure
 import spice
-from dcorun import CEILING, HOLD_START, next_stage_loads
+from dcorun import CEILING, HOLD_START, captured_dco, next_stage_loads
 from drive import COARSE, FINE, bits, driver, level_points
 
-CAPTURED = [f"cap_t{i}" for i in range(31)] + [f"cap_fine_b{i}" for i in range(5)]
 BUS = [f"bus_{name}" for name in COARSE + FINE]
 
 # sixteen ring phases each way: a request every 4.25 periods and 1/32 of a period more, so that the requests of
@@ -78,10 +77,7 @@ def sweep_deck(first, plan, stop, record, probes=("v(dco_clk)",)):
     lines += [driver(bus, bus, level_points(sorted(schedule[name]))) for name, bus in zip(COARSE + FINE, BUS)]
     lines.append(driver("code_load", "code_load", level_points(request)))
     lines.append(driver("dco_en", "dco_en", level_points([(0.0, False), (HOLD_START - 50e-12, True)])))
-    lines.append("xcapture dco_en code_load " + " ".join(BUS) + " tap_fine tap_return " + " ".join(CAPTURED)
-                 + " vdd 0 dco_capture")
-    lines.append("xdco dco_en " + " ".join(CAPTURED) + " dco_clk tap_fine tap_return vdd 0 dco")
-    lines += [f"c{net} {net} 0 {{0.15f*cscale*wscale}}" for net in CAPTURED + ["tap_fine", "tap_return"]]
+    lines += captured_dco(coarse=BUS[:len(COARSE)], fine=BUS[len(COARSE):])
     lines += next_stage_loads()
     # no operating point converges on the register's held nodes at ff, so the run starts from every node at zero;
     # the held blocks reach their rest state within 0.1 ns, before the oscillator starts

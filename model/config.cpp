@@ -3,6 +3,7 @@
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
+#include <stdexcept>
 #include <string>
 
 namespace {
@@ -67,8 +68,14 @@ LoopConfig LoopConfig::from(const Params &params) {
     config.capture = {};
     if (config.captured) {
         config.capture.latency_periods = params.real("capture_latency_periods");
-        config.capture.carry_shortening_ps = params.real("capture_carry_shortening_ps");
-        config.capture.crossing_shortening_ps = params.real("capture_crossing_shortening_ps");
+        bool carry = params.has("capture_carry_shortening_ps");
+        if (carry != params.has("capture_crossing_shortening_ps"))
+            throw std::runtime_error("the capture's shortenings come as a pair");
+        config.capture.switching_measured = carry;
+        if (carry) {
+            config.capture.carry_shortening_ps = params.real("capture_carry_shortening_ps");
+            config.capture.crossing_shortening_ps = params.real("capture_crossing_shortening_ps");
+        }
     }
 
     config.logic_delay_ps = params.real("logic_delay_ps");

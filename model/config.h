@@ -24,6 +24,7 @@ struct CaptureConfig {
     double latency_periods;          // a word applies from the first DCO edge this many periods after its request
     double carry_shortening_ps;      // shortest switching period of an update inside a band, below the shorter word
     double crossing_shortening_ps;   // the same across a band crossing
+    bool switching_measured;         // a twin of a run without a crossing deck has the latency alone
 };
 
 struct LoopConfig {

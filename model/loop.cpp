@@ -280,7 +280,8 @@ void Loop::take_word(bool ungated) {
     request_due_ = std::numeric_limits<double>::infinity();
     if (band_ == ring_band_ && applied_.fine == ring_fine_ && !ring_changes_.empty())
         return;
-    if (ungated && dco_.running && !ring_changes_.empty())
+    bool measured = !config_.captured || config_.capture.switching_measured;
+    if (ungated && measured && dco_.running && !ring_changes_.empty())
         switching_.add(config_.switching_period(ring_band_, ring_fine_, band_, applied_.fine) * period_scale_);
     ring_band_ = band_;
     ring_fine_ = applied_.fine;

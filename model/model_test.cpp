@@ -233,8 +233,15 @@ void crossing_switch() {
     expect(near(captured(3, -0.4, 1.2).switching_period(27, 15, 27, 16), 251.0, 1e-9),
            "a switch that runs longer than the shorter word");
 
-    expect(throws([&] { LoopConfig::from(Params::parse(plan_text() + "capture_latency_periods = 3\n", "t")); }),
-           "a latency without its shortenings refused");
+    LoopConfig twin = LoopConfig::from(Params::parse(plan_text() + "capture_latency_periods = 3\n", "t"));
+    expect(twin.captured && !twin.capture.switching_measured, "a twin's latency without the shortenings");
+    expect(config.capture.switching_measured, "both shortenings read");
+    expect(throws([&] { relock(twin, 8, 16, 0, 1); }), "relock runs refuse a capture without its shortenings");
+    expect(throws([&] {
+               LoopConfig::from(Params::parse(
+                   plan_text() + "capture_latency_periods = 3\ncapture_carry_shortening_ps = 0.3\n", "t"));
+           }),
+           "one shortening without the other refused");
     expect(throws([&] { LoopConfig::from(Params::parse(plan_text() + "capture_carry_shortening_ps = 0.3\n", "t")); }),
            "a shortening without its latency refused");
     expect(throws([&] { captured(-1, 0.3, 1.2); }), "a negative latency refused");

@@ -57,6 +57,8 @@ ColdStart cold_start(Loop &loop, double timeout_ns) {
 }
 
 Relock relock(const LoopConfig &config, int from, int to, int phase, int phases) {
+    if (config.captured && !config.capture.switching_measured)
+        throw std::runtime_error("a relock run needs the capture's switching periods");
     LoopConfig varied = config;
     varied.seed = config.seed + static_cast<uint64_t>(phase) + 1000 * static_cast<uint64_t>(from * 32 + to);
     Loop loop(varied);

@@ -496,3 +496,30 @@ def test_settle_deck_delay_exceeds_its_ceiling():
     delay = float(deck.split(" delay=")[1].split()[0])
     assert delay == mode_loop.SETTLE_COSIM_DELAY > mode_loop.SETTLE_CEILING
     assert f"chgtol={mode_loop.SETTLE_CHGTOL:g}" in deck
+
+
+def request_edges():
+    rises = np.arange(0, 21) * 250e-12
+    return rises, rises[:-1] + 125e-12
+
+
+def test_request_latencies():
+    rises, falls = request_edges()
+    # a bit taken before a rising edge starts the round there, one taken after it waits for the falling edge
+    found = mode_loop.request_latencies([1.01e-9, 2.51e-9], [[1.71e-9], [3.26e-9]], rises, falls, 0.5e-9)
+    assert found == pytest.approx([(1.75e-9 - 1.01e-9) / 250e-12, (3.5e-9 - 2.51e-9) / 250e-12], abs=1e-6)
+    # the ring's start and the run's end are left out
+    found = mode_loop.request_latencies([0.2e-9, 1.01e-9, 4.5e-9], [[0.3e-9, 1.71e-9]], rises, falls, 0.5e-9)
+    assert found == pytest.approx([2.96], abs=1e-6)
+
+
+@pytest.mark.parametrize("requests, captured", [
+    ([1.01e-9, 2.51e-9], [[1.71e-9]]),
+    ([1.01e-9], []),
+    ([0.2e-9], [[0.3e-9]]),
+    ([2.51e-9, 1.01e-9], [[1.71e-9], [3.26e-9]]),
+])
+def test_request_latencies_refused(requests, captured):
+    rises, falls = request_edges()
+    with pytest.raises(mode_loop.LoopError):
+        mode_loop.request_latencies(requests, captured, rises, falls, 0.5e-9)

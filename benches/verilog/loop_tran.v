@@ -41,6 +41,7 @@ module loop_tran (
     output wire fine2_o,
     output wire fine3_o,
     output wire fine4_o,
+    output wire code_load_o,
     output wire dco_en_o,
     output wire cal_mode_o,
     output wire pd_clear_o,
@@ -70,7 +71,7 @@ module loop_tran (
     wire [15:0] reg_rdata;
     wire [30:0] coarse_t;
     wire [4:0]  fine, rep_fine, n_sel;
-    wire        dco_en, rep_en, cal_mode, pd_clear, div_rst, out_en, locked;
+    wire        code_load, dco_en, rep_en, cal_mode, pd_clear, div_rst, out_en, locked;
     wire        rst_n, reg_we;
     wire [3:0]  reg_addr;
     wire [15:0] reg_wdata;
@@ -80,8 +81,8 @@ module loop_tran (
     adpll_logic u_logic (
         .ref_clk(logic_clk), .rst_n(rst_n), .early(early), .fb(fb),
         .reg_we(reg_we), .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_rdata(reg_rdata),
-        .coarse_t(coarse_t), .fine(fine), .dco_en(dco_en), .rep_en(rep_en), .rep_fine(rep_fine),
-        .cal_mode(cal_mode), .pd_clear(pd_clear), .n_sel(n_sel), .div_rst(div_rst),
+        .coarse_t(coarse_t), .fine(fine), .code_load(code_load), .dco_en(dco_en), .rep_en(rep_en),
+        .rep_fine(rep_fine), .cal_mode(cal_mode), .pd_clear(pd_clear), .n_sel(n_sel), .div_rst(div_rst),
         .out_en(out_en), .locked(locked)
     );
 
@@ -126,6 +127,7 @@ module loop_tran (
     assign fine2_o = fine[2];
     assign fine3_o = fine[3];
     assign fine4_o = fine[4];
+    assign code_load_o = code_load;
     assign n_sel0_o = n_sel[0];
     assign n_sel1_o = n_sel[1];
     assign n_sel2_o = n_sel[2];
