@@ -200,9 +200,14 @@ def start_figures(time, en, clock, fb, vdd):
     """First dco_clk rise after dco_en rises, first fb rise after the N-th dco_clk rise, and the median period."""
     half = vdd / 2
     t_en = measure.crossings(time, en, half, "rise")
+    if t_en.size != 1:
+        raise LoopError("the start run gave too few edges")
+    # the nodes rise from zero at the start, which can give fb an edge long before the release
     clock_rises = measure.crossings(time, clock, half, "rise")
+    clock_rises = clock_rises[clock_rises > t_en[0]]
     fb_rises = measure.crossings(time, fb, half, "rise")
-    if t_en.size != 1 or clock_rises.size < N_RATIO + 1 or fb_rises.size < 1:
+    fb_rises = fb_rises[fb_rises > t_en[0]]
+    if clock_rises.size < N_RATIO + 1 or fb_rises.size < 1:
         raise LoopError("the start run gave too few edges")
     start = clock_rises[0] - t_en[0]
     divider = fb_rises[0] - clock_rises[N_RATIO - 1]
@@ -807,15 +812,15 @@ def run(ctx):
     print(f"preset_error_ps = {(table[(band, fine)] - target) * 1e12:.3f}")
     print("preset_table_ps = " + " ".join(f"{f}:{p * 1e12:.2f}" for (_, f), p in sorted(table.items())))
     start, divider, period = latencies(ctx, band, fine, ceiling=CEILING)
-    # the preset decks load dco_clk with its next stage alone, while the start run and the transistor cycles
-    # drive the counting divider and the capture's synchroniser, which lengthen the period by about 0.1 ps at tt.
-    # The settling run and the model twin take every simulated period moved by the difference at the preset code
-    load_shift = period - table[(band, fine)]
-    table = {code: value + load_shift for code, value in table.items()}
-    fit = {c: (bottom + load_shift, top + load_shift) for c, (bottom, top) in fit.items()}
+    # the preset decks take one period a code with dco_clk loaded by its next stage, and the start run the median of
+    # fifteen with the counting divider and the capture attached. The settling run and the twin take every
+    # simulated period near lock moved by their difference at the preset code, 0.1 ps at tt
+    start_shift = period - table[(band, fine)]
+    table = {code: value + start_shift for code, value in table.items()}
+    fit = {c: (bottom + start_shift, top + start_shift) for c, (bottom, top) in fit.items()}
     fit, delta = refit(fit, band, fine, table[(band, fine)])
     print(f"dco_start_ps = {start * 1e12:.2f}\ndiv_delay_ps = {divider * 1e12:.2f}")
-    print(f"start_run_period_ps = {period * 1e12:.3f}\nload_shift_ps = {load_shift * 1e12:.3f}")
+    print(f"start_run_period_ps = {period * 1e12:.3f}\nstart_run_shift_ps = {start_shift * 1e12:.3f}")
     print(f"fit_shift_ps = {delta * 1e12:.3f}")
 
     # probe: where the first compare falls with no shift, so that the shift gives the 60 ps error

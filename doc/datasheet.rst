@@ -305,8 +305,13 @@ the model's shortest period is a locked period. The figures of both model rows c
 sim signoff/adpll.toml model`` at each corner on commit 4adde6f, not from the sign-off run above. On
 transistors the switching sweep meets both switching rows at every corner. At tt the loop locks in the
 crossing's gap between (26, 31) and (27, 12), so the transistor run dithers across that crossing.
-The ten transistor cycles still start from the settling run's word rather than its whole state, so
-the correction includes the start code's drift (``signoff/pending``, ``loop_handover``).
+The latency run and the ten transistor cycles run ``dco_capture`` on the logic's ``code_load``. The
+twin takes its capture latency from the requests of the same transistor run. The preset decks give
+one period a code with ``dco_clk`` loaded by its next stage, and the latency run gives the median of
+fifteen at the preset code with the counting divider and the capture attached. The settling run and
+the twin take every simulated period near lock moved by that difference (``start_run_shift_ps``). The ten transistor cycles still start from the
+settling run's word rather than its whole state, so the correction includes the start code's drift
+(``signoff/pending``, ``loop_handover``).
 
 At band 31 two and a half ring periods (under 300 ps at ff) are shorter than the bus bound, so the
 capture's slack there is measured with a settled bus. In lock the loop stays below band 31 at every
@@ -367,8 +372,8 @@ at least 4 cores: 120 minutes on 2 cores hold only 240 CPU-minutes.
        the static runs and 15 for the sweep
    * - ``loop``
      - codes near lock and the preset search, the latency run, the settling probe and run, the
-       logic's power, the transistor probe and ten reference cycles on transistors, the model on
-       the same step
+       logic's power, the transistor probe and ten reference cycles on transistors with
+       ``dco_capture``, the model on the same step
      - 26.2 (tt), 24.9 (ss), 28.0 (ff); the plan's budget is 25
    * - ``model``
      - the bands the model visits, divider, replica and detector figures at the corner, a short deck

@@ -65,7 +65,7 @@ the test or run that covers the finding. Where that part is not built yet, it na
      - serious
      - A code change must act whole in one traversal at any ring phase. The code map has hysteresis,
        so a word that dithers at a band edge stays in one band. Rows switch_period and switch_step.
-     - Bench ``dco``: the switching sweep (pending). Logic bench: a word dithering at a band edge.
+     - Bench ``dco``: the switching sweep. Logic bench: a word dithering at a band edge.
    * - R7
      - The CPU table was understated. At 25 us per transistor and time point, the DCO table alone took
        40 minutes and the mismatch run 143 minutes.
@@ -80,7 +80,7 @@ the test or run that covers the finding. Where that part is not built yet, it na
      - serious
      - Agreement is judged over the cycles before either run's first decision reversal, where the
        response is a slew of N Kp Tf a cycle.
-     - Bench ``loop``, row model_agreement (pending).
+     - Bench ``loop``, row model_agreement.
    * - R9
      - T(c+1, Step) interpolated from f = 0 and f = 31 hides the nonlinearity of the binary NAND bank
        at Step, which can decide the monotone row.
@@ -141,8 +141,7 @@ that reading. Each was taken with the first closed loop.
        With every wire load doubled at ss it is 27.39 ps, and the worst fine range falls to 0.99 of
        it, so the slow corner is where the case binds. The crossing rows decide whether a
        half-step cell is needed.
-     - Bench ``dco``: ``coarse_step_ps``, ``fine_ratio`` and the crossing rows, which stay in
-       ``signoff/pending`` while the bench stops at tt and ss.
+     - Bench ``dco``: ``coarse_step_ps``, ``fine_ratio`` and the crossing rows at every corner.
    * - S4
      - The tracking gain cannot give the nominal 4 MHz bandwidth. At N = 16 and Kp = 1 one decision
        moves the phase 13 ps, and a linear gain of 0.1 a cycle would need about 104 ps rms at the

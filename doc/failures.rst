@@ -199,6 +199,23 @@ The model twin's detector delay flipped with the sample count
    with 25, and model_agreement at tt moved from 4.84 to 7.26% with no change to the circuit. The
    twin now takes the slower decision, as the model bench does.
 
+The twin lost its agreement with the captured loop
+   With ``dco_capture`` in the ten transistor cycles, model_agreement at tt rose from 12.95% to
+   23.18% (``signoff sim`` of the loop bench on the working tree after 5579983). The twin took each
+   word 15 ps after the falling edge, while the capture takes it 3.5 to 3.8 ring periods after the
+   request at tt. The twin's periods near lock also ran 0.09 ps faster than the transistor run's,
+   which slewed 9.5 ps a cycle against the twin's 10.9 ps. A side-by-side deck at (27, 12) put
+   0.018 ps of that on the capture's synchroniser, and the rest on the preset deck's single period
+   against the median of many. The settling run and the twin now take the periods near lock moved
+   by the latency run's difference at the preset code (0.097 ps at tt, 0.040 ps at ss), which gave
+   6.11%, and the twin takes the capture latency measured on the transistor run's own requests,
+   which gave 5.58% at tt and 0.38% at ss.
+
+No operating point for the latency run at ff
+   With ``dco_capture`` in the latency run, no operating point converged at ff ("trouble with node
+   coarse_t0"), as in the switching sweep. The run now starts from every node at zero. ``fb`` then
+   rises as its nodes do, 2 ps into the run, so the start figures count only edges after enable.
+
 Oscillator
 ----------
 

@@ -254,6 +254,9 @@ def test_start_figures_known_answer():
         mode_loop.start_figures(t, en, clock, early_fb, 0.7)
     with pytest.raises(mode_loop.LoopError):
         mode_loop.start_figures(t, en, clock * 0, fb, 0.7)
+    # fb rising with the nodes from zero, long before enable, is left out
+    _, power_up = edges([0.1e-9, rises[15] + divider], 8e-9)
+    assert abs(mode_loop.start_figures(t, en, clock, power_up, 0.7)[1] - divider) < 5e-15
 
 
 def tran_rows(times, up, codes, offset=2e-9, running=1):
