@@ -161,7 +161,7 @@ Block figures
 ~~~~~~~~~~~~~
 
 The figures below are schematic figures unless marked. They come from the sign-off run of
-2026-12-21 (``signoff run signoff/adpll.toml`` on a clean clone of commit 5d34dea). Every transistor
+2026-12-22 (``signoff run signoff/adpll.toml`` on a clean clone of commit 68fb00b). Every transistor
 period that a bench compares with another runs at one 2 ps step ceiling.
 
 .. list-table::
@@ -232,30 +232,30 @@ period that a bench compares with another runs at one 2 ps step ceiling.
      - ``loop``
    * - Settling run: lock from a 60 ps error at N = 16 (ns)
      - 128.0
-     - 128.0
+     - 228.0
      - 128.0
      - ``loop``, settling run (behavioural DCO and dividers, transistor ``refrx`` and ``bbpd``)
    * - Ten cycles on transistors at Kp = 1, Ki = 2^-4: count errors, wrong moves, correction
        against the start code's drift (ps), peak-to-peak period (ps)
-     - 0, 0, 244.7, 3.94
-     - 0, 0, 166.0, 2.69
-     - 0, 0, 83.0, 2.31
+     - 0, 0, 290.3, 3.39
+     - 0, 0, 47.0, 2.75
+     - 0, 0, 66.8, 2.42
      - ``loop``, transistor run
    * - The model on the same step: largest difference from the transistor run, share of the step
-     - 12.95% over 8 cycles
-     - 1.70% over 9 cycles
-     - 11.97% over 6 cycles
+     - 7.82% over 9 cycles
+     - 0.29% over 3 cycles
+     - 7.52% over 6 cycles
      - ``loop``, model against the transistor run
    * - Power at 4 GHz: DCO, divider, receiver and detector, logic (mW)
-     - 0.111, 0.005, 0.002, 0.173
-     - 0.069, 0.005, 0.002, 0.158
-     - 0.182, 0.006, 0.003, 0.198
+     - 0.116, 0.005, 0.002, 0.179
+     - 0.075, 0.005, 0.002, 0.162
+     - 0.188, 0.006, 0.003, 0.239
      - ``loop``, transistor run; logic synthesised at the corner's library with the settling run's
        activity
    * - Loop power, replica off, spine excluded, and spine power (mW)
-     - 0.292, 0.171
-     - 0.234, 0.175
-     - 0.389, 0.167
+     - 0.302, 0.171
+     - 0.244, 0.176
+     - 0.436, 0.167
      - ``loop``
    * - Capture timing from the model bench's own deck: request to the first period on the new word
        (ring periods), and the shortest switching period below the shorter word at the fine carry
@@ -263,13 +263,13 @@ period that a bench compares with another runs at one 2 ps step ceiling.
      - 2.86 to 3.59; 0.31, 1.18
      - 2.88 to 3.61; 0.48, 0.02
      - 2.96 to 3.91; 0.29, 0.15
-     - ``model``, with ``dco_capture``; ``signoff sim`` runs of 4adde6f
+     - ``model``, with ``dco_capture``
    * - Relock over every change of N with seeded noise and start states, and the shortest period
        with each word taken through the capture's measured timing (model)
      - 800.5 ns, 246.25 ps
      - 928.5 ns, 245.37 ps
      - 736.5 ns, 247.79 ps
-     - ``model``; ``signoff sim`` runs of 4adde6f
+     - ``model``
    * - Detector offset, worse mode, 20 seeds, abs(mean) + 3 sigma (ps)
      - 1.54
      - 2.22
@@ -286,7 +286,7 @@ period that a bench compares with another runs at one 2 ps step ceiling.
      -
      - ``logic``
    * - Routed logic: setup and hold slack with a 5% derate, route violations, cells
-     - 0.173 ns, 0.021 ns, 0, 3382
+     - 0.150 ns, 0.019 ns, 0, 3510
      -
      -
      - ``flow``, slow and fast libraries
@@ -301,15 +301,15 @@ settled, and each switch counts as the shorter of the two words' periods less th
 model bench measured, for an update inside a band and for a crossing. The bench measures both on its
 own short deck of ``dco_capture`` and ``dco``, at the sweep's crossing and carry with two requests
 each way. The crossing that the model checks is the one that the sweep runs, and at every corner
-the model's shortest period is a locked period. The figures of both model rows come from ``signoff
-sim signoff/adpll.toml model`` at each corner on commit 4adde6f, not from the sign-off run above. On
-transistors the switching sweep meets both switching rows at every corner. At tt the loop locks in the
-crossing's gap between (26, 31) and (27, 12), so the transistor run dithers across that crossing.
+the model's shortest period is a locked period. On transistors the switching sweep meets both
+switching rows at every corner. At tt the loop locks in the crossing's gap between (26, 31) and
+(27, 12), so the transistor run dithers across that crossing.
 The latency run and the ten transistor cycles run ``dco_capture`` on the logic's ``code_load``. The
 twin takes its capture latency from the requests of the same transistor run. The preset decks give
 one period a code with ``dco_clk`` loaded by its next stage, and the latency run gives the median of
 fifteen at the preset code with the counting divider and the capture attached. The settling run and
-the twin take every simulated period near lock moved by that difference (``start_run_shift_ps``). The ten transistor cycles still start from the
+the twin take every simulated period near lock moved by that difference (``start_run_shift_ps``,
+0.108, 0.041 and -0.170 ps at tt, ss and ff). The ten transistor cycles still start from the
 settling run's word rather than its whole state, so the correction includes the start code's drift
 (``signoff/pending``, ``loop_handover``).
 
@@ -331,12 +331,12 @@ fixed inverters raised the ratio only to 1.141 (failure notes, Oscillator).
 
 .. figure:: tuning.png
 
-   DCO tuning from the ``dco`` bench's tables (schematic), sign-off run of 2026-12-21 on commit
-   5d34dea. The shaded band is the 2.0 to 4.0 GHz output range.
+   DCO tuning from the ``dco`` bench's tables (schematic), sign-off run of 2026-12-22 on commit
+   68fb00b. The shaded band is the 2.0 to 4.0 GHz output range.
 
 .. figure:: lock.png
 
-   Phase error at the detector at tt, sign-off run of 2026-12-21 on commit 5d34dea: the settling
+   Phase error at the detector at tt, sign-off run of 2026-12-22 on commit 68fb00b: the settling
    run (behavioural DCO and dividers fitted at tt, transistor ``refrx`` and ``bbpd``, logic in
    ``d_cosim``, gear shift from the preset start) and the ten cycles with every block on
    transistors at Kp = 1 and Ki = 2^-4. At tt the lock lies in the gap of the crossing from
@@ -352,8 +352,8 @@ Verification
 
 All figures come from ``signoff run signoff/adpll.toml``, which runs each bench at the corners that
 its rows name. The CPU minutes below are each bench's own ``cpu_minutes`` from the sign-off run of
-2026-12-21 on a clean clone of commit 5d34dea, on a machine of 8 cores with nothing else running,
-where ``.ci/run`` took 42.5 minutes and 311 CPU-minutes (user and system time). CI needs a machine of
+2026-12-22 on a clean clone of commit 68fb00b, on a machine of 8 cores with nothing else running,
+where ``.ci/run`` took 36.2 minutes and 247 CPU-minutes (user and system time). CI needs a machine of
 at least 4 cores: 120 minutes on 2 cores hold only 240 CPU-minutes.
 
 .. list-table::
@@ -368,43 +368,39 @@ at least 4 cores: 120 minutes on 2 cores hold only 240 CPU-minutes.
        tables, both calibration passes as transistor trials, T(c+1, Step) at every crossing; then
        the switching sweep with ``dco_capture``, two runs of 32 requests, and at ss and ff the
        capture's slack at band 31
-     - 50.8 (tt), 56.3 (ss), 50.1 (ff), of which the sweep 21.9, 21.2, 24.3; the plan's budgets are 30 for
-       the static runs and 15 for the sweep
+     - 37.6 (tt), 42.6 (ss), 37.4 (ff), of which the sweep 17.0, 17.3, 19.1; the plan's budgets are
+       30 for the static runs and 15 for the sweep
    * - ``loop``
      - codes near lock and the preset search, the latency run, the settling probe and run, the
        logic's power, the transistor probe and ten reference cycles on transistors with
        ``dco_capture``, the model on the same step
-     - 26.2 (tt), 24.9 (ss), 28.0 (ff); the plan's budget is 25
+     - 24.0 (tt), 23.4 (ss), 26.2 (ff); the plan's budget is 25
    * - ``model``
      - the bands the model visits, divider, replica and detector figures at the corner, a short deck
        of ``dco_capture`` with ``dco`` at the crossing and the carry, then every change of N with
        seeded noise, and the preset step
-     - 3.2 (tt), 2.9 (ss), 2.8 (ff) before the capture deck, and 5.2, 5.4 and 5.1 with it in
-       ``signoff sim`` runs of 4adde6f on a shared machine; the plan's budget is 6
+     - 5.2 (tt), 5.0 (ss), 5.0 (ff); the plan's budget is 6
    * - ``pd``
      - offsets at nominal devices and over 20 seeds in both modes, each seed searched one skew a
        cycle in one transient, a trace at nominal devices that proves each decision independent
        of the cycle before it, the clear check, delays, power
-     - 12.1 (tt), 12.5 (ss), 10.5 (ff) in the run above; since then, in ``signoff sim`` runs on a
-       shared machine, not the CI run, 5.03 (tt, commit 47df75c), 5.80 (ss, f6ee3a3) and 5.16
-       (ff, 0b9e7ea), where the bench before the change took 7.27, 7.91 and 7.20; the plan's budget
-       is 5
+     - 4.7 (tt), 6.0 (ss), 5.6 (ff); the plan's budget is 5
    * - ``spine``
      - duty, skew, power and gate pulses at nominal devices, then 10 seeds
-     - 2.4 (ss)
+     - 1.9 (ss)
    * - ``logic``
      - the logic bench around the model, the Icarus reset test, and an Icarus check that
        ``code_load`` toggles with each new word on the falling edge and never without one
      - under 0.1, once
    * - ``flow``
      - the kit's stock OpenROAD flow on the logic
-     - 27.0, once; the plan's budget is 20
+     - 20.7, once; the plan's budget is 20
 
-The whole run is inside the plan's cap of 400 CPU-minutes and 75 minutes on 8 cores, and a little
-above its aim of 300. The switching sweep is over its own budget at every corner, because each of
-its 64 requests needs four and a quarter ring periods for the synchroniser's latency and the periods
-after it. The ``dco`` bench's static runs are over theirs at ss (35.1), the ``loop`` bench at ff,
-``pd`` at every corner and the flow (``signoff/pending``, ``cpu_table``).
+The whole run is inside the plan's cap of 400 CPU-minutes and its aim of 300, in 36.2 minutes on 8
+cores. The switching sweep is over its own budget at every corner, because each of its 64 requests
+needs four and a quarter ring periods for the synchroniser's latency and the periods after it. The
+``loop`` bench is over its budget at ff, ``pd`` at ss and ff, and the flow by 0.7
+(``signoff/pending``, ``cpu_table``).
 
 Open items
 ----------

@@ -472,8 +472,10 @@ architectural, and no requirement was eased.
      - The sign-off run took 304 CPU-minutes, and the register, the sweep, mismatch, noise and the
        faults were still to come.
      - serious
-     - In part. The capture is its own block, so the static DCO runs keep the ring's size, and every
-       deck uses KLU. The CPU table of the plan holds the whole run to 400 CPU-minutes.
+     - Closed for the whole run. The capture is its own block, so the static DCO runs keep the
+       ring's size, every transient deck uses KLU, and the detector's seeds run one skew a cycle in
+       one transient. The sign-off run of 68fb00b took 247 CPU-minutes and 36.2 minutes on 8 cores.
+       The sweep, the loop bench at ff, ``pd`` at ss and ff and the flow are still over their rows.
      - ``cpu_minutes`` of every bench; the datasheet's verification table. ``signoff/pending``:
        ``cpu_table``.
 
@@ -500,7 +502,8 @@ reading and arithmetic.
        machine.
      - serious
      - Budgets from transistors times simulated time; the whole run held to 400 CPU-minutes and 75
-       minutes on 8 cores, and a machine of at least 4 cores stated as CI's need.
+       minutes on 8 cores, and a machine of at least 4 cores stated as CI's need. Closed by the
+       sign-off run of 68fb00b (247 CPU-minutes, 36.2 minutes).
      - ``cpu_minutes`` of every bench; the datasheet's verification table.
    * - W3
      - The bus may settle 520 ps after the falling edge while the request leaves on that edge; a late
