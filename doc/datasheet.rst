@@ -45,9 +45,12 @@ code on the bus.
 The fine bank's bit drivers are the latches' output stage, sized to their loads and wires. A bench
 with a static code drives ``dco`` through the same drivers (``capture_fine_drive``) and loads the
 taps with the capture's window stage. The coarse pins of those benches are driven through the
-logic's bit driver (2 kOhm and 0.5 fF), weaker than the capture's 12-fin driver, which only lengthens
-their settling. The replica takes the same fine drivers and no register, because its code is static
-through a calibration trial.
+logic's bit driver (2 kOhm and 0.5 fF) instead of the capture's output stage (a 3-fin and a 12-fin
+inverter), which saves 124 transistors a deck. In a hand-run deck at tt (the table's stepped deck
+with the loop bench's tt header and netlist at commit 68fb00b) the capture's stage on every coarse
+pin moved the periods at (27, 12) and (26, 31) by +0.014 and -0.011 ps, within the scatter of single
+periods at the 2 ps step. The replica takes the same fine drivers and no register, because its code
+is static through a calibration trial.
 
 Calibration
 ~~~~~~~~~~~
