@@ -29,6 +29,11 @@ def crossings(t, v, level, edge):
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
+def transitions(t, v, level):
+    """Times of every crossing of level, rising and falling, in order."""
+    return np.sort(np.concatenate([crossings(t, v, level, edge) for edge in ("rise", "fall")]))
+
+
 def periods(t, v, level, edge="rise"):
     times = crossings(t, v, level, edge)
     if times.size < 2:

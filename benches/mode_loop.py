@@ -625,10 +625,9 @@ def transistor_run(ctx, preset, step, shift, first_time):
 
     # the synchroniser settles within four periods of the ring's start
     clock_falls = measure.crossings(time, clock, half, "fall")
-    both = lambda values: np.sort(np.concatenate([measure.crossings(capture_time, values, half, edge)
-                                                 for edge in ("rise", "fall")]))
-    delays = request_latencies(both(request), [both(values) for values in bits], clock_rises, clock_falls,
-                               clock_rises[0] + 4 * REF_PERIOD / N_RATIO)
+    delays = request_latencies(measure.transitions(capture_time, request, half),
+                               [measure.transitions(capture_time, values, half) for values in bits],
+                               clock_rises, clock_falls, clock_rises[0] + 4 * REF_PERIOD / N_RATIO)
     return times, errors, counts, count_errors, period_pp, power, delays
 
 

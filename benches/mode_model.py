@@ -333,7 +333,7 @@ def capture_run(ctx, name, first, second, period, bound):
     level = ctx.vdd / 2
 
     def both(values):
-        return np.sort(np.concatenate([measure.crossings(time, values, level, edge) for edge in ("rise", "fall")]))
+        return measure.transitions(time, values, level)
 
     rises = measure.crossings(time, columns[0], level, "rise")
     falls = measure.crossings(time, columns[0], level, "fall")

@@ -153,7 +153,7 @@ def top_band_slack(ctx, step, table):
     level = ctx.vdd / 2
 
     def both(values):
-        return np.sort(np.concatenate([measure.crossings(time, values, level, edge) for edge in ("rise", "fall")]))
+        return measure.transitions(time, values, level)
 
     start_edges, head_edges, fine_open, coarse_open, top_bit = (both(v) for v in columns[:5])
     fine_bits = [both(v) for v in columns[5:]]

@@ -142,3 +142,13 @@ def test_last_period_ignores_edges_outside_the_window():
 def test_last_period_without_a_whole_period_fails(rises, falls):
     with pytest.raises(measure.MeasureError):
         measure.last_period(np.array(rises), np.array(falls), 0.0, 1e-9)
+
+
+def test_transitions():
+    t = np.array([0.0, 1.0, 2.0, 3.0, 4.0, 5.0]) * 1e-12
+    v = np.array([0.0, 0.7, 0.7, 0.0, 0.0, 0.7])
+    assert measure.transitions(t, v, 0.35) == pytest.approx([0.5e-12, 2.5e-12, 4.5e-12], abs=1e-18)
+    assert measure.transitions(t, 0.7 - v, 0.35) == pytest.approx([0.5e-12, 2.5e-12, 4.5e-12], abs=1e-18)
+    assert measure.transitions(t, np.zeros(6), 0.35).size == 0
+    with pytest.raises(measure.MeasureError):
+        measure.transitions(t[::-1], v, 0.35)

@@ -34,8 +34,8 @@ module code_load_tb;
 
     always #2 ref_clk = ~ref_clk;
 
-    // fb near 16 times the reference, a little slow, so that the trials and the tracking updates move the word
-    always #0.126 fb = ~fb;
+    // fb at the reference rate, 0.5% slow, so that the trials and the tracking updates move the word
+    always #2.01 fb = ~fb;
 
     // decisions from a fixed 16-bit LFSR, taken after each rising edge
     logic [15:0] lfsr = 16'hace1;
