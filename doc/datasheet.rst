@@ -403,7 +403,9 @@ The whole run is inside the plan's cap of 400 CPU-minutes and its aim of 300, in
 cores. The switching sweep is over its own budget at every corner, because each of its 64 requests
 needs four and a quarter ring periods for the synchroniser's latency and the periods after it. The
 ``loop`` bench is over its budget at ff, ``pd`` at ss and ff, and the flow by 0.7
-(``signoff/pending``, ``cpu_table``).
+(``signoff/pending``, ``cpu_table``). A second clean-clone run, of commit 4d6b7d7 with the same row
+figures, took 280 CPU-minutes and 40.3 minutes with every bench 10 to 15% slower, which put the
+``loop`` bench over its budget at every corner and the ``model`` bench over at ff (6.9).
 
 Open items
 ----------
