@@ -365,9 +365,25 @@ TRACK_KI = 4
 SETTLE_GEAR = 16
 
 
+# a loaded word sits mid-way between its integral steps
+MID_FRACTION = 8
+LOG_FIELDS = 8
+
+
+def lowest_band_code(code_word, step):
+    """Band and fine code of a word in the lowest band that holds it."""
+    span = 32 - step
+    band = 0
+    while code_word - band * span > 31 and band < 31:
+        band += 1
+    return band, min(code_word - band * span, 31)
+
+
 def preset_lines(preset, gear, step):
+    """The register set-up of a run; preset is (band, fine code, the integral's fraction in 16ths)."""
+    band, fine, fraction = preset
     return [("n", N_RATIO, 0), ("kp", TRACK_KP, 0), ("ki", TRACK_KI, 0), ("gear", gear, 0), ("step", step, 0),
-            ("preset", preset, 0)]
+            ("band", band, 0), ("fine", fine, 0), ("fraction", fraction, 0)]
 
 
 def settle(ctx, fit, table, start, divider, preset, step, shift, first_compare):
@@ -425,14 +441,15 @@ LOCKED_CYCLES = 32
 
 
 def read_logic_log(path):
-    """The logic's line for each reference cycle: time, decision, band, fine code, lock flag, dco_en."""
+    """The logic's line for each reference cycle: time, decision, band, fine code, lock flag, dco_en, the integral
+    in 16ths of an LSB and the gear-shift flag."""
     path = Path(path)
     if not path.is_file():
         raise LoopError(f"{path} does not exist")
     rows = []
     for line in path.read_text().splitlines():
         fields = line.split()
-        if len(fields) != 6 or not all(field.lstrip("-").isdigit() for field in fields):
+        if len(fields) != LOG_FIELDS or not all(field.lstrip("-").isdigit() for field in fields):
             raise LoopError(f"{path}: unparsed line {line!r}")
         rows.append([int(field) for field in fields])
     if not rows:
@@ -584,7 +601,7 @@ def transistor_probe(ctx, preset, step, first_time):
     write_par(folder / "preset.par", preset_lines(preset, 0, step))
     # the first fb edge lies within the reference's shift of its edge, and a later one leaves no compare, which fails
     stop = first_time + REF_PERIOD / 8
-    spice.run(ctx, run, tran_deck(0.0, first_time - REF_PERIOD / 2, stop, preset // (32 - step)))
+    spice.run(ctx, run, tran_deck(0.0, first_time - REF_PERIOD / 2, stop, preset[0]))
     check_cosim_log(folder)
     time, (ref, fb, *_) = spice.read_wrdata(folder / "tran.txt", 4 + len(SUPPLIES))
     times, errors = phase_errors(time, ref, fb, ctx.vdd)
@@ -598,7 +615,7 @@ def transistor_run(ctx, preset, step, shift, first_time):
     write_par(folder / "preset.par", preset_lines(preset, 0, step))
     # the last compare's fb edge lies within the 60 ps step of its ref edge
     stop = first_time + (TRAN_CYCLES + 0.1) * REF_PERIOD
-    band = preset // (32 - step)
+    band = preset[0]
     spice.run(ctx, run, tran_deck(shift, first_time - REF_PERIOD / 2, stop, band))
     check_cosim_log(folder)
     time, (ref, fb, clock, enable, *currents) = spice.read_wrdata(folder / "tran.txt", 4 + len(SUPPLIES))
@@ -805,8 +822,8 @@ def run(ctx):
     lowest = 0 if band == 0 else step
     beneath = fit[band - 1][1] if band - 1 in fit else None
     (band, fine), table = preset_search(ctx, band, fine, lowest, target, beneath)
-    preset = word(band, fine, step)
-    print(f"preset_band = {band}\npreset_fine = {fine}\npreset_word = {preset}")
+    preset = (band, fine, MID_FRACTION)
+    print(f"preset_band = {band}\npreset_fine = {fine}\npreset_word = {word(band, fine, step)}")
     print(f"preset_period_ps = {table[(band, fine)] * 1e12:.3f}")
     print(f"preset_error_ps = {(table[(band, fine)] - target) * 1e12:.3f}")
     print("preset_table_ps = " + " ".join(f"{f}:{p * 1e12:.2f}" for (_, f), p in sorted(table.items())))
@@ -857,11 +874,12 @@ def run(ctx):
     print(f"logic_power_mw = {logic['logic_power_mw']:.4f}")
 
     # ten reference cycles with every block on transistors, from the settled code and the same error
-    tran_first_time, tran_first = transistor_probe(ctx, locked_code, step, first_time)
+    handed = (*lowest_band_code(locked_code, step), MID_FRACTION)
+    tran_first_time, tran_first = transistor_probe(ctx, handed, step, first_time)
     tran_shift = tran_first - PHASE_ERROR
     print(f"tran_first_error_ps = {tran_first * 1e12:.2f}\ntran_shift_ps = {tran_shift * 1e12:.2f}")
     times, errors, counts, count_errors, period_pp, power, request_delays = transistor_run(
-        ctx, locked_code, step, tran_shift, tran_first_time)
+        ctx, handed, step, tran_shift, tran_first_time)
     if abs(errors[0] - PHASE_ERROR) > 5e-12:
         raise LoopError(f"the transistor run started at {errors[0] * 1e12:.1f} ps, not 60 ps")
     write_errors(ctx.dir / "tran_errors.csv", times, errors)

@@ -21,7 +21,10 @@ Address Name           Bits   Access Reset   Function
 0x3     STEP_MARGIN    4:0    RW     1       Margin m added to y to give the calibrated Step.
 0x4     DEFAULT_STEP   4:0    RW     9       Step used in preset mode and whenever no valid
                                              calibration is held.
-0x5     PRESET_CODE    9:0    RW     0       Code word at which preset mode starts tracking.
+0x5     PRESET         13:0   RW     0       Loop state from which preset mode starts
+                                             tracking: fine code in bits 4:0, band in 9:5 and
+                                             the integral's fraction in 16ths of an LSB in
+                                             13:10.
 0x6     CONTROL        2:0    RW     0       Calibration request, preset mode and hold, as
                                              listed below.
 0x7     STATUS         9:0    RO     0       Calibration, lock and sequencer state, as listed
@@ -47,7 +50,7 @@ The fields of CONTROL and STATUS are as follows.
 Register Bits Access Field                 Function
 ======== ==== ====== ===================== ===================================================
 CONTROL  0    W      CAL_REQUEST           Writing 1 starts a calibration. Reads as 0.
-CONTROL  1    RW     PRESET                Track from PRESET_CODE and skip calibration and
+CONTROL  1    RW     PRESET                Track from the PRESET state and skip calibration and
                                            acquisition.
 CONTROL  2    RW     HOLD                  Freeze the code word and the lock detector.
 STATUS   0    RO     CALIBRATED            The last calibration has finished.
@@ -88,9 +91,13 @@ once locked, sets ``out_en``. A write of N, a loss of lock or a calibration requ
 ``out_en`` at once and restarts acquisition. A calibration request runs a calibration first. A
 write of N during calibration is applied when acquisition starts.
 
-Setting PRESET aborts whatever is running and starts tracking from PRESET_CODE with
-DEFAULT_STEP. In preset mode a write of N, a write of PRESET_CODE or
-a loss of lock restarts from PRESET_CODE. Clearing PRESET starts acquisition, after a
+Setting PRESET aborts whatever is running and starts tracking from the state in the PRESET
+register with DEFAULT_STEP. The state goes through the code filter's load path while the
+oscillator is stopped: the band and fine code as given, which may be a code that the map reaches
+only through its hysteresis, and the integral at that code's word with the given fraction. A
+preset therefore hands over a running loop's whole state, band, fine code and integral, where a
+word alone would start in the lowest band that holds it with the fraction at one half. In preset
+mode a write of N, a write of PRESET or a loss of lock restarts from the PRESET state. Clearing PRESET starts acquisition, after a
 calibration if none has finished. HOLD stops the code word, the integral path, the lock
 detector and the gear counter, and ``out_en`` keeps its level.
 

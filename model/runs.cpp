@@ -211,7 +211,9 @@ PresetResponse preset_response(const LoopConfig &config, int word, double initia
         }
     }
     result.word = word;
-    loop.write_register(reg::preset_code, word);
+    int preset_band, preset_fine;
+    preset_code(word, step, preset_band, preset_fine);
+    loop.write_register(reg::preset, reg::preset_value(preset_band, preset_fine, 8));
     loop.write_register(reg::control, reg::control_preset);
 
     // wait for the release of the DCO at the preset code

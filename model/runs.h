@@ -66,7 +66,7 @@ StepResponse step_response(const LoopConfig &config, double step_ps, int cycles,
 // tracking from a preset code word at N = 16, the first fb edge initial_ps after its ref edge
 // (a negative word picks the one nearest 250 ps)
 PresetResponse preset_response(const LoopConfig &config, int word, double initial_ps, int cycles);
-// band and fine that a preset word settles to, walking up one band a cycle from band 0
+// band and fine of a code word in the lowest band that holds it
 void preset_code(int word, int step, int &band, int &fine);
 
 // shortest period that a one-LSB step across the crossing could give, at the crossing that the loop meets as

@@ -8,6 +8,7 @@
 
 #include "loop.h"
 #include "registers.h"
+#include "runs.h"
 
 namespace {
 
@@ -44,7 +45,9 @@ LoopStep loop_step(const LoopConfig &config, int word, double start_ps, int cycl
     loop.write_register(reg::ki, 4);
     loop.write_register(gear_register, 0);
     loop.write_register(reg::default_step, default_step);
-    loop.write_register(reg::preset_code, word);
+    int band, fine;
+    preset_code(word, default_step, band, fine);
+    loop.write_register(reg::preset, reg::preset_value(band, fine, 8));
     loop.write_register(reg::control, reg::control_preset);
 
     double limit = loop.now() + 64 * period;

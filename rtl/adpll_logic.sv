@@ -32,7 +32,7 @@ module adpll_logic #(
     localparam logic [3:0] ADDR_KI           = 4'h2;
     localparam logic [3:0] ADDR_STEP_MARGIN  = 4'h3;
     localparam logic [3:0] ADDR_DEFAULT_STEP = 4'h4;
-    localparam logic [3:0] ADDR_PRESET_CODE  = 4'h5;
+    localparam logic [3:0] ADDR_PRESET       = 4'h5;
     localparam logic [3:0] ADDR_CONTROL      = 4'h6;
     localparam logic [3:0] ADDR_STATUS       = 4'h7;
     localparam logic [3:0] ADDR_X            = 4'h8;
@@ -129,7 +129,8 @@ module adpll_logic #(
     logic [2:0] ki_shift;
     logic [4:0] step_margin;
     logic [4:0] default_step;
-    logic [9:0] preset_code;
+    // the loop's state to track from: fine code, band and the integral's fraction
+    logic [13:0] preset;
     logic       preset_mode;
     logic       hold;
     logic       cal_done;
@@ -145,12 +146,12 @@ module adpll_logic #(
 
     logic write_n;
     logic write_control;
-    logic write_preset_code;
+    logic write_preset;
     logic write_status;
 
     assign write_n = reg_we && reg_addr == ADDR_N;
     assign write_control = reg_we && reg_addr == ADDR_CONTROL;
-    assign write_preset_code = reg_we && reg_addr == ADDR_PRESET_CODE;
+    assign write_preset = reg_we && reg_addr == ADDR_PRESET;
     assign write_status = reg_we && reg_addr == ADDR_STATUS;
 
     always_ff @(posedge ref_clk or negedge rst_sync_n) begin
@@ -160,7 +161,7 @@ module adpll_logic #(
             ki_shift <= 3'd4;
             step_margin <= 5'd1;
             default_step <= DEFAULT_STEP;
-            preset_code <= '0;
+            preset <= '0;
             preset_mode <= 1'b0;
             hold <= 1'b0;
             gear_length <= GEAR_CYCLES;
@@ -173,7 +174,7 @@ module adpll_logic #(
                 ADDR_KI:           ki_shift <= reg_wdata[2:0];
                 ADDR_STEP_MARGIN:  step_margin <= reg_wdata[4:0];
                 ADDR_DEFAULT_STEP: default_step <= reg_wdata[4:0];
-                ADDR_PRESET_CODE:  preset_code <= reg_wdata[9:0];
+                ADDR_PRESET:       preset <= reg_wdata[13:0];
                 ADDR_GEAR:         gear_length <= reg_wdata[5:0];
                 ADDR_FINE_STEP:    fine_step <= reg_wdata[7:0];
                 ADDR_CONTROL: begin
@@ -283,7 +284,7 @@ module adpll_logic #(
             restart_state = CALIBRATE;
         else if (write_control && preset_request != preset_mode)
             restart_state = preset_request ? PRESET : cal_done ? ACQUIRE : CALIBRATE;
-        else if (write_n || (write_preset_code && preset_mode))
+        else if (write_n || (write_preset && preset_mode))
             restart = state != CALIBRATE;
         else
             restart = loss;
@@ -355,14 +356,13 @@ module adpll_logic #(
     logic       word_load;
     logic [4:0] word_load_band;
     logic [4:0] word_load_fine;
-    logic       code_seed;
+    logic [3:0] word_load_fraction;
     logic       code_update;
     logic       code_up;
     logic [3:0] code_kp;
     logic [4:0] code_ki;
     logic [4:0] band;
     logic [9:0] code;
-    logic       code_settled;
     logic [4:0] ki;
 
     assign ki = ki_shift > 3'd4 ? 5'd0 : 5'd16 >> ki_shift;
@@ -371,7 +371,8 @@ module adpll_logic #(
         word_load = 1'b0;
         word_load_band = '0;
         word_load_fine = '0;
-        code_seed = 1'b0;
+        // a loaded word sits mid-way between its integral steps, except a preset, which carries its fraction
+        word_load_fraction = 4'b1000;
         code_update = 1'b0;
         code_up = !early;
         code_kp = active_kp;
@@ -393,13 +394,13 @@ module adpll_logic #(
                     word_load_band = final_band;
                     word_load_fine = final_fine;
                 end
-            PRESET: begin
-                code_seed = tick == TICK_CLEAR;
-                code_update = tick > TICK_CLEAR;
-                code_up = 1'b1;
-                code_kp = '0;
-                code_ki = '0;
-            end
+            PRESET:
+                if (tick == TICK_CLEAR) begin
+                    word_load = 1'b1;
+                    word_load_band = preset[9:5];
+                    word_load_fine = preset[4:0];
+                    word_load_fraction = preset[13:10];
+                end
             TRACK:
                 code_update = !hold;
             default: ;
@@ -409,9 +410,9 @@ module adpll_logic #(
     code_filter filter (
         .clk(ref_clk), .rst_n(rst_sync_n),
         .load(word_load), .load_band(word_load_band), .load_fine(word_load_fine),
-        .seed(code_seed), .seed_code(preset_code),
+        .load_fraction(word_load_fraction),
         .update(code_update), .up(code_up), .kp(code_kp), .ki(code_ki), .step(step),
-        .band(band), .fine(fine), .coarse_t(coarse_t), .request(code_load), .code(code), .settled(code_settled),
+        .band(band), .fine(fine), .coarse_t(coarse_t), .request(code_load), .code(code),
         .at_top(code_at_top), .at_bottom(code_at_bottom)
     );
 
@@ -537,10 +538,7 @@ module adpll_logic #(
                 PRESET:
                     case (tick)
                         TICK_CODE:
-                            if (code_settled)
-                                div_rst <= 1'b0;
-                            else
-                                tick <= TICK_CODE;
+                            div_rst <= 1'b0;
                         TICK_RUN: begin
                             dco_en <= 1'b1;
                             pd_clear <= 1'b0;
@@ -634,7 +632,7 @@ module adpll_logic #(
             ADDR_KI:           reg_rdata = {13'd0, ki_shift};
             ADDR_STEP_MARGIN:  reg_rdata = {11'd0, step_margin};
             ADDR_DEFAULT_STEP: reg_rdata = {11'd0, default_step};
-            ADDR_PRESET_CODE:  reg_rdata = {6'd0, preset_code};
+            ADDR_PRESET:       reg_rdata = {2'd0, preset};
             ADDR_CONTROL:      reg_rdata = {13'd0, hold, preset_mode, 1'b0};
             ADDR_STATUS:       reg_rdata = {6'd0, loss_cause, limit_count == LIMIT_CYCLES, state, loss_seen,
                                             locked, cal_failed, cal_done};

@@ -6,8 +6,7 @@ module code_filter (
     input  logic        load,
     input  logic [4:0]  load_band,
     input  logic [4:0]  load_fine,
-    input  logic        seed,
-    input  logic [9:0]  seed_code,
+    input  logic [3:0]  load_fraction,
     input  logic        update,
     input  logic        up,
     input  logic [3:0]  kp,
@@ -18,7 +17,6 @@ module code_filter (
     output logic [30:0] coarse_t,
     output logic        request,
     output logic [9:0]  code,
-    output logic        settled,
     output logic        at_top,
     output logic        at_bottom
 );
@@ -36,11 +34,10 @@ module code_filter (
     // 31 * (span + 1) fits in ten bits, so the shifted term may wrap
     assign code_max = {span_plus[4:0], 5'd0} - span_plus;
 
+    // band * span + fine stays within code_max = 31 * (span + 1) for every band and fine code
     logic [9:0] load_base;
-    logic [9:0] seed_clamped;
 
     assign load_base = {5'd0, load_band} * {4'd0, span};
-    assign seed_clamped = seed_code > code_max ? code_max : seed_code;
 
     // both decisions are worked out ahead, so that only the final select waits for early
     logic [13:0] integral_raise, integral_lower;
@@ -64,7 +61,7 @@ module code_filter (
 
     logic [4:0] band_next;
 
-    assign band_next = load ? load_band : seed ? 5'd0 : up ? band_raise : band_lower;
+    assign band_next = load ? load_band : up ? band_raise : band_lower;
 
     // the code moves on the falling edge, half a cycle after the detector's decision, so that it acts on
     // the next compare; on the rising edge it would act only on the one after, with a limit cycle about 1.5
@@ -74,8 +71,8 @@ module code_filter (
     logic [4:0] fine_next;
     logic       moves;
 
-    assign fine_next = load ? load_fine : seed ? 5'd0 : up ? fine_raise : fine_lower;
-    assign moves = (load || seed || update) && (band_next != band || fine_next != fine);
+    assign fine_next = load ? load_fine : up ? fine_raise : fine_lower;
+    assign moves = (load || update) && (band_next != band || fine_next != fine);
 
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n)
@@ -92,17 +89,11 @@ module code_filter (
             fine <= '0;
             coarse_t <= '0;
         end else if (load) begin
-            integral <= {load_base + {5'd0, load_fine}, 4'b1000};
+            integral <= {load_base + {5'd0, load_fine}, load_fraction};
             base <= load_base;
             band <= load_band;
             fine <= load_fine;
             coarse_t <= thermometer(band_next);
-        end else if (seed) begin
-            integral <= {seed_clamped, 4'b1000};
-            base <= '0;
-            band <= '0;
-            fine <= '0;
-            coarse_t <= '0;
         end else if (update) begin
             integral <= up ? integral_raise : integral_lower;
             base <= up ? base_raise : base_lower;
@@ -113,7 +104,6 @@ module code_filter (
     end
 
     assign code = base + {5'd0, fine};
-    assign settled = band_raise == band;
 
     // integral path at either end of the word
     assign at_top = integral[13:4] >= code_max;

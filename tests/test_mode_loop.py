@@ -189,10 +189,13 @@ def test_locked_word_is_the_mean_code():
 
 def test_read_logic_log(tmp_path):
     path = tmp_path / "loop.log"
-    path.write_text("4000 1 27 14 0 1\n8000 0 27 13 1 1\n")
+    path.write_text("4000 1 27 14 0 1 8824 1\n8000 0 27 13 1 1 8808 0\n")
     rows = mode_loop.read_logic_log(path)
-    assert rows.shape == (2, 6) and rows[1, 3] == 13 and rows[0, 1] == 1
-    path.write_text("4000 1 27 x 0 1\n")
+    assert rows.shape == (2, 8) and rows[1, 3] == 13 and rows[0, 1] == 1 and rows[1, 6] == 8808
+    path.write_text("4000 1 27 14 0 1\n")
+    with pytest.raises(mode_loop.LoopError):
+        mode_loop.read_logic_log(path)
+    path.write_text("4000 1 27 x 0 1 8824 1\n")
     with pytest.raises(mode_loop.LoopError):
         mode_loop.read_logic_log(path)
     path.write_text("")

@@ -107,7 +107,7 @@ module loop_settle (
     end
 
     preset_writer u_writer (
-        .ref_clk(ref_clk), .ready(u_logic.code_settled && u_logic.state == 2'd2),
+        .ref_clk(ref_clk), .ready(u_logic.state == 2'd2 && u_logic.tick == 4'd2),
         .logic_clk(logic_clk), .rst_n(rst_n), .reg_we(reg_we), .reg_addr(reg_addr), .reg_wdata(reg_wdata)
     );
 
@@ -183,11 +183,13 @@ module loop_settle (
         $dumpvars(0, u_logic);
     end
 
-    // one line a decision, at the falling edge that takes it, with the code that the decision moves from
+    // one line a decision, at the falling edge that takes it, with the code that the decision moves from, the
+    // integral with its four fractional bits and the gear-shift flag
     integer log;
     initial log = $fopen("loop_settle.log", "w");
     always @(negedge logic_clk) begin
-        $fwrite(log, "%0t %0d %0d %0d %0d %0d\n", $realtime, early, popcount31(coarse_t), fine, locked, dco_en);
+        $fwrite(log, "%0t %0d %0d %0d %0d %0d %0d %0d\n", $realtime, early, popcount31(coarse_t), fine, locked, dco_en,
+                u_logic.filter.integral, u_logic.gear_on);
         $fflush(log);
     end
 endmodule

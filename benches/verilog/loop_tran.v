@@ -87,7 +87,7 @@ module loop_tran (
     );
 
     preset_writer u_writer (
-        .ref_clk(ref_clk), .ready(u_logic.code_settled && u_logic.state == 2'd2),
+        .ref_clk(ref_clk), .ready(u_logic.state == 2'd2 && u_logic.tick == 4'd2),
         .logic_clk(logic_clk), .rst_n(rst_n), .reg_we(reg_we), .reg_addr(reg_addr), .reg_wdata(reg_wdata)
     );
 
@@ -142,9 +142,11 @@ module loop_tran (
     assign out_en_o = 1'b1;
     assign locked_o = locked;
 
-    // one line a decision, at the falling edge that takes it, with the code that the decision moves from
+    // one line a decision, at the falling edge that takes it, with the code that the decision moves from, the
+    // integral with its four fractional bits and the gear-shift flag
     integer log;
     initial log = $fopen("loop_tran.log", "w");
     always @(negedge logic_clk)
-        $fwrite(log, "%0t %0d %0d %0d %0d %0d\n", $realtime, early, $countones(coarse_t), fine, locked, dco_en);
+        $fwrite(log, "%0t %0d %0d %0d %0d %0d %0d %0d\n", $realtime, early, $countones(coarse_t), fine, locked, dco_en,
+                u_logic.filter.integral, u_logic.gear_on);
 endmodule

@@ -1,10 +1,10 @@
 `timescale 1ps/1fs
-// Reset, then preset mode, N, Step, the preset word, the gains and the gear-shift length, one register write a cycle.
-// preset.par in the run folder holds lines "n <N> 0", "kp <Kp> 0", "ki <KI register> 0", "gear <length> 0" and
-// "step <Step> 0" and "preset <word> 0".
-// Reset, the writes and the walk to the preset band run on a 50 ps setup clock while the DCO is
-// stopped, to save transistor time; the logic is handed to ref, between edges of both clocks,
-// once it is ready to release the divider, so that every release and decision is on ref.
+// Reset, then preset mode, N, Step, the preset state, the gains and the gear-shift length, one register write a cycle.
+// preset.par in the run folder holds lines "n <N> 0", "kp <Kp> 0", "ki <KI register> 0", "gear <length> 0",
+// "step <Step> 0", "band <band> 0", "fine <fine code> 0" and "fraction <integral fraction in 16ths> 0".
+// Reset, the writes and the preset load run on a 50 ps setup clock while the DCO is stopped, to save
+// transistor time; the logic is handed to ref, between edges of both clocks, once it is ready to release
+// the divider, so that every release and decision is on ref.
 module preset_writer (
     input  wire        ref_clk,
     input  wire        ready,
@@ -14,7 +14,7 @@ module preset_writer (
     output reg  [3:0]  reg_addr,
     output reg  [15:0] reg_wdata
 );
-    integer n_ratio, preset_word, kp, ki, gear, step, file, status, number;
+    integer n_ratio, band, fine, fraction, kp, ki, gear, step, file, status, number;
     reg [8*16-1:0] key;
     real unused;
 
@@ -24,7 +24,9 @@ module preset_writer (
         reg_addr = 4'd0;
         reg_wdata = 16'd0;
         n_ratio = -1;
-        preset_word = -1;
+        band = -1;
+        fine = -1;
+        fraction = -1;
         kp = -1;
         ki = -1;
         gear = -1;
@@ -41,7 +43,9 @@ module preset_writer (
                 $finish;
             end
             if (key == "n") n_ratio = number;
-            else if (key == "preset") preset_word = number;
+            else if (key == "band") band = number;
+            else if (key == "fine") fine = number;
+            else if (key == "fraction") fraction = number;
             else if (key == "kp") kp = number;
             else if (key == "ki") ki = number;
             else if (key == "gear") gear = number;
@@ -52,8 +56,8 @@ module preset_writer (
             end
         end
         $fclose(file);
-        if (n_ratio < 8 || n_ratio > 16 || preset_word < 0 || kp < 0 || kp > 15 || ki < 0 || ki > 7 || gear < 0 || gear > 63 || step < 1 || step > 31) begin
-            $display("preset_writer: preset.par lacks n, kp, ki, gear, step or preset");
+        if (n_ratio < 8 || n_ratio > 16 || band < 0 || band > 31 || fine < 0 || fine > 31 || fraction < 0 || fraction > 15 || kp < 0 || kp > 15 || ki < 0 || ki > 7 || gear < 0 || gear > 63 || step < 1 || step > 31) begin
+            $display("preset_writer: preset.par lacks n, kp, ki, gear, step, band, fine or fraction");
             $finish;
         end
     end
@@ -79,13 +83,13 @@ module preset_writer (
         reg_we <= 1'b0;
         case (cycle)
             2: rst_n <= 1'b1;
-            // preset mode first, before the calibration that follows reset starts a trial; Step before the code,
+            // preset mode first, before the calibration that follows reset starts a trial; Step before the state,
             // whose write restarts preset mode and latches Step, and both before the restart that N's write
             // began can release the oscillator; the gains and the gear length are read only once tracking starts
             4: begin reg_we <= 1'b1; reg_addr <= 4'h6; reg_wdata <= 16'h0002; end
             5: begin reg_we <= 1'b1; reg_addr <= 4'h0; reg_wdata <= n_ratio[15:0]; end
             6: begin reg_we <= 1'b1; reg_addr <= 4'h4; reg_wdata <= step[15:0]; end
-            7: begin reg_we <= 1'b1; reg_addr <= 4'h5; reg_wdata <= preset_word[15:0]; end
+            7: begin reg_we <= 1'b1; reg_addr <= 4'h5; reg_wdata <= {2'd0, fraction[3:0], band[4:0], fine[4:0]}; end
             8: begin reg_we <= 1'b1; reg_addr <= 4'h1; reg_wdata <= kp[15:0]; end
             9: begin reg_we <= 1'b1; reg_addr <= 4'h2; reg_wdata <= ki[15:0]; end
             10: begin reg_we <= 1'b1; reg_addr <= 4'he; reg_wdata <= gear[15:0]; end

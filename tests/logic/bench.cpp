@@ -57,6 +57,8 @@ template <typename... Values> std::string format(const char *pattern, Values... 
 }
 
 // logic registers and status bits beyond those the model names
+constexpr int kRegBand = 12;
+constexpr int kRegFine = 13;
 constexpr int kRegGear = 14;
 constexpr int kRegFineStep = 15;
 constexpr int kStatusTrack = 3 << 4;
@@ -552,8 +554,9 @@ void release_case(Bench &bench, const LoopConfig &base) {
     bool locked = sample_pins(loop, start, 2000);
     loop.write_register(reg::n_ratio, 12);
     locked = locked && sample_pins(loop, relock, 2000);
-    int word = loop.read_register(reg::code);
-    loop.write_register(reg::preset_code, word);
+    // the code that the loop holds, with the integral's fraction at its middle
+    int band = loop.read_register(kRegBand), fine = loop.read_register(kRegFine);
+    loop.write_register(reg::preset, reg::preset_value(band, fine, 8));
     loop.write_register(reg::control, reg::control_preset);
     locked = locked && sample_pins(loop, preset, 2000);
     bench.check(name + " lock", locked, "cold start, a write of N and a preset start each lock");
@@ -586,7 +589,9 @@ void gear_case(Bench &bench, const LoopConfig &base, int gear) {
     if (gear != 16)
         loop.write_register(kRegGear, gear);
     int length = loop.read_register(kRegGear);
-    loop.write_register(reg::preset_code, word - 4);
+    int band, fine;
+    preset_code(word - 4, step, band, fine);
+    loop.write_register(reg::preset, reg::preset_value(band, fine, 8));
     loop.write_register(reg::control, reg::control_preset);
     bool locked = loop.run_until_locked(5e6);
     bench.check(name + " lock", locked && length == gear, format("gear length %d, preset four LSB below lock", length));
