@@ -48,6 +48,13 @@ LoopConfig LoopConfig::from(const Params &params) {
     }
     for (int bit = 0; bit < kFineBits; ++bit)
         config.fine_weight[bit] = params.real("fine_weight" + std::to_string(bit));
+    for (int band = 0; band < kBands; ++band)
+        for (int fine = 0; fine <= kFineMax; ++fine) {
+            char name[32];
+            std::snprintf(name, sizeof name, "dco_c%02d_f%02d_ps", band, fine);
+            bool inner = fine != 0 && fine != kFineMax;
+            config.simulated_ps[band][fine] = inner && params.has(name) ? params.real(name) : 0.0;
+        }
     config.dco_start_ps = params.real("dco_start_ps");
     config.dco_jitter_ps = params.real("dco_jitter_ps");
 
@@ -101,6 +108,9 @@ void LoopConfig::validate() const {
         weights += weight;
     }
     check(weights > 0, "fine weights sum above zero");
+    for (const auto &band : simulated_ps)
+        for (double simulated : band)
+            check(simulated >= 0, "simulated periods not negative");
     check(dco_start_ps >= 0 && replica_start_ps >= 0, "start delays not negative");
     check(replica_band >= 0 && replica_band < kBands - 1, "replica_band between 0 and 30");
     check(replica_fine31_ps > 0 && replica_fine0_ps >= replica_fine31_ps, "replica table ordered");
@@ -130,6 +140,8 @@ void LoopConfig::validate() const {
 }
 
 double LoopConfig::period(int band, int fine) const {
+    if (simulated_ps[band][fine] > 0)
+        return simulated_ps[band][fine];
     double weights = 0, on = 0;
     for (int bit = 0; bit < kFineBits; ++bit) {
         weights += fine_weight[bit];

@@ -35,6 +35,8 @@ struct LoopConfig {
     std::array<double, kBands> period_fine0_ps;
     std::array<double, kBands> period_fine31_ps;
     std::array<double, kFineBits> fine_weight;
+    // periods simulated at codes between the band's ends, zero where none was; they take the place of the weights
+    std::array<std::array<double, kFineMax + 1>, kBands> simulated_ps;
     double dco_start_ps;
     double dco_jitter_ps;
 

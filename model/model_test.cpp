@@ -103,6 +103,13 @@ void period_table() {
     expect(near(config.period(10, 16), config.period_fine0_ps[10] - range * 17 / 32, 1e-9), "uneven bit weight");
     expect(near(config.period(10, 31), config.period_fine31_ps[10], 1e-9), "T(c,31) kept with uneven weights");
     expect(near(config.replica_period(31), config.replica_fine31_ps, 1e-9), "replica table end");
+
+    std::string text = plan_text();
+    LoopConfig simulated = LoopConfig::from(Params::parse(text + "dco_c10_f16_ps = 431.25\n", "t"));
+    expect(near(simulated.period(10, 16), 431.25, 1e-9), "a simulated code takes the place of the weights");
+    expect(near(simulated.period(10, 15), plan().period(10, 15), 1e-9), "its neighbour keeps the weights");
+    expect(throws([&] { LoopConfig::from(Params::parse(text + "dco_c10_f16_ps = -1\n", "t")); }),
+           "a negative simulated period refused");
 }
 
 void sampled_level() {
