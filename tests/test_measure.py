@@ -23,19 +23,19 @@ def test_periods_known_answer():
     t, v = square(250e-12, 0.5, 10)
     p = measure.periods(t, v, 0.35)
     assert p.size == 9
-    assert np.allclose(p, 250e-12, atol=1e-15)
+    assert np.allclose(p, 250e-12, rtol=0, atol=1e-15)
 
 
 def test_rise_and_fall_are_not_swapped():
     t, v = square(200e-12, 0.3, 4, delay=20e-12, edge=2e-12)
     rises, falls = measure.crossings(t, v, 0.35, "rise"), measure.crossings(t, v, 0.35, "fall")
-    assert rises[0] == pytest.approx(21e-12, abs=0.2e-12)
-    assert falls[0] == pytest.approx(20e-12 + 60e-12 + 1e-12, abs=0.3e-12)
+    assert rises[0] == pytest.approx(21e-12, abs=1e-15)
+    assert falls[0] == pytest.approx(20e-12 + 60e-12 + 1e-12, abs=1e-15)
 
 
 def test_duty_known_answer():
     t, v = square(250e-12, 0.3, 6, edge=2e-12)
-    assert np.allclose(measure.duty(t, v, 0.35), 0.3, atol=0.002)
+    assert np.allclose(measure.duty(t, v, 0.35), 0.3, rtol=0, atol=1e-6)
 
 
 def test_worst_picks_both_orders():
@@ -152,3 +152,19 @@ def test_transitions():
     assert measure.transitions(t, np.zeros(6), 0.35).size == 0
     with pytest.raises(measure.MeasureError):
         measure.transitions(t[::-1], v, 0.35)
+
+
+@pytest.mark.parametrize("end, want", [(900e-12, 280e-12), (800e-12, 285e-12)])
+def test_last_period_reads_the_last_pair_of_a_settling_clock(end, want):
+    # every period differs, so any pair but the last of the later kind gives another answer
+    rises = np.array([0.0, 300e-12, 590e-12, 870e-12])
+    falls = np.array([150e-12, 445e-12, 730e-12])
+    assert abs(measure.last_period(rises, falls, 0.0, end) - want) < 1e-15
+    assert abs(measure.last_period(rises + 1e-9, falls + 1e-9, 1e-9, end + 1e-9) - want) < 1e-15
+
+
+@pytest.mark.parametrize("start, end, want", [(100e-12, 690e-12, 290e-12), (100e-12, 500e-12, 300e-12)])
+def test_last_period_counts_edges_on_the_window_ends(start, end, want):
+    rises = np.array([100e-12, 400e-12, 690e-12])
+    falls = np.array([250e-12, 545e-12])
+    assert abs(measure.last_period(rises, falls, start, end) - want) < 1e-15
