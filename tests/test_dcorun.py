@@ -120,3 +120,37 @@ def test_a_static_dco_takes_its_fine_bits_through_the_capture_drivers_and_loads_
     assert window[0][1:5] == ["dco_en_n", "0", "tap_fine", "tap_return"]
     loaded = {line.split()[1] for line in lines if line.startswith("c")}
     assert {"tap_fine", "tap_return", "fine_b0", "fine_b4"} <= loaded
+
+
+# a code held for 2.8 estimated periods, read between the last two rising edges of its window: (20, 0) and
+# (24, 16) at tt take windows of 1101.24 and 853.72 ps from 1 ns, and the ring is still settling in each
+SETTLING_RISES = [1055e-12, 1220e-12, 1620e-12, 2000e-12, 2150e-12, 2260e-12, 2580e-12, 2880e-12]
+SETTLING_FALLS = [1100e-12, 1420e-12, 1810e-12, 2090e-12, 2200e-12, 2420e-12, 2730e-12, 2930e-12]
+
+
+def test_estimated_windows_take_the_last_two_rising_edges(bench):
+    ctx, made = bench
+    made["edges"] = sorted(SETTLING_RISES + SETTLING_FALLS)
+    got = dcorun.periods(ctx, "table", [(20, 0), (24, 16)])
+    assert np.all(np.abs(got - np.array([380e-12, 300e-12])) < 1e-15)
+    assert ".tran 2e-12 2.95496e-09" in made["body"]
+
+
+def test_an_estimated_window_with_one_rising_edge_fails(bench):
+    ctx, made = bench
+    made["edges"] = sorted(SETTLING_RISES[:6] + SETTLING_FALLS[:5])
+    with pytest.raises(dcorun.RunError, match=r"code \(24, 16\) gave 1 edges"):
+        dcorun.periods(ctx, "table", [(20, 0), (24, 16)])
+
+
+@pytest.mark.parametrize("edges, want", [
+    ([262e-12, 350e-12, 452e-12, 546e-12, 640e-12, 738e-12], 192e-12),
+    ([262e-12, 352e-12, 450e-12, 548e-12, 644e-12, 780e-12], 194e-12),
+])
+def test_a_held_code_reads_the_pair_that_ends_later(bench, edges, want):
+    # one code held from 0.2 ns for 50 ps and 1.6 bounds of 200 ps, plus one bound for the first code;
+    # the falls end later in the first case and the rises in the second
+    ctx, made = bench
+    made["edges"] = edges
+    got = dcorun.periods(ctx, "table", [(31, 0)], light=True, bounds=[200e-12])
+    assert abs(got[0] - want) < 1e-15
