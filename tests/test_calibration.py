@@ -108,10 +108,21 @@ def test_fine_figures_fail_on_a_bad_table():
 def test_crossings_sign():
     tops = 700e-12 - np.arange(32) * 18e-12
     steps = tops + 16e-12
-    assert np.allclose(calibration.crossings(tops, steps), 2e-12)
-    assert np.allclose(calibration.crossings(tops, tops + 20e-12), -2e-12)
+    assert np.allclose(calibration.crossings(tops, steps), 2e-12, rtol=0, atol=1e-15)
+    assert np.allclose(calibration.crossings(tops, tops + 20e-12), -2e-12, rtol=0, atol=1e-15)
     with pytest.raises(calibration.CalibrationError):
         calibration.crossings(tops[:31], steps)
+
+
+def test_crossings_pair_each_band_top_with_the_next_band_at_step():
+    # coarse steps of 18.1 to 24.1 ps, and T(c, Step) 16 ps plus 0.05 ps a band above T(c, 31)
+    band = np.arange(32)
+    tops = 700e-12 - 18e-12 * band - 0.1e-12 * band ** 2
+    steps = tops + 16e-12 + 0.05e-12 * band
+    decrease = calibration.crossings(tops, steps)
+    assert decrease.shape == (31,)
+    assert abs(decrease[0] - 2.05e-12) < 1e-15
+    assert abs(decrease[30] - 6.55e-12) < 1e-15
 
 
 def test_read_decision():
@@ -286,3 +297,57 @@ def test_crossings_simulate_each_code_once_at_the_bench_step(monkeypatch, capsys
     assert abs(decrease[4] - 1.80e-12) < 1e-15
     printed = capsys.readouterr().out
     assert "replica_delta_f0_f15_f31_ps = -0.500 -0.250 -0.400" in printed
+
+
+def divider_wave(t, rises, width=1.3e-9, ramp=4e-12):
+    """A divider output that rises at each time and falls width later, crossing half of 0.7 V exactly there."""
+    points = [(0.0, 0.0)]
+    for rise in rises:
+        points += [(rise - ramp / 2, 0.0), (rise + ramp / 2, 0.7), (rise + width - ramp / 2, 0.7),
+                   (rise + width + ramp / 2, 0.0)]
+    times, levels = zip(*points)
+    return np.interp(t, times, levels)
+
+
+def decided(t):
+    return np.full_like(t, 0.7), np.zeros_like(t)
+
+
+@pytest.mark.parametrize("fb, rep", [(2.953e-9, 3.021e-9), (3.021e-9, 2.953e-9)])
+def test_read_decision_times_the_first_edges_after_release(fb, rep):
+    # both dividers count on after the compared edge, 16 periods of about 170 ps later
+    t = np.linspace(0, 10e-9, 20001)
+    release = calibration.RELEASE
+    fb_wave = divider_wave(t, [release + fb, release + fb + 2.72e-9, release + fb + 5.44e-9])
+    rep_wave = divider_wave(t, [release + rep, release + rep + 2.75e-9, release + rep + 5.5e-9])
+    leads, t_fb, t_rep = calibration.read_decision(t, fb_wave, rep_wave, *decided(t), 0.7)
+    assert leads
+    assert abs(t_fb - fb) < 1e-15 and abs(t_rep - rep) < 1e-15
+
+
+@pytest.mark.parametrize("late", ["fb", "rep"])
+def test_read_decision_fails_when_either_compared_edge_is_late(late):
+    # the logic reads on the second reference edge, 8 ns after release, and needs the later edge by 7.5 ns
+    t = np.linspace(0, 10e-9, 20001)
+    release = calibration.RELEASE
+    on_time = divider_wave(t, [release + 3.0e-9])
+    waves = {"fb": on_time, "rep": on_time}
+    waves[late] = divider_wave(t, [release + 7.6e-9])
+    with pytest.raises(calibration.CalibrationError, match="too late"):
+        calibration.read_decision(t, waves["fb"], waves["rep"], *decided(t), 0.7)
+    waves[late] = divider_wave(t, [release + 7.4e-9])
+    calibration.read_decision(t, waves["fb"], waves["rep"], *decided(t), 0.7)
+
+
+@pytest.mark.parametrize("late", ["fb", "rep"])
+def test_read_decision_waits_for_the_later_edge_to_settle(late):
+    # the run stops 0.2 ns after the later compared edge, short of the 0.3 ns the detector needs
+    release = calibration.RELEASE
+    t = np.linspace(0, release + 4.5e-9, 10201)
+    on_time = divider_wave(t, [release + 3.0e-9])
+    waves = {"fb": on_time, "rep": on_time}
+    waves[late] = divider_wave(t, [release + 4.3e-9])
+    with pytest.raises(calibration.CalibrationError, match="ended before"):
+        calibration.read_decision(t, waves["fb"], waves["rep"], *decided(t), 0.7)
+    waves[late] = divider_wave(t, [release + 4.1e-9])
+    calibration.read_decision(t, waves["fb"], waves["rep"], *decided(t), 0.7)
