@@ -711,12 +711,13 @@ def agreement(traced, nominal, mode, tolerance=2 * RESOLUTION):
                                    f"runs at {nominal * 1e12:.3f} ps")
 
 
-def spread(offsets):
-    """|mean| + 3 sigma of the offsets over the seeds, with the sample standard deviation."""
+def seed_statistics(offsets):
+    """Mean, sample standard deviation and |mean| + 3 sigma of the offsets over the seeds."""
     values = np.asarray(offsets, dtype=float)
     if values.ndim != 1 or values.size < 2 or not np.all(np.isfinite(values)):
         raise measure.MeasureError("the spread needs two offsets or more, all of them numbers")
-    return abs(values.mean()) + 3 * values.std(ddof=1)
+    mean, sigma = values.mean(), values.std(ddof=1)
+    return mean, sigma, abs(mean) + 3 * sigma
 
 
 def worse_mode(spreads):
@@ -764,11 +765,10 @@ def run(ctx):
 
     spreads = {}
     for mode in MODES:
-        offsets = found[mode]
-        spreads[mode] = spread(offsets)
+        mean, sigma, spreads[mode] = seed_statistics(found[mode])
         figures[f"offset_{mode}_mm_ps"] = spreads[mode] * 1e12
-        figures[f"offset_{mode}_mm_mean_ps"] = offsets.mean() * 1e12
-        figures[f"offset_{mode}_mm_sigma_ps"] = offsets.std(ddof=1) * 1e12
+        figures[f"offset_{mode}_mm_mean_ps"] = mean * 1e12
+        figures[f"offset_{mode}_mm_sigma_ps"] = sigma * 1e12
     figures["offset_ps"] = worse_mode(spreads)[1] * 1e12
     figures["mm_transistors"] = len(devices)
     for name in ("offset_ps", "offset_normal_mm_ps", "offset_cal_mm_ps", "offset_normal_mm_mean_ps",

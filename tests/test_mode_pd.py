@@ -37,7 +37,7 @@ def test_bisect_last_round_asks_only_what_the_resolution_needs():
     calls = []
     (low, high), _ = mode_pd.bisect(threshold_detector(0.33e-12, calls), -1.5e-12, 1.5e-12, first=4, points=4)
     assert [len(call) for call in calls] == [4, 4, 3]
-    assert high - low == pytest.approx(0.05e-12)
+    assert high - low == pytest.approx(0.05e-12, abs=1e-18)
     assert low < 0.33e-12 <= high
 
 
@@ -228,7 +228,7 @@ def test_resolve_time_known_answer_either_side(side):
     staying = np.full(t.size, 0.6)
     waves = (falling, staying) if side == 0 else (staying, falling)
     # the output reaches 10% of vdd 18 ps into its 20 ps ramp
-    assert mode_pd.resolve_time(t, *waves, 100e-12, 400e-12, VDD) == pytest.approx(48e-12, abs=0.1e-12)
+    assert mode_pd.resolve_time(t, *waves, 100e-12, 400e-12, VDD) == pytest.approx(48e-12, abs=1e-15)
 
 
 def test_resolve_time_fails_without_decision():
@@ -244,7 +244,7 @@ def test_pulses_known_points():
     text = mode_pd.pulses([100e-12], 50e-12, 20e-12, VDD)
     values = [float(x) for x in text[4:-1].split()]
     times, levels = values[0::2], values[1::2]
-    assert times == pytest.approx([0, 90e-12, 110e-12, 140e-12, 160e-12])
+    assert times == pytest.approx([0, 90e-12, 110e-12, 140e-12, 160e-12], abs=1e-18)
     assert levels == [0, 0, VDD, VDD, 0]
 
 
@@ -268,24 +268,32 @@ def test_mode_and_clear_come_through_the_bit_driver(mode, level):
 
 # mismatch statistic
 
-def test_spread_known_answer():
-    # mean 1 ps, sample sigma 2 ps
+def test_seed_statistics_known_answer():
+    # mean 1 ps and sample sigma 2 ps, where the population sigma is 1.73 ps
     offsets = np.array([-1.0, 3.0, -1.0, 3.0]) * 1e-12
     offsets *= 2 / np.sqrt(16 / 3)
     offsets += 1e-12 - offsets.mean()
-    assert mode_pd.spread(offsets) == pytest.approx(7e-12, rel=1e-9)
+    mean, sigma, spread = mode_pd.seed_statistics(offsets)
+    assert mean == pytest.approx(1e-12, abs=1e-15)
+    assert sigma == pytest.approx(2e-12, abs=1e-15)
+    assert spread == pytest.approx(7e-12, abs=1e-15)
 
 
-def test_spread_takes_the_size_of_the_mean_both_ways():
+def test_seed_statistics_take_the_size_of_the_mean_both_ways():
+    # mean 0.75 ps, sample variance 0.27 ps^2
     offsets = np.array([0.2, 0.5, 0.9, 1.4]) * 1e-12
-    assert mode_pd.spread(offsets) == pytest.approx(mode_pd.spread(-offsets))
-    assert mode_pd.spread(offsets) == pytest.approx(0.75e-12 + 3 * np.std(offsets, ddof=1))
+    want = 0.75e-12 + 3 * np.sqrt(0.27) * 1e-12
+    for sign in (1, -1):
+        mean, sigma, spread = mode_pd.seed_statistics(sign * offsets)
+        assert mean == pytest.approx(sign * 0.75e-12, abs=1e-15)
+        assert sigma == pytest.approx(np.sqrt(0.27) * 1e-12, abs=1e-15)
+        assert spread == pytest.approx(want, abs=1e-15)
 
 
 @pytest.mark.parametrize("offsets", [[], [1e-12], [1e-12, np.nan, 2e-12], [[1e-12, 2e-12]]])
-def test_spread_fails_on_missing_or_garbled_offsets(offsets):
+def test_seed_statistics_fail_on_missing_or_garbled_offsets(offsets):
     with pytest.raises(measure.MeasureError):
-        mode_pd.spread(offsets)
+        mode_pd.seed_statistics(offsets)
 
 
 def test_worse_mode_either_order():
@@ -684,3 +692,163 @@ def test_seed_searched_again_only_after_an_undecided_latch(monkeypatch, tmp_path
     low, high, search = asked[0]
     assert (low, high) == pytest.approx((-0.8e-12, 1.0e-12), abs=1e-18)
     assert search == {"first": 4, "points": 3, "reach": mode_pd.SPAN}
+
+
+# pin skew
+
+def pin_context(tmp_path):
+    return mode_pd.spice.Context(tmp_path / "h", tmp_path / "n", tmp_path, "tt", VDD, 25.0, 2, {})
+
+
+@pytest.mark.parametrize("lag", [4.2e-12, -4.2e-12])
+def test_nominal_offset_is_read_at_the_pins(monkeypatch, tmp_path, lag):
+    # the data reaches its pin lag after its source edge, and the detector turns at -0.37 ps at the pins
+    threshold = -0.37e-12
+
+    def train(self, skews, cycle=None, tag="train"):
+        return [{"skew": skew + lag, "early": int(skew + lag < threshold), "resolve": 50e-12} for skew in skews]
+
+    monkeypatch.setattr(mode_pd.Detector, "train", train)
+    detector = mode_pd.Detector(pin_context(tmp_path), "normal")
+    offset, low, high = detector.offset(first=mode_pd.NOMINAL_POINTS, points=mode_pd.NOMINAL_POINTS)
+    assert low < threshold - lag <= high
+    assert high - low <= mode_pd.RESOLUTION * (1 + 1e-9)
+    assert offset == pytest.approx(0.5 * (low + high) + lag, abs=1e-18)
+    assert abs(offset - threshold) <= 0.5 * mode_pd.RESOLUTION + 1e-18
+
+
+@pytest.mark.parametrize("prove", [False, True])
+@pytest.mark.parametrize("lag", [3.1e-12, -3.1e-12])
+def test_traced_offset_is_read_at_the_pins(monkeypatch, tmp_path, lag, prove):
+    threshold = 0.412e-12
+    made = []
+
+    class PinTrace:
+        def __init__(self, detector, tag):
+            self.skews = []
+            made.append(self)
+
+        def decide(self, skew):
+            self.skews.append(skew)
+            return int(skew + lag < threshold)
+
+        def close(self):
+            return [skew + lag for skew in self.skews]
+
+        def abandon(self):
+            raise AssertionError("a good trace was abandoned")
+
+    monkeypatch.setattr(mode_pd, "Trace", PinTrace)
+    # the nominal runs' centre in source skew, off the grid of the threshold
+    centre = threshold - lag + 0.3137e-12
+    detector = mode_pd.Detector(pin_context(tmp_path), "cal", start={"early": 0.0})
+    offset, low, high = detector.traced_offset(centre - mode_pd.SEED_SPREAD, centre + mode_pd.SEED_SPREAD,
+                                               reach=mode_pd.SPAN, prove=prove)
+    assert low < threshold - lag <= high
+    assert high - low == pytest.approx(mode_pd.RESOLUTION, abs=1e-18)
+    assert offset == pytest.approx(0.5 * (low + high) + lag, abs=1e-18)
+    assert abs(offset - threshold) <= 0.5 * mode_pd.RESOLUTION + 1e-18
+    if prove:
+        assert made[0].skews[-9:] == mode_pd.proof_skews(low, high)
+
+
+def pin_wave(t, rises, width, ramp=4e-12):
+    """Pulses that rise through half supply at each time and fall width later."""
+    points = [(0.0, 0.0)]
+    for rise in rises:
+        points += [(rise - ramp / 2, 0.0), (rise + ramp / 2, VDD), (rise + width - ramp / 2, VDD),
+                   (rise + width + ramp / 2, 0.0)]
+    times, levels = zip(*points)
+    return np.interp(t, times, levels)
+
+
+def level_wave(t, first, changes, ramp=4e-12):
+    """A level that starts at first and takes each (time, level) in changes, ramping over ramp."""
+    points, level = [(0.0, first)], first
+    for time, new in changes:
+        points += [(time - ramp / 2, level), (time + ramp / 2, new)]
+        level = new
+    times, levels = zip(*points)
+    return np.interp(t, times, levels)
+
+
+CLOCK_PIN_DELAY = 9.5e-12
+DATA_PIN_DELAY = 13.0e-12
+
+
+class WaveSession(FakeSession):
+    """A session that also writes the pins' waves of the trace it serves, with a data pulse left out on request."""
+    trace, drop = None, None
+
+    def command(self, *lines):
+        if lines[0].startswith("wrdata wave.txt"):
+            cycle = mode_pd.CYCLE
+            clocks = self.trace.clocks[:len(self.trace.rises)]
+            rises = [rise for k, rise in enumerate(self.trace.rises) if k != self.drop]
+            t = np.arange(0.0, clocks[-1] + cycle, 0.5e-12)
+            clock = pin_wave(t, [c + CLOCK_PIN_DELAY for c in clocks], cycle / 2)
+            data = pin_wave(t, [r + DATA_PIN_DELAY for r in rises], cycle / 2)
+            np.savetxt(self.folder / "wave.txt", np.column_stack([t, clock, t, data]))
+            return ""
+        return super().command(*lines)
+
+    def close(self):
+        self.closed = True
+        return ""
+
+
+@pytest.mark.parametrize("drop, error", [(None, None), (2, "data edges")])
+def test_trace_gives_the_skew_at_the_pins(monkeypatch, tmp_path, drop, error):
+    made = []
+
+    def session(ctx, name, body):
+        made.append(WaveSession(ctx, name, body, offset=0.37e-12))
+        return made[-1]
+
+    monkeypatch.setattr(mode_pd, "Session", session)
+    trace = mode_pd.Trace(mode_pd.Detector(pin_context(tmp_path), "cal", start={"early": 0.0}), "trace")
+    skews = [0.3e-12, 0.4e-12, -2.5e-12]
+    for skew in skews:
+        trace.decide(skew)
+    made[0].trace, made[0].drop = trace, drop
+    if error:
+        with pytest.raises(measure.MeasureError, match=error):
+            trace.close()
+        return
+    pins = trace.close()
+    assert len(pins) == len(skews)
+    for pin, skew in zip(pins, skews):
+        assert pin == pytest.approx(skew + DATA_PIN_DELAY - CLOCK_PIN_DELAY, abs=1e-15)
+
+
+@pytest.mark.parametrize("drop, error", [(None, None), (2, "data edges")])
+def test_train_gives_the_skew_at_the_pins(monkeypatch, tmp_path, drop, error):
+    # the latch turns 60 ps after each clock edge, and sa_p falls through 10% of vdd 36.6 ps after it
+    cycle, start = mode_pd.CYCLE, mode_pd.CLOCK_START
+    skews, decided = [0.3e-12, -0.45e-12, 1.2e-12], [0, 1, 0]
+
+    def run(ctx, name, body):
+        folder = ctx.dir / name
+        folder.mkdir(parents=True)
+        clocks = [start + k * cycle + CLOCK_PIN_DELAY for k in range(len(skews) + 1)]
+        data = [start - 30e-12] + [start + (k + 1) * cycle + skew for k, skew in enumerate(skews)]
+        data = [rise + DATA_PIN_DELAY for k, rise in enumerate(data) if k != drop]
+        t = np.arange(0.0, start + (len(skews) + 0.85) * cycle, 0.25e-12)
+        early = level_wave(t, 0.0, [(c + 60e-12, VDD * d) for c, d in zip(clocks, [1] + decided)])
+        sa_p = VDD - pin_wave(t, [c + 35e-12 for c in clocks], cycle / 2)
+        columns = [pin_wave(t, clocks, cycle / 2), pin_wave(t, data, cycle / 2), early, VDD - early, sa_p,
+                   np.full(t.size, VDD)]
+        np.savetxt(folder / "wave.txt", np.column_stack([x for column in columns for x in (t, column)]))
+        return ""
+
+    monkeypatch.setattr(mode_pd.spice, "run", run)
+    detector = mode_pd.Detector(pin_context(tmp_path), "normal", start={"early": 0.0})
+    if error:
+        with pytest.raises(measure.MeasureError, match=error):
+            detector.train(skews)
+        return
+    results = detector.train(skews)
+    assert [result["early"] for result in results] == decided
+    for result, skew in zip(results, skews):
+        assert result["skew"] == pytest.approx(skew + DATA_PIN_DELAY - CLOCK_PIN_DELAY, abs=1e-15)
+        assert result["resolve"] == pytest.approx(36.6e-12, abs=1e-15)
