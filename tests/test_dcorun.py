@@ -122,8 +122,8 @@ def test_a_static_dco_takes_its_fine_bits_through_the_capture_drivers_and_loads_
     assert {"tap_fine", "tap_return", "fine_b0", "fine_b4"} <= loaded
 
 
-# a code held for 2.8 estimated periods, read between the last two rising edges of its window: (20, 0) and
-# (24, 16) at tt take windows of 1101.24 and 853.72 ps from 1 ns, and the ring is still settling in each
+# codes (20, 0) and (24, 16) at tt are held for 1101.24 and 853.72 ps from 1 ns, and the ring is still
+# settling in each
 SETTLING_RISES = [1055e-12, 1220e-12, 1620e-12, 2000e-12, 2150e-12, 2260e-12, 2580e-12, 2880e-12]
 SETTLING_FALLS = [1100e-12, 1420e-12, 1810e-12, 2090e-12, 2200e-12, 2420e-12, 2730e-12, 2930e-12]
 
