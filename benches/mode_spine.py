@@ -53,6 +53,18 @@ def leaf_skew(t, leaves, level, start, end, period):
     return measure.worst(offsets.max(axis=0) - offsets.min(axis=0), "max")
 
 
+def seed_figures(seeds, level, period):
+    """Lowest and highest leaf duty in percent and largest skew over the seeds, each seed given as
+    (t, leaves, start, end)."""
+    lows, highs, skews = [], [], []
+    for t, leaves, start, end in seeds:
+        low, high = duty_range(leaf_duty(t, leaves, level, start, end))
+        lows.append(low)
+        highs.append(high)
+        skews.append(leaf_skew(t, leaves, level, start, end, period))
+    return measure.worst(lows, "min"), measure.worst(highs, "max"), measure.worst(skews, "max")
+
+
 def min_pulse(t, v, vdd, start, end):
     """Shortest high or low pulse at half supply inside [start, end]. A runt that passes 20% (or 80%)
     of the supply and turns back before half supply counts as zero."""
@@ -203,14 +215,12 @@ def run(ctx):
     jobs = [open_run(ctx, f"seed{seed}", mismatch.control(offsets(devices, seed))) for seed in SEEDS]
     logs = spice.run_many(ctx, jobs)
 
-    lows, highs, skews = [], [], []
+    seeds = []
     for seed, log in zip(SEEDS, logs):
         mismatch.check(log, offsets(devices, seed), f"seed {seed}")
         t, clk, leaves, current, start, stop = read_open(ctx, f"seed{seed}")
-        low, high = duty_range(leaf_duty(t, leaves, level, start, stop))
-        lows.append(low)
-        highs.append(high)
-        skews.append(leaf_skew(t, leaves, level, start, stop, PERIOD))
-    print(f"duty_min_pct = {measure.worst(lows, 'min'):.3f}")
-    print(f"duty_max_pct = {measure.worst(highs, 'max'):.3f}")
-    print(f"skew_ps = {measure.worst(skews, 'max') * 1e12:.3f}")
+        seeds.append((t, leaves, start, stop))
+    low, high, skew = seed_figures(seeds, level, PERIOD)
+    print(f"duty_min_pct = {low:.3f}")
+    print(f"duty_max_pct = {high:.3f}")
+    print(f"skew_ps = {skew * 1e12:.3f}")

@@ -40,7 +40,7 @@ def pulses(edges, t_end=2e-9, edge=4e-12):
 def test_duty_known_answer():
     t, v = clock(0.46)
     duties = mode_spine.leaf_duty(t, [v], VDD / 2, 0.3e-9, 2.3e-9)
-    assert duties[0] == pytest.approx(46.0, abs=0.05)
+    assert duties[0] == pytest.approx(46.0, abs=1e-6)
 
 
 def test_duty_range_both_orders():
@@ -49,8 +49,18 @@ def test_duty_range_both_orders():
     for leaves in ([low, high], [high, low]):
         duties = mode_spine.leaf_duty(t, leaves, VDD / 2, 0.3e-9, 2.3e-9)
         smallest, largest = mode_spine.duty_range(duties)
-        assert smallest == pytest.approx(47.0, abs=0.05)
-        assert largest == pytest.approx(52.0, abs=0.05)
+        assert smallest == pytest.approx(47.0, abs=1e-6)
+        assert largest == pytest.approx(52.0, abs=1e-6)
+
+
+def test_duty_is_the_mean_over_whole_cycles():
+    # eight cycles of 47, 52, 50 and 54% twice: the mean is 50.75%, the worst cycles 47 and 54%
+    rises = [30e-12 + k * PERIOD for k in range(9)]
+    shares = [0.47, 0.52, 0.50, 0.54] * 2
+    edges = [x for rise, share in zip(rises, shares) for x in (rise, rise + share * PERIOD)] + [rises[-1]]
+    t, v = pulses(edges, t_end=2.2e-9)
+    duties = mode_spine.leaf_duty(t, [v], VDD / 2, 0.0, 2.2e-9)
+    assert duties[0] == pytest.approx(50.75, abs=1e-6)
 
 
 def test_duty_garbled_input_fails():
@@ -70,7 +80,7 @@ def test_duty_garbled_input_fails():
 def test_skew_known_answer():
     t, a = clock(0.5, delay=20e-12)
     leaves = [a] + [clock(0.5, delay=20e-12 + d)[1] for d in (1.5e-12, -0.5e-12, 0.7e-12)]
-    assert mode_spine.leaf_skew(t, leaves, VDD / 2, 0.3e-9, 2.3e-9, PERIOD) == pytest.approx(2.0e-12, abs=0.02e-12)
+    assert mode_spine.leaf_skew(t, leaves, VDD / 2, 0.3e-9, 2.3e-9, PERIOD) == pytest.approx(2.0e-12, abs=1e-15)
 
 
 def test_skew_worst_cycle_in_both_orders():
@@ -83,7 +93,7 @@ def test_skew_worst_cycle_in_both_orders():
         _, v1 = pulses(shifted)
         for order in ([v0, v1], [v1, v0]):
             skew = mode_spine.leaf_skew(t, order, VDD / 2, 0.0, 2e-9, PERIOD)
-            assert skew == pytest.approx(3e-12, abs=0.02e-12)
+            assert skew == pytest.approx(3e-12, abs=1e-15)
 
 
 def test_skew_missing_edge_fails():
@@ -102,7 +112,7 @@ def test_min_pulse_known_answer_in_both_orders():
     clean = [100e-12, 225e-12, 350e-12, 475e-12, 600e-12, 725e-12]
     for short in ([1.0e-9, 1.02e-9], [1.5e-9, 1.52e-9]):
         t, v = pulses(clean + short)
-        assert mode_spine.min_pulse(t, v, VDD, 0.0, 2e-9) == pytest.approx(20e-12, abs=0.05e-12)
+        assert mode_spine.min_pulse(t, v, VDD, 0.0, 2e-9) == pytest.approx(20e-12, abs=1e-15)
 
 
 def test_min_pulse_runt_counts_as_zero():
@@ -196,3 +206,28 @@ def test_gate_pulses_bad_toggles_fail():
         mode_spine.gate_pulses(t, v, VDD / 2, [1e-9, 1.5e-9], PERIOD, 3.5 * PERIOD)
     with pytest.raises(measure.MeasureError):
         mode_spine.gate_pulses(t, v, VDD / 2, [1e-9, 7e-9], PERIOD, 3.5 * PERIOD)
+
+
+def seed(shares, delays):
+    t, _ = clock(0.5)
+    return t, [clock(share, delay)[1] for share, delay in zip(shares, delays)], 0.3e-9, 2.3e-9
+
+
+def test_seed_figures_take_the_worst_seed_in_both_orders():
+    # one seed holds the highest duty, the other the lowest duty and the largest skew
+    first = seed([0.49, 0.50, 0.515, 0.50], [0.0, 0.4e-12, -0.3e-12, 0.1e-12])
+    second = seed([0.485, 0.50, 0.505, 0.50], [0.0, 1.1e-12, 0.2e-12, 0.0])
+    for seeds in ([first, second], [second, first]):
+        low, high, skew = mode_spine.seed_figures(seeds, VDD / 2, PERIOD)
+        assert low == pytest.approx(48.5, abs=1e-6)
+        assert high == pytest.approx(51.5, abs=1e-6)
+        assert skew == pytest.approx(1.1e-12, abs=1e-15)
+
+
+def test_seed_figures_fail_without_seeds_or_with_a_broken_leaf():
+    with pytest.raises(measure.MeasureError):
+        mode_spine.seed_figures([], VDD / 2, PERIOD)
+    t, leaves, start, end = seed([0.5] * 4, [0.0] * 4)
+    leaves[2] = np.zeros_like(t)
+    with pytest.raises(measure.MeasureError):
+        mode_spine.seed_figures([seed([0.5] * 4, [0.0] * 4), (t, leaves, start, end)], VDD / 2, PERIOD)
