@@ -3,7 +3,7 @@
 module adpll_logic #(
     parameter logic [4:0] REPLICA_BAND = 5'd30,
     parameter logic [4:0] DEFAULT_STEP = 5'd9,
-    parameter logic [7:0] DEFAULT_FINE_STEP = 8'd51
+    parameter logic [7:0] DEFAULT_FINE_STEP = 8'd59
 ) (
     input  logic        ref_clk,
     input  logic        rst_n,
@@ -144,12 +144,16 @@ module adpll_logic #(
     logic [7:0] fine_step;
     logic [2:0] loss_cause;
 
-    logic write_n;
-    logic write_control;
-    logic write_preset;
-    logic write_status;
+    logic       write_n;
+    logic [4:0] n_written;
+    logic       n_changes;
+    logic       write_control;
+    logic       write_preset;
+    logic       write_status;
 
     assign write_n = reg_we && reg_addr == ADDR_N;
+    assign n_written = reg_wdata < 16'd8 ? 5'd8 : reg_wdata > 16'd16 ? 5'd16 : reg_wdata[4:0];
+    assign n_changes = write_n && n_written != n_ratio;
     assign write_control = reg_we && reg_addr == ADDR_CONTROL;
     assign write_preset = reg_we && reg_addr == ADDR_PRESET;
     assign write_status = reg_we && reg_addr == ADDR_STATUS;
@@ -168,8 +172,7 @@ module adpll_logic #(
             fine_step <= DEFAULT_FINE_STEP;
         end else if (reg_we) begin
             case (reg_addr)
-                ADDR_N:
-                    n_ratio <= reg_wdata < 16'd8 ? 5'd8 : reg_wdata > 16'd16 ? 5'd16 : reg_wdata[4:0];
+                ADDR_N:            n_ratio <= n_written;
                 ADDR_KP:           kp <= reg_wdata[3:0];
                 ADDR_KI:           ki_shift <= reg_wdata[2:0];
                 ADDR_STEP_MARGIN:  step_margin <= reg_wdata[4:0];
@@ -191,6 +194,8 @@ module adpll_logic #(
     logic [3:0] tick;
     logic       pending;
     logic       second_pass;
+    logic [1:0] votes;
+    logic       first_vote;
     logic [9:0] sar_word;
     logic [9:0] sar_mask;
     logic [5:0] gear_left;
@@ -284,7 +289,8 @@ module adpll_logic #(
             restart_state = CALIBRATE;
         else if (write_control && preset_request != preset_mode)
             restart_state = preset_request ? PRESET : cal_done ? ACQUIRE : CALIBRATE;
-        else if (write_n || (write_preset && preset_mode))
+        // a write that leaves N as it is restarts nothing
+        else if (n_changes || (write_preset && preset_mode))
             restart = state != CALIBRATE;
         else
             restart = loss;
@@ -297,6 +303,12 @@ module adpll_logic #(
     logic [4:0] cal_y_next;
     logic       second_pass_next;
     logic [5:0] margin_sum;
+    logic       decided;
+
+    // each code is decided by two of three trials, and a third trial runs only when the first two
+    // differ; noise can flip a single trial next to the boundary, and a false end and a false
+    // continue are about as likely, so every code gets the vote and not only an ending one
+    assign decided = pending && (votes == 2'd2 || (votes == 2'd1 && early_sync == first_vote));
 
     always_comb begin
         cal_finish = 1'b0;
@@ -304,7 +316,7 @@ module adpll_logic #(
         cal_x_next = cal_x;
         cal_y_next = cal_y;
         second_pass_next = second_pass;
-        if (pending) begin
+        if (decided) begin
             if (!second_pass) begin
                 if (early_sync) begin
                     cal_fail = cal_x == 5'd0;
@@ -423,6 +435,8 @@ module adpll_logic #(
             tick <= TICK_STOP;
             pending <= 1'b0;
             second_pass <= 1'b0;
+            votes <= '0;
+            first_vote <= 1'b0;
             cal_x <= '0;
             cal_y <= '0;
             cal_step <= DEFAULT_STEP;
@@ -444,6 +458,7 @@ module adpll_logic #(
             tick <= TICK_STOP;
             pending <= 1'b0;
             second_pass <= 1'b0;
+            votes <= '0;
             sar_word <= SAR_START;
             sar_mask <= SAR_START;
             if (restart_state == CALIBRATE) begin
@@ -476,6 +491,13 @@ module adpll_logic #(
                     case (tick)
                         TICK_CODE: begin
                             pending <= 1'b1;
+                            if (decided || !pending) begin
+                                votes <= '0;
+                            end else begin
+                                votes <= votes + 2'd1;
+                                if (votes == 2'd0)
+                                    first_vote <= early_sync;
+                            end
                             second_pass <= second_pass_next;
                             cal_x <= cal_x_next;
                             cal_y <= cal_y_next;

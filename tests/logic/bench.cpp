@@ -61,6 +61,8 @@ constexpr int kRegBand = 12;
 constexpr int kRegFine = 13;
 constexpr int kRegGear = 14;
 constexpr int kRegFineStep = 15;
+constexpr int kControlHold = 1 << 2;
+constexpr int DEFAULT_STEP_RESET = 9;
 constexpr int kStatusTrack = 3 << 4;
 constexpr int kStatusAtLimit = 1 << 6;
 constexpr int kStatusLossRun = 1 << 7;
@@ -401,8 +403,8 @@ bool lock_at(Loop &loop, int ratio) {
 }
 
 // reference phase steps at 32 points of the locked limit cycle, with the detector's noise on
-void phase_step_case(Bench &bench, const LoopConfig &base, int ratio, double step_ps) {
-    std::string name = format("step_n%d_%s%.0f", ratio, step_ps < 0 ? "minus" : "plus", std::fabs(step_ps));
+void phase_step_case(Bench &bench, const LoopConfig &base, int ratio, double step_ps, const std::string &prefix = "") {
+    std::string name = prefix + format("step_n%d_%s%.0f", ratio, step_ps < 0 ? "minus" : "plus", std::fabs(step_ps));
     int held = 0, longest = 0, phases = 32, kp = 0, fine_step = 0;
     double worst = 0;
     std::string lost;
@@ -567,11 +569,14 @@ void release_case(Bench &bench, const LoopConfig &base) {
     int start_releases = 0, relock_releases = 0, preset_releases = 0;
     int early = early_releases(start, start_releases) + early_releases(relock, relock_releases) +
                 early_releases(preset, preset_releases);
-    bench.check(name + " divider first", early == 0 && calibration >= 2 && start_releases - calibration == 10 &&
+    // a noiseless calibration takes two agreeing trials at every code of both passes
+    Expected expected = expected_calibration(quiet(base));
+    int trials = 2 * (expected.x + 1 + expected.y + 1);
+    bench.check(name + " divider first", early == 0 && calibration == trials && start_releases - calibration == 10 &&
                                              relock_releases == 10 && preset_releases == 1,
-                format("%d releases with the divider not out of reset a cycle before; %d calibration, %d + %d "
-                       "acquisition and %d preset trials",
-                       early, calibration, start_releases - calibration, relock_releases, preset_releases));
+                format("%d releases with the divider not out of reset a cycle before; %d calibration (expected %d), "
+                       "%d + %d acquisition and %d preset trials",
+                       early, calibration, trials, start_releases - calibration, relock_releases, preset_releases));
 }
 
 // the preset start runs the gear shift for the length in its register
@@ -613,6 +618,278 @@ void gear_case(Bench &bench, const LoopConfig &base, int gear) {
     }
     bool ok = gear ? first >= 4 && later <= 3 : first <= 3 && later <= 3;
     bench.check(name + " gains", ok, format("largest word change %d in the first 16 updates, %d after", first, later));
+}
+
+// a write of N that leaves it as it is: no restart, and the loop stays locked and ungated
+void same_n_case(Bench &bench, const LoopConfig &base, int ratio, int clamped) {
+    std::string name = "same_n" + std::to_string(ratio);
+    LoopConfig config = quiet(base);
+    Loop loop(config);
+    if (!lock_at(loop, ratio)) {
+        bench.check(name + " first lock", false, "no lock before the writes");
+        return;
+    }
+    loop.run_cycles(34);
+    size_t enables = loop.dco_en_changes().size(), locks = loop.locked_changes().size();
+    size_t gates = loop.out_en_changes().size();
+    for (int value : {ratio, clamped}) {
+        loop.write_register(reg::n_ratio, value);
+        loop.run_cycles(64);
+    }
+    int status = loop.read_register(reg::status);
+    int stored = loop.read_register(reg::n_ratio);
+    bool kept = loop.dco_en_changes().size() == enables && loop.locked_changes().size() == locks &&
+                loop.out_en_changes().size() == gates && loop.applied().locked && loop.applied().out_en;
+    bench.check(name + " kept", kept && stored == ratio && !(status & reg::status_loss_seen),
+                format("writes of %d and %d at N %d: %zu dco_en, %zu locked and %zu out_en changes, N reads %d, "
+                       "status 0x%03x",
+                       ratio, clamped, ratio, loop.dco_en_changes().size() - enables,
+                       loop.locked_changes().size() - locks, loop.out_en_changes().size() - gates, stored, status));
+
+    // another N still restarts
+    int other = 12;
+    loop.write_register(reg::n_ratio, other);
+    bool unlocked = loop.run_until_unlocked(3 * config.ref_period_ps);
+    bench.check(name + " other", unlocked && !loop.applied().out_en, format("a write of %d gates the output", other));
+    bool locked = loop.run_until_locked(5e6);
+    bench.check(name + " relock", locked, format("lock at N %d", other));
+    if (locked)
+        check_locked(bench, name, loop, other);
+}
+
+// a write of the N in use during acquisition leaves the search running, and in preset mode leaves the loop
+void same_n_start_case(Bench &bench, const LoopConfig &base) {
+    std::string name = "same_n_start";
+    LoopConfig config = quiet(base);
+    Loop loop(config);
+    loop.start();
+    loop.run_cycles(4);
+    loop.write_register(reg::n_ratio, 12);
+    while (loop.applied().cal_mode || loop.dco_en_changes().size() < 3)
+        loop.run_cycles(1);
+    size_t from = loop.dco_en_changes().size();
+    // three acquisition trials in
+    loop.run_cycles(33);
+    loop.write_register(reg::n_ratio, 12);
+    bool locked = loop.run_until_locked(5e6);
+    int releases = 0;
+    for (size_t index = from; index < loop.dco_en_changes().size(); ++index)
+        releases += loop.dco_en_changes()[index].value;
+    bench.check(name + " acquisition", locked && releases == 10,
+                format("%d acquisition trials after the last calibration trial, write of N = 12 in the fourth", releases));
+    if (!locked)
+        return;
+
+    loop.run_cycles(32);
+    int band = loop.read_register(kRegBand), fine = loop.read_register(kRegFine);
+    loop.write_register(reg::preset, reg::preset_value(band, fine, 8));
+    loop.write_register(reg::control, reg::control_preset);
+    if (!loop.run_until_locked(5e6)) {
+        bench.check(name + " preset lock", false, "no lock in preset mode");
+        return;
+    }
+    loop.run_cycles(2);
+    size_t enables = loop.dco_en_changes().size(), locks = loop.locked_changes().size();
+    loop.write_register(reg::n_ratio, 12);
+    loop.run_cycles(64);
+    bool kept = loop.dco_en_changes().size() == enables && loop.locked_changes().size() == locks &&
+                loop.applied().out_en;
+    bench.check(name + " preset", kept, "a write of the N in use in preset mode leaves the loop locked");
+    loop.write_register(reg::n_ratio, 16);
+    bool unlocked = loop.run_until_unlocked(3 * config.ref_period_ps);
+    locked = unlocked && loop.run_until_locked(5e6);
+    bench.check(name + " preset other", locked && loop.dco_en_changes().size() - enables == 2,
+                "a write of another N restarts from the preset with one trial");
+}
+
+// calibration with the first trials at one code disturbed towards "the replica leads"
+struct Disturbance {
+    bool second_pass;
+    int code;
+    int trials;
+};
+
+void majority_case(Bench &bench, const LoopConfig &base, const std::string &name, Disturbance disturbance,
+                   int want_x, int want_y) {
+    LoopConfig config = quiet(base);
+    Loop loop(config);
+    loop.start();
+    int releases = 0, at_code = 0;
+    size_t seen = loop.dco_en_changes().size();
+    double limit = loop.now() + 5e6;
+    while (!(loop.read_register(reg::status) & reg::status_cal_done) && loop.now() < limit) {
+        for (int part = 0; part < 8; ++part) {
+            loop.run_until(loop.now() + config.ref_period_ps / 16);
+            for (; seen < loop.dco_en_changes().size(); ++seen) {
+                if (!loop.dco_en_changes()[seen].value || !loop.applied().cal_mode)
+                    continue;
+                ++releases;
+                bool second = loop.band() == config.replica_band + 1;
+                int code = second ? loop.applied().fine : loop.applied().rep_fine;
+                if (second != disturbance.second_pass || code != disturbance.code)
+                    continue;
+                // a late main edge makes the replica lead by far more than a fine step at the detector
+                if (at_code++ < disturbance.trials)
+                    loop.dco_phase_shift(40);
+            }
+        }
+    }
+    int x = loop.read_register(reg::cal_x), y = loop.read_register(reg::cal_y);
+    int status = loop.read_register(reg::status);
+    bool ok = (status & reg::status_cal_done) && !(status & reg::status_cal_failed) && x == want_x && y == want_y;
+    bench.check(name, ok, format("%d of the trials at %s %d disturbed: x %d, y %d, expected %d and %d; %d trials at "
+                                 "that code, %d in all",
+                                 disturbance.trials, disturbance.second_pass ? "y" : "x", disturbance.code, x, y,
+                                 want_x, want_y, at_code, releases));
+}
+
+void majority_cases(Bench &bench, const LoopConfig &base) {
+    Expected expected = expected_calibration(quiet(base));
+    bench.check("majority setup", expected.ok && expected.x >= 1, format("x %d, y %d", expected.x, expected.y));
+    if (!expected.ok || expected.x < 1)
+        return;
+    // one flipped trial is outvoted; two decide, and pass 2 then starts from the lower x
+    majority_case(bench, base, "majority x one", {false, expected.x - 1, 1}, expected.x, expected.y);
+    majority_case(bench, base, "majority y one", {true, expected.y, 1}, expected.x, expected.y);
+    majority_case(bench, base, "majority y two", {true, expected.y, 2}, expected.x, expected.y + 1);
+}
+
+// the preset register read back, and a preset start that takes band, fine code and fraction
+void preset_readback_case(Bench &bench, const LoopConfig &base) {
+    std::string name = "preset_readback";
+    Loop readback(quiet(base));
+    readback.start();
+    readback.run_cycles(4);
+    std::string misread;
+    for (int value : {0x3fff, 0x2aaa, 0x1555, 0xffff, 0}) {
+        readback.write_register(reg::preset, value);
+        int read = readback.read_register(reg::preset);
+        if (read != (value & 0x3fff))
+            misread += format(" 0x%04x read 0x%04x", value, read);
+    }
+    bench.check(name + " bits", misread.empty(), misread.empty() ? "14 bits read back, bits 15:14 read 0" : misread.c_str());
+
+    // lock two LSB above a code of band c+1 whose fine code is below Step, so the start raises the code
+    LoopConfig config = quiet(base);
+    int step = DEFAULT_STEP_RESET, band = 27, fine = 4;
+    double target = config.ref_period_ps / 16;
+    config = scaled(config, target / config.period(band, fine + 2));
+    int word = band * (32 - step) + fine;
+    int codes[2] = {-1, -1};
+    for (int fraction : {15, 0}) {
+        std::string label = name + format(" f%d", fraction);
+        Loop loop(config);
+        loop.start();
+        loop.run_cycles(4);
+        loop.write_register(kRegGear, 0);
+        loop.write_register(reg::ki, 4);
+        int value = reg::preset_value(band, fine, fraction);
+        loop.write_register(reg::preset, value);
+        int read = loop.read_register(reg::preset);
+        loop.write_register(reg::control, reg::control_preset | kControlHold);
+        loop.run_cycles(6);
+        int status = loop.read_register(reg::status);
+        int got_band = loop.read_register(kRegBand), got_fine = loop.read_register(kRegFine);
+        int got_word = loop.read_register(reg::code), got_step = loop.read_register(reg::step);
+        bench.check(label + " load", read == value && (status & kStatusTrack) == kStatusTrack && got_band == band &&
+                                         got_fine == fine && got_word == word && got_step == step,
+                    format("PRESET 0x%04x read 0x%04x; band %d, fine %d, word %d, Step %d after the load", value, read,
+                           got_band, got_fine, got_word, got_step));
+
+        // the word after each of the first two updates once the hold is released, both raising
+        double release = loop.write_register(reg::control, reg::control_preset);
+        int first = loop.read_register(reg::code);
+        int second = loop.read_register(reg::code);
+        int raises = 0, decisions = 0;
+        for (const Change &decision : loop.decisions())
+            if (decision.value < 2 && decision.time_ps > release - config.ref_period_ps && decision.time_ps < loop.now()) {
+                ++decisions;
+                raises += !decision.value;
+            }
+        bool raised = decisions >= 2 && raises == decisions && first == word + 1;
+        bench.check(label + " raise", raised, format("words %d and %d after the first two updates from %d, %d of %d "
+                                                     "decisions raising", first, second, word, raises, decisions));
+        if (raised)
+            codes[fraction ? 0 : 1] = second;
+    }
+    // with Ki = 1/16 the first raise carries a fraction of 15 into the whole part, and the second update shows it
+    bench.check(name + " fraction", codes[0] == word + 2 && codes[1] == word + 1,
+                format("second update to %d with fraction 15 and %d with 0, expected %d and %d", codes[0], codes[1],
+                       word + 2, word + 1));
+}
+
+// the lock band's fine step set to a corner's, every period scaled about 250 ps so that lock stays at the
+// same code of the table
+LoopConfig corner_config(const LoopConfig &base, double fine_step_ps, double &scale) {
+    double target = base.ref_period_ps / 16;
+    int band = 0;
+    while (band < kBands - 1 && base.period(band, kFineMax) > target)
+        ++band;
+    scale = fine_step_ps / base.fine_step(band);
+    return scaled(base, scale, target * (1 - scale));
+}
+
+// the locked limit cycle with noise over a long run
+void limit_cycle_case(Bench &bench, const std::string &prefix, const LoopConfig &config, int ratio) {
+    std::string name = prefix + "hold_n" + std::to_string(ratio);
+    Loop loop(config);
+    if (!lock_at(loop, ratio)) {
+        bench.check(name, false, "no first lock");
+        return;
+    }
+    size_t locks = loop.locked_changes().size();
+    double from = loop.now();
+    loop.run_cycles(2048);
+    int status = loop.read_register(reg::status);
+    int fine_step = loop.read_register(kRegFineStep);
+    bench.check(name, loop.locked_changes().size() == locks && !(status & reg::status_loss_seen),
+                format("2048 locked cycles, FINE_STEP %d, longest run %d against %d, status 0x%03x", fine_step,
+                       longest_run(loop.decisions(), from), loss_run(ratio, 1, fine_step), status));
+}
+
+// a frequency step beyond pull-in: lost, and locked again, within the relock budget of the step
+void frequency_step_case(Bench &bench, const std::string &prefix, const LoopConfig &base, int ratio, double scale) {
+    std::string name = prefix + format("freq_n%d_%s", ratio, scale > 1 ? "slow" : "fast");
+    LoopConfig config = quiet(base);
+    Loop loop(config);
+    if (!lock_at(loop, ratio)) {
+        bench.check(name + " first lock", false, "no lock before the step");
+        return;
+    }
+    loop.run_cycles(32);
+    double change = loop.now();
+    loop.set_period_scale(scale);
+    bool lost = loop.run_until_unlocked(64 * config.ref_period_ps);
+    double detected = loop.now() - change;
+    int status = loop.read_register(reg::status);
+    bench.check(name + " detected", lost && (status & reg::status_loss_seen),
+                format("periods scaled by %.2f, loss %.0f ns after the step by %s", scale, detected / 1000,
+                       loss_causes(status).c_str()));
+    if (!lost)
+        return;
+    bool locked = loop.run_until_locked(change + 1.5e6 - loop.now());
+    bench.check(name + " relock", locked, format("relock %.0f ns after the step", (loop.now() - change) / 1000));
+    if (locked)
+        check_locked(bench, name, loop, ratio);
+}
+
+void corner_cases(Bench &bench, const LoopConfig &base, const std::string &corner, double fine_step_ps) {
+    double scale = 0;
+    LoopConfig config = corner_config(base, fine_step_ps, scale);
+    std::string prefix = corner + "_";
+    int band = 0;
+    while (band < kBands - 1 && config.period(band, kFineMax) > config.ref_period_ps / 16)
+        ++band;
+    bench.check(prefix + "table", std::fabs(config.fine_step(band) - fine_step_ps) < 1e-9,
+                format("periods scaled by %.4f about 250 ps, fine step %.3f ps in band %d", scale,
+                       config.fine_step(band), band));
+    for (int ratio : {8, 16}) {
+        limit_cycle_case(bench, prefix, config, ratio);
+        for (double step : {30.0, 60.0, -30.0, -60.0})
+            phase_step_case(bench, config, ratio, step, prefix);
+        for (double jump : {1.03, 0.97})
+            frequency_step_case(bench, prefix, config, ratio, jump);
+    }
 }
 
 } // namespace
@@ -699,6 +976,16 @@ int main(int argc, char **argv) {
 
     for (int gear : {16, 0})
         bench.run("gear" + std::to_string(gear), [&] { gear_case(bench, base, gear); });
+
+    bench.run("same_n16", [&] { same_n_case(bench, base, 16, 20); });
+    bench.run("same_n8", [&] { same_n_case(bench, base, 8, 3); });
+    bench.run("same_n_start", [&] { same_n_start_case(bench, base); });
+    bench.run("majority", [&] { majority_cases(bench, base); });
+    bench.run("preset_readback", [&] { preset_readback_case(bench, base); });
+
+    // fine steps of the lock band measured at ss and ff
+    bench.run("ss", [&] { corner_cases(bench, base, "ss", 1.146); });
+    bench.run("ff", [&] { corner_cases(bench, base, "ff", 0.778); });
 
     return bench.finish();
 }
