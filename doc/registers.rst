@@ -13,8 +13,8 @@ Register map
 Address Name           Bits   Access Reset   Function
 ======= ============== ====== ====== ======= ==================================================
 0x0     N              4:0    RW     16      Feedback division ratio. Values below 8 are stored
-                                             as 8 and values above 16 as 16. A write restarts
-                                             acquisition.
+                                             as 8 and values above 16 as 16. A write that
+                                             changes the stored value restarts acquisition.
 0x1     KP             3:0    RW     1       Proportional gain in code LSB per decision.
 0x2     KI             2:0    RW     4       Integral gain of 2^-KI LSB per decision. Values 5
                                              to 7 turn the integral path off.
@@ -40,7 +40,7 @@ Address Name           Bits   Access Reset   Function
 0xE     GEAR           5:0    RW     16      Tracking updates at Kp = 4 and Ki = 2^-1 after
                                              acquisition or a preset start. 0 starts tracking
                                              at KP and KI.
-0xF     FINE_STEP      7:0    RW     51      Fine step Tf in units of 1/64 ps, used only by the
+0xF     FINE_STEP      7:0    RW     59      Fine step Tf in units of 1/64 ps, used only by the
                                              loss-of-lock run rule.
 ======= ============== ====== ====== ======= ==================================================
 
@@ -66,7 +66,7 @@ STATUS   9    RO     LOSS_COUNT            The last loss of lock came from the c
 ======== ==== ====== ===================== ===================================================
 
 The reset values of DEFAULT_STEP and STEP follow the parameter ``DEFAULT_STEP`` (9), and the
-reset value of FINE_STEP follows the parameter ``DEFAULT_FINE_STEP`` (51). The replica's band K
+reset value of FINE_STEP follows the parameter ``DEFAULT_FINE_STEP`` (59). The replica's band K
 is the parameter ``REPLICA_BAND`` (30). Writing 1 to LOSS_SEEN also clears bits 7 to 9.
 
 Code word
@@ -91,15 +91,28 @@ once locked, sets ``out_en``. A write of N, a loss of lock or a calibration requ
 ``out_en`` at once and restarts acquisition. A calibration request runs a calibration first. A
 write of N during calibration is applied when acquisition starts.
 
+A write of N restarts the loop only if the stored value, after the clamp to 8 to 16, differs from
+the N held. A power manager that writes the ratio in use again, or a value that clamps to it (20
+at N = 16, 3 at N = 8), leaves the loop locked and the output running. The same holds in every
+state. Calibration and acquisition go on with the N they use, and in preset mode the loop keeps
+tracking.
+
 Setting PRESET aborts whatever is running and starts tracking from the state in the PRESET
 register with DEFAULT_STEP. The state goes through the code filter's load path while the
 oscillator is stopped: the band and fine code as given, which may be a code that the map reaches
 only through its hysteresis, and the integral at that code's word with the given fraction. A
 preset therefore hands over a running loop's whole state, band, fine code and integral, where a
 word alone would start in the lowest band that holds it with the fraction at one half. In preset
-mode a write of N, a write of PRESET or a loss of lock restarts from the PRESET state. Clearing PRESET starts acquisition, after a
-calibration if none has finished. HOLD stops the code word, the integral path, the lock
+mode a write that changes N, a write of PRESET or a loss of lock restarts from the PRESET state.
+Clearing PRESET starts acquisition, after a calibration if none has finished. HOLD stops the code word, the integral path, the lock
 detector and the gear counter, and ``out_en`` keeps its level.
+
+Each code of a calibration pass is decided by two of three trials. Two trials run at every
+code, and a third runs only when the first two disagree, so a calibration without noise takes
+2 (x + y + 2) trials. A single trial at the code next to the boundary can be flipped by the
+detector's and the DCOs' noise. In the model with each corner's noise a pass stopped one code
+early about as often as it ran one code too far, so every code gets the vote and not only the
+one that would end a pass.
 
 If the replica already leads at x = 0, never leads by x = 31, or the second pass does the same
 at y = 0 or y = 31, CAL_FAILED is set and the loop locks with DEFAULT_STEP. The calibrated Step
@@ -127,9 +140,9 @@ rests on a short run.
 
 The run rule fires on a run of equal decisions longer than both 16 decisions and
 150 ps / (N Kp Tf), the run over which the proportional path alone would have slewed the phase
-by 150 ps. N is the ratio on ``n_sel``, Kp the gain in use and Tf the FINE_STEP register. That
-gives 24 decisions at N = 8 and 17 at N = 12 and 16 with Kp = 1. With Kp = 0 the rule never
-fires.
+by 150 ps. N is the ratio on ``n_sel``, Kp the gain in use and Tf the FINE_STEP register. With
+Kp = 1 and the default Tf that gives 21 decisions at N = 8, 19 at N = 9 and 17 from N = 10 up.
+With Kp = 0 the rule never fires.
 
 The limit rule fires when the integral path sits at the lowest or highest word and 16
 decisions in a row push it further. AT_LIMIT shows the same condition at any time while
@@ -142,13 +155,25 @@ while its decisions beat in runs too short for the run rule. The fb count is a G
 ``fb``, sampled on falling edges of ``ref_clk``, which fall half a period from the fb edges of a
 locked loop, so a locked window counts exactly.
 
-The default of FINE_STEP, 51/64 ps, is the fine step at the typical corner rounded down. A
-smaller Tf lengthens the run that the rule needs, so the value errs towards holding lock. The
-integral path adds to the slew of a real run, so a step is removed in fewer decisions than the
-rule assumes. At the fast corner the fine step is about 0.65 ps, and the rule then still waits
-for about 120 ps of real slew, twice a 60 ps step. At the slow corner it is about 1.03 ps and
-the rule waits longer than it needs, which costs little because the count rule catches a
-slipping loop within two windows.
+The default of FINE_STEP, 59/64 ps (0.922 ps), is the fine step at the typical corner rounded
+down to the register's unit. The loop bench at tt in the clean-clone sign-off run of 68fb00b
+fitted band 27, where the loop locks, at 261.1 ps for fine code 0 and 232.5 ps for 31 from
+simulated periods (schematic), which is 0.923 ps a code. A smaller Tf lengthens the run that the
+rule needs, so rounding down errs towards holding lock. The design review measured 0.919 ps at
+tt, which rounds down to 58/64 ps and gives the same run at every N.
+
+The integral path adds to the slew of a real run, so a step is removed in fewer decisions than
+the rule assumes. The review measured a fine step of 1.146 ps at ss and 0.778 ps at ff. At ss
+the rule at N = 8 waits for about 190 ps of proportional slew, and at ff for about 130 ps, still
+twice a 60 ps step. The logic bench runs both corners on the plan's table with every period,
+the replica's too, scaled about 250 ps by the ratio of the corner's fine step to the table's
+0.8 ps (1.4325 for ss and 0.9725 for ff). The loop then locks at N = 16 in band 27 as before, and
+the coarse step scales with the fine step. FINE_STEP stays at its default. On c50a9ba (the model
+with the Verilated logic) the bench found no loss of lock at either corner at N = 8 or 16 over
+2,048 locked cycles with noise or after reference steps of 30 and 60 ps of either sign at 32
+points of the limit cycle, where the longest run was 11 decisions against 21 at N = 8 and 7
+against 17 at N = 16. A frequency step of 3% either way was declared lost 72 to 204 ns after the
+step and locked again 652 to 904 ns after it, inside the 1.5 us relock budget.
 
 Timing
 ------
