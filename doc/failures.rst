@@ -730,3 +730,27 @@ The logic bench's slow trial left out the detector
    The listed miss ``slow_trial_ss`` came from the bench's own set-up predicate, which left out the
    40 ps detector delay (3996 ps against 4036 ps). With the delay counted the case passes, and it
    left the miss list.
+
+A write of the N in use stopped the output
+   Every write of N restarted acquisition, so a power manager that wrote the ratio already in use
+   gated the output and stopped the oscillator for about 0.6 us for nothing. The restart now
+   depends on the stored value, after the clamp to 8 to 16, differing from the N held. The logic
+   bench's same-N cases on c50a9ba write the ratio in use and a value that clamps to it at N = 8
+   and 16 and see no change of ``dco_en``, ``locked`` or ``out_en``.
+
+Calibration's Step moved with the noise
+   Model cold starts with seeds 1 to 32 on the parameters that the model bench wrote in the
+   clean-clone sign-off run of 4d6b7d7 gave Step 13 in 24 runs at tt (12 in 7, 14 in 1), 11 in 22
+   at ss (10 in 1, 12 in 9) and 14 in 18 at ff (15 in 14), against 13, 11 and 14 without noise. At
+   tt the first pass stopped one code early, and at ss the second pass ran one code too far, so
+   each code of both passes is now decided by two of three trials. With the vote (c50a9ba) the same
+   runs gave 13 in 30 at tt and 11 in 26 at ss. At ff the replica's x = 13 sits where a single trial
+   goes either way about equally often, so no vote settles it (14 in 19 and 15 in 13). The vote
+   doubles the calibration, from 534 to 1063 ns at tt, 466 to 917 ns at ss and 600 to 1187 ns at
+   ff from reset (means of the same runs), and lock from reset moves from 1.19 to 1.71 us at tt.
+
+The loss-of-lock fine step was 13 to 30% off
+   FINE_STEP defaulted to 51/64 ps (0.797 ps) against 0.919, 1.146 and 0.778 ps measured at tt, ss
+   and ff, so at ss the rule at N = 8 waited for about 220 ps of slew rather than 150 ps. The
+   default is now 59/64 ps, the tt loop bench's 0.923 ps rounded down, and the logic bench checks
+   the ss and ff fine steps for false and true losses of lock.
