@@ -62,7 +62,6 @@ constexpr int kRegFine = 13;
 constexpr int kRegGear = 14;
 constexpr int kRegFineStep = 15;
 constexpr int kControlHold = 1 << 2;
-constexpr int DEFAULT_STEP_RESET = 9;
 constexpr int kStatusTrack = 3 << 4;
 constexpr int kStatusAtLimit = 1 << 6;
 constexpr int kStatusLossRun = 1 << 7;
@@ -771,7 +770,7 @@ void preset_readback_case(Bench &bench, const LoopConfig &base) {
 
     // lock two LSB above a code of band c+1 whose fine code is below Step, so the start raises the code
     LoopConfig config = quiet(base);
-    int step = DEFAULT_STEP_RESET, band = 27, fine = 4;
+    int step = readback.read_register(reg::default_step), band = 27, fine = 4;
     double target = config.ref_period_ps / 16;
     config = scaled(config, target / config.period(band, fine + 2));
     int word = band * (32 - step) + fine;
