@@ -104,8 +104,8 @@ only through its hysteresis, and the integral at that code's word with the given
 preset therefore hands over a running loop's whole state, band, fine code and integral, where a
 word alone would start in the lowest band that holds it with the fraction at one half. In preset
 mode a write that changes N, a write of PRESET or a loss of lock restarts from the PRESET state.
-Clearing PRESET starts acquisition, after a calibration if none has finished. HOLD stops the code word, the integral path, the lock
-detector and the gear counter, and ``out_en`` keeps its level.
+Clearing PRESET starts acquisition, after a calibration if none has finished. HOLD stops the code
+word, the integral path, the lock detector and the gear counter, and ``out_en`` keeps its level.
 
 Each code of a calibration pass is decided by two of three trials. Two trials run at every
 code, and a third runs only when the first two disagree, so a calibration without noise takes
