@@ -185,7 +185,8 @@ def test_doctored_table_differs(resets, old, new, expected):
 
 
 def test_doctored_rtl_differs(resets):
-    source = LOGIC.read_text().replace("ADDR_KI:           reg_rdata = {13'd0,", "ADDR_KI:           reg_rdata = {12'd0,")
+    read = "ADDR_KI:           reg_rdata = {13'd0,"
+    source = LOGIC.read_text().replace(read, read.replace("13'd0", "12'd0"))
     found = differences(register_table(DOC.read_text()), rtl_registers(source), resets)
     assert found == ["KI reads back bits 3:0, the table gives 2:0"]
     source = LOGIC.read_text().replace("ADDR_GEAR         = 4'he", "ADDR_GEAR         = 4'h6")
@@ -218,4 +219,4 @@ def test_garbled_rtl_fails():
     with pytest.raises(ValueError):
         rtl_registers(LOGIC.read_text().replace("ADDR_FINE_STEP:    reg_rdata", "ADDR_FINE_STEP:    reg_data"))
     with pytest.raises(ValueError):
-        rtl_registers(LOGIC.read_text().replace("ADDR_KP:           kp <= reg_wdata[3:0];", "ADDR_KP:           kp <= 4'd1;"))
+        rtl_registers(LOGIC.read_text().replace("kp <= reg_wdata[3:0];", "kp <= 4'd1;"))

@@ -675,7 +675,8 @@ void same_n_start_case(Bench &bench, const LoopConfig &base) {
     for (size_t index = from; index < loop.dco_en_changes().size(); ++index)
         releases += loop.dco_en_changes()[index].value;
     bench.check(name + " acquisition", locked && releases == 10,
-                format("%d acquisition trials after the last calibration trial, write of N = 12 in the fourth", releases));
+                format("%d acquisition trials after the last calibration trial, write of N = 12 in the fourth",
+                       releases));
     if (!locked)
         return;
 
@@ -766,7 +767,8 @@ void preset_readback_case(Bench &bench, const LoopConfig &base) {
         if (read != (value & 0x3fff))
             misread += format(" 0x%04x read 0x%04x", value, read);
     }
-    bench.check(name + " bits", misread.empty(), misread.empty() ? "14 bits read back, bits 15:14 read 0" : misread.c_str());
+    bench.check(name + " bits", misread.empty(),
+                misread.empty() ? "14 bits read back, bits 15:14 read 0" : misread.c_str());
 
     // lock two LSB above a code of band c+1 whose fine code is below Step, so the start raises the code
     LoopConfig config = quiet(base);
@@ -801,7 +803,8 @@ void preset_readback_case(Bench &bench, const LoopConfig &base) {
         int second = loop.read_register(reg::code);
         int raises = 0, decisions = 0;
         for (const Change &decision : loop.decisions())
-            if (decision.value < 2 && decision.time_ps > release - config.ref_period_ps && decision.time_ps < loop.now()) {
+            if (decision.value < 2 && decision.time_ps > release - config.ref_period_ps &&
+                decision.time_ps < loop.now()) {
                 ++decisions;
                 raises += !decision.value;
             }
