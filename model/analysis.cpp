@@ -65,6 +65,14 @@ int first_reversal(const std::vector<int> &decisions) {
     return -1;
 }
 
+double slew_before(const std::vector<double> &errors, int reversal) {
+    if (reversal < 2)
+        return 0;
+    if (static_cast<size_t>(reversal) > errors.size())
+        throw std::invalid_argument("reversal beyond the recorded errors");
+    return (errors[reversal - 1] - errors[0]) / (reversal - 1);
+}
+
 double rms(const std::vector<double> &values) {
     if (values.empty())
         throw std::invalid_argument("rms of no values");

@@ -26,4 +26,7 @@ double relock_time(const std::vector<Change> &locked, double write_ps);
 // first index at which a decision differs from the first one, or -1
 int first_reversal(const std::vector<int> &decisions);
 
+// mean error change a cycle from the first cycle to the last one before the reversal; zero with fewer than two
+double slew_before(const std::vector<double> &errors, int reversal);
+
 double rms(const std::vector<double> &values);

@@ -112,6 +112,24 @@ int run_relock(const LoopConfig &config, int phases) {
     return failures ? 2 : 0;
 }
 
+int run_steps(const LoopConfig &config, int seeds) {
+    int failures = 0;
+    for (const SeededStep &result : seeded_steps(config, seeds)) {
+        char name[32];
+        std::snprintf(name, sizeof name, "step_seed_%02d", static_cast<int>(result.seed));
+        if (!result.locked || result.calibration_failed) {
+            std::fprintf(stderr, "seed %d: %s\n", static_cast<int>(result.seed),
+                         result.locked ? "calibration failed" : "no lock after the cold start");
+            std::printf("%s = failed\n", name);
+            ++failures;
+            continue;
+        }
+        figure(name, result.step);
+    }
+    figure("step_seed_failures", failures);
+    return failures ? 2 : 0;
+}
+
 int run_step(const LoopConfig &config, double step_ps) {
     StepResponse result = step_response(config, step_ps, 40);
     figure("step_ps", result.step_ps);
@@ -162,7 +180,7 @@ int run_preset(const LoopConfig &config, int word, double initial_ps) {
 }
 
 int usage() {
-    std::fprintf(stderr, "usage: adpll_model cold|relock|step|preset|twin|all PARAMS [phases | step_ps | word initial_ps | word start_ps cycles default_step]\n");
+    std::fprintf(stderr, "usage: adpll_model cold|relock|steps|step|preset|twin|all PARAMS [phases | seeds | step_ps | word initial_ps | word start_ps cycles default_step]\n");
     return 2;
 }
 
@@ -178,6 +196,8 @@ int main(int argc, char **argv) {
             return run_cold(config);
         if (mode == "relock")
             return run_relock(config, argc > 3 ? count_argument(argv[3]) : 16);
+        if (mode == "steps")
+            return run_steps(config, argc > 3 ? count_argument(argv[3]) : 32);
         if (mode == "twin" && argc == 7)
             return run_loop_step(config, argv[3], argv[4], argv[5], argv[6]);
         if (mode == "step")

@@ -165,6 +165,18 @@ void records() {
     expect(!holds_lock({}, 30), "no cycles, no lock");
 }
 
+// the slew from the first error to the last before the reversal, per cycle, with its sign
+void slew() {
+    std::vector<double> rising = {5, 17, 29, 41, 40, 38};
+    expect(near(slew_before(rising, 4), 12, 1e-12), "slew over the cycles before the reversal");
+    std::vector<double> falling = {-5, -17, -29, -41, -40, -38};
+    expect(near(slew_before(falling, 4), -12, 1e-12), "a falling error slews negative");
+    std::vector<double> uneven = {0, 10, 30, 31};
+    expect(near(slew_before(uneven, 3), 15, 1e-12), "mean over the slew, not its last cycle");
+    expect(slew_before(rising, 1) == 0 && slew_before(rising, -1) == 0, "no slew without two cycles before a reversal");
+    expect(throws([&] { slew_before({1, 2}, 3); }), "a reversal beyond the errors refused");
+}
+
 // the divider gives exactly N main DCO edges a fb period
 void divider_count() {
     LoopConfig config = plan();
@@ -220,6 +232,7 @@ void crossing_switch() {
     LoopConfig split = plan();
     expect(!split.captured, "a file without capture keys takes words at any ring phase");
     expect(near(crossing_switch_min(split, 250, 9), (238.6 + 256.2) / 2, 1e-9), "one traversal split across (26,31)");
+    expect(near(split.switching_period(27, 9, 26, 31), (238.6 + 256.2) / 2, 1e-9), "the split the other way");
 
     LoopConfig config = captured(3, 0.3, 1.2);
     expect(config.captured, "capture keys read");
@@ -299,6 +312,69 @@ void capture_latency() {
         expect(checked > 4 && wrong == 0, "words taken at their ring edge, " + name);
         expect(near(loop.switching().min, shortest, 1e-9), "switch recorded by the capture's rule, " + name);
     }
+}
+
+// the switching record keeps its shortest switch, wherever it comes in the run: the runs must hold switches of
+// unequal periods with the shortest both after and before a longer one
+void switching_record() {
+    bool shortest_later = false, shortest_sooner = false;
+    for (uint64_t seed : {1, 2, 3, 4}) {
+        LoopConfig config = captured(3, 0.3, 1.2);
+        config.seed = seed;
+        Loop loop(config);
+        loop.start();
+        bool locked = loop.run_until_locked(5e6);
+        expect(locked, "lock for the switching record");
+        if (!locked)
+            continue;
+        loop.run_cycles(64);
+        loop.clear_ungated();
+        double from = loop.now();
+        // a small delay of the ring moves the code through a few words
+        loop.dco_phase_shift(20);
+        loop.run_cycles(128);
+
+        std::vector<double> switches;
+        const std::vector<Change> &ring = loop.ring_changes();
+        for (size_t k = 1; k < ring.size(); ++k)
+            if (ring[k].time_ps > from)
+                switches.push_back(config.switching_period(ring[k - 1].value / 32, ring[k - 1].value % 32,
+                                                           ring[k].value / 32, ring[k].value % 32));
+        expect(loop.out_en_changes().back().time_ps < from && loop.applied().out_en, "output ungated throughout");
+        if (switches.empty()) {
+            expect(false, "switches after the kick");
+            continue;
+        }
+        size_t at = std::min_element(switches.begin(), switches.end()) - switches.begin();
+        shortest_later |= std::any_of(switches.begin(), switches.begin() + at, [&](double s) { return s > switches[at]; });
+        shortest_sooner |= std::any_of(switches.begin() + at, switches.end(), [&](double s) { return s > switches[at]; });
+        expect(near(loop.switching().min, switches[at], 1e-9), "shortest switch kept, seed " + std::to_string(seed));
+        expect(loop.switching().count == static_cast<long>(switches.size()), "every switch recorded");
+    }
+    expect(shortest_later && shortest_sooner, "the shortest switch comes both after and before a longer one");
+}
+
+// with no noise every seed calibrates to the same Step: pass 1 stops at x = 9 (190.10 - 0.8 x below T(30, 31) =
+// 183.4), pass 2 at y = 9 (189.8 - 0.8 y at or below 182.9), and Step = y + 1
+void seeded_calibration() {
+    LoopConfig quiet = plan();
+    quiet.dco_jitter_ps = 0;
+    quiet.pd_noise_ps = 0;
+    std::vector<SeededStep> steps = seeded_steps(quiet, 4);
+    expect(steps.size() == 4, "a Step for each seed");
+    for (const SeededStep &result : steps)
+        expect(result.locked && !result.calibration_failed && result.step == 10,
+               "noiseless Step 10 at seed " + std::to_string(result.seed));
+    expect(steps.size() == 4 && steps[0].seed == 1 && steps[3].seed == 4, "seeds counted from 1");
+
+    // detector noise of half a fine step at the detector moves the boundary trial with the seed
+    LoopConfig noisy = plan();
+    noisy.pd_noise_ps = 6;
+    std::set<int> found;
+    for (const SeededStep &result : seeded_steps(noisy, 12))
+        if (result.locked && !result.calibration_failed)
+            found.insert(result.step);
+    expect(found.size() > 1, "the seed sets the detector noise in calibration");
 }
 
 // the logic releases the dividers a reference cycle before the oscillators; a divider released with its
@@ -388,6 +464,9 @@ int main() {
     records();
     divider_count();
     step_sign();
+    slew();
+    switching_record();
+    seeded_calibration();
     crossing_switch();
     capture_latency();
     divider_release();

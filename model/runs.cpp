@@ -56,6 +56,25 @@ ColdStart cold_start(Loop &loop, double timeout_ns) {
     return result;
 }
 
+std::vector<SeededStep> seeded_steps(const LoopConfig &config, int seeds) {
+    std::vector<SeededStep> out;
+    for (int seed = 1; seed <= seeds; ++seed) {
+        LoopConfig varied = config;
+        varied.seed = static_cast<uint64_t>(seed);
+        Loop loop(varied);
+        ColdStart start = cold_start(loop);
+        SeededStep result;
+        result.seed = varied.seed;
+        result.locked = start.locked;
+        if (start.locked) {
+            result.step = start.step;
+            result.calibration_failed = (start.status & reg::status_cal_failed) != 0;
+        }
+        out.push_back(result);
+    }
+    return out;
+}
+
 Relock relock(const LoopConfig &config, int from, int to, int phase, int phases) {
     if (config.captured && !config.capture.switching_measured)
         throw std::runtime_error("a relock run needs the capture's switching periods");
@@ -151,9 +170,7 @@ StepResponse step_response(const LoopConfig &config, double step_ps, int cycles,
             result.decisions.size() < result.errors_ps.size())
             result.decisions.push_back(decision.value);
     result.reversal = first_reversal(result.decisions);
-    int slew_cycles = result.reversal > 0 ? result.reversal : 0;
-    if (slew_cycles >= 2)
-        result.slew_ps = (result.errors_ps[slew_cycles - 1] - result.errors_ps[0]) / (slew_cycles - 1);
+    result.slew_ps = slew_before(result.errors_ps, result.reversal);
 
     for (const Change &change : loop.locked_changes())
         result.lost_lock |= change.time_ps > from && !change.value;
@@ -248,8 +265,7 @@ PresetResponse preset_response(const LoopConfig &config, int word, double initia
         if (decision.time_ps >= from && decision.value < 2 && result.decisions.size() < result.errors_ps.size())
             result.decisions.push_back(decision.value);
     result.reversal = first_reversal(result.decisions);
-    if (result.reversal >= 2)
-        result.slew_ps = (result.errors_ps[result.reversal - 1] - result.errors_ps[0]) / (result.reversal - 1);
+    result.slew_ps = slew_before(result.errors_ps, result.reversal);
 
     result.locked = loop.applied().locked || loop.run_until_locked(10e6);
     if (result.locked)

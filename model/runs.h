@@ -1,5 +1,6 @@
 #pragma once
 
+#include <cstdint>
 #include <string>
 #include <vector>
 
@@ -59,6 +60,17 @@ struct PresetResponse {
 
 // times in ns from the release of reset
 ColdStart cold_start(Loop &loop, double timeout_ns = 20000);
+struct SeededStep {
+    uint64_t seed = 0;
+    bool locked = false;
+    bool calibration_failed = false;
+    int step = -1;
+};
+
+// a cold start for each seed from 1 to seeds, the seed setting the detector noise and DCO jitter; Step as the
+// register holds it once the loop has locked
+std::vector<SeededStep> seeded_steps(const LoopConfig &config, int seeds);
+
 // locks at `from`, kicks the ring's phase, waits, writes `to` and follows the relock; the run's seed
 // sets the noise, the kick and the wait
 Relock relock(const LoopConfig &config, int from, int to, int phase, int phases);
