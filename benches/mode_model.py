@@ -6,12 +6,13 @@ from pathlib import Path
 import numpy as np
 
 import calibration
+import dcorun
 import measure
 import mode_div
 import mode_pd
 import spice
 import switching
-from dcorun import HOLD_START, REPLICA_FINE, estimate_period, static_dco
+from dcorun import FINE_SETTLE, HOLD_SETTLE, HOLD_START, REPLICA_FINE, estimate_period, static_dco
 from drive import COARSE, FINE, NSEL, bits, driver, level_points
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -28,12 +29,22 @@ ENABLE = 0.2e-9
 RELOCK_PHASES = 16
 PRESET_ERROR_PS = 60.0
 
-# The DCO's period is a straight line in the band and its fine range is the same in every band, so T(c, 31)
-# at the lock bands of N = 8 and 16 and T(c, 0) at the second give the table. At tt this table lies within
-# 0.53 ps of the dco bench's 32 simulated bands (0.16 ps from band 13 up), both at a 2 ps ceiling.
-# The fine bank's largest bit is measured, and the four smaller bits share the rest in their binary ratio,
-# because their steps lie within the period measure's error at this ceiling.
-FINE_CODES = (31, 0, 16)
+# The ring deck runs with the loop's loads and gives T(c, 31) at the lock band of N = 8 and the calibration
+# codes (K, 31), (K+1, 31) and (K+1, 0). A line through its tops picks the band in which each N locks, and the
+# table decks then give T(c, 0) and T(c, 31) of every lock band. The other bands take both ends interpolated
+# between simulated bands, and outside them the least-squares line through them. The loop meets them in
+# acquisition trials, which only count fb edges, in the first cycles of tracking, and next to a crossing at
+# which it locks, where the lock bands of neighbouring N lie at most three bands apart and the line through
+# the dco bench's 32 bands fits within 0.16 ps from band 13 up at tt.
+RATIOS = range(8, 17)
+TABLE_BOUND = 1.03
+
+# The fine weights come from the codes that set one bit alone in the lock band of N = 16, each period the mean
+# of two of both edges. At tt a 1 ps step moved the weights by at most 0.09 LSB (bit 0, of 1.13 LSB), a mean of
+# four periods by at most 0.06 LSB, and the same codes in another deck by up to 0.12 LSB (0.11 ps). The five bits
+# alone add up to about 32.8 LSB, so the model scales them to the band's whole range.
+WEIGHT_PERIODS = 2
+WEIGHT_CODES = (0, 1, 2, 4, 8, 16, 31)
 
 # The detector offset is searched to a picosecond, because the normal offset only moves the locked phase
 # and the calibration offset cancels between the two passes. At tt the offsets of this search (-0.70 and
@@ -70,6 +81,8 @@ FB_WIRE = 0.5e-15
 CAPTURE_REQUESTS = 4
 STEP_MARGIN = 1
 
+STEP_SEEDS = 32
+
 
 class ModelError(RuntimeError):
     pass
@@ -83,34 +96,101 @@ def lock_band(period, corner):
     return 30
 
 
-def band_table(bands, tops, fine_range):
-    """T(c, 0) and T(c, 31) for all 32 bands from T(c, 31) at two bands, on a straight line in c, and one fine
-    range for every band."""
-    (low, high), (top_low, top_high) = bands, tops
-    if low == high:
-        raise ModelError("the table needs two different bands")
-    if fine_range <= 0:
-        raise ModelError("the fine range is not positive")
-    slope = (top_high - top_low) / (high - low)
+def line_fit(bands, periods):
+    """Slope and intercept of the least-squares line of period against band."""
+    bands, periods = np.asarray(bands, dtype=float), np.asarray(periods, dtype=float)
+    if bands.shape != periods.shape or np.unique(bands).size < 2:
+        raise ModelError("a line needs periods at two different bands")
+    if not np.all(np.isfinite(periods)) or np.any(periods <= 0):
+        raise ModelError("a period is not a positive number")
+    slope, intercept = np.polyfit(bands, periods, 1)
     if slope >= 0:
         raise ModelError("the period does not fall with the band")
-    tops = top_low + slope * (np.arange(32) - low)
-    if tops[31] <= 0:
-        raise ModelError("the line through the two bands reaches zero period by band 31")
-    return tops + fine_range, tops
+    return float(slope), float(intercept)
 
 
-def fine_weights(bottom, top, half):
-    """Weights in LSBs of the five fine bits from T(c, 0), T(c, 31) and T(c, 16): bit 4 measured, the others
-    sharing the rest of the range in their binary ratio."""
-    step = (bottom - top) / 31
-    if step <= 0:
+def band_ends(measured):
+    """One end (fine 0 or 31) of all 32 bands from {band: period} at the simulated bands: linear between them, and
+    on the least-squares line through them outside."""
+    bands = np.array(sorted(measured))
+    periods = np.array([measured[band] for band in bands], dtype=float)
+    slope, intercept = line_fit(bands, periods)
+    every = np.arange(32)
+    out = np.interp(every, bands, periods)
+    outside = (every < bands[0]) | (every > bands[-1])
+    out[outside] = intercept + slope * every[outside]
+    if np.any(out <= 0) or np.any(np.diff(out) >= 0):
+        raise ModelError("the periods do not fall through the bands to a positive T(31)")
+    return out
+
+
+def lock_bands(tops, periods):
+    """The band in which the loop locks at each period: the first whose T(c, 31) is at or below it."""
+    tops = np.asarray(tops, dtype=float)
+    if tops.shape != (32,) or np.any(np.diff(tops) >= 0):
+        raise ModelError("the band tops must fall through 32 bands")
+    locks = {}
+    for period in periods:
+        below = np.nonzero(tops <= period)[0]
+        if below.size == 0:
+            raise ModelError(f"no band reaches {period * 1e12:.1f} ps")
+        locks[period] = int(below[0])
+    return locks
+
+
+def fine_weights(periods):
+    """Weights in LSB (a 31st of the band's fine range) of the five fine bits, each from the code that sets it
+    alone, and how far the five steps together fall short of the whole range, in s."""
+    missing = [code for code in WEIGHT_CODES if code not in periods]
+    if missing:
+        raise ModelError(f"the fine weights need the periods at codes {missing}")
+    bottom, top = periods[0], periods[31]
+    if bottom <= top:
         raise ModelError("the fine range is not positive")
-    largest = (bottom - half) / step
-    rest = 31 - largest
-    if largest <= 0 or rest <= 0:
-        raise ModelError(f"fine bit 4 is worth {largest:.2f} of 31 LSBs")
-    return [rest * (1 << bit) / 15 for bit in range(4)] + [largest]
+    lsb = (bottom - top) / 31
+    steps = [bottom - periods[1 << bit] for bit in range(5)]
+    for bit, step in enumerate(steps):
+        if step <= 0:
+            raise ModelError(f"fine bit {bit} does not shorten the period")
+    return [step / lsb for step in steps], (bottom - top) - sum(steps)
+
+
+def mean_period(rises, falls, start, end, count):
+    """The mean of the last count whole periods inside [start, end], averaged over the edge kinds that hold them."""
+    means = []
+    for edges in (rises, falls):
+        edges = np.asarray(edges, dtype=float)
+        if edges.ndim != 1 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+            raise ModelError("edge times must be numbers that rise")
+        inside = edges[(edges >= start) & (edges <= end)]
+        if inside.size > count:
+            means.append((inside[-1] - inside[-1 - count]) / count)
+    if not means:
+        raise ModelError(f"no {count} whole periods between {start * 1e9:.4f} and {end * 1e9:.4f} ns")
+    return float(np.mean(means))
+
+
+def table_plan(bands, weight_band, bound, decks):
+    """Codes of the table decks as (code, bound, periods): both ends of each band, and the weight codes in the
+    weight band. Bands are shared out by their length and run in rising order, each starting on the fine code that
+    the band before it ended on."""
+    groups = {band: [(band, 0), (band, 31)] for band in bands}
+    groups[weight_band] = [(weight_band, fine) for fine in WEIGHT_CODES]
+    count = {band: WEIGHT_PERIODS if band == weight_band else 1 for band in groups}
+    cost = {band: sum((count[band] + 0.6) * bound(code) for code in codes) for band, codes in groups.items()}
+    shares = [[] for _ in range(max(1, decks))]
+    for band in sorted(groups, key=lambda band: -cost[band]):
+        min(shares, key=lambda share: sum(cost[b] for b in share)).append(band)
+    plans = []
+    for share in shares:
+        plan, fine = [], 0
+        for band in sorted(share):
+            codes = groups[band] if groups[band][0][1] == fine else groups[band][::-1]
+            plan += [(code, bound(code), count[band]) for code in codes]
+            fine = codes[-1][1]
+        if plan:
+            plans.append(plan)
+    return plans
 
 
 def window_periods(rises, begins, windows):
@@ -158,18 +238,24 @@ def sampling_noise(slope, capacitance, temp_c):
 
 def release_window(leads, lost, period):
     """Bracket of the divider's release time from trials whose first clock edge came lead after the release
-    and lost that many edges: an edge is lost when it comes sooner than the release time."""
-    low, high = 0.0, np.inf
+    and lost that many edges: an edge is lost when it comes sooner than the release time. A trial that counted
+    fewer edges than its ratio raced its first edge against the release, so that edge must lie in the bracket
+    of the other trials."""
+    low, high, races = 0.0, np.inf, []
     for lead, count in zip(leads, lost):
         if count < 0:
-            raise ModelError(f"a trial counted {-count} edges more than its ratio")
-        if count == 0:
+            races.append((lead, -count))
+        elif count == 0:
             high = min(high, lead)
         else:
             low = max(low, lead + (count - 1) * period)
             high = min(high, lead + count * period)
     if not low < high:
         raise ModelError(f"the trials disagree on the release time: ({low * 1e12:.1f}, {high * 1e12:.1f}) ps")
+    for lead, count in races:
+        if not low <= lead <= high:
+            raise ModelError(f"a trial whose first edge came {lead * 1e12:.1f} ps after the release counted {count} "
+                             f"edges more than its ratio, outside the release bracket")
     return low, high
 
 
@@ -401,6 +487,27 @@ def dco_run(ctx, codes):
             "start_extra": start - DCO_RATIO, "divider_delay": float(np.mean(delays)), "fb_slope": float(np.min(slope))}
 
 
+def table_run(ctx, name, plan, step=CEILING):
+    """Periods of the dco with its loads cut at their next stage, each code of the plan held for its settling time
+    and its periods + 0.6 bounds."""
+    codes = [code for code, _, _ in plan]
+    settles = [HOLD_SETTLE] + [FINE_SETTLE if after[1] != before[1] else HOLD_SETTLE
+                               for before, after in zip(codes, codes[1:])]
+    windows = [settle + (count + 0.6) * bound for settle, (_, bound, count) in zip(settles, plan)]
+    # the first code follows enable, whose first period runs long
+    windows[0] += plan[0][1]
+    body, _ = dcorun.stepped_deck(codes, windows, HOLD_START, "clock.txt", light=True, step=step)
+    spice.run(ctx, name, body)
+    time, (clock,) = spice.read_wrdata(ctx.dir / name / "clock.txt", 1)
+    rises = measure.crossings(time, clock, ctx.vdd / 2, "rise")
+    falls = measure.crossings(time, clock, ctx.vdd / 2, "fall")
+    out, begin = {}, HOLD_START
+    for settle, window, (code, _, count) in zip(settles, windows, plan):
+        out[code] = mean_period(rises, falls, begin + settle, begin + window, count)
+        begin += window
+    return out
+
+
 def replica_run(ctx, band):
     """T_rep(K+1, 31) and T_rep(K+1, 0), and the replica's start after rep_en; div16 held in reset as its load."""
     fines = (31, 0)
@@ -589,6 +696,35 @@ def model_figures(text, names=RELOCK_FIGURES, counts=("relock_runs", "relock_fai
     return found
 
 
+def seed_steps(text, seeds):
+    """Step of each seed from 1 to seeds as the model printed it, and the seeds whose calibration failed."""
+    steps, failed = {}, []
+    for seed in range(1, seeds + 1):
+        values = re.findall(rf"(?m)^step_seed_{seed:02d} = (\S+)\s*$", text)
+        if len(values) != 1:
+            raise ModelError(f"the model printed {len(values)} Steps for seed {seed}")
+        if values[0] == "failed":
+            failed.append(seed)
+            continue
+        try:
+            step = float(values[0])
+        except ValueError:
+            raise ModelError(f"the Step of seed {seed} is not a number: {values[0]}") from None
+        if step != int(step) or not 0 <= step <= 31:
+            raise ModelError(f"the Step of seed {seed} is not a fine code: {values[0]}")
+        steps[seed] = int(step)
+    return steps, failed
+
+
+def step_spread(steps):
+    """Seeds at each Step as 'step:count' in rising order of Step, and the largest Step less the smallest."""
+    if not steps:
+        raise ModelError("no seed calibrated")
+    values = list(steps.values())
+    counts = " ".join(f"{step}:{values.count(step)}" for step in sorted(set(values)))
+    return counts, max(values) - min(values)
+
+
 def run_model(ctx, arguments, log, accept_failure=False):
     if not MODEL.is_file():
         raise ModelError(f"{MODEL} is missing: run make first")
@@ -602,21 +738,45 @@ def run_model(ctx, arguments, log, accept_failure=False):
 
 def run(ctx):
     replica = calibration.replica_band()
-    bands = (lock_band(REF_PERIOD / 8, ctx.corner), lock_band(REF_PERIOD / 16, ctx.corner))
+    periods = [REF_PERIOD / ratio for ratio in RATIOS]
     # the band only steps up: cells inserted into a running ring can leave several edges in it
-    codes = [(bands[0], 31)] + [(bands[1], fine) for fine in FINE_CODES]
+    ring_codes = [(lock_band(periods[0], ctx.corner), 31), (replica, 31), (replica + 1, 31), (replica + 1, 0)]
+    if ring_codes[0][0] >= replica:
+        raise ModelError(f"the lock band of N = 8 ({ring_codes[0][0]}) is not below the calibration bands")
 
     logic_rise, logic_fall = sdc_logic_delays(SDC.read_text())
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, ctx.workers)) as pool:
-        ring = pool.submit(dco_run, ctx, codes)
+        ring = pool.submit(dco_run, ctx, ring_codes)
         side = [pool.submit(replica_run, ctx, replica + 1), pool.submit(delay_run, ctx),
                 pool.submit(offset_run, ctx, "normal"), pool.submit(offset_run, ctx, "cal")]
         ring = ring.result()
-        top8, top16, bottom16, half16 = ring["periods"]
-        bottoms, tops = band_table((bands[0], bands[1]), (top8, top16), bottom16 - top16)
-        weights = fine_weights(bottom16, top16, half16)
-        divider = pool.submit(divider_run, ctx, tops[31], ring["start"], ring["divider_delay"])
+        ring_periods = dict(zip(ring_codes, ring["periods"]))
+        top_period = ring_periods[(replica + 1, 31)]
+        divider = pool.submit(divider_run, ctx, top_period, ring["start"], ring["divider_delay"])
+
+        # the lock bands from the line through the ring deck's tops, and their table decks
+        slope, intercept = line_fit([band for band, _ in ring_codes[:3]], [ring_periods[code] for code in ring_codes[:3]])
+        guess = intercept + slope * np.arange(32)
+        fine_range = ring_periods[(replica + 1, 0)] - top_period
+        locks = lock_bands(guess, periods)
+        weight_band = locks[periods[-1]]
+
+        def bound(code):
+            return TABLE_BOUND * (guess[code[0]] + fine_range * (31 - code[1]) / 31)
+
+        plans = table_plan(sorted(set(locks.values())), weight_band, bound, ctx.workers)
+        tables = [pool.submit(table_run, ctx, f"table_{k}", plan) for k, plan in enumerate(plans)]
+        simulated = {}
+        for job in tables:
+            simulated |= job.result()
+
+        tops = {band: period for (band, fine), period in ring_periods.items() if fine == 31}
+        bottoms = {band: period for (band, fine), period in ring_periods.items() if fine == 0}
+        tops |= {band: period for (band, fine), period in simulated.items() if fine == 31}
+        bottoms |= {band: period for (band, fine), period in simulated.items() if fine == 0}
+        tops, bottoms = band_ends(tops), band_ends(bottoms)
+        weights, superposition = fine_weights({fine: simulated[(weight_band, fine)] for fine in WEIGHT_CODES})
 
         # the capture's timing at the sweep's two cases, with the bits spread over the bus bound
         cases = capture_cases(bottoms, tops, weights, REF_PERIOD / 16)
@@ -634,8 +794,7 @@ def run(ctx):
     release = divider["release"][1]
     if divider["release"][1] >= ENABLE - RELEASE + ring["start"]:
         raise ModelError("the ring deck releases the divider too close to the oscillator to count as the logic's order")
-    jitter = max(ring_jitter(power, period, ctx.vdd, ctx.temp)
-                 for power, period in ((ring["powers"][0], top8), (ring["powers"][1], top16)))
+    jitter = max(ring_jitter(power, period, ctx.vdd, ctx.temp) for power, period in zip(ring["powers"], ring["periods"]))
     noise = sampling_noise(ring["fb_slope"], FB_WIRE * ctx.params.get("cscale", 1.0) * ctx.params.get("wscale", 1.0),
                            ctx.temp)
 
@@ -648,12 +807,14 @@ def run(ctx):
     values |= {"dco_start_ps": ring["start"] * 1e12, "dco_jitter_ps": jitter * 1e12, "replica_band": replica,
                "replica_f00_ps": replica_figures["f00"] * 1e12, "replica_f31_ps": replica_figures["f31"] * 1e12,
                "replica_start_ps": replica_figures["start"] * 1e12}
-    # div16 is mmd's cells at a ratio of 16, so it takes the figures of mmd at 16
+    # div16 is mmd's cells at a ratio of 16, so it takes the figures of mmd at 16. The limit is the clock at which
+    # the divider trials counted, a fifth faster than T(31, 31), so the model loses no edge that the dco can give.
     for name in ("mmd", "div16"):
         values |= {f"{name}_delay_ps": ring["divider_delay"] * 1e12, f"{name}_start_extra": int(ring["start_extra"]),
                    f"{name}_high_cycles": int(divider["high"] if name == "mmd" else divider["high_16"]),
                    f"{name}_high_cycles_16": int(divider["high_16"]), f"{name}_fmax_ghz": divider["fmax_ghz"],
                    f"{name}_release_ps": release * 1e12, f"{name}_reset_high": int(divider["reset_high"])}
+    # the logic's delays are the latest settling that the flow's output delays allow, which the slack rows sign off
     values |= {"pd_delay_ps": delays["pd"] * 1e12, "pd_offset_normal_ps": normal * 1e12, "pd_offset_cal_ps": cal * 1e12,
                "pd_noise_ps": noise * 1e12, "logic_delay_ps": logic_rise, "logic_fall_delay_ps": logic_fall, "seed": 1}
     # the latency's upper end, at which the model takes no word sooner than the capture does
@@ -662,12 +823,21 @@ def run(ctx):
     path = ctx.dir / "model_params.txt"
     path.write_text(parameter_text(values))
 
-    print(f"table_bands = {bands[0]} {bands[1]}")
-    print("table_periods_ps = " + " ".join(f"{p * 1e12:.2f}" for p in ring["periods"]))
-    print(f"coarse_step_ps = {(tops[0] - tops[1]) * 1e12:.3f}")
-    print(f"fine_range_ps = {(bottom16 - top16) * 1e12:.3f}")
+    simulated_bands = sorted({band for band, _ in simulated})
+    print("ring_codes = " + " ".join(f"{band}:{fine}" for band, fine in ring_codes))
+    print("ring_periods_ps = " + " ".join(f"{period * 1e12:.2f}" for period in ring["periods"]))
+    print("lock_bands = " + " ".join(f"{ratio}:{locks[period]}" for ratio, period in zip(RATIOS, periods)))
+    print("table_bands = " + " ".join(str(band) for band in simulated_bands))
+    print("table_f00_ps = " + " ".join(f"{simulated[(band, 0)] * 1e12:.2f}" for band in simulated_bands))
+    print("table_f31_ps = " + " ".join(f"{simulated[(band, 31)] * 1e12:.2f}" for band in simulated_bands))
+    print("fine_range_ps = " + " ".join(f"{(simulated[(band, 0)] - simulated[(band, 31)]) * 1e12:.3f}"
+                                        for band in simulated_bands))
+    print(f"coarse_step_ps = {(tops[0] - tops[31]) / 31 * 1e12:.3f}")
+    print(f"weight_band = {weight_band}")
+    print("weight_periods_ps = " + " ".join(f"{simulated[(weight_band, fine)] * 1e12:.3f}" for fine in WEIGHT_CODES))
     print(f"fine_weights = {' '.join(f'{w:.3f}' for w in weights)}")
-    print(f"top_period_ps = {tops[31] * 1e12:.2f}")
+    print(f"fine_superposition_ps = {superposition * 1e12:.3f}")
+    print(f"top_period_ps = {top_period * 1e12:.2f}")
     print(f"dco_start_ps = {ring['start'] * 1e12:.2f}")
     print(f"divider_delay_ps = {ring['divider_delay'] * 1e12:.2f}")
     print(f"divider_start_extra = {ring['start_extra']}")
@@ -700,6 +870,16 @@ def run(ctx):
     print(f"capture_latency_ps = {latency[1] * capture['carry'][2][0] * 1e12:.1f}")
     print(f"capture_carry_shortening_ps = {shortening['carry'] * 1e12:.3f}")
     print(f"capture_crossing_shortening_ps = {shortening['crossing'] * 1e12:.3f}")
+
+    text = run_model(ctx, ["steps", str(path), str(STEP_SEEDS)], "model_steps.log", accept_failure=True)
+    steps, failed = seed_steps(text, STEP_SEEDS)
+    print(f"step_seed_failures = {len(failed)}")
+    # a seed whose calibration failed has no Step of its own, so the spread must not pass on the others
+    if failed:
+        print("step_seeds = failed\nstep_spread = failed")
+    else:
+        counts, spread = step_spread(steps)
+        print(f"step_seeds = {counts}\nstep_spread = {spread}")
 
     text = run_model(ctx, ["preset", str(path), "-1", f"{PRESET_ERROR_PS:g}"], "model_preset.log", accept_failure=True)
     preset = model_figures(text, ("preset_word", "preset_band", "preset_fine", "initial_ps"), ())

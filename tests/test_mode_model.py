@@ -26,42 +26,125 @@ def square(edges, t_end, step=0.5e-12, ramp=4e-12, start_high=False):
     return t, v
 
 
-def test_band_table_known_answer():
-    bottoms, tops = mode_model.band_table((13, 27), (500e-12, 250e-12), 24.8e-12)
-    slope = 250e-12 / 14
-    assert abs(tops[13] - 500e-12) < FS and abs(tops[27] - 250e-12) < FS
-    assert abs(tops[0] - (500e-12 + 13 * slope)) < FS
-    assert abs(tops[31] - (250e-12 - 4 * slope)) < FS
-    assert np.all(np.abs(bottoms - tops - 24.8e-12) < FS)
+def test_line_fit_known_answer():
+    slope, intercept = mode_model.line_fit([13, 27, 31], [500e-12, 250e-12, 250e-12 - 4 * 250e-12 / 14])
+    assert abs(slope + 250e-12 / 14) < 0.001 * FS
+    assert abs(intercept - (500e-12 + 13 * 250e-12 / 14)) < 0.001 * FS
     # the bands in either order give the same line
-    _, swapped = mode_model.band_table((27, 13), (250e-12, 500e-12), 24.8e-12)
-    assert np.all(np.abs(swapped - tops) < FS)
+    assert mode_model.line_fit([27, 13], [250e-12, 500e-12]) == pytest.approx((slope, intercept), abs=0.001 * FS)
+    with pytest.raises(mode_model.ModelError):
+        mode_model.line_fit([13, 27], [250e-12, 500e-12])
+    with pytest.raises(mode_model.ModelError):
+        mode_model.line_fit([13, 13], [500e-12, 490e-12])
+    with pytest.raises(mode_model.ModelError):
+        mode_model.line_fit([13, 27], [500e-12, np.nan])
 
 
-def test_band_table_refuses():
+def test_band_ends_interpolates_and_extends():
+    measured = {13: 500e-12, 16: 443e-12, 27: 250e-12}
+    ends = mode_model.band_ends(measured)
+    assert ends.shape == (32,)
+    for band, period in measured.items():
+        assert abs(ends[band] - period) < 0.001 * FS
+    assert abs(ends[14] - 481e-12) < 0.001 * FS
+    assert abs(ends[20] - (443e-12 - 4 / 11 * 193e-12)) < 0.001 * FS
+    slope, intercept = mode_model.line_fit(list(measured), list(measured.values()))
+    assert abs(ends[0] - intercept) < 0.001 * FS
+    assert abs(ends[31] - (intercept + 31 * slope)) < 0.001 * FS
     with pytest.raises(mode_model.ModelError):
-        mode_model.band_table((13, 27), (250e-12, 500e-12), 24.8e-12)
+        mode_model.band_ends({13: 500e-12})
     with pytest.raises(mode_model.ModelError):
-        mode_model.band_table((13, 13), (500e-12, 500e-12), 24.8e-12)
+        mode_model.band_ends({13: 500e-12, 16: 443e-12, 20: 450e-12, 27: 250e-12})
     with pytest.raises(mode_model.ModelError):
-        mode_model.band_table((13, 27), (500e-12, 250e-12), -1e-12)
+        mode_model.band_ends({0: 100e-12, 1: 90e-12})
+
+
+def test_lock_bands_known_answer():
+    # T(c, 31) = 165 + 18.4 (31 - c) ps: T(26, 31) = 257.0 and T(27, 31) = 238.6 ps
+    tops = (165 + 18.4 * (31 - np.arange(32))) * 1e-12
+    assert mode_model.lock_bands(tops, [250e-12, 257e-12, 256.9e-12, 800e-12]) == {
+        250e-12: 27, 257e-12: 26, 256.9e-12: 27, 800e-12: 0}
     with pytest.raises(mode_model.ModelError):
-        mode_model.band_table((13, 14), (500e-12, 300e-12), 24.8e-12)
+        mode_model.lock_bands(tops, [100e-12])
+    with pytest.raises(mode_model.ModelError):
+        mode_model.lock_bands(tops[::-1], [250e-12])
+    with pytest.raises(mode_model.ModelError):
+        mode_model.lock_bands(tops[:31], [250e-12])
 
 
 def test_fine_weights_known_answer():
-    bottom, top = 265e-12, 240e-12
-    step = 25e-12 / 31
-    weights = mode_model.fine_weights(bottom, top, bottom - 16.5 * step)
-    assert weights[4] == pytest.approx(16.5, abs=1e-9)
-    assert weights[:4] == pytest.approx([14.5 / 15 * (1 << bit) for bit in range(4)], abs=1e-9)
-    assert sum(weights) == pytest.approx(31, abs=1e-9)
+    lsb = 0.9e-12
+    steps = {0: 0.95, 1: 2.1, 2: 3.9, 3: 7.6, 4: 16.2}
+    periods = {0: 270e-12, 31: 270e-12 - 31 * lsb}
+    periods |= {1 << bit: 270e-12 - steps[bit] * lsb for bit in range(5)}
+    weights, short = mode_model.fine_weights(periods)
+    assert weights == pytest.approx([steps[bit] for bit in range(5)], abs=1e-9)
+    assert abs(short - (31 - sum(steps.values())) * lsb) < 0.001 * FS
+    # the codes of bits 0 and 1 swapped give swapped weights
+    swapped = periods | {1: periods[2], 2: periods[1]}
+    assert mode_model.fine_weights(swapped)[0][:2] == pytest.approx([2.1, 0.95], abs=1e-9)
     with pytest.raises(mode_model.ModelError):
-        mode_model.fine_weights(bottom, top, bottom + 1e-12)
+        mode_model.fine_weights({code: value for code, value in periods.items() if code != 8})
     with pytest.raises(mode_model.ModelError):
-        mode_model.fine_weights(bottom, top, top - 1e-12)
+        mode_model.fine_weights(periods | {4: 270.1e-12})
     with pytest.raises(mode_model.ModelError):
-        mode_model.fine_weights(top, bottom, bottom)
+        mode_model.fine_weights(periods | {31: 271e-12})
+
+
+def test_mean_period_known_answer():
+    rises = np.concatenate((1e-9 + 250e-12 * np.arange(6), 2.25e-9 + 260e-12 * np.arange(1, 6)))
+    falls = rises + 120e-12
+    # the last two rising periods are 260 ps; the falls give the same
+    assert abs(mode_model.mean_period(rises, falls, 2.3e-9, rises[-1] + 1e-12, 2) - 260e-12) < 0.001 * FS
+    # one period each across the change: the rise pair 260 ps, the fall pair 250 ps before the change
+    end = 2.25e-9 + 260e-12 + 1e-12
+    assert abs(mode_model.mean_period(rises, falls, 1.9e-9, end, 1) - 255e-12) < 0.001 * FS
+    # only the rises hold three periods from 1.74 ns to 2.52 ns
+    assert abs(mode_model.mean_period(rises, falls, 1.74e-9, 2.52e-9, 3) - (2.51e-9 - 1.75e-9) / 3) < 0.001 * FS
+    with pytest.raises(mode_model.ModelError):
+        mode_model.mean_period(rises, falls, 2.3e-9, 2.4e-9, 1)
+    with pytest.raises(mode_model.ModelError):
+        mode_model.mean_period(rises[::-1], falls, 1e-9, 4e-9, 1)
+
+
+def test_table_plan_orders_bands_and_keeps_fine_codes():
+    def bound(code):
+        return (165 + 18.4 * (31 - code[0]) + 0.8 * (31 - code[1])) * 1e-12
+
+    plans = mode_model.table_plan([13, 16, 27], 27, bound, 2)
+    assert len(plans) == 2
+    codes = [code for plan in plans for code, _, _ in plan]
+    assert sorted(codes) == sorted([(13, 0), (13, 31), (16, 0), (16, 31)] + [(27, f) for f in mode_model.WEIGHT_CODES])
+    for plan in plans:
+        bands = [code[0] for code, _, _ in plan]
+        assert bands == sorted(bands)
+        for (before, _, _), (after, _, _) in zip(plan, plan[1:]):
+            assert before[0] == after[0] or before[1] == after[1]
+        for code, bound_value, count in plan:
+            assert bound_value == bound(code)
+            assert count == (mode_model.WEIGHT_PERIODS if code[0] == 27 else 1)
+    # the weight band alone outweighs the other two
+    assert {code[0] for code, _, _ in plans[0]} == {27} or {code[0] for code, _, _ in plans[1]} == {27}
+    assert len(mode_model.table_plan([13, 27], 27, bound, 1)) == 1
+
+
+def test_seed_steps_and_spread():
+    text = "step_seed_01 = 13\nstep_seed_02 = 12\nstep_seed_03 = 13\nstep_seed_failures = 0\n"
+    steps, failed = mode_model.seed_steps(text, 3)
+    assert steps == {1: 13, 2: 12, 3: 13} and failed == []
+    assert mode_model.step_spread(steps) == ("12:1 13:2", 1)
+    # the same Steps in the other order
+    assert mode_model.step_spread({1: 12, 2: 13, 3: 13}) == ("12:1 13:2", 1)
+    assert mode_model.step_spread({1: 11, 2: 14}) == ("11:1 14:1", 3)
+    assert mode_model.step_spread({k: 12 for k in range(1, 33)}) == ("12:32", 0)
+    steps, failed = mode_model.seed_steps(text.replace("= 12", "= failed"), 3)
+    assert steps == {1: 13, 3: 13} and failed == [2]
+    for bad in (text.replace("step_seed_03 = 13\n", ""), text + "step_seed_02 = 12\n",
+                text.replace("= 12", "= 12.5"), text.replace("= 12", "= 12ps"), text.replace("= 12", "= 40")):
+        with pytest.raises(mode_model.ModelError):
+            mode_model.seed_steps(bad, 3)
+    with pytest.raises(mode_model.ModelError):
+        mode_model.step_spread({})
 
 
 def test_window_periods_takes_each_windows_last_period():
@@ -117,8 +200,11 @@ def test_release_window_known_answer():
     assert abs(low - 120e-12) < FS and abs(high - 220e-12) < FS
     with pytest.raises(mode_model.ModelError):
         mode_model.release_window([60e-12, 10e-12], [1, 0], period)
-    with pytest.raises(mode_model.ModelError):
-        mode_model.release_window([60e-12], [-1], period)
+    # a trial that counted short raced its first edge, which lies in the bracket of the others
+    assert mode_model.release_window([60e-12, 30e-12, 20e-12, 10e-12, 0.0], [0, 0, -3, 1, 1], period) == (low2, high2)
+    for race in (40e-12, 5e-12):
+        with pytest.raises(mode_model.ModelError):
+            mode_model.release_window([60e-12, 30e-12, race, 10e-12, 0.0], [0, 0, -3, 1, 1], period)
 
 
 def test_sdc_logic_delays():
