@@ -32,10 +32,10 @@ PRESET_ERROR_PS = 60.0
 # The ring deck runs with the loop's loads and gives T(c, 31) at the lock band of N = 8 and the calibration
 # codes (K, 31), (K+1, 31) and (K+1, 0). A line through its tops picks the band in which each N locks, and the
 # table decks then give T(c, 0) and T(c, 31) of every lock band. The other bands take both ends interpolated
-# between simulated bands, and outside them the least-squares line through them. The loop meets them in
-# acquisition trials, which only count fb edges, in the first cycles of tracking, and next to a crossing at
-# which it locks, where the lock bands of neighbouring N lie at most three bands apart and the line through
-# the dco bench's 32 bands fits within 0.16 ps from band 13 up at tt.
+# between simulated bands, and outside them the least-squares line through them. The loop meets those bands
+# only in acquisition trials, which count fb edges, in the first cycles of tracking, and across a crossing next
+# to its lock band. The lock bands of neighbouring N lie at most four bands apart, and at tt and ff the
+# interpolated ends came within 0.31 ps of the dco bench's periods there, as close as the simulated ends (0.36 ps).
 RATIOS = range(8, 17)
 TABLE_BOUND = 1.03
 

@@ -694,6 +694,17 @@ The capture deck's start and stop
    sweep's lead and stop, and the bench fails when the requests' latencies span a whole period or
    when a captured fine bit changes after its round has started.
 
+A divider trial counted short at the release race
+   In the model bench's divider trials at tt, the trial whose first clock edge came 14.5 ps after
+   the release of ``div_rst`` gave its first ``fb`` rise after 5 edges instead of 8, while the trials
+   2 ps either side lost one edge or none. The bench took every trial as losing edges or none, and
+   stopped (model bench at tt, first run of the table decks on the lock bands, after a80afb3). An
+   edge that races the release can therefore shorten the first count as well as lose an edge. The
+   logic releases the dividers a reference cycle before the oscillators, so the loop never meets the
+   race, and the model loses every edge inside the release bracket. The bench now accepts a short
+   count only where its first edge lies inside the bracket of the other trials (12.4 to 16.5 ps at
+   tt), and prints it among ``divider_lost_edges``.
+
 Logic and flow
 --------------
 
