@@ -694,6 +694,28 @@ The capture deck's start and stop
    sweep's lead and stop, and the bench fails when the requests' latencies span a whole period or
    when a captured fine bit changes after its round has started.
 
+The model's table was a line through two bands
+   The model bench built the DCO table from T(c, 31) at two bands on a straight line, gave every band
+   the fine range of one, and took fine bits 0 to 3 as binary shares of what bit 4 left. The bench
+   now simulates T(c, 0) and T(c, 31) at the lock band of every N from 8 to 16, the calibration codes
+   (30, 31), (31, 31) and (31, 0), and the codes that set one fine bit alone in the lock band of
+   N = 16. The fine ranges of the lock bands came to 28.4 to 29.0 ps at tt, 35.7 to 36.1 ps at ss and
+   24.1 to 24.6 ps at ff, and the weights to 1.10, 2.49, 4.28, 8.51 and 16.62 LSB at tt (binary
+   shares gave 0.97 to 7.76 LSB for bits 0 to 3). The five bits alone add up to 31.9 to 33.3 LSB, so
+   they do not superpose, and the model scales them to each band's range. Relock went from 804.5,
+   956.5 and 764.5 ns on the line to 852.5, 1048.5 and 788.5 ns at tt, ss and ff, and the shortest
+   period from 246.4, 245.4 and 247.4 ps to 246.1, 244.8 and 247.6 ps (model bench, runs of
+   102e032, the line rebuilt from the same runs' periods). The worst relock moves by about 100 ns
+   with such details of the table, because it comes from the tail of 72 pairs of N.
+
+The model bench over its CPU budget
+   With the table decks on the lock bands (8.3 to 9.4 ns of simulated time on two decks), the model
+   bench took 8.58, 7.05 and 8.15 CPU-minutes at tt, ss and ff against its budget of 6 (runs of
+   102e032 on a machine shared with other runs, load 2 to 4). The table decks took 206, 131 and
+   184 CPU-seconds of that, and the capture decks 178, 162 and 192. No fix is in place. Simulating
+   fewer bands, or single periods for the fine weights (about 20 CPU-seconds less), would bring it
+   down.
+
 A divider trial counted short at the release race
    In the model bench's divider trials at tt, the trial whose first clock edge came 14.5 ps after
    the release of ``div_rst`` gave its first ``fb`` rise after 5 edges instead of 8, while the trials
