@@ -42,7 +42,7 @@ TABLE_BOUND = 1.03
 # The fine weights come from the codes that set one bit alone in the lock band of N = 16, each period the mean
 # of two of both edges. At tt a 1 ps step moved the weights by at most 0.09 LSB (bit 0, of 1.13 LSB), a mean of
 # four periods by at most 0.06 LSB, and the same codes in another deck by up to 0.12 LSB (0.11 ps). The five bits
-# alone add up to about 32.8 LSB, so the model scales them to the band's whole range.
+# alone add up to 32.2 to 33.0 LSB at tt, ss and ff, so the model scales them to the band's whole range.
 WEIGHT_PERIODS = 2
 WEIGHT_CODES = (0, 1, 2, 4, 8, 16, 31)
 

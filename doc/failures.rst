@@ -700,8 +700,8 @@ The model's table was a line through two bands
    now simulates T(c, 0) and T(c, 31) at the lock band of every N from 8 to 16, the calibration codes
    (30, 31), (31, 31) and (31, 0), and the codes that set one fine bit alone in the lock band of
    N = 16. The fine ranges of the lock bands came to 28.4 to 29.0 ps at tt, 35.7 to 36.1 ps at ss and
-   24.1 to 24.6 ps at ff, and the weights to 1.10, 2.49, 4.28, 8.51 and 16.62 LSB at tt (binary
-   shares gave 0.97 to 7.76 LSB for bits 0 to 3). The five bits alone add up to 31.9 to 33.3 LSB, so
+   24.1 to 24.6 ps at ff, and the weights to 1.10, 2.49, 4.28, 8.51 and 16.62 LSB at tt (the binary
+   shares had been 0.97 to 7.76 LSB for bits 0 to 3). The five bits alone add up to 32.2 to 33.0 LSB, so
    they do not superpose, and the model scales them to each band's range. Relock went from 804.5,
    956.5 and 764.5 ns on the line to 852.5, 1048.5 and 788.5 ns at tt, ss and ff, and the shortest
    period from 246.4, 245.4 and 247.4 ps to 246.1, 244.8 and 247.6 ps (model bench, runs of
@@ -709,7 +709,7 @@ The model's table was a line through two bands
    with such details of the table, because it comes from the tail of 72 pairs of N.
 
 The model bench over its CPU budget
-   With the table decks on the lock bands (8.3 to 9.4 ns of simulated time on two decks), the model
+   With the table decks on the lock bands (two decks of 8.3 to 9.4 ns simulated time), the model
    bench took 8.58, 7.05 and 8.15 CPU-minutes at tt, ss and ff against its budget of 6 (runs of
    102e032 on a machine shared with other runs, load 2 to 4). The table decks took 206, 131 and
    184 CPU-seconds of that, and the capture decks 178, 162 and 192. No fix is in place. Simulating
