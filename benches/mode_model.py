@@ -828,6 +828,9 @@ def run(ctx):
     print("ring_periods_ps = " + " ".join(f"{period * 1e12:.2f}" for period in ring["periods"]))
     print("lock_bands = " + " ".join(f"{ratio}:{locks[period]}" for ratio, period in zip(RATIOS, periods)))
     print("table_bands = " + " ".join(str(band) for band in simulated_bands))
+    # a lock band that the line's pick missed runs on interpolated ends
+    missed = [ratio for ratio, band in zip(RATIOS, lock_bands(tops, periods).values()) if band not in simulated_bands]
+    print("lock_bands_not_simulated = " + (" ".join(str(ratio) for ratio in missed) if missed else "none"))
     print("table_f00_ps = " + " ".join(f"{simulated[(band, 0)] * 1e12:.2f}" for band in simulated_bands))
     print("table_f31_ps = " + " ".join(f"{simulated[(band, 31)] * 1e12:.2f}" for band in simulated_bands))
     print("fine_range_ps = " + " ".join(f"{(simulated[(band, 0)] - simulated[(band, 31)]) * 1e12:.3f}"
