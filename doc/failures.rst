@@ -694,6 +694,39 @@ The capture deck's start and stop
    sweep's lead and stop, and the bench fails when the requests' latencies span a whole period or
    when a captured fine bit changes after its round has started.
 
+The model's table was a line through two bands
+   The model bench built the DCO table from T(c, 31) at two bands on a straight line, gave every band
+   the fine range of one, and took fine bits 0 to 3 as binary shares of what bit 4 left. The bench
+   now simulates T(c, 0) and T(c, 31) at the lock band of every N from 8 to 16, the calibration codes
+   (30, 31), (31, 31) and (31, 0), and the codes that set one fine bit alone in the lock band of
+   N = 16. The fine ranges of the lock bands came to 28.4 to 29.0 ps at tt, 35.7 to 36.1 ps at ss and
+   24.1 to 24.6 ps at ff, and the weights to 1.10, 2.49, 4.28, 8.51 and 16.62 LSB at tt (the binary
+   shares had been 0.97 to 7.76 LSB for bits 0 to 3). The five bits alone add up to 32.2 to 33.0 LSB, so
+   they do not superpose, and the model scales them to each band's range. Relock went from 804.5,
+   956.5 and 764.5 ns on the line to 852.5, 1048.5 and 788.5 ns at tt, ss and ff, and the shortest
+   period from 246.4, 245.4 and 247.4 ps to 246.1, 244.8 and 247.6 ps (model bench, runs of
+   102e032, the line rebuilt from the same runs' periods). The worst relock moves by about 100 ns
+   with such details of the table, because it comes from the tail of 72 pairs of N.
+
+The model bench over its CPU budget
+   With the table decks on the lock bands (two decks of 8.3 to 9.4 ns simulated time), the model
+   bench took 8.58, 7.05 and 8.15 CPU-minutes at tt, ss and ff against its budget of 6 (runs of
+   102e032 on a machine shared with other runs, load 2 to 4). The table decks took 206, 131 and
+   184 CPU-seconds of that, and the capture decks 178, 162 and 192. No fix is in place. Simulating
+   fewer bands, or single periods for the fine weights (about 20 CPU-seconds less), would bring it
+   down.
+
+A divider trial counted short at the release race
+   In the model bench's divider trials at tt, the trial whose first clock edge came 14.5 ps after
+   the release of ``div_rst`` gave its first ``fb`` rise after 5 edges instead of 8, while the trials
+   2 ps either side lost one edge or none. The bench took every trial as losing edges or none, and
+   stopped (model bench at tt, first run of the table decks on the lock bands, after a80afb3). An
+   edge that races the release can therefore shorten the first count as well as lose an edge. The
+   logic releases the dividers a reference cycle before the oscillators, so the loop never meets the
+   race, and the model loses every edge inside the release bracket. The bench now accepts a short
+   count only where its first edge lies inside the bracket of the other trials (12.4 to 16.5 ps at
+   tt), and prints it among ``divider_lost_edges``.
+
 Logic and flow
 --------------
 
