@@ -13,8 +13,10 @@ Operation
 After reset the logic calibrates the DCO's coarse-to-fine crossing, powers the replica down,
 acquires the frequency by a ten-trial successive approximation, and tracks the phase with a
 bang-bang detector and a digital PI filter at the reference rate. The output is ungated at lock. A
-write of N, a loss of lock or a calibration request gates the output and restarts acquisition. A
-calibration request runs calibration first. Lock is lost on evidence that the locked limit cycle
+write that changes N, a loss of lock or a calibration request gates the output and restarts
+acquisition, while a write of the N already in use leaves the loop locked and the output running. A
+calibration request runs calibration first. Calibration decides each code by two of three trials
+against the detector's noise. Lock is lost on evidence that the locked limit cycle
 and a 60 ps phase step cannot give: a run of equal decisions longer than both 16 and
 150 ps / (N Kp Tf), the code at either end with 16 decisions pushing past it, or an ``fb`` count
 other than 32 in a 32-cycle window. The status register names the rule that fired and shows when

@@ -367,9 +367,12 @@ void seeded_calibration() {
                "noiseless Step 10 at seed " + std::to_string(result.seed));
     expect(steps.size() == 4 && steps[0].seed == 1 && steps[3].seed == 4, "seeds counted from 1");
 
-    // detector noise of half a fine step at the detector moves the boundary trial with the seed
+    // a replica 0.45 ps slower puts (K+1, 9) 0.05 ps from T(30, 31), 0.8 ps at the detector, so the noise
+    // moves the pass-1 boundary with the seed even through the vote of two in three
     LoopConfig noisy = plan();
     noisy.pd_noise_ps = 6;
+    noisy.replica_fine0_ps += 0.45;
+    noisy.replica_fine31_ps += 0.45;
     std::set<int> found;
     for (const SeededStep &result : seeded_steps(noisy, 12))
         if (result.locked && !result.calibration_failed)
