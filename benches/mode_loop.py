@@ -18,7 +18,7 @@ COSIM = ROOT / "build" / "cosim"
 REF_PERIOD = 4e-9
 N_RATIO = 16
 PHASE_ERROR = 60e-12
-TRAN_CYCLES = 10
+TRAN_CYCLES = 12
 LOCK_SLEWS = 3
 LOCK_HOLD = 200e-9
 # the settling run lasts the lock row's limit and the hold, so that a lock at the limit is still seen to hold
@@ -166,6 +166,37 @@ def preset_search(ctx, band, fine, lowest, target, beneath=None):
         jump = int(np.rint((periods[nearest] - target) / slope))
         fine = min(31, max(lowest, nearest[1] + jump))
     raise LoopError(f"no preset code within half an LSB after {PRESET_ROUNDS} rounds")
+
+
+# the settling run's locked tail sat up to five codes from the preset (ss in the last sign-off run); a preset this
+# near a crossing takes codes on both sides of it as well
+SETTLE_SPAN = 5
+CROSSING_NEAR = 6
+CROSSING_TOP = 4
+CROSSING_STEP = 3
+
+
+def settle_codes(band, fine, step, bands):
+    """Codes to simulate before the settling run: the preset's band within SETTLE_SPAN of the preset, and, where
+    the preset lies within CROSSING_NEAR codes of a crossing, the top codes of the lower band and the codes about
+    Step in the upper one, whose codes below Step the map's hysteresis holds."""
+    codes = {(band, f) for f in range(max(0, fine - SETTLE_SPAN), min(31, fine + SETTLE_SPAN) + 1)}
+    if fine - step < CROSSING_NEAR and band - 1 in bands:
+        lower = band - 1
+    elif 31 - fine < CROSSING_NEAR and band + 1 in bands:
+        lower = band
+    else:
+        return codes
+    codes |= {(lower, f) for f in range(32 - CROSSING_TOP, 32)}
+    codes |= {(lower + 1, f) for f in range(max(0, step - CROSSING_STEP), step + CROSSING_STEP + 1)}
+    return codes
+
+
+def missing_codes(codes, table):
+    """Codes without a simulated period, with their neighbours in the band."""
+    missing = {code for code in codes if code not in table}
+    near = {(band, fine + side) for band, fine in missing for side in (-1, 0, 1) if 0 <= fine + side <= 31}
+    return sorted(near - set(table))
 
 
 def latencies(ctx, band, fine, expected=None, ceiling=None):
@@ -370,15 +401,6 @@ MID_FRACTION = 8
 LOG_FIELDS = 8
 
 
-def lowest_band_code(code_word, step):
-    """Band and fine code of a word in the lowest band that holds it."""
-    span = 32 - step
-    band = 0
-    while code_word - band * span > 31 and band < 31:
-        band += 1
-    return band, min(code_word - band * span, 31)
-
-
 def preset_lines(preset, gear, step):
     """The register set-up of a run; preset is (band, fine code, the integral's fraction in 16ths)."""
     band, fine, fraction = preset
@@ -386,8 +408,8 @@ def preset_lines(preset, gear, step):
             ("band", band, 0), ("fine", fine, 0), ("fraction", fraction, 0)]
 
 
-def settle(ctx, fit, table, start, divider, preset, step, shift, first_compare):
-    run = "settle" if shift is not None else "settle_probe"
+def settle(ctx, fit, table, start, divider, preset, step, shift, first_compare, run=None):
+    run = run or ("settle" if shift is not None else "settle_probe")
     link_cosim(ctx, run, "loop_settle")
     folder = ctx.dir / run
     par = [("start", 0, start * 1e12), ("div", 0, settle_divider_delay(divider) * 1e12)]
@@ -457,14 +479,45 @@ def read_logic_log(path):
     return np.array(rows)
 
 
-def locked_word(rows, step=DEFAULT_STEP, cycles=LOCKED_CYCLES):
-    """The code word that the loop holds: the mean word, rounded, over the last cycles, whether or not the lock
-    flag is up there. Returns the word, its swing and the cycles of the last ones with the flag up."""
-    tail = rows[-cycles:]
+def integral_code(row, step):
+    """Fine code of the integral's whole part in the row's band: the code that the loop holds between its
+    proportional kicks."""
+    band, integral = int(row[2]), int(row[6])
+    fine = (integral >> 4) - band * (32 - step)
+    if not 0 <= fine <= 31:
+        raise LoopError(f"the integral {integral} lies outside band {band} at Step {step}")
+    return band, fine
+
+
+def settled_state(rows, step):
+    """The loop's state at the last logged cycle: band, the integral's whole code in that band and its fraction.
+    That cycle must have the lock flag up, the oscillator running and the gear shift over."""
+    row = np.asarray(rows)[-1]
+    if row[4] != 1 or row[5] != 1:
+        raise LoopError("the settling run's last cycle has the lock flag down or the oscillator stopped")
+    if row[7] != 0:
+        raise LoopError("the settling run's last cycle is still in the gear shift")
+    band, fine = integral_code(row, step)
+    return band, fine, int(row[6]) & 15
+
+
+def tail_codes(rows, step, cycles=LOCKED_CYCLES):
+    """Every code of the last cycles: the code applied and the integral's whole code."""
+    tail = np.asarray(rows)[-cycles:]
     if len(tail) < cycles or not np.all(tail[:, 5] == 1):
         raise LoopError(f"the oscillator did not run over the last {cycles} cycles of the settling run")
-    words = [word(band, fine, step) for band, fine in tail[:, 2:4]]
-    return int(np.rint(np.mean(words))), float(np.ptp(words)), int(np.count_nonzero(tail[:, 4] == 1))
+    codes = {(int(row[2]), int(row[3])) for row in tail}
+    return codes | {integral_code(row, step) for row in tail}
+
+
+def logged_state(row):
+    """Band, fine code and integral of a log line."""
+    return int(row[2]), int(row[3]), int(row[6])
+
+
+def handed_integral(state, step):
+    band, fine, fraction = state
+    return (band * (32 - step) + fine) * 16 + fraction
 
 
 LOGIC_OUT = COARSE + FINE + ["code_load", "dco_en", "cal_mode", "pd_clear"] + NSEL + ["div_rst", "out_en"]
@@ -572,15 +625,25 @@ def first_reversal(up):
     return int(changed[0]) if changed.size else len(up)
 
 
+# the transistor run and the model's agreement go this many compares past the first decision reversal
+PAST_REVERSAL = 2
+
+
 def correction(errors, up, drift):
     """Phase error that the loop removed by its first decision reversal, against the error that the start code's
-    own drift (N T - 4 ns a cycle) predicts there. Positive when the loop moved against the start error."""
+    own drift (N T - 4 ns a cycle) predicts there. Positive when the loop moved against the start error. A run with
+    no reversal, or with fewer than two compares after it, fails."""
     errors = np.asarray(errors, dtype=float)
     if errors.size < 3 or abs(errors[0]) <= DECISION_DEAD_ZONE:
         raise LoopError("too few compares, or a start error inside the dead zone")
-    last = min(first_reversal(up), errors.size - 1)
-    predicted = errors[0] + last * drift
-    return np.sign(errors[0]) * (predicted - errors[last]), last
+    reversal = first_reversal(up)
+    if reversal >= len(up):
+        raise LoopError(f"no decision reversal in {len(up)} decisions")
+    if errors.size <= reversal + PAST_REVERSAL:
+        raise LoopError(f"the run ends {errors.size - 1 - reversal} compares after its first reversal at compare "
+                        f"{reversal}")
+    predicted = errors[0] + reversal * drift
+    return np.sign(errors[0]) * (predicted - errors[reversal]), reversal
 
 
 def first_error(times, errors, first_time):
@@ -631,10 +694,12 @@ def transistor_run(ctx, preset, step, shift, first_time):
     clock_rises = measure.crossings(time, clock, half, "rise")
     # the nodes rise from zero at the start, so only the compared fb edges bound a count
     fb_rises = measure.crossings(time, fb, half, "rise")
-    counts = cycle_counts(clock_rises, fb_rises[fb_rises >= times[0] - REF_PERIOD / 4])
+    compared = fb_rises[fb_rises >= times[0] - REF_PERIOD / 4]
+    counts = cycle_counts(clock_rises, compared)
     count_errors = int(np.count_nonzero(counts != N_RATIO))
-    locked_periods = np.diff(clock_rises[clock_rises >= times[0] - REF_PERIOD])
-    period_pp = np.ptp(locked_periods)
+    period_pp = locked_period_pp(clock_rises, times[0])
+    counted = clock_rises[(clock_rises >= compared[0]) & (clock_rises <= compared[-1])]
+    shortest = float(np.min(np.diff(counted)))
     # the last five reference cycles that the run wrote
     window = (time[-1] - 5 * REF_PERIOD, time[-1])
     power = {block: measure.supply_power(time, current, ctx.vdd, *window)
@@ -642,10 +707,35 @@ def transistor_run(ctx, preset, step, shift, first_time):
 
     # the synchroniser settles within four periods of the ring's start
     clock_falls = measure.crossings(time, clock, half, "fall")
-    delays = request_latencies(measure.transitions(capture_time, request, half),
-                               [measure.transitions(capture_time, values, half) for values in bits],
+    requests = measure.transitions(capture_time, request, half)
+    delays = request_latencies(requests, [measure.transitions(capture_time, values, half) for values in bits],
                                clock_rises, clock_falls, clock_rises[0] + 4 * REF_PERIOD / N_RATIO)
-    return times, errors, counts, count_errors, period_pp, power, delays
+    logic = logic_delay(measure.crossings(time, ref, half, "fall"), requests[requests >= times[0]])
+    return times, errors, counts, count_errors, period_pp, shortest, power, delays, logic
+
+
+def locked_period_pp(clock_rises, first_compare):
+    """Peak-to-peak dco_clk period from one reference period before the first compare to the end of the run."""
+    rises = np.asarray(clock_rises, dtype=float)
+    periods = np.diff(rises[rises >= first_compare - REF_PERIOD])
+    if periods.size < N_RATIO:
+        raise LoopError(f"only {periods.size} dco_clk periods from the first compare")
+    return float(np.ptp(periods))
+
+
+def logic_delay(ref_falls, requests):
+    """Latest time from a falling edge of ref to the next change of the load request, which leaves the logic on
+    the same edge as the code bus."""
+    ref_falls = np.asarray(ref_falls, dtype=float)
+    if len(requests) == 0:
+        raise LoopError("no load request to time the logic by")
+    delays = []
+    for request in requests:
+        before = ref_falls[ref_falls < request]
+        if before.size == 0 or not 0 < request - before[-1] < REF_PERIOD / 4:
+            raise LoopError(f"the load request at {request * 1e9:.3f} ns follows no falling edge of ref closely")
+        delays.append(request - before[-1])
+    return float(np.max(delays))
 
 
 def request_latencies(requests, captured, rises, falls, running):
@@ -680,8 +770,6 @@ def request_latencies(requests, captured, rises, falls, running):
 
 
 MODEL = ROOT / "build" / "model" / "adpll_model"
-# the code reaches the dco through the cosimulation delay, the bridge's 20 ps edge and the bit driver
-LOGIC_DELAY_PS = 15.0
 # pulls the fitted fine weights towards a binary bank where the simulated codes leave a weight free
 WEIGHT_PRIOR = 1e-3
 
@@ -721,15 +809,19 @@ def band_lines(fit, bands=32):
     return lines
 
 
-def model_parameters(fit, table, band, start, divider, refrx, pd_delay, offset, replica_band):
-    """The model's parameter file for the transistor run's step: the simulated codes of the lock band, the
-    latencies, the refrx and detector delays and the offset from this bench, no noise."""
-    delays, residual = fine_fit(table, fit[band][0])
-    lines = band_lines(fit | {band: (fit[band][0], fit[band][0] - delays.sum())})
+def model_parameters(ends, table, band, start, divider, refrx, pd_delay, offset, replica_band, fmax, logic):
+    """The twin's parameter file: the simulated periods (ends of the simulated bands and every inner code of the
+    table), fine weights fitted on the start band's codes for the codes that have none, the latencies, the refrx
+    and detector delays and the offset from this bench, the divider's limit and the logic's delay from the
+    transistor run, no noise."""
+    delays, residual = fine_fit({code: value for code, value in table.items() if code[0] == band}, ends[band][0])
+    lines = band_lines(ends)
     values = {"ref_period_ps": REF_PERIOD * 1e12, "refrx_delay_ps": refrx * 1e12, "ref_jitter_ps": 0.0}
     for c, (bottom, top) in lines.items():
         values[f"dco_c{c:02d}_f00_ps"] = bottom * 1e12
         values[f"dco_c{c:02d}_f31_ps"] = top * 1e12
+    values |= {f"dco_c{c:02d}_f{f:02d}_ps": period * 1e12 for (c, f), period in sorted(table.items())
+               if 0 < f < 31}
     values |= {f"fine_weight{bit}": delay * 1e12 for bit, delay in enumerate(delays)}
     replica = lines[replica_band + 1]
     values |= {"dco_start_ps": start * 1e12, "dco_jitter_ps": 0.0, "replica_band": replica_band,
@@ -737,9 +829,9 @@ def model_parameters(fit, table, band, start, divider, refrx, pd_delay, offset, 
                "replica_start_ps": start * 1e12}
     for name in ("mmd", "div16"):
         values |= {f"{name}_delay_ps": divider * 1e12, f"{name}_start_extra": 0, f"{name}_high_cycles": 4,
-                   f"{name}_fmax_ghz": 8.0}
+                   f"{name}_fmax_ghz": fmax * 1e-9}
     values |= {"pd_delay_ps": pd_delay * 1e12, "pd_offset_normal_ps": offset * 1e12,
-               "pd_offset_cal_ps": offset * 1e12, "pd_noise_ps": 0.0, "logic_delay_ps": LOGIC_DELAY_PS, "seed": 1}
+               "pd_offset_cal_ps": offset * 1e12, "pd_noise_ps": 0.0, "logic_delay_ps": logic * 1e12, "seed": 1}
     return values, residual
 
 
@@ -749,43 +841,55 @@ def parameter_text(values):
 
 
 def read_model_step(text, cycles):
-    """Phase errors in s and raising decisions of the model's step run; every cycle must be printed once."""
+    """Phase errors in s, raising decisions and states (band, fine, integral) of the model's step run; every cycle
+    must be printed once."""
     found = {}
     for line in text.splitlines():
         fields = line.split(" = ")
-        if len(fields) == 2 and (fields[0].startswith("phase_") or fields[0].startswith("up_")):
+        if len(fields) == 2 and fields[0].split("_")[0] in ("phase", "up", "state"):
             if fields[0] in found:
                 raise LoopError(f"the model printed {fields[0]} twice")
             try:
-                found[fields[0]] = float(fields[1])
+                found[fields[0]] = [float(value) for value in fields[1].split()]
             except ValueError:
                 raise LoopError(f"the model printed {line!r}") from None
     try:
         errors = np.array([found[f"phase_{k:02d}_ps"] for k in range(cycles)]) * 1e-12
         up = np.array([found[f"up_{k:02d}"] for k in range(cycles)])
+        states = np.array([found[f"state_{k:02d}"] for k in range(cycles)])
     except KeyError as missing:
         raise LoopError(f"the model printed no {missing.args[0]}") from None
-    if not np.all(np.isfinite(errors)) or not np.all((up == 0) | (up == 1)):
-        raise LoopError("the model printed a phase error that is not a number or a decision that is not 0 or 1")
-    return errors, up.astype(int)
+    except ValueError:
+        raise LoopError("the model printed a line with the wrong count of values") from None
+    if errors.shape != (cycles, 1) or up.shape != (cycles, 1) or states.shape != (cycles, 3):
+        raise LoopError("the model printed a line with the wrong count of values")
+    errors, up = errors[:, 0], up[:, 0]
+    if not np.all(np.isfinite(errors)) or not np.all((up == 0) | (up == 1)) or np.any(states != np.rint(states)):
+        raise LoopError("the model printed a phase error that is not a number, a decision that is not 0 or 1 or a "
+                        "state that is not whole")
+    return errors, up.astype(int), [tuple(int(v) for v in state) for state in states]
 
 
-def model_error(tran_errors, tran_up, model_errors, model_up, step=PHASE_ERROR):
-    """Largest difference of the two phase errors over the cycles before either run's first reversal, in % of
-    the step. At least two cycles after the first must be compared."""
-    cycles = min(first_reversal(tran_up), first_reversal(model_up), len(tran_errors), len(model_errors))
-    if cycles < 3:
-        raise LoopError(f"only {cycles} cycles come before a decision reversal")
+def model_error(tran_errors, tran_up, model_errors, step=PHASE_ERROR):
+    """Largest difference of the two phase errors from the first compare to two past the transistor run's first
+    decision reversal, in % of the step's size."""
+    reversal = first_reversal(tran_up)
+    if reversal >= len(tran_up):
+        raise LoopError("the transistor run has no decision reversal")
+    cycles = reversal + PAST_REVERSAL + 1
+    if len(tran_errors) < cycles or len(model_errors) < cycles:
+        raise LoopError(f"fewer than {cycles} compares to compare")
     difference = np.abs(np.asarray(model_errors[:cycles]) - np.asarray(tran_errors[:cycles]))
-    return 100 * float(difference.max()) / step, cycles
+    return 100 * float(difference.max()) / abs(step), cycles
 
 
-def model_step(ctx, values, preset, start_error, cycles, step):
+def model_step(ctx, values, state, start_error, cycles, step):
     if not MODEL.is_file():
         raise LoopError(f"{MODEL} is missing: run make first")
     path = ctx.dir / "model_step.txt"
     path.write_text(parameter_text(values))
-    command = [str(MODEL), "twin", str(path), str(preset), f"{start_error * 1e12:.4f}", str(cycles), str(step)]
+    command = [str(MODEL), "twin", str(path), *(str(value) for value in state), f"{start_error * 1e12:.4f}",
+               str(cycles), str(step)]
     done = subprocess.run(command, capture_output=True, text=True)
     (ctx.dir / "model_step.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0:
@@ -793,18 +897,11 @@ def model_step(ctx, values, preset, start_error, cycles, step):
     return read_model_step(done.stdout, cycles)
 
 
-def start_drift(table, fit, code):
-    """Phase that the start code gains a reference cycle with no decision, N T - 4 ns, from its simulated period
-    where the preset search has one, else from the moved line of its band."""
-    band, fine = code
-    if code in table:
-        period = table[code]
-    elif band in fit:
-        bottom, top = fit[band]
-        period = bottom + (top - bottom) * fine / 31
-    else:
-        raise LoopError(f"no period for code {code}")
-    return N_RATIO * period - REF_PERIOD
+def start_drift(table, code):
+    """Phase that the start code gains a reference cycle with no decision, N T - 4 ns, from its simulated period."""
+    if code not in table:
+        raise LoopError(f"no simulated period for the start code {code}")
+    return N_RATIO * table[code] - REF_PERIOD
 
 
 def refrx_delay(time, ref, vdd):
@@ -813,6 +910,28 @@ def refrx_delay(time, ref, vdd):
     if rises.size == 0 or not 0 < rises[0] - REFERENCE_FIRST_RISE < 200e-12:
         raise LoopError("no ref edge within 200 ps of the first reference edge")
     return float(rises[0] - REFERENCE_FIRST_RISE)
+
+
+def simulate(ctx, name, codes, shift):
+    """Light preset decks at the codes, moved by the start run's shift."""
+    return {code: value + shift for code, value in zip(codes, split(ctx, name, codes, light=True))}
+
+
+def print_state(name, state):
+    print(f"{name} = " + " ".join(str(value) for value in state))
+
+
+# tt's lock sits nearest a crossing: the settled loop dithers across band 27's crossing word with fines 10 to 13
+# about Step 12, those below Step held only by the map's hysteresis, so tt's transistor run is the case that
+# crosses it
+DITHER_CORNER = "tt"
+
+
+def crossing_sides(words, band, step):
+    """Words below band's crossing word (band x (32 - Step) + Step) and at or above it."""
+    crossing = band * (32 - step) + step
+    words = np.asarray(words)
+    return int(np.count_nonzero(words < crossing)), int(np.count_nonzero(words >= crossing))
 
 
 def run(ctx):
@@ -833,11 +952,17 @@ def run(ctx):
     # simulated period near lock moved by their difference at the preset code, 0.1 ps at tt
     start_shift = period - table[(band, fine)]
     table = {code: value + start_shift for code, value in table.items()}
-    fit = {c: (bottom + start_shift, top + start_shift) for c, (bottom, top) in fit.items()}
-    fit, delta = refit(fit, band, fine, table[(band, fine)])
+    ends = {c: (bottom + start_shift, top + start_shift) for c, (bottom, top) in fit.items()}
+    table |= {(c, f): value for c, pair in ends.items() for f, value in zip((0, 31), pair)}
+    fit, delta = refit(ends, band, fine, table[(band, fine)])
     print(f"dco_start_ps = {start * 1e12:.2f}\ndiv_delay_ps = {divider * 1e12:.2f}")
     print(f"start_run_period_ps = {period * 1e12:.3f}\nstart_run_shift_ps = {start_shift * 1e12:.3f}")
     print(f"fit_shift_ps = {delta * 1e12:.3f}")
+
+    # the codes about the preset and across a crossing next to it
+    codes = sorted(settle_codes(band, fine, step, ends) - set(table))
+    table |= simulate(ctx, "settle_codes", codes, start_shift)
+    print("settle_codes = " + " ".join(f"{c}:{f}" for c, f in codes))
 
     # probe: where the first compare falls with no shift, so that the shift gives the 60 ps error
     probe_time, times, errors, _, (probe_ref, _) = settle(ctx, fit, table, start, divider, preset, step, None, 0.0)
@@ -847,8 +972,21 @@ def run(ctx):
     refrx = refrx_delay(probe_time, probe_ref, ctx.vdd)
     print(f"refrx_delay_ps = {refrx * 1e12:.2f}")
 
-    # settling run: behavioural dco and divider, transistor refrx and bbpd
-    time, times, errors, locked, (ref, early) = settle(ctx, fit, table, start, divider, preset, step, shift, first_time)
+    # settling run: behavioural dco and divider, transistor refrx and bbpd. Every code of its locked tail must have
+    # a simulated period; the missing ones are simulated and the run made once more
+    for attempt, folder in enumerate(("settle", "settle_again")):
+        time, times, errors, locked, (ref, early) = settle(ctx, fit, table, start, divider, preset, step, shift,
+                                                           first_time, folder)
+        rows = read_logic_log(ctx.dir / folder / "loop_settle.log")
+        tail = tail_codes(rows, step)
+        missing = missing_codes(tail, table)
+        if not missing:
+            break
+        print(f"settle_missing_codes_{attempt} = " + " ".join(f"{c}:{f}" for c, f in missing))
+        if attempt:
+            raise LoopError("the settling run's locked tail still runs on codes without a simulated period")
+        table |= simulate(ctx, "settle_missing", missing, start_shift)
+    print("settle_tail_codes = " + " ".join(f"{c}:{f}" for c, f in sorted(tail)))
     if abs(errors[0] - PHASE_ERROR) > 5e-12:
         raise LoopError(f"the settling run started at {errors[0] * 1e12:.1f} ps, not 60 ps")
     window = lock_window(fit)
@@ -856,58 +994,77 @@ def run(ctx):
     write_errors(ctx.dir / "settle_errors.csv", times, errors)
     print(f"settle_start_error_ps = {errors[0] * 1e12:.2f}")
     print("settle_errors_ps = " + " ".join(f"{e * 1e12:.1f}" for e in errors[:20]))
-    # the transistor run starts from the settled code whether or not the settling run met the lock row
+    # the transistor run starts from the settled state whether or not the settling run met the lock row
     try:
         print(f"lock_ns = {lock_time(times, errors, time, locked, ctx.vdd, window) * 1e9:.2f}")
     except LoopError as error:
         print(f"lock_failure = {error}\nlock_ns = failed")
-    rows = read_logic_log(ctx.dir / "settle" / "loop_settle.log")
-    locked_code, swing, flagged = locked_word(rows, step)
-    print(f"settle_locked_word = {locked_code}\nsettle_locked_swing = {swing:.0f}\nsettle_flagged_cycles = {flagged}")
+    tail_words = [word(c, f, step) for c, f in rows[-LOCKED_CYCLES:, 2:4]]
+    print(f"settle_tail_words = {min(tail_words)} {max(tail_words)}")
 
     settled = (time, ref, early, times, errors, rows)
 
     # the logic's share, synthesised at the corner's library with the settling run's activity
-    logic = logic_power.logic_power(ctx, ctx.dir / "settle" / "logic.vcd", ctx.dir / "logic_power")
+    logic = logic_power.logic_power(ctx, ctx.dir / folder / "logic.vcd", ctx.dir / "logic_power")
     print(f"logic library: {logic['library_corner']} at {logic['library_vdd']:g} V and {logic['library_temp']:g} C, "
           f"{logic['annotated_sources']} sources annotated from {logic['vcd_ref_cycles']} reference cycles")
     print(f"logic_power_mw = {logic['logic_power_mw']:.4f}")
 
-    # ten reference cycles with every block on transistors, from the settled code and the same error
-    handed = (*lowest_band_code(locked_code, step), MID_FRACTION)
+    # ten reference cycles with every block on transistors, from the settled state and the same error
+    handed = settled_state(rows, step)
+    handed_state = (handed[0], handed[1], handed_integral(handed, step))
+    print_state("handed_state", handed_state)
     tran_first_time, tran_first = transistor_probe(ctx, handed, step, first_time)
     tran_shift = tran_first - PHASE_ERROR
     print(f"tran_first_error_ps = {tran_first * 1e12:.2f}\ntran_shift_ps = {tran_shift * 1e12:.2f}")
-    times, errors, counts, count_errors, period_pp, power, request_delays = transistor_run(
-        ctx, handed, step, tran_shift, tran_first_time)
+    times, errors, counts, count_errors, period_pp, shortest, power, request_delays, logic_delay_s = \
+        transistor_run(ctx, handed, step, tran_shift, tran_first_time)
     if abs(errors[0] - PHASE_ERROR) > 5e-12:
         raise LoopError(f"the transistor run started at {errors[0] * 1e12:.1f} ps, not 60 ps")
     write_errors(ctx.dir / "tran_errors.csv", times, errors)
     print(f"tran_start_error_ps = {errors[0] * 1e12:.2f}")
     print("tran_errors_ps = " + " ".join(f"{e * 1e12:.1f}" for e in errors))
     print("tran_counts = " + " ".join(str(c) for c in counts))
-    print(f"count_errors = {count_errors}")
     print(f"period_pp_ps = {period_pp * 1e12:.2f}")
+    print(f"tran_shortest_period_ps = {shortest * 1e12:.2f}")
     print("tran_request_latency_periods = " + " ".join(f"{value:.3f}" for value in request_delays))
+    print(f"tran_logic_delay_ps = {logic_delay_s * 1e12:.2f}")
 
     # each decision against the error, and the correction against the start code's own drift; the run ends
     # before the falling edge that takes the last compare's decision
     tran_rows = read_logic_log(ctx.dir / "tran" / "loop_tran.log")
     decided = times < tran_rows[-1, 0] * 1e-15
     up, words, codes = decisions_at(times[decided], tran_rows, step)
+    first_row = tran_rows[np.nonzero(tran_rows[:, 0] * 1e-15 > times[0])[0][0]]
+    print_state("tran_first_state", logged_state(first_row))
+    print_state("tran_last_state", logged_state(tran_rows[-1]))
     print("tran_decisions = " + " ".join(str(u) for u in up))
     print("tran_words = " + " ".join(str(w) for w in words))
+    print(f"tran_first_reversal = {first_reversal(up)}")
+    if logged_state(first_row) != handed_state:
+        raise LoopError("the transistor run's first compare is not at the handed state")
     wrong = wrong_moves(errors[decided], up, words)
     print(f"wrong_moves = {len(wrong)}")
-    drift = start_drift(table, fit, codes[0])
-    print(f"tran_start_code = {codes[0][0]} {codes[0][1]}\ntran_start_drift_ps = {drift * 1e12:.2f}")
-    removed, at = correction(errors, up, drift)
-    print(f"correction_cycle = {at}")
-    if wrong:
-        print("wrong_move_cycles = " + " ".join(str(k) for k in wrong))
-        print("correction_ps = failed")
+    below, above = crossing_sides(words, handed[0], step)
+    print(f"crossing_words = {handed[0] * (32 - step) + step}\ncrossing_below = {below}\ncrossing_above = {above}")
+    if ctx.corner == DITHER_CORNER and not (below and above):
+        print(f"dither_failure = the words do not fall on both sides of band {handed[0]}'s crossing\n"
+              "count_errors = failed")
     else:
-        print(f"correction_ps = {removed * 1e12:.2f}")
+        print(f"count_errors = {count_errors}")
+    try:
+        drift = start_drift(table, codes[0])
+        print(f"tran_start_code = {codes[0][0]} {codes[0][1]}\ntran_start_drift_ps = {drift * 1e12:.2f}")
+        removed, at = correction(errors, up, drift)
+    except LoopError as error:
+        print(f"correction_failure = {error}\ncorrection_ps = failed")
+    else:
+        print(f"correction_cycle = {at}")
+        if wrong:
+            print("wrong_move_cycles = " + " ".join(str(k) for k in wrong))
+            print("correction_ps = failed")
+        else:
+            print(f"correction_ps = {removed * 1e12:.2f}")
 
     for block, value in power.items():
         print(f"{block}_power_mw = {value * 1e3:.4f}")
@@ -915,17 +1072,19 @@ def run(ctx):
     print(f"analog_power_mw = {analog * 1e3:.4f}")
     print(f"power_mw = {analog * 1e3 + logic['logic_power_mw']:.4f}")
 
-    # the model on the same step, from the same code, with the detector as the settling run saw it; the settling
-    # run can stop before the last compare's decision, and a model that cannot run fails its row alone
+    # the twin on the same step from the same state, with the detector as the settling run saw it and the divider's
+    # limit at the transistor run's shortest counted period; a model that cannot run fails its row alone
     try:
+        if count_errors:
+            raise LoopError("the transistor run miscounted, so it bounds no divider limit")
         time, ref, early, times, settle_errors, rows = settled
         pd_delay = detector_delay(time, ref, early, ctx.vdd)
         decided = times < rows[-1, 0] * 1e-15
         offset, offset_bound = detector_offset(settle_errors[decided], decisions_at(times[decided], rows, step)[0])
         print(f"pd_delay_ps = {pd_delay * 1e12:.2f}\npd_offset_ps = {offset * 1e12:.2f}")
         print(f"pd_offset_bound_ps = {offset_bound * 1e12:.2f}")
-        values, residual = model_parameters(fit, table, band, start, divider, refrx, pd_delay, offset,
-                                            calibration.replica_band())
+        values, residual = model_parameters(ends, table, handed[0], start, divider, refrx, pd_delay, offset,
+                                            calibration.replica_band(), 1 / shortest, logic_delay_s)
         # the twin takes each word at the first ring edge at least this late, as the transistor run's capture did
         try:
             values["capture_latency_periods"] = mode_model.capture_latency(request_delays)[1]
@@ -933,10 +1092,16 @@ def run(ctx):
             raise LoopError(str(error)) from None
         print(f"model_capture_latency_periods = {values['capture_latency_periods']:.3f}")
         print(f"model_fine_fit_ps = {residual * 1e12:.3f}")
-        model_errors, model_up = model_step(ctx, values, locked_code, errors[0], len(errors), step)
+        print(f"model_divider_fmax_ghz = {values['mmd_fmax_ghz']:.3f}")
+        model_errors, model_up, model_states = model_step(ctx, values, handed, PHASE_ERROR, len(errors), step)
+        print_state("model_first_state", model_states[0])
+        print_state("model_last_state", model_states[-1])
         print("model_errors_ps = " + " ".join(f"{e * 1e12:.1f}" for e in model_errors))
         print("model_decisions = " + " ".join(str(u) for u in model_up))
-        percent, cycles = model_error(errors, up, model_errors, model_up)
+        visited = sorted({state[0] for state in model_states} - set(ends))
+        if visited:
+            raise LoopError(f"the twin visited bands {visited}, which have no simulated periods")
+        percent, cycles = model_error(errors, up, model_errors)
     except LoopError as error:
         print(f"model_failure = {error}\nmodel_error_pct = failed")
     else:

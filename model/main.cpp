@@ -162,7 +162,7 @@ int run_preset(const LoopConfig &config, int word, double initial_ps) {
 }
 
 int usage() {
-    std::fprintf(stderr, "usage: adpll_model cold|relock|step|preset|twin|all PARAMS [phases | step_ps | word initial_ps | word start_ps cycles default_step]\n");
+    std::fprintf(stderr, "usage: adpll_model cold|relock|step|preset|twin|all PARAMS [phases | step_ps | word initial_ps | band fine fraction start_ps cycles default_step]\n");
     return 2;
 }
 
@@ -178,8 +178,8 @@ int main(int argc, char **argv) {
             return run_cold(config);
         if (mode == "relock")
             return run_relock(config, argc > 3 ? count_argument(argv[3]) : 16);
-        if (mode == "twin" && argc == 7)
-            return run_loop_step(config, argv[3], argv[4], argv[5], argv[6]);
+        if (mode == "twin" && argc == 9)
+            return run_loop_step(config, argv[3], argv[4], argv[5], argv[6], argv[7], argv[8]);
         if (mode == "step")
             return run_step(config, argc > 3 ? argument(argv[3]) : 60.0);
         if (mode == "preset")

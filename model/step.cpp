@@ -8,7 +8,6 @@
 
 #include "loop.h"
 #include "registers.h"
-#include "runs.h"
 
 namespace {
 
@@ -33,7 +32,8 @@ int whole(const char *text, int low, int high) {
 
 } // namespace
 
-LoopStep loop_step(const LoopConfig &config, int word, double start_ps, int cycles, int default_step) {
+LoopStep loop_step(const LoopConfig &config, int band, int fine, int fraction, double start_ps, int cycles,
+                   int default_step) {
     Loop loop(config);
     LoopStep result;
     loop.start();
@@ -45,9 +45,7 @@ LoopStep loop_step(const LoopConfig &config, int word, double start_ps, int cycl
     loop.write_register(reg::ki, 4);
     loop.write_register(gear_register, 0);
     loop.write_register(reg::default_step, default_step);
-    int band, fine;
-    preset_code(word, default_step, band, fine);
-    loop.write_register(reg::preset, reg::preset_value(band, fine, 8));
+    loop.write_register(reg::preset, reg::preset_value(band, fine, fraction));
     loop.write_register(reg::control, reg::control_preset);
 
     double limit = loop.now() + 64 * period;
@@ -57,13 +55,13 @@ LoopStep loop_step(const LoopConfig &config, int word, double start_ps, int cycl
         loop.run_until(loop.now() + 10);
     }
     double release = loop.dco_en_changes().back().time_ps;
-    result.band = loop.band();
-    result.fine = loop.applied().fine;
+    if (loop.band() != band || loop.applied().fine != fine)
+        throw std::runtime_error("the preset did not load the handed band and fine code");
     if (loop.applied().n_sel != 16)
         throw std::runtime_error("the step run expects N = 16");
 
     // the reference moves so that the first fb edge lands start_ps after its ref edge
-    double code_period = config.period(result.band, result.fine);
+    double code_period = config.period(band, fine);
     double first_fb =
         release + config.dco_start_ps + (15 + config.mmd.start_extra) * code_period + config.mmd.delay_ps;
     double next = loop.next_ref_edge();
@@ -74,8 +72,16 @@ LoopStep loop_step(const LoopConfig &config, int word, double start_ps, int cycl
     double first = loop.next_ref_edge();
     double from = first - period / 4;
 
+    // the code at each compare, which the falling edge after it moves
+    for (int k = 0; k < cycles; ++k) {
+        loop.run_until(first + k * period);
+        result.states.push_back({loop.band(), loop.applied().fine, 0});
+    }
+
     // the last compare's fb edge comes within half a period of its ref edge
     loop.run_until(first + cycles * period);
+    if (loop.miscounts() != 0)
+        throw std::runtime_error("the DCO ran faster than the divider's limit");
     result.errors_ps = loop.phase_errors(from, first + (cycles - 1) * period + period / 4);
     if (static_cast<int>(result.errors_ps.size()) < cycles)
         throw std::runtime_error("fewer compares than cycles");
@@ -88,15 +94,25 @@ LoopStep loop_step(const LoopConfig &config, int word, double start_ps, int cycl
             result.up.push_back(1 - decision.value);
     if (static_cast<int>(result.up.size()) < cycles)
         throw std::runtime_error("fewer decisions than cycles");
+
+    // the model reads no integral out of the logic, so the logic's rule (one 16th a decision at Ki = 2^-4) is
+    // replayed on the decisions from the preset's integral
+    int integral = ((32 - default_step) * band + fine) * 16 + fraction;
+    for (int k = 0; k < cycles; ++k) {
+        result.states[k].integral = integral;
+        integral += result.up[k] ? 1 : -1;
+    }
     return result;
 }
 
-int run_loop_step(const LoopConfig &config, const char *word, const char *start_ps, const char *cycles,
-                  const char *default_step) {
-    LoopStep result = loop_step(config, whole(word, 0, 1023), number(start_ps), whole(cycles, 2, 100),
-                                whole(default_step, 1, 31));
-    std::printf("step_band = %d\nstep_fine = %d\n", result.band, result.fine);
-    for (size_t k = 0; k < result.errors_ps.size(); ++k)
+int run_loop_step(const LoopConfig &config, const char *band, const char *fine, const char *fraction,
+                  const char *start_ps, const char *cycles, const char *default_step) {
+    LoopStep result = loop_step(config, whole(band, 0, 31), whole(fine, 0, 31), whole(fraction, 0, 15),
+                                number(start_ps), whole(cycles, 2, 100), whole(default_step, 1, 31));
+    for (size_t k = 0; k < result.errors_ps.size(); ++k) {
+        const LoopState &state = result.states[k];
         std::printf("phase_%02zu_ps = %.4f\nup_%02zu = %d\n", k, result.errors_ps[k], k, result.up[k]);
+        std::printf("state_%02zu = %d %d %d\n", k, state.band, state.fine, state.integral);
+    }
     return 0;
 }
