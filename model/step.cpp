@@ -55,6 +55,7 @@ LoopStep loop_step(const LoopConfig &config, int band, int fine, int fraction, d
         loop.run_until(loop.now() + 10);
     }
     double release = loop.dco_en_changes().back().time_ps;
+    long miscounts = loop.miscounts();
     if (loop.band() != band || loop.applied().fine != fine)
         throw std::runtime_error("the preset did not load the handed band and fine code");
     if (loop.applied().n_sel != 16)
@@ -80,7 +81,7 @@ LoopStep loop_step(const LoopConfig &config, int band, int fine, int fraction, d
 
     // the last compare's fb edge comes within half a period of its ref edge
     loop.run_until(first + cycles * period);
-    if (loop.miscounts() != 0)
+    if (loop.miscounts() != miscounts)
         throw std::runtime_error("the DCO ran faster than the divider's limit");
     result.errors_ps = loop.phase_errors(from, first + (cycles - 1) * period + period / 4);
     if (static_cast<int>(result.errors_ps.size()) < cycles)

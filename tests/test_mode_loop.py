@@ -34,9 +34,19 @@ def test_lock_time_known_answer():
     errors = np.where(np.arange(100) < 10, 60e-12, 5e-12)
     flag_time = np.array([0.0, 50e-9, 51e-9, 400e-9])
     flag = np.array([0.0, 0.0, 0.7, 0.7])
-    assert mode_loop.lock_time(times, errors, flag_time, flag, 0.7, 38e-12) == pytest.approx(51e-9)
+    assert mode_loop.lock_time(times, errors, flag_time, flag, 0.7, 38e-12) == pytest.approx(51e-9, abs=1e-15)
     flag = np.array([0.7, 0.7, 0.7, 0.7])
-    assert mode_loop.lock_time(times, errors, flag_time, flag, 0.7, 38e-12) == pytest.approx(40e-9)
+    assert mode_loop.lock_time(times, errors, flag_time, flag, 0.7, 38e-12) == pytest.approx(40e-9, abs=1e-15)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_lock_time_counts_an_excursion_of_either_sign(sign):
+    times = np.arange(100) * 4e-9
+    errors = np.full(100, 5e-12)
+    errors[20] = sign * 45e-12
+    errors[30] = -sign * 20e-12
+    flag_time, flag = np.array([0.0, 400e-9]), np.array([0.7, 0.7])
+    assert mode_loop.lock_time(times, errors, flag_time, flag, 0.7, 38e-12) == pytest.approx(84e-9, abs=1e-15)
 
 
 def test_lock_that_does_not_hold_fails():
@@ -77,8 +87,8 @@ def test_refit_passes_through_the_simulated_period():
     fit = {27: (261e-12, 236e-12), 28: (242e-12, 217e-12)}
     new, delta = mode_loop.refit(fit, 27, 13, 251e-12)
     bottom, top = new[27]
-    assert bottom + (top - bottom) * 13 / 31 == pytest.approx(251e-12)
-    assert delta == pytest.approx(251e-12 - (261e-12 - 25e-12 * 13 / 31))
+    assert bottom + (top - bottom) * 13 / 31 == pytest.approx(251e-12, abs=1e-15)
+    assert delta == pytest.approx(251e-12 - (261e-12 - 25e-12 * 13 / 31), abs=1e-15)
     assert new[28] == fit[28]
 
 
@@ -162,29 +172,58 @@ def test_preset_search_fails_beyond_the_band(monkeypatch):
         mode_loop.preset_search(None, 27, 12, 9, table[(27, 9)] + 3e-12)
 
 
-def logic_rows(words, locked=1, step=9):
-    span = 32 - step
-    rows = []
-    for i, w in enumerate(words):
-        band = max(0, (w - step) // span) if w >= 32 else 0
-        rows.append([i * 4000, i % 2, band, w - band * span, locked, 1])
-    return np.array(rows)
+def settle_row(band, fine, integral, locked=1, running=1, gear=0, time=4000):
+    return [time, 0, band, fine, locked, running, integral, gear]
 
 
-def test_locked_word_is_the_mean_code():
-    words = [630, 632] * 16
-    assert mode_loop.locked_word(logic_rows(words)) == (631, 2.0, 32)
-    assert mode_loop.locked_word(logic_rows([600] * 8 + [640, 641, 641, 642] * 8)) == (641, 2.0, 32)
+def test_settled_state_takes_the_integral_of_the_last_cycle():
+    # Step 12 gives 20 codes a band: whole part 551 is fine 11 of band 27, the fraction 5/16
+    rows = [settle_row(27, 13, 552 * 16 + 2), settle_row(27, 10, 551 * 16 + 5)]
+    assert mode_loop.settled_state(rows, 12) == (27, 11, 5)
+    assert mode_loop.handed_integral((27, 11, 5), 12) == 551 * 16 + 5
+    assert mode_loop.settled_state(rows[::-1], 12) == (27, 12, 2)
+    # below Step, held by the map's hysteresis
+    assert mode_loop.settled_state([settle_row(27, 9, 548 * 16 + 15)], 12) == (27, 8, 15)
+    for bad in (settle_row(27, 10, 8821, locked=0), settle_row(27, 10, 8821, running=0),
+                settle_row(27, 10, 8821, gear=1), settle_row(27, 31, 572 * 16), settle_row(27, 0, 539 * 16 + 15)):
+        with pytest.raises(mode_loop.LoopError):
+            mode_loop.settled_state(rows + [bad], 12)
+
+
+def test_tail_codes_take_the_applied_and_the_integral_codes():
+    rows = [settle_row(26, 31, 8800)] * 8 + [settle_row(27, 10, 551 * 16 + 3), settle_row(27, 12, 551 * 16 + 4)] * 2
+    assert mode_loop.tail_codes(rows, 12, cycles=4) == {(27, 10), (27, 11), (27, 12)}
+    assert (26, 31) in mode_loop.tail_codes(rows, 12, cycles=5)
     with pytest.raises(mode_loop.LoopError):
-        mode_loop.locked_word(logic_rows(words[:20]))
-    # the settled code is taken whether or not the flag is up, and the flagged cycles are counted
-    unlocked = logic_rows(words)
-    unlocked[-5, 4] = 0
-    assert mode_loop.locked_word(unlocked) == (631, 2.0, 31)
-    stopped = logic_rows(words)
-    stopped[-3, 5] = 0
+        mode_loop.tail_codes(rows, 12, cycles=13)
+    stopped = rows[:-1] + [settle_row(27, 12, 8820, running=0)]
     with pytest.raises(mode_loop.LoopError):
-        mode_loop.locked_word(stopped)
+        mode_loop.tail_codes(stopped, 12, cycles=4)
+
+
+def test_settle_codes_cover_the_crossing_next_to_the_preset():
+    bands = {26: None, 27: None, 28: None}
+    lower = mode_loop.settle_codes(27, 12, 12, bands)
+    assert lower == ({(27, f) for f in range(7, 18)} | {(26, f) for f in range(28, 32)}
+                     | {(27, f) for f in range(9, 16)})
+    upper = mode_loop.settle_codes(27, 28, 12, bands)
+    assert upper == {(27, f) for f in range(23, 32)} | {(28, f) for f in range(9, 16)}
+    assert mode_loop.settle_codes(27, 20, 12, bands) == {(27, f) for f in range(15, 26)}
+    # no simulated band beyond the crossing
+    assert mode_loop.settle_codes(27, 12, 12, {27: None}) == {(27, f) for f in range(7, 18)}
+
+
+def test_missing_codes_take_the_neighbours():
+    table = {(27, f): 250e-12 for f in range(9, 14)}
+    assert mode_loop.missing_codes({(27, 10), (27, 13)}, table) == []
+    assert mode_loop.missing_codes({(27, 10), (27, 15)}, table) == [(27, 14), (27, 15), (27, 16)]
+    assert mode_loop.missing_codes({(26, 31)}, table) == [(26, 30), (26, 31)]
+
+
+def test_crossing_sides():
+    assert mode_loop.crossing_sides([551, 552, 553, 551], 27, 12) == (2, 2)
+    assert mode_loop.crossing_sides([552, 553, 552], 27, 12) == (0, 3)
+    assert mode_loop.crossing_sides([548, 551], 27, 12) == (2, 0)
 
 
 def test_read_logic_log(tmp_path):
@@ -300,34 +339,61 @@ def test_wrong_moves_both_signs():
         mode_loop.wrong_moves(late, [1, 1], [632, 633])
 
 
-def test_correction_against_the_drift_both_signs():
-    errors = np.array([60, 55, 40, 20, -5, 3]) * 1e-12
-    removed, at = mode_loop.correction(errors, [1, 1, 1, 1, 0, 1], 4e-12)
-    # the start code alone would reach 60 + 4 x 4 = 76 ps by the reversal at the fifth compare
-    assert at == 4 and abs(removed - 81e-12) < 1e-15
-    removed, at = mode_loop.correction(-errors, [0, 0, 0, 0, 1, 0], -4e-12)
-    assert at == 4 and abs(removed - 81e-12) < 1e-15
+def bang_bang(start, gain=1.0, drift=0.0, cycles=11, lsb=14.7e-12):
+    """Phase errors and raising decisions of a bang-bang loop at Kp = 1 and Ki = 2^-4 from a start error, the
+    proportional kick on the integral before its update."""
+    errors, up, error, integral = [], [], start, 0.0
+    for _ in range(cycles):
+        errors.append(error)
+        sense = 1 if error > 0 else -1
+        up.append(int(sense > 0))
+        error += drift - gain * lsb * (integral + sense)
+        integral += sense / 16
+    return np.array(errors), up
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_correction_of_a_good_log_passes(sign):
+    errors, up = bang_bang(sign * 60e-12)
+    # the first reversal at compare 4: 60 ps less 14.7 ps x (1 + 17/16 + 18/16 + 19/16)
+    assert mode_loop.first_reversal(up) == 4
+    assert abs(errors[4] - sign * -4.3125e-12) < 1e-15
+    removed, at = mode_loop.correction(errors, up, 0.0)
+    assert at == 4 and abs(removed - 64.3125e-12) < 1e-15
+    # the start code alone would reach 60 + 4 x 4 = 76 ps by the reversal
+    removed, _ = mode_loop.correction(errors, up, sign * 4e-12)
+    assert abs(removed - 80.3125e-12) < 1e-15
     # a drift towards zero is not the loop's work
-    removed, _ = mode_loop.correction(errors, [1, 1, 1, 1, 0, 1], -15e-12)
-    assert abs(removed - (-60e-12 + 5e-12 + 60e-12 - 5e-12) - 5e-12) < 1e-15
-    # no reversal: the last compare; an error that grows is a negative correction
-    removed, at = mode_loop.correction(np.array([60, 70, 80]) * 1e-12, [1, 1, 1], 4e-12)
-    assert at == 2 and abs(removed - (-12e-12)) < 1e-15
-    with pytest.raises(mode_loop.LoopError):
-        mode_loop.correction(np.array([60e-12, 50e-12]), [1, 1], 0.0)
-    with pytest.raises(mode_loop.LoopError):
-        mode_loop.correction(np.array([3e-12, 2e-12, 1e-12]), [1, 1, 1], 0.0)
+    removed, _ = mode_loop.correction(errors, up, -sign * 15e-12)
+    assert abs(removed - 4.3125e-12) < 1e-15
 
 
-def test_start_drift_from_the_table_or_the_line():
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("drift", [0.0, -12e-12])
+def test_correction_of_a_stuck_detector_fails(sign, drift):
+    # stuck at raise (lower for a negative start); with a drift towards zero the error falls through zero alone
+    errors = sign * (60e-12 + drift * np.arange(11))
+    with pytest.raises(mode_loop.LoopError):
+        mode_loop.correction(errors, [int(sign > 0)] * 10, sign * drift)
+
+
+def test_correction_needs_two_compares_past_the_reversal():
+    errors, up = bang_bang(60e-12, cycles=7)
+    assert mode_loop.correction(errors, up[:6], 0.0)[1] == 4
+    with pytest.raises(mode_loop.LoopError):
+        mode_loop.correction(errors[:6], up[:6], 0.0)
+    with pytest.raises(mode_loop.LoopError):
+        mode_loop.correction(np.array([60e-12, 50e-12]), [1, 0], 0.0)
+    with pytest.raises(mode_loop.LoopError):
+        mode_loop.correction(np.array([3e-12, -2e-12, 1e-12, 0.0]), [1, 0, 1], 0.0)
+
+
+def test_start_drift_from_the_simulated_period():
     table = {(27, 11): 250.29e-12, (27, 12): 249.77e-12}
-    fit = {27: (261.0e-12, 236.2e-12)}
-    assert abs(mode_loop.start_drift(table, fit, (27, 11)) - 4.64e-12) < 1e-15
-    assert abs(mode_loop.start_drift(table, fit, (27, 12)) - (-3.68e-12)) < 1e-15
-    # 261 - 0.8 x 14 = 249.8 ps on the line
-    assert abs(mode_loop.start_drift(table, fit, (27, 14)) - (-3.2e-12)) < 1e-15
+    assert abs(mode_loop.start_drift(table, (27, 11)) - 4.64e-12) < 1e-15
+    assert abs(mode_loop.start_drift(table, (27, 12)) - (-3.68e-12)) < 1e-15
     with pytest.raises(mode_loop.LoopError):
-        mode_loop.start_drift(table, fit, (28, 3))
+        mode_loop.start_drift(table, (27, 14))
 
 
 def test_first_reversal():
@@ -409,56 +475,80 @@ def test_band_lines_extend_the_fitted_bands():
         mode_loop.band_lines({26: (200e-12, 255e-12), 27: (261e-12, 236e-12)})
 
 
-def model_output(errors, up):
-    return "".join(f"phase_{k:02d}_ps = {e:.4f}\nup_{k:02d} = {u}\n" for k, (e, u) in enumerate(zip(errors, up)))
+def model_output(errors, up, states=None):
+    states = states or [(27, 11, 8821 + k) for k in range(len(errors))]
+    return "".join(f"phase_{k:02d}_ps = {e:.4f}\nup_{k:02d} = {u}\nstate_{k:02d} = {' '.join(map(str, state))}\n"
+                   for k, (e, u, state) in enumerate(zip(errors, up, states)))
 
 
 def test_read_model_step():
-    text = "step_band = 27\n" + model_output([60.0, 47.1, 30.5], [1, 1, 0])
-    errors, up = mode_loop.read_model_step(text, 3)
+    text = model_output([60.0, 47.1, 30.5], [1, 1, 0], [(27, 11, 8821), (27, 12, 8822), (28, 3, 8823)])
+    errors, up, states = mode_loop.read_model_step(text, 3)
     assert np.all(np.abs(errors - np.array([60.0, 47.1, 30.5]) * 1e-12) < 1e-16) and list(up) == [1, 1, 0]
+    assert states == [(27, 11, 8821), (27, 12, 8822), (28, 3, 8823)]
+    for bad in (text.replace("47.1", "nan"), text.replace("47.1", "4x"), text + "phase_01_ps = 3\n",
+                text.replace("up_02 = 0", "up_02 = 2"), text.replace("up_02 = 0", "up_02 = 0.5"),
+                text.replace("= 28 3 8823", "= 28 3"), text.replace("= 28 3 8823", "= 28 3.5 8823"),
+                text.replace("phase_01_ps = 47.1000", "phase_01_ps = 47.1 2")):
+        with pytest.raises(mode_loop.LoopError):
+            mode_loop.read_model_step(bad, 3)
     with pytest.raises(mode_loop.LoopError):
         mode_loop.read_model_step(text, 4)
-    with pytest.raises(mode_loop.LoopError):
-        mode_loop.read_model_step(text.replace("47.1", "nan"), 3)
-    with pytest.raises(mode_loop.LoopError):
-        mode_loop.read_model_step(text.replace("47.1", "4x"), 3)
-    with pytest.raises(mode_loop.LoopError):
-        mode_loop.read_model_step(text + "phase_01_ps = 3\n", 3)
-    with pytest.raises(mode_loop.LoopError):
-        mode_loop.read_model_step(text.replace("up_02 = 0", "up_02 = 2"), 3)
-    with pytest.raises(mode_loop.LoopError):
-        mode_loop.read_model_step(text.replace("up_02 = 0", "up_02 = 0.5"), 3)
 
 
-def test_model_error_before_either_reversal():
-    tran = np.array([60, 50, 38, 24, 8, -6, 4]) * 1e-12
-    model = np.array([60, 48, 33, 27, 12, 2, -9]) * 1e-12
-    tran_up, model_up = [1, 1, 1, 1, 1, 0, 1], [1, 1, 1, 1, 1, 1, 0]
-    # five cycles before the transistor run's reversal; the largest difference is 5 ps at the third
-    percent, cycles = mode_loop.model_error(tran, tran_up, model, model_up)
-    assert cycles == 5 and abs(percent - 5 / 60 * 100) < 1e-9
-    percent, cycles = mode_loop.model_error(model, model_up, tran, tran_up)
-    assert cycles == 5 and abs(percent - 5 / 60 * 100) < 1e-9
-    # the model's earlier reversal cuts the comparison before the fifth cycle's 4 ps
-    percent, cycles = mode_loop.model_error(tran, tran_up, model, [1, 1, 1, 1, 0, 0, 0])
-    assert cycles == 4 and abs(percent - 5 / 60 * 100) < 1e-9
+def test_model_error_to_two_past_the_reversal():
+    tran = np.array([60, 50, 38, 24, 8, -6, 4, 9, 20]) * 1e-12
+    model = np.array([61, 48, 33, 27, 12, 2, -3, 12, 40]) * 1e-12
+    tran_up = [1, 1, 1, 1, 1, 0, 1, 1]
+    # reversal at compare 5, compared to 7 and not the ninth's 20 ps; the largest difference is 8 ps at compare 5,
+    # either way round
+    percent, cycles = mode_loop.model_error(tran, tran_up, model)
+    assert cycles == 8 and abs(percent - 8 / 60 * 100) < 1e-9
+    percent, cycles = mode_loop.model_error(model, tran_up, tran)
+    assert cycles == 8 and abs(percent - 8 / 60 * 100) < 1e-9
+    # the first compare counts too
+    percent, _ = mode_loop.model_error(tran, tran_up, model + np.array([9] + [0] * 8) * 1e-12)
+    assert abs(percent - 10 / 60 * 100) < 1e-9
+    assert abs(mode_loop.model_error(tran, tran_up, model, -60e-12)[0] - 8 / 60 * 100) < 1e-9
     with pytest.raises(mode_loop.LoopError):
-        mode_loop.model_error(tran, [1, 1, 0, 0, 0, 0, 0], model, model_up)
+        mode_loop.model_error(tran, [1] * 8, model)
+    with pytest.raises(mode_loop.LoopError):
+        mode_loop.model_error(tran, tran_up, model[:7])
+
+
+@pytest.mark.parametrize("start", [60e-12, -60e-12])
+@pytest.mark.parametrize("drift", [0.0, 2e-12])
+def test_model_error_fails_a_twin_with_a_fifth_of_gain_error(start, drift):
+    tran, tran_up = bang_bang(start, drift=drift)
+    assert mode_loop.model_error(tran, tran_up, bang_bang(start, drift=drift)[0], start)[0] < 1e-9
+    for gain in (0.8, 1.2):
+        percent, _ = mode_loop.model_error(tran, tran_up, bang_bang(start, gain, drift)[0], start)
+        assert percent > 20
 
 
 def test_model_parameters_run_the_model_step(tmp_path):
     table, _ = binary_bank(range(9, 17), bottom=258e-12)
     fit = {26: (277e-12, 252.2e-12), 27: (258e-12, 233.5e-12), 28: (239e-12, 214.2e-12)}
-    values, residual = mode_loop.model_parameters(fit, table, 27, 81e-12, 92e-12, 31e-12, 70e-12, 0.4e-12, 20)
+    table |= {(26, 31): 252.2e-12, (27, 0): 258e-12}
+    values, residual = mode_loop.model_parameters(fit, table, 27, 81e-12, 92e-12, 31e-12, 70e-12, 0.4e-12, 20,
+                                                  1 / 245e-12, 21e-12)
     assert residual < 5e-15
-    assert values["dco_c27_f31_ps"] < values["dco_c27_f00_ps"] == pytest.approx(258.0, abs=1e-9)
+    assert values["dco_c27_f00_ps"] == pytest.approx(258.0, abs=1e-9)
+    assert values["dco_c27_f31_ps"] == pytest.approx(233.5, abs=1e-9)
+    assert values["dco_c27_f12_ps"] == pytest.approx(table[(27, 12)] * 1e12, abs=1e-9)
+    assert "dco_c27_f00_ps" in values and "dco_c26_f31_ps" in values and "dco_c27_f17_ps" not in values
+    assert values["mmd_fmax_ghz"] == pytest.approx(1e3 / 245, abs=1e-9)
+    assert values["logic_delay_ps"] == pytest.approx(21.0, abs=1e-9)
     ctx = type("Context", (), {"dir": tmp_path})()
-    errors, up = mode_loop.model_step(ctx, values, 27 * 23 + 11, 60e-12, 6, 9)
+    errors, up, states = mode_loop.model_step(ctx, values, (27, 11, 5), 60e-12, 6, 9)
     assert abs(errors[0] - 60e-12) < 1e-15
     assert up[0] == 1 and errors.size == 6
+    assert states[0] == (27, 11, (27 * 23 + 11) * 16 + 5)
+    assert states[1][2] == states[0][2] + 1
     with pytest.raises(mode_loop.LoopError):
-        mode_loop.model_step(ctx, values | {"pd_delay_ps": -1.0}, 27 * 23 + 11, 60e-12, 6, 9)
+        mode_loop.model_step(ctx, values | {"pd_delay_ps": -1.0}, (27, 11, 5), 60e-12, 6, 9)
+    with pytest.raises(mode_loop.LoopError):
+        mode_loop.model_step(ctx, values, (27, 11, 16), 60e-12, 6, 9)
 
 
 def test_crossing_step_is_the_first_faster_code_plus_the_margin():
@@ -529,3 +619,25 @@ def test_request_latencies_refused(requests, captured):
     rises, falls = request_edges()
     with pytest.raises(mode_loop.LoopError):
         mode_loop.request_latencies(requests, captured, rises, falls, 0.5e-9)
+
+
+def test_locked_period_pp_takes_the_periods_from_a_reference_period_before_the_first_compare():
+    first = 10e-9
+    periods = np.full(80, 250e-12)
+    rises = 2e-9 + np.concatenate([[0.0], np.cumsum(periods)])
+    # a 243 ps period ends before the window, and a 260 ps one lies inside it, ahead of the first compare
+    rises[rises > 5.5e-9] -= 7e-12
+    rises[rises > 7.2e-9] += 10e-12
+    assert mode_loop.locked_period_pp(rises, first) == pytest.approx(10e-12, abs=1e-15)
+    assert mode_loop.locked_period_pp(rises, first - 2.5e-9) == pytest.approx(17e-12, abs=1e-15)
+    with pytest.raises(mode_loop.LoopError):
+        mode_loop.locked_period_pp(rises[:30], first)
+
+
+def test_logic_delay_is_the_latest_after_a_falling_edge():
+    falls = np.array([2e-9, 6e-9, 10e-9])
+    assert mode_loop.logic_delay(falls, [2.025e-9, 6.03e-9]) == pytest.approx(30e-12, abs=1e-15)
+    assert mode_loop.logic_delay(falls, [2.03e-9, 6.025e-9]) == pytest.approx(30e-12, abs=1e-15)
+    for bad in ([], [1.9e-9], [3.5e-9], [6.03e-9, 12e-9]):
+        with pytest.raises(mode_loop.LoopError):
+            mode_loop.logic_delay(falls, bad)
