@@ -18,7 +18,7 @@ COSIM = ROOT / "build" / "cosim"
 REF_PERIOD = 4e-9
 N_RATIO = 16
 PHASE_ERROR = 60e-12
-TRAN_CYCLES = 12
+TRAN_CYCLES = 10
 LOCK_SLEWS = 3
 LOCK_HOLD = 200e-9
 # the settling run lasts the lock row's limit and the hold, so that a lock at the limit is still seen to hold
@@ -1095,7 +1095,7 @@ def run(ctx):
         print(f"model_divider_fmax_ghz = {values['mmd_fmax_ghz']:.3f}")
         model_errors, model_up, model_states = model_step(ctx, values, handed, PHASE_ERROR, len(errors), step)
         print_state("model_first_state", model_states[0])
-        print_state("model_last_state", model_states[-1])
+        print_state("model_last_state", model_states[len(up) - 1])
         print("model_errors_ps = " + " ".join(f"{e * 1e12:.1f}" for e in model_errors))
         print("model_decisions = " + " ".join(str(u) for u in model_up))
         visited = sorted({state[0] for state in model_states} - set(ends))
