@@ -225,6 +225,18 @@ The direct preset load left the logic on its setup clock
    N's last, so no restart reaches the release before the next, and hands over at the first ready
    cycle after the last write.
 
+The transistor run started from a rounded word
+   The ten transistor cycles started from the settling run's rounded mean word in the lowest band
+   that holds it. At tt that was (26, 31) with word 551, while the settled loop held band 27, so
+   the start code drifted 24.9 ps a cycle, the error rose from 60 to 73.5 ps, the first reversal
+   came at compare 9, and the correction of 290.3 ps was mostly drift (sign-off run of 68fb00b). A
+   detector stuck at one decision would have passed. The run now starts from the settled loop's
+   band, the integral's whole code in it and the integral's fraction, loaded through the preset
+   register, and a run without a reversal, or with fewer than two compares after it, fails the
+   correction. From (27, 11) with the integral at 8831 sixteenths, the start drifts 1.79 ps a
+   cycle, the first reversal comes at compare 4 and the correction is 73.10 ps (the loop bench at
+   tt on cb7a3a0, schematic).
+
 Oscillator
 ----------
 
