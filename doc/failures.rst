@@ -220,10 +220,10 @@ The direct preset load left the logic on its setup clock
    Once the preset register loaded band, fine code and fraction in one step, the logic was ready to
    release the divider three setup cycles after the preset write, before the writer's hand-over
    cycle 12. The hand-over never came, and the settling run at tt tracked on the 50 ps setup clock
-   for 127 ns with the code running away (the loop bench at tt on a6fd34a, stopped before the transistor run). The
-   writer now sends Step, the state, the gains and N with its restarts at most three cycles apart,
-   N's last, so no restart reaches the release before the next, and hands over at the first ready
-   cycle after the last write.
+   for 127 ns with the code running away (the loop bench at tt on a6fd34a, stopped before the
+   transistor run). The writer now sends Step, the state, the gains and N with its restarts at most
+   three cycles apart, N's last, so no restart reaches the release before the next, and hands over
+   at the first ready cycle after the last write.
 
 The transistor run started from a rounded word
    The ten transistor cycles started from the settling run's rounded mean word in the lowest band
