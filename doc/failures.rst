@@ -244,9 +244,10 @@ The twin ran fast at ff away from the preset code
    (-0.170 ps at (23, 18)). In the transistor run the captured DCO ran 249.19 ps at (23, 19) and
    250.91 ps at (23, 17), against the twin's 249.08 and 250.60 ps, so the twin slewed 14.8 ps a
    cycle against 13.0, reversed at compare 5 instead of 6, and was 13.2 ps off at compare 7. Both
-   codes have bit 0 set, which the preset code does not. The fix open is to take the periods at the
-   codes the loop visits from decks with the capture and its bit drivers, as the start run has them.
-   At tt (1.73%) and ss (1.10%) the same twin agrees.
+   codes have bit 0 set, which the preset code does not. The same twin with the transistor run's
+   mean periods at those two codes gives 1.94%. The fix open is to take the periods at the codes
+   the loop visits from decks with the capture and its bit drivers, as the start run has them. At
+   tt (1.73%) and ss (1.10%) the twin agrees as it is.
 
 Oscillator
 ----------
