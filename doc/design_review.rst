@@ -423,15 +423,24 @@ architectural, and no requirement was eased.
        slow, so the phase drifts 14 ps a cycle and ``lock_correction`` credits the drift. With no
        reversal in ten cycles a detector stuck at "raise" passes.
      - serious
-     - Open. The settled state (band, fine, integral with its fraction, gear) is to be handed over,
-       the run to go two cycles past its first reversal, and the correction to be the error removed.
-     - ``signoff/pending``: ``loop_handover``.
+     - The transistor run and its twin start from the settling run's last cycle: its band, the
+       integral's whole code in that band and the integral's fraction, written to the PRESET
+       register, with the gear shift over. The run must go two compares past its first decision
+       reversal, and a run with no reversal fails. The correction is the error removed at the first
+       reversal against the drift that the start code's simulated period predicts.
+     - Bench ``loop`` at every corner: ``handed_state``, ``tran_first_state``, ``tran_first_reversal``,
+       row ``lock_correction``. Unit tests: a decision log stuck at "raise" fails the correction,
+       with and without a drift that brings the error down, and good logs of each sign pass.
    * - M2
      - The settling run locks in band 27 on a straight-line model of that band while the transistor
        run starts in band 26, two LSB from the crossing.
      - serious
-     - Open, with M1. The behavioural DCO is to take simulated periods where the settled loop sits.
-     - ``signoff/pending``: ``loop_handover``.
+     - The codes about the preset, and both sides of a crossing within six codes of it, are simulated
+       before the settling run, and every code of its locked tail must have a simulated period. The
+       transistor run starts in the band where the settled loop sits.
+     - Bench ``loop``: ``settle_codes``, ``settle_tail_codes``, both runs' states. At tt the transistor
+       run dithers across the crossing word of band 27 through the map's hysteresis
+       (``crossing_below``, ``crossing_above``, ``tran_shortest_period_ps``, ``count_errors``).
    * - M3
      - A one-LSB dither at the fine carry 15 to 16 through a one-fin bit inverter gave 245.05 ps at ff
        and 245.24 ps at ss, because bit 4 switched last. The model takes an in-band change as whole.
@@ -454,20 +463,30 @@ architectural, and no requirement was eased.
    * - M5
      - ``model_agreement`` forces the first error equal, so at ss a fine-step error up to 0.44 passes.
      - moderate
-     - Open.
-     - ``signoff/pending``: ``model_agreement_span``.
+     - The agreement runs from the first compare to two past the transistor run's first reversal,
+       each run from its own first error, over the step's size.
+     - Bench ``loop``: row ``model_agreement``. Unit tests: twins with a fifth of gain error fail at
+       +60 and -60 ps starts, and unchanged twins pass.
    * - M6
      - Typed model parameters: the DCO's and detector's noise, fine bits 0 to 3 taken as binary, one
        fine range for every band, the twin's divider limit and logic delay.
      - moderate
-     - Open. The noise figures are listed under ``random_jitter``.
-     - ``signoff/pending``: ``model_parameters``, ``random_jitter``.
+     - The model bench simulates both ends of the lock band of every N and weights each fine bit
+       from a code that sets it alone. The twin takes the loop bench's simulated codes, the divider's
+       limit bound by the transistor run's fastest counted period and the logic's delay measured
+       there. The noise figures stay estimates.
+     - Bench ``model``: ``lock_bands``, ``fine_range_ps``, ``fine_weights``. Bench ``loop``:
+       ``model_divider_fmax_ghz``, ``tran_logic_delay_ps``. ``signoff/pending``: ``random_jitter``,
+       ``model_parameters``.
    * - M7
      - The loss-of-lock fine-step register defaults to 0.797 ps against 0.919, 1.146 and 0.778 ps
        measured.
      - moderate
-     - Open.
-     - ``signoff/pending``: ``loss_of_lock_step``.
+     - FINE_STEP defaults to 59/64 ps, the tt loop bench's 0.923 ps rounded down, and a test reads the
+       register map against the RTL.
+     - Logic bench: ``ss_`` and ``ff_`` cases at fine steps of 1.146 and 0.778 ps, with no false loss
+       over the locked limit cycle and 30 and 60 ps steps at N = 8 and 16, and a 3% frequency step
+       caught and relocked within 1.5 us. Unit test ``test_registers``.
    * - M8
      - The sign-off run took 304 CPU-minutes, and the register, the sweep, mismatch, noise and the
        faults were still to come.
@@ -495,8 +514,10 @@ reading and arithmetic.
      - The logic's only preset is a word, which seeds the integral's fraction at one half in the lowest
        band that holds it; at ff a stuck detector reaches the dead zone with no wrong move.
      - serious
-     - Open. A preset of band, fine code and fraction through the code filter's load path.
-     - ``signoff/pending``: ``loop_handover``.
+     - The PRESET register holds band, fine code and the integral's fraction and goes through the
+       code filter's load path; the twin takes the same preset.
+     - Logic bench: the preset readback case, with a code in the hysteresis span and the fraction
+       seen in the word after two raising decisions. Bench ``loop`` at every corner.
    * - W2
      - The CPU table of 240 did not close: about 400 to 480 CPU-minutes at the cost of a loaded
        machine.

@@ -216,6 +216,39 @@ No operating point for the latency run at ff
    coarse_t0"), as in the switching sweep. The run now starts from every node at zero. ``fb`` then
    rises as its nodes do, 2 ps into the run, so the start figures count only edges after enable.
 
+The direct preset load left the logic on its setup clock
+   Once the preset register loaded band, fine code and fraction in one step, the logic was ready to
+   release the divider three setup cycles after the preset write, before the writer's hand-over
+   cycle 12. The hand-over never came, and the settling run at tt tracked on the 50 ps setup clock
+   for 127 ns with the code running away (the loop bench at tt on a6fd34a, stopped before the
+   transistor run). The writer now sends Step, the state, the gains and N with its restarts at most
+   three cycles apart, N's last, so no restart reaches the release before the next, and hands over
+   at the first ready cycle after the last write.
+
+The transistor run started from a rounded word
+   The ten transistor cycles started from the settling run's rounded mean word in the lowest band
+   that holds it. At tt that was (26, 31) with word 551, while the settled loop held band 27, so
+   the start code drifted 24.9 ps a cycle, the error rose from 60 to 73.5 ps, the first reversal
+   came at compare 9, and the correction of 290.3 ps was mostly drift (sign-off run of 68fb00b). A
+   detector stuck at one decision would have passed. The run now starts from the settled loop's
+   band, the integral's whole code in it and the integral's fraction, loaded through the preset
+   register, and a run without a reversal, or with fewer than two compares after it, fails the
+   correction. From (27, 11) with the integral at 8831 sixteenths, the start drifts 1.79 ps a
+   cycle, the first reversal comes at compare 4 and the correction is 73.10 ps (the loop bench at
+   tt on cb7a3a0, schematic).
+
+The twin ran fast at ff away from the preset code
+   With the agreement taken to two compares past the transistor run's first reversal, the twin at
+   ff gave 21.95% against the limit of 20 (the loop bench at ff on cb7a3a0, schematic). The twin
+   takes its periods from the light preset decks, moved by one shift measured at the preset code
+   (-0.170 ps at (23, 18)). In the transistor run the captured DCO ran 249.19 ps at (23, 19) and
+   250.91 ps at (23, 17), against the twin's 249.08 and 250.60 ps, so the twin slewed 14.8 ps a
+   cycle against 13.0, reversed at compare 5 instead of 6, and was 13.2 ps off at compare 7. Both
+   codes have bit 0 set, which the preset code does not. The same twin with the transistor run's
+   mean periods at those two codes gives 1.94%. The fix open is to take the periods at the codes
+   the loop visits from decks with the capture and its bit drivers, as the start run has them. At
+   tt (1.73%) and ss (1.10%) the twin agrees as it is.
+
 Oscillator
 ----------
 
