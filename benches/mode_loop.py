@@ -1,3 +1,4 @@
+import concurrent.futures
 import shutil
 import subprocess
 from pathlib import Path
@@ -199,7 +200,7 @@ def missing_codes(codes, table):
     return sorted(near - set(table))
 
 
-def latencies(ctx, band, fine, expected=None, ceiling=None):
+def latencies(ctx, band, fine, expected=None, ceiling=None, run="start"):
     """DCO start delay after dco_en and divider delay after the N-th dco_clk edge, on transistors."""
     # the ring sits at its step ceiling even while stopped, so the oscillator starts soon after the release
     release, enable = 0.5e-9, 1e-9
@@ -222,8 +223,8 @@ def latencies(ctx, band, fine, expected=None, ceiling=None):
     # held blocks come to rest long before the release
     lines.append(f".tran 1p {stop:.6g}" + (f" 0 {ceiling:.6g}" if ceiling else "") + " uic")
     lines.append(".control\nrun\nwrdata start.txt v(dco_en) v(dco_clk) v(fb)\n.endc")
-    spice.run(ctx, "start", "\n".join(lines))
-    time, (en, clock, fb) = spice.read_wrdata(ctx.dir / "start" / "start.txt", 3)
+    spice.run(ctx, run, "\n".join(lines))
+    time, (en, clock, fb) = spice.read_wrdata(ctx.dir / run / "start.txt", 3)
     return start_figures(time, en, clock, fb, ctx.vdd)
 
 
@@ -246,6 +247,15 @@ def start_figures(time, en, clock, fb, vdd):
         raise LoopError(f"start delay {start} or divider delay {divider} out of range")
     period = float(np.median(np.diff(clock_rises[2:N_RATIO + 1])))
     return start, divider, period
+
+
+def captured_periods(ctx, codes):
+    """Median period at each code from a start run: the ring with its capture, the counting divider and its
+    next stages, as in the transistor run."""
+    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, ctx.workers)) as pool:
+        jobs = {code: pool.submit(latencies, ctx, *code, ceiling=CEILING, run=f"start_{code[0]}_{code[1]}")
+                for code in codes}
+        return {code: job.result()[2] for code, job in jobs.items()}
 
 
 def refit(fit, band, fine, period):
@@ -1002,6 +1012,13 @@ def run(ctx):
     tail_words = [word(c, f, step) for c, f in rows[-LOCKED_CYCLES:, 2:4]]
     print(f"settle_tail_words = {min(tail_words)} {max(tail_words)}")
 
+    # The light decks missed the ring with its capture by up to 0.3 ps at codes with bit 0 set at ff, against 0.17 ps
+    # at the preset code, and the twin reversed a compare early. The twin and the start code's drift take the codes
+    # of the locked tail from start runs instead.
+    captured = {(band, fine): period} | captured_periods(ctx, sorted(tail - {(band, fine)}))
+    print("captured_periods_ps = " + " ".join(f"{c}:{f}:{p * 1e12:.3f}" for (c, f), p in sorted(captured.items())))
+    twin_table = table | captured
+
     settled = (time, ref, early, times, errors, rows)
 
     # the logic's share, synthesised at the corner's library with the settling run's activity
@@ -1053,7 +1070,7 @@ def run(ctx):
     else:
         print(f"count_errors = {count_errors}")
     try:
-        drift = start_drift(table, codes[0])
+        drift = start_drift(twin_table, codes[0])
         print(f"tran_start_code = {codes[0][0]} {codes[0][1]}\ntran_start_drift_ps = {drift * 1e12:.2f}")
         removed, at = correction(errors, up, drift)
     except LoopError as error:
@@ -1083,7 +1100,7 @@ def run(ctx):
         offset, offset_bound = detector_offset(settle_errors[decided], decisions_at(times[decided], rows, step)[0])
         print(f"pd_delay_ps = {pd_delay * 1e12:.2f}\npd_offset_ps = {offset * 1e12:.2f}")
         print(f"pd_offset_bound_ps = {offset_bound * 1e12:.2f}")
-        values, residual = model_parameters(ends, table, handed[0], start, divider, refrx, pd_delay, offset,
+        values, residual = model_parameters(ends, twin_table, handed[0], start, divider, refrx, pd_delay, offset,
                                             calibration.replica_band(), 1 / shortest, logic_delay_s)
         # the twin takes each word at the first ring edge at least this late, as the transistor run's capture did
         try:

@@ -310,13 +310,21 @@ the model's shortest period is a locked period. On transistors the switching swe
 switching rows at every corner. At tt the loop locks in the crossing's gap between (26, 31) and
 (27, 12), so the transistor run dithers across that crossing.
 The latency run and the ten transistor cycles run ``dco_capture`` on the logic's ``code_load``. The
-twin takes its capture latency from the requests of the same transistor run. The preset decks give
-one period a code with ``dco_clk`` loaded by its next stage, and the latency run gives the median of
-fifteen at the preset code with the counting divider and the capture attached. The settling run and
-the twin take every simulated period near lock moved by that difference (``start_run_shift_ps``,
-0.108, 0.041 and -0.170 ps at tt, ss and ff). The ten transistor cycles still start from the
-settling run's word rather than its whole state, so the correction includes the start code's drift
-(``signoff/pending``, ``loop_handover``).
+preset decks give one period a code with ``dco_clk`` loaded by its next stage, and the latency run
+gives the median of fifteen at the preset code with the counting divider and the capture attached.
+The settling run takes every simulated period near lock moved by that difference, and codes on both
+sides of a crossing near the preset. Every code of its locked tail must have a simulated period.
+
+The transistor cycles and the model twin start from the settling run's last cycle, with its band,
+the integral's whole code in that band and the integral's fraction written to the PRESET register,
+and with the 60 ps error put back on the phase. The run goes two compares past its first decision
+reversal, and the correction is the error removed there against the drift that the start code's
+period predicts. The twin takes each code of the locked tail from a latency run at that code, its
+capture latency from the transistor run's requests, its logic delay from the transistor run's
+``code_load`` edges and its divider limit from the fastest period that the transistor run counted
+without error. At tt the settled loop dithers across the crossing word of band 27 with fine codes on
+both sides of Step, those below it held by the map's hysteresis, and the transistor run does the
+same.
 
 At band 31 two and a half ring periods (under 300 ps at ff) are shorter than the bus bound, so the
 capture's slack there is measured with a settled bus. In lock the loop stays below band 31 at every

@@ -245,9 +245,11 @@ The twin ran fast at ff away from the preset code
    250.91 ps at (23, 17), against the twin's 249.08 and 250.60 ps, so the twin slewed 14.8 ps a
    cycle against 13.0, reversed at compare 5 instead of 6, and was 13.2 ps off at compare 7. Both
    codes have bit 0 set, which the preset code does not. The same twin with the transistor run's
-   mean periods at those two codes gives 1.94%. The fix open is to take the periods at the codes
-   the loop visits from decks with the capture and its bit drivers, as the start run has them. At
-   tt (1.73%) and ss (1.10%) the twin agrees as it is.
+   mean periods at those two codes gives 1.94%. At tt (1.73%) and ss (1.10%) the twin agreed as it
+   was. Start runs (the ring with its capture, the counting divider and their next stages) at
+   (23, 17) and (23, 19) at ff gave 250.93 and 249.18 ps, within 0.02 ps of the transistor run's
+   means, so the twin and the start code's drift now take every code of the settling run's locked
+   tail from such a run (``captured_periods_ps``), about a CPU-minute a code.
 
 Oscillator
 ----------
