@@ -225,6 +225,16 @@ The direct preset load left the logic on its setup clock
    three cycles apart, N's last, so no restart reaches the release before the next, and hands over
    at the first ready cycle after the last write.
 
+The writer's last restart was a write of N
+   That writer relied on the write of N to restart last, and the same-N rule, merged with it, took
+   that restart away at N = 16, the reset value. The ready cycle then came before the last write,
+   and the settling run tracked on the setup clock again at every corner (the loop bench in the
+   clean-clone CI run of 4b13683: a first error of about -740 ps, then a band outside the fit). The
+   writer now writes the preset state twice, three cycles apart, between the other writes, so the
+   restarts never lie more than three cycles apart whether N changes or not, and it hands over at
+   the load or the cycle after it, once every write is in. An Icarus run of the writer with the
+   logic released the divider on a ref edge with N = 16 and N = 12.
+
 The transistor run started from a rounded word
    The ten transistor cycles started from the settling run's rounded mean word in the lowest band
    that holds it. At tt that was (26, 31) with word 551, while the settled loop held band 27, so

@@ -67,12 +67,13 @@ module preset_writer (
     reg handed = 1'b0;
     integer cycle = 0;
 
-    // the setup clock stops low as soon as the logic is ready, and the logic waits for ref
+    // the setup clock stops low once every write is in and the preset start has loaded or is about to load, so
+    // that the divider's release and every decision fall on ref
     initial
         while (!frozen) begin
             #25 setup_clk = 1'b1;
             #25 setup_clk = 1'b0;
-            if (cycle > 10 && ready) frozen = 1'b1;
+            if (cycle > 11 && ready) frozen = 1'b1;
         end
     always @(negedge ref_clk)
         if (frozen) handed = 1'b1;
@@ -83,17 +84,18 @@ module preset_writer (
         reg_we <= 1'b0;
         case (cycle)
             2: rst_n <= 1'b1;
-            // preset mode first, before the calibration that follows reset starts a trial. Step goes before the
-            // state and N, whose writes restart preset mode and latch it. The restarts come at most three cycles
-            // apart, so that none of them reaches the release before the next; the last, N's, loads the state,
-            // and the gear length is written before tracking starts
+            // Preset mode goes first, before the calibration that follows reset starts a trial. A write of the
+            // preset state restarts preset mode and latches Step, and a restart that is not followed by another
+            // within three cycles releases the oscillator on the setup clock, so the state is written again
+            // between the other writes. A write of N restarts only when N changes, so it comes last.
             4: begin reg_we <= 1'b1; reg_addr <= 4'h6; reg_wdata <= 16'h0002; end
             5: begin reg_we <= 1'b1; reg_addr <= 4'h4; reg_wdata <= step[15:0]; end
-            6: begin reg_we <= 1'b1; reg_addr <= 4'h5; reg_wdata <= {2'd0, fraction[3:0], band[4:0], fine[4:0]}; end
-            7: begin reg_we <= 1'b1; reg_addr <= 4'h1; reg_wdata <= kp[15:0]; end
-            8: begin reg_we <= 1'b1; reg_addr <= 4'h2; reg_wdata <= ki[15:0]; end
-            9: begin reg_we <= 1'b1; reg_addr <= 4'h0; reg_wdata <= n_ratio[15:0]; end
-            10: begin reg_we <= 1'b1; reg_addr <= 4'he; reg_wdata <= gear[15:0]; end
+            6: begin reg_we <= 1'b1; reg_addr <= 4'he; reg_wdata <= gear[15:0]; end
+            7: begin reg_we <= 1'b1; reg_addr <= 4'h5; reg_wdata <= {2'd0, fraction[3:0], band[4:0], fine[4:0]}; end
+            8: begin reg_we <= 1'b1; reg_addr <= 4'h1; reg_wdata <= kp[15:0]; end
+            9: begin reg_we <= 1'b1; reg_addr <= 4'h2; reg_wdata <= ki[15:0]; end
+            10: begin reg_we <= 1'b1; reg_addr <= 4'h5; reg_wdata <= {2'd0, fraction[3:0], band[4:0], fine[4:0]}; end
+            11: begin reg_we <= 1'b1; reg_addr <= 4'h0; reg_wdata <= n_ratio[15:0]; end
             default: ;
         endcase
     end
