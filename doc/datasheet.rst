@@ -84,7 +84,11 @@ release.
      - y
 
 Step is y + m, with m the ``STEP_MARGIN`` register (default 1). Replica mismatch, divider start skew
-and detector offset enter both passes alike and cancel. If a pass finds no change, the status
+and detector offset enter both passes alike and cancel. Each code is decided by two of three trials,
+the third run only when the first two disagree. With the model's estimated noise a code can still lie
+within the noise of its boundary, and cold calibrations over seeds 1 to 32 give Steps one or two
+apart (block figures below). The crossing rows are measured at the noiseless Step, so that spread is
+an open item (``signoff/pending``, ``step_spread``). If a pass finds no change, the status
 register reports a failed calibration, Step takes the ``DEFAULT_STEP`` register, and the loop still
 locks. The registers are listed in "Logic registers", section Register map.
 
@@ -297,7 +301,10 @@ period that a bench compares with another runs at one 2 ps step ceiling.
      - ``flow``, slow and fast libraries
 
 Power is far below the plan's budget because the kit's devices carry no junction capacitance and
-the nets carry only their estimated wire loads. The model's relock runs take the logic's output
+the nets carry only their estimated wire loads. The model's DCO table comes from periods simulated
+at the corner: both ends of the lock band of every N from 8 to 16, the calibration codes, and the
+fine bits' weights from codes that set one bit alone in the N = 16 lock band. Bands the model does
+not visit lie on lines between simulated bands. The model's relock runs take the logic's output
 delays from the flow's constraints (500 ps after the launching edge), the DCO's jitter from a thermal
 estimate on the ring's measured power, and the detector's noise from kT/C on the ``fb`` wire over
 its measured slope, each with a fixed seed. The model takes each word as ``dco_capture`` does. A

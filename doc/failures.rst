@@ -231,9 +231,12 @@ The writer's last restart was a write of N
    and the settling run tracked on the setup clock again at every corner (the loop bench in the
    clean-clone CI run of 4b13683: a first error of about -740 ps, then a band outside the fit). The
    writer now writes the preset state twice, three cycles apart, between the other writes, so the
-   restarts never lie more than three cycles apart whether N changes or not, and it hands over at
-   the load or the cycle after it, once every write is in. An Icarus run of the writer with the
-   logic released the divider on a ref edge with N = 16 and N = 12.
+   restarts never lie more than three cycles apart whether N changes or not, and it hands over
+   after the load, once every write is in. A first version handed over one cycle sooner, at the
+   load itself, which moved the release a reference cycle later and left the settling probe's
+   four cycles without an ``fb`` edge. An Icarus run of the writer with the logic releases the
+   divider on a ref edge with N = 16 and N = 12, at the same reference edge as the writer of
+   cb7a3a0 did before the same-N rule.
 
 The transistor run started from a rounded word
    The ten transistor cycles started from the settling run's rounded mean word in the lowest band

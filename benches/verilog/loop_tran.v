@@ -87,7 +87,7 @@ module loop_tran (
     );
 
     preset_writer u_writer (
-        .ref_clk(ref_clk), .ready(u_logic.state == 2'd2 && (u_logic.tick == 4'd1 || u_logic.tick == 4'd2)),
+        .ref_clk(ref_clk), .ready(u_logic.state == 2'd2 && u_logic.tick == 4'd2),
         .logic_clk(logic_clk), .rst_n(rst_n), .reg_we(reg_we), .reg_addr(reg_addr), .reg_wdata(reg_wdata)
     );
 

@@ -67,8 +67,8 @@ module preset_writer (
     reg handed = 1'b0;
     integer cycle = 0;
 
-    // the setup clock stops low once every write is in and the preset start has loaded or is about to load, so
-    // that the divider's release and every decision fall on ref
+    // the setup clock stops low once every write is in and the preset start has loaded, so that the divider's
+    // release and every decision fall on ref
     initial
         while (!frozen) begin
             #25 setup_clk = 1'b1;
