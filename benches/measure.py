@@ -90,17 +90,33 @@ def supply_power(t, current, vdd, start, end):
     return float(-energy / (end - start))
 
 
+def _inside(edges, start, end):
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise MeasureError("edge times must be numbers that rise")
+    return edges[(edges >= start) & (edges <= end)]
+
+
 def last_period(rises, falls, start, end):
     """The last whole period inside [start, end], between two rising or two falling edges, whichever pair ends
     later."""
     found = []
     for edges in (rises, falls):
-        edges = np.asarray(edges, dtype=float)
-        if edges.ndim != 1 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
-            raise MeasureError("edge times must be numbers that rise")
-        inside = edges[(edges >= start) & (edges <= end)]
+        inside = _inside(edges, start, end)
         if inside.size >= 2:
             found.append((inside[-1], inside[-1] - inside[-2]))
     if not found:
         raise MeasureError(f"no whole period between {start:g} and {end:g} s")
     return max(found)[1]
+
+
+def mean_period(rises, falls, start, end, count):
+    """The mean of the last count whole periods inside [start, end], averaged over the edge kinds that hold them."""
+    means = []
+    for edges in (rises, falls):
+        inside = _inside(edges, start, end)
+        if inside.size > count:
+            means.append((inside[-1] - inside[-1 - count]) / count)
+    if not means:
+        raise MeasureError(f"no {count} whole periods between {start:g} and {end:g} s")
+    return float(np.mean(means))

@@ -155,21 +155,6 @@ def fine_weights(periods):
     return [step / lsb for step in steps], (bottom - top) - sum(steps)
 
 
-def mean_period(rises, falls, start, end, count):
-    """The mean of the last count whole periods inside [start, end], averaged over the edge kinds that hold them."""
-    means = []
-    for edges in (rises, falls):
-        edges = np.asarray(edges, dtype=float)
-        if edges.ndim != 1 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
-            raise ModelError("edge times must be numbers that rise")
-        inside = edges[(edges >= start) & (edges <= end)]
-        if inside.size > count:
-            means.append((inside[-1] - inside[-1 - count]) / count)
-    if not means:
-        raise ModelError(f"no {count} whole periods between {start * 1e9:.4f} and {end * 1e9:.4f} ns")
-    return float(np.mean(means))
-
-
 def table_plan(bands, weight_band, bound, decks):
     """Codes of the table decks as (code, bound, periods): both ends of each band, and the weight codes in the
     weight band. Bands are shared out by their length and run in rising order, each starting on the fine code that
@@ -503,7 +488,7 @@ def table_run(ctx, name, plan, step=CEILING):
     falls = measure.crossings(time, clock, ctx.vdd / 2, "fall")
     out, begin = {}, HOLD_START
     for settle, window, (code, _, count) in zip(settles, windows, plan):
-        out[code] = mean_period(rises, falls, begin + settle, begin + window, count)
+        out[code] = measure.mean_period(rises, falls, begin + settle, begin + window, count)
         begin += window
     return out
 

@@ -9,6 +9,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import measure  # noqa: E402
 import spice  # noqa: E402
 
+FS = 1e-15
+
 
 def square(period, duty, cycles, step=1e-13, delay=0.0, vdd=0.7, edge=5e-12):
     t = np.arange(0, cycles * period, step)
@@ -168,3 +170,19 @@ def test_last_period_counts_edges_on_the_window_ends(start, end, want):
     rises = np.array([100e-12, 400e-12, 690e-12])
     falls = np.array([250e-12, 545e-12])
     assert abs(measure.last_period(rises, falls, start, end) - want) < 1e-15
+
+
+def test_mean_period_known_answer():
+    rises = np.concatenate((1e-9 + 250e-12 * np.arange(6), 2.25e-9 + 260e-12 * np.arange(1, 6)))
+    falls = rises + 120e-12
+    # the last two rising periods are 260 ps; the falls give the same
+    assert abs(measure.mean_period(rises, falls, 2.3e-9, rises[-1] + 1e-12, 2) - 260e-12) < 0.001 * FS
+    # one period each across the change: the rise pair 260 ps, the fall pair 250 ps before the change
+    end = 2.25e-9 + 260e-12 + 1e-12
+    assert abs(measure.mean_period(rises, falls, 1.9e-9, end, 1) - 255e-12) < 0.001 * FS
+    # only the rises hold three periods from 1.74 ns to 2.52 ns
+    assert abs(measure.mean_period(rises, falls, 1.74e-9, 2.52e-9, 3) - (2.51e-9 - 1.75e-9) / 3) < 0.001 * FS
+    with pytest.raises(measure.MeasureError):
+        measure.mean_period(rises, falls, 2.3e-9, 2.4e-9, 1)
+    with pytest.raises(measure.MeasureError):
+        measure.mean_period(rises[::-1], falls, 1e-9, 4e-9, 1)

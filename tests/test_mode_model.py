@@ -91,22 +91,6 @@ def test_fine_weights_known_answer():
         mode_model.fine_weights(periods | {31: 271e-12})
 
 
-def test_mean_period_known_answer():
-    rises = np.concatenate((1e-9 + 250e-12 * np.arange(6), 2.25e-9 + 260e-12 * np.arange(1, 6)))
-    falls = rises + 120e-12
-    # the last two rising periods are 260 ps; the falls give the same
-    assert abs(mode_model.mean_period(rises, falls, 2.3e-9, rises[-1] + 1e-12, 2) - 260e-12) < 0.001 * FS
-    # one period each across the change: the rise pair 260 ps, the fall pair 250 ps before the change
-    end = 2.25e-9 + 260e-12 + 1e-12
-    assert abs(mode_model.mean_period(rises, falls, 1.9e-9, end, 1) - 255e-12) < 0.001 * FS
-    # only the rises hold three periods from 1.74 ns to 2.52 ns
-    assert abs(mode_model.mean_period(rises, falls, 1.74e-9, 2.52e-9, 3) - (2.51e-9 - 1.75e-9) / 3) < 0.001 * FS
-    with pytest.raises(mode_model.ModelError):
-        mode_model.mean_period(rises, falls, 2.3e-9, 2.4e-9, 1)
-    with pytest.raises(mode_model.ModelError):
-        mode_model.mean_period(rises[::-1], falls, 1e-9, 4e-9, 1)
-
-
 def test_table_plan_orders_bands_and_keeps_fine_codes():
     def bound(code):
         return (165 + 18.4 * (31 - code[0]) + 0.8 * (31 - code[1])) * 1e-12
