@@ -170,7 +170,7 @@ Block figures
 ~~~~~~~~~~~~~
 
 The figures below are schematic figures unless marked. They come from the sign-off run of
-2026-12-22 (``signoff run signoff/adpll.toml`` on a clean clone of commit 68fb00b). Every transistor
+2026-12-22 (``signoff run signoff/adpll.toml`` on a clean clone of commit 7841589). Every transistor
 period that a bench compares with another runs at one 2 ps step ceiling.
 
 .. list-table::
@@ -246,43 +246,43 @@ period that a bench compares with another runs at one 2 ps step ceiling.
      - ``loop``, settling run (behavioural DCO and dividers, transistor ``refrx`` and ``bbpd``)
    * - Ten cycles on transistors at Kp = 1, Ki = 2^-4: count errors, wrong moves, correction
        against the start code's drift (ps), peak-to-peak period (ps)
-     - 0, 0, 290.3, 3.39
+     - 0, 0, 69.6, 3.03
      - 0, 0, 47.0, 2.75
-     - 0, 0, 66.8, 2.42
+     - 0, 0, 66.6, 2.38
      - ``loop``, transistor run
    * - The model on the same step: largest difference from the transistor run, share of the step
-     - 7.82% over 9 cycles
-     - 0.29% over 3 cycles
-     - 7.52% over 6 cycles
+     - 1.26% over 7 cycles
+     - 1.30% over 6 cycles
+     - 1.59% over 9 cycles
      - ``loop``, model against the transistor run
    * - Power at 4 GHz: DCO, divider, receiver and detector, logic (mW)
-     - 0.116, 0.005, 0.002, 0.179
+     - 0.116, 0.005, 0.002, 0.173
      - 0.075, 0.005, 0.002, 0.162
-     - 0.188, 0.006, 0.003, 0.239
+     - 0.188, 0.006, 0.003, 0.233
      - ``loop``, transistor run; logic synthesised at the corner's library with the settling run's
        activity
    * - Loop power, replica off, spine excluded, and spine power (mW)
-     - 0.302, 0.171
-     - 0.244, 0.176
-     - 0.436, 0.167
+     - 0.296, 0.171
+     - 0.245, 0.175
+     - 0.429, 0.167
      - ``loop``
    * - Capture timing from the model bench's own deck: request to the first period on the new word
        (ring periods), and the shortest switching period below the shorter word at the fine carry
        and at the crossing (ps)
-     - 2.86 to 3.59; 0.31, 1.18
-     - 2.88 to 3.61; 0.48, 0.02
-     - 2.96 to 3.91; 0.29, 0.15
+     - 2.87 to 3.58; 0.34, 1.62
+     - 2.90 to 3.62; 0.51, 0.31
+     - 2.97 to 3.86; 0.56, 0.60
      - ``model``, with ``dco_capture``
    * - Relock over every change of N with seeded noise and start states, and the shortest period
        with each word taken through the capture's measured timing (model)
-     - 800.5 ns, 246.25 ps
-     - 928.5 ns, 245.37 ps
-     - 736.5 ns, 247.79 ps
+     - 868.5 ns, 246.12 ps
+     - 1008.5 ns, 244.58 ps
+     - 844.5 ns, 247.71 ps
      - ``model``
    * - Detector offset, worse mode, 20 seeds, abs(mean) + 3 sigma (ps)
-     - 1.54
-     - 2.22
      - 1.53
+     - 2.22
+     - 1.54
      - ``pd``
    * - Leaf duty cycle and skew, 10 seeds
      -
@@ -295,7 +295,7 @@ period that a bench compares with another runs at one 2 ps step ceiling.
      -
      - ``logic``
    * - Routed logic: setup and hold slack with a 5% derate, route violations, cells
-     - 0.150 ns, 0.019 ns, 0, 3510
+     - 0.144 ns, 0.022 ns, 0, 3482
      -
      -
      - ``flow``, slow and fast libraries
@@ -352,18 +352,18 @@ fixed inverters raised the ratio only to 1.141 (failure notes, Oscillator).
 .. figure:: tuning.png
 
    DCO tuning from the ``dco`` bench's tables (schematic), sign-off run of 2026-12-22 on commit
-   68fb00b. The shaded band is the 2.0 to 4.0 GHz output range.
+   7841589. The shaded band is the 2.0 to 4.0 GHz output range.
 
 .. figure:: lock.png
 
-   Phase error at the detector at tt, sign-off run of 2026-12-22 on commit 68fb00b: the settling
+   Phase error at the detector at tt, sign-off run of 2026-12-22 on commit 7841589: the settling
    run (behavioural DCO and dividers fitted at tt, transistor ``refrx`` and ``bbpd``, logic in
    ``d_cosim``, gear shift from the preset start) and the ten cycles with every block on
-   transistors at Kp = 1 and Ki = 2^-4. At tt the lock lies in the gap of the crossing from
-   (26, 31) to (27, 12), and the settling run holds words 551 and 552 on either side of it. The
-   transistor run starts from word 551 at (26, 31), whose period is 1.4 ps long at N = 16, so the
-   error first grows by the drift of about 23 ps a cycle less the proportional step, and falls once
-   the code has crossed to (27, 12).
+   transistors at Kp = 1 and Ki = 2^-4. The settled loop holds words 550 to 553 about the crossing
+   word 552 of band 27. The transistor run starts from its last state, (27, 11) with the integral
+   at 8831 sixteenths, whose period drifts 0.9 ps a cycle at N = 16. Four raising decisions take
+   the error from 60 ps to -6 ps, the first reversal comes at compare 4, and the words run from
+   551 to 553 on both sides of the crossing.
 
 Random jitter and phase noise are not estimated yet. The noise bench is an open item.
 
@@ -372,8 +372,8 @@ Verification
 
 All figures come from ``signoff run signoff/adpll.toml``, which runs each bench at the corners that
 its rows name. The CPU minutes below are each bench's own ``cpu_minutes`` from the sign-off run of
-2026-12-22 on a clean clone of commit 68fb00b, on a machine of 8 cores with nothing else running,
-where ``.ci/run`` took 36.2 minutes and 247 CPU-minutes (user and system time). CI needs a machine of
+2026-12-22 on a clean clone of commit 7841589, on a machine of 8 cores with nothing else running,
+where ``.ci/run`` took 53.1 minutes and 360 CPU-minutes (user and system time). CI needs a machine of
 at least 4 cores: 120 minutes on 2 cores hold only 240 CPU-minutes.
 
 .. list-table::
@@ -388,41 +388,44 @@ at least 4 cores: 120 minutes on 2 cores hold only 240 CPU-minutes.
        tables, both calibration passes as transistor trials, T(c+1, Step) at every crossing; then
        the switching sweep with ``dco_capture``, two runs of 32 requests, and at ss and ff the
        capture's slack at band 31
-     - 37.6 (tt), 42.6 (ss), 37.4 (ff), of which the sweep 17.0, 17.3, 19.1; the plan's budgets are
+     - 50.1 (tt), 55.7 (ss), 50.1 (ff), of which the sweep 22.4, 22.2, 25.3; the plan's budgets are
        30 for the static runs and 15 for the sweep
    * - ``loop``
-     - codes near lock and the preset search, the latency run, the settling probe and run, the
-       logic's power, the transistor probe and ten reference cycles on transistors with
-       ``dco_capture``, the model on the same step
-     - 24.0 (tt), 23.4 (ss), 26.2 (ff); the plan's budget is 25
+     - codes near lock and the preset search, the latency run, the codes about a nearby crossing,
+       the settling probe and run, start runs at the codes of the settled tail, the logic's power,
+       the transistor probe and ten reference cycles on transistors with ``dco_capture``, the model
+       on the same step
+     - 39.9 (tt), 38.0 (ss), 41.1 (ff); the plan's budget is 25
    * - ``model``
-     - the bands the model visits, divider, replica and detector figures at the corner, a short deck
-       of ``dco_capture`` with ``dco`` at the crossing and the carry, then every change of N with
-       seeded noise, and the preset step
-     - 5.2 (tt), 5.0 (ss), 5.0 (ff); the plan's budget is 6
+     - both ends of the lock band of every N and the fine-bit codes, divider, replica and detector
+       figures at the corner, a short deck of ``dco_capture`` with ``dco`` at the crossing and the
+       carry, then the Step over 32 seeds, every change of N with seeded noise, and the preset step
+     - 10.9 (tt), 10.1 (ss), 11.9 (ff); the plan's budget is 6
    * - ``pd``
      - offsets at nominal devices and over 20 seeds in both modes, each seed searched one skew a
        cycle in one transient, a trace at nominal devices that proves each decision independent
        of the cycle before it, the clear check, delays, power
-     - 4.7 (tt), 6.0 (ss), 5.6 (ff); the plan's budget is 5
+     - 7.6 (tt), 8.2 (ss), 6.5 (ff); the plan's budget is 5
    * - ``spine``
      - duty, skew, power and gate pulses at nominal devices, then 10 seeds
-     - 1.9 (ss)
+     - 2.0 (ss)
    * - ``logic``
      - the logic bench around the model, the Icarus reset test, and an Icarus check that
        ``code_load`` toggles with each new word on the falling edge and never without one
      - under 0.1, once
    * - ``flow``
      - the kit's stock OpenROAD flow on the logic
-     - 20.7, once; the plan's budget is 20
+     - 25.3, once; the plan's budget is 20
 
-The whole run is inside the plan's cap of 400 CPU-minutes and its aim of 300, in 36.2 minutes on 8
-cores. The switching sweep is over its own budget at every corner, because each of its 64 requests
-needs four and a quarter ring periods for the synchroniser's latency and the periods after it. The
-``loop`` bench is over its budget at ff, ``pd`` at ss and ff, and the flow by 0.7
-(``signoff/pending``, ``cpu_table``). A second clean-clone run, of commit 4d6b7d7 with the same row
-figures, took 280 CPU-minutes and 40.3 minutes with every bench 10 to 15% slower, which put the
-``loop`` bench over its budget at every corner and the ``model`` bench over at ff (6.9).
+The whole run is inside the plan's cap of 400 CPU-minutes but over its aim of 300, in 53.1 minutes
+on 8 cores, and the mismatch, noise and fault runs are still to come. The switching sweep is over
+its own budget at every corner, because each of its 64 requests needs four and a quarter ring
+periods for the synchroniser's latency and the periods after it. The ``loop`` bench is over its
+budget at every corner. Its ten transistor cycles alone take about 19 CPU-minutes, and the start
+runs at the codes of the settled tail about 7 more. The ``model`` bench is over its budget because
+it simulates both ends of every lock band and runs the Step over 32 seeds. The time-outs of
+the ``loop`` and ``model`` benches are twice the CPU time that each takes (``signoff/pending``,
+``cpu_table``).
 
 Open items
 ----------

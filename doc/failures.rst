@@ -764,6 +764,16 @@ The model bench over its CPU budget
    fewer bands, or single periods for the fine weights (about 20 CPU-seconds less), would bring it
    down.
 
+The model bench's time-out at ff
+   A CI run of 7841589 ended SIGNOFF FAIL with the spec check failed, after 3211 s, and its printed
+   tail does not name the row. The same commit on a clean clone passed with the same figures as
+   c28a9ad, and its model bench at ff took 11.9 CPU-minutes and 11 minutes of wall time against a
+   time-out of 12 (10 of 12 in the run of c28a9ad), the closest of any bench to its time-out. With
+   every bench running at once the wall time of a bench follows its CPU time, so a slightly busier
+   machine times the model bench out, which fails its rows. The time-outs of the ``model`` and
+   ``loop`` benches are now twice the CPU time that each takes (24 and 80 minutes). The model bench
+   is still over its CPU budget of 6.
+
 A divider trial counted short at the release race
    In the model bench's divider trials at tt, the trial whose first clock edge came 14.5 ps after
    the release of ``div_rst`` gave its first ``fb`` rise after 5 edges instead of 8, while the trials
