@@ -167,6 +167,23 @@ def crossings(band_tops, step_periods):
     return band_tops[:-1] - step_periods[1:]
 
 
+def neighbour_codes(decrease, step):
+    """The codes that show the crossings at a Step one code either way: the band above the largest crossing at
+    Step + 1, which makes it larger still, and the band above the smallest at Step - 1. Returns {"up": (c + 1,
+    Step + 1), "down": (c + 1, Step - 1)}, leaving out a side whose code lies outside 0..31."""
+    decrease = np.asarray(decrease, dtype=float)
+    if decrease.shape != (31,) or not np.all(np.isfinite(decrease)):
+        raise CalibrationError("the neighbouring Steps need all 31 crossings")
+    if not 0 <= step <= 31:
+        raise CalibrationError(f"Step {step} is outside the fine code")
+    out = {}
+    if step < 31:
+        out["up"] = (int(np.argmax(decrease)) + 1, step + 1)
+    if step > 0:
+        out["down"] = (int(np.argmin(decrease)) + 1, step - 1)
+    return out
+
+
 def bound(table, band, fine):
     return BOUND_MARGIN * (table[(band, 0)] + (table[(band, 31)] - table[(band, 0)]) * fine / 31)
 
@@ -261,4 +278,19 @@ def crossing_figures(ctx, table):
     print("crossings_ps = " + " ".join(f"{value * 1e12:.2f}" for value in decrease))
     print(f"crossing_max_ps = {np.max(decrease) * 1e12:.3f}")
     print(f"crossing_min_ps = {np.min(decrease) * 1e12:.3f}")
+
+    # a decision at the boundary code can give Step one code either way
+    picks = neighbour_codes(decrease, step)
+    simulated = [code for code in picks.values() if code[0] != band + 1]
+    found = split(ctx, "step_neighbours", simulated, light=True,
+                  bounds=[bound(table, c, f) for c, f in simulated], step=CEILING) if simulated else []
+    neighbours = dict(zip(simulated, found))
+    for side, name in (("up", "crossing_max_step_up_ps"), ("down", "crossing_min_step_down_ps")):
+        if side not in picks:
+            print(f"{name} = none")
+            continue
+        above, fine = picks[side]
+        period = main_next[fine] if above == band + 1 else neighbours[(above, fine)]
+        print(f"crossing_step_{side}_codes = {above - 1} 31 {above} {fine}")
+        print(f"{name} = {(band_tops[above - 1] - period) * 1e12:.3f}")
     return decrease, step

@@ -298,6 +298,38 @@ def test_crossings_simulate_each_code_once_at_the_bench_step(monkeypatch, capsys
     printed = capsys.readouterr().out
     assert "replica_delta_f0_f15_f31_ps = -0.500 -0.250 -0.400" in printed
 
+    # the largest crossing is K to K + 1, whose Step + 1 comes from main_next; the smallest the first at 1.80 ps
+    neighbours = [code for name, _, codes, _, _ in asked if name.startswith("step_neighbours") for code in codes]
+    assert neighbours == [(1, 11)]
+    assert f"crossing_step_up_codes = {above - 1} 31 {above} 13" in printed
+    assert "crossing_max_step_up_ps = 2.950" in printed
+    assert "crossing_step_down_codes = 0 31 1 11" in printed
+    assert "crossing_min_step_down_ps = 0.900" in printed
+
+
+@pytest.mark.parametrize("decrease, up, down", [
+    ([2.0] * 10 + [3.5] + [2.0] * 9 + [1.1] + [2.0] * 10, (11, 13), (21, 11)),
+    ([2.0] * 10 + [1.1] + [2.0] * 9 + [3.5] + [2.0] * 10, (21, 13), (11, 11)),
+])
+def test_neighbour_codes_take_the_largest_up_and_the_smallest_down(decrease, up, down):
+    picks = calibration.neighbour_codes(np.array(decrease) * 1e-12, 12)
+    assert picks == {"up": up, "down": down}
+
+
+def test_neighbour_codes_leave_out_a_step_outside_the_fine_code():
+    decrease = np.linspace(1e-12, 3e-12, 31)
+    assert calibration.neighbour_codes(decrease, 31) == {"down": (1, 30)}
+    assert calibration.neighbour_codes(decrease, 0) == {"up": (31, 1)}
+
+
+@pytest.mark.parametrize("decrease, step", [
+    (np.full(30, 2e-12), 12), (np.append(np.full(30, 2e-12), np.nan), 12), (np.full(31, 2e-12), 32),
+    (np.full(31, 2e-12), -1),
+])
+def test_neighbour_codes_fail_on_a_bad_input(decrease, step):
+    with pytest.raises(calibration.CalibrationError):
+        calibration.neighbour_codes(decrease, step)
+
 
 def divider_wave(t, rises, width=1.3e-9, ramp=4e-12):
     """A divider output that rises at each time and falls width later, crossing half of 0.7 V exactly there."""
