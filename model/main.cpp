@@ -108,7 +108,7 @@ int run_relock(const LoopConfig &config, int phases) {
     figure("ungated_min_period_ps", ungated.min);
     figure("switching_min_period_ps", switching.count ? switching.min : NAN);
     figure("crossing_min_period_ps", crossings.min);
-    figure("min_period_ps", std::min({ungated.min, switching.min, crossings.min}));
+    figure("min_period_ps", shortest_period({ungated.min, switching.min, crossings.min}));
     return failures ? 2 : 0;
 }
 

@@ -439,6 +439,17 @@ void phase_kick() {
     expect(throws([&] { loop.dco_phase_shift(-1e6); }), "a kick into the past refused");
 }
 
+// the relock row's period is the shortest of the ungated, switching and crossing minima, in any order
+void shortest_period_figure() {
+    expect(near(shortest_period({248.19, 249.02}), 248.19, 1e-12), "ungated shorter than switching");
+    expect(near(shortest_period({249.02, 248.19}), 248.19, 1e-12), "switching shorter than ungated");
+    expect(near(shortest_period({248.19, 249.02, 246.5}), 246.5, 1e-12), "crossing the shortest, last");
+    expect(near(shortest_period({246.5, 249.02, 248.19}), 246.5, 1e-12), "shortest first");
+    expect(near(shortest_period({251.4, INFINITY, 252.7}), 251.4, 1e-12), "no switch leaves the other minima");
+    expect(throws([] { shortest_period({}); }), "no minimum refused");
+    expect(throws([] { shortest_period({248.19, NAN}); }), "a garbled minimum refused");
+}
+
 // seeded noise and start kicks give different start states at the write, each run locking
 void relock_states() {
     LoopConfig config = plan();
@@ -448,6 +459,8 @@ void relock_states() {
         Relock result = relock(config, 16, 9, phase, 4);
         expect(result.locked && std::isfinite(result.min_period_ps) && result.lost_start_edges == 0,
                "relock 16 to 9 locks");
+        expect(result.min_period_ps <= result.ungated_min_ps && result.min_period_ps <= result.switching_min_ps,
+               "relock keeps the shorter of its ungated and switching minima");
         codes.insert(result.start_code);
         kicks.insert(result.start_kick_ps);
     }
@@ -475,6 +488,7 @@ int main() {
     divider_release();
     output_delays();
     phase_kick();
+    shortest_period_figure();
     relock_states();
     std::printf("checks = %d\nfailures = %d\n%s\n", checks, failures, failures ? "TEST FAIL" : "TEST PASS");
     return failures ? 1 : 0;

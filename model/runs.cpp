@@ -131,7 +131,7 @@ Relock relock(const LoopConfig &config, int from, int to, int phase, int phases)
     result.phase_rms_ps = holds_lock(errors, config.ref_period_ps / 4) ? rms(errors) : std::nan("");
     result.ungated_min_ps = loop.ungated().min;
     result.switching_min_ps = loop.switching().min;
-    result.min_period_ps = std::min(result.ungated_min_ps, result.switching_min_ps);
+    result.min_period_ps = shortest_period({result.ungated_min_ps, result.switching_min_ps});
     result.lost_start_edges = loop.lost_start_edges() - lost;
     result.step = loop.read_register(reg::step);
     return result;
@@ -145,6 +145,18 @@ double crossing_switch_min(const LoopConfig &config, double period_ps, int step)
     if (band < 0)
         throw std::runtime_error("no band reaches " + std::to_string(period_ps) + " ps at its top code");
     return config.switching_period(band, kFineMax, band + 1, step);
+}
+
+double shortest_period(std::initializer_list<double> minima) {
+    if (minima.size() == 0)
+        throw std::invalid_argument("no minimum to take the shortest period from");
+    double shortest = INFINITY;
+    for (double minimum : minima) {
+        if (std::isnan(minimum))
+            throw std::invalid_argument("a minimum period is not a number");
+        shortest = std::min(shortest, minimum);
+    }
+    return shortest;
 }
 
 StepResponse step_response(const LoopConfig &config, double step_ps, int cycles, int settle_cycles) {

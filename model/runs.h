@@ -1,6 +1,7 @@
 #pragma once
 
 #include <cstdint>
+#include <initializer_list>
 #include <string>
 #include <vector>
 
@@ -84,6 +85,9 @@ void preset_code(int word, int step, int &band, int &fine);
 // shortest period that a one-LSB step across the crossing could give, at the crossing that the loop meets as
 // it rises to the period: the highest band whose top code is still at or above it
 double crossing_switch_min(const LoopConfig &config, double period_ps, int step);
+
+// the shortest of the minima, an empty record counting as infinite; a NaN or an empty list is refused
+double shortest_period(std::initializer_list<double> minima);
 
 // locked phase error at the detector over the next cycles; NaN where fb is missing
 std::vector<double> locked_errors(Loop &loop, int cycles);

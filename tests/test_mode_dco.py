@@ -1,6 +1,7 @@
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
@@ -10,6 +11,7 @@ import dcorun  # noqa: E402
 import mode_dco  # noqa: E402
 import spice  # noqa: E402
 import test_circuits  # noqa: E402
+from test_dcorun import bench  # noqa: E402, F401
 
 
 def linear_table(step=18e-12, fine_range=25e-12, top=160e-12):
@@ -71,7 +73,7 @@ def test_non_monotone_band_fails():
 def test_table_file_round_trip_and_garbled_file(tmp_path):
     path = tmp_path / "dco_table.csv"
     mode_dco.write_table(path, linear_table())
-    assert mode_dco.read_table(path)[(0, 0)] == pytest.approx(linear_table()[(0, 0)])
+    assert abs(mode_dco.read_table(path)[(0, 0)] - linear_table()[(0, 0)]) < 0.1e-15
     path.write_text("band,fine,period_ps\n0,0,abc\n")
     with pytest.raises(mode_dco.TableError):
         mode_dco.read_table(path)
@@ -98,3 +100,33 @@ def test_table_bounds_by_corner_and_wires(corner, wscale, factor):
     for code, bound in zip(codes, bounds):
         assert abs(bound - factor * dcorun.estimate_period(*code, corner)) < 1e-18
     assert bounds[0] > 3 * bounds[1]
+
+
+# the ring's edges after enable at 0.15 ns; the high time varies, so the falls give other periods than the rises
+ENABLE_RISES = [0.260e-9, 1.039e-9, 1.811e-9, 2.582e-9]
+ENABLE_FALLS = [0.655e-9, 1.419e-9, 2.201e-9, 2.968e-9]
+
+
+def test_single_edge_reads_the_periods_between_rising_edges(bench):
+    ctx, made = bench
+    made["edges"] = sorted(ENABLE_RISES + ENABLE_FALLS)
+    periods = mode_dco.single_edge(ctx)
+    assert np.all(np.abs(periods - np.array([779e-12, 772e-12, 771e-12])) < 1e-15)
+
+
+@pytest.mark.parametrize("early", [1, 2])
+def test_single_edge_fails_on_a_short_period_between_rising_edges(bench, early):
+    # the second or third rise comes 150 ps early, so the first or second period is short; the falls stay put
+    ctx, made = bench
+    rises = list(ENABLE_RISES)
+    rises[early] -= 150e-12
+    made["edges"] = sorted(rises + ENABLE_FALLS)
+    with pytest.raises(mode_dco.TableError, match="after enable"):
+        mode_dco.single_edge(ctx)
+
+
+def test_single_edge_fails_with_two_rising_edges(bench):
+    ctx, made = bench
+    made["edges"] = sorted(ENABLE_RISES[:2] + ENABLE_FALLS[:2])
+    with pytest.raises(mode_dco.TableError, match="2 rising edges"):
+        mode_dco.single_edge(ctx)

@@ -135,7 +135,7 @@ def test_pin_capacitance_known_answer():
         v += np.clip((t - edge + 5e-12) / 10e-12, 0, 1) - np.clip((t - edge - PERIOD / 2 + 5e-12) / 10e-12, 0, 1)
     current = capacitance * np.gradient(v * VDD, t)
     got = mode_div.pin_capacitance(t, current, rises, VDD, PERIOD / 4)
-    assert got == pytest.approx(capacitance, rel=0.02)
+    assert abs(got - capacitance) < 0.001e-15
     with pytest.raises(measure.MeasureError):
         mode_div.pin_capacitance(t, current, [5e-9], VDD, PERIOD / 4)
 
@@ -168,7 +168,7 @@ def test_clock_source_edges():
     assert levels[0] == 0.0
     mids = [t0 + mode_div.EDGE / 2 for t0, t1, a, b in zip(times, times[1:], levels, levels[1:]) if b > a]
     assert np.allclose(mids, [1e-9 + mode_div.EDGE / 2, 1.25e-9 + mode_div.EDGE / 2], atol=1e-15)
-    assert end == pytest.approx(1.375e-9)
+    assert abs(end - 1.375e-9) < 1e-18
     text, _ = mode_div.clock_pwl([250e-12], "high", 1e-9, VDD)
     assert float(re.findall(r"[-+\d.e]+", text[4:-1])[1]) == VDD
 

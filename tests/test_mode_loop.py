@@ -634,6 +634,17 @@ def test_locked_period_pp_takes_the_periods_from_a_reference_period_before_the_f
         mode_loop.locked_period_pp(rises[:30], first)
 
 
+@pytest.mark.parametrize("first_period, later_period", [(259e-12, 247e-12), (241e-12, 253e-12)])
+def test_locked_period_pp_counts_the_first_period_of_the_window(first_period, later_period):
+    # the window opens at 6 ns, the first rise after it at 6.01 ns; a 230 ps period ends there and stays out
+    periods = np.full(40, 250e-12)
+    periods[15], periods[16], periods[-1] = 230e-12, first_period, later_period
+    rises = 2.03e-9 + np.concatenate([[0.0], np.cumsum(periods)])
+    assert abs(mode_loop.locked_period_pp(rises, 10e-9) - 12e-12) < 1e-15
+    # a window that opens after the first period sees the later one alone
+    assert abs(mode_loop.locked_period_pp(rises, rises[17] + 3.9e-9) - 3e-12) < 1e-15
+
+
 def test_logic_delay_is_the_latest_after_a_falling_edge():
     falls = np.array([2e-9, 6e-9, 10e-9])
     assert mode_loop.logic_delay(falls, [2.025e-9, 6.03e-9]) == pytest.approx(30e-12, abs=1e-15)

@@ -302,6 +302,33 @@ def test_detector_delays_known_answer():
         mode_model.detector_delays(t, v_in, v_ref, v_early, v_early_b, VDD, count + 1, cycle)
 
 
+def receiver_waves(rise_delays, fall_delays, cycle=1e-9):
+    """ref_in, ref and the decisions, one cycle for each pair of receiver delays; the decisions alternate from
+    late at cycle 1, each 70 ps after its ref edge."""
+    clocks = 150e-12 + cycle * np.arange(len(rise_delays))
+    ref_in = [edge for c in clocks for edge in (c, c + cycle / 2)]
+    ref = [edge for c, rise, fall in zip(clocks, rise_delays, fall_delays) for edge in (c + rise, c + cycle / 2 + fall)]
+    early, early_b = [], []
+    for k, (c, rise) in enumerate(zip(clocks, rise_delays)):
+        (early if k % 2 == 0 else early_b).extend([c + rise + 70e-12, c + cycle * 0.9])
+    end = clocks[-1] + cycle
+    t, v_in = square(ref_in, end)
+    return (t, v_in) + tuple(square(edges, end)[1] for edges in (ref, early, early_b))
+
+
+@pytest.mark.parametrize("rise_delays, fall_delays, want", [
+    ([30e-12, 38e-12, 30e-12, 30e-12], [34e-12] * 4, 38e-12),
+    ([31e-12] * 4, [33e-12, 33e-12, 33e-12, 37e-12], 37e-12),
+    ([36e-12, 30e-12, 30e-12, 30e-12], [33e-12, 31e-12, 31e-12, 31e-12], 36e-12),
+    ([30e-12, 30e-12, 30e-12, 35e-12], [31e-12, 33e-12, 31e-12, 31e-12], 35e-12),
+])
+def test_detector_delays_take_the_slowest_receiver_edge(rise_delays, fall_delays, want):
+    # a rise or a fall, early or late in the run, well above the mean of its own edges
+    delays = mode_model.detector_delays(*receiver_waves(rise_delays, fall_delays), VDD, 4, 1e-9)
+    assert abs(delays["refrx"] - want) < 5 * FS
+    assert abs(delays["pd"] - 70e-12) < 5 * FS
+
+
 def test_model_figures():
     text = (CASES / "model_relock_output.txt").read_text()
     figures = mode_model.model_figures(text)
@@ -323,6 +350,16 @@ PS = 1e-12
 def binary_table(top=153e-12, coarse=19e-12, fine_range=27e-12):
     tops = top + coarse * (31 - np.arange(32))
     return tops + fine_range, tops
+
+
+def test_relock_prints_the_shortest_of_its_minima(tmp_path):
+    # at tt from one phase the crossing's switch is the shortest, below the ungated and the switching minima
+    ctx = type("Context", (), {"dir": tmp_path})()
+    text = mode_model.run_model(ctx, ["relock", str(CASES / "model_tt_plan.txt"), "1"], "relock.log")
+    figures = mode_model.model_figures(text)
+    minima = [figures[f"{name}_min_period_ps"] for name in ("ungated", "switching", "crossing")]
+    assert len(set(minima)) == 3 and minima[2] < min(minima[:2])
+    assert figures["min_period_ps"] == min(minima)
 
 
 def test_crossing_step_and_cases_known_answer():
@@ -421,3 +458,69 @@ def test_capture_latency_bracket():
     for latencies in ([2.8, 3.9], [], [3.0, np.nan], [-0.5, 0.2]):
         with pytest.raises(mode_model.ModelError):
             mode_model.capture_latency(latencies)
+
+
+def ring_rises(first, periods, begins, end):
+    """Rising edges of a ring whose period in flight is that of the window in which it began."""
+    rises, time = [], first
+    while time < end:
+        rises.append(time)
+        time += periods[int(np.searchsorted(begins, time, side="right")) - 1]
+    return np.array(rises)
+
+
+def ring_wave(rises, highs, end):
+    """The ring's clock, high for highs[k % len(highs)] after rise k, so the falls are spaced otherwise."""
+    edges = sorted(list(rises) + [rise + highs[k % len(highs)] for k, rise in enumerate(rises)])
+    return square(edges, end, step=1e-12)
+
+
+def test_dco_run_reads_the_rising_edges_after_enable(monkeypatch, tmp_path):
+    # at tt the windows of (27, 31), (27, 0) and (28, 31) are 661.36, 730.8 and 608.44 ps; twice over for two
+    # divided periods at N = 8
+    codes = [(27, 31), (27, 0), (28, 31)] * 2
+    truth = [230e-12, 255e-12, 212e-12] * 2
+    windows = [mode_model.WINDOW_PERIODS * mode_model.estimate_period(*code, "tt") for code in codes]
+    begins = mode_model.ENABLE + np.concatenate(([0.0], np.cumsum(windows)[:-1]))
+    end = mode_model.ENABLE + sum(windows)
+    rises = ring_rises(mode_model.ENABLE + 60e-12, truth, begins, end)
+    t, clock = ring_wave(rises, [100e-12, 130e-12], end)
+    _, enable = square([mode_model.ENABLE], end, step=1e-12)
+    _, reset = square([mode_model.RELEASE], end, step=1e-12, start_high=True)
+    _, fb = square([rises[7] + 90e-12, rises[7] + 160e-12, rises[15] + 96e-12, rises[15] + 166e-12], end, step=1e-12)
+    current = np.full(t.size, -1e-3)
+    monkeypatch.setattr(mode_model.spice, "run", lambda ctx, name, body: "")
+    monkeypatch.setattr(mode_model.spice, "read_wrdata", lambda path, columns: (t, [enable, reset, clock, fb, current]))
+    ctx = mode_model.spice.Context(tmp_path / "h", tmp_path / "n", tmp_path, "tt", VDD, 25.0, 1, {})
+    found = mode_model.dco_run(ctx, codes)
+    assert np.all(np.abs(found["periods"] - np.array(truth)) < FS)
+    assert abs(found["start"] - 60e-12) < FS
+    assert found["start_extra"] == 0
+    assert abs(found["divider_delay"] - 93e-12) < FS
+    assert np.all(np.abs(found["powers"] - 0.7e-3) < 1e-12)
+    assert abs(found["fb_slope"] - VDD / 4e-12) < 1e-3 * VDD / 4e-12
+    # a divider that counts nine fails
+    _, fb = square([rises[7] + 90e-12, rises[7] + 160e-12, rises[16] + 96e-12, rises[16] + 166e-12], end, step=1e-12)
+    with pytest.raises(mode_model.ModelError, match="counted"):
+        mode_model.dco_run(ctx, codes)
+
+
+def test_replica_run_reads_the_rising_edges_after_enable(monkeypatch, tmp_path):
+    # band 27 at tt: windows of 661.36 ps at fine 31 and 730.8 ps at fine 0
+    windows = [mode_model.WINDOW_PERIODS * mode_model.estimate_period(27, fine, "tt") for fine in (31, 0)]
+    begins = mode_model.ENABLE + np.array([0.0, windows[0]])
+    end = mode_model.ENABLE + sum(windows)
+    rises = ring_rises(mode_model.ENABLE + 45e-12, [230e-12, 255e-12], begins, end)
+    t, clock = ring_wave(rises, [100e-12, 125e-12, 110e-12], end)
+    _, enable = square([mode_model.ENABLE], end, step=1e-12)
+    waves = [enable, clock]
+    monkeypatch.setattr(mode_model.spice, "run", lambda ctx, name, body: "")
+    monkeypatch.setattr(mode_model.spice, "read_wrdata", lambda path, columns: (t, waves))
+    ctx = mode_model.spice.Context(tmp_path / "h", tmp_path / "n", tmp_path, "tt", VDD, 25.0, 1, {})
+    found = mode_model.replica_run(ctx, 27)
+    assert abs(found["f31"] - 230e-12) < FS and abs(found["f00"] - 255e-12) < FS
+    assert abs(found["start"] - 45e-12) < FS
+    # a replica that never starts fails
+    waves[1] = np.zeros_like(t)
+    with pytest.raises(mode_model.ModelError, match="did not start"):
+        mode_model.replica_run(ctx, 27)

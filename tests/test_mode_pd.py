@@ -852,3 +852,39 @@ def test_train_gives_the_skew_at_the_pins(monkeypatch, tmp_path, drop, error):
     for result, skew in zip(results, skews):
         assert result["skew"] == pytest.approx(skew + DATA_PIN_DELAY - CLOCK_PIN_DELAY, abs=1e-15)
         assert result["resolve"] == pytest.approx(36.6e-12, abs=1e-15)
+
+
+def toggles(t, edges, ramp=4e-12):
+    """A wave that starts low and toggles at each time in edges, crossing half the supply exactly there."""
+    points, level = [(0.0, 0.0)], 0.0
+    for edge in edges:
+        points += [(edge - ramp / 2, level), (edge + ramp / 2, VDD - level)]
+        level = VDD - level
+    times, levels = zip(*points)
+    return np.interp(t, times, levels)
+
+
+@pytest.mark.parametrize("rise_delays, fall_delays, want", [
+    ([37e-12, 30e-12, 30e-12, 30e-12, 30e-12], [32e-12] * 5, 37e-12),
+    ([30e-12] * 5, [32e-12, 32e-12, 32e-12, 32e-12, 36e-12], 36e-12),
+])
+def test_power_run_takes_the_slowest_receiver_edge(monkeypatch, tmp_path, rise_delays, fall_delays, want):
+    # a rise or a fall, first or last in the run, well above the mean of its own edges; the detector answers
+    # 70 ps after ref, 73 ps in cycle 3
+    clocks = mode_pd.CLOCK_START + mode_pd.REF_PERIOD * np.arange(mode_pd.POWER_CYCLES + 1)
+    half = mode_pd.REF_PERIOD / 2
+    refs = clocks + np.array(rise_delays)
+    answers = refs + np.where(np.arange(clocks.size) == 3, 73e-12, 70e-12)
+    t = np.arange(0, clocks[-1] + half + mode_pd.POWER_TAIL, 1e-12)
+    early = [edge for k in range(0, clocks.size, 2) for edge in (answers[k], clocks[k] + 0.9 * mode_pd.REF_PERIOD)]
+    early_b = [edge for k in range(1, clocks.size, 2) for edge in (answers[k], clocks[k] + 0.9 * mode_pd.REF_PERIOD)]
+    waves = [toggles(t, np.sort(np.concatenate([clocks, clocks + half]))),
+             toggles(t, np.sort(np.concatenate([refs, clocks + half + np.array(fall_delays)]))),
+             toggles(t, early), toggles(t, early_b), np.full(t.size, -1e-3), np.full(t.size, -0.5e-3)]
+    monkeypatch.setattr(mode_pd.spice, "run", lambda ctx, name, body: "")
+    monkeypatch.setattr(mode_pd.spice, "read_wrdata", lambda path, columns: (t, waves))
+    ctx = mode_pd.spice.Context(tmp_path / "h", tmp_path / "n", tmp_path, "tt", VDD, 25.0, 2, {})
+    figures = mode_pd.power_run(ctx)
+    assert abs(figures["refrx_delay_ps"] - want * 1e12) < 0.001
+    assert abs(figures["pd_delay_ps"] - 73.0) < 0.001
+    assert abs(figures["refrx_power_mw"] - 0.35) < 1e-9 and abs(figures["pd_power_mw"] - 1.05) < 1e-9
