@@ -662,11 +662,14 @@ def parameter_text(values):
 
 
 RELOCK_FIGURES = ("relock_ns", "relock_fastest_ns", "relock_start_states", "relock_lost_start_edges",
-                  "ungated_min_period_ps", "switching_min_period_ps", "crossing_min_period_ps", "min_period_ps")
+                  "ungated_min_period_ps", "switching_min_period_ps", "crossing_min_period_ps", "min_period_ps",
+                  "cal_write_relock_ns", "cal_write_fastest_ns")
+RELOCK_COUNTS = ("relock_runs", "relock_failures", "cal_write_runs", "cal_write_failures")
 
 
-def model_figures(text, names=RELOCK_FIGURES, counts=("relock_runs", "relock_failures")):
-    """The named figures, each printed once as a number, and the counts as whole numbers."""
+def model_figures(text, names=RELOCK_FIGURES, counts=RELOCK_COUNTS):
+    """The named figures, each printed once as a number, and the counts as whole numbers; the relock runs
+    must include writes of N during a requested calibration."""
     found = {}
     for name in names + counts:
         values = re.findall(rf"(?m)^{name} = (\S+)\s*$", text)
@@ -678,6 +681,11 @@ def model_figures(text, names=RELOCK_FIGURES, counts=("relock_runs", "relock_fai
             raise ModelError(f"{name} is not a number: {values[0]}") from None
         if name in counts and (found[name] < 0 or found[name] != int(found[name])):
             raise ModelError(f"{name} is not a count: {values[0]}")
+    if "cal_write_runs" in found:
+        if found["cal_write_runs"] == 0:
+            raise ModelError("the relock runs hold no write of N during a calibration")
+        if found["cal_write_runs"] > found.get("relock_runs", found["cal_write_runs"]):
+            raise ModelError("more calibration writes than relock runs")
     return found
 
 
@@ -878,14 +886,15 @@ def run(ctx):
 
     text = run_model(ctx, ["relock", str(path), str(RELOCK_PHASES)], "model_relock.log", accept_failure=True)
     counts = model_figures(text, ())
-    if counts["relock_failures"] == counts["relock_runs"]:
-        print(f"relock_runs = {counts['relock_runs']:.0f}\nrelock_failures = {counts['relock_failures']:.0f}")
+    if counts["relock_failures"] == counts["relock_runs"] or counts["cal_write_failures"] == counts["cal_write_runs"]:
+        for name in RELOCK_COUNTS:
+            print(f"{name} = {counts[name]:.0f}")
         print("relock_ns = failed\nmin_period_ps = failed")
         return
     figures = model_figures(text)
     for name in RELOCK_FIGURES[1:]:
         print(f"{name} = {figures[name]:g}")
-    print(f"relock_runs = {figures['relock_runs']:.0f}")
-    print(f"relock_failures = {figures['relock_failures']:.0f}")
+    for name in RELOCK_COUNTS:
+        print(f"{name} = {figures[name]:.0f}")
     # a relock that failed has no time, so the row must not pass on the others
     print(f"relock_ns = {figures['relock_ns']:.2f}" if figures["relock_failures"] == 0 else "relock_ns = failed")

@@ -3,6 +3,7 @@
 #include <cstdio>
 #include <cstdlib>
 #include <exception>
+#include <random>
 #include <set>
 #include <stdexcept>
 #include <string>
@@ -28,6 +29,9 @@ int count_argument(const char *text) {
         throw std::invalid_argument(std::string("not a count from 1 to 1000: ") + text);
     return static_cast<int>(value);
 }
+
+// calibration writes for each pair of N
+constexpr int kCalWriteRuns = 2;
 
 void figure(const char *name, double value) { std::printf("%s = %.6g\n", name, value); }
 
@@ -94,22 +98,65 @@ int run_relock(const LoopConfig &config, int phases) {
             times.add(pair.max);
             times.add(pair.min);
         }
-    figure("relock_runs", 72 * phases);
-    figure("relock_failures", failures);
+
+    // a write of N at seeded points of a calibration requested at N = from, which must end it and relock at once
+    Extremes writes;
+    int write_failures = 0;
+    std::mt19937_64 random(config.seed ^ 0xca1u);
+    std::uniform_real_distribution<double> fractions(0.02, 0.98);
+    for (int from = 8; from <= 16; ++from)
+        for (int to = 8; to <= 16; ++to) {
+            if (from == to)
+                continue;
+            for (int run = 0; run < kCalWriteRuns; ++run) {
+                LoopConfig varied = config;
+                varied.seed = config.seed + 500000 + 8 * static_cast<uint64_t>(from * 32 + to) + run;
+                CalWrite result = cal_write(varied, from, to, fractions(random), false);
+                const char *fault = !result.stage.empty()                  ? result.stage.c_str()
+                                    : !result.inside                       ? "the calibration had ended at the write"
+                                    : result.ratio != to                   ? "locked at another N"
+                                    : std::isnan(result.phase_rms_ps)      ? "lock does not hold"
+                                    : result.loss_seen                     ? "loss of lock after the relock"
+                                    : !(result.status_after & reg::status_cal_due) ? "no calibration asked for"
+                                                                                   : nullptr;
+                if (fault) {
+                    std::fprintf(stderr, "calibration write %d to %d, run %d at %.3f: %s\n", from, to, run,
+                                 result.fraction, fault);
+                    ++write_failures;
+                    continue;
+                }
+                if (result.relock_ns > times.max && result.relock_ns > writes.max) {
+                    worst_from = from;
+                    worst_to = to;
+                }
+                writes.add(result.relock_ns);
+                ungated.add(result.ungated_min_ps);
+                if (std::isfinite(result.switching_min_ps))
+                    switching.add(result.switching_min_ps);
+                crossings.add(crossing_switch_min(config, config.ref_period_ps / to, result.step_after));
+            }
+        }
+
+    figure("relock_runs", 72 * phases + 72 * kCalWriteRuns);
+    figure("relock_failures", failures + write_failures);
+    figure("cal_write_runs", 72 * kCalWriteRuns);
+    figure("cal_write_failures", write_failures);
     // the figures below cover the runs that locked
-    if (times.count == 0)
+    if (times.count == 0 || writes.count == 0)
         return 2;
-    figure("relock_ns", times.max);
+    figure("cal_write_relock_ns", writes.max);
+    figure("cal_write_fastest_ns", writes.min);
+    figure("relock_ns", std::max(times.max, writes.max));
     figure("relock_worst_from", worst_from);
     figure("relock_worst_to", worst_to);
-    figure("relock_fastest_ns", times.min);
+    figure("relock_fastest_ns", std::min(times.min, writes.min));
     figure("relock_start_states", start_codes.size());
     figure("relock_lost_start_edges", lost);
     figure("ungated_min_period_ps", ungated.min);
     figure("switching_min_period_ps", switching.count ? switching.min : NAN);
     figure("crossing_min_period_ps", crossings.min);
     figure("min_period_ps", std::min({ungated.min, switching.min, crossings.min}));
-    return failures ? 2 : 0;
+    return failures || write_failures ? 2 : 0;
 }
 
 int run_steps(const LoopConfig &config, int seeds) {

@@ -457,6 +457,43 @@ void relock_states() {
     expect(again.relock_ns == first.relock_ns && again.start_kick_ps == first.start_kick_ps, "a seed repeats its run");
 }
 
+// a write of N during a requested calibration ends it and relocks from the write; during the start-up one the
+// calibration runs on and the acquisition after it takes the new N
+void calibration_writes() {
+    LoopConfig config = plan();
+    double period = config.ref_period_ps;
+    CalWrite requested = cal_write(config, 12, 9, 0.5, false);
+    expect(requested.stage.empty() && requested.locked && requested.inside && requested.ratio == 9,
+           "a write during a requested calibration locks at the new N");
+    expect(requested.calibration_ns > 400 && requested.calibration_ns < 2000 &&
+               near(requested.write_ns, 0.5 * requested.calibration_ns, period / 1000),
+           "the write lands half-way through the calibration");
+    // the acquisition's ten trials, the gear shift and the lock count, far short of the calibration's rest
+    expect(requested.relock_ns > 500 && requested.relock_ns < 800, "relock from the write, not from the calibration's end");
+    expect((requested.status_after & reg::status_cal_due) && (requested.status_after & reg::status_cal_done) &&
+               requested.step_after == requested.step_before && requested.x_after == requested.x_before &&
+               requested.y_after == requested.y_before,
+           "the last calibration's result kept and a calibration asked for");
+    expect(requested.status_again >= 0 && !(requested.status_again & reg::status_cal_due),
+           "a completed calibration clears the request for one");
+
+    CalWrite start = cal_write(config, 16, 9, 0.25, true);
+    expect(start.stage.empty() && start.locked && start.inside && start.ratio == 9,
+           "a write during the start-up calibration locks at the new N");
+    // lock after the write is the calibration's rest and the acquisition after it
+    double rest = start.calibration_ns - start.write_ns;
+    expect(near(start.relock_ns, rest + start.after_calibration_ns, period / 1000),
+           "the start-up lock counted from the end of the calibration");
+    expect(start.after_calibration_ns > 500 && start.after_calibration_ns < 800 && rest > 400,
+           "the start-up calibration runs on after the write");
+    expect(!(start.status_after & reg::status_cal_due) && start.x_after == start.x_before &&
+               start.y_after == start.y_before && start.step_after == start.step_before,
+           "the start-up calibration's result as without the write, and nothing asked for");
+
+    expect(throws([&] { cal_write(config, 12, 9, 0, false); }), "a write at the request refused");
+    expect(throws([&] { cal_write(config, 12, 9, 1, false); }), "a write at the calibration's end refused");
+}
+
 } // namespace
 
 int main() {
@@ -476,6 +513,7 @@ int main() {
     output_delays();
     phase_kick();
     relock_states();
+    calibration_writes();
     std::printf("checks = %d\nfailures = %d\n%s\n", checks, failures, failures ? "TEST FAIL" : "TEST PASS");
     return failures ? 1 : 0;
 }

@@ -22,6 +22,7 @@ constexpr int status_cal_done = 1 << 0;
 constexpr int status_cal_failed = 1 << 1;
 constexpr int status_locked = 1 << 2;
 constexpr int status_loss_seen = 1 << 3;
+constexpr int status_cal_due = 1 << 10;
 
 // the preset register: fine code in bits 4:0, band in 9:5 and the integral's fraction in 13:10
 inline int preset_value(int band, int fine, int fraction) { return fraction << 10 | band << 5 | fine; }

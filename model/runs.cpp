@@ -137,6 +137,120 @@ Relock relock(const LoopConfig &config, int from, int to, int phase, int phases)
     return result;
 }
 
+namespace {
+
+// locked at `from` with the calibration requested; false where the loop does not get there
+bool cal_write_setup(Loop &loop, int from, CalWrite &result, double &origin) {
+    loop.start();
+    origin = loop.now();
+    if (result.start_up)
+        return true;
+    result.stage = "no lock at N = 16 from reset";
+    if (!loop.run_until_locked(20e6))
+        return false;
+    if (from != 16) {
+        result.stage = "no lock at N = " + std::to_string(from) + " before the request";
+        loop.write_register(reg::n_ratio, from);
+        if (!loop.run_until_locked(20e6))
+            return false;
+    }
+    loop.run_cycles(32);
+    result.status_before = loop.read_register(reg::status);
+    result.x_before = loop.read_register(reg::cal_x);
+    result.y_before = loop.read_register(reg::cal_y);
+    result.step_before = loop.read_register(reg::step);
+    origin = loop.write_register(reg::control, reg::control_calibrate);
+    return true;
+}
+
+} // namespace
+
+CalWrite cal_write(const LoopConfig &config, int from, int to, double fraction, bool start_up) {
+    if (config.captured && !config.capture.switching_measured)
+        throw std::runtime_error("a calibration write run needs the capture's switching periods");
+    if (!(fraction > 0 && fraction < 1))
+        throw std::invalid_argument("the write must fall inside the calibration");
+    CalWrite result;
+    result.from = start_up ? 16 : from;
+    result.to = to;
+    result.fraction = fraction;
+    result.start_up = start_up;
+    double period = config.ref_period_ps;
+
+    // the calibration's length, from a run with the same seed and no write
+    double origin = 0, end = 0;
+    {
+        Loop loop(config);
+        if (!cal_write_setup(loop, from, result, origin))
+            return result;
+        result.stage = "the calibration does not end";
+        double limit = origin + 20e6;
+        for (;;) {
+            const std::vector<Change> &modes = loop.cal_mode_changes();
+            if (!modes.empty() && modes.back().time_ps > origin && !modes.back().value)
+                break;
+            if (loop.now() > limit)
+                return result;
+            loop.run_cycles(1);
+        }
+        end = loop.cal_mode_changes().back().time_ps;
+        result.calibration_ns = (end - origin) / 1000;
+        if (start_up) {
+            result.status_before = loop.read_register(reg::status);
+            result.x_before = loop.read_register(reg::cal_x);
+            result.y_before = loop.read_register(reg::cal_y);
+            result.step_before = loop.read_register(reg::step);
+        }
+    }
+
+    Loop loop(config);
+    cal_write_setup(loop, from, result, origin);
+    loop.run_until(origin + fraction * (end - origin) - period / 2);
+    result.inside = loop.applied().cal_mode;
+    loop.clear_ungated();
+    double write = loop.write_register(reg::n_ratio, to);
+    result.write_ns = (write - origin) / 1000;
+    result.stage = "no lock after the write";
+    if (!loop.run_until_locked(10e6))
+        return result;
+    result.relock_ns = relock_time(loop.locked_changes(), write) / 1000;
+    if (std::isnan(result.relock_ns))
+        return result;
+    result.locked = true;
+    if (start_up) {
+        double calibrated = NAN;
+        for (const Change &change : loop.cal_mode_changes())
+            if (change.time_ps > write && !change.value)
+                calibrated = change.time_ps;
+        result.after_calibration_ns = (loop.now() - calibrated) / 1000;
+    }
+    result.ratio = loop.applied().n_sel;
+    std::vector<double> errors = locked_errors(loop, 128);
+    result.phase_rms_ps = holds_lock(errors, period / 4) ? rms(errors) : std::nan("");
+    result.ungated_min_ps = loop.ungated().min;
+    result.switching_min_ps = loop.switching().min;
+    result.min_period_ps = std::min(result.ungated_min_ps, result.switching_min_ps);
+    result.status_after = loop.read_register(reg::status);
+    result.x_after = loop.read_register(reg::cal_x);
+    result.y_after = loop.read_register(reg::cal_y);
+    result.step_after = loop.read_register(reg::step);
+    bool dropped = false;
+    for (const Change &change : loop.locked_changes())
+        dropped |= change.time_ps > write + result.relock_ns * 1000 && !change.value;
+    result.loss_seen = dropped || (result.status_after & reg::status_loss_seen);
+
+    // a further request that completes
+    if (!start_up) {
+        result.stage = "no lock after a further request";
+        loop.write_register(reg::control, reg::control_calibrate);
+        if (!loop.run_until_unlocked(3 * period) || !loop.run_until_locked(10e6))
+            return result;
+        result.status_again = loop.read_register(reg::status);
+    }
+    result.stage.clear();
+    return result;
+}
+
 double crossing_switch_min(const LoopConfig &config, double period_ps, int step) {
     int band = -1;
     for (int c = 0; c < kBands - 1; ++c)

@@ -74,6 +74,32 @@ std::vector<SeededStep> seeded_steps(const LoopConfig &config, int seeds);
 // locks at `from`, kicks the ring's phase, waits, writes `to` and follows the relock; the run's seed
 // sets the noise, the kick and the wait
 Relock relock(const LoopConfig &config, int from, int to, int phase, int phases);
+// a write of N while a calibration runs: a requested one at N = from, or the start-up one
+struct CalWrite {
+    int from = 0, to = 0;
+    bool start_up = false;
+    double fraction = 0;               // of the calibration's length, at which the write is made
+    double calibration_ns = 0;         // from the request, or from reset, to the end of the calibration without a write
+    double write_ns = 0;               // from the request, or from reset
+    bool inside = false;               // the calibration was still running at the write
+    bool locked = false;
+    double relock_ns = 0;              // from the write to lock
+    double after_calibration_ns = 0;   // start-up only: from the end of the calibration to lock
+    double ungated_min_ps = 0;
+    double switching_min_ps = 0;       // infinite where no ungated code update came
+    double min_period_ps = 0;
+    double phase_rms_ps = 0;
+    int ratio = 0;                     // n_sel once locked
+    bool loss_seen = false;            // a loss of lock from the write to the end of the hold
+    int status_before = 0, x_before = 0, y_before = 0, step_before = 0;
+    int status_after = 0, x_after = 0, y_after = 0, step_after = 0;
+    int status_again = -1;             // after a further request, requested runs only
+    std::string stage;                 // where a failed run stopped
+};
+
+// the run's seed sets the noise; the same seed runs the calibration once without the write to find its length
+CalWrite cal_write(const LoopConfig &config, int from, int to, double fraction, bool start_up);
+
 StepResponse step_response(const LoopConfig &config, double step_ps, int cycles, int settle_cycles = 96);
 // tracking from a preset code word at N = 16, the first fb edge initial_ps after its ref edge
 // (a negative word picks the one nearest 250 ps)

@@ -135,10 +135,16 @@ module adpll_logic #(
     logic       hold;
     logic       cal_done;
     logic       cal_failed;
+    logic       cal_due;
     logic       loss_seen;
     logic [4:0] cal_x;
     logic [4:0] cal_y;
     logic [4:0] cal_step;
+    // the last calibration that completed, which a write of N during a later one goes back to
+    logic       last_done;
+    logic       last_failed;
+    logic [4:0] last_x;
+    logic [4:0] last_y;
     logic [4:0] step;
     logic [5:0] gear_length;
     logic [7:0] fine_step;
@@ -277,10 +283,14 @@ module adpll_logic #(
     logic       cal_request;
     logic       preset_request;
     logic       cal_valid;
+    logic       cal_abort;
 
     assign cal_request = write_control && reg_wdata[0];
     assign preset_request = reg_wdata[1];
-    assign cal_valid = cal_done && !cal_failed;
+    assign cal_valid = last_done && !last_failed;
+    // a new N ends a calibration only once one has completed; the start-up calibration runs on, since the
+    // default Step would leave the crossings non-monotone
+    assign cal_abort = n_changes && state == CALIBRATE && last_done;
 
     always_comb begin
         restart = 1'b1;
@@ -291,7 +301,7 @@ module adpll_logic #(
             restart_state = preset_request ? PRESET : cal_done ? ACQUIRE : CALIBRATE;
         // a write that leaves N as it is restarts nothing
         else if (n_changes || (write_preset && preset_mode))
-            restart = state != CALIBRATE;
+            restart = state != CALIBRATE || cal_abort;
         else
             restart = loss;
     end
@@ -442,6 +452,11 @@ module adpll_logic #(
             cal_step <= DEFAULT_STEP;
             cal_done <= 1'b0;
             cal_failed <= 1'b0;
+            cal_due <= 1'b0;
+            last_done <= 1'b0;
+            last_failed <= 1'b0;
+            last_x <= '0;
+            last_y <= '0;
             step <= DEFAULT_STEP;
             sar_word <= SAR_START;
             sar_mask <= SAR_START;
@@ -468,6 +483,14 @@ module adpll_logic #(
                 cal_failed <= 1'b0;
             end else begin
                 step <= restart_state == ACQUIRE && cal_valid ? cal_step : default_step;
+            end
+            if (cal_abort) begin
+                cal_x <= last_x;
+                cal_y <= last_y;
+                cal_done <= 1'b1;
+                cal_failed <= last_failed;
+                cal_due <= 1'b1;
+                rep_fine <= '0;
             end
         end else begin
             if (state != TRACK)
@@ -504,6 +527,11 @@ module adpll_logic #(
                             if (cal_fail || cal_finish) begin
                                 cal_done <= 1'b1;
                                 cal_failed <= cal_fail;
+                                cal_due <= 1'b0;
+                                last_done <= 1'b1;
+                                last_failed <= cal_fail;
+                                last_x <= cal_x_next;
+                                last_y <= cal_y_next;
                                 if (!cal_fail)
                                     cal_step <= cal_step_next;
                                 step <= preset_mode || cal_fail ? default_step : cal_step_next;
@@ -656,7 +684,7 @@ module adpll_logic #(
             ADDR_DEFAULT_STEP: reg_rdata = {11'd0, default_step};
             ADDR_PRESET:       reg_rdata = {2'd0, preset};
             ADDR_CONTROL:      reg_rdata = {13'd0, hold, preset_mode, 1'b0};
-            ADDR_STATUS:       reg_rdata = {6'd0, loss_cause, limit_count == LIMIT_CYCLES, state, loss_seen,
+            ADDR_STATUS:       reg_rdata = {5'd0, cal_due, loss_cause, limit_count == LIMIT_CYCLES, state, loss_seen,
                                             locked, cal_failed, cal_done};
             ADDR_X:            reg_rdata = {11'd0, cal_x};
             ADDR_Y:            reg_rdata = {11'd0, cal_y};

@@ -306,7 +306,18 @@ def test_model_figures():
     text = (CASES / "model_relock_output.txt").read_text()
     figures = mode_model.model_figures(text)
     assert figures["relock_ns"] == 776.06 and figures["min_period_ps"] == 246.5
-    assert figures["relock_failures"] == 0 and figures["relock_runs"] == 1152
+    assert figures["relock_failures"] == 0 and figures["relock_runs"] == 1296
+    assert figures["cal_write_runs"] == 144 and figures["cal_write_relock_ns"] == 716.06
+    assert figures["cal_write_fastest_ns"] == 580.06 and figures["cal_write_failures"] == 0
+    # relock runs without the writes during a calibration, or with none of them, cover nothing of those writes
+    with pytest.raises(mode_model.ModelError):
+        mode_model.model_figures(text.replace("cal_write_runs = 144\n", ""))
+    with pytest.raises(mode_model.ModelError):
+        mode_model.model_figures(text.replace("cal_write_runs = 144", "cal_write_runs = 0"))
+    with pytest.raises(mode_model.ModelError):
+        mode_model.model_figures(text.replace("relock_runs = 1296", "relock_runs = 100"))
+    with pytest.raises(mode_model.ModelError):
+        mode_model.model_figures(text.replace("cal_write_relock_ns = 716.06", "cal_write_relock_ns = nan ns"))
     with pytest.raises(mode_model.ModelError):
         mode_model.model_figures(text.replace("relock_ns = 776.06\n", ""))
     with pytest.raises(mode_model.ModelError):

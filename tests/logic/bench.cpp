@@ -4,6 +4,7 @@
 #include <cstdlib>
 #include <exception>
 #include <functional>
+#include <random>
 #include <stdexcept>
 #include <string>
 #include <utility>
@@ -894,6 +895,65 @@ void corner_cases(Bench &bench, const LoopConfig &base, const std::string &corne
     }
 }
 
+// writes of N at seeded points of a requested calibration and of the start-up calibration, at a corner's fine step
+void cal_write_case(Bench &bench, const LoopConfig &base, const std::string &corner, double fine_step_ps) {
+    double scale = 0;
+    LoopConfig config = corner_config(base, fine_step_ps, scale);
+    // a replica eight of its fine steps slower raises x by eight, so that the calibration takes about 1.1 us and a
+    // relock that waited for its end would miss 1.5 us
+    double replica_step = (config.replica_fine0_ps - config.replica_fine31_ps) / kFineMax;
+    config.replica_fine0_ps += 8 * replica_step;
+    config.replica_fine31_ps += 8 * replica_step;
+    std::mt19937_64 random(0xca1 + static_cast<uint64_t>(fine_step_ps * 1000));
+    std::uniform_int_distribution<int> ratios(8, 16);
+    for (int index = 0; index < 8; ++index) {
+        bool start_up = index >= 6;
+        std::string name = corner + format("_cal_write_%d", index);
+        LoopConfig varied = config;
+        varied.seed = base.seed + 5000 + index;
+        int from = ratios(random), to = ratios(random);
+        while (to == (start_up ? 16 : from))
+            to = ratios(random);
+        double fraction = std::uniform_real_distribution<double>(start_up ? 0.1 : 0.02, start_up ? 0.95 : 0.98)(random);
+        CalWrite result = cal_write(varied, from, to, fraction, start_up);
+        std::string where = format("%s calibration, N %d to %d at %.0f of %.0f ns", start_up ? "start-up" : "requested",
+                                   result.from, to, result.write_ns, result.calibration_ns);
+        bench.check(name + " inside", result.inside, where);
+        if (!result.locked) {
+            bench.check(name + " lock", false, where + ", " + result.stage);
+            continue;
+        }
+        if (start_up)
+            bench.check(name + " lock", result.ratio == to && result.after_calibration_ns <= 1500,
+                        where + format(": lock at N %d %.1f ns after the calibration, %.1f ns after the write",
+                                       result.ratio, result.after_calibration_ns, result.relock_ns));
+        else
+            bench.check(name + " relock", result.ratio == to && result.relock_ns <= 1500,
+                        where + format(": lock at N %d %.1f ns after the write", result.ratio, result.relock_ns));
+        bench.check(name + " periods", result.min_period_ps >= 238,
+                    format("shortest ungated period %.2f ps, switching %.2f ps", result.ungated_min_ps,
+                           result.switching_min_ps));
+        bench.check(name + " no loss", !result.loss_seen && std::isfinite(result.phase_rms_ps),
+                    format("status 0x%03x, phase %.1f ps rms over 128 cycles", result.status_after, result.phase_rms_ps));
+
+        // a requested calibration ends with the last result and asks to be run again; the start-up one completes
+        int after = result.status_after, before = result.status_before;
+        bool due = after & reg::status_cal_due;
+        bool kept = (after & reg::status_cal_done) &&
+                    (after & reg::status_cal_failed) == (before & reg::status_cal_failed) &&
+                    result.x_after == result.x_before && result.y_after == result.y_before &&
+                    result.step_after == result.step_before;
+        bench.check(name + " status", kept && due != start_up,
+                    format("status 0x%03x, x %d, y %d, Step %d; %s 0x%03x, x %d, y %d, Step %d", after, result.x_after,
+                           result.y_after, result.step_after, start_up ? "without the write" : "before the request",
+                           before, result.x_before, result.y_before, result.step_before));
+        if (!start_up)
+            bench.check(name + " cleared", result.status_again >= 0 && !(result.status_again & reg::status_cal_due) &&
+                                               (result.status_again & reg::status_cal_done),
+                        format("status 0x%03x after a further request completes", result.status_again));
+    }
+}
+
 } // namespace
 
 int main(int argc, char **argv) {
@@ -988,6 +1048,10 @@ int main(int argc, char **argv) {
     // fine steps of the lock band measured at ss and ff
     bench.run("ss", [&] { corner_cases(bench, base, "ss", 1.146); });
     bench.run("ff", [&] { corner_cases(bench, base, "ff", 0.778); });
+
+    // fine steps of the lock band measured at tt, ss and ff
+    for (auto [corner, fine_step] : {std::pair{"tt", 0.919}, {"ss", 1.146}, {"ff", 0.778}})
+        bench.run(std::string(corner) + "_cal_write", [&] { cal_write_case(bench, base, corner, fine_step); });
 
     return bench.finish();
 }
