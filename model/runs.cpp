@@ -204,7 +204,8 @@ CalWrite cal_write(const LoopConfig &config, int from, int to, double fraction, 
     }
 
     Loop loop(config);
-    cal_write_setup(loop, from, result, origin);
+    if (!cal_write_setup(loop, from, result, origin))
+        return result;
     loop.run_until(origin + fraction * (end - origin) - period / 2);
     result.inside = loop.applied().cal_mode;
     loop.clear_ungated();
