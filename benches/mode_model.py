@@ -663,7 +663,8 @@ def parameter_text(values):
 
 RELOCK_FIGURES = ("relock_ns", "relock_fastest_ns", "relock_start_states", "relock_lost_start_edges",
                   "ungated_min_period_ps", "switching_min_period_ps", "crossing_min_period_ps", "min_period_ps",
-                  "cal_write_relock_ns", "cal_write_fastest_ns")
+                  "cal_write_relock_ns", "cal_write_fastest_ns", "cal_write_min_period_ps",
+                  "cal_write_calibration_ns")
 RELOCK_COUNTS = ("relock_runs", "relock_failures", "cal_write_runs", "cal_write_failures")
 
 

@@ -100,7 +100,7 @@ int run_relock(const LoopConfig &config, int phases) {
         }
 
     // a write of N at seeded points of a calibration requested at N = from, which must end it and relock at once
-    Extremes writes;
+    Extremes writes, write_periods, calibrations;
     int write_failures = 0;
     std::mt19937_64 random(config.seed ^ 0xca1u);
     std::uniform_real_distribution<double> fractions(0.02, 0.98);
@@ -130,6 +130,8 @@ int run_relock(const LoopConfig &config, int phases) {
                     worst_to = to;
                 }
                 writes.add(result.relock_ns);
+                write_periods.add(result.min_period_ps);
+                calibrations.add(result.calibration_ns);
                 ungated.add(result.ungated_min_ps);
                 if (std::isfinite(result.switching_min_ps))
                     switching.add(result.switching_min_ps);
@@ -146,6 +148,8 @@ int run_relock(const LoopConfig &config, int phases) {
         return 2;
     figure("cal_write_relock_ns", writes.max);
     figure("cal_write_fastest_ns", writes.min);
+    figure("cal_write_min_period_ps", write_periods.min);
+    figure("cal_write_calibration_ns", calibrations.max);
     figure("relock_ns", std::max(times.max, writes.max));
     figure("relock_worst_from", worst_from);
     figure("relock_worst_to", worst_to);

@@ -309,6 +309,7 @@ def test_model_figures():
     assert figures["relock_failures"] == 0 and figures["relock_runs"] == 1296
     assert figures["cal_write_runs"] == 144 and figures["cal_write_relock_ns"] == 716.06
     assert figures["cal_write_fastest_ns"] == 580.06 and figures["cal_write_failures"] == 0
+    assert figures["cal_write_min_period_ps"] == 247.81 and figures["cal_write_calibration_ns"] == 1108
     # relock runs without the writes during a calibration, or with none of them, cover nothing of those writes
     with pytest.raises(mode_model.ModelError):
         mode_model.model_figures(text.replace("cal_write_runs = 144\n", ""))
