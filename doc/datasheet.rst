@@ -15,8 +15,11 @@ acquires the frequency by a ten-trial successive approximation, and tracks the p
 bang-bang detector and a digital PI filter at the reference rate. The output is ungated at lock. A
 write that changes N, a loss of lock or a calibration request gates the output and restarts
 acquisition, while a write of the N already in use leaves the loop locked and the output running. A
-calibration request runs calibration first. Calibration decides each code by two of three trials
-against the detector's noise. Lock is lost on evidence that the locked limit cycle
+calibration request runs calibration first. A write of a new N during a requested calibration ends
+it, keeps the Step of the last calibration that completed, relocks at once and sets ``CAL_DUE``,
+which asks for the calibration again. During the start-up calibration a write only sets the N of
+the acquisition that follows, because no calibrated Step exists yet. Calibration decides each code
+by two of three trials against the detector's noise. Lock is lost on evidence that the locked limit cycle
 and a 60 ps phase step cannot give: a run of equal decisions longer than both 16 and
 150 ps / (N Kp Tf), the code at either end with 16 decisions pushing past it, or an ``fb`` count
 other than 32 in a 32-cycle window. The status register names the rule that fired and shows when

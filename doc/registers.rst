@@ -27,7 +27,7 @@ Address Name           Bits   Access Reset   Function
                                              13:10.
 0x6     CONTROL        2:0    RW     0       Calibration request, preset mode and hold, as
                                              listed below.
-0x7     STATUS         9:0    RO     0       Calibration, lock and sequencer state, as listed
+0x7     STATUS         10:0   RO     0       Calibration, lock and sequencer state, as listed
                                              below.
 0x8     X              4:0    RO     0       Replica fine code found by the first pass.
 0x9     Y              4:0    RO     0       Main fine code at band K+1 found by the second
@@ -53,8 +53,9 @@ CONTROL  0    W      CAL_REQUEST           Writing 1 starts a calibration. Reads
 CONTROL  1    RW     PRESET                Track from the PRESET state and skip calibration and
                                            acquisition.
 CONTROL  2    RW     HOLD                  Freeze the code word and the lock detector.
-STATUS   0    RO     CALIBRATED            The last calibration has finished.
-STATUS   1    RO     CAL_FAILED            The last calibration failed.
+STATUS   0    RO     CALIBRATED            A calibration has completed and its result is in
+                                           use. Reads 0 while a calibration runs.
+STATUS   1    RO     CAL_FAILED            The calibration in use failed.
 STATUS   2    RO     LOCKED                Same as the ``locked`` output.
 STATUS   3    W1C    LOSS_SEEN             Lock was lost since the bit was last cleared.
 STATUS   5:4  RO     STATE                 0 calibrate, 1 acquire, 2 preset start, 3 track.
@@ -63,6 +64,10 @@ STATUS   6    RO     AT_LIMIT              The word is at its lowest or highest 
 STATUS   7    RO     LOSS_RUN              The last loss of lock came from the run rule.
 STATUS   8    RO     LOSS_LIMIT            The last loss of lock came from the limit rule.
 STATUS   9    RO     LOSS_COUNT            The last loss of lock came from the count rule.
+STATUS   10   RO     CAL_DUE               A write of a new N ended a requested calibration,
+                                           so the Step in use is that of the last calibration
+                                           that completed. Cleared when a calibration
+                                           completes, passed or failed.
 ======== ==== ====== ===================== ===================================================
 
 The reset values of DEFAULT_STEP and STEP follow the parameter ``DEFAULT_STEP`` (9), and the
@@ -88,8 +93,14 @@ Sequencing
 
 After reset the logic calibrates the crossing, turns the replica off, acquires, tracks and,
 once locked, sets ``out_en``. A write of N, a loss of lock or a calibration request clears
-``out_en`` at once and restarts acquisition. A calibration request runs a calibration first. A
-write of N during calibration is applied when acquisition starts.
+``out_en`` at once and restarts acquisition. A calibration request runs a calibration first.
+
+A write of a new N during a requested calibration ends it. X, Y, STEP, CALIBRATED and CAL_FAILED
+return to the last calibration that completed, acquisition starts at once at the new N, and
+CAL_DUE is set until a calibration completes, so the relock time after the write does not include
+the rest of the calibration. During the start-up calibration, and during any calibration before
+one has completed since reset, a write of N is applied when acquisition starts. No calibrated Step
+exists then, and the default Step (9) would leave the crossings non-monotone at tt and ff.
 
 A write of N restarts the loop only if the stored value, after the clamp to 8 to 16, differs from
 the N held. A power manager that writes the ratio in use again, or a value that clamps to it (20
