@@ -845,3 +845,16 @@ The loss-of-lock fine step was 13 to 30% off
    and ff, so at ss the rule at N = 8 waited for about 220 ps of slew rather than 150 ps. The
    default is now 59/64 ps, the tt loop bench's 0.923 ps rounded down, and the logic bench checks
    the ss and ff fine steps for false and true losses of lock.
+
+A write of N waited for a requested calibration
+   A power manager that requested a calibration and then wrote a new N before it ended got lock
+   1448.5 to 1808.5 ns after the write (model at tt, ss and ff), over the 1.5 us relock row in 5 of
+   6 cases, and the restart cleared CALIBRATED, so the Step of the calibration before was lost. A
+   write of a new N during a requested calibration now ends it, restores x, y and the Step of the
+   last calibration that completed, relocks at once and sets ``CAL_DUE``. During the start-up
+   calibration the write still only sets the N of the acquisition that follows, because the
+   default Step would leave the crossings non-monotone at tt and ff. The first form of the logic
+   bench's case passed on the old logic, because with the plan's table its calibration lasted only
+   816 ns and waiting for its end still came in under 1.5 us. The case's replica is now slowed by
+   eight of its fine steps, so its calibration lasts 1136 ns, as long as the longest at the
+   corners, and the old logic fails it (4 relocks at 1508 to 1596 ns).
