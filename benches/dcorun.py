@@ -32,8 +32,7 @@ FINE_SETTLE = 120e-12
 HOLD_PERIODS = 1.6
 HOLD_START = 0.2e-9
 
-# the ring's taps run from the dco's start stage to the capture's window stage: the plan's long-net table gives
-# them 2 fF each, as the replica's dummy taps carry
+# tap wires from the ring to the capture's window stage
 TAPS = ["tap_fine", "tap_return"]
 TAP_WIRE = "2f"
 
@@ -46,9 +45,8 @@ def static_dco(enable="dco_en", coarse=COARSE, fine=FINE, supply="vdd"):
     lines += [f"c{net} {net} 0 {{0.15f*cscale*wscale}}" for net in enables]
     lines.append(f"xdco {enable} {' '.join(coarse)} {' '.join(enables)} dco_clk tap_fine tap_return {supply} 0 dco")
     windows = ["window_clk", "fine_open", "fine_open_b", "coarse_open", "coarse_open_b"]
-    # the shut window's request comes through the logic's bit driver, as every control pin does: with the request's
-    # gates straight on ground, the table's deck at ff stopped on a time step too small at the ring's start once the
-    # taps carried their 2 fF
+    # with the request's gates straight on ground, the table's deck at ff stopped on a time step too small at the
+    # ring's start once the taps carried 2 fF
     lines.append(driver("window_load", "window_load", level_points([(0.0, False)])).rstrip("\n"))
     lines.append(f"xwindow {enable} window_load tap_fine tap_return {' '.join(windows)} {supply} 0 capture_window")
     lines += [f"c{net} {net} 0 {{0.15f*cscale*wscale}}" for net in windows]

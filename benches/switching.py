@@ -16,13 +16,12 @@ PHASES = 16
 SPACING_PERIODS = 4.25 + 1 / 32
 LEAD_PERIODS = 4
 
-# the band-31 deck: its request reaches the load period 2.5 to 3.5 periods later, and the window closes at the end
-# of that period, at the far bits a line delay later still. At 4.28 periods the next word was on the bus before a
-# loaded window closed, so the deck spaces its two requests six periods apart, and checks that the bus stays steady
-# through every close. The logic sends at most one word a reference period, so no deck may space them further
+# a loaded window closes up to four periods and a line delay after its request, and at 4.28 periods the next word
+# was already on the bus, so the band-31 deck spaces its requests six periods apart. The logic sends at most one
+# word a reference period, so no deck spaces them further
 TOP_SPACING_PERIODS = 6
 PRODUCT_SPACING = 4e-9
-# the far ends of the coarse window pair in dco_capture, the last latches to close
+# far ends of the coarse window lines
 WINDOW_ENDS = ["coarse_open_8", "coarse_open_b_8"]
 
 
@@ -200,7 +199,7 @@ def top_band_slack(ctx, step, table):
     opens = lambda edges: edges[edges > plan[0][0]]
     fine_opens = opens(measure.crossings(time, columns[2], level, "rise"))
     coarse_opens = opens(measure.crossings(time, columns[3], level, "rise"))
-    # the window is shut once the fine pair and both far ends of the coarse pair are
+    # the window is shut once the fine pair and both far ends of the coarse lines are
     closes = [measure.crossings(time, columns[2], level, "fall")]
     closes += [measure.crossings(time, values, level, "rise" if net.endswith("_b") else "fall")
                for net, values in zip(WINDOW_ENDS, columns[10:])]

@@ -47,17 +47,11 @@ Np_keep4 held4 cap_fine_b4 vdd vdd pmos_lvt nfin=1 l=80n $ weak, long, so the pa
 Nn_keep4 held4 cap_fine_b4 vss vss nmos_lvt nfin=1 l=80n $ as the pmos
 Xfine_drive held0 held1 held2 held3 held4 cap_fine_b0 cap_fine_b1 cap_fine_b2 cap_fine_b3 cap_fine_b4 vdd vss capture_fine_drive
 
-* coarse window distribution. coarse_open and coarse_open_b run the length of the coarse line, about 70 um
-* beside 31 to 33 cells (M2: 14 fF and 3.2 kOhm), as eight RC segments of 8.75 um, with the bits spread
-* along them. The drivers sit at the line's head, beside band 31's bit (coarse_t30), which the ring gives
-* the least time; a bit of a lower band sits further along, and the edge must cross that many more cells
-* before it needs its bit. The window stage's outputs stay local, so the 14 fF does not load the
-* gate that tap_return times; no repeater, because the line's own delay (about 20 ps to the far end at
-* ff) is less than a cell's crossing time times the cells between the head and each bit, and the
-* window stays open some 60 ps at the far end
-Np_line_open coarse_open window_open_b vdd vdd pmos_lvt nfin=24 l=20n $ the 14 fF line and 62 pass-gate nmos fins; 16 fins gave 6 ps less coarse slack at ff, 32 fins 1.5 ps less, as its gate then slows the window stage
+* coarse window lines, 70 um beside the coarse line in eight RC segments. The drivers sit beside band 31's bit,
+* which has the least time. A bit further along gains more cell delay than the line adds, so no repeater is placed
+Np_line_open coarse_open window_open_b vdd vdd pmos_lvt nfin=24 l=20n $ 14 fF line and 62 pass-gate fins, 16 and 32 fins gave less slack
 Nn_line_open coarse_open window_open_b vss vss nmos_lvt nfin=24 l=20n $ as the pmos
-Np_line_open_b coarse_open_b window_open vdd vdd pmos_lvt nfin=24 l=20n $ as np_line_open, for the 62 pass-gate pmos fins
+Np_line_open_b coarse_open_b window_open vdd vdd pmos_lvt nfin=24 l=20n $ as np_line_open
 Nn_line_open_b coarse_open_b window_open vss vss nmos_lvt nfin=24 l=20n $ as the pmos
 Cwindow_open window_open vss {0.15f*cscale*wscale}
 Cwindow_open_b window_open_b vss {0.15f*cscale*wscale}
@@ -96,7 +90,7 @@ Ccoarse_open_b_6 coarse_open_b_6 vss {1.75f*cscale*wscale}
 Ccoarse_open_b_7 coarse_open_b_7 vss {1.75f*cscale*wscale}
 Ccoarse_open_b_8 coarse_open_b_8 vss {1.75f*cscale*wscale}
 
-* band 31's bit at the drivers; the others about four to a segment, by their place along the line
+* bits by their place along the line
 Xcoarse0 coarse_t0 coarse_open_8 coarse_open_b_8 cap_t0 vdd vss capture_coarse_bit
 Xcoarse1 coarse_t1 coarse_open_8 coarse_open_b_8 cap_t1 vdd vss capture_coarse_bit
 Xcoarse2 coarse_t2 coarse_open_7 coarse_open_b_7 cap_t2 vdd vss capture_coarse_bit
@@ -140,7 +134,6 @@ Cload load vss {0.15f*cscale*wscale}
 Cdiff_a diff_a vss {0.15f*cscale*wscale}
 Cdiff_c diff_c vss {0.15f*cscale*wscale}
 Csame_top same_top vss {0.15f*cscale*wscale}
-* the fine window pair runs from the window stage to the five fine latches: the plan's 2 fF each
 Cfine_open fine_open vss {2f*cscale*wscale}
 Cfine_open_b fine_open_b vss {2f*cscale*wscale}
 Cheld0 held0 vss {0.15f*cscale*wscale}
