@@ -3,8 +3,8 @@ Np_en_b en_b dco_en vdd vdd pmos_lvt nfin=1 l=20n $ static
 Nn_en_b en_b dco_en vss vss nmos_lvt nfin=1 l=20n $ as the pmos
 
 * fine window: the load period, while node3 is high
-Nn_fine_load fine_open_b load fine_series vss nmos_lvt nfin=16 l=20n $ two in series, with the 2 fF window wire
-Nn_fine_tap fine_series tap_fine vss vss nmos_lvt nfin=16 l=20n $ as nn_fine_load
+Nn_fine_load fine_open_b load fine_series vss nmos_lvt nfin=32 l=20n $ two in series, the 2 fF window wire with doubled wires too
+Nn_fine_tap fine_series tap_fine vss vss nmos_lvt nfin=32 l=20n $ as nn_fine_load
 Nn_fine_en fine_open_b en_b vss vss nmos_lvt nfin=2 l=20n $ holds the window open while the ring is off
 Np_fine_load fine_open_b load fine_top vdd pmos_lvt nfin=4 l=20n $ parallel pair over the series device
 Np_fine_tap fine_open_b tap_fine fine_top vdd pmos_lvt nfin=4 l=20n $ as np_fine_load
