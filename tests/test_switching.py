@@ -209,3 +209,32 @@ def test_cases_take_the_crossing_nearest_4_ghz_from_below_and_the_band_of_lock()
 def test_carry_is_one_lsb_across_bit_four():
     assert switching.changed((27, 15), (27, 16)) == ["fine0", "fine1", "fine2", "fine3", "fine4"]
     assert bits(27, 16)["fine4"] and not bits(27, 15)["fine4"]
+
+
+@pytest.mark.parametrize("after", [244 * PS, 256 * PS])
+def test_a_change_that_only_shortens_or_only_lengthens_counts_by_its_size(after):
+    moved = edges([250 * PS] * 6 + [after] * 6)
+    plain = edges([250 * PS] * 12)
+    for rises, falls in ((moved, plain), (plain, moved)):
+        _, largest = switching.switching_figures(rises, falls, 0.0)
+        assert abs(largest - 6 * PS) < 1 * FS
+
+
+def test_sweep_runs_two_periods_past_the_last_capture(monkeypatch, tmp_path):
+    period, asked = 250 * PS, {}
+
+    def run(ctx, name, deck):
+        asked["stop"] = float(next(line for line in deck.splitlines() if line.startswith(".tran")).split()[2])
+
+    def read_wrdata(path, columns):
+        time = np.arange(0.0, asked["stop"], period / 50)
+        return time, [np.where((time % period) < period / 2, 0.7, 0.0)]
+
+    monkeypatch.setattr(switching.spice, "run", run)
+    monkeypatch.setattr(switching.spice, "read_wrdata", read_wrdata)
+    ctx = switching.spice.Context(Path("header.spice"), Path("cells.spice"), tmp_path, "tt", 0.7, 25.0, 1, {})
+    switching.sweep(ctx, "switch_crossing", (26, 31), (27, 12), period, 500 * PS)
+    plan = switching.events((26, 31), (27, 12), period, 500 * PS,
+                            switching.HOLD_START + switching.LEAD_PERIODS * period)
+    # the load period ends at most four periods after its request, and two periods on the new word show the change
+    assert asked["stop"] >= plan[-1][0] + 6 * period
