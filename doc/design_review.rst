@@ -544,3 +544,95 @@ reading and arithmetic.
        switching periods at the crossing and the carry, and the model takes each word through them.
      - Bench ``model``: ``capture_latency_periods``, ``capture_carry_shortening_ps`` and
        ``capture_crossing_shortening_ps``, rows ``relock`` and ``short_period``.
+
+Review of the capture and hand-over landing
+-------------------------------------------
+
+The landing that brought the code capture as its own block, the hand-over of the settled state to
+the ten transistor cycles, the model's parameters at each corner and the logic's mode changes was
+read by one reviewer who had no part in it, against a clean-clone sign-off run. The capture's slack
+with loaded window lines, the loop at ff from a -60 ps error, the model under a power manager's
+sequence of writes, a heavier replica, a crossing step at seeded ring phases and a mutation run of
+the measurement code were run as well. A second reader checked the fixes against the netlists, the
+logic and the logs by reading and arithmetic, and its findings (D1 to D8) are folded into the fixes
+below. No requirement was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - C1
+     - The capture's window lines carried the local 0.15 fF, though the coarse window pair reaches
+       the 31 coarse bits laid beside the coarse line, about 70 um. With 14 fF and 3.2 kOhm in four
+       segments the band-31 bit was not captured at ff, and with 8 fF lumped the coarse slack was
+       -9.42 ps.
+     - serious
+     - The coarse window pair runs as two 70 um lines of 14 fF and 3.2 kOhm in eight RC segments, with
+       the bits spread along them, driven by 24-fin inverters beside band 31's bit from local window
+       outputs. No repeater is placed, because a bit further along gains more cell delay than the line
+       adds. The coarse latches take 2-fin pass gates and 120 nm keepers, so a slow window edge still
+       overpowers the keeper. The fine window pair and the taps carry 2 fF, with a larger fine window
+       gate and 4-fin tap buffers. The band-31 deck spaces its requests six ring periods apart, within
+       the logic's 4 ns, and checks that the bus stays steady through the window's close.
+     - Bench ``dco`` at ss and ff: ``capture_fine_slack_band31_ps``,
+       ``capture_coarse_slack_band31_ps``, ``capture_bus_steady_band31_ps``, rows ``switch_period`` and
+       ``switch_step``. Doubled wires: hand runs in the failure notes, then ``make_wires2``.
+   * - C2
+     - The loop's model twin takes its capture latency, logic delay and divider limit from the
+       transistor run that ``model_agreement`` compares it with, while the model that signs
+       ``relock`` applies each word about 270 ps later.
+     - serious
+     - The twin's parameters from block decks of the loop bench, and one logic output delay, the
+       constraints' bus bound, in every run.
+     - ``signoff/pending``: ``twin_block_decks``, ``model_parameters``.
+   * - C3
+     - The ``model`` bench places its capture deck's crossing one fine code below the calibration's
+       Step at every corner, and the loop bench has a rule of its own.
+     - moderate
+     - One function gives the crossing's Step by the calibration's rule for every bench.
+     - ``signoff/pending``: ``crossing_rule``.
+   * - C4
+     - With the model's noise, calibration gives Step one code either way of the noiseless one over
+       32 seeds, and at ss a Step one high takes the largest crossing of 3.56 ps to about 4.4 ps.
+       The crossing rows were measured at the noiseless Step only.
+     - serious
+     - The ``dco`` bench simulates T(c + 1, Step + 1) at the largest crossing and T(c + 1, Step - 1)
+       at the smallest, and prints both crossings. A trial that compares a later divided edge is
+       chosen once the noise bench gives the jitter that sets the spread.
+     - Bench ``dco`` at every corner: ``crossing_max_step_up_ps``, ``crossing_min_step_down_ps``.
+       Bench ``model``: ``step_spread``. ``signoff/pending``: ``step_spread``.
+   * - C5
+     - A write of a new N during a requested calibration waited for the calibration, and relock came
+       1448.5 to 1808.5 ns after the write, over 1.5 us in 5 of 6 cases.
+     - serious
+     - A write of a new N during a requested calibration ends it, restores x, y and the Step of the
+       last calibration that completed, relocks at once and sets ``CAL_DUE``. During the start-up
+       calibration a write only sets the N of the acquisition that follows (D4).
+     - Logic bench: ``cal_write_case`` at the fine steps of tt, ss and ff, six writes in a requested
+       calibration and two in the start-up calibration at each. Bench ``model``: 144 writes at seeded
+       points of a requested calibration at every corner inside the relock runs (``cal_write_relock_ns``,
+       rows ``relock`` and ``short_period``).
+   * - C6
+     - A mutation run of the measurement code left 9 slips alive, among them the locked window without
+       its first period, the model's shortest period taking the longer minimum, and ``switch_step``
+       without the size of a change.
+     - moderate
+     - Known-answer tests for each, with unequal values in both orders and a case that only shortens.
+     - Unit tests of ``locked_period_pp``, the model's ``shortest_period``, ``single_edge`` and the
+       model bench's DCO and replica runs, the divider's ``pin_capacitance``, the receiver's delay in
+       ``detector_delays`` and ``power_run``, ``switching_figures`` with a change that only shortens,
+       and the sweep's stop. Each fails with its slip applied.
+   * - C7
+     - CI took 375 CPU-minutes and 61.6 minutes on 8 cores with mismatch, noise and three faults still
+       to come, and the ``loop`` bench's chain of decks was its critical path.
+     - serious
+     - The plan's table re-derived from each row's decks (480 CPU-minutes and 80 minutes on 8 cores),
+       the loop's probe as the paused start of its transistor run, its tail codes in one deck, and
+       one capture deck in the ``model`` bench.
+     - ``cpu_minutes`` of every bench; the datasheet's verification table. ``signoff/pending``:
+       ``cpu_table``.

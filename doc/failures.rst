@@ -535,6 +535,42 @@ Stepped windows too short
    held one edge, which stopped the band-31 table of the calibration run. Windows are read from
    0.15 of their length, which leaves 2.38 periods and always two edges.
 
+The capture's window lines with their wire
+   The capture's window lines carried the local 0.15 fF, though the coarse pair runs about 70 um
+   beside the coarse line. With 14 fF and 3.2 kOhm in eight segments and the landed window stage
+   the band-31 bit was not captured at ss or ff. Its held node stalled at 0.359 V, under half the
+   supply, because a 1-fin pass gate fed from the 2 kOhm bus driver could not overpower the 60 nm
+   keeper on the slow window edge. The window stage now drives only local nodes, and two 24-fin
+   inverters beside band 31's bit drive the lines (16 fins gave 6 ps less coarse slack at ff, and 32
+   fins 1.5 ps less than 24). The coarse latches take 2-fin pass gates, 4-fin latch inverters, 120 nm
+   keepers and 16-fin drivers. With 2 fF on the taps the 2-fin tap buffers took about 13 ps from
+   ``node2`` to ``tap_fine`` at ff, which cost the fine slack. Hand runs of the band-31 deck (fine
+   and coarse slack at ff) went from 2.22 and -6.04 ps through 9.66 and 15.16 ps to 11.56 and
+   16.73 ps. Five-fin tap buffers slowed the ring by about 7 ps at ss, which moved the band of lock
+   at ss to band 31, whose code 16 interpolates to 237.45 ps, so the tap buffers have four fins.
+   With four fins and doubled wires the fine slack at ss was -1.08 ps with a 16-fin fine window
+   gate, 3.98 ps with 24 and 6.20 ps with 32, which stays.
+
+The band-31 deck's next word came before the window closed
+   The sweep spaces its requests 4.28 ring periods apart, and with loaded lines the band-31 window
+   closed about 10 ps after the deck's next word was already on the bus. The product sends at most
+   one word a reference period (4 ns), so the band-31 deck now spaces its requests six ring periods
+   apart and prints how long the bus stays steady after the latest close
+   (``capture_bus_steady_band31_ps``). The crossing and carry sweeps keep 4.28 periods, so that they
+   still meet 16 ring phases each way.
+
+A static deck at ff stopped with the window's load pin on ground
+   With 2 fF on the taps the static table deck at ff stopped on a time step too small, reported at
+   a ``coarse_t`` node. The window stage's load input was tied straight to ground. It is now driven
+   through the bit driver, and the deck runs to its end.
+
+A calibration trial at ff stopped at the compared edges
+   With 2 fF taps and four-fin tap buffers the calibration trial at x = 12 at ff stopped on a time
+   step too small at 2.781 ns, as the detector resolved compared edges 3.5 ps apart. Gear
+   integration, a damped trapezoid (``xmu = 0.45``) and the sparse solver stopped as well. A charge
+   tolerance of 1e-16 ran the same deck to its end with the replica leading, so every trial deck now
+   uses it.
+
 Detector and receiver
 ---------------------
 
