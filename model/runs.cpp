@@ -19,6 +19,20 @@ double last_change(const std::vector<Change> &changes, int value, double before)
     return time;
 }
 
+// lock at N = 16 from the start, then at `from`; on a failure `stage` names the step
+bool lock_at(Loop &loop, int from, std::string &stage) {
+    stage = "no lock at N = 16 from reset";
+    if (!loop.run_until_locked(20e6))
+        return false;
+    if (from != 16) {
+        stage = "no lock at N = " + std::to_string(from) + " before the change";
+        loop.write_register(reg::n_ratio, from);
+        if (!loop.run_until_locked(20e6))
+            return false;
+    }
+    return true;
+}
+
 } // namespace
 
 std::vector<double> locked_errors(Loop &loop, int cycles) {
@@ -90,15 +104,8 @@ Relock relock(const LoopConfig &config, int from, int to, int phase, int phases)
     // vary the reference phase against reset and the dither state at the write
     loop.start(4, config.ref_period_ps * phase / std::max(phases, 1));
     // a loop that does not lock on the way to the write is a failed run too
-    result.stage = "no lock at N = 16 from reset";
-    if (!loop.run_until_locked(20e6))
+    if (!lock_at(loop, from, result.stage))
         return result;
-    if (from != 16) {
-        result.stage = "no lock at N = " + std::to_string(from) + " before the write";
-        loop.write_register(reg::n_ratio, from);
-        if (!loop.run_until_locked(20e6))
-            return result;
-    }
     loop.run_cycles(32);
     result.stage = "lock lost at N = " + std::to_string(from) + " before the start kick";
     if (!loop.applied().locked || !loop.applied().dco_en)
@@ -145,15 +152,8 @@ bool cal_write_setup(Loop &loop, int from, CalWrite &result, double &origin) {
     origin = loop.now();
     if (result.start_up)
         return true;
-    result.stage = "no lock at N = 16 from reset";
-    if (!loop.run_until_locked(20e6))
+    if (!lock_at(loop, from, result.stage))
         return false;
-    if (from != 16) {
-        result.stage = "no lock at N = " + std::to_string(from) + " before the request";
-        loop.write_register(reg::n_ratio, from);
-        if (!loop.run_until_locked(20e6))
-            return false;
-    }
     loop.run_cycles(32);
     result.status_before = loop.read_register(reg::status);
     result.x_before = loop.read_register(reg::cal_x);
