@@ -438,9 +438,10 @@ architectural, and no requirement was eased.
      - The codes about the preset, and both sides of a crossing within six codes of it, are simulated
        before the settling run, and every code of its locked tail must have a simulated period. The
        transistor run starts in the band where the settled loop sits.
-     - Bench ``loop``: ``settle_codes``, ``settle_tail_codes``, both runs' states. At tt the transistor
-       run dithers across the crossing word of band 27 through the map's hysteresis
-       (``crossing_below``, ``crossing_above``, ``tran_shortest_period_ps``, ``count_errors``).
+     - Bench ``loop``: ``settle_codes``, ``settle_tail_codes``, both runs' states, ``crossing_below``,
+       ``crossing_above``, ``tran_shortest_period_ps``, ``count_errors``. Since the taps carry 2 fF
+       the settled loop at tt sits above band 27's crossing word and the transistor run no longer
+       crosses it, a listed miss (``signoff/pending``: ``transistor_dither``).
    * - M3
      - A one-LSB dither at the fine carry 15 to 16 through a one-fin bit inverter gave 245.05 ps at ff
        and 245.24 ps at ss, because bit 4 switched last. The model takes an in-band change as whole.

@@ -264,6 +264,31 @@ The twin ran fast at ff away from the preset code
    means, so the twin and the start code's drift now take every code of the settling run's locked
    tail from such a run (``captured_periods_ps``), about a CPU-minute a code.
 
+A preset deck at ff found no operating point
+   In the clean-clone run of e002d57, with 2 fF on the ring's taps and the window stage's load pin
+   driven, the loop bench's second preset deck at ff stopped on a time step too small at its
+   initial time point, after a singular matrix at a stack node of the window stage. The dco bench's
+   table decks at ff, which have the same structure, found their operating points. The loop bench's
+   static decks now start from every node at zero and hold the code for a nanosecond before enable,
+   as the switching and trial decks do, and the preset decks at ff ran to their ends.
+
+The transistor run at ff stopped at 52.9 ns
+   With the same taps the ten transistor cycles at ff stopped on a time step too small at 52.9 ns
+   (run of d5c6672), as a calibration trial had at the compared edges. The transistor run's deck,
+   and so its probe, now uses a charge tolerance of 1e-16, as the trial decks do. The settling deck
+   already ran at 1e-18 for the same cause.
+
+The tt transistor run no longer crosses the crossing
+   With 2 fF taps and 4-fin tap buffers the ring at tt is slower, and the settled loop sits at words
+   553 to 556 in band 27, above the crossing word 552, where it dithered on words 551 and 552 before.
+   The ten transistor cycles from the handed state (27, 14) stayed at words 553 to 556 with the 60 ps
+   error (clean-clone run of e002d57), and at 553 to 555 with the error's sign reversed so that the
+   first decisions lower the code (run of d5c6672): with Kp = 1 and Ki = 2^-4 the code returns to
+   its lock within the ten cycles. No transistor case crosses a crossing through the map's
+   hysteresis now, so that case is a listed miss in the open items, and the count errors of the run
+   are printed as they are, no longer failed by the missing dither. A case started at the crossing
+   word is not built.
+
 Oscillator
 ----------
 
