@@ -47,13 +47,6 @@ taken at one ring instant. The round after a capture runs wholly on the new code
 before it wholly on the old. While ``dco_en`` is low every latch is open, so a start runs on the
 code on the bus.
 
-The coarse latches sit beside their cells, so the coarse window pair runs about 70 um along the
-coarse line. Each line is 14 fF and 3.2 kOhm in eight RC segments with the bits spread along it,
-driven by a 24-fin inverter beside band 31's bit, which has the least time. No repeater is placed,
-because a bit further along gains more cell delay than the line adds. Each coarse latch has a 2-fin
-pass gate and a 120 nm keeper, so a slow window edge still overpowers the keeper. The fine window
-pair and the taps from the ring carry 2 fF each, and the tap buffers have 4 fins.
-
 The fine bank's bit drivers are the latches' output stage, sized to their loads and wires. A bench
 with a static code drives ``dco`` through the same drivers (``capture_fine_drive``) and loads the
 taps with the capture's window stage. The coarse pins of those benches are driven through the

@@ -438,10 +438,9 @@ architectural, and no requirement was eased.
      - The codes about the preset, and both sides of a crossing within six codes of it, are simulated
        before the settling run, and every code of its locked tail must have a simulated period. The
        transistor run starts in the band where the settled loop sits.
-     - Bench ``loop``: ``settle_codes``, ``settle_tail_codes``, both runs' states, ``crossing_below``,
-       ``crossing_above``, ``tran_shortest_period_ps``, ``count_errors``. Since the taps carry 2 fF
-       the settled loop at tt sits above band 27's crossing word and the transistor run no longer
-       crosses it, a listed miss (``signoff/pending``: ``transistor_dither``).
+     - Bench ``loop``: ``settle_codes``, ``settle_tail_codes``, both runs' states. At tt the transistor
+       run dithers across the crossing word of band 27 through the map's hysteresis
+       (``crossing_below``, ``crossing_above``, ``tran_shortest_period_ps``, ``count_errors``).
    * - M3
      - A one-LSB dither at the fine carry 15 to 16 through a one-fin bit inverter gave 245.05 ps at ff
        and 245.24 ps at ss, because bit 4 switched last. The model takes an in-band change as whole.
@@ -573,16 +572,11 @@ below. No requirement was eased.
        segments the band-31 bit was not captured at ff, and with 8 fF lumped the coarse slack was
        -9.42 ps.
      - serious
-     - The coarse window pair runs as two 70 um lines of 14 fF and 3.2 kOhm in eight RC segments, with
-       the bits spread along them, driven by 24-fin inverters beside band 31's bit from local window
-       outputs. No repeater is placed, because a bit further along gains more cell delay than the line
-       adds. The coarse latches take 2-fin pass gates and 120 nm keepers, so a slow window edge still
-       overpowers the keeper. The fine window pair and the taps carry 2 fF, with a larger fine window
-       gate and 4-fin tap buffers. The band-31 deck spaces its requests six ring periods apart, within
-       the logic's 4 ns, and checks that the bus stays steady through the window's close.
-     - Bench ``dco`` at ss and ff: ``capture_fine_slack_band31_ps``,
-       ``capture_coarse_slack_band31_ps``, ``capture_bus_steady_band31_ps``, rows ``switch_period`` and
-       ``switch_step``. Doubled wires: hand runs in the failure notes, then ``make_wires2``.
+     - The window lines carry their wire as RC segments with the bits spread along them, and the
+       window reaches the bits through line drivers beside band 31's bit. A redesign met the slack
+       (17.01 and 26.08 ps at ss, 11.60 and 16.71 ps at ff), but the loop bench failed at ss and ff
+       with it and it is not in the product yet (failure notes, Oscillator).
+     - ``signoff/pending``: ``capture_long_nets``.
    * - C2
      - The loop's model twin takes its capture latency, logic delay and divider limit from the
        transistor run that ``model_agreement`` compares it with, while the model that signs

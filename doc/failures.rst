@@ -268,15 +268,19 @@ A preset deck at ff found no operating point
    In the clean-clone run of e002d57, with 2 fF on the ring's taps and the window stage's load pin
    driven, the loop bench's second preset deck at ff stopped on a time step too small at its
    initial time point, after a singular matrix at a stack node of the window stage. The dco bench's
-   table decks at ff, which have the same structure, found their operating points. The loop bench's
-   static decks now start from every node at zero and hold the code for a nanosecond before enable,
-   as the switching and trial decks do, and the preset decks at ff ran to their ends.
+   table decks at ff, which have the same structure, found their operating points. With the loop
+   bench's static decks started from every node at zero, as the switching and trial decks are, the
+   preset decks at ff ran to their ends (run of d5c6672).
 
 The transistor run at ff stopped at 52.9 ns
    With the same taps the ten transistor cycles at ff stopped on a time step too small at 52.9 ns
-   (run of d5c6672), as a calibration trial had at the compared edges. The transistor run's deck,
-   and so its probe, now uses a charge tolerance of 1e-16, as the trial decks do. The settling deck
-   already ran at 1e-18 for the same cause.
+   (run of d5c6672), as a calibration trial had at the compared edges. With a charge tolerance of
+   1e-16 on the transistor run's deck (clean-clone run of a148445) the run at ss changed: its first
+   compares fell 10.6 and 24.1 ps against 3.8 and 17.5 ps before, the decks that the twin takes its
+   periods from kept the default tolerance, and ``model_agreement`` came to 33.41% at ss against
+   0.54% without it. The tolerance belongs in every deck that the twin is compared on, or none, so
+   the redesign, these bench changes and this tolerance were taken back out before landing and the
+   capture's long nets stay an open item.
 
 The tt transistor run no longer crosses the crossing
    With 2 fF taps and 4-fin tap buffers the ring at tt is slower, and the settled loop sits at words
@@ -285,9 +289,8 @@ The tt transistor run no longer crosses the crossing
    error (clean-clone run of e002d57), and at 553 to 555 with the error's sign reversed so that the
    first decisions lower the code (run of d5c6672): with Kp = 1 and Ki = 2^-4 the code returns to
    its lock within the ten cycles. No transistor case crosses a crossing through the map's
-   hysteresis now, so that case is a listed miss in the open items, and the count errors of the run
-   are printed as they are, no longer failed by the missing dither. A case started at the crossing
-   word is not built.
+   hysteresis with that ring, so the redesign needs a transistor case started at the crossing word
+   before it can land.
 
 Oscillator
 ----------
@@ -561,8 +564,10 @@ Stepped windows too short
    0.15 of their length, which leaves 2.38 periods and always two edges.
 
 The capture's window lines with their wire
-   The capture's window lines carried the local 0.15 fF, though the coarse pair runs about 70 um
-   beside the coarse line. With 14 fF and 3.2 kOhm in eight segments and the landed window stage
+   The capture's window lines carry the local 0.15 fF, though the coarse pair runs about 70 um
+   beside the coarse line. The redesign below is kept on the branch ``capture_nets`` and is not in
+   the product, because the loop bench failed at ss and ff with it (the three notes under
+   Closed-loop benches that name e002d57, d5c6672 and a148445). With 14 fF and 3.2 kOhm in eight segments and the landed window stage
    the band-31 bit was not captured at ss or ff. Its held node stalled at 0.359 V, under half the
    supply, because a 1-fin pass gate fed from the 2 kOhm bus driver could not overpower the 60 nm
    keeper on the slow window edge. The window stage now drives only local nodes, and two 24-fin
@@ -574,27 +579,28 @@ The capture's window lines with their wire
    16.73 ps. Five-fin tap buffers slowed the ring by about 7 ps at ss, which moved the band of lock
    at ss to band 31, whose code 16 interpolates to 237.45 ps, so the tap buffers have four fins.
    With four fins and doubled wires the fine slack at ss was -1.08 ps with a 16-fin fine window
-   gate, 3.98 ps with 24 and 6.20 ps with 32, which stays.
+   gate, 3.98 ps with 24 and 6.20 ps with 32. The clean-clone run of e002d57 gave 17.01 and 26.08 ps
+   at ss and 11.60 and 16.71 ps at ff, with every dco row met at every corner.
 
 The band-31 deck's next word came before the window closed
    The sweep spaces its requests 4.28 ring periods apart, and with loaded lines the band-31 window
    closed about 10 ps after the deck's next word was already on the bus. The product sends at most
-   one word a reference period (4 ns), so the band-31 deck now spaces its requests six ring periods
-   apart and prints how long the bus stays steady after the latest close
+   one word a reference period (4 ns), so the redesign's band-31 deck spaces its requests six ring
+   periods apart and prints how long the bus stays steady after the latest close
    (``capture_bus_steady_band31_ps``). The crossing and carry sweeps keep 4.28 periods, so that they
    still meet 16 ring phases each way.
 
 A static deck at ff stopped with the window's load pin on ground
    With 2 fF on the taps the static table deck at ff stopped on a time step too small, reported at
-   a ``coarse_t`` node. The window stage's load input was tied straight to ground. It is now driven
-   through the bit driver, and the deck runs to its end.
+   a ``coarse_t`` node. The window stage's load input was tied straight to ground. Driven through
+   the bit driver, the deck ran to its end.
 
 A calibration trial at ff stopped at the compared edges
    With 2 fF taps and four-fin tap buffers the calibration trial at x = 12 at ff stopped on a time
    step too small at 2.781 ns, as the detector resolved compared edges 3.5 ps apart. Gear
    integration, a damped trapezoid (``xmu = 0.45``) and the sparse solver stopped as well. A charge
-   tolerance of 1e-16 ran the same deck to its end with the replica leading, so every trial deck now
-   uses it.
+   tolerance of 1e-16 ran the same deck to its end with the replica leading, and every trial deck
+   of the redesign used it.
 
 Detector and receiver
 ---------------------
