@@ -565,10 +565,10 @@ Stepped windows too short
 
 The capture's window lines with their wire
    The capture's window lines carry the local 0.15 fF, though the coarse pair runs about 70 um
-   beside the coarse line. The redesign below is kept on the branch ``capture_nets`` and is not in
+   beside the coarse line. The redesign below is in the history at commit 4592086 and is not in
    the product, because the loop bench failed at ss and ff with it (the three notes under
-   Closed-loop benches that name e002d57, d5c6672 and a148445). With 14 fF and 3.2 kOhm in eight segments and the landed window stage
-   the band-31 bit was not captured at ss or ff. Its held node stalled at 0.359 V, under half the
+   Closed-loop benches that name e002d57, d5c6672 and a148445). With 14 fF and 3.2 kOhm in eight
+   segments and the landed window stage the band-31 bit was not captured at ss or ff. Its held node stalled at 0.359 V, under half the
    supply, because a 1-fin pass gate fed from the 2 kOhm bus driver could not overpower the 60 nm
    keeper on the slow window edge. The window stage now drives only local nodes, and two 24-fin
    inverters beside band 31's bit drive the lines (16 fins gave 6 ps less coarse slack at ff, and 32
