@@ -610,8 +610,8 @@ below. No requirement was eased.
        calibration a write only sets the N of the acquisition that follows (D4).
      - Logic bench: ``cal_write_case`` at the fine steps of tt, ss and ff, six writes in a requested
        calibration and two in the start-up calibration at each. Bench ``model``: 144 writes at seeded
-       points of a requested calibration at every corner inside the relock runs (``cal_write_relock_ns``,
-       rows ``relock`` and ``short_period``).
+       points of a requested calibration at every corner inside the relock runs
+       (``cal_write_relock_ns``, rows ``relock`` and ``short_period``).
    * - C6
      - A mutation run of the measurement code left 9 slips alive, among them the locked window without
        its first period, the model's shortest period taking the longer minimum, and ``switch_step``

@@ -564,23 +564,23 @@ Stepped windows too short
    0.15 of their length, which leaves 2.38 periods and always two edges.
 
 The capture's window lines with their wire
-   The capture's window lines carry the local 0.15 fF, though the coarse pair runs about 70 um
-   beside the coarse line. The redesign below is in the history at commit 4592086 and is not in
-   the product, because the loop bench failed at ss and ff with it (the three notes under
-   Closed-loop benches that name e002d57, d5c6672 and a148445). With 14 fF and 3.2 kOhm in eight
-   segments and the landed window stage the band-31 bit was not captured at ss or ff. Its held node stalled at 0.359 V, under half the
+   The capture's window lines carry the local 0.15 fF, though the coarse pair runs about 70 um beside
+   the coarse line. The redesign below is in the history at commit 4592086 and is not in the product,
+   because the loop bench failed at ss and ff with it (the three notes under Closed-loop benches that
+   name e002d57, d5c6672 and a148445). With 14 fF and 3.2 kOhm in eight segments and the landed window
+   stage the band-31 bit was not captured at ss or ff. Its held node stalled at 0.359 V, under half the
    supply, because a 1-fin pass gate fed from the 2 kOhm bus driver could not overpower the 60 nm
-   keeper on the slow window edge. The window stage now drives only local nodes, and two 24-fin
-   inverters beside band 31's bit drive the lines (16 fins gave 6 ps less coarse slack at ff, and 32
-   fins 1.5 ps less than 24). The coarse latches take 2-fin pass gates, 4-fin latch inverters, 120 nm
-   keepers and 16-fin drivers. With 2 fF on the taps the 2-fin tap buffers took about 13 ps from
-   ``node2`` to ``tap_fine`` at ff, which cost the fine slack. Hand runs of the band-31 deck (fine
-   and coarse slack at ff) went from 2.22 and -6.04 ps through 9.66 and 15.16 ps to 11.56 and
-   16.73 ps. Five-fin tap buffers slowed the ring by about 7 ps at ss, which moved the band of lock
-   at ss to band 31, whose code 16 interpolates to 237.45 ps, so the tap buffers have four fins.
-   With four fins and doubled wires the fine slack at ss was -1.08 ps with a 16-fin fine window
-   gate, 3.98 ps with 24 and 6.20 ps with 32. The clean-clone run of e002d57 gave 17.01 and 26.08 ps
-   at ss and 11.60 and 16.71 ps at ff, with every dco row met at every corner.
+   keeper on the slow window edge. In the redesign the window stage drives only local nodes, and two
+   24-fin inverters beside band 31's bit drive the lines (16 fins gave 6 ps less coarse slack at ff,
+   and 32 fins 1.5 ps less than 24). The coarse latches take 2-fin pass gates, 4-fin latch inverters,
+   120 nm keepers and 16-fin drivers there. With 2 fF on the taps the 2-fin tap buffers took about 13
+   ps from ``node2`` to ``tap_fine`` at ff, which cost the fine slack. Hand runs of the band-31 deck
+   (fine and coarse slack at ff) went from 2.22 and -6.04 ps through 9.66 and 15.16 ps to 11.56 and
+   16.73 ps. Five-fin tap buffers slowed the ring by about 7 ps at ss, which moved the band of lock at
+   ss to band 31, whose code 16 interpolates to 237.45 ps, so the redesign's tap buffers have four
+   fins. With four fins and doubled wires the fine slack at ss was -1.08 ps with a 16-fin fine window
+   gate, 3.98 ps with 24 and 6.20 ps with 32. The clean-clone run of e002d57 gave 17.01 and 26.08 ps at
+   ss and 11.60 and 16.71 ps at ff, with every dco row met at every corner.
 
 The band-31 deck's next word came before the window closed
    The sweep spaces its requests 4.28 ring periods apart, and with loaded lines the band-31 window
