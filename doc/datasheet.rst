@@ -90,8 +90,8 @@ Step is y + m, with m the ``STEP_MARGIN`` register (default 1). Replica mismatch
 and detector offset enter both passes alike and cancel. Each code is decided by two of three trials,
 the third run only when the first two disagree. With the model's estimated noise a code can still lie
 within the noise of its boundary, and cold calibrations over seeds 1 to 32 give Steps one or two
-apart (block figures below). The crossing rows are measured at the noiseless Step, so that spread is
-an open item (``signoff/pending``, ``step_spread``). If a pass finds no change, the status
+apart (block figures below). The crossing rows are measured at the noiseless Step. At ss a Step one
+code high gives a largest crossing of 4.40 ps, over the 4 ps limit, so that spread is an open item (``signoff/pending``, ``step_spread``). If a pass finds no change, the status
 register reports a failed calibration, Step takes the ``DEFAULT_STEP`` register, and the loop still
 locks. The registers are listed in "Logic registers", section Register map.
 
@@ -219,6 +219,12 @@ period that a bench compares with another runs at one 2 ps step ceiling.
      - 1.29, 2.24
      - 2.69, 3.56
      - 1.62, 2.54
+     - ``dco``
+   * - Crossing at a Step one code either way, each simulated at its one crossing: the largest at
+       Step + 1 and the smallest at Step - 1 (ps), clean-clone run of 72eefc5
+     - 3.12 (24 to 25), 0.52 (0 to 1)
+     - 4.40 (6 to 7), 1.41 (0 to 1)
+     - 3.20 (1 to 2), 0.63 (0 to 1)
      - ``dco``
    * - Switching sweep across the crossing nearest 4 GHz, 16 ring phases each way, bits over the
        500 ps bus bound: crossing, shortest period (ps), largest change (ps)
