@@ -32,6 +32,10 @@ FINE_SETTLE = 120e-12
 HOLD_PERIODS = 1.6
 HOLD_START = 0.2e-9
 
+# tap wires from the ring to the capture's window stage
+TAPS = ["tap_fine", "tap_return"]
+TAP_WIRE = "2f"
+
 
 def static_dco(enable="dco_en", coarse=COARSE, fine=FINE, supply="vdd"):
     """The dco with a static code, its pins as the capture drives them: the fine bits through the capture's own bit
@@ -41,8 +45,12 @@ def static_dco(enable="dco_en", coarse=COARSE, fine=FINE, supply="vdd"):
     lines += [f"c{net} {net} 0 {{0.15f*cscale*wscale}}" for net in enables]
     lines.append(f"xdco {enable} {' '.join(coarse)} {' '.join(enables)} dco_clk tap_fine tap_return {supply} 0 dco")
     windows = ["window_clk", "fine_open", "fine_open_b", "coarse_open", "coarse_open_b"]
-    lines.append(f"xwindow {enable} 0 tap_fine tap_return {' '.join(windows)} {supply} 0 capture_window")
-    lines += [f"c{net} {net} 0 {{0.15f*cscale*wscale}}" for net in ["tap_fine", "tap_return"] + windows]
+    # with the request's gates straight on ground, the table's deck at ff stopped on a time step too small at the
+    # ring's start once the taps carried 2 fF
+    lines.append(driver("window_load", "window_load", level_points([(0.0, False)])).rstrip("\n"))
+    lines.append(f"xwindow {enable} window_load tap_fine tap_return {' '.join(windows)} {supply} 0 capture_window")
+    lines += [f"c{net} {net} 0 {{0.15f*cscale*wscale}}" for net in windows]
+    lines += [f"c{net} {net} 0 {{{TAP_WIRE}*cscale*wscale}}" for net in TAPS]
     return lines
 
 
@@ -52,7 +60,8 @@ def captured_dco(enable="dco_en", coarse=COARSE, fine=FINE, request="code_load",
     lines = [f"xcapture {enable} {request} {' '.join(coarse)} {' '.join(fine)} tap_fine tap_return "
              f"{' '.join(captured)} {supply} 0 dco_capture",
              f"xdco {enable} {' '.join(captured)} dco_clk tap_fine tap_return {supply} 0 dco"]
-    lines += [f"c{net} {net} 0 {{0.15f*cscale*wscale}}" for net in captured + ["tap_fine", "tap_return"]]
+    lines += [f"c{net} {net} 0 {{0.15f*cscale*wscale}}" for net in captured]
+    lines += [f"c{net} {net} 0 {{{TAP_WIRE}*cscale*wscale}}" for net in TAPS]
     return lines
 
 

@@ -16,6 +16,14 @@ PHASES = 16
 SPACING_PERIODS = 4.25 + 1 / 32
 LEAD_PERIODS = 4
 
+# a loaded window closes up to four periods and a line delay after its request, and at 4.28 periods the next word
+# was already on the bus, so the band-31 deck spaces its requests six periods apart. The logic sends at most one
+# word a reference period, so no deck spaces them further
+TOP_SPACING_PERIODS = 6
+PRODUCT_SPACING = 4e-9
+# far ends of the coarse window lines
+WINDOW_ENDS = ["coarse_open_8", "coarse_open_b_8"]
+
 
 class SwitchError(RuntimeError):
     pass
@@ -45,10 +53,13 @@ def changed(first, second):
     return [name for name in COARSE + FINE if a[name] != b[name]]
 
 
-def events(first, second, period, bound, start):
-    """Requests from first to second and back, PHASES each way. The bits that change move within the bus bound
-    after their request, spread evenly over it in an order that turns with each request, so that every bit is
-    sometimes the last. Returns [(request time, code, {bit: delay})]."""
+def events(first, second, period, bound, start, spacing=SPACING_PERIODS):
+    """Requests from first to second and back, PHASES each way, spacing periods apart. The bits that change move
+    within the bus bound after their request, spread evenly over it in an order that turns with each request, so
+    that every bit is sometimes the last. Returns [(request time, code, {bit: delay})]."""
+    if spacing * period > PRODUCT_SPACING:
+        raise SwitchError(f"requests {spacing * period * 1e9:.2f} ns apart, further than the logic's "
+                          f"{PRODUCT_SPACING * 1e9:g} ns")
     moving = changed(first, second)
     if not moving:
         raise SwitchError(f"{first} and {second} are the same code")
@@ -56,7 +67,7 @@ def events(first, second, period, bound, start):
     for k in range(2 * PHASES):
         order = moving[k % len(moving):] + moving[:k % len(moving)]
         slots = np.linspace(0.0, bound, len(order)) if len(order) > 1 else [bound]
-        out.append((start + k * SPACING_PERIODS * period, second if k % 2 == 0 else first,
+        out.append((start + k * spacing * period, second if k % 2 == 0 else first,
                     dict(zip(order, slots))))
     return out
 
@@ -117,17 +128,21 @@ def sweep(ctx, name, first, second, period, bound):
     return switching_figures(rises, falls, start - period)
 
 
+def passing(opens, settles, horizon):
+    """The window openings after which a bit moved within horizon."""
+    return [opened for opened in np.asarray(opens, dtype=float)
+            if any(opened < edge <= opened + horizon for edges in settles for edge in np.asarray(edges, dtype=float))]
+
+
 def window_slack(opens, settles, deadlines, horizon):
     """For each window opening, the time from the last edge of the bits it passes (within horizon after it) to the
     first deadline edge after the opening; the smallest over the openings that passed a bit."""
     deadlines = np.asarray(deadlines, dtype=float)
     found = []
-    for opened in np.asarray(opens, dtype=float):
+    for opened in passing(opens, settles, horizon):
         later = deadlines[deadlines > opened]
         moved = [edge for edges in settles for edge in np.asarray(edges, dtype=float)
                  if opened < edge <= opened + horizon]
-        if not moved:
-            continue
         if later.size == 0:
             raise SwitchError(f"no deadline edge after the window that opened at {opened:g} s")
         found.append(later[0] - max(moved))
@@ -136,18 +151,42 @@ def window_slack(opens, settles, deadlines, horizon):
     return min(found)
 
 
+def steady_margin(opens, closes, changes):
+    """For each window opening, the time from its close (the latest of the first edge after the opening on each
+    closing line: the window's far ends close last) to the first change of the bus after the opening; the smallest
+    over the openings that a later change follows. A negative margin means the latch took the next word."""
+    changes = np.asarray(changes, dtype=float)
+    closes = [np.asarray(edges, dtype=float) for edges in closes]
+    if not closes:
+        raise SwitchError("no closing line")
+    found = []
+    for opened in np.asarray(opens, dtype=float):
+        later = changes[changes > opened]
+        if later.size == 0:
+            continue
+        shut = [edges[edges > opened] for edges in closes]
+        if any(edges.size == 0 for edges in shut):
+            raise SwitchError(f"the window that opened at {opened:g} s never closed")
+        found.append(later[0] - max(edges[0] for edges in shut))
+    if not found:
+        raise SwitchError("no bus change after a window")
+    return min(found)
+
+
 def top_band_slack(ctx, step, table):
     """Timing slack of the capture at the crossing into band 31, where the ring leaves it least time: the fine bits
     against the next start edge after the fine window opens, coarse_t30 against the edge's arrival at the head cell
     after the coarse window opens. One request each way, with every bit settled at its request, because at band 31
-    two and a half ring periods are shorter than the bus bound."""
+    two and a half ring periods are shorter than the bus bound; the requests TOP_SPACING_PERIODS apart. Returns
+    (fine slack, coarse slack, the bus's steady margin after the latest close of a window that passed a bit)."""
     first, second = (30, 31), (31, step)
     period = table[first]
     start = HOLD_START + LEAD_PERIODS * period
-    plan = events(first, second, period, 0.0, start)[:2]
-    stop = plan[-1][0] + (SPACING_PERIODS + 2) * period
+    plan = events(first, second, period, 0.0, start, TOP_SPACING_PERIODS)[:2]
+    stop = plan[-1][0] + (TOP_SPACING_PERIODS + 2) * period
     probes = ["v(xdco.start)", "v(xdco.a_head)", "v(xcapture.fine_open)", "v(xcapture.coarse_open)", "v(cap_t30)"]
     probes += [f"v(cap_fine_b{i})" for i in range(5)]
+    probes += [f"v(xcapture.{net})" for net in WINDOW_ENDS]
     spice.run(ctx, "switch_top", sweep_deck(first, plan, stop, "top.txt", probes))
     time, columns = spice.read_wrdata(ctx.dir / "switch_top" / "top.txt", len(probes))
     level = ctx.vdd / 2
@@ -156,12 +195,20 @@ def top_band_slack(ctx, step, table):
         return measure.transitions(time, values, level)
 
     start_edges, head_edges, fine_open, coarse_open, top_bit = (both(v) for v in columns[:5])
-    fine_bits = [both(v) for v in columns[5:]]
+    fine_bits = [both(v) for v in columns[5:10]]
     opens = lambda edges: edges[edges > plan[0][0]]
     fine_opens = opens(measure.crossings(time, columns[2], level, "rise"))
     coarse_opens = opens(measure.crossings(time, columns[3], level, "rise"))
+    # the window is shut once the fine pair and both far ends of the coarse lines are
+    closes = [measure.crossings(time, columns[2], level, "fall")]
+    closes += [measure.crossings(time, values, level, "rise" if net.endswith("_b") else "fall")
+               for net, values in zip(WINDOW_ENDS, columns[10:])]
+    passed = passing(coarse_opens, [top_bit], period) + passing(fine_opens, fine_bits, period)
+    steady = steady_margin(passed, closes, [time for time, _, _ in plan])
+    if steady <= 0:
+        raise SwitchError(f"the bus took the next word {-steady * 1e12:.2f} ps before the window closed")
     return (window_slack(fine_opens, fine_bits, start_edges, period),
-            window_slack(coarse_opens, [top_bit], head_edges, period))
+            window_slack(coarse_opens, [top_bit], head_edges, period), steady)
 
 
 def cases(table, step, target):
@@ -184,9 +231,10 @@ def run(ctx, table, step, bound, target=250e-12):
         top = pool.submit(top_band_slack, ctx, step, table) if ctx.corner != "tt" else None
         results = {case: future.result() for case, future in futures.items()}
         if top is not None:
-            fine_slack, coarse_slack = top.result()
+            fine_slack, coarse_slack, steady = top.result()
             print(f"capture_fine_slack_band31_ps = {fine_slack * 1e12:.2f}")
             print(f"capture_coarse_slack_band31_ps = {coarse_slack * 1e12:.2f}")
+            print(f"capture_bus_steady_band31_ps = {steady * 1e12:.2f}")
     for case, (shortest, largest) in results.items():
         print(f"switch_{case}_min_period_ps = {shortest * 1e12:.3f}")
         print(f"switch_{case}_step_ps = {largest * 1e12:.3f}")

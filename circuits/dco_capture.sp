@@ -21,7 +21,7 @@ Np_same_b same_top sync4_b vdd vdd pmos_lvt nfin=2 l=20n $ as np_same_a
 Np_same_c load sync3_b same_top vdd pmos_lvt nfin=2 l=20n $ as np_same_a
 Np_same_d load sync4 same_top vdd pmos_lvt nfin=2 l=20n $ as np_same_a
 
-Xwindow dco_en load tap_fine tap_return clk fine_open fine_open_b coarse_open coarse_open_b vdd vss capture_window
+Xwindow dco_en load tap_fine tap_return clk fine_open fine_open_b window_open window_open_b vdd vss capture_window
 
 * one register: both windows close as node3 falls. The fine bits pass to the bank's drivers while the
 * fine stage is idle, the coarse bits while the edge is in the start and fine stage
@@ -46,35 +46,80 @@ Np_pass4 fine4 fine_open_b held4 vdd pmos_lvt nfin=4 l=20n $ as the nmos
 Np_keep4 held4 cap_fine_b4 vdd vdd pmos_lvt nfin=1 l=80n $ weak, long, so the pass gate wins
 Nn_keep4 held4 cap_fine_b4 vss vss nmos_lvt nfin=1 l=80n $ as the pmos
 Xfine_drive held0 held1 held2 held3 held4 cap_fine_b0 cap_fine_b1 cap_fine_b2 cap_fine_b3 cap_fine_b4 vdd vss capture_fine_drive
-Xcoarse0 coarse_t0 coarse_open coarse_open_b cap_t0 vdd vss capture_coarse_bit
-Xcoarse1 coarse_t1 coarse_open coarse_open_b cap_t1 vdd vss capture_coarse_bit
-Xcoarse2 coarse_t2 coarse_open coarse_open_b cap_t2 vdd vss capture_coarse_bit
-Xcoarse3 coarse_t3 coarse_open coarse_open_b cap_t3 vdd vss capture_coarse_bit
-Xcoarse4 coarse_t4 coarse_open coarse_open_b cap_t4 vdd vss capture_coarse_bit
-Xcoarse5 coarse_t5 coarse_open coarse_open_b cap_t5 vdd vss capture_coarse_bit
-Xcoarse6 coarse_t6 coarse_open coarse_open_b cap_t6 vdd vss capture_coarse_bit
-Xcoarse7 coarse_t7 coarse_open coarse_open_b cap_t7 vdd vss capture_coarse_bit
-Xcoarse8 coarse_t8 coarse_open coarse_open_b cap_t8 vdd vss capture_coarse_bit
-Xcoarse9 coarse_t9 coarse_open coarse_open_b cap_t9 vdd vss capture_coarse_bit
-Xcoarse10 coarse_t10 coarse_open coarse_open_b cap_t10 vdd vss capture_coarse_bit
-Xcoarse11 coarse_t11 coarse_open coarse_open_b cap_t11 vdd vss capture_coarse_bit
-Xcoarse12 coarse_t12 coarse_open coarse_open_b cap_t12 vdd vss capture_coarse_bit
-Xcoarse13 coarse_t13 coarse_open coarse_open_b cap_t13 vdd vss capture_coarse_bit
-Xcoarse14 coarse_t14 coarse_open coarse_open_b cap_t14 vdd vss capture_coarse_bit
-Xcoarse15 coarse_t15 coarse_open coarse_open_b cap_t15 vdd vss capture_coarse_bit
-Xcoarse16 coarse_t16 coarse_open coarse_open_b cap_t16 vdd vss capture_coarse_bit
-Xcoarse17 coarse_t17 coarse_open coarse_open_b cap_t17 vdd vss capture_coarse_bit
-Xcoarse18 coarse_t18 coarse_open coarse_open_b cap_t18 vdd vss capture_coarse_bit
-Xcoarse19 coarse_t19 coarse_open coarse_open_b cap_t19 vdd vss capture_coarse_bit
-Xcoarse20 coarse_t20 coarse_open coarse_open_b cap_t20 vdd vss capture_coarse_bit
-Xcoarse21 coarse_t21 coarse_open coarse_open_b cap_t21 vdd vss capture_coarse_bit
-Xcoarse22 coarse_t22 coarse_open coarse_open_b cap_t22 vdd vss capture_coarse_bit
-Xcoarse23 coarse_t23 coarse_open coarse_open_b cap_t23 vdd vss capture_coarse_bit
-Xcoarse24 coarse_t24 coarse_open coarse_open_b cap_t24 vdd vss capture_coarse_bit
-Xcoarse25 coarse_t25 coarse_open coarse_open_b cap_t25 vdd vss capture_coarse_bit
-Xcoarse26 coarse_t26 coarse_open coarse_open_b cap_t26 vdd vss capture_coarse_bit
-Xcoarse27 coarse_t27 coarse_open coarse_open_b cap_t27 vdd vss capture_coarse_bit
-Xcoarse28 coarse_t28 coarse_open coarse_open_b cap_t28 vdd vss capture_coarse_bit
+
+* coarse window lines, 70 um beside the coarse line in eight RC segments. The drivers sit beside band 31's bit,
+* which has the least time. A bit further along gains more cell delay than the line adds, so no repeater is placed
+Np_line_open coarse_open window_open_b vdd vdd pmos_lvt nfin=24 l=20n $ 14 fF line and 62 pass-gate fins, 16 and 32 fins gave less slack
+Nn_line_open coarse_open window_open_b vss vss nmos_lvt nfin=24 l=20n $ as the pmos
+Np_line_open_b coarse_open_b window_open vdd vdd pmos_lvt nfin=24 l=20n $ as np_line_open
+Nn_line_open_b coarse_open_b window_open vss vss nmos_lvt nfin=24 l=20n $ as the pmos
+Cwindow_open window_open vss {0.15f*cscale*wscale}
+Cwindow_open_b window_open_b vss {0.15f*cscale*wscale}
+Rcoarse_open_1 coarse_open coarse_open_1 {400*rscale} $ 8.75 um of M2
+Rcoarse_open_2 coarse_open_1 coarse_open_2 {400*rscale} $ 8.75 um of M2
+Rcoarse_open_3 coarse_open_2 coarse_open_3 {400*rscale} $ 8.75 um of M2
+Rcoarse_open_4 coarse_open_3 coarse_open_4 {400*rscale} $ 8.75 um of M2
+Rcoarse_open_5 coarse_open_4 coarse_open_5 {400*rscale} $ 8.75 um of M2
+Rcoarse_open_6 coarse_open_5 coarse_open_6 {400*rscale} $ 8.75 um of M2
+Rcoarse_open_7 coarse_open_6 coarse_open_7 {400*rscale} $ 8.75 um of M2
+Rcoarse_open_8 coarse_open_7 coarse_open_8 {400*rscale} $ 8.75 um of M2
+Ccoarse_open coarse_open vss {0.15f*cscale*wscale}
+Ccoarse_open_1 coarse_open_1 vss {1.75f*cscale*wscale}
+Ccoarse_open_2 coarse_open_2 vss {1.75f*cscale*wscale}
+Ccoarse_open_3 coarse_open_3 vss {1.75f*cscale*wscale}
+Ccoarse_open_4 coarse_open_4 vss {1.75f*cscale*wscale}
+Ccoarse_open_5 coarse_open_5 vss {1.75f*cscale*wscale}
+Ccoarse_open_6 coarse_open_6 vss {1.75f*cscale*wscale}
+Ccoarse_open_7 coarse_open_7 vss {1.75f*cscale*wscale}
+Ccoarse_open_8 coarse_open_8 vss {1.75f*cscale*wscale}
+Rcoarse_open_b_1 coarse_open_b coarse_open_b_1 {400*rscale} $ 8.75 um of M2
+Rcoarse_open_b_2 coarse_open_b_1 coarse_open_b_2 {400*rscale} $ 8.75 um of M2
+Rcoarse_open_b_3 coarse_open_b_2 coarse_open_b_3 {400*rscale} $ 8.75 um of M2
+Rcoarse_open_b_4 coarse_open_b_3 coarse_open_b_4 {400*rscale} $ 8.75 um of M2
+Rcoarse_open_b_5 coarse_open_b_4 coarse_open_b_5 {400*rscale} $ 8.75 um of M2
+Rcoarse_open_b_6 coarse_open_b_5 coarse_open_b_6 {400*rscale} $ 8.75 um of M2
+Rcoarse_open_b_7 coarse_open_b_6 coarse_open_b_7 {400*rscale} $ 8.75 um of M2
+Rcoarse_open_b_8 coarse_open_b_7 coarse_open_b_8 {400*rscale} $ 8.75 um of M2
+Ccoarse_open_b coarse_open_b vss {0.15f*cscale*wscale}
+Ccoarse_open_b_1 coarse_open_b_1 vss {1.75f*cscale*wscale}
+Ccoarse_open_b_2 coarse_open_b_2 vss {1.75f*cscale*wscale}
+Ccoarse_open_b_3 coarse_open_b_3 vss {1.75f*cscale*wscale}
+Ccoarse_open_b_4 coarse_open_b_4 vss {1.75f*cscale*wscale}
+Ccoarse_open_b_5 coarse_open_b_5 vss {1.75f*cscale*wscale}
+Ccoarse_open_b_6 coarse_open_b_6 vss {1.75f*cscale*wscale}
+Ccoarse_open_b_7 coarse_open_b_7 vss {1.75f*cscale*wscale}
+Ccoarse_open_b_8 coarse_open_b_8 vss {1.75f*cscale*wscale}
+
+* bits by their place along the line
+Xcoarse0 coarse_t0 coarse_open_8 coarse_open_b_8 cap_t0 vdd vss capture_coarse_bit
+Xcoarse1 coarse_t1 coarse_open_8 coarse_open_b_8 cap_t1 vdd vss capture_coarse_bit
+Xcoarse2 coarse_t2 coarse_open_7 coarse_open_b_7 cap_t2 vdd vss capture_coarse_bit
+Xcoarse3 coarse_t3 coarse_open_7 coarse_open_b_7 cap_t3 vdd vss capture_coarse_bit
+Xcoarse4 coarse_t4 coarse_open_7 coarse_open_b_7 cap_t4 vdd vss capture_coarse_bit
+Xcoarse5 coarse_t5 coarse_open_7 coarse_open_b_7 cap_t5 vdd vss capture_coarse_bit
+Xcoarse6 coarse_t6 coarse_open_6 coarse_open_b_6 cap_t6 vdd vss capture_coarse_bit
+Xcoarse7 coarse_t7 coarse_open_6 coarse_open_b_6 cap_t7 vdd vss capture_coarse_bit
+Xcoarse8 coarse_t8 coarse_open_6 coarse_open_b_6 cap_t8 vdd vss capture_coarse_bit
+Xcoarse9 coarse_t9 coarse_open_6 coarse_open_b_6 cap_t9 vdd vss capture_coarse_bit
+Xcoarse10 coarse_t10 coarse_open_5 coarse_open_b_5 cap_t10 vdd vss capture_coarse_bit
+Xcoarse11 coarse_t11 coarse_open_5 coarse_open_b_5 cap_t11 vdd vss capture_coarse_bit
+Xcoarse12 coarse_t12 coarse_open_5 coarse_open_b_5 cap_t12 vdd vss capture_coarse_bit
+Xcoarse13 coarse_t13 coarse_open_5 coarse_open_b_5 cap_t13 vdd vss capture_coarse_bit
+Xcoarse14 coarse_t14 coarse_open_4 coarse_open_b_4 cap_t14 vdd vss capture_coarse_bit
+Xcoarse15 coarse_t15 coarse_open_4 coarse_open_b_4 cap_t15 vdd vss capture_coarse_bit
+Xcoarse16 coarse_t16 coarse_open_4 coarse_open_b_4 cap_t16 vdd vss capture_coarse_bit
+Xcoarse17 coarse_t17 coarse_open_3 coarse_open_b_3 cap_t17 vdd vss capture_coarse_bit
+Xcoarse18 coarse_t18 coarse_open_3 coarse_open_b_3 cap_t18 vdd vss capture_coarse_bit
+Xcoarse19 coarse_t19 coarse_open_3 coarse_open_b_3 cap_t19 vdd vss capture_coarse_bit
+Xcoarse20 coarse_t20 coarse_open_3 coarse_open_b_3 cap_t20 vdd vss capture_coarse_bit
+Xcoarse21 coarse_t21 coarse_open_2 coarse_open_b_2 cap_t21 vdd vss capture_coarse_bit
+Xcoarse22 coarse_t22 coarse_open_2 coarse_open_b_2 cap_t22 vdd vss capture_coarse_bit
+Xcoarse23 coarse_t23 coarse_open_2 coarse_open_b_2 cap_t23 vdd vss capture_coarse_bit
+Xcoarse24 coarse_t24 coarse_open_2 coarse_open_b_2 cap_t24 vdd vss capture_coarse_bit
+Xcoarse25 coarse_t25 coarse_open_1 coarse_open_b_1 cap_t25 vdd vss capture_coarse_bit
+Xcoarse26 coarse_t26 coarse_open_1 coarse_open_b_1 cap_t26 vdd vss capture_coarse_bit
+Xcoarse27 coarse_t27 coarse_open_1 coarse_open_b_1 cap_t27 vdd vss capture_coarse_bit
+Xcoarse28 coarse_t28 coarse_open_1 coarse_open_b_1 cap_t28 vdd vss capture_coarse_bit
 Xcoarse29 coarse_t29 coarse_open coarse_open_b cap_t29 vdd vss capture_coarse_bit
 Xcoarse30 coarse_t30 coarse_open coarse_open_b cap_t30 vdd vss capture_coarse_bit
 
@@ -89,10 +134,8 @@ Cload load vss {0.15f*cscale*wscale}
 Cdiff_a diff_a vss {0.15f*cscale*wscale}
 Cdiff_c diff_c vss {0.15f*cscale*wscale}
 Csame_top same_top vss {0.15f*cscale*wscale}
-Cfine_open fine_open vss {0.15f*cscale*wscale}
-Cfine_open_b fine_open_b vss {0.15f*cscale*wscale}
-Ccoarse_open coarse_open vss {0.15f*cscale*wscale}
-Ccoarse_open_b coarse_open_b vss {0.15f*cscale*wscale}
+Cfine_open fine_open vss {2f*cscale*wscale}
+Cfine_open_b fine_open_b vss {2f*cscale*wscale}
 Cheld0 held0 vss {0.15f*cscale*wscale}
 Cheld1 held1 vss {0.15f*cscale*wscale}
 Cheld2 held2 vss {0.15f*cscale*wscale}

@@ -29,7 +29,7 @@ Cenable1 enable1 vss {0.15f*cscale*wscale}
 Cenable2 enable2 vss {0.15f*cscale*wscale}
 Cenable3 enable3 vss {0.15f*cscale*wscale}
 Cenable4 enable4 vss {0.15f*cscale*wscale}
-Ctap_fine tap_fine vss {0.15f*cscale*wscale}
-Ctap_return tap_return vss {0.15f*cscale*wscale}
+Ctap_fine tap_fine vss {2f*cscale*wscale}
+Ctap_return tap_return vss {2f*cscale*wscale}
 Cwire rep_clk vss {1.0f*cscale*wscale}
 .ends dco_replica

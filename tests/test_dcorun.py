@@ -116,10 +116,23 @@ def test_a_static_dco_takes_its_fine_bits_through_the_capture_drivers_and_loads_
     assert dco[0][1] == "dco_en_n" and dco[0][2:33] == [f"c{i}" for i in range(31)]
     assert dco[0][33:38] == [f"fine_b{i}" for i in range(5)] and dco[0][38:41] == ["dco_clk", "tap_fine", "tap_return"]
     window = [line.split() for line in lines if line.endswith("capture_window")]
-    # the window stage sees the taps, with no load request
-    assert window[0][1:5] == ["dco_en_n", "0", "tap_fine", "tap_return"]
-    loaded = {line.split()[1] for line in lines if line.startswith("c")}
-    assert {"tap_fine", "tap_return", "fine_b0", "fine_b4"} <= loaded
+    # the window stage sees the taps, with no load request, held low through a bit driver
+    assert window[0][1:5] == ["dco_en_n", "window_load", "tap_fine", "tap_return"]
+    text = "\n".join(lines)
+    assert "vwindow_load window_load_src 0 pwl(0 0)" in text and "rwindow_load window_load_src window_load" in text
+    loaded = {line.split()[1] for line in text.splitlines() if line.startswith("c")}
+    assert {"tap_fine", "tap_return", "fine_b0", "fine_b4", "window_load"} <= loaded
+    # the taps carry the plan's 2 fF, the window stage's own outputs the local wire
+    caps = {line.split()[1]: line.split()[3] for line in text.splitlines() if line.startswith("c")}
+    assert caps["tap_fine"] == caps["tap_return"] == "{2f*cscale*wscale}"
+    assert caps["fine_open"] == "{0.15f*cscale*wscale}"
+
+
+def test_a_captured_dco_loads_the_taps_with_their_wire():
+    lines = dcorun.captured_dco()
+    caps = {line.split()[1]: line.split()[3] for line in lines if line.startswith("c")}
+    assert caps["tap_fine"] == caps["tap_return"] == "{2f*cscale*wscale}"
+    assert caps["cap_t30"] == "{0.15f*cscale*wscale}"
 
 
 # codes (20, 0) and (24, 16) at tt are held for 1101.24 and 853.72 ps from 1 ns, and the ring is still

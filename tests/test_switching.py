@@ -126,6 +126,67 @@ def test_window_slack_needs_a_bit_and_a_deadline():
         switching.window_slack([100 * PS], [[110 * PS]], [90 * PS], 60 * PS)
 
 
+def test_steady_margin_known_answer_from_the_latest_close():
+    # window opened at 100 ps; the fine pair shuts at 130 ps and the coarse far ends at 150 and 160 ps; the bus next
+    # changes at 200 ps, so 40 ps are left after the latest close
+    closes = [[130 * PS, 330 * PS], [150 * PS, 350 * PS], [160 * PS, 360 * PS]]
+    margin = switching.steady_margin([100 * PS], closes, [50 * PS, 200 * PS])
+    assert abs(margin - 40 * PS) < 1 * FS
+
+
+def test_steady_margin_takes_the_worst_window_in_both_orders():
+    closes = [[130 * PS, 330 * PS]]
+    changes = [50 * PS, 140 * PS, 400 * PS]
+    for opens in ([100 * PS, 300 * PS], [300 * PS, 100 * PS]):
+        assert abs(switching.steady_margin(opens, closes, changes) - 10 * PS) < 1 * FS
+    # the order of the closing lines makes no difference either
+    for lines in ([[130 * PS], [135 * PS]], [[135 * PS], [130 * PS]]):
+        assert abs(switching.steady_margin([100 * PS], lines, changes) - 5 * PS) < 1 * FS
+
+
+def test_steady_margin_is_negative_where_the_bus_moves_before_the_close():
+    margin = switching.steady_margin([100 * PS], [[130 * PS], [170 * PS]], [160 * PS])
+    assert abs(margin + 10 * PS) < 1 * FS
+
+
+def test_steady_margin_skips_the_last_window_and_fails_on_garbled_input():
+    # the window after the last change has nothing to hold against
+    assert abs(switching.steady_margin([100 * PS, 300 * PS], [[130 * PS, 330 * PS]], [200 * PS])
+               - 70 * PS) < 1 * FS
+    with pytest.raises(switching.SwitchError):
+        switching.steady_margin([100 * PS], [[130 * PS]], [90 * PS])
+    with pytest.raises(switching.SwitchError):
+        switching.steady_margin([100 * PS], [[130 * PS], [90 * PS]], [200 * PS])
+    with pytest.raises(switching.SwitchError):
+        switching.steady_margin([100 * PS], [], [200 * PS])
+    with pytest.raises((switching.SwitchError, ValueError, TypeError)):
+        switching.steady_margin([100 * PS], [["x"]], [200 * PS])
+
+
+def test_passing_keeps_only_the_openings_that_moved_a_bit():
+    settles = [[110 * PS], [420 * PS]]
+    assert switching.passing([100 * PS, 250 * PS, 400 * PS], settles, 60 * PS) == [100 * PS, 400 * PS]
+    assert switching.passing([400 * PS, 100 * PS], settles[::-1], 60 * PS) == [400 * PS, 100 * PS]
+    assert switching.passing([100 * PS], [[100 * PS], [161 * PS]], 60 * PS) == []
+
+
+def test_band_31_requests_stay_apart_through_the_close_and_within_the_product_spacing():
+    period = 135 * PS
+    plan = switching.events((30, 31), (31, 14), period, 0.0, 1e-9, switching.TOP_SPACING_PERIODS)[:2]
+    gap = plan[1][0] - plan[0][0]
+    # the load period ends at most four periods after its request; the window's far ends close after it
+    assert gap >= 4 * period + 50 * PS
+    assert gap <= switching.PRODUCT_SPACING
+    with pytest.raises(switching.SwitchError):
+        switching.events((30, 31), (31, 14), 1e-9, 0.0, 0.0, 4.5)
+
+
+def test_the_sweeps_keep_sixteen_phases_at_their_own_spacing():
+    assert switching.TOP_SPACING_PERIODS != switching.SPACING_PERIODS
+    plan = switching.events((26, 31), (27, 12), 250 * PS, 500 * PS, 0.0)
+    assert np.allclose(np.diff([time for time, _, _ in plan]), switching.SPACING_PERIODS * 250 * PS)
+
+
 def linear_table(top=153e-12, coarse=19e-12, fine_range=27e-12):
     return {(c, f): top + (31 - c) * coarse + (fine_range if f == 0 else 0.0) for c in range(32) for f in (0, 31)}
 
