@@ -45,7 +45,9 @@ def replica_band(path=ROOT / "rtl/adpll_logic.sv"):
 def trial_deck(main, replica_fine, stop, vdd_probe="early.txt"):
     """One calibration trial on transistors: dividers leave reset, both oscillators start together on one edge,
     bbpd in calibration mode is clocked by fb and samples rep_div."""
-    lines = [".options method=trap", "vsup vdd 0 {vdd}"]
+    # with 2 fF on the ring's taps a trial at ff stopped on a time step too small at the compared edges, at every
+    # integration method tried; a tighter charge tolerance lets the step control see the detector's small charges
+    lines = [".options method=trap chgtol=1e-16", "vsup vdd 0 {vdd}"]
     for name, high in bits(*main).items():
         lines.append(driver(name, name, level_points([(0.0, high)])))
     for i in range(5):
