@@ -99,7 +99,7 @@ def next_stage_loads(divider=False):
     return lines
 
 
-def stepped_deck(codes, windows, start, record, replica=False, light=False, step=CEILING):
+def stepped_deck(codes, windows, start, record, replica=False, light=False, step=CEILING, from_zero=False):
     """The dco (codes (c, f)) or the replica (codes f), stepped through codes, one window each; light cuts
     dco_clk's load at its next stage."""
     names = REPLICA_FINE if replica else COARSE + FINE
@@ -123,7 +123,7 @@ def stepped_deck(codes, windows, start, record, replica=False, light=False, step
         lines += static_dco()
         lines += next_stage_loads() if light else loads()
     probe = "v(clock)" if replica else "v(dco_clk)"
-    lines.append(f".tran {step:.3g} {time:.6g}")
+    lines.append(f".tran {step:.3g} {time:.6g}" + (" uic" if from_zero else ""))
     lines.append(f".control\nrun\nwrdata {record} {probe}\n.endc")
     return "\n".join(lines), time
 
@@ -151,7 +151,7 @@ def periods(ctx, name, codes, replica=False, band=None, light=False, bounds=None
         # so it is held one bound more
         windows[0] += bounds[0]
     start = 1e-9 if bounds is None else HOLD_START
-    body, stop = stepped_deck(codes, windows, start, "clock.txt", replica, light, step)
+    body, stop = stepped_deck(codes, windows, start, "clock.txt", replica, light, step, ctx.from_zero)
     spice.run(ctx, name, body)
     time, (clock,) = spice.read_wrdata(ctx.dir / name / "clock.txt", 1)
     rises = measure.crossings(time, clock, ctx.vdd / 2, "rise")

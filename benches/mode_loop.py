@@ -1,4 +1,5 @@
 import concurrent.futures
+import dataclasses
 import shutil
 import subprocess
 from pathlib import Path
@@ -931,10 +932,25 @@ def print_state(name, state):
     print(f"{name} = " + " ".join(str(value) for value in state))
 
 
-# tt's lock sits nearest a crossing: the settled loop dithers across band 27's crossing word with fines 10 to 13
-# about Step 12, those below Step held only by the map's hysteresis, so tt's transistor run is the case that
-# crosses it
+# tt's lock sits nearest a crossing, a few codes above band 27's crossing word, so tt's transistor run is the case
+# that steps toward it and crosses it through the map's hysteresis
 DITHER_CORNER = "tt"
+
+
+def crossing_band(handed, step):
+    """The band whose crossing word (band x (32 - Step) + Step) lies nearest the handed state's word: its own band's
+    or the next band's."""
+    here = word(handed[0], handed[1], step)
+    return min((handed[0], handed[0] + 1), key=lambda band: abs(here - (band * (32 - step) + step)))
+
+
+def start_error(corner, handed, step):
+    """The transistor run's start error: 60 ps, with its sign at the dither corner chosen so that the first
+    decisions carry the code from the handed state toward the nearest crossing word and across it."""
+    band = crossing_band(handed, step)
+    if corner == DITHER_CORNER and word(handed[0], handed[1], step) >= band * (32 - step) + step:
+        return -PHASE_ERROR
+    return PHASE_ERROR
 
 
 def crossing_sides(words, band, step):
@@ -945,6 +961,9 @@ def crossing_sides(words, band, step):
 
 
 def run(ctx):
+    # at ff a preset deck found no operating point with 2 fF on the ring's taps, so the static decks start from every
+    # node at zero; the code is held a nanosecond before enable, far longer than the 0.1 ns the held nodes need
+    ctx = dataclasses.replace(ctx, from_zero=True)
     target = REF_PERIOD / N_RATIO
     band, fine, fit, step = near_lock(ctx)
     print(f"crossing_step = {step}")
@@ -1032,12 +1051,13 @@ def run(ctx):
     handed_state = (handed[0], handed[1], handed_integral(handed, step))
     print_state("handed_state", handed_state)
     tran_first_time, tran_first = transistor_probe(ctx, handed, step, first_time)
-    tran_shift = tran_first - PHASE_ERROR
+    tran_error = start_error(ctx.corner, handed, step)
+    tran_shift = tran_first - tran_error
     print(f"tran_first_error_ps = {tran_first * 1e12:.2f}\ntran_shift_ps = {tran_shift * 1e12:.2f}")
     times, errors, counts, count_errors, period_pp, shortest, power, request_delays, logic_delay_s = \
         transistor_run(ctx, handed, step, tran_shift, tran_first_time)
-    if abs(errors[0] - PHASE_ERROR) > 5e-12:
-        raise LoopError(f"the transistor run started at {errors[0] * 1e12:.1f} ps, not 60 ps")
+    if abs(errors[0] - tran_error) > 5e-12:
+        raise LoopError(f"the transistor run started at {errors[0] * 1e12:.1f} ps, not {tran_error * 1e12:.0f} ps")
     write_errors(ctx.dir / "tran_errors.csv", times, errors)
     print(f"tran_start_error_ps = {errors[0] * 1e12:.2f}")
     print("tran_errors_ps = " + " ".join(f"{e * 1e12:.1f}" for e in errors))
@@ -1062,10 +1082,11 @@ def run(ctx):
         raise LoopError("the transistor run's first compare is not at the handed state")
     wrong = wrong_moves(errors[decided], up, words)
     print(f"wrong_moves = {len(wrong)}")
-    below, above = crossing_sides(words, handed[0], step)
-    print(f"crossing_words = {handed[0] * (32 - step) + step}\ncrossing_below = {below}\ncrossing_above = {above}")
+    crossed = crossing_band(handed, step)
+    below, above = crossing_sides(words, crossed, step)
+    print(f"crossing_words = {crossed * (32 - step) + step}\ncrossing_below = {below}\ncrossing_above = {above}")
     if ctx.corner == DITHER_CORNER and not (below and above):
-        print(f"dither_failure = the words do not fall on both sides of band {handed[0]}'s crossing\n"
+        print(f"dither_failure = the words do not fall on both sides of band {crossed}'s crossing\n"
               "count_errors = failed")
     else:
         print(f"count_errors = {count_errors}")
@@ -1110,7 +1131,7 @@ def run(ctx):
         print(f"model_capture_latency_periods = {values['capture_latency_periods']:.3f}")
         print(f"model_fine_fit_ps = {residual * 1e12:.3f}")
         print(f"model_divider_fmax_ghz = {values['mmd_fmax_ghz']:.3f}")
-        model_errors, model_up, model_states = model_step(ctx, values, handed, PHASE_ERROR, len(errors), step)
+        model_errors, model_up, model_states = model_step(ctx, values, handed, tran_error, len(errors), step)
         print_state("model_first_state", model_states[0])
         print_state("model_last_state", model_states[len(up) - 1])
         print("model_errors_ps = " + " ".join(f"{e * 1e12:.1f}" for e in model_errors))
@@ -1118,7 +1139,7 @@ def run(ctx):
         visited = sorted({state[0] for state in model_states} - set(ends))
         if visited:
             raise LoopError(f"the twin visited bands {visited}, which have no simulated periods")
-        percent, cycles = model_error(errors, up, model_errors)
+        percent, cycles = model_error(errors, up, model_errors, tran_error)
     except LoopError as error:
         print(f"model_failure = {error}\nmodel_error_pct = failed")
     else:

@@ -22,6 +22,8 @@ class Context:
     temp: float
     workers: int
     params: dict
+    # static period decks start from every node at zero rather than from an operating point
+    from_zero: bool = False
 
     @classmethod
     def from_env(cls):
