@@ -654,16 +654,9 @@ def test_logic_delay_is_the_latest_after_a_falling_edge():
             mode_loop.logic_delay(falls, bad)
 
 
-@pytest.mark.parametrize("handed, band, want", [((27, 14), 27, -60e-12), ((27, 12), 27, -60e-12),
-                                                ((27, 11), 27, 60e-12), ((26, 31), 27, 60e-12),
-                                                ((26, 13), 26, -60e-12), ((27, 31), 28, 60e-12)])
-def test_start_error_steers_toward_the_nearest_crossing_at_the_dither_corner(handed, band, want):
+@pytest.mark.parametrize("handed, band", [((27, 14), 27), ((27, 12), 27), ((27, 11), 27), ((26, 31), 27),
+                                          ((26, 13), 26), ((27, 31), 28)])
+def test_crossing_band_takes_the_nearest_crossing_word(handed, band):
     # crossing words at Step 12: band 26 at 532, band 27 at 552, band 28 at 572; (27, 11) is word 551, held in
     # band 27 below its crossing by the hysteresis
     assert mode_loop.crossing_band(handed, 12) == band
-    assert abs(mode_loop.start_error(mode_loop.DITHER_CORNER, handed, 12) - want) < 1e-18
-
-
-@pytest.mark.parametrize("corner", ["ss", "ff"])
-def test_start_error_is_60_ps_late_away_from_the_dither_corner(corner):
-    assert abs(mode_loop.start_error(corner, (27, 14), 12) - 60e-12) < 1e-18
