@@ -5,6 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
+import dcorun
 import measure
 import spice
 from dcorun import CEILING, next_stage_loads, replica_periods, split, static_dco
@@ -25,6 +26,10 @@ TRIAL_STEP = CEILING
 # a period on the straight line between a band's fine codes 0 and 31 is a bound with this margin, over the fine
 # bank's departure from that line
 BOUND_MARGIN = 1.03
+
+# a bench without a table bounds its periods by the plan's estimate, which lies at or a little above the dco's
+# periods; the margin only lengthens the windows
+BENCH_BOUND = 1.1
 
 # the detector settles within 120 ps of the compared edge at every corner, and its decision is read 0.3 ns after
 SETTLE = 0.35e-9
@@ -137,6 +142,70 @@ def predict(periods, target):
         raise CalibrationError("a fine table must have 32 periods, shorter at code 31 than at 0")
     below = np.nonzero(periods < target)[0]
     return int(below[0]) if below.size else 32
+
+
+def crossing_step(main_top, main_next, replica, margin=STEP_MARGIN):
+    """Step at every crossing as the logic's two passes find it on noiseless periods, which carry two quantisations.
+    main_top: T(K, 31); main_next and replica: T(K+1, f) and T_rep(K+1, f), f = 0..31. Pass 1 raises x from 0 until
+    the replica is faster than T(K, 31), pass 2 raises y from 0 until band K+1 of the main DCO is no slower than
+    the replica at x, and Step is y plus the margin, held at 31. Returns (x, y, Step); fails where calibration
+    fails."""
+    tables = []
+    for name, periods in (("band K+1", main_next), ("the replica", replica)):
+        try:
+            periods = np.asarray(periods, dtype=float)
+        except (TypeError, ValueError):
+            raise CalibrationError(f"the table of {name} is not a list of periods") from None
+        if periods.shape != (32,) or not np.all(np.isfinite(periods)) or np.any(periods <= 0):
+            raise CalibrationError(f"the table of {name} must have 32 positive periods")
+        tables.append(periods)
+    main_next, replica = tables
+    if not (np.isfinite(main_top) and main_top > 0):
+        raise CalibrationError("T(K, 31) is not a positive period")
+    if not 0 <= margin <= 31:
+        raise CalibrationError(f"a step margin of {margin} is outside the fine code")
+
+    leads = np.nonzero(replica < main_top)[0]
+    if leads.size == 0:
+        raise CalibrationError("the replica never comes down to T(K, 31)")
+    x = int(leads[0])
+    if x == 0:
+        raise CalibrationError("the replica is faster than T(K, 31) at code 0, so the bands do not overlap")
+    caught = np.nonzero(main_next <= replica[x])[0]
+    if caught.size == 0:
+        raise CalibrationError(f"band K+1 never comes down to the replica at code {x}")
+    y = int(caught[0])
+    if y == 0:
+        raise CalibrationError(f"band K+1 is no slower than the replica at code {x} from code 0")
+    return x, y, min(y + margin, 31)
+
+
+def weighted_table(bottom, top, weights):
+    """32 periods from a band's ends, each fine bit taking its share of the range by its weight."""
+    weights = np.asarray(weights, dtype=float)
+    if weights.shape != (5,) or not np.all(np.isfinite(weights)) or np.any(weights <= 0):
+        raise CalibrationError("a fine bank needs five positive weights")
+    on = np.array([sum(weights[bit] for bit in range(5) if fine >> bit & 1) for fine in range(32)])
+    return bottom - (bottom - top) * on / weights.sum()
+
+
+def bench_step(ctx, band=None):
+    """x, y and Step by the calibration's rule for a bench that has no calibration tables of its own: T(K, 31), band
+    K+1 at its ends and at the codes that set one fine bit alone, and the replica's ends, each in one short deck at
+    the bench's step. The other fine codes of band K+1 and of the replica take band K+1's bit weights."""
+    band = replica_band() if band is None else band
+    singles = [0, 1, 2, 4, 8, 16, 31]
+    codes = [(band, 31)] + [(band + 1, fine) for fine in singles]
+    bounds = [BENCH_BOUND * dcorun.estimate_period(c, f, ctx.corner) for c, f in codes]
+    replica_bounds = [BENCH_BOUND * dcorun.estimate_period(band + 1, f, ctx.corner) for f in (0, 31)]
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2 if ctx.workers > 1 else 1) as pool:
+        main = pool.submit(dcorun.periods, ctx, "step_main", codes, light=True, bounds=bounds, step=CEILING)
+        replica = pool.submit(replica_periods, ctx, "step_replica", [0, 31], band + 1, replica_bounds, CEILING)
+        main, replica = dict(zip(codes, main.result())), replica.result()
+    bottom, top = main[(band + 1, 0)], main[(band + 1, 31)]
+    weights = [bottom - main[(band + 1, 1 << bit)] for bit in range(5)]
+    return crossing_step(main[(band, 31)], weighted_table(bottom, top, weights),
+                         weighted_table(replica[0], replica[1], weights))
 
 
 def check_fine_table(periods):

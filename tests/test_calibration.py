@@ -383,3 +383,117 @@ def test_read_decision_waits_for_the_later_edge_to_settle(late):
         calibration.read_decision(t, waves["fb"], waves["rep"], *decided(t), 0.7)
     waves[late] = divider_wave(t, [release + 4.1e-9])
     calibration.read_decision(t, waves["fb"], waves["rep"], *decided(t), 0.7)
+
+
+def test_crossing_step_takes_both_quantisations():
+    fine = np.arange(32) * 1e-12
+    # T(K, 31) = 200.2 ps, band K+1 runs 210 - f ps and the replica 0.4 ps faster: the replica passes T(K, 31) at
+    # x = 10 (199.6 ps), band K+1 comes down to that at y = 11 (199.0 ps), so Step is 12. The first code of band K+1
+    # no slower than T(K, 31) is 10 (200.0 ps), one Step lower.
+    assert calibration.crossing_step(200.2e-12, 210e-12 - fine, 209.6e-12 - fine) == (10, 11, 12)
+    # a replica 0.3 ps slower than band K+1 passes at x = 11 (199.3 ps), and y = 11 (199.0 ps)
+    assert calibration.crossing_step(200.2e-12, 210e-12 - fine, 210.3e-12 - fine) == (11, 11, 12)
+    # the two tables swapped: x = 10 (200.0 ps) and y = 10 (199.6 ps)
+    assert calibration.crossing_step(200.2e-12, 209.6e-12 - fine, 210e-12 - fine) == (10, 10, 11)
+    # a replica equal to band K+1 leaves one quantisation
+    assert calibration.crossing_step(200.2e-12, 210e-12 - fine, 210e-12 - fine) == (10, 10, 11)
+    assert calibration.crossing_step(200.2e-12, 210e-12 - fine, 209.6e-12 - fine, margin=2) == (10, 11, 13)
+
+
+def test_crossing_step_on_a_binary_bank():
+    # ends and fine weights of the model bench at tt: T(30, 31) = 178.242 ps, band 31 from 188.773 to 159.873 ps
+    # and the replica from 188.170 to 159.326 ps. The replica passes at x = 11 (178.586 ps at 10, 177.539 ps at
+    # 11), band 31 comes down to 177.539 ps at y = 13 (177.656 ps at 12, 176.607 ps at 13), so Step is 14. The
+    # first code of band 31 no slower than T(30, 31) is 11 (178.121 ps, 179.170 ps at 10), which gives 12
+    weights = np.array([1.20641, 2.50971, 4.2515, 8.53532, 16.7372])
+    on = np.array([sum(weights[bit] for bit in range(5) if f >> bit & 1) for f in range(32)]) / weights.sum()
+    main_next = (188.773 - (188.773 - 159.873) * on) * 1e-12
+    replica = (188.170 - (188.170 - 159.326) * on) * 1e-12
+    assert calibration.crossing_step(178.242e-12, main_next, replica) == (11, 13, 14)
+    assert int(np.nonzero(main_next <= 178.242e-12)[0][0]) == 11
+
+
+def test_crossing_step_holds_step_at_31():
+    fine = np.arange(32) * 1e-12
+    # x = 30 (179.6 ps) and y = 31 (179.0 ps)
+    assert calibration.crossing_step(180.2e-12, 210e-12 - fine, 209.6e-12 - fine) == (30, 31, 31)
+
+
+@pytest.mark.parametrize("top, main_offset, why", [
+    (215e-12, 210e-12, "do not overlap"),
+    (170e-12, 210e-12, "never comes down to T"),
+    (200.2e-12, 195e-12, "from code 0"),
+    (200.2e-12, 240e-12, "never comes down to the replica"),
+])
+def test_crossing_step_fails_where_calibration_fails(top, main_offset, why):
+    fine = np.arange(32) * 1e-12
+    with pytest.raises(calibration.CalibrationError, match=why):
+        calibration.crossing_step(top, main_offset - fine, 209.6e-12 - fine)
+
+
+@pytest.mark.parametrize("main, replica", [
+    (None, np.full(32, 200e-12)),
+    (np.full(31, 200e-12), np.full(32, 200e-12)),
+    (np.full(32, 200e-12), np.append(np.full(31, 200e-12), np.nan)),
+    (["200p"] * 32, np.full(32, 200e-12)),
+    (np.full(32, 200e-12), -np.full(32, 200e-12)),
+])
+def test_crossing_step_fails_on_a_garbled_table(main, replica):
+    with pytest.raises(calibration.CalibrationError):
+        calibration.crossing_step(201e-12, main, replica)
+    with pytest.raises(calibration.CalibrationError):
+        calibration.crossing_step(201e-12, replica, main)
+
+
+def test_crossing_step_fails_on_a_bad_top_or_margin():
+    fine = np.arange(32) * 1e-12
+    for top in (np.nan, -200e-12):
+        with pytest.raises(calibration.CalibrationError):
+            calibration.crossing_step(top, 210e-12 - fine, 209.6e-12 - fine)
+    with pytest.raises(calibration.CalibrationError):
+        calibration.crossing_step(200.2e-12, 210e-12 - fine, 209.6e-12 - fine, margin=32)
+
+
+@pytest.mark.parametrize("workers", [1, 2])
+def test_bench_step_from_its_own_decks(monkeypatch, workers):
+    # T(30, 31) = 172 ps, band 31 runs 177.8 - 0.8 f ps and the replica 177.76 - 0.8 f ps: x = 8 (171.36 ps), y = 9
+    # (170.6 ps; 171.4 ps at 8), so Step is 10
+    lock, running, peak, asked = threading.Lock(), [0], [0], {}
+
+    def fake_periods(ctx, name, codes, replica=False, band=None, light=False, bounds=None, step=None):
+        with lock:
+            running[0] += 1
+            peak[0] = max(peak[0], running[0])
+        time.sleep(0.05)
+        with lock:
+            running[0] -= 1
+        asked[name] = (list(codes), list(bounds), step)
+        if replica:
+            return np.array([177.76e-12 - 0.8e-12 * fine for fine in codes])
+        return np.array([172e-12 if band == 30 else 177.8e-12 - 0.8e-12 * fine for band, fine in codes])
+
+    monkeypatch.setattr(dcorun, "periods", fake_periods)
+    monkeypatch.setattr(calibration, "replica_periods",
+                        lambda ctx, name, fines, band, bounds, step: fake_periods(ctx, name, fines, True, band,
+                                                                                  bounds=bounds, step=step))
+    ctx = spice.Context(Path("header.spice"), Path("cells.spice"), Path("run"), "tt", 0.7, 25.0, workers, {})
+    assert calibration.bench_step(ctx, 30) == (8, 9, 10)
+    assert peak[0] == workers
+    codes, bounds, step = asked["step_main"]
+    assert codes == [(30, 31)] + [(31, fine) for fine in (0, 1, 2, 4, 8, 16, 31)]
+    assert step == dcorun.CEILING and asked["step_replica"][2] == dcorun.CEILING
+    assert asked["step_replica"][0] == [0, 31]
+    # every window holds the estimated period with its margin
+    assert all(bound > dcorun.estimate_period(c, f, "tt") for (c, f), bound in zip(codes, bounds))
+
+
+def test_weighted_table_known_answer_and_refusals():
+    table = calibration.weighted_table(180e-12, 149e-12, [1, 2, 4, 8, 16])
+    assert abs(table[9] - 171e-12) < 0.001e-15
+    # a heavy top bit moves code 16 by its share and code 15 by the rest
+    heavy = calibration.weighted_table(180e-12, 149e-12, [1, 2, 4, 8, 18])
+    assert abs(heavy[16] - (180e-12 - 31e-12 * 18 / 33)) < 0.001e-15
+    assert abs(heavy[15] - (180e-12 - 31e-12 * 15 / 33)) < 0.001e-15
+    for weights in ([1, 2, 4, 8], [1, 2, 4, 8, 0], [1, 2, np.nan, 8, 16]):
+        with pytest.raises(calibration.CalibrationError):
+            calibration.weighted_table(180e-12, 149e-12, weights)
