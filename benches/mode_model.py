@@ -77,11 +77,11 @@ NOISE_GAMMA = 1.0
 THRESHOLD_V = 0.25
 FB_WIRE = 0.5e-15
 
-# capture decks: the first requests of the dco bench's sweep, two each way, and the register's step margin
+# capture decks: the first requests of the dco bench's sweep, two each way
 CAPTURE_REQUESTS = 4
-STEP_MARGIN = 1
 
 STEP_SEEDS = 32
+NOISE_PARAMETERS = ("ref_jitter_ps", "dco_jitter_ps", "pd_noise_ps")
 
 
 class ModelError(RuntimeError):
@@ -284,27 +284,26 @@ def table_period(bottom, top, weights, fine):
     return bottom - (bottom - top) * on / sum(weights)
 
 
-def crossing_step(bottoms, tops, weights, band):
-    """Step at the crossing from band to band + 1 as calibration finds it on the table: the margin above the
-    lowest fine code of the upper band that is no slower than the lower band's top code."""
-    for fine in range(32):
-        if table_period(bottoms[band + 1], tops[band + 1], weights, fine) <= tops[band]:
-            if fine + STEP_MARGIN > 31:
-                break
-            return fine + STEP_MARGIN
-    raise ModelError(f"the fine range of band {band + 1} does not reach back to T({band}, 31)")
+def crossing_step(bottoms, tops, weights, replica, band):
+    """x, y and Step by the calibration's rule on the model's own table at the replica's band: T(band, 31), and every
+    fine code of band + 1 and of the replica from its ends (replica: (T(0), T(31))) and the fine weights."""
+    main_next = [table_period(bottoms[band + 1], tops[band + 1], weights, fine) for fine in range(32)]
+    replica_next = [table_period(*replica, weights, fine) for fine in range(32)]
+    try:
+        return calibration.crossing_step(tops[band], main_next, replica_next)
+    except calibration.CalibrationError as error:
+        raise ModelError(str(error)) from None
 
 
-def capture_cases(bottoms, tops, weights, target):
-    """The sweep's two cases on the model's table: the crossing nearest the target from below in frequency, and
-    the fine carry 15 to 16 in the band of lock."""
+def capture_cases(bottoms, tops, step, target):
+    """The sweep's two cases on the model's table: the crossing nearest the target from below in frequency at the
+    calibrated Step, and the fine carry 15 to 16 in the band of lock."""
     table = {(c, 0): bottoms[c] for c in range(32)} | {(c, 31): tops[c] for c in range(32)}
     try:
         crossing = switching.crossing_near(table, target)
         band = switching.lock_band(table, target)
     except switching.SwitchError as error:
         raise ModelError(str(error)) from None
-    step = crossing_step(bottoms, tops, weights, crossing)
     return {"crossing": ((crossing, 31), (crossing + 1, step)), "carry": ((band, 15), (band, 16))}
 
 
@@ -719,6 +718,20 @@ def step_spread(steps):
     return counts, max(values) - min(values)
 
 
+def quiet_calibration(ctx, values):
+    """x, y and Step of the model's own calibration in a cold start with no noise; None where the loop did not lock
+    or the calibration failed."""
+    path = ctx.dir / "model_params_quiet.txt"
+    path.write_text(parameter_text(values | {name: 0.0 for name in NOISE_PARAMETERS}))
+    text = run_model(ctx, ["cold", str(path)], "model_quiet.log", accept_failure=True)
+    if not re.search(r"(?m)^cal_step = ", text):
+        return None
+    found = model_figures(text, ("cal_x", "cal_y", "cal_step"), ("cal_failed",))
+    if found["cal_failed"]:
+        return None
+    return tuple(int(found[name]) for name in ("cal_x", "cal_y", "cal_step"))
+
+
 def run_model(ctx, arguments, log, accept_failure=False):
     if not MODEL.is_file():
         raise ModelError(f"{MODEL} is missing: run make first")
@@ -772,13 +785,16 @@ def run(ctx):
         tops, bottoms = band_ends(tops), band_ends(bottoms)
         weights, superposition = fine_weights({fine: simulated[(weight_band, fine)] for fine in WEIGHT_CODES})
 
-        # the capture's timing at the sweep's two cases, with the bits spread over the bus bound
-        cases = capture_cases(bottoms, tops, weights, REF_PERIOD / 16)
+        # the capture's timing at the sweep's two cases, with the bits spread over the bus bound, at the Step that
+        # calibration finds on this table
+        replica_figures = side[0].result()
+        x, y, step = crossing_step(bottoms, tops, weights, (replica_figures["f00"], replica_figures["f31"]), replica)
+        cases = capture_cases(bottoms, tops, step, REF_PERIOD / 16)
         capture = {case: pool.submit(capture_run, ctx, f"capture_{case}", first, second,
                                      table_period(bottoms[first[0]], tops[first[0]], weights, first[1]),
                                      logic_fall * 1e-12)
                    for case, (first, second) in cases.items()}
-        replica_figures, delays, normal, cal = (job.result() for job in side)
+        delays, normal, cal = (job.result() for job in side[1:])
         divider = divider.result()
         capture = {case: job.result() for case, job in capture.items()}
 
@@ -868,6 +884,14 @@ def run(ctx):
     print(f"capture_carry_shortening_ps = {shortening['carry'] * 1e12:.3f}")
     print(f"capture_crossing_shortening_ps = {shortening['crossing'] * 1e12:.3f}")
 
+    # the crossing deck stands for the chip only at the Step that the model's own calibration gives
+    quiet = quiet_calibration(ctx, values)
+    agrees = quiet is not None and quiet[2] == step
+    print(f"crossing_step = {step}\ncrossing_step_passes = {x} {y}")
+    print("model_quiet_step = failed" if quiet is None else f"model_quiet_step = {quiet[2]}\n"
+          f"model_quiet_passes = {quiet[0]} {quiet[1]}")
+    print(f"crossing_step_agrees = {int(agrees)}")
+
     text = run_model(ctx, ["steps", str(path), str(STEP_SEEDS)], "model_steps.log", accept_failure=True)
     steps, failed = seed_steps(text, STEP_SEEDS)
     print(f"step_seed_failures = {len(failed)}")
@@ -894,6 +918,10 @@ def run(ctx):
         return
     figures = model_figures(text)
     for name in RELOCK_FIGURES[1:]:
+        # the shortest period takes the crossing deck's shortening, which holds at the calibrated Step alone
+        if name == "min_period_ps" and not agrees:
+            print(f"{name} = failed")
+            continue
         print(f"{name} = {figures[name]:g}")
     for name in RELOCK_COUNTS:
         print(f"{name} = {figures[name]:.0f}")

@@ -379,17 +379,45 @@ def test_crossing_step_and_cases_known_answer():
     assert mode_model.table_period(263.4 * PS, 238.6 * PS, weights, 9) == pytest.approx(256.2 * PS, abs=FS)
     assert mode_model.table_period(263.4 * PS, 238.6 * PS, [1, 2, 4, 8, 17], 16) == pytest.approx(
         (263.4 - 24.8 * 17 / 32) * PS, abs=FS)
-    bottoms, tops = binary_table()
-    # T(25, 31) = 267 ps; T(26, f) = 275 - 27 f / 31 ps first comes to it at f = 10
-    assert mode_model.crossing_step(bottoms, tops, weights, 25) == 11
-    cases = mode_model.capture_cases(bottoms, tops, weights, 250 * PS)
-    assert cases == {"crossing": ((25, 31), (26, 11)), "carry": ((27, 15), (27, 16))}
-    # no Step where the upper band never comes down to the lower band's top, or only at its top code
-    for table in (binary_table(top=800 * PS, coarse=-19 * PS), binary_table(fine_range=600 * PS)):
+    bottoms, tops = binary_table(fine_range=24.8e-12)
+    # T(30, 31) = 172 ps and band 31 runs 177.8 - 0.8 f ps; the replica, 0.04 ps faster, passes it at x = 8
+    # (171.36 ps), which band 31 reaches at y = 9 (170.6 ps; 171.4 ps at 8), so Step is 10. The first code of band
+    # 31 no slower than T(30, 31) is 8, one below y.
+    replica = (177.76 * PS, 152.96 * PS)
+    assert mode_model.crossing_step(bottoms, tops, weights, replica, 30) == (8, 9, 10)
+    # a replica equal to band 31 gives y = x = 8
+    assert mode_model.crossing_step(bottoms, tops, weights, (bottoms[31], tops[31]), 30) == (8, 8, 9)
+    cases = mode_model.capture_cases(bottoms, tops, 10, 250 * PS)
+    assert cases == {"crossing": ((25, 31), (26, 10)), "carry": ((27, 15), (27, 16))}
+    # no Step where the replica never comes down to T(30, 31), or is below it from code 0
+    for far in ((200 * PS, 180 * PS), (170 * PS, 150 * PS)):
         with pytest.raises(mode_model.ModelError):
-            mode_model.crossing_step(*table, weights, 25)
+            mode_model.crossing_step(bottoms, tops, weights, far, 30)
     with pytest.raises(mode_model.ModelError):
-        mode_model.capture_cases(bottoms * 0.3, tops * 0.3, weights, 250 * PS)
+        mode_model.capture_cases(bottoms * 0.3, tops * 0.3, 10, 250 * PS)
+
+
+def plan_values(path):
+    values = {}
+    for line in path.read_text().splitlines():
+        if line.strip() and not line.startswith("#"):
+            name, value = (part.strip() for part in line.split("="))
+            values[name] = value
+    return values
+
+
+def test_quiet_calibration_runs_the_model_without_noise(tmp_path):
+    # the plan's T(30, 31) = 183.4 ps, band 31 runs 189.8 - 0.8 f ps and the replica 0.3 ps slower: x = 9
+    # (182.9 ps), y = 9 (182.6 ps), Step 10
+    ctx = type("Context", (), {"dir": tmp_path})()
+    values = plan_values(CASES / "model_tt_plan.txt")
+    assert float(values["dco_jitter_ps"]) > 0 and float(values["pd_noise_ps"]) > 0
+    assert mode_model.quiet_calibration(ctx, values) == (9, 9, 10)
+    written = plan_values(tmp_path / "model_params_quiet.txt")
+    assert all(float(written[name]) == 0 for name in mode_model.NOISE_PARAMETERS)
+    # a replica faster than T(30, 31) at code 0 fails the calibration
+    failing = values | {"replica_f00_ps": "183.0", "replica_f31_ps": "160.0"}
+    assert mode_model.quiet_calibration(ctx, failing) is None
 
 
 def ring_edges(first, switches, old=125 * PS, new=124.5 * PS, dip=0.5 * PS, count=80):
