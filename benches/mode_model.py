@@ -77,7 +77,7 @@ NOISE_GAMMA = 1.0
 THRESHOLD_V = 0.25
 FB_WIRE = 0.5e-15
 
-# capture decks: the first requests of the dco bench's sweep, two each way
+# capture deck: the first requests of the dco bench's sweep, two each way, for each case
 CAPTURE_REQUESTS = 4
 
 STEP_SEEDS = 32
@@ -391,15 +391,39 @@ def capture_latency(latencies):
     return low, high
 
 
-def capture_run(ctx, name, first, second, period, bound):
-    """A short sweep of dco_capture with dco between two words; the requests, captured fine bits and edges."""
-    start = HOLD_START + switching.LEAD_PERIODS * period
-    plan = switching.events(first, second, period, bound, start)[:CAPTURE_REQUESTS]
-    stop = plan[-1][0] + (switching.SPACING_PERIODS + 2) * period
-    fine = [f"cap_fine_b{i}" for i in range(5) if f"fine{i}" in switching.changed(first, second)]
-    probes = ["v(dco_clk)", "v(code_load)"] + [f"v({net})" for net in fine]
-    spice.run(ctx, name, switching.sweep_deck(first, plan, stop, "capture.txt", probes))
-    time, columns = spice.read_wrdata(ctx.dir / name / "capture.txt", len(probes))
+def capture_plan(cases, periods, bound):
+    """Requests of one capture deck for every case: each case's first CAPTURE_REQUESTS requests of the sweep, then one
+    request to the next case's first word a spacing later, which is given one period more to settle. The cases run
+    in rising order of their first word, so that no case starts by putting cells back into the ring. Returns the
+    plan and each case's first request's index in it."""
+    order = sorted(cases, key=lambda case: cases[case][0])
+    plan, firsts = [], {}
+    time = HOLD_START + switching.LEAD_PERIODS * periods[order[0]]
+    for case in order:
+        first, second = cases[case]
+        if plan:
+            last, before = plan[-1][1], periods[order[order.index(case) - 1]]
+            move = plan[-1][0] + switching.SPACING_PERIODS * before
+            plan += switching.events(last, first, before, bound, move)[:1]
+            time = move + (switching.SPACING_PERIODS + 1) * max(before, periods[case])
+        firsts[case] = len(plan)
+        try:
+            plan += switching.events(first, second, periods[case], bound, time)[:CAPTURE_REQUESTS]
+        except switching.SwitchError as error:
+            raise ModelError(f"{case}: {error}") from None
+    return plan, firsts
+
+
+def capture_run(ctx, cases, periods, bound):
+    """One run of dco_capture with dco through every case's requests; for each case its latencies, shortenings and
+    words, from its own requests, captured fine bits and the edges up to the round start of the next case's word."""
+    plan, firsts = capture_plan(cases, periods, bound)
+    order = sorted(firsts, key=firsts.get)
+    last = order[-1]
+    stop = plan[-1][0] + (switching.SPACING_PERIODS + 2) * periods[last]
+    probes = ["v(dco_clk)", "v(code_load)"] + [f"v(cap_fine_b{i})" for i in range(5)]
+    spice.run(ctx, "capture", switching.sweep_deck(cases[order[0]][0], plan, stop, "capture.txt", probes))
+    time, columns = spice.read_wrdata(ctx.dir / "capture" / "capture.txt", len(probes))
     level = ctx.vdd / 2
 
     def both(values):
@@ -409,9 +433,28 @@ def capture_run(ctx, name, first, second, period, bound):
     falls = measure.crossings(time, columns[0], level, "fall")
     requests = both(columns[1])
     if requests.size != len(plan):
-        raise ModelError(f"{name}: code_load toggled {requests.size} times, not {len(plan)}")
-    starts = capture_starts(requests, [both(values) for values in columns[2:]], rises, falls)
-    return capture_figures(requests, starts, rises, falls)
+        raise ModelError(f"capture: code_load toggled {requests.size} times, not {len(plan)}")
+    bits = [both(values) for values in columns[2:]]
+
+    def moved(before, after, begin, end):
+        changed = switching.changed(before, after)
+        return [edges[(edges > begin) & (edges < end)] for bit, edges in enumerate(bits) if f"fine{bit}" in changed]
+
+    out = {}
+    for case in order:
+        first, second = cases[case]
+        begin = firsts[case]
+        mine = requests[begin:begin + CAPTURE_REQUESTS]
+        end, cut = np.inf, np.inf
+        if case != last:
+            # the move to the next case's word ends this case at the round that starts on it
+            end = requests[begin + CAPTURE_REQUESTS]
+            following = requests[begin + CAPTURE_REQUESTS + 1]
+            cut = capture_starts([end], moved(plan[begin + CAPTURE_REQUESTS - 1][1],
+                                              plan[begin + CAPTURE_REQUESTS][1], end, following), rises, falls)[0]
+        starts = capture_starts(mine, moved(first, second, mine[0], end), rises, falls)
+        out[case] = capture_figures(mine, starts, rises[rises <= cut], falls[falls <= cut])
+    return out
 
 
 def dco_deck(codes, windows, ratio):
@@ -790,13 +833,12 @@ def run(ctx):
         replica_figures = side[0].result()
         x, y, step = crossing_step(bottoms, tops, weights, (replica_figures["f00"], replica_figures["f31"]), replica)
         cases = capture_cases(bottoms, tops, step, REF_PERIOD / 16)
-        capture = {case: pool.submit(capture_run, ctx, f"capture_{case}", first, second,
-                                     table_period(bottoms[first[0]], tops[first[0]], weights, first[1]),
-                                     logic_fall * 1e-12)
-                   for case, (first, second) in cases.items()}
+        word_periods = {case: table_period(bottoms[first[0]], tops[first[0]], weights, first[1])
+                        for case, (first, _) in cases.items()}
+        capture = pool.submit(capture_run, ctx, cases, word_periods, logic_fall * 1e-12)
         delays, normal, cal = (job.result() for job in side[1:])
         divider = divider.result()
-        capture = {case: job.result() for case, job in capture.items()}
+        capture = capture.result()
 
     latency = capture_latency(np.concatenate([capture[case][0] for case in cases]))
     shortening = {case: float(capture[case][1].max()) for case in cases}

@@ -420,6 +420,91 @@ def test_quiet_calibration_runs_the_model_without_noise(tmp_path):
     assert mode_model.quiet_calibration(ctx, failing) is None
 
 
+def test_capture_plan_runs_the_cases_in_one_deck():
+    cases = {"carry": ((27, 15), (27, 16)), "crossing": ((26, 31), (27, 14))}
+    periods = {"carry": 249 * PS, "crossing": 254 * PS}
+    plan, firsts = mode_model.capture_plan(cases, periods, 500 * PS)
+    # band 26 comes first, so the ring only loses cells on the move between the cases
+    assert firsts == {"crossing": 0, "carry": 5}
+    assert [code for _, code, _ in plan] == [(27, 14), (26, 31)] * 2 + [(27, 15)] + [(27, 16), (27, 15)] * 2
+    spacing = mode_model.switching.SPACING_PERIODS
+    times = [time for time, _, _ in plan]
+    first = mode_model.HOLD_START + mode_model.switching.LEAD_PERIODS * 254 * PS
+    assert abs(times[0] - first) < FS
+    assert np.allclose(np.diff(times[:5]), spacing * 254 * PS, rtol=0, atol=FS)
+    # the next case's first request waits a period more on the word it moved to
+    assert abs(times[5] - times[4] - (spacing + 1) * 254 * PS) < FS
+    assert np.allclose(np.diff(times[5:]), spacing * 249 * PS, rtol=0, atol=FS)
+    # the move from (26, 31) to (27, 15) switches one coarse bit and fine bit 4, within the bus bound
+    moving = plan[4][2]
+    assert set(moving) == {"coarse_t26", "fine4"}
+    assert 0 <= min(moving.values()) and max(moving.values()) <= 500 * PS
+
+    # a carry in the band of the crossing's lower word comes first
+    low = cases | {"carry": ((26, 15), (26, 16))}
+    plan, firsts = mode_model.capture_plan(low, periods, 500 * PS)
+    assert firsts == {"carry": 0, "crossing": 5}
+    assert plan[4][1] == (26, 31)
+    with pytest.raises(mode_model.ModelError):
+        mode_model.capture_plan(cases | {"carry": ((27, 15), (27, 15))}, periods, 500 * PS)
+
+
+def merged_ring(plan, words, latency=3.0, dip=0.4 * PS, t_end=12.5e-9):
+    """dco_clk's edges for a capture plan: each word's half period, each request's word taking over at the first edge
+    latency old periods after it with its first half period dip short; and the time of each takeover."""
+    edges, starts, due = [0.1e-9], [], list(plan)
+    period, index = words["first"], 0
+    while edges[-1] < t_end:
+        half = period / 2
+        if index < len(due) and edges[-1] >= due[index][0] + latency * period:
+            period = words[due[index][1]]
+            starts.append(edges[-1])
+            half = period / 2 - dip
+            index += 1
+        edges.append(edges[-1] + half)
+    return np.array(edges), np.array(starts)
+
+
+def test_capture_run_splits_one_deck_into_its_cases(monkeypatch, tmp_path):
+    cases = {"carry": ((27, 15), (27, 16)), "crossing": ((26, 31), (27, 14))}
+    guesses = {"carry": 249 * PS, "crossing": 254 * PS}
+    plan, _ = mode_model.capture_plan(cases, guesses, 500 * PS)
+    words = {"first": 254 * PS, (26, 31): 254 * PS, (27, 14): 250 * PS, (27, 15): 249 * PS, (27, 16): 248.5 * PS}
+    edges, starts = merged_ring(plan, words)
+    assert starts.size == len(plan)
+    t_end = edges[-1]
+    _, clock = square(edges, t_end)
+    time, load = square([request for request, _, _ in plan], t_end)
+    # each fine bit that a word moves changes 60 ps before the round that starts on it
+    columns = [clock, load]
+    for bit in range(5):
+        moves = [start - 60 * PS for start, (_, code, _), previous in zip(starts, plan, [cases["crossing"][0]] +
+                 [code for _, code, _ in plan]) if (code[1] >> bit & 1) != (previous[1] >> bit & 1)]
+        columns.append(square(moves, t_end)[1])
+    monkeypatch.setattr(mode_model.spice, "run", lambda ctx, name, body: "")
+    monkeypatch.setattr(mode_model.spice, "read_wrdata", lambda path, count: (time, columns))
+    ctx = type("Context", (), {"dir": tmp_path, "vdd": VDD})()
+    found = mode_model.capture_run(ctx, cases, guesses, 500 * PS)
+
+    rises = edges[0::2]
+    for case, (begin, old_words) in {"crossing": (0, (254, 250)), "carry": (5, (249, 248.5))}.items():
+        latency, shortening, measured = found[case]
+        assert measured == pytest.approx([value * PS for value in old_words], abs=FS)
+        requests = np.array([request for request, _, _ in plan[begin:begin + 4]])
+        olds = [old_words[k % 2] * PS for k in range(4)]
+        want = [(rises[rises >= start][0] - request) / old
+                for request, start, old in zip(requests, starts[begin:begin + 4], olds)]
+        assert latency == pytest.approx(want, abs=1e-6)
+        # the switch's shortest period is the old one that ends on the round start, the one of the other edge kind
+        # across it (half of each word, less the dip) or the new one less the dip: 0.4 ps below a shorter new word,
+        # 0.15 ps below 248.5 ps on the way up to 249 ps, and nothing on the way up from 250 ps to 254 ps
+        want = [min(old, new) - min(old, (old + new) / 2 - 0.4 * PS, new - 0.4 * PS)
+                for old, new in zip(olds, olds[1:] + olds[:1])]
+        assert shortening == pytest.approx(want, abs=FS)
+    assert found["crossing"][1] == pytest.approx([0.4 * PS, 0.0, 0.4 * PS, 0.0], abs=FS)
+    assert found["carry"][1] == pytest.approx([0.4 * PS, 0.15 * PS, 0.4 * PS, 0.15 * PS], abs=FS)
+
+
 def ring_edges(first, switches, old=125 * PS, new=124.5 * PS, dip=0.5 * PS, count=80):
     """Rising and falling dco_clk edges from first on, each half period of the word in force; at each edge index in
     switches the other word takes over, and its first half period is dip short."""
