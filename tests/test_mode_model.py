@@ -379,17 +379,130 @@ def test_crossing_step_and_cases_known_answer():
     assert mode_model.table_period(263.4 * PS, 238.6 * PS, weights, 9) == pytest.approx(256.2 * PS, abs=FS)
     assert mode_model.table_period(263.4 * PS, 238.6 * PS, [1, 2, 4, 8, 17], 16) == pytest.approx(
         (263.4 - 24.8 * 17 / 32) * PS, abs=FS)
-    bottoms, tops = binary_table()
-    # T(25, 31) = 267 ps; T(26, f) = 275 - 27 f / 31 ps first comes to it at f = 10
-    assert mode_model.crossing_step(bottoms, tops, weights, 25) == 11
-    cases = mode_model.capture_cases(bottoms, tops, weights, 250 * PS)
-    assert cases == {"crossing": ((25, 31), (26, 11)), "carry": ((27, 15), (27, 16))}
-    # no Step where the upper band never comes down to the lower band's top, or only at its top code
-    for table in (binary_table(top=800 * PS, coarse=-19 * PS), binary_table(fine_range=600 * PS)):
+    bottoms, tops = binary_table(fine_range=24.8e-12)
+    # T(30, 31) = 172 ps and band 31 runs 177.8 - 0.8 f ps; the replica, 0.04 ps faster, passes it at x = 8
+    # (171.36 ps), which band 31 reaches at y = 9 (170.6 ps; 171.4 ps at 8), so Step is 10. The first code of band
+    # 31 no slower than T(30, 31) is 8, one below y.
+    replica = (177.76 * PS, 152.96 * PS)
+    assert mode_model.crossing_step(bottoms, tops, weights, replica, 30) == (8, 9, 10)
+    # a replica equal to band 31 gives y = x = 8
+    assert mode_model.crossing_step(bottoms, tops, weights, (bottoms[31], tops[31]), 30) == (8, 8, 9)
+    cases = mode_model.capture_cases(bottoms, tops, 10, 250 * PS)
+    assert cases == {"crossing": ((25, 31), (26, 10)), "carry": ((27, 15), (27, 16))}
+    # no Step where the replica never comes down to T(30, 31), or is below it from code 0
+    for far in ((200 * PS, 180 * PS), (170 * PS, 150 * PS)):
         with pytest.raises(mode_model.ModelError):
-            mode_model.crossing_step(*table, weights, 25)
+            mode_model.crossing_step(bottoms, tops, weights, far, 30)
     with pytest.raises(mode_model.ModelError):
-        mode_model.capture_cases(bottoms * 0.3, tops * 0.3, weights, 250 * PS)
+        mode_model.capture_cases(bottoms * 0.3, tops * 0.3, 10, 250 * PS)
+
+
+def plan_values(path):
+    values = {}
+    for line in path.read_text().splitlines():
+        if line.strip() and not line.startswith("#"):
+            name, value = (part.strip() for part in line.split("="))
+            values[name] = value
+    return values
+
+
+def test_quiet_calibration_runs_the_model_without_noise(tmp_path):
+    # the plan's T(30, 31) = 183.4 ps, band 31 runs 189.8 - 0.8 f ps and the replica 0.3 ps slower: x = 9
+    # (182.9 ps), y = 9 (182.6 ps), Step 10
+    ctx = type("Context", (), {"dir": tmp_path})()
+    values = plan_values(CASES / "model_tt_plan.txt")
+    assert float(values["dco_jitter_ps"]) > 0 and float(values["pd_noise_ps"]) > 0
+    assert mode_model.quiet_calibration(ctx, values) == (9, 9, 10)
+    written = plan_values(tmp_path / "model_params_quiet.txt")
+    assert all(float(written[name]) == 0 for name in mode_model.NOISE_PARAMETERS)
+    # a replica faster than T(30, 31) at code 0 fails the calibration
+    failing = values | {"replica_f00_ps": "183.0", "replica_f31_ps": "160.0"}
+    assert mode_model.quiet_calibration(ctx, failing) is None
+
+
+def test_capture_plan_runs_the_cases_in_one_deck():
+    cases = {"carry": ((27, 15), (27, 16)), "crossing": ((26, 31), (27, 14))}
+    periods = {"carry": 249 * PS, "crossing": 254 * PS}
+    plan, firsts = mode_model.capture_plan(cases, periods, 500 * PS)
+    # band 26 comes first, so the ring only loses cells on the move between the cases
+    assert firsts == {"crossing": 0, "carry": 5}
+    assert [code for _, code, _ in plan] == [(27, 14), (26, 31)] * 2 + [(27, 15)] + [(27, 16), (27, 15)] * 2
+    spacing = mode_model.switching.SPACING_PERIODS
+    times = [time for time, _, _ in plan]
+    first = mode_model.HOLD_START + mode_model.switching.LEAD_PERIODS * 254 * PS
+    assert abs(times[0] - first) < FS
+    assert np.allclose(np.diff(times[:5]), spacing * 254 * PS, rtol=0, atol=FS)
+    # the next case's first request waits a period more on the word it moved to
+    assert abs(times[5] - times[4] - (spacing + 1) * 254 * PS) < FS
+    assert np.allclose(np.diff(times[5:]), spacing * 249 * PS, rtol=0, atol=FS)
+    # the move from (26, 31) to (27, 15) switches one coarse bit and fine bit 4, within the bus bound
+    moving = plan[4][2]
+    assert set(moving) == {"coarse_t26", "fine4"}
+    assert 0 <= min(moving.values()) and max(moving.values()) <= 500 * PS
+
+    # a carry in the band of the crossing's lower word comes first
+    low = cases | {"carry": ((26, 15), (26, 16))}
+    plan, firsts = mode_model.capture_plan(low, periods, 500 * PS)
+    assert firsts == {"carry": 0, "crossing": 5}
+    assert plan[4][1] == (26, 31)
+    with pytest.raises(mode_model.ModelError):
+        mode_model.capture_plan(cases | {"carry": ((27, 15), (27, 15))}, periods, 500 * PS)
+
+
+def merged_ring(plan, words, latency=3.0, dip=0.4 * PS, t_end=12.5e-9):
+    """dco_clk's edges for a capture plan: each word's half period, each request's word taking over at the first edge
+    latency old periods after it with its first half period dip short; and the time of each takeover."""
+    edges, starts, due = [0.1e-9], [], list(plan)
+    period, index = words["first"], 0
+    while edges[-1] < t_end:
+        half = period / 2
+        if index < len(due) and edges[-1] >= due[index][0] + latency * period:
+            period = words[due[index][1]]
+            starts.append(edges[-1])
+            half = period / 2 - dip
+            index += 1
+        edges.append(edges[-1] + half)
+    return np.array(edges), np.array(starts)
+
+
+def test_capture_run_splits_one_deck_into_its_cases(monkeypatch, tmp_path):
+    cases = {"carry": ((27, 15), (27, 16)), "crossing": ((26, 31), (27, 14))}
+    guesses = {"carry": 249 * PS, "crossing": 254 * PS}
+    plan, _ = mode_model.capture_plan(cases, guesses, 500 * PS)
+    words = {"first": 254 * PS, (26, 31): 254 * PS, (27, 14): 250 * PS, (27, 15): 249 * PS, (27, 16): 248.5 * PS}
+    edges, starts = merged_ring(plan, words)
+    assert starts.size == len(plan)
+    t_end = edges[-1]
+    _, clock = square(edges, t_end)
+    time, load = square([request for request, _, _ in plan], t_end)
+    # each fine bit that a word moves changes 60 ps before the round that starts on it
+    columns = [clock, load]
+    for bit in range(5):
+        moves = [start - 60 * PS for start, (_, code, _), previous in zip(starts, plan, [cases["crossing"][0]] +
+                 [code for _, code, _ in plan]) if (code[1] >> bit & 1) != (previous[1] >> bit & 1)]
+        columns.append(square(moves, t_end)[1])
+    monkeypatch.setattr(mode_model.spice, "run", lambda ctx, name, body: "")
+    monkeypatch.setattr(mode_model.spice, "read_wrdata", lambda path, count: (time, columns))
+    ctx = type("Context", (), {"dir": tmp_path, "vdd": VDD})()
+    found = mode_model.capture_run(ctx, cases, guesses, 500 * PS)
+
+    rises = edges[0::2]
+    for case, (begin, old_words) in {"crossing": (0, (254, 250)), "carry": (5, (249, 248.5))}.items():
+        latency, shortening, measured = found[case]
+        assert measured == pytest.approx([value * PS for value in old_words], abs=FS)
+        requests = np.array([request for request, _, _ in plan[begin:begin + 4]])
+        olds = [old_words[k % 2] * PS for k in range(4)]
+        want = [(rises[rises >= start][0] - request) / old
+                for request, start, old in zip(requests, starts[begin:begin + 4], olds)]
+        assert latency == pytest.approx(want, abs=1e-6)
+        # the switch's shortest period is the old one that ends on the round start, the one of the other edge kind
+        # across it (half of each word, less the dip) or the new one less the dip: 0.4 ps below a shorter new word,
+        # 0.15 ps below 248.5 ps on the way up to 249 ps, and nothing on the way up from 250 ps to 254 ps
+        want = [min(old, new) - min(old, (old + new) / 2 - 0.4 * PS, new - 0.4 * PS)
+                for old, new in zip(olds, olds[1:] + olds[:1])]
+        assert shortening == pytest.approx(want, abs=FS)
+    assert found["crossing"][1] == pytest.approx([0.4 * PS, 0.0, 0.4 * PS, 0.0], abs=FS)
+    assert found["carry"][1] == pytest.approx([0.4 * PS, 0.15 * PS, 0.4 * PS, 0.15 * PS], abs=FS)
 
 
 def ring_edges(first, switches, old=125 * PS, new=124.5 * PS, dip=0.5 * PS, count=80):
