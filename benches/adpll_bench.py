@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import dataclasses
 import importlib
 import resource
 import sys
@@ -12,12 +13,21 @@ MODES = ("dco", "div", "pd", "spine", "loop", "model", "noise", "mismatch", "log
 
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in MODES:
-        print(f"usage: adpll_bench.py {{{'|'.join(MODES)}}}", file=sys.stderr)
+    usage = f"usage: adpll_bench.py {{{'|'.join(MODES)}}}, or mismatch --seeds 1,2,3,4 [--workers 4]"
+    if len(argv) < 2 or argv[1] not in MODES or (len(argv) > 2 and argv[1] != "mismatch"):
+        print(usage, file=sys.stderr)
         return 2
     mode = importlib.import_module(f"mode_{argv[1]}")
-    ctx = spice.Context.from_env()
-    mode.run(ctx)
+    if argv[1] == "mismatch":
+        try:
+            seeds, workers = mode.parse_arguments(argv[2:])
+        except ValueError as error:
+            print(f"{error}\n{usage}", file=sys.stderr)
+            return 2
+        ctx = spice.Context.from_env()
+        mode.run(ctx if workers is None else dataclasses.replace(ctx, workers=workers), seeds)
+    else:
+        mode.run(spice.Context.from_env())
     used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
     print(f"cpu_minutes = {sum(u.ru_utime + u.ru_stime for u in used) / 60:.2f}")
     return 0

@@ -232,13 +232,9 @@ def calibrate(ctx, band, main_top, main_next, replica):
     return x, y, y + STEP_MARGIN, record
 
 
-def crossing_figures(ctx, table):
-    """Calibrate on transistors, then simulate T(c + 1, Step) at every crossing. table: {(band, fine): period}
-    with fine 0 and 31 of every band, at the bench's step. Prints the trial record and the crossing figures, and
-    returns the crossings and Step; a failed calibration is printed and fails the rows."""
-    band = replica_band()
-    band_tops = np.array([table[(c, 31)] for c in range(32)])
-    # codes 0 and 31 of band K+1 come from the table, which ran at the same step and load
+def fine_tables(ctx, table, band):
+    """T(K + 1, f) on the dco and on the replica for f = 0..31, as the calibration's predictions need them.
+    table holds (K + 1, 0) and (K + 1, 31), which ran at the same step and load."""
     inner = [(band + 1, f) for f in range(1, 31)]
     inner_bounds = [bound(table, band + 1, f) for _, f in inner]
     replica_bounds = [bound(table, band + 1, f) for f in range(32)]
@@ -253,7 +249,16 @@ def crossing_figures(ctx, table):
     else:
         main_next = split(ctx, "main_next", inner, light=True, bounds=inner_bounds, step=CEILING)
         replica = replica_periods(ctx, "replica_table", list(range(32)), band + 1, replica_bounds, CEILING)
-    main_next = np.concatenate(([table[(band + 1, 0)]], main_next, [table[(band + 1, 31)]]))
+    return np.concatenate(([table[(band + 1, 0)]], main_next, [table[(band + 1, 31)]])), replica
+
+
+def crossing_figures(ctx, table):
+    """Calibrate on transistors, then simulate T(c + 1, Step) at every crossing. table: {(band, fine): period}
+    with fine 0 and 31 of every band, at the bench's step. Prints the trial record and the crossing figures, and
+    returns the crossings and Step; a failed calibration is printed and fails the rows."""
+    band = replica_band()
+    band_tops = np.array([table[(c, 31)] for c in range(32)])
+    main_next, replica = fine_tables(ctx, table, band)
     delta = replica - main_next
     print(f"replica_band = {band}")
     print(f"replica_delta_ps = {delta[0] * 1e12:.3f}")

@@ -1,3 +1,4 @@
+import hashlib
 import re
 
 import numpy as np
@@ -45,6 +46,57 @@ def offsets(devices, seed, sigma=SIGMA_MIN_DEVICE):
     rng = np.random.default_rng(seed)
     return [(name, sigma / np.sqrt(nfin * length / MIN_AREA) * rng.standard_normal())
             for name, nfin, length in devices]
+
+
+def offset(name, nfin, length, seed, sigma=SIGMA_MIN_DEVICE):
+    """Threshold offset of one device, drawn from the seed and the device's hierarchical name alone, so that it
+    is the same in every deck of a seed whatever else the deck holds."""
+    digest = hashlib.sha256(f"{int(seed)} {name.lower()}".encode()).digest()
+    draw = np.random.default_rng(int.from_bytes(digest[:8], "little")).standard_normal()
+    return sigma / np.sqrt(nfin * length / MIN_AREA) * draw
+
+
+def instances(body):
+    """Subcircuit instances at the top level of a deck's body, in lower case."""
+    return sorted({match[1].lower() for match in re.finditer(r"(?m)^\s*(x\S+)\s", body)})
+
+
+class SeedOffsets:
+    """One seed's offsets, put on every transistor of any deck whose instances the listed devices cover.
+    devices: (name, nfin, l) from runnable listings. aliases: {instance: instance in the block it stands for},
+    for a stand-in that other decks hold as part of a larger block."""
+
+    def __init__(self, seed, devices, aliases=None, sigma=SIGMA_MIN_DEVICE):
+        self.seed, self.sigma = int(seed), sigma
+        self.aliases = {key.lower(): value.lower() for key, value in (aliases or {}).items()}
+        self.devices = {}
+        for name, nfin, length in devices:
+            key = name.lower()
+            if self.devices.setdefault(key, (nfin, length)) != (nfin, length):
+                raise spice.SimError(f"{name} is listed with two sizes")
+
+    def physical(self, name):
+        prefix, instance, rest = name.split(".", 2)
+        return ".".join([prefix, self.aliases.get(instance, instance), rest])
+
+    def shifts(self, body):
+        if re.search(r"(?im)^\s*n\S*\s+\S+\s+\S+\s+\S+\s+\S+\s+[np]mos_", body):
+            raise spice.SimError("a transistor at the deck's top level has no listed offset")
+        out = []
+        for instance in instances(body):
+            under = sorted(name for name in self.devices if name.startswith(f"n.{instance}."))
+            if not under:
+                raise spice.SimError(f"no listed transistor under {instance}")
+            out += [(name, offset(self.physical(name), *self.devices[name], self.seed, self.sigma)) for name in under]
+        return out
+
+    def __call__(self, body):
+        shifts = self.shifts(body)
+        blocks = re.findall(r"(?m)^\.control\s*$", body)
+        if len(blocks) != 1:
+            raise spice.SimError(f"a seeded deck needs exactly one control block, not {len(blocks)}")
+        body = re.sub(r"(?m)^\.control\s*$", lambda match: ".control\n" + control(shifts), body, count=1)
+        return body, lambda log, name: check(log, shifts, f"{name}, seed {self.seed}")
 
 
 def control(shifts):

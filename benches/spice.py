@@ -24,6 +24,9 @@ class Context:
     params: dict
     # static period decks start from every node at zero rather than from an operating point
     from_zero: bool = False
+    # a mismatch seed's offsets, called on each deck's body; it returns the body with its alter lines and a check
+    # of the log
+    alter: object = None
 
     @classmethod
     def from_env(cls):
@@ -61,6 +64,9 @@ def deck(ctx, name, body):
 
 def run(ctx, name, body):
     """Write <dir>/<name>/deck.sp, run ngspice there and return the log; any error raises SimError."""
+    verify = None
+    if ctx.alter is not None:
+        body, verify = ctx.alter(body)
     folder = ctx.dir / name
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.sp").write_text(deck(ctx, name, body))
@@ -80,6 +86,8 @@ def run(ctx, name, body):
     (folder / "stderr.txt").unlink()
     (folder / "run.log").write_text(log)
     check(log, name, process.returncode)
+    if verify is not None:
+        verify(log, name)
     return log
 
 
