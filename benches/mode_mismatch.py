@@ -26,6 +26,8 @@ class SeedResult:
     # T(c, 31) - T(c + 1, Step) for c = 0..30
     crossings: object = None
     failure: str = ""
+    # (pass, code, replica leads, fb after release, rep_div after release) of every trial
+    record: list = dataclasses.field(default_factory=list)
 
 
 def parse_arguments(words):
@@ -85,7 +87,7 @@ def seed_run(ctx, seed, devices):
     except calibration.CalibrationError as error:
         return SeedResult(seed, failure=str(error))
     if step is None:
-        return SeedResult(seed, x, y, trials=len(record), failure="no change of decision in 0..31")
+        return SeedResult(seed, x, y, trials=len(record), failure="no change of decision in 0..31", record=record)
 
     # T(K + 1, Step) is in main_next already
     codes = [(c, step) for c in range(31, 0, -1) if c != band + 1]
@@ -94,7 +96,7 @@ def seed_run(ctx, seed, devices):
     at_step = dict(zip(codes, found)) | {(band + 1, step): main_next[step]}
     tops = [table[(c, 31)] for c in range(32)]
     decrease = calibration.crossings(tops, [np.nan] + [at_step[(c, step)] for c in range(1, 32)])
-    return SeedResult(seed, x, y, step, len(record), decrease)
+    return SeedResult(seed, x, y, step, len(record), decrease, record=record)
 
 
 def worst_crossings(results):
@@ -119,6 +121,9 @@ def worst_crossings(results):
 
 def print_seed(result):
     name = f"seed{result.seed}"
+    for passed, code, leads, fb_after, rep_after in result.record:
+        print(f"{name} trial pass {passed} code {code:2d}: replica {'leads' if leads else 'lags'}, "
+              f"fb {fb_after * 1e9:.3f} ns, rep_div {rep_after * 1e9:.3f} ns after release")
     if result.crossings is None:
         print(f"{name}_calibration_failed = 1")
         print(f"{name} calibration: {result.failure}, x {result.x}, y {result.y}, {result.trials} trials")

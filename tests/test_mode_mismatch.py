@@ -83,8 +83,11 @@ def test_failed_seed_prints_no_figure_for_the_rows(capsys):
 
 
 def test_seed_prints_its_worst_and_smallest_crossing(capsys):
-    mode_mismatch.print_seed(SeedResult(4, 10, 11, 12, 4, crossings(1.5e-12, 24, 3.1e-12)))
+    record = [(1, 10, True, 2.9e-9, 2.8e-9), (2, 11, False, 2.85e-9, 2.86e-9)]
+    mode_mismatch.print_seed(SeedResult(4, 10, 11, 12, 4, crossings(1.5e-12, 24, 3.1e-12), record=record))
     out = capsys.readouterr().out
+    assert "seed4 trial pass 1 code 10: replica leads, fb 2.900 ns, rep_div 2.800 ns" in out
+    assert "seed4 trial pass 2 code 11: replica lags" in out
     assert "seed4_cal_step = 12" in out
     assert "seed4_crossing_max_ps = 3.100" in out and "seed4_crossing_max_band = 24" in out
     assert "seed4_crossing_min_ps = 1.500" in out and "seed4_crossing_min_band = 0" in out
