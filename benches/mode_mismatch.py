@@ -141,7 +141,8 @@ def run(ctx, seeds):
     print(f"sigma_min_device_mv = {mismatch.SIGMA_MIN_DEVICE * 1e3:.1f}")
     print(f"step_ceiling_ps = {dcorun.CEILING * 1e12:.1f}")
     devices = listed_devices(ctx, calibration.replica_band())
-    print(f"mismatch_transistors = {len(devices)}")
+    named = mismatch.SeedOffsets(0, devices, STAND_INS)
+    print(f"mismatch_transistors = {len({named.physical(name) for name in named.devices})}")
 
     # the seeds share the workers, and no more ngspice processes run than the command names
     running = min(len(seeds), max(1, ctx.workers))
