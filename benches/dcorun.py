@@ -99,7 +99,8 @@ def next_stage_loads(divider=False):
     return lines
 
 
-def stepped_deck(codes, windows, start, record, replica=False, light=False, step=CEILING, from_zero=False):
+def stepped_deck(codes, windows, start, record, replica=False, light=False, step=CEILING, from_zero=False,
+                 options=""):
     """The dco (codes (c, f)) or the replica (codes f), stepped through codes, one window each; light cuts
     dco_clk's load at its next stage."""
     names = REPLICA_FINE if replica else COARSE + FINE
@@ -110,7 +111,7 @@ def stepped_deck(codes, windows, start, record, replica=False, light=False, step
         for name, high in levels.items():
             schedule[name].append((start - 100e-12 if time == start else time, high))
         time += window
-    lines = [".options method=trap", "vsup vdd 0 {vdd}"]
+    lines = [f".options method=trap {options}".rstrip(), "vsup vdd 0 {vdd}"]
     for name in names:
         lines.append(driver(name, name, level_points([(0.0, schedule[name][0][1])] + schedule[name])))
     enable = "rep_en" if replica else "dco_en"
@@ -151,7 +152,7 @@ def periods(ctx, name, codes, replica=False, band=None, light=False, bounds=None
         # so it is held one bound more
         windows[0] += bounds[0]
     start = 1e-9 if bounds is None else HOLD_START
-    body, stop = stepped_deck(codes, windows, start, "clock.txt", replica, light, step, ctx.from_zero)
+    body, stop = stepped_deck(codes, windows, start, "clock.txt", replica, light, step, ctx.from_zero, ctx.options)
     spice.run(ctx, name, body)
     time, (clock,) = spice.read_wrdata(ctx.dir / name / "clock.txt", 1)
     rises = measure.crossings(time, clock, ctx.vdd / 2, "rise")

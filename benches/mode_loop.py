@@ -11,7 +11,7 @@ import logic_power
 import measure
 import mode_model
 import spice
-from dcorun import CEILING, captured_dco, dco_periods, next_stage_loads, split
+from dcorun import CEILING, captured_dco, dco_periods, split
 from drive import COARSE, DEFAULT_STEP, FINE, NSEL, bits, driver, level_points, word
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -32,6 +32,14 @@ HOLD_CYCLES = int(np.ceil(LOCK_HOLD / REF_PERIOD)) + 2
 
 class LoopError(RuntimeError):
     pass
+
+
+# ngspice lowers trtol to 1 in any deck with XSPICE A devices, so the cosimulated runs step under a tighter
+# truncation-error control than decks without them. Every deck whose periods the settling run, the twin or the start
+# code's drift take runs at the transistor run's trtol and charge tolerance, so that the ring takes the same steps in
+# all of them. With 1e-16 C the transistor run's ring stepped at 0.9 ps at tt and ran 1.36 ps a period short of the
+# start runs (0.41 ps at ss), and with the default the transistor run at ff stopped on a time step too small at 7 ns.
+LOOP_OPTIONS = "chgtol=1e-15 trtol=1"
 
 
 # the lock band is 26 at tt, and near 30 at ss and 22 at ff from the dco's corner slowness; each window lasts 2.8
@@ -201,11 +209,25 @@ def missing_codes(codes, table):
     return sorted(near - set(table))
 
 
+def open_loads():
+    """What dco_clk drives in the transistor run: the counting divider and the spine open with its leaves. With the
+    spine's input stages alone as the load, the ring at tt ran 0.06 to 0.10 ps a period shorter than with the open
+    spine, whose switching tree loads those stages."""
+    lines = ["cdco_clk dco_clk 0 {1f*cscale*wscale}",
+             "xmmd dco_clk " + " ".join(f"nsel{i}" for i in range(5)) + " div_rst fb vdd 0 mmd",
+             "cfb fb 0 {0.5f*cscale*wscale}",
+             "xspine dco_clk out_en leaf0 leaf1 leaf2 leaf3 vdd 0 spine",
+             driver("out_en", "out_en", level_points([(0.0, True)]))]
+    lines += [driver(f"nsel{i}", f"nsel{i}", level_points([(0.0, bool(N_RATIO >> i & 1))])) for i in range(5)]
+    lines += [f"cleaf{i} leaf{i} 0 {{10f*cscale*wscale}}" for i in range(4)]
+    return lines
+
+
 def latencies(ctx, band, fine, expected=None, ceiling=None, run="start"):
     """DCO start delay after dco_en and divider delay after the N-th dco_clk edge, on transistors."""
     # the ring sits at its step ceiling even while stopped, so the oscillator starts soon after the release
     release, enable = 0.5e-9, 1e-9
-    lines = [".options method=trap", "vsup vdd 0 {vdd}"]
+    lines = [f".options method=trap {LOOP_OPTIONS}", "vsup vdd 0 {vdd}"]
     for name, high in bits(band, fine).items():
         lines.append(driver(name, name, level_points([(0.0, high)])))
     stop = enable + (N_RATIO + 3) * REF_PERIOD / N_RATIO * 1.1 + 0.3e-9
@@ -219,7 +241,7 @@ def latencies(ctx, band, fine, expected=None, ceiling=None, run="start"):
     lines.append(driver("div_rst", "div_rst", level_points([(0.0, True), (release, False)])))
     lines.append(driver("code_load", "code_load", level_points([(0.0, False)])))
     lines += captured_dco()
-    lines += next_stage_loads(divider=True)
+    lines += open_loads()
     # no operating point converges on the capture's held nodes at ff, so the run starts from every node at zero; the
     # held blocks come to rest long before the release
     lines.append(f".tran 1p {stop:.6g}" + (f" 0 {ceiling:.6g}" if ceiling else "") + " uic")
@@ -250,13 +272,65 @@ def start_figures(time, en, clock, fb, vdd):
     return start, divider, period
 
 
-def captured_periods(ctx, codes):
-    """Median period at each code from a start run: the ring with its capture, the counting divider and its
-    next stages, as in the transistor run."""
-    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, ctx.workers)) as pool:
-        jobs = {code: pool.submit(latencies, ctx, *code, ceiling=CEILING, run=f"start_{code[0]}_{code[1]}")
-                for code in codes}
-        return {code: job.result()[2] for code, job in jobs.items()}
+# The tail codes are timed in one deck beside the transistor run, each over a whole divider cycle, the first after a
+# lead-in that skips the ring's first periods. The periods alternate by 0.16 ps and every sixteenth is longer where
+# the divider reloads, so a median of single periods missed the mean by 0.014 ps at (27, 15) at tt.
+TAIL_LEAD = 6e-9
+TAIL_ENABLE = 1e-9
+TAIL_SETTLE = 1.5e-9
+
+
+def tail_schedule(guesses):
+    """Requests and timing windows of the tail deck from the expected periods: the first code runs through the
+    lead-in and is timed at its end, each later code is requested and timed after the settling time. Returns the
+    request times, the windows and the stop."""
+    end = TAIL_ENABLE + TAIL_LEAD
+    windows, requests = [(end - (N_RATIO + 1.5) * guesses[0], end)], []
+    for guess in guesses[1:]:
+        requests.append(end)
+        end += TAIL_SETTLE + (N_RATIO + 1.5) * guess
+        windows.append((end - (N_RATIO + 1.5) * guess, end))
+    return requests, windows, end + 0.1e-9
+
+
+def tail_deck(codes, requests, stop):
+    """The ring with its capture and its loads as in the transistor run, stepped through the codes by load
+    requests; each code's bus bits move 100 ps before its request."""
+    schedule = {name: [(0.0, high)] for name, high in bits(*codes[0]).items()}
+    load = [(0.0, False)]
+    for k, (code, request) in enumerate(zip(codes[1:], requests)):
+        for name, high in bits(*code).items():
+            schedule[name].append((request - 100e-12, high))
+        load.append((request, k % 2 == 0))
+    lines = [f".options method=trap {LOOP_OPTIONS}", "vsup vdd 0 {vdd}"]
+    lines += [driver(name, name, level_points(schedule[name])) for name in COARSE + FINE]
+    lines.append(driver("code_load", "code_load", level_points(load)))
+    lines.append(driver("dco_en", "dco_en", level_points([(0.0, False), (TAIL_ENABLE, True)])))
+    lines.append(driver("div_rst", "div_rst", level_points([(0.0, True), (TAIL_ENABLE / 2, False)])))
+    lines += captured_dco()
+    lines += open_loads()
+    lines.append(f".tran 1p {stop:.6g} 0 {CEILING:g} uic")
+    lines.append(".control\nrun\nwrdata tail.txt v(dco_clk)\n.endc")
+    return "\n".join(lines)
+
+
+def cycle_mean(rises, begin, end):
+    """Mean period over the last whole divider cycle (N periods) of rising edges inside the window. The phase that
+    the loop sees is the sum of the periods, so the longer period where the divider reloads counts."""
+    rises = np.asarray(rises, dtype=float)
+    inside = rises[(rises >= begin) & (rises <= end)]
+    if inside.size < N_RATIO + 1:
+        raise LoopError(f"only {inside.size} rising edges from {begin * 1e9:.3f} to {end * 1e9:.3f} ns")
+    return float(inside[-1] - inside[-1 - N_RATIO]) / N_RATIO
+
+
+def captured_periods(ctx, codes, guesses):
+    """Mean period at each code, from the tail deck."""
+    requests, windows, stop = tail_schedule(guesses)
+    spice.run(ctx, "tail", tail_deck(codes, requests, stop))
+    time, (clock,) = spice.read_wrdata(ctx.dir / "tail" / "tail.txt", 1)
+    rises = measure.crossings(time, clock, ctx.vdd / 2, "rise")
+    return {code: cycle_mean(rises, *window) for code, window in zip(codes, windows)}
 
 
 def refit(fit, band, fine, period):
@@ -310,6 +384,8 @@ REPLICA_DIVIDER_OFF = driver("rep_div", "rep_div", level_points([(0.0, False)]))
 # the kit's devices hold attocoulombs, far below the default chgtol of 1e-14 C, so the truncation-error control never
 # cut a step and the detector's regenerative edges ran at the ceiling; at 4 to 10 ps, and at 2 ps at ff, the run
 # stopped on a time step too small about 50 ps after a reference edge. At 1e-18 C the control refines each edge.
+# This deck keeps its own tolerance, because its oscillator and dividers are behavioural and no compared period
+# comes from it.
 SETTLE_CHGTOL = 1e-18
 SETTLE_CEILING = 20e-12
 # the logic's outputs land this long after their Verilog time, longer than the ceiling, so d_cosim never cuts back a
@@ -550,9 +626,7 @@ def captured_probes(band):
 
 def tran_deck(shift, shift_after, stop, band):
     pins = {name: f"{name}_n" for name in LOGIC_OUT}
-    # the transistor run at ff stopped on a time step too small at 52.9 ns once the taps carried 2 fF, as a trial
-    # deck had; a charge tolerance of 1e-16 lets the step control see the detector's small charges
-    lines = [".options method=trap chgtol=1e-16"]
+    lines = [f".options method=trap {LOOP_OPTIONS}"]
     lines += [f"vdd_{block} vdd_{block} 0 {{vdd}}" for block in SUPPLIES]
     lines += [reference(shift, shift_after), BRIDGES,
               ".model tran d_cosim simulation=\"ivlng\" sim_args=[\"./loop_tran.vvp\"] "
@@ -684,47 +758,66 @@ def transistor_probe(ctx, preset, step, first_time):
     return first_error(times, errors, first_time)
 
 
-def transistor_run(ctx, preset, step, shift, first_time):
-    run = "tran"
+@dataclasses.dataclass
+class TransistorRun:
+    time: np.ndarray
+    ref: np.ndarray
+    clock: np.ndarray
+    currents: list
+    times: np.ndarray
+    errors: np.ndarray
+    clock_rises: np.ndarray
+    counts: np.ndarray
+    shortest: float
+
+
+def transistor_cycles(ctx, run, preset, step, shift, first_time, cycles):
+    """Every block on transistors from the preset state, to the compare that many cycles after the first."""
     link_cosim(ctx, run, "loop_tran")
     folder = ctx.dir / run
     write_par(folder / "preset.par", preset_lines(preset, 0, step))
     # the last compare's fb edge lies within the 60 ps step of its ref edge
-    stop = first_time + (TRAN_CYCLES + 0.1) * REF_PERIOD
-    band = preset[0]
-    spice.run(ctx, run, tran_deck(shift, first_time - REF_PERIOD / 2, stop, band))
+    stop = first_time + (cycles + 0.1) * REF_PERIOD
+    spice.run(ctx, run, tran_deck(shift, first_time - REF_PERIOD / 2, stop, preset[0]))
     check_cosim_log(folder)
     time, (ref, fb, clock, enable, *currents) = spice.read_wrdata(folder / "tran.txt", 4 + len(SUPPLIES))
-    probes = captured_probes(band)
-    capture_time, (request, *bits) = spice.read_wrdata(folder / "capture.txt", len(probes))
     times, errors = phase_errors(time, ref, fb, ctx.vdd)
     # fb can rise as the divider leaves reset, before the oscillator runs; compares start with the first
     keep = times >= first_time - REF_PERIOD / 4
     times, errors = times[keep], errors[keep]
-    if times.size < TRAN_CYCLES:
-        raise LoopError(f"only {times.size} compared edges in the transistor run")
+    if times.size < cycles:
+        raise LoopError(f"only {times.size} compared edges in the {run} run")
     half = ctx.vdd / 2
     clock_rises = measure.crossings(time, clock, half, "rise")
     # the nodes rise from zero at the start, so only the compared fb edges bound a count
     fb_rises = measure.crossings(time, fb, half, "rise")
     compared = fb_rises[fb_rises >= times[0] - REF_PERIOD / 4]
     counts = cycle_counts(clock_rises, compared)
-    count_errors = int(np.count_nonzero(counts != N_RATIO))
-    period_pp = locked_period_pp(clock_rises, times[0])
     counted = clock_rises[(clock_rises >= compared[0]) & (clock_rises <= compared[-1])]
     shortest = float(np.min(np.diff(counted)))
+    return TransistorRun(time, ref, clock, currents, times, errors, clock_rises, counts, shortest)
+
+
+def transistor_run(ctx, preset, step, shift, first_time):
+    result = transistor_cycles(ctx, "tran", preset, step, shift, first_time, TRAN_CYCLES)
+    time, clock, clock_rises, times = result.time, result.clock, result.clock_rises, result.times
+    count_errors = int(np.count_nonzero(result.counts != N_RATIO))
+    period_pp = locked_period_pp(clock_rises, times[0])
     # the last five reference cycles that the run wrote
     window = (time[-1] - 5 * REF_PERIOD, time[-1])
     power = {block: measure.supply_power(time, current, ctx.vdd, *window)
-             for block, current in zip(SUPPLIES, currents)}
+             for block, current in zip(SUPPLIES, result.currents)}
 
     # the synchroniser settles within four periods of the ring's start
+    half = ctx.vdd / 2
+    probes = captured_probes(preset[0])
+    capture_time, (request, *captured_bits) = spice.read_wrdata(ctx.dir / "tran" / "capture.txt", len(probes))
     clock_falls = measure.crossings(time, clock, half, "fall")
     requests = measure.transitions(capture_time, request, half)
-    delays = request_latencies(requests, [measure.transitions(capture_time, values, half) for values in bits],
+    delays = request_latencies(requests, [measure.transitions(capture_time, values, half) for values in captured_bits],
                                clock_rises, clock_falls, clock_rises[0] + 4 * REF_PERIOD / N_RATIO)
-    logic = logic_delay(measure.crossings(time, ref, half, "fall"), requests[requests >= times[0]])
-    return times, errors, counts, count_errors, period_pp, shortest, power, delays, logic
+    logic = logic_delay(measure.crossings(time, result.ref, half, "fall"), requests[requests >= times[0]])
+    return (times, result.errors, result.counts, count_errors, period_pp, result.shortest, power, delays, logic)
 
 
 def locked_period_pp(clock_rises, first_compare):
@@ -934,9 +1027,12 @@ def print_state(name, state):
     print(f"{name} = " + " ".join(str(value) for value in state))
 
 
-# tt's lock sits nearest a crossing, a few codes above band 27's crossing word, so tt's transistor run is the case
-# that should cross it through the map's hysteresis
+# At tt the settled loop sits a few words above band 27's crossing word, so the ten cycles no longer cross it. A short
+# case of its own starts on the crossing word with fb early: the first decision takes the word below the crossing,
+# which the map's hysteresis holds in the upper band, and the start code's drift raises it again.
 DITHER_CORNER = "tt"
+DITHER_ERROR = -20e-12
+DITHER_CYCLES = 3
 
 
 def crossing_band(handed, step):
@@ -944,6 +1040,29 @@ def crossing_band(handed, step):
     or the next band's."""
     here = word(handed[0], handed[1], step)
     return min((handed[0], handed[0] + 1), key=lambda band: abs(here - (band * (32 - step) + step)))
+
+
+def dither_shift(first_error, table, handed, start):
+    """The reference shift that puts a run's first compare at DITHER_ERROR when it starts from the start code, from
+    the transistor probe's first error at the handed code: N periods of the start code lie before the compare."""
+    for code in (handed, start):
+        if code not in table:
+            raise LoopError(f"no simulated period at {code}")
+    return first_error + N_RATIO * (table[start] - table[handed]) - DITHER_ERROR
+
+
+def dither_case(ctx, start, step, shift, first_time):
+    """The short transistor case from the crossing word: the run, its decisions and the words it moves from."""
+    result = transistor_cycles(ctx, "dither", start, step, shift, first_time, DITHER_CYCLES)
+    rows = read_logic_log(ctx.dir / "dither" / "loop_tran.log")
+    decided = result.times < rows[-1, 0] * 1e-15
+    if np.count_nonzero(decided) < 2:
+        raise LoopError("the dither case has fewer than two decided compares")
+    up, words, _ = decisions_at(result.times[decided], rows, step)
+    first_row = rows[np.nonzero(rows[:, 0] * 1e-15 > result.times[0])[0][0]]
+    if logged_state(first_row) != (start[0], start[1], handed_integral(start, step)):
+        raise LoopError("the dither case's first compare is not at the crossing word")
+    return result, up, words
 
 
 def crossing_sides(words, band, step):
@@ -956,7 +1075,7 @@ def crossing_sides(words, band, step):
 def run(ctx):
     # at ff a preset deck found no operating point with 2 fF on the ring's taps, so the static decks start from every
     # node at zero; the code is held a nanosecond before enable, far longer than the 0.1 ns the held nodes need
-    ctx = dataclasses.replace(ctx, from_zero=True)
+    ctx = dataclasses.replace(ctx, from_zero=True, options=LOOP_OPTIONS)
     target = REF_PERIOD / N_RATIO
     band, fine, fit, step = near_lock(ctx)
     print(f"crossing_step = {step}")
@@ -1024,13 +1143,6 @@ def run(ctx):
     tail_words = [word(c, f, step) for c, f in rows[-LOCKED_CYCLES:, 2:4]]
     print(f"settle_tail_words = {min(tail_words)} {max(tail_words)}")
 
-    # The light decks missed the ring with its capture by up to 0.3 ps at codes with bit 0 set at ff, against 0.17 ps
-    # at the preset code, and the twin reversed a compare early. The twin and the start code's drift take the codes
-    # of the locked tail from start runs instead.
-    captured = {(band, fine): period} | captured_periods(ctx, sorted(tail - {(band, fine)}))
-    print("captured_periods_ps = " + " ".join(f"{c}:{f}:{p * 1e12:.3f}" for (c, f), p in sorted(captured.items())))
-    twin_table = table | captured
-
     settled = (time, ref, early, times, errors, rows)
 
     # the logic's share, synthesised at the corner's library with the settling run's activity
@@ -1046,8 +1158,35 @@ def run(ctx):
     tran_first_time, tran_first = transistor_probe(ctx, handed, step, first_time)
     tran_shift = tran_first - PHASE_ERROR
     print(f"tran_first_error_ps = {tran_first * 1e12:.2f}\ntran_shift_ps = {tran_shift * 1e12:.2f}")
-    times, errors, counts, count_errors, period_pp, shortest, power, request_delays, logic_delay_s = \
-        transistor_run(ctx, handed, step, tran_shift, tran_first_time)
+    crossed = crossing_band(handed, step)
+    dither_start = (crossed, step, MID_FRACTION)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=min(2, max(1, ctx.workers))) as pool:
+        main = pool.submit(transistor_run, ctx, handed, step, tran_shift, tran_first_time)
+        dither = None
+        if ctx.corner == DITHER_CORNER:
+            try:
+                shift = dither_shift(tran_first, table, handed[:2], dither_start[:2])
+            except LoopError as error:
+                dither = error
+            else:
+                print_state("dither_start_state", (crossed, step, handed_integral(dither_start, step)))
+                print(f"dither_shift_ps = {shift * 1e12:.2f}")
+                dither = pool.submit(dither_case, ctx, dither_start, step, shift, tran_first_time)
+
+        # The light decks missed the ring with its capture by up to 0.3 ps at codes with bit 0 set at ff, against
+        # 0.17 ps at the preset code, and the twin reversed a compare early. The twin and the start code's drift take
+        # the codes of the locked tail from the tail deck instead, which the transistor run does not need.
+        tail_list = sorted(tail | {(band, fine)})
+        tail_job = pool.submit(captured_periods, ctx, tail_list, [table[code] for code in tail_list])
+        times, errors, counts, count_errors, period_pp, shortest, power, request_delays, logic_delay_s = \
+            main.result()
+        try:
+            captured, tail_error = tail_job.result(), None
+        except (LoopError, spice.SimError, measure.MeasureError) as error:
+            captured, tail_error = {}, LoopError(f"the tail deck failed: {error}")
+    if tail_error is None:
+        print("captured_periods_ps = " + " ".join(f"{c}:{f}:{p * 1e12:.3f}" for (c, f), p in sorted(captured.items())))
+    twin_table = table | captured
     if abs(errors[0] - PHASE_ERROR) > 5e-12:
         raise LoopError(f"the transistor run started at {errors[0] * 1e12:.1f} ps, not 60 ps")
     write_errors(ctx.dir / "tran_errors.csv", times, errors)
@@ -1074,14 +1213,32 @@ def run(ctx):
         raise LoopError("the transistor run's first compare is not at the handed state")
     wrong = wrong_moves(errors[decided], up, words)
     print(f"wrong_moves = {len(wrong)}")
-    crossed = crossing_band(handed, step)
     below, above = crossing_sides(words, crossed, step)
     print(f"crossing_words = {crossed * (32 - step) + step}\ncrossing_below = {below}\ncrossing_above = {above}")
-    # a listed miss since the taps took 2 fF: the settled loop at tt sits a few codes above the crossing word
-    if ctx.corner == DITHER_CORNER and not (below and above):
-        print(f"dither_failure = the words do not fall on both sides of band {crossed}'s crossing")
-    print(f"count_errors = {count_errors}")
+    if dither is None:
+        print(f"count_errors = {count_errors}")
+    else:
+        try:
+            if isinstance(dither, LoopError):
+                raise dither
+            result, dither_up, dither_words = dither.result()
+            print(f"dither_start_error_ps = {result.errors[0] * 1e12:.2f}")
+            print("dither_errors_ps = " + " ".join(f"{e * 1e12:.1f}" for e in result.errors))
+            print("dither_counts = " + " ".join(str(c) for c in result.counts))
+            print(f"dither_shortest_period_ps = {result.shortest * 1e12:.2f}")
+            print("dither_decisions = " + " ".join(str(u) for u in dither_up))
+            print("dither_words = " + " ".join(str(w) for w in dither_words))
+            below, above = crossing_sides(dither_words, crossed, step)
+            print(f"dither_crossing_below = {below}\ndither_crossing_above = {above}")
+            if not (below and above):
+                raise LoopError(f"the words do not fall on both sides of band {crossed}'s crossing")
+        except (LoopError, spice.SimError, measure.MeasureError) as error:
+            print(f"dither_failure = {error}\ncount_errors = failed")
+        else:
+            print(f"count_errors = {count_errors + int(np.count_nonzero(result.counts != N_RATIO))}")
     try:
+        if tail_error is not None:
+            raise tail_error
         drift = start_drift(twin_table, codes[0])
         print(f"tran_start_code = {codes[0][0]} {codes[0][1]}\ntran_start_drift_ps = {drift * 1e12:.2f}")
         removed, at = correction(errors, up, drift)
@@ -1104,6 +1261,8 @@ def run(ctx):
     # the twin on the same step from the same state, with the detector as the settling run saw it and the divider's
     # limit at the transistor run's shortest counted period; a model that cannot run fails its row alone
     try:
+        if tail_error is not None:
+            raise tail_error
         if count_errors:
             raise LoopError("the transistor run miscounted, so it bounds no divider limit")
         time, ref, early, times, settle_errors, rows = settled

@@ -24,6 +24,8 @@ class Context:
     params: dict
     # static period decks start from every node at zero rather than from an operating point
     from_zero: bool = False
+    # further .options of the static period decks, such as tolerances that a compared run needs
+    options: str = ""
 
     @classmethod
     def from_env(cls):

@@ -167,3 +167,10 @@ def test_a_held_code_reads_the_pair_that_ends_later(bench, edges, want):
     made["edges"] = edges
     got = dcorun.periods(ctx, "table", [(31, 0)], light=True, bounds=[200e-12])
     assert abs(got[0] - want) < 1e-15
+
+
+def test_stepped_deck_takes_the_options_of_a_compared_run():
+    body, _ = dcorun.stepped_deck([(27, 12)], [1e-9], 1e-9, "clock.txt", light=True, options="chgtol=1e-15 trtol=1")
+    assert ".options method=trap chgtol=1e-15 trtol=1\n" in body
+    body, _ = dcorun.stepped_deck([(27, 12)], [1e-9], 1e-9, "clock.txt", light=True)
+    assert ".options method=trap\n" in body

@@ -660,3 +660,40 @@ def test_crossing_band_takes_the_nearest_crossing_word(handed, band):
     # crossing words at Step 12: band 26 at 532, band 27 at 552, band 28 at 572; (27, 11) is word 551, held in
     # band 27 below its crossing by the hysteresis
     assert mode_loop.crossing_band(handed, 12) == band
+
+
+def test_dither_shift_moves_the_probe_error_by_the_start_code_drift():
+    table = {(27, 15): 249.0e-12, (27, 12): 251.5e-12}
+    shift = mode_loop.dither_shift(-100e-12, table, (27, 15), (27, 12))
+    # 16 periods 2.5 ps longer put fb 40 ps later, and the shift leaves it 20 ps early
+    assert abs(shift - (-100e-12 + 40e-12 + 20e-12)) < 1e-15
+    assert mode_loop.dither_shift(-100e-12, table, (27, 12), (27, 15)) < shift
+
+
+def test_dither_shift_needs_both_periods():
+    with pytest.raises(mode_loop.LoopError):
+        mode_loop.dither_shift(-100e-12, {(27, 15): 249.0e-12}, (27, 15), (27, 12))
+
+
+def test_cycle_mean_takes_the_last_divider_cycle_with_its_reload_period():
+    # alternating 249.0 and 249.2 ps with every sixteenth period 0.8 ps longer, then a slower code after the window
+    periods = np.tile([249.0e-12, 249.2e-12], 20)
+    periods[15::16] += 0.8e-12
+    rises = 1e-9 + np.concatenate(([0.0], np.cumsum(periods)))
+    end = rises[33] + 1e-12
+    expected = (rises[33] - rises[17]) / 16
+    assert abs(mode_loop.cycle_mean(rises, 0.0, end) - expected) < 1e-18
+    assert abs(expected - (249.1e-12 + 0.8e-12 / 16)) < 1e-18
+    slower = np.append(rises, rises[-1] + 260e-12 * np.arange(1, 4))
+    assert abs(mode_loop.cycle_mean(slower, 0.0, end) - expected) < 1e-18
+    with pytest.raises(mode_loop.LoopError):
+        mode_loop.cycle_mean(rises, rises[20], rises[30])
+
+
+def test_tail_schedule_holds_each_code_for_its_settling_and_a_divider_cycle():
+    requests, windows, stop = mode_loop.tail_schedule([251e-12, 250e-12, 249e-12])
+    assert abs(windows[0][1] - 7e-9) < 1e-18 and abs(windows[0][0] - (7e-9 - 17.5 * 251e-12)) < 1e-18
+    assert [abs(r - w[1]) < 1e-18 for r, w in zip(requests, windows)] == [True, True]
+    for request, (begin, end), guess in zip(requests, windows[1:], [250e-12, 249e-12]):
+        assert abs(begin - (request + 1.5e-9)) < 1e-18 and abs(end - begin - 17.5 * guess) < 1e-18
+    assert stop > windows[-1][1]
