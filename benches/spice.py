@@ -27,6 +27,8 @@ class Context:
     # a mismatch seed's offsets, called on each deck's body; it returns the body with its alter lines and a check
     # of the log
     alter: object = None
+    # further .options of the static period decks, such as tolerances that a compared run needs
+    options: str = ""
 
     @classmethod
     def from_env(cls):
