@@ -42,7 +42,9 @@ least 595 ps, so the bus has settled within the 500 ps that the flow's constrain
 load period each bit's latch opens once. The fine latches open as the edge leaves the fine stage,
 and the fine bank's enables settle while the fine nodes are idle. The coarse latches open when the
 edge is back between the line's return and the last fine node, so the coarse line changes while the
-edge is in the start and fine stage. Every latch closes as ``node3`` falls, so the whole word is
+edge is in the start and fine stage. The coarse window pair runs about 70 um along the coarse line
+(14 fF and 3.2 kOhm, laid out as eight RC segments with the bits spread along them), and two 24-fin
+inverters beside band 31's bit drive it. The fine window pair and the ring's taps carry 2 fF. Every latch closes as ``node3`` falls, so the whole word is
 taken at one ring instant. The round after a capture runs wholly on the new code, and every round
 before it wholly on the old. While ``dco_en`` is low every latch is open, so a start runs on the
 code on the bus.
@@ -163,6 +165,10 @@ Operating conditions
 
 Every net carries an estimated wire load that scales with the capacitors (0.15 fF on a local net).
 Mismatch runs give each transistor a seeded threshold offset of 15 mV / sqrt(nfin l / 20 nm) sigma.
+The ``mismatch`` bench repeats the calibration and every crossing at tt for the fixed seeds 1 to 4.
+Each offset is drawn from the seed and the device's hierarchical name, so a device carries the same
+offset in the table, trial and crossing decks of a seed. Both calibration passes run as transistor
+trials, and T(c + 1, Step) is simulated at every crossing at the ``dco`` bench's 2 ps step ceiling.
 
 Performance
 -----------
@@ -172,142 +178,9 @@ Performance
 Block figures
 ~~~~~~~~~~~~~
 
-The figures below are schematic figures unless marked. They come from the sign-off run of
-2026-12-22 (``signoff run signoff/adpll.toml`` on a clean clone of commit 7841589). Every transistor
-period that a bench compares with another runs at one 2 ps step ceiling.
+Every transistor period that a bench compares with another runs at one 2 ps step ceiling.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - tt
-     - ss
-     - ff
-     - Bench
-   * - DCO frequency, (0, 0) and (31, 31) (GHz)
-     - 1.291, 6.375
-     - 0.961, 4.681
-     - 1.640, 8.296
-     - ``dco``
-   * - DCO coarse step, mean and spread over bands (ps)
-     - 18.99, 1.00
-     - 25.52, 0.86
-     - 14.99, 1.17
-     - ``dco``
-   * - DCO fine step (ps) and fine range over coarse step (worst band)
-     - 0.926, 1.475
-     - 1.153, 1.394
-     - 0.784, 1.573
-     - ``dco``
-   * - Fine-bit weights at band 31 (LSB), and the largest step back of the fine code (ps, negative
-       where every carry shortens the period)
-     - 1.15, 2.47, 4.31, 8.52, 16.57; -0.52
-     - 1.12, 2.38, 4.26, 8.45, 16.57; -0.73
-     - 0.98, 2.22, 4.34, 8.70, 16.44; -0.35
-     - ``dco``
-   * - Replica minus main period at band 31, f = 0, 15, 31 (ps)
-     - -0.39, -0.23, -0.42
-     - -0.27, -0.26, -0.24
-     - -0.45, -0.14, -0.14
-     - ``dco``
-   * - Calibration on transistors: x, y, Step
-     - 10, 11, 12
-     - 9, 10, 11
-     - 12, 13, 14
-     - ``dco``
-   * - Crossing after calibration, smallest and largest (ps)
-     - 1.29, 2.24
-     - 2.69, 3.56
-     - 1.62, 2.54
-     - ``dco``
-   * - Crossing at a Step one code either way, each simulated at its one crossing: the largest at
-       Step + 1 and the smallest at Step - 1 (ps), clean-clone run of 72eefc5
-     - 3.12 (24 to 25), 0.52 (0 to 1)
-     - 4.40 (6 to 7), 1.41 (0 to 1)
-     - 3.20 (1 to 2), 0.63 (0 to 1)
-     - ``dco``
-   * - Switching sweep across the crossing nearest 4 GHz, 16 ring phases each way, bits over the
-       500 ps bus bound: crossing, shortest period (ps), largest change (ps)
-     - (26, 31) to (27, 12), 248.18, 3.21
-     - (29, 31) to (30, 11), 260.69, 3.07
-     - (22, 31) to (23, 14), 252.82, 2.62
-     - ``dco``, with ``dco_capture``
-   * - The same for the fine carry 15 to 16 in the band of lock
-     - band 27, 245.21, 1.17
-     - band 30, 254.75, 1.38
-     - band 23, 251.29, 0.97
-     - ``dco``, with ``dco_capture``
-   * - Capture slack at band 31, settled bus: fine bits before the next start edge, ``coarse_t30``
-       before the edge reaches the head cell (ps)
-     -
-     - 26.5, 35.2
-     - 13.7, 15.2
-     - ``dco``, with ``dco_capture``
-   * - Step from the simulated bands near lock, preset code and its simulated period error (ps)
-     - 12, (27, 12), -0.68
-     - 11, (30, 21), -0.43
-     - 14, (23, 18), +0.15
-     - ``loop``
-   * - Settling run: lock from a 60 ps error at N = 16 (ns)
-     - 128.0
-     - 228.0
-     - 128.0
-     - ``loop``, settling run (behavioural DCO and dividers, transistor ``refrx`` and ``bbpd``)
-   * - Ten cycles on transistors at Kp = 1, Ki = 2^-4: count errors, wrong moves, correction
-       against the start code's drift (ps), peak-to-peak period (ps)
-     - 0, 0, 69.6, 3.03
-     - 0, 0, 47.0, 2.75
-     - 0, 0, 66.6, 2.38
-     - ``loop``, transistor run
-   * - The model on the same step: largest difference from the transistor run, share of the step
-     - 1.26% over 7 cycles
-     - 1.30% over 6 cycles
-     - 1.59% over 9 cycles
-     - ``loop``, model against the transistor run
-   * - Power at 4 GHz: DCO, divider, receiver and detector, logic (mW)
-     - 0.116, 0.005, 0.002, 0.173
-     - 0.075, 0.005, 0.002, 0.162
-     - 0.188, 0.006, 0.003, 0.233
-     - ``loop``, transistor run; logic synthesised at the corner's library with the settling run's
-       activity
-   * - Loop power, replica off, spine excluded, and spine power (mW)
-     - 0.296, 0.171
-     - 0.245, 0.175
-     - 0.429, 0.167
-     - ``loop``
-   * - Capture timing from the model bench's own deck: request to the first period on the new word
-       (ring periods), and the shortest switching period below the shorter word at the fine carry
-       and at the crossing (ps)
-     - 2.87 to 3.58; 0.34, 1.62
-     - 2.90 to 3.62; 0.51, 0.31
-     - 2.97 to 3.86; 0.56, 0.60
-     - ``model``, with ``dco_capture``
-   * - Relock over every change of N with seeded noise and start states, and the shortest period
-       with each word taken through the capture's measured timing (model)
-     - 868.5 ns, 246.12 ps
-     - 1008.5 ns, 244.58 ps
-     - 844.5 ns, 247.71 ps
-     - ``model``
-   * - Detector offset, worse mode, 20 seeds, abs(mean) + 3 sigma (ps)
-     - 1.53
-     - 2.22
-     - 1.54
-     - ``pd``
-   * - Leaf duty cycle and skew, 10 seeds
-     -
-     - 49.50 to 50.65%, 1.02 ps
-     -
-     - ``spine``
-   * - Logic bench failures, and unknown output bits after reset
-     - 0 (no listed miss), 0
-     -
-     -
-     - ``logic``
-   * - Routed logic: setup and hold slack with a 5% derate, route violations, cells
-     - 0.144 ns, 0.022 ns, 0, 3482
-     -
-     -
-     - ``flow``, slow and fast libraries
+.. include:: block_figures.rst
 
 Power is far below the plan's budget because the kit's devices carry no junction capacitance and
 the nets carry only their estimated wire loads. The model's DCO table comes from periods simulated
@@ -320,11 +193,12 @@ its measured slope, each with a fixed seed. The model takes each word as ``dco_c
 word applies from the first ring edge that comes the capture's shortest latency after the bus has
 settled, and each switch counts as the shorter of the two words' periods less the shortening that the
 model bench measured, for an update inside a band and for a crossing. The bench measures both on its
-own short deck of ``dco_capture`` and ``dco``, at the sweep's crossing and carry with two requests
-each way. The crossing that the model checks is the one that the sweep runs, and at every corner
-the model's shortest period is a locked period. On transistors the switching sweep meets both
-switching rows at every corner. At tt the loop locks in the crossing's gap between (26, 31) and
-(27, 12), so the transistor run dithers across that crossing.
+own deck of ``dco_capture`` and ``dco``, with four requests at the crossing and four at the carry. The model's crossing is the one nearest 4 GHz, at the Step that the calibration's two
+passes and the margin give on the model's own periods at the replica's band. The bench prints that
+Step beside the Step of the model's own calibration in a cold start without noise, and the
+shortest-period row fails where the two differ. They agree at every corner (14 at tt, 12 at ss and 14
+at ff in the model bench's runs on 7e88437, model), and at every corner the model's shortest period is
+a locked period. On transistors the switching sweep meets both switching rows at every corner.
 The latency run and the ten transistor cycles run ``dco_capture`` on the logic's ``code_load``. The
 preset decks give one period a code with ``dco_clk`` loaded by its next stage, and the latency run
 gives the median of fifteen at the preset code with the counting divider and the capture attached.
@@ -338,9 +212,13 @@ reversal, and the correction is the error removed there against the drift that t
 period predicts. The twin takes each code of the locked tail from a latency run at that code, its
 capture latency from the transistor run's requests, its logic delay from the transistor run's
 ``code_load`` edges and its divider limit from the fastest period that the transistor run counted
-without error. At tt the settled loop dithers across the crossing word of band 27 with fine codes on
-both sides of Step, those below it held by the map's hysteresis, and the transistor run does the
-same.
+without error. Every deck that the twin or the settling run takes periods from, and the transistor
+run itself, runs at one charge tolerance (1e-15) and ``trtol = 1``, which ngspice sets in any deck
+with XSPICE devices. The start run and the tail deck drive the open spine with its leaves, as the
+transistor run does. At tt the settled loop sits a few codes above band 27's crossing word, so a
+three-cycle transistor case starts at the crossing word with ``fb`` 20 ps early, beside the ten
+cycles. Its words fall on both sides of the crossing, those below it held by the map's hysteresis,
+and its miscounts count in ``count_errors``.
 
 At band 31 two and a half ring periods (under 300 ps at ff) are shorter than the bus bound, so the
 capture's slack there is measured with a settled bus. In lock the loop stays below band 31 at every
@@ -351,7 +229,8 @@ Doubled wire loads
 ~~~~~~~~~~~~~~~~~~
 
 The specification's stretch rows repeat the DCO rows with every wire load doubled, in their own
-configuration run by ``make wires2``, which is not built yet. Tables of the DCO with doubled wires at
+configuration (``wires2/adpll_wires2.toml``) run by ``make wires2``, which then reports every DCO
+row's margin with nominal and doubled wires. The target has not been run on this landing. Tables of the DCO with doubled wires at
 ss (schematic, run with the ``dco`` bench's table code on the sign-off header of ss, on the ring as it
 stood before the capture's taps were added) gave T(31, 31) = 234.39 ps, 15.6 ps inside the 250 ps of
 4 GHz, and a fine ratio of 1.104 at band 3 (1.116 at band 30), under the stretch row's 1.2. The
@@ -380,61 +259,43 @@ Verification
 ------------
 
 All figures come from ``signoff run signoff/adpll.toml``, which runs each bench at the corners that
-its rows name. The CPU minutes below are each bench's own ``cpu_minutes`` from the sign-off run of
-2026-12-22 on a clean clone of commit 7841589, on a machine of 8 cores with nothing else running,
-where ``.ci/run`` took 53.1 minutes and 360 CPU-minutes (user and system time). CI needs a machine of
-at least 4 cores: 120 minutes on 2 cores hold only 240 CPU-minutes.
+its rows name. CI needs a machine of at least 6 cores: 120 minutes on 2 cores hold only 240
+CPU-minutes and on 4 cores 480, which leaves no room for the critical path.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
      - What it runs
-     - CPU minutes a corner
    * - ``dco``
-     - DCO table at f = 0 and 31 for every band with the next stage as load, each code held for
-       its settling and 1.6 bounds on its period, a start from enable, the replica and band-31
-       tables, both calibration passes as transistor trials, T(c+1, Step) at every crossing; then
-       the switching sweep with ``dco_capture``, two runs of 32 requests, and at ss and ff the
-       capture's slack at band 31
-     - 50.1 (tt), 55.7 (ss), 50.1 (ff), of which the sweep 22.4, 22.2, 25.3; the plan's budgets are
-       30 for the static runs and 15 for the sweep
+     - DCO table at f = 0 and 31 for every band with the next stage as load, a start from enable, the
+       replica and band-31 tables, both calibration passes as transistor trials, T(c+1, Step) at every
+       crossing and at Step one code either way at the largest and smallest crossing; then the
+       switching sweep with ``dco_capture``, and at ss and ff the capture's slack at band 31
    * - ``loop``
-     - codes near lock and the preset search, the latency run, the codes about a nearby crossing,
-       the settling probe and run, start runs at the codes of the settled tail, the logic's power,
-       the transistor probe and ten reference cycles on transistors with ``dco_capture``, the model
-       on the same step
-     - 39.9 (tt), 38.0 (ss), 41.1 (ff); the plan's budget is 25
+     - codes near lock, the Step's decks and the preset search, the latency run, the codes about a
+       nearby crossing, the settling probe and run, the logic's power, the transistor probe and ten
+       reference cycles on transistors with ``dco_capture``, beside them the tail codes in one
+       capture deck and at tt a three-cycle case from the crossing word, then the model on the same step
    * - ``model``
      - both ends of the lock band of every N and the fine-bit codes, divider, replica and detector
-       figures at the corner, a short deck of ``dco_capture`` with ``dco`` at the crossing and the
-       carry, then the Step over 32 seeds, every change of N with seeded noise, and the preset step
-     - 10.9 (tt), 10.1 (ss), 11.9 (ff); the plan's budget is 6
+       figures at the corner, one deck of ``dco_capture`` with ``dco`` at the crossing and the carry,
+       then the Step over 32 seeds, a noiseless calibration, every change of N with seeded noise, the
+       writes of N during calibration, and the preset step
+   * - ``mismatch``
+     - four fixed seeds at tt on four workers: both calibration passes as transistor trials, the
+       table at f = 31 and T(c+1, Step) at every crossing
    * - ``pd``
      - offsets at nominal devices and over 20 seeds in both modes, each seed searched one skew a
-       cycle in one transient, a trace at nominal devices that proves each decision independent
-       of the cycle before it, the clear check, delays, power
-     - 7.6 (tt), 8.2 (ss), 6.5 (ff); the plan's budget is 5
+       cycle in one transient, the independence trace, the clear check, delays, power
    * - ``spine``
      - duty, skew, power and gate pulses at nominal devices, then 10 seeds
-     - 2.0 (ss)
    * - ``logic``
-     - the logic bench around the model, the Icarus reset test, and an Icarus check that
-       ``code_load`` toggles with each new word on the falling edge and never without one
-     - under 0.1, once
+     - the logic bench around the model, the Icarus reset test, and the check of ``code_load``
    * - ``flow``
      - the kit's stock OpenROAD flow on the logic
-     - 25.3, once; the plan's budget is 20
 
-The whole run is inside the plan's cap of 400 CPU-minutes but over its aim of 300, in 53.1 minutes
-on 8 cores, and the mismatch, noise and fault runs are still to come. The switching sweep is over
-its own budget at every corner, because each of its 64 requests needs four and a quarter ring
-periods for the synchroniser's latency and the periods after it. The ``loop`` bench is over its
-budget at every corner. Its ten transistor cycles alone take about 19 CPU-minutes, and the start
-runs at the codes of the settled tail about 7 more. The ``model`` bench is over its budget because
-it simulates both ends of every lock band and runs the Step over 32 seeds. The time-outs of
-the ``loop`` and ``model`` benches are twice the CPU time that each takes (``signoff/pending``,
-``cpu_table``).
+.. include:: cpu.rst
 
 Open items
 ----------

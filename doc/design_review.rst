@@ -573,10 +573,13 @@ below. No requirement was eased.
        -9.42 ps.
      - serious
      - The window lines carry their wire as RC segments with the bits spread along them, and the
-       window reaches the bits through line drivers beside band 31's bit. A redesign met the slack
-       (17.01 and 26.08 ps at ss, 11.60 and 16.71 ps at ff), but the loop bench failed at ss and ff
-       with it and it is not in the product yet (failure notes, Oscillator).
-     - ``signoff/pending``: ``capture_long_nets``.
+       window reaches the bits through 24-fin line drivers beside band 31's bit. The fine window pair
+       and the ring's taps carry 2 fF. The loop bench's compared decks share one tolerance, and a short
+       transistor case at tt starts at the crossing word, because tt's lock left the crossing with the
+       slower ring (failure notes, Oscillator and Closed-loop benches).
+     - Bench ``dco`` at ss and ff: ``capture_fine_slack_band31_ps``, ``capture_coarse_slack_band31_ps``,
+       ``capture_bus_steady_band31_ps``. Bench ``loop`` at every corner, and its dither case at tt
+       (``dither_words``, counted in ``count_errors``).
    * - C2
      - The loop's model twin takes its capture latency, logic delay and divider limit from the
        transistor run that ``model_agreement`` compares it with, while the model that signs
@@ -590,7 +593,10 @@ below. No requirement was eased.
        Step at every corner, and the loop bench has a rule of its own.
      - moderate
      - One function gives the crossing's Step by the calibration's rule for every bench.
-     - ``signoff/pending``: ``crossing_rule``.
+     - Unit tests of ``calibration.crossing_step`` on tables where the old and new rules differ. Bench
+       ``model``: ``crossing_step`` beside ``model_quiet_step``, the shortest-period row failing where
+       they differ. Bench ``loop``: ``crossing_step_passes``. The benches' own tables still give Steps
+       a code apart (``signoff/pending``: ``bench_steps``).
    * - C4
      - With the model's noise, calibration gives Step one code either way of the noiseless one over
        32 seeds, and at ss a Step one high takes the largest crossing of 3.56 ps to about 4.4 ps.

@@ -275,12 +275,28 @@ A preset deck at ff found no operating point
 The transistor run at ff stopped at 52.9 ns
    With the same taps the ten transistor cycles at ff stopped on a time step too small at 52.9 ns
    (run of d5c6672), as a calibration trial had at the compared edges. With a charge tolerance of
-   1e-16 on the transistor run's deck (clean-clone run of a148445) the run at ss changed: its first
-   compares fell 10.6 and 24.1 ps against 3.8 and 17.5 ps before, the decks that the twin takes its
-   periods from kept the default tolerance, and ``model_agreement`` came to 33.41% at ss against
-   0.54% without it. The tolerance belongs in every deck that the twin is compared on, or none, so
-   the redesign, these bench changes and this tolerance were taken back out before landing and the
-   capture's long nets stay an open item.
+   1e-16 on the transistor run's deck alone (clean-clone run of a148445) ``model_agreement`` came to
+   33.41% at ss against 0.54% without it, and with the same tolerance on every compared deck it was
+   still 33.41% at ss and 95.78% at tt. ngspice lowers ``trtol`` to 1 in any deck with XSPICE
+   devices, so the cosimulated transistor run had a tighter truncation-error control than the decks
+   it is compared with. At 1e-16 that control cut the ring's step (659 points a nanosecond at ss and
+   1109 at tt against 500 at the 2 ps ceiling), and its periods ran short: (30, 24) at 249.64 ps
+   against 250.05 ps in the start run at ss, 6.6 ps a cycle at N = 16. Hand reruns of the ss start
+   deck with ``trtol=1`` and no bridge gave the transistor run's 249.653 ps. At the default charge
+   tolerance the transistor deck at ff stopped at 7.0 ns, also with ``itl4=40`` or ``rshunt=1e10``.
+   Every compared deck of the loop bench (survey, preset search, settle codes, start run, tail deck,
+   probe, ten cycles and the dither case) now runs at ``chgtol=1e-15 trtol=1``, where the ff deck
+   runs to its end. The settling run keeps its own 1e-18.
+
+The twin's tail periods with the spine's input stage as load
+   With one tolerance in every deck ``model_agreement`` was 0.54% at ss and 17.69% at ff, but 67.93%
+   at tt. The twin's tail periods came from start runs whose ``dco_clk`` load was the spine's input
+   stage, while the transistor run drives the open spine with its leaves. With the open spine as the
+   load the tail deck gave 249.160 ps at (27, 15) at tt against 249.058 ps, and the transistor run's
+   divider cycles at that code averaged 249.138 ps. The start run and the tail deck now carry the open
+   spine, and the tail codes are timed over a whole divider cycle, because the periods alternate by
+   0.16 ps and the reload period is longer. The agreement came to 6.23%, 0.98% and 1.44% at tt, ss
+   and ff.
 
 The tt transistor run no longer crosses the crossing
    With 2 fF taps and 4-fin tap buffers the ring at tt is slower, and the settled loop sits at words
@@ -288,9 +304,10 @@ The tt transistor run no longer crosses the crossing
    The ten transistor cycles from the handed state (27, 14) stayed at words 553 to 556 with the 60 ps
    error (clean-clone run of e002d57), and at 553 to 555 with the error's sign reversed so that the
    first decisions lower the code (run of d5c6672): with Kp = 1 and Ki = 2^-4 the code returns to
-   its lock within the ten cycles. No transistor case crosses a crossing through the map's
-   hysteresis with that ring, so the redesign needs a transistor case started at the crossing word
-   before it can land.
+   its lock within the ten cycles. A three-cycle transistor case at tt now starts at the crossing
+   word with ``fb`` 20 ps early, beside the ten cycles on the bench's second worker. Its words fell
+   on both sides of the crossing (552, 551 and 553), it counted 16 in every cycle, and its shortest
+   period was 250.93 ps (5.4 CPU-minutes).
 
 Oscillator
 ----------
@@ -565,9 +582,9 @@ Stepped windows too short
 
 The capture's window lines with their wire
    The capture's window lines carry the local 0.15 fF, though the coarse pair runs about 70 um beside
-   the coarse line. The redesign below is in the history at commit 4592086 and is not in the product,
-   because the loop bench failed at ss and ff with it (the three notes under Closed-loop benches that
-   name e002d57, d5c6672 and a148445). With 14 fF and 3.2 kOhm in eight segments and the landed window
+   the coarse line. A first landing of the redesign below was taken back out, because the loop bench
+   failed at ss and ff with it (the notes under Closed-loop benches that name e002d57, d5c6672 and
+   a148445), and it landed with the loop bench's fixes. With 14 fF and 3.2 kOhm in eight segments and the landed window
    stage the band-31 bit was not captured at ss or ff. Its held node stalled at 0.359 V, under half the
    supply, because a 1-fin pass gate fed from the 2 kOhm bus driver could not overpower the 60 nm
    keeper on the slow window edge. In the redesign the window stage drives only local nodes, and two
@@ -601,6 +618,13 @@ A calibration trial at ff stopped at the compared edges
    integration, a damped trapezoid (``xmu = 0.45``) and the sparse solver stopped as well. A charge
    tolerance of 1e-16 ran the same deck to its end with the replica leading, and every trial deck
    of the redesign used it.
+
+A mismatch seed's crossings moved with its share of the workers
+   Seed 1 of the mismatch run gave a largest crossing of 4.022 ps (bands 13 to 14) on two workers and
+   4.090 ps (21 to 22) on one, and single crossings moved by up to 0.39 ps (seed 4 by up to 0.25 ps).
+   A seed's codes are grouped into decks by its worker count, and at the 2 ps ceiling a period taken
+   in another deck scatters by a few tenths of a picosecond. The configuration names one worker a
+   seed (four workers for four seeds), so the figure repeats from run to run.
 
 Detector and receiver
 ---------------------
@@ -851,6 +875,24 @@ A divider trial counted short at the release race
    race, and the model loses every edge inside the release bracket. The bench now accepts a short
    count only where its first edge lies inside the bracket of the other trials (12.4 to 16.5 ps at
    tt), and prints it among ``divider_lost_edges``.
+
+The capture latencies at ff spanned more than a ring period
+   With the long-net capture the model bench's two capture decks at ff gave eight latencies from
+   2.858 to 3.860 periods, 1.002 periods apart, and the bench stopped, because the model takes each
+   word within one period of its bracket (model bench at ff on 7cbd0af). With the carry's requests
+   in one deck after the crossing's, they meet other ring phases and span 2.958 to 3.860 periods
+   (0.902), so the bench runs again, with 0.1 period to spare. The spread comes from the capture and
+   the ring's phases, not from the deck.
+
+The model bench's Step sat one code below the calibration's
+   The model bench placed its capture deck's crossing by a rule of its own, one fine code below the
+   Step that calibration gives at every corner ((27, 11) against (27, 12) at tt). One function now
+   gives the Step by the calibration's two passes and the margin. The model bench applies it to its
+   own table at the replica's band and prints it beside the Step of a noiseless cold start of the
+   model, and the shortest-period row fails where they differ. The loop bench applies it to its own
+   decks. A first run stopped on a ``KeyError`` because the capture deck's periods took the name of
+   the bench's list of reference periods, and the loop bench's first run stopped on an unknown
+   ``dco_replica``, which its netlist now includes with ``div16``.
 
 Logic and flow
 --------------

@@ -39,6 +39,12 @@ ROWS = [
      ("ss", "ff"), "with ``dco_capture``"),
     ("Fixed-seed mismatch, seeds 1 to 4: smallest and largest crossing (ps)", "mismatch",
      "{crossing_min_ps}, {crossing_max_ps}", ("tt",), "transistor trials and crossings for every seed"),
+] + [
+    (f"Mismatch seed {seed}: x, y, Step, and the smallest and largest crossing (ps, with the lower band)",
+     "mismatch", f"{{seed{seed}_cal_x}}, {{seed{seed}_cal_y}}, {{seed{seed}_cal_step}}; "
+     f"{{seed{seed}_crossing_min_ps}} ({{seed{seed}_crossing_min_band}}), "
+     f"{{seed{seed}_crossing_max_ps}} ({{seed{seed}_crossing_max_band}})", ("tt",), "") for seed in (1, 2, 3, 4)
+] + [
     ("Loop's Step from its own decks at the replica's band (x, y), preset code and its simulated period error "
      "(ps)", "loop", "{crossing_step} ({crossing_step_passes}); {preset_band}, {preset_fine}; {preset_error_ps}",
      CORNERS, ""),
