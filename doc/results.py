@@ -13,7 +13,8 @@ SOURCES = {"dco": "schematic", "loop": "schematic, two runs", "pd": "schematic, 
            "flow": "routed logic"}
 # the loop bench's figures come from two runs, named by figure
 LOOP_SOURCES = {"lock_ns": "settling run (behavioural DCO and dividers, transistor refrx and bbpd)",
-                "count_errors": "ten-cycle transistor run", "correction_ps": "ten-cycle transistor run",
+                "count_errors": "ten-cycle transistor run and, at tt, the three-cycle case from the crossing word",
+                "correction_ps": "ten-cycle transistor run",
                 "period_pp_ps": "ten-cycle transistor run", "model_error_pct": "model against the transistor run",
                 "power_mw": "ten-cycle transistor run and the logic's power at the settling run's activity",
                 "spine_power_mw": "ten-cycle transistor run"}
