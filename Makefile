@@ -7,7 +7,7 @@ COSIM := $(BUILD)/cosim
 include model/model.mk
 include flow/flow.mk
 
-.PHONY: all cosim lint test unit signoff clean
+.PHONY: all cosim lint test unit signoff wires2 clean
 
 all: cosim model
 
@@ -31,6 +31,19 @@ test: all unit
 	signoff run signoff/adpll.toml
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
+
+# the nominal figures come from the last sign-off run where it read the same netlists, else from a run of the
+# dco bench made here
+WIRES2_NOMINAL ?= build/signoff/adpll
+wires2: all
+	signoff run wires2/adpll_wires2.toml; status=$$?; \
+	if $(PYTHON) doc/wires2.py --matches $(WIRES2_NOMINAL) build/signoff/adpll_wires2; then \
+		nominal=$(WIRES2_NOMINAL); \
+	else \
+		signoff sim signoff/adpll.toml dco || exit 1; nominal=build/signoff/adpll.sim.dco; \
+	fi; \
+	$(PYTHON) doc/wires2.py $$nominal build/signoff/adpll_wires2 > build/wires2_report.md || exit 1; \
+	cat build/wires2_report.md; exit $$status
 
 clean:
 	rm -rf $(BUILD)
