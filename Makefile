@@ -7,7 +7,7 @@ COSIM := $(BUILD)/cosim
 include model/model.mk
 include flow/flow.mk
 
-.PHONY: all cosim lint test unit signoff wires2 clean
+.PHONY: all cosim lint test unit signoff wires2 crossings clean
 
 all: cosim model
 
@@ -44,6 +44,21 @@ wires2: all
 	fi; \
 	$(PYTHON) doc/wires2.py $$nominal build/signoff/adpll_wires2 > build/wires2_report.md || exit 1; \
 	cat build/wires2_report.md; exit $$status
+
+# the short benches at the crossed corners; a run whose bench failed leaves its log as BENCH.CASE.failed
+crossings: all
+	@mkdir -p $(BUILD)/crossings
+	$(PYTHON) doc/crossings.py --cases | while read case corner at; do \
+		for bench in pd spine model; do \
+			result=$(BUILD)/crossings/$$bench.$$case; rm -f $$result.*; \
+			signoff sim signoff/adpll.toml $$bench --corner $$corner $$at < /dev/null > $$result.log 2>&1; \
+			values=$(BUILD)/signoff/adpll.sim.$$bench/spec/values.csv; \
+			if [ "$$(wc -l < $$values 2>/dev/null || echo 0)" -gt 1 ]; then cp $$values $$result.csv; \
+			else mv $$result.log $$result.failed; fi; \
+		done; \
+	done
+	$(PYTHON) doc/crossings.py $(BUILD)/crossings > $(BUILD)/crossings_report.md; status=$$?; \
+	cat $(BUILD)/crossings_report.md; exit $$status
 
 clean:
 	rm -rf $(BUILD)
