@@ -139,7 +139,8 @@ cload0 leaf0 0 {{10f*cscale}}
 cload1 leaf1 0 {{10f*cscale}}
 cload2 leaf2 0 {{10f*cscale}}
 cload3 leaf3 0 {{10f*cscale}}
-.options method=trap
+* klu left every node at nan in the operating point of two seeds at ss and -40 C, where the sparse solver converges
+.options method=trap sparse
 .control
 {"listing runnable" if listing else ""}
 {control}
