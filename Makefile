@@ -45,14 +45,16 @@ wires2: all
 	$(PYTHON) doc/wires2.py $$nominal build/signoff/adpll_wires2 > build/wires2_report.md || exit 1; \
 	cat build/wires2_report.md; exit $$status
 
-# the short benches at the crossed corners; a run whose bench failed leaves its log as BENCH.CASE.failed
+# the short benches at the crossed corners, each run in its own folder; a run whose bench failed leaves its log as
+# BENCH.CASE.failed
 crossings: all
 	@mkdir -p $(BUILD)/crossings
 	$(PYTHON) doc/crossings.py --cases | while read case corner at; do \
 		for bench in pd spine model; do \
-			result=$(BUILD)/crossings/$$bench.$$case; rm -f $$result.*; \
-			signoff sim signoff/adpll.toml $$bench --corner $$corner $$at < /dev/null > $$result.log 2>&1; \
-			values=$(BUILD)/signoff/adpll.sim.$$bench/spec/values.csv; \
+			result=$(BUILD)/crossings/$$bench.$$case; rm -rf $$result.*; \
+			signoff sim signoff/adpll.toml $$bench --corner $$corner $$at --out $$result.run \
+				< /dev/null > $$result.log 2>&1; \
+			values=$$result.run/spec/values.csv; \
 			if [ "$$(wc -l < $$values 2>/dev/null || echo 0)" -gt 1 ]; then cp $$values $$result.csv; \
 			else mv $$result.log $$result.failed; fi; \
 		done; \
