@@ -1,4 +1,8 @@
 import concurrent.futures
+import dataclasses
+import re
+import tomllib
+from pathlib import Path
 
 import numpy as np
 
@@ -17,6 +21,13 @@ REPLICA_FINE = [f"rep_fine{i}" for i in range(5)]
 
 # the DCO's delay against tt: the kit inverter's ratio from the plan, for window sizes only
 CORNER_SLOWNESS = {"tt": 1.0, "ss": 1.45, "ff": 0.75}
+CORNERS = Path(__file__).resolve().parents[1] / "signoff" / "adpll.limits.toml"
+
+# quick ring of kit inverters that compares a case with its process's own corner
+STAGE_RING = 7
+STAGE_RING_STOP = 2e-9
+STAGE_RING_SETTLE = 1e-9
+STAGE_RING_STEP = 0.5e-12
 WINDOW_PERIODS = 2.8
 
 # the step of every period deck, and of the trials and transistor runs compared with them. Against 2 ps, 2.5 ps
@@ -128,10 +139,85 @@ def stepped_deck(codes, windows, start, record, replica=False, light=False, step
     return "\n".join(lines), time
 
 
-def estimate_period(band, fine, corner):
+def estimate_period(band, fine, corner, stretch=1.0):
     # at or a little above the dco's table at tt (T(31, 31) = 153.3 ps, 19.0 ps a band, 0.92 ps a fine step),
     # by corner; a window too short for the real period fails the measurement
-    return (160.6e-12 + (31 - band) * 18.9e-12 + (31 - fine) * 0.8e-12) * CORNER_SLOWNESS.get(corner, 1.45)
+    return (160.6e-12 + (31 - band) * 18.9e-12 + (31 - fine) * 0.8e-12) * CORNER_SLOWNESS.get(corner, 1.45) * stretch
+
+
+def own_corner(corner, text):
+    """(vdd, temp, params) of the named corner in the configuration's corner table."""
+    found = [entry for entry in tomllib.loads(text).get("corner", []) if entry.get("name") == corner]
+    if len(found) != 1:
+        raise RunError(f"the corner table holds {len(found)} corners named {corner!r}")
+    try:
+        return float(found[0]["vdd"]), float(found[0]["temp"]), {k: float(v) for k, v in found[0]["params"].items()}
+    except (KeyError, TypeError, ValueError):
+        raise RunError(f"corner {corner!r} lacks a number for vdd, temp or a parameter") from None
+
+
+def corner_header(text, vdd, temp, params):
+    """The case's header with the supply, temperature and parameters of another case."""
+    values = {"vdd": vdd} | params
+    lines = text.splitlines()
+    for name, value in values.items():
+        index = [i for i, line in enumerate(lines) if re.match(rf"\.param\s+{name}\s*=", line, re.I)]
+        if len(index) != 1:
+            raise RunError(f"the header sets {name} {len(index)} times")
+        lines[index[0]] = f".param {name}={value:g}"
+    index = [i for i, line in enumerate(lines) if re.match(r"\.temp\s", line, re.I)]
+    if len(index) != 1:
+        raise RunError(f"the header sets the temperature {len(index)} times")
+    lines[index[0]] = f".temp {temp:g}"
+    return "\n".join(lines) + "\n"
+
+
+def stage_ring_deck(vdd):
+    lines = ["vsup vdd 0 {vdd}"]
+    for stage in range(STAGE_RING):
+        node, out = f"ring{stage}", f"ring{(stage + 1) % STAGE_RING}"
+        lines += [f"nn{stage} {out} {node} 0 0 nmos_lvt nfin=1 l=20n $ 1 fin: the kit's smallest inverter",
+                  f"np{stage} {out} {node} vdd vdd pmos_lvt nfin=1 l=20n $ 1 fin: the kit's smallest inverter",
+                  f"c{out} {out} 0 {{0.15f*cscale*wscale}}"]
+    # the ring starts from zero with one stage held high, so the edge runs from the first point
+    lines += [f".ic v(ring0)={vdd:g}", ".options method=trap",
+              f".tran {STAGE_RING_STEP:.3g} {STAGE_RING_STOP:.3g} uic",
+              ".control\nrun\nwrdata ring.txt v(ring0)\n.endc"]
+    return "\n".join(lines)
+
+
+def ring_period(t, v, level, settle):
+    """Mean period of the rising edges after settle."""
+    rises = measure.crossings(t, v, level, "rise")
+    rises = rises[rises > settle]
+    if rises.size < 3:
+        raise RunError(f"the stage ring gave {rises.size} edges after {settle:g} s")
+    return float((rises[-1] - rises[0]) / (rises.size - 1))
+
+
+def stretch_of(case_period, own_period):
+    """How far the case's ring is slower than its process's own corner; never below 1, because a window only has
+    to be long enough, and the corner's estimate already is."""
+    if not (np.isfinite(case_period) and np.isfinite(own_period)) or case_period <= 0 or own_period <= 0:
+        raise RunError("the stage ring's periods must be positive numbers")
+    return max(1.0, case_period / own_period)
+
+
+def case_stretch(ctx):
+    """The estimate's stretch at a case away from its process's own corner, from the stage ring at both; 1 at the
+    corner itself, with no run."""
+    vdd, temp, params = own_corner(ctx.corner, CORNERS.read_text())
+    if vdd == ctx.vdd and temp == ctx.temp and all(ctx.params.get(k) == v for k, v in params.items()):
+        return 1.0
+    header = ctx.dir / "own_corner_header.spice"
+    header.write_text(corner_header(ctx.header.read_text(), vdd, temp, params))
+    found = []
+    for name, case, supply in (("stage_ring", ctx, ctx.vdd),
+                               ("stage_ring_own", dataclasses.replace(ctx, header=header), vdd)):
+        spice.run(case, name, stage_ring_deck(supply))
+        t, (v,) = spice.read_wrdata(ctx.dir / name / "ring.txt", 1)
+        found.append(ring_period(t, v, supply / 2, STAGE_RING_SETTLE))
+    return stretch_of(*found)
 
 
 def periods(ctx, name, codes, replica=False, band=None, light=False, bounds=None, step=CEILING):

@@ -88,10 +88,10 @@ class ModelError(RuntimeError):
     pass
 
 
-def lock_band(period, corner):
+def lock_band(period, corner, stretch=1.0):
     """The first band whose estimated T(c, 31) is at or below the period."""
     for band in range(32):
-        if estimate_period(band, 31, corner) <= period:
+        if estimate_period(band, 31, corner, stretch) <= period:
             return min(band, 30)
     return 30
 
@@ -441,8 +441,8 @@ def dco_deck(codes, windows, ratio):
     return "\n".join(lines), time
 
 
-def dco_run(ctx, codes):
-    guess = [estimate_period(band, fine, ctx.corner) for band, fine in codes]
+def dco_run(ctx, codes, stretch=1.0):
+    guess = [estimate_period(band, fine, ctx.corner, stretch) for band, fine in codes]
     windows = [WINDOW_PERIODS * period for period in guess]
     body, _ = dco_deck(codes, windows, DCO_RATIO)
     spice.run(ctx, "ring", body)
@@ -493,10 +493,10 @@ def table_run(ctx, name, plan, step=CEILING):
     return out
 
 
-def replica_run(ctx, band):
+def replica_run(ctx, band, stretch=1.0):
     """T_rep(K+1, 31) and T_rep(K+1, 0), and the replica's start after rep_en; div16 held in reset as its load."""
     fines = (31, 0)
-    windows = [WINDOW_PERIODS * estimate_period(band, fine, ctx.corner) for fine in fines]
+    windows = [WINDOW_PERIODS * estimate_period(band, fine, ctx.corner, stretch) for fine in fines]
     lines = [".options method=trap", "vsup vdd 0 {vdd}"]
     for i, name in enumerate(REPLICA_FINE):
         points = [(0.0, bool(fines[0] >> i & 1)), (ENABLE + windows[0], bool(fines[1] >> i & 1))]
@@ -733,16 +733,18 @@ def run_model(ctx, arguments, log, accept_failure=False):
 def run(ctx):
     replica = calibration.replica_band()
     periods = [REF_PERIOD / ratio for ratio in RATIOS]
+    stretch = dcorun.case_stretch(ctx)
     # the band only steps up: cells inserted into a running ring can leave several edges in it
-    ring_codes = [(lock_band(periods[0], ctx.corner), 31), (replica, 31), (replica + 1, 31), (replica + 1, 0)]
+    ring_codes = [(lock_band(periods[0], ctx.corner, stretch), 31), (replica, 31), (replica + 1, 31),
+                  (replica + 1, 0)]
     if ring_codes[0][0] >= replica:
         raise ModelError(f"the lock band of N = 8 ({ring_codes[0][0]}) is not below the calibration bands")
 
     logic_rise, logic_fall = sdc_logic_delays(SDC.read_text())
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, ctx.workers)) as pool:
-        ring = pool.submit(dco_run, ctx, ring_codes)
-        side = [pool.submit(replica_run, ctx, replica + 1), pool.submit(delay_run, ctx),
+        ring = pool.submit(dco_run, ctx, ring_codes, stretch)
+        side = [pool.submit(replica_run, ctx, replica + 1, stretch), pool.submit(delay_run, ctx),
                 pool.submit(offset_run, ctx, "normal"), pool.submit(offset_run, ctx, "cal")]
         ring = ring.result()
         ring_periods = dict(zip(ring_codes, ring["periods"]))
@@ -818,6 +820,7 @@ def run(ctx):
     path.write_text(parameter_text(values))
 
     simulated_bands = sorted({band for band, _ in simulated})
+    print(f"estimate_stretch = {stretch:.3f}")
     print("ring_codes = " + " ".join(f"{band}:{fine}" for band, fine in ring_codes))
     print("ring_periods_ps = " + " ".join(f"{period * 1e12:.2f}" for period in ring["periods"]))
     print("lock_bands = " + " ".join(f"{ratio}:{locks[period]}" for ratio, period in zip(RATIOS, periods)))

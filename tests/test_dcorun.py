@@ -167,3 +167,107 @@ def test_a_held_code_reads_the_pair_that_ends_later(bench, edges, want):
     made["edges"] = edges
     got = dcorun.periods(ctx, "table", [(31, 0)], light=True, bounds=[200e-12])
     assert abs(got[0] - want) < 1e-15
+
+
+CORNER_TABLE = """
+[[corner]]
+name = "ss"
+process = "ss"
+vdd = 0.665
+temp = 125
+params = { rscale = 1.2, cscale = 1.2, wscale = 1.0 }
+"""
+HEADER = """* ss temp=-40.0
+.include /models/7nm_SS.pm
+.temp -40.0
+.param vdd=0.665
+.param rscale=0.8
+.param cscale=0.8
+.param wscale=1.0
+"""
+
+
+def ring_wave(period, stop, ramp=4e-12, vdd=VDD):
+    """A square wave that rises through vdd / 2 at every whole period from one period on."""
+    t, v = [0.0], [0.0]
+    for k in range(1, int(stop / period)):
+        rise = k * period
+        t += [rise - ramp / 2, rise + ramp / 2, rise + period / 2 - ramp / 2, rise + period / 2 + ramp / 2]
+        v += [0.0, vdd, vdd, 0.0]
+    return np.array(t), np.array(v)
+
+
+def test_the_estimate_scales_with_its_stretch():
+    plain = dcorun.estimate_period(10, 31, "ff")
+    assert plain == dcorun.estimate_period(10, 31, "ff", 1.0)
+    assert abs(dcorun.estimate_period(10, 31, "ff", 1.5) - 1.5 * plain) < 1e-18
+    assert abs(plain - (160.6e-12 + 21 * 18.9e-12) * 0.75) < 1e-18
+
+
+def test_a_corner_is_read_from_the_table():
+    assert dcorun.own_corner("ss", CORNER_TABLE) == (0.665, 125.0, {"rscale": 1.2, "cscale": 1.2, "wscale": 1.0})
+    with pytest.raises(dcorun.RunError, match="0 corners named 'nokit'"):
+        dcorun.own_corner("nokit", CORNER_TABLE)
+    with pytest.raises(dcorun.RunError, match="lacks a number"):
+        dcorun.own_corner("ss", CORNER_TABLE.replace("vdd = 0.665\n", ""))
+
+
+def test_the_own_corner_header_changes_only_supply_temperature_and_parameters():
+    text = dcorun.corner_header(HEADER, 0.665, 125.0, {"rscale": 1.2, "cscale": 1.2, "wscale": 1.0})
+    assert text.splitlines() == ["* ss temp=-40.0", ".include /models/7nm_SS.pm", ".temp 125", ".param vdd=0.665",
+                                 ".param rscale=1.2", ".param cscale=1.2", ".param wscale=1"]
+    with pytest.raises(dcorun.RunError, match="temperature 0 times"):
+        dcorun.corner_header(HEADER.replace(".temp -40.0\n", ""), 0.665, 125.0, {})
+    with pytest.raises(dcorun.RunError, match="cscale 2 times"):
+        dcorun.corner_header(HEADER + ".param cscale=1\n", 0.665, 125.0, {"cscale": 1.2})
+
+
+def test_the_ring_period_is_the_mean_after_settling():
+    t, v = ring_wave(57e-12, 2e-9)
+    assert abs(dcorun.ring_period(t, v, VDD / 2, 1e-9) - 57e-12) < 1e-15
+    # a wave that stops before settling has no period
+    t, v = ring_wave(57e-12, 1.05e-9)
+    with pytest.raises(dcorun.RunError, match="edges after"):
+        dcorun.ring_period(t, v, VDD / 2, 1e-9)
+
+
+def test_the_stretch_only_lengthens():
+    assert abs(dcorun.stretch_of(57.6e-12, 45.3e-12) - 57.6 / 45.3) < 1e-12
+    assert dcorun.stretch_of(45.3e-12, 57.6e-12) == 1.0
+    for bad in ((0.0, 45e-12), (45e-12, float("nan")), (-1e-12, 45e-12)):
+        with pytest.raises(dcorun.RunError, match="positive"):
+            dcorun.stretch_of(*bad)
+
+
+def test_a_case_away_from_its_corner_runs_the_ring_at_both(monkeypatch, tmp_path):
+    (tmp_path / "corners.toml").write_text(CORNER_TABLE)
+    (tmp_path / "header.spice").write_text(HEADER)
+    monkeypatch.setattr(dcorun, "CORNERS", tmp_path / "corners.toml")
+    runs, periods = {}, {"stage_ring": 80e-12, "stage_ring_own": 100e-12}
+
+    def fake_run(ctx, name, body):
+        runs[name] = (ctx.header.read_text(), body)
+        t, v = ring_wave(periods[name], 2e-9, vdd=0.665)
+        (ctx.dir / name).mkdir(parents=True, exist_ok=True)
+        (ctx.dir / name / "ring.txt").write_text("".join(f"{a:.15e} {b:.6e}\n" for a, b in zip(t, v)))
+        return ""
+
+    monkeypatch.setattr(spice, "run", fake_run)
+    params = {"vdd": 0.665, "rscale": 0.8, "cscale": 0.8, "wscale": 1.0}
+    ctx = spice.Context(tmp_path / "header.spice", Path("cells.spice"), tmp_path, "ss", 0.665, -40.0, 1, params)
+    # the faster case keeps its corner's estimate
+    assert dcorun.case_stretch(ctx) == 1.0
+    assert ".temp -40.0" in runs["stage_ring"][0] and ".temp 125" in runs["stage_ring_own"][0]
+    assert ".param rscale=1.2" in runs["stage_ring_own"][0] and ".ic v(ring0)=0.665" in runs["stage_ring"][1]
+
+    periods = {"stage_ring": 100e-12, "stage_ring_own": 80e-12}
+    assert abs(dcorun.case_stretch(ctx) - 1.25) < 1e-9
+
+
+def test_a_case_at_its_own_corner_runs_nothing(monkeypatch, tmp_path):
+    (tmp_path / "corners.toml").write_text(CORNER_TABLE)
+    monkeypatch.setattr(dcorun, "CORNERS", tmp_path / "corners.toml")
+    monkeypatch.setattr(spice, "run", lambda *args: pytest.fail("the stage ring ran at the corner itself"))
+    params = {"vdd": 0.665, "rscale": 1.2, "cscale": 1.2, "wscale": 1.0}
+    ctx = spice.Context(Path("header.spice"), Path("cells.spice"), tmp_path, "ss", 0.665, 125.0, 1, params)
+    assert dcorun.case_stretch(ctx) == 1.0

@@ -536,3 +536,29 @@ def test_replica_run_reads_the_rising_edges_after_enable(monkeypatch, tmp_path):
     waves[1] = np.zeros_like(t)
     with pytest.raises(mode_model.ModelError, match="did not start"):
         mode_model.replica_run(ctx, 27)
+
+
+def test_replica_run_takes_the_stretch_of_a_slow_case(monkeypatch, tmp_path):
+    # band 27 at ff is estimated at 177.15 and 195.75 ps, so a case that runs at 300 and 330 ps needs a stretch
+    stretch = 1.9
+    windows = [mode_model.WINDOW_PERIODS * mode_model.estimate_period(27, fine, "ff", stretch) for fine in (31, 0)]
+    begins = mode_model.ENABLE + np.array([0.0, windows[0]])
+    end = mode_model.ENABLE + sum(windows)
+    rises = ring_rises(mode_model.ENABLE + 45e-12, [300e-12, 330e-12], begins, end)
+    t, clock = ring_wave(rises, [150e-12, 165e-12], end)
+    _, enable = square([mode_model.ENABLE], end, step=1e-12)
+    monkeypatch.setattr(mode_model.spice, "run", lambda ctx, name, body: "")
+    monkeypatch.setattr(mode_model.spice, "read_wrdata", lambda path, columns: (t, [enable, clock]))
+    ctx = mode_model.spice.Context(tmp_path / "h", tmp_path / "n", tmp_path, "ff", VDD, 125.0, 1, {})
+    found = mode_model.replica_run(ctx, 27, stretch)
+    assert abs(found["f31"] - 300e-12) < FS and abs(found["f00"] - 330e-12) < FS
+    # the corner's own windows are too short for it
+    with pytest.raises(mode_model.ModelError, match="holds 1 edges"):
+        mode_model.replica_run(ctx, 27)
+
+
+def test_lock_band_takes_the_stretch():
+    # 500 ps against T(c, 31) = 160.6 + (31 - c) 18.9 ps at tt and three quarters of it at ff
+    assert mode_model.lock_band(500e-12, "tt") == 14
+    assert mode_model.lock_band(500e-12, "ff") == 5
+    assert mode_model.lock_band(500e-12, "ff", 1 / 0.75) == 14
