@@ -482,6 +482,8 @@ def table_run(ctx, name, plan, step=CEILING):
     # the first code follows enable, whose first period runs long
     windows[0] += plan[0][1]
     body, _ = dcorun.stepped_deck(codes, windows, HOLD_START, "clock.txt", light=True, step=step)
+    # klu found no operating point of a table deck at ss and -40 C, where the sparse solver converges
+    body += "\n.options sparse"
     spice.run(ctx, name, body)
     time, (clock,) = spice.read_wrdata(ctx.dir / name / "clock.txt", 1)
     rises = measure.crossings(time, clock, ctx.vdd / 2, "rise")
