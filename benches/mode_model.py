@@ -399,7 +399,10 @@ def capture_run(ctx, name, first, second, period, bound):
     stop = plan[-1][0] + (switching.SPACING_PERIODS + 2) * period
     fine = [f"cap_fine_b{i}" for i in range(5) if f"fine{i}" in switching.changed(first, second)]
     probes = ["v(dco_clk)", "v(code_load)"] + [f"v({net})" for net in fine]
-    spice.run(ctx, name, switching.sweep_deck(first, plan, stop, "capture.txt", probes))
+    # klu stopped the crossing's deck on a time step too small at ss with passives at 0.8, where the sparse
+    # solver runs
+    body = switching.sweep_deck(first, plan, stop, "capture.txt", probes) + "\n.options sparse"
+    spice.run(ctx, name, body)
     time, columns = spice.read_wrdata(ctx.dir / name / "capture.txt", len(probes))
     level = ctx.vdd / 2
 
