@@ -237,6 +237,42 @@ stood before the capture's taps were added) gave T(31, 31) = 234.39 ps, 15.6 ps 
 stretch row ``dco_overlap_wires2`` is therefore expected to be missed at ss. Cutting the ring's two
 fixed inverters raised the ratio only to 1.141 (failure notes, Oscillator).
 
+Crossed corners
+~~~~~~~~~~~~~~~
+
+``make crossings`` runs the short benches once, outside CI, at corners that cross the process with
+the supply, the temperature or the passives. The figures below are schematic, from its run on commit
+74036bb.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench and row
+     - ss, -40 C
+     - ff, 0.665 V, 125 C
+     - ss, rscale = cscale = 0.8
+     - ff, rscale = cscale = 1.2
+   * - ``pd``: offset (ps)
+     - 1.795
+     - 1.814
+     - not measured
+     - 1.539
+   * - ``spine``: duty low, duty high (%), skew (ps)
+     - 49.81, 50.84, 0.961
+     - 49.95, 50.68, 0.543
+     - 49.74, 50.73, 0.806
+     - 50.23, 50.79, 0.479
+   * - ``model``: relock (ns), shortest period (ps)
+     - 1012.5, 246.28
+     - 1144.5, 246.28
+     - 964.5, 245.11
+     - 984.5, 247.58
+
+At ss with the passives at 0.8 the detector bench prints no offset. Its proof that each decision is
+independent of the cycle before failed, because at the bench's 300 ps cycle the cycle before moves
+the normal mode's threshold by about 6 fs. At the 4 ns reference cycle the threshold does not move on
+a 2 fs grid. This stays an open item.
+
 .. figure:: tuning.png
 
    DCO tuning from the ``dco`` bench's tables (schematic), sign-off run of 2026-12-22 on commit

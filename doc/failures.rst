@@ -773,6 +773,12 @@ Hold race in the enable capture
    raised the margin to 10.4 ps at ff and 23.5 ps at ss. This was found on the waveforms before any
    figure failed.
 
+The spine bench at ss and -40 C
+   At ss devices and -40 C (a crossed corner of ``make crossings``) two of the spine bench's ten
+   seeds stopped in their operating point, every node at nan from the first iteration with KLU
+   (singular at ``xdut.sync_cp``), and ``noopiter`` did not help. The same decks converge with the
+   sparse solver, so the spine bench runs on it. Its figures at ss are the same to the last digit.
+
 Model
 -----
 
@@ -893,6 +899,17 @@ The model bench's Step sat one code below the calibration's
    decks. A first run stopped on a ``KeyError`` because the capture deck's periods took the name of
    the bench's list of reference periods, and the loop bench's first run stopped on an unknown
    ``dco_replica``, which its netlist now includes with ``div16``.
+
+The model bench at the crossed corners
+   The model bench sized its ring and replica windows from an estimate keyed by the corner's name,
+   and at ff devices, 0.665 V and 125 C the ring deck's first window held one edge. The estimate is
+   now stretched by a seven-stage ring of one-fin kit inverters run at the case against the same
+   ring at its process's own corner (1.271 there), never shortened and not run at a corner itself.
+   At ss and -40 C a table deck found no operating point with KLU (singular at a coarse cell's stack
+   node), and at ss with rscale = cscale = 0.8 the capture deck stopped on a time step too small at
+   113 ps at a bus driver, also at a charge tolerance of 1e-16. Both run with the sparse solver, so
+   the model bench's table and capture decks use it. The bench met both of its rows at all four
+   crossed corners (``make crossings`` on 74036bb).
 
 Logic and flow
 --------------
