@@ -90,3 +90,7 @@ Set-up and build (Verilated logic, the model, the logic benches, the cosimulatio
 Tests (the unit tests, then `signoff run` whole, then the open items):
 
     make test
+
+Two checks run outside CI, because each repeats benches at extra corners: `make wires2` reruns the
+`dco` bench with every wire load doubled and reports each DCO row's margin against the nominal run,
+and `make crossings` runs the `pd`, `spine` and `model` benches at the crossed corners.
