@@ -77,7 +77,7 @@ def near_lock(ctx):
             break
     else:
         raise LoopError("the lock band moved three times")
-    step = crossing_step(ctx)
+    step = crossing_step(fit, bands)
     band, fine, period = preset_code(fit, bands, step, target)
     if abs(period - target) > 2e-12:
         raise LoopError(f"no code near lock in bands {bands}: best ({band}, {fine}) at {period * 1e12:.2f} ps")
@@ -85,15 +85,22 @@ def near_lock(ctx):
     return band, fine, fit, step
 
 
-def crossing_step(ctx):
-    """The Step that calibration gives at this corner, by its rule on this bench's own periods at the replica's band.
-    The loop runs on the calibrated Step, which the logic's default (for a failed calibration) need not equal."""
-    try:
-        x, y, step = calibration.bench_step(ctx)
-    except calibration.CalibrationError as error:
-        raise LoopError(str(error)) from None
-    print(f"crossing_step_passes = {x} {y}")
-    return step
+# the register's step_margin, added to the first fine code past the crossing as calibration adds it
+STEP_MARGIN = 1
+
+
+def crossing_step(fit, bands):
+    """The Step that calibration gives these crossings: the first fine code of the upper band whose period is below
+    the lower band's top, plus the margin, and the larger of the crossings. The loop runs on the calibrated Step,
+    which the logic's default (for a failed calibration) need not equal."""
+    steps = []
+    for lower, upper in zip(bands, bands[1:]):
+        bottom, top = fit[upper]
+        faster = [f for f in range(32) if bottom + (top - bottom) * f / 31 < fit[lower][1]]
+        if not faster or faster[0] + STEP_MARGIN > 31:
+            raise LoopError(f"band {upper} does not overlap band {lower} by a margin")
+        steps.append(faster[0] + STEP_MARGIN)
+    return max(steps)
 
 
 def preset_code(fit, bands, step, target):

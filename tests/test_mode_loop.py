@@ -551,16 +551,17 @@ def test_model_parameters_run_the_model_step(tmp_path):
         mode_loop.model_step(ctx, values, (27, 11, 16), 60e-12, 6, 9)
 
 
-def test_crossing_step_takes_the_calibration_rule(monkeypatch, capsys):
-    monkeypatch.setattr(mode_loop.calibration, "bench_step", lambda ctx: (8, 9, 10))
-    assert mode_loop.crossing_step(None) == 10
-    assert "crossing_step_passes = 8 9" in capsys.readouterr().out
-
-    def fails(ctx):
-        raise mode_loop.calibration.CalibrationError("the replica never comes down to T(K, 31)")
-    monkeypatch.setattr(mode_loop.calibration, "bench_step", fails)
-    with pytest.raises(mode_loop.LoopError, match="never comes down"):
-        mode_loop.crossing_step(None)
+def test_crossing_step_is_the_first_faster_code_plus_the_margin():
+    # band 27 runs 257.6 - 0.92 f ps and band 26 tops out at 248.23 ps: f = 11 is the first faster code
+    fit = {26: (276.6e-12, 248.23e-12), 27: (257.6e-12, 257.6e-12 - 31 * 0.92e-12)}
+    assert mode_loop.crossing_step(fit, [26, 27]) == 12
+    # the larger of two crossings binds, in either order of size
+    below = fit | {25: (300e-12, 272.5e-12)}
+    assert mode_loop.crossing_step(below, [25, 26, 27]) == 12
+    above = fit | {28: (246.63e-12, 246.63e-12 - 31 * 0.9e-12)}
+    assert mode_loop.crossing_step(above, [26, 27, 28]) == 21
+    with pytest.raises(mode_loop.LoopError):
+        mode_loop.crossing_step({26: fit[26], 27: (280e-12, 249e-12)}, [26, 27])
 
 
 def test_preset_code_prefers_the_band_that_holds_the_target_centrally():
