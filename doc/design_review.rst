@@ -595,8 +595,7 @@ below. No requirement was eased.
      - One function gives the crossing's Step by the calibration's rule for every bench.
      - Unit tests of ``calibration.crossing_step`` on tables where the old and new rules differ. Bench
        ``model``: ``crossing_step`` beside ``model_quiet_step``, the shortest-period row failing where
-       they differ. Bench ``loop``: ``crossing_step_passes``. The benches' own tables still give Steps
-       a code apart (``signoff/pending``: ``bench_steps``).
+       they differ. The loop bench keeps its own rule (``signoff/pending``: ``crossing_rule``).
    * - C4
      - With the model's noise, calibration gives Step one code either way of the noiseless one over
        32 seeds, and at ss a Step one high takes the largest crossing of 3.56 ps to about 4.4 ps.

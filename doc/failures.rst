@@ -895,8 +895,11 @@ The model bench's Step sat one code below the calibration's
    Step that calibration gives at every corner ((27, 11) against (27, 12) at tt). One function now
    gives the Step by the calibration's two passes and the margin. The model bench applies it to its
    own table at the replica's band and prints it beside the Step of a noiseless cold start of the
-   model, and the shortest-period row fails where they differ. The loop bench applies it to its own
-   decks. A first run stopped on a ``KeyError`` because the capture deck's periods took the name of
+   model, and the shortest-period row fails where they differ. On the loop bench's own decks at its
+   tolerance the function gave Step 14, 12 and 15 at tt, ss and ff, against 12, 11 and 14 from the
+   loop's rule and from the dco bench's transistor trials. At ff the handed state moved a code, compare
+   4 fell 0.3 ps from the detector's offset on the other side for the twin, and ``model_agreement``
+   came to 40.67% (loop bench at ff on 0f3b057), so the loop bench keeps its own rule for now. A first run stopped on a ``KeyError`` because the capture deck's periods took the name of
    the bench's list of reference periods, and the loop bench's first run stopped on an unknown
    ``dco_replica``, which its netlist now includes with ``div16``.
 
