@@ -298,6 +298,16 @@ The twin's tail periods with the spine's input stage as load
    0.16 ps and the reload period is longer. The agreement came to 6.23%, 0.98% and 1.44% at tt, ss
    and ff.
 
+The twin on block decks, first attempt
+   A twin that takes its capture latency from its own ``dco_capture`` latency deck, its divider
+   limit from its own divider deck and the constraints' bus bound as the logic's delay in both
+   Verilog wrappers met ``model_agreement`` at tt (4.44%) and ss (0.77%) but gave 39.50% at ff (loop
+   bench runs on 0eec6b8 with the change). Compare 4 at ff fell at -0.0 ps, where the transistor run
+   decided down and the twin, 0.6 ps away, decided up, because the detector offset that it takes from
+   the settling run was -1.36 ps, and that run's detector steps at 20 ps and a charge tolerance of
+   1e-18. The next attempt takes the offset from a detector deck at the transistor run's step. The
+   change is kept on the branch ``twin_block_decks`` and is not in the product.
+
 The tt transistor run no longer crosses the crossing
    With 2 fF taps and 4-fin tap buffers the ring at tt is slower, and the settled loop sits at words
    553 to 556 in band 27, above the crossing word 552, where it dithered on words 551 and 552 before.
@@ -900,8 +910,7 @@ The model bench's Step sat one code below the calibration's
    loop's rule and from the dco bench's transistor trials. At ff the handed state moved a code, compare
    4 fell 0.3 ps from the detector's offset on the other side for the twin, and ``model_agreement``
    came to 40.67% (loop bench at ff on 0f3b057), so the loop bench keeps its own rule for now. A first run stopped on a ``KeyError`` because the capture deck's periods took the name of
-   the bench's list of reference periods, and the loop bench's first run stopped on an unknown
-   ``dco_replica``, which its netlist now includes with ``div16``.
+   the bench's list of reference periods.
 
 The model bench at the crossed corners
    The model bench sized its ring and replica windows from an estimate keyed by the corner's name,
