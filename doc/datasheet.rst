@@ -275,19 +275,19 @@ a 2 fs grid. This stays an open item.
 
 .. figure:: tuning.png
 
-   DCO tuning from the ``dco`` bench's tables (schematic), sign-off run of 2026-12-22 on commit
-   7841589. The shaded band is the 2.0 to 4.0 GHz output range.
+   DCO tuning from the ``dco`` bench's tables (schematic), sign-off run of 2026-12-23 on a clean clone
+   of commit eb0c84b. The shaded band is the 2.0 to 4.0 GHz output range.
 
 .. figure:: lock.png
 
-   Phase error at the detector at tt, sign-off run of 2026-12-22 on commit 7841589: the settling
-   run (behavioural DCO and dividers fitted at tt, transistor ``refrx`` and ``bbpd``, logic in
-   ``d_cosim``, gear shift from the preset start) and the ten cycles with every block on
-   transistors at Kp = 1 and Ki = 2^-4. The settled loop holds words 550 to 553 about the crossing
-   word 552 of band 27. The transistor run starts from its last state, (27, 11) with the integral
-   at 8831 sixteenths, whose period drifts 0.9 ps a cycle at N = 16. Four raising decisions take
-   the error from 60 ps to -6 ps, the first reversal comes at compare 4, and the words run from
-   551 to 553 on both sides of the crossing.
+   Phase error at the detector at tt, sign-off run of 2026-12-23 on a clean clone of commit eb0c84b:
+   the settling run (behavioural DCO and dividers fitted at tt, transistor ``refrx`` and ``bbpd``,
+   logic in ``d_cosim``, gear shift from the preset start) and the ten cycles with every block on
+   transistors at Kp = 1 and Ki = 2^-4. The settled loop holds words 553 to 555, above the crossing
+   word 552 of band 27. The transistor run starts from its last state, (27, 14) with the integral at
+   8879 sixteenths, whose period drifts 1.73 ps a cycle at N = 16. Four raising decisions take the
+   error from 60 ps to -9.5 ps, the first reversal comes at compare 4, and the words run from 553 to
+   556. The three-cycle case from the crossing word runs on words 552, 551 and 553.
 
 Random jitter and phase noise are not estimated yet. The noise bench is an open item.
 

@@ -45,14 +45,15 @@ ROWS = [
      f"{{seed{seed}_crossing_min_ps}} ({{seed{seed}_crossing_min_band}}), "
      f"{{seed{seed}_crossing_max_ps}} ({{seed{seed}_crossing_max_band}})", ("tt",), "") for seed in (1, 2, 3, 4)
 ] + [
-    ("Loop's Step from its own decks at the replica's band (x, y), preset code and its simulated period error "
-     "(ps)", "loop", "{crossing_step} ({crossing_step_passes}); {preset_band}, {preset_fine}; {preset_error_ps}",
-     CORNERS, ""),
+    ("Loop's Step by its own rule from its band survey, preset code and its simulated period error (ps)", "loop",
+     "{crossing_step}; {preset_band}, {preset_fine}; {preset_error_ps}", CORNERS, ""),
     ("Settling run: lock from a 60 ps error at N = 16 (ns)", "loop", "{lock_ns}", CORNERS,
      "settling run (behavioural DCO and dividers, transistor ``refrx`` and ``bbpd``)"),
     ("Ten cycles on transistors at Kp = 1, Ki = 2^-4: count errors, wrong moves, correction against the start "
      "code's drift (ps), peak-to-peak period (ps)", "loop",
      "{count_errors}, {wrong_moves}, {correction_ps}, {period_pp_ps}", CORNERS, "transistor run"),
+    ("Three cycles on transistors from the crossing word: words, counts, shortest period (ps)", "loop",
+     "{dither_words}; {dither_counts}; {dither_shortest_period_ps}", ("tt",), "transistor case across the crossing"),
     ("The model twin on the same step: largest difference from the transistor run, share of the step, and the "
      "cycles compared", "loop", "{model_error_pct}%, {model_compared_cycles}", CORNERS,
      "model against the transistor run"),
