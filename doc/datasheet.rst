@@ -197,7 +197,7 @@ own deck of ``dco_capture`` and ``dco``, with four requests at the crossing and 
 passes and the margin give on the model's own periods at the replica's band. The bench prints that
 Step beside the Step of the model's own calibration in a cold start without noise, and the
 shortest-period row fails where the two differ. They agree at every corner (14 at tt, 12 at ss and 14
-at ff in the model bench's runs on 7e88437, model), and at every corner the model's shortest period is
+at ff in the sign-off run of eb0c84b, model), and at every corner the model's shortest period is
 a locked period. On transistors the switching sweep meets both switching rows at every corner.
 The latency run and the ten transistor cycles run ``dco_capture`` on the logic's ``code_load``. The
 preset decks give one period a code with ``dco_clk`` loaded by its next stage, and the latency run
