@@ -10,6 +10,7 @@ import calibration
 import logic_power
 import measure
 import mode_model
+import mode_pd
 import spice
 from dcorun import CEILING, captured_dco, dco_periods, split
 from drive import COARSE, DEFAULT_STEP, FINE, NSEL, bits, driver, level_points, word
@@ -59,7 +60,8 @@ def lock_band_guess(bands, tops, target):
 
 
 def near_lock(ctx):
-    """Band and fine code nearest N x T = 4 ns, with T(c, 0) and T(c, 31) of that band and its neighbours."""
+    """Band and fine code nearest N x T = 4 ns, with T(c, 0) and T(c, 31) of that band and its neighbours, and the
+    survey's T(31, 31), the DCO's top."""
     target = REF_PERIOD / N_RATIO
     survey = dco_periods(ctx, "band_survey", [(band, 31) for band in SURVEY_BANDS], light=True)
     print("survey_periods_ps = " + " ".join(f"{p * 1e12:.1f}" for p in survey))
@@ -82,7 +84,7 @@ def near_lock(ctx):
     if abs(period - target) > 2e-12:
         raise LoopError(f"no code near lock in bands {bands}: best ({band}, {fine}) at {period * 1e12:.2f} ps")
     print("fit_ps = " + " ".join(f"{b}:{fit[b][0] * 1e12:.1f}/{fit[b][1] * 1e12:.1f}" for b in bands))
-    return band, fine, fit, step
+    return band, fine, fit, step, float(survey[-1])
 
 
 # the register's step_margin, added to the first fine code past the crossing as calibration adds it
@@ -310,8 +312,16 @@ def tail_deck(codes, requests, stop):
     lines += captured_dco()
     lines += open_loads()
     lines.append(f".tran 1p {stop:.6g} 0 {CEILING:g} uic")
-    lines.append(".control\nrun\nwrdata tail.txt v(dco_clk)\n.endc")
+    lines.append(f".control\nrun\nwrdata tail.txt {' '.join(tail_probes(codes))}\n.endc")
     return "\n".join(lines)
+
+
+def tail_probes(codes):
+    """dco_clk, the load request and the captured bits that the tail codes can move: every fine bit and the coarse
+    bits of three bands each side of the codes' bands."""
+    bands = [band for band, _ in codes]
+    coarse = [f"cap_t{i}" for i in range(max(0, min(bands) - 3), min(31, max(bands) + 3))]
+    return ["v(dco_clk)", "v(code_load)"] + [f"v({net})" for net in coarse + [f"cap_fine_b{i}" for i in range(5)]]
 
 
 def cycle_mean(rises, begin, end):
@@ -325,12 +335,21 @@ def cycle_mean(rises, begin, end):
 
 
 def captured_periods(ctx, codes, guesses):
-    """Mean period at each code, from the tail deck."""
+    """Mean period at each code, and the capture's latency of each load request in periods (request_latencies, as
+    the transistor run's are counted), from the tail deck."""
     requests, windows, stop = tail_schedule(guesses)
     spice.run(ctx, "tail", tail_deck(codes, requests, stop))
-    time, (clock,) = spice.read_wrdata(ctx.dir / "tail" / "tail.txt", 1)
-    rises = measure.crossings(time, clock, ctx.vdd / 2, "rise")
-    return {code: cycle_mean(rises, *window) for code, window in zip(codes, windows)}
+    probes = tail_probes(codes)
+    time, (clock, request, *captured) = spice.read_wrdata(ctx.dir / "tail" / "tail.txt", len(probes))
+    half = ctx.vdd / 2
+    rises = measure.crossings(time, clock, half, "rise")
+    falls = measure.crossings(time, clock, half, "fall")
+    toggles = measure.transitions(time, request, half)
+    if toggles.size != len(requests):
+        raise LoopError(f"the tail deck's request toggled {toggles.size} times, not {len(requests)}")
+    latency = request_latencies(toggles, [measure.transitions(time, values, half) for values in captured], rises, falls,
+                                rises[0] + 4 * REF_PERIOD / N_RATIO)
+    return {code: cycle_mean(rises, *window) for code, window in zip(codes, windows)}, latency
 
 
 def refit(fit, band, fine, period):
@@ -375,6 +394,22 @@ def link_cosim(ctx, run, name):
 
 def write_par(path, lines):
     Path(path).write_text("".join(f"{key} {index} {value:.6g}\n" for key, index, value in lines))
+
+
+def logic_bounds():
+    """The logic's output delays after the rising edge of ref and after its falling edge (the code bus), in s: the
+    latest settling that the flow's constraints allow, the one figure that the settling run, the transistor run,
+    the twin and the model bench all take."""
+    try:
+        rise, fall = mode_model.sdc_logic_delays(mode_model.SDC.read_text())
+    except (OSError, mode_model.ModelError) as error:
+        raise LoopError(f"the constraints give no output delay: {error}") from None
+    return rise * 1e-12, fall * 1e-12
+
+
+def write_bus(folder):
+    """bus.par of a transistor run: the code bus's delay in ps, which its Verilog wrapper adds."""
+    Path(folder, "bus.par").write_text(f"{logic_bounds()[1] * 1e12:.6g}\n")
 
 
 # the replica is off and its divider held in reset, whose output stage holds rep_div low
@@ -499,7 +534,8 @@ def settle(ctx, fit, table, start, divider, preset, step, shift, first_compare, 
     run = run or ("settle" if shift is not None else "settle_probe")
     link_cosim(ctx, run, "loop_settle")
     folder = ctx.dir / run
-    par = [("start", 0, start * 1e12), ("div", 0, settle_divider_delay(divider) * 1e12)]
+    par = [("start", 0, start * 1e12), ("div", 0, settle_divider_delay(divider) * 1e12),
+           ("bus", 0, logic_bounds()[1] * 1e12)]
     for band, (bottom, top) in fit.items():
         par += [("t0", band, bottom * 1e12), ("t31", band, top * 1e12)]
     par += [("t", band * 32 + fine, period * 1e12) for (band, fine), period in sorted(table.items())]
@@ -749,6 +785,7 @@ def transistor_probe(ctx, preset, step, first_time):
     link_cosim(ctx, run, "loop_tran")
     folder = ctx.dir / run
     write_par(folder / "preset.par", preset_lines(preset, 0, step))
+    write_bus(folder)
     # the first fb edge lies within the reference's shift of its edge, and a later one leaves no compare, which fails
     stop = first_time + REF_PERIOD / 8
     spice.run(ctx, run, tran_deck(0.0, first_time - REF_PERIOD / 2, stop, preset[0]))
@@ -776,6 +813,7 @@ def transistor_cycles(ctx, run, preset, step, shift, first_time, cycles):
     link_cosim(ctx, run, "loop_tran")
     folder = ctx.dir / run
     write_par(folder / "preset.par", preset_lines(preset, 0, step))
+    write_bus(folder)
     # the last compare's fb edge lies within the 60 ps step of its ref edge
     stop = first_time + (cycles + 0.1) * REF_PERIOD
     spice.run(ctx, run, tran_deck(shift, first_time - REF_PERIOD / 2, stop, preset[0]))
@@ -915,30 +953,101 @@ def band_lines(fit, bands=32):
     return lines
 
 
-def model_parameters(ends, table, band, start, divider, refrx, pd_delay, offset, replica_band, fmax, logic):
-    """The twin's parameter file: the simulated periods (ends of the simulated bands and every inner code of the
-    table), fine weights fitted on the start band's codes for the codes that have none, the latencies, the refrx
-    and detector delays and the offset from this bench, the divider's limit and the logic's delay from the
-    transistor run, no noise."""
+@dataclasses.dataclass
+class TwinBlocks:
+    """Every figure that the twin takes, each from a deck of this bench at its corner. None comes from the
+    transistor run that the twin is compared with: its periods, latencies, delays and decisions are only printed
+    beside the twin's values."""
+    # T(c, 0) and T(c, 31) of the bands about lock: band decks moved by the start run's shift
+    ends: dict
+    # simulated periods near lock: the preset, settle-code and tail decks
+    table: dict
+    # the handed band, whose codes fit the fine weights
+    band: int
+    # the ring's start delay after dco_en and the divider's delay after its N-th edge: the start run
+    start: float
+    divider_delay: float
+    # refrx's slower edge and the detector's clock-to-output: the delay deck
+    refrx: float
+    pd_delay: float
+    # the detector's offset, fb minus ref: the offset deck at the transistor run's step and tolerances
+    offset: float
+    # the divider trials: the clock they counted at, fb's high times at N = 8 and 16, the release window and fb's
+    # level under reset
+    divider: dict
+    # the capture's latency in periods of the old word, from the load request: the tail deck's requests
+    latency: float
+    # the logic's output delays after the rising and the falling edge of ref: the constraints' bounds
+    logic: tuple
+    replica_band: int
+
+
+def twin_parameters(blocks):
+    """The twin's parameter file from its block decks: the simulated periods (ends of the simulated bands and every
+    inner code of the table), fine weights fitted on the handed band's codes for the codes that have none, the
+    latencies and delays, the offset, the divider's figures and the logic's bounds, no noise. Returns the values and
+    the fine fit's largest residual."""
+    ends, table, band = blocks.ends, blocks.table, blocks.band
     delays, residual = fine_fit({code: value for code, value in table.items() if code[0] == band}, ends[band][0])
     lines = band_lines(ends)
-    values = {"ref_period_ps": REF_PERIOD * 1e12, "refrx_delay_ps": refrx * 1e12, "ref_jitter_ps": 0.0}
+    values = {"ref_period_ps": REF_PERIOD * 1e12, "refrx_delay_ps": blocks.refrx * 1e12, "ref_jitter_ps": 0.0}
     for c, (bottom, top) in lines.items():
         values[f"dco_c{c:02d}_f00_ps"] = bottom * 1e12
         values[f"dco_c{c:02d}_f31_ps"] = top * 1e12
     values |= {f"dco_c{c:02d}_f{f:02d}_ps": period * 1e12 for (c, f), period in sorted(table.items())
                if 0 < f < 31}
     values |= {f"fine_weight{bit}": delay * 1e12 for bit, delay in enumerate(delays)}
-    replica = lines[replica_band + 1]
-    values |= {"dco_start_ps": start * 1e12, "dco_jitter_ps": 0.0, "replica_band": replica_band,
+    replica = lines[blocks.replica_band + 1]
+    values |= {"dco_start_ps": blocks.start * 1e12, "dco_jitter_ps": 0.0, "replica_band": blocks.replica_band,
                "replica_f00_ps": replica[0] * 1e12, "replica_f31_ps": replica[1] * 1e12,
-               "replica_start_ps": start * 1e12}
+               "replica_start_ps": blocks.start * 1e12}
+    divider = blocks.divider
     for name in ("mmd", "div16"):
-        values |= {f"{name}_delay_ps": divider * 1e12, f"{name}_start_extra": 0, f"{name}_high_cycles": 4,
-                   f"{name}_fmax_ghz": fmax * 1e-9}
-    values |= {"pd_delay_ps": pd_delay * 1e12, "pd_offset_normal_ps": offset * 1e12,
-               "pd_offset_cal_ps": offset * 1e12, "pd_noise_ps": 0.0, "logic_delay_ps": logic * 1e12, "seed": 1}
+        values |= {f"{name}_delay_ps": blocks.divider_delay * 1e12, f"{name}_start_extra": 0,
+                   f"{name}_high_cycles": int(divider["high"] if name == "mmd" else divider["high_16"]),
+                   f"{name}_high_cycles_16": int(divider["high_16"]), f"{name}_fmax_ghz": float(divider["fmax_ghz"]),
+                   f"{name}_release_ps": float(divider["release"][1]) * 1e12,
+                   f"{name}_reset_high": int(divider["reset_high"])}
+    rise, fall = blocks.logic
+    values |= {"pd_delay_ps": blocks.pd_delay * 1e12, "pd_offset_normal_ps": blocks.offset * 1e12,
+               "pd_offset_cal_ps": blocks.offset * 1e12, "pd_noise_ps": 0.0, "logic_delay_ps": rise * 1e12,
+               "logic_fall_delay_ps": fall * 1e12, "seed": 1, "capture_latency_periods": float(blocks.latency)}
     return values, residual
+
+
+# The detector as the transistor run has it, for the twin's offset deck: the reference through its wire into
+# refrx, fb from the divider's own output stage (mmd_out at N = 16, its selected input driven by the data source
+# through an ideal inversion, since the source's pulses are inverted for the detector bench's stand-in stage),
+# the replica's divider held low, and the run's wire loads. The detector bench's stand-ins (a 2-fin inverter for
+# fb, 1 fF on fb and early) put the offset at -0.62 ps at ff, where the transistor run's decisions bound it from
+# 0.24 to 3.56 ps.
+OFFSET_SURROUNDINGS = "\n".join([
+    driver("clear", "clear", level_points([(0.0, True), (mode_pd.CLEAR_END, False)])),
+    "vblk vblk 0 {vdd}", "vrx vrx 0 {vdd}", "vdrv vdrv 0 {vdd}",
+    "rin ref_src ref_in {1k*rscale}", "cin ref_in 0 {0.15f*cscale*wscale}",
+    "xrefrx ref_in ref vrx 0 refrx", "cref ref 0 {2f*cscale*wscale}",
+    "xbbpd ref fb rep_div cal_mode clear early early_b vblk 0 bbpd",
+    "efb fb_long vdrv fb_src 0 -1", "cfb_long fb_long 0 {0.15f*cscale*wscale}",
+    "xfb_out 0 fb_long vdrv fb vdrv 0 mmd_out", "cfb fb 0 {0.5f*cscale*wscale}",
+    REPLICA_DIVIDER_OFF,
+    "cearly early 0 {0.5f*cscale*wscale}", "cearly_b early_b 0 {0.5f*cscale*wscale}"])
+
+
+def twin_decks(ctx, top, start, divider):
+    """The twin's block decks, one after another on one worker: refrx's and the detector's delays, the detector's
+    offset in one paused trace at the transistor run's step and tolerances (a settling run at its own step put the
+    offset 0.6 ps away, and the twin decided a compare the other way at ff), and the divider trials at a fifth
+    above the DCO's top, which count at every period the twin can reach."""
+    try:
+        delays = mode_model.delay_run(ctx)
+        detector = mode_pd.Detector(ctx, "normal", label="twin_offset", options=f"method=trap {LOOP_OPTIONS}",
+                                    steps=(1e-12, CEILING), loads=OFFSET_SURROUNDINGS)
+        offset, low, high = detector.traced_offset(-mode_pd.SPAN, mode_pd.SPAN, reach=mode_pd.SPAN)
+        counted = mode_model.divider_run(ctx, top, start, divider)
+    except (mode_model.ModelError, measure.MeasureError, spice.SimError) as error:
+        raise LoopError(f"a twin block deck failed: {error}") from None
+    return {"refrx": delays["refrx"], "pd": delays["pd"], "offset": offset, "offset_bound": (high - low) / 2,
+            "divider": counted}
 
 
 def parameter_text(values):
@@ -987,6 +1096,27 @@ def model_error(tran_errors, tran_up, model_errors, step=PHASE_ERROR):
         raise LoopError(f"fewer than {cycles} compares to compare")
     difference = np.abs(np.asarray(model_errors[:cycles]) - np.asarray(tran_errors[:cycles]))
     return 100 * float(difference.max()) / abs(step), cycles
+
+
+def beside(tran_errors, tran_up, blocks, request_delays, logic_delay, shortest):
+    """The transistor run's own figures beside the twin's, each with the difference (the run's less the twin's):
+    the shortest capture latency, the code bus's delay after the falling edge of ref, the shortest counted period
+    against the divider trials' clock, and the offset that the run's decisions bound (none where they all go one
+    way)."""
+    tran_latency = float(np.min(request_delays))
+    print(f"tran_capture_latency_periods = {tran_latency:.3f}\nmodel_capture_latency_periods = {blocks.latency:.3f}\n"
+          f"capture_latency_difference_periods = {tran_latency - blocks.latency:.3f}")
+    print(f"model_logic_fall_delay_ps = {blocks.logic[1] * 1e12:.2f}\n"
+          f"logic_delay_difference_ps = {(logic_delay - blocks.logic[1]) * 1e12:.2f}")
+    limit = 1e-9 / blocks.divider["fmax_ghz"]
+    print(f"model_divider_limit_ps = {limit * 1e12:.2f}\ndivider_limit_margin_ps = {(shortest - limit) * 1e12:.2f}")
+    try:
+        offset, bound = detector_offset(tran_errors, tran_up)
+    except LoopError:
+        print("tran_pd_offset_ps = none")
+    else:
+        print(f"tran_pd_offset_ps = {offset * 1e12:.3f}\ntran_pd_offset_bound_ps = {bound * 1e12:.3f}\n"
+              f"pd_offset_difference_ps = {(offset - blocks.offset) * 1e12:.3f}")
 
 
 def model_step(ctx, values, state, start_error, cycles, step):
@@ -1077,7 +1207,7 @@ def run(ctx):
     # node at zero; the code is held a nanosecond before enable, far longer than the 0.1 ns the held nodes need
     ctx = dataclasses.replace(ctx, from_zero=True, options=LOOP_OPTIONS)
     target = REF_PERIOD / N_RATIO
-    band, fine, fit, step = near_lock(ctx)
+    band, fine, fit, step, top = near_lock(ctx)
     print(f"crossing_step = {step}")
     lowest = 0 if band == 0 else step
     beneath = fit[band - 1][1] if band - 1 in fit else None
@@ -1105,6 +1235,11 @@ def run(ctx):
     table |= simulate(ctx, "settle_codes", codes, start_shift)
     print("settle_codes = " + " ".join(f"{c}:{f}" for c, f in codes))
 
+    # the twin's block decks run on the second worker beside the settling runs, which take one each; the bench waits
+    # for them before any step that runs two decks of its own
+    side = concurrent.futures.ThreadPoolExecutor(max_workers=1)
+    twin_job = side.submit(twin_decks, ctx, top, start, divider)
+
     # probe: where the first compare falls with no shift, so that the shift gives the 60 ps error
     probe_time, times, errors, _, (probe_ref, _) = settle(ctx, fit, table, start, divider, preset, step, None, 0.0)
     first_time, first = times[0], errors[0]
@@ -1126,6 +1261,7 @@ def run(ctx):
         print(f"settle_missing_codes_{attempt} = " + " ".join(f"{c}:{f}" for c, f in missing))
         if attempt:
             raise LoopError("the settling run's locked tail still runs on codes without a simulated period")
+        concurrent.futures.wait([twin_job])
         table |= simulate(ctx, "settle_missing", missing, start_shift)
     print("settle_tail_codes = " + " ".join(f"{c}:{f}" for c, f in sorted(tail)))
     if abs(errors[0] - PHASE_ERROR) > 5e-12:
@@ -1143,7 +1279,13 @@ def run(ctx):
     tail_words = [word(c, f, step) for c, f in rows[-LOCKED_CYCLES:, 2:4]]
     print(f"settle_tail_words = {min(tail_words)} {max(tail_words)}")
 
-    settled = (time, ref, early, times, errors, rows)
+    # the offset that the settling run's decisions bound, at its own step; printed only, beside the twin's
+    decided = times < rows[-1, 0] * 1e-15
+    try:
+        offset, bound = detector_offset(errors[decided], decisions_at(times[decided], rows, step)[0])
+        print(f"settle_pd_offset_ps = {offset * 1e12:.3f}\nsettle_pd_offset_bound_ps = {bound * 1e12:.3f}")
+    except LoopError:
+        print("settle_pd_offset_ps = none")
 
     # the logic's share, synthesised at the corner's library with the settling run's activity
     logic = logic_power.logic_power(ctx, ctx.dir / folder / "logic.vcd", ctx.dir / "logic_power")
@@ -1160,6 +1302,8 @@ def run(ctx):
     print(f"tran_first_error_ps = {tran_first * 1e12:.2f}\ntran_shift_ps = {tran_shift * 1e12:.2f}")
     crossed = crossing_band(handed, step)
     dither_start = (crossed, step, MID_FRACTION)
+    concurrent.futures.wait([twin_job])
+    side.shutdown()
     with concurrent.futures.ThreadPoolExecutor(max_workers=min(2, max(1, ctx.workers))) as pool:
         main = pool.submit(transistor_run, ctx, handed, step, tran_shift, tran_first_time)
         dither = None
@@ -1181,11 +1325,12 @@ def run(ctx):
         times, errors, counts, count_errors, period_pp, shortest, power, request_delays, logic_delay_s = \
             main.result()
         try:
-            captured, tail_error = tail_job.result(), None
+            (captured, tail_latencies), tail_error = tail_job.result(), None
         except (LoopError, spice.SimError, measure.MeasureError) as error:
             captured, tail_error = {}, LoopError(f"the tail deck failed: {error}")
     if tail_error is None:
         print("captured_periods_ps = " + " ".join(f"{c}:{f}:{p * 1e12:.3f}" for (c, f), p in sorted(captured.items())))
+        print("tail_request_latency_periods = " + " ".join(f"{value:.3f}" for value in tail_latencies))
     twin_table = table | captured
     if abs(errors[0] - PHASE_ERROR) > 5e-12:
         raise LoopError(f"the transistor run started at {errors[0] * 1e12:.1f} ps, not 60 ps")
@@ -1258,29 +1403,27 @@ def run(ctx):
     print(f"analog_power_mw = {analog * 1e3:.4f}")
     print(f"power_mw = {analog * 1e3 + logic['logic_power_mw']:.4f}")
 
-    # the twin on the same step from the same state, with the detector as the settling run saw it and the divider's
-    # limit at the transistor run's shortest counted period; a model that cannot run fails its row alone
+    # the twin on the same step from the same state, every parameter from its block decks (TwinBlocks); the
+    # transistor run's own latencies, delays and offset are printed beside, with the difference. The twin's table
+    # is finer near lock than the model bench's band ends and fine weights, which missed the captured periods at the
+    # handed codes by 0.46 to 0.90 ps, 7 to 15 ps a cycle at N = 16: it takes the simulated periods of the preset,
+    # settle-code and tail decks. A model that cannot run fails its row alone.
     try:
         if tail_error is not None:
             raise tail_error
-        if count_errors:
-            raise LoopError("the transistor run miscounted, so it bounds no divider limit")
-        time, ref, early, times, settle_errors, rows = settled
-        pd_delay = detector_delay(time, ref, early, ctx.vdd)
-        decided = times < rows[-1, 0] * 1e-15
-        offset, offset_bound = detector_offset(settle_errors[decided], decisions_at(times[decided], rows, step)[0])
-        print(f"pd_delay_ps = {pd_delay * 1e12:.2f}\npd_offset_ps = {offset * 1e12:.2f}")
-        print(f"pd_offset_bound_ps = {offset_bound * 1e12:.2f}")
-        values, residual = model_parameters(ends, twin_table, handed[0], start, divider, refrx, pd_delay, offset,
-                                            calibration.replica_band(), 1 / shortest, logic_delay_s)
-        # the twin takes each word at the first ring edge at least this late, as the transistor run's capture did
+        decks = twin_job.result()
         try:
-            values["capture_latency_periods"] = mode_model.capture_latency(request_delays)[1]
+            latency = mode_model.capture_latency(tail_latencies)[1]
         except mode_model.ModelError as error:
             raise LoopError(str(error)) from None
-        print(f"model_capture_latency_periods = {values['capture_latency_periods']:.3f}")
+        blocks = TwinBlocks(ends, twin_table, handed[0], start, divider, decks["refrx"], decks["pd"], decks["offset"],
+                            decks["divider"], latency, logic_bounds(), calibration.replica_band())
+        values, residual = twin_parameters(blocks)
+        print(f"model_refrx_delay_ps = {blocks.refrx * 1e12:.2f}\nmodel_pd_delay_ps = {blocks.pd_delay * 1e12:.2f}")
+        print(f"model_pd_offset_ps = {blocks.offset * 1e12:.3f}\n"
+              f"model_pd_offset_bound_ps = {decks['offset_bound'] * 1e12:.3f}")
+        beside(errors[decided], up, blocks, request_delays, logic_delay_s, shortest)
         print(f"model_fine_fit_ps = {residual * 1e12:.3f}")
-        print(f"model_divider_fmax_ghz = {values['mmd_fmax_ghz']:.3f}")
         model_errors, model_up, model_states = model_step(ctx, values, handed, PHASE_ERROR, len(errors), step)
         print_state("model_first_state", model_states[0])
         print_state("model_last_state", model_states[len(up) - 1])

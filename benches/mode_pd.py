@@ -307,9 +307,13 @@ class Detector:
     """Runs of the detector in one mode: a train of decisions, one per cycle, with the given
     threshold offsets (if any) set on its transistors."""
 
-    def __init__(self, ctx, mode, shifts=(), cycle=CYCLE, label=None, start=None):
+    def __init__(self, ctx, mode, shifts=(), cycle=CYCLE, label=None, start=None, options="method=trap",
+                 steps=(0.5e-12, 1e-12), loads=LOADS):
         self.ctx, self.mode, self.shifts, self.cycle = ctx, mode, list(shifts), cycle
         self.label = label or mode
+        # the transient's options, its (step, ceiling) and the detector's surroundings: another bench that compares
+        # a run with these decisions sets its own
+        self.options, self.steps, self.loads = options, steps, loads
         self.runs = 0
         # every train of a mode starts from the same source levels, so the first run's operating point
         # serves the later ones, and another detector's as a guess
@@ -325,12 +329,12 @@ class Detector:
         _, clock_pin, data_pin = MODES[self.mode]
         body = "\n".join([
             stimulus(self.mode, clocks, data, cycle / 2, vdd),
-            LOADS,
+            self.loads,
             nodesets(self.start) if self.start else "",
-            ".options method=trap",
+            f".options {self.options}",
             ".control",
             mismatch.control(self.shifts) if self.shifts else "",
-            f"tran 0.5p {stop:.6e} 0 1p",
+            f"tran {self.steps[0]:.3g} {stop:.6e} 0 {self.steps[1]:.3g}",
             f"wrdata wave.txt v({clock_pin}) v({data_pin}) v(early) v(early_b) v(xbbpd.sa_p) v(xbbpd.sa_n)",
             ".endc",
         ])
@@ -478,16 +482,17 @@ class Trace:
         self.data_source = {"fb": "vfb_src", "rep_div": "vrep_src"}[MODES[detector.mode][2]]
         body = "\n".join([
             stimulus(detector.mode, self.clocks, self.rises, cycle / 2, ctx.vdd, self.holds()),
-            LOADS,
+            detector.loads,
             nodesets(detector.start) if detector.start else "",
-            ".options method=trap",
+            f".options {detector.options}",
         ])
         self.session = Session(ctx, self.name, body)
         try:
             if detector.shifts:
                 self.session.command(mismatch.control(detector.shifts))
             stop = self.clocks[-1] + cycle
-            text = self.session.advance(self.read_time(0), f"tran 0.5p {stop:.6e} 0 1p")
+            step, ceiling = detector.steps
+            text = self.session.advance(self.read_time(0), f"tran {step:.3g} {stop:.6e} 0 {ceiling:.3g}")
         except BaseException:
             self.session.abandon()
             raise

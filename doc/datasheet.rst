@@ -209,10 +209,22 @@ The transistor cycles and the model twin start from the settling run's last cycl
 the integral's whole code in that band and the integral's fraction written to the PRESET register,
 and with the 60 ps error put back on the phase. The run goes two compares past its first decision
 reversal, and the correction is the error removed there against the drift that the start code's
-period predicts. The twin takes each code of the locked tail from a latency run at that code, its
-capture latency from the transistor run's requests, its logic delay from the transistor run's
-``code_load`` edges and its divider limit from the fastest period that the transistor run counted
-without error. Every deck that the twin or the settling run takes periods from, and the transistor
+period predicts. The twin takes no figure from the transistor run that it is compared with. Its
+parameters come from decks that the loop bench runs at its corner: the periods of the preset,
+settle-code and tail decks (finer near lock than the ``model`` bench's band ends and fine weights,
+which missed the captured periods at the handed codes by 0.46 to 0.90 ps, 7 to 15 ps a cycle at
+N = 16), the start run's start and divider delays, a delay deck for refrx and the detector, and the
+divider trials for its limit and high times. Its capture latency comes from the tail deck's load
+requests, counted from the request as in the ``model`` bench. Its detector offset comes from one
+paused trace of the detector with the transistor run's surroundings (``fb`` from the divider's own
+output stage, the run's wire loads) at the run's step and tolerances. The code bus and its request
+leave the logic the constraints' 500 ps after the falling edge of ref in the settling run and the
+transistor run (added in their Verilog wrappers), in the twin and in the ``model`` bench alike. The
+bench prints the transistor run's own latency, bus delay, shortest counted period and the offset
+that its decisions bound beside the twin's values, with the differences. In the runs of this
+landing the twin made every decision that the transistor run made, and the agreement was 6.69%,
+0.80% and 0.31% at tt, ss and ff (``signoff sim`` of the loop bench at each corner, schematic).
+Every deck that the twin or the settling run takes periods from, and the transistor
 run itself, runs at one charge tolerance (1e-15) and ``trtol = 1``, which ngspice sets in any deck
 with XSPICE devices. The start run and the tail deck drive the open spine with its leaves, as the
 transistor run does. At tt the settled loop sits a few codes above band 27's crossing word, so a
@@ -230,12 +242,78 @@ Doubled wire loads
 
 The specification's stretch rows repeat the DCO rows with every wire load doubled, in their own
 configuration (``wires2/adpll_wires2.toml``) run by ``make wires2``, which then reports every DCO
-row's margin with nominal and doubled wires. The target has not been run on this landing. Tables of the DCO with doubled wires at
-ss (schematic, run with the ``dco`` bench's table code on the sign-off header of ss, on the ring as it
-stood before the capture's taps were added) gave T(31, 31) = 234.39 ps, 15.6 ps inside the 250 ps of
-4 GHz, and a fine ratio of 1.104 at band 3 (1.116 at band 30), under the stretch row's 1.2. The
-stretch row ``dco_overlap_wires2`` is therefore expected to be missed at ss. Cutting the ring's two
-fixed inverters raised the ratio only to 1.141 (failure notes, Oscillator).
+row's margin with nominal and doubled wires. The table below is that report from ``make wires2`` on a
+clean clone of commit 546d583 (schematic, 2026-12-23, 280 CPU-minutes and 64 minutes on 8 cores with
+other runs beside it). The nominal figures come from the ``dco`` bench that the target ran on the same
+commit, because the clone held no sign-off run. The margin is how far a figure lies inside its limit,
+negative where it misses; the move is the doubled margin less the nominal one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Corner
+     - Nominal
+     - Margin
+     - Doubled
+     - Margin
+     - Move
+     - Stretch row
+   * - dco_low_wires2 (GHz)
+     - tt / ss / ff
+     - 1.287 / 0.9577 / 1.634
+     - 0.713 / 1.042 / 0.366
+     - 1.205 / 0.8781 / 1.561
+     - 0.795 / 1.122 / 0.439
+     - +0.082 / +0.080 / +0.073
+     - met
+   * - dco_high_wires2 (GHz)
+     - tt / ss / ff
+     - 6.252 / 4.594 / 8.135
+     - 2.252 / 0.594 / 4.135
+     - 5.740 / 4.118 / 7.625
+     - 1.740 / 0.118 / 3.625
+     - -0.512 / -0.476 / -0.510
+     - met
+   * - dco_overlap_wires2
+     - tt / ss / ff
+     - 1.491 / 1.399 / 1.563
+     - 0.291 / 0.199 / 0.363
+     - 1.233 / **1.120** / 1.388
+     - 0.033 / **-0.080** / 0.188
+     - -0.258 / -0.279 / -0.175
+     - **missed at ss by 0.080**
+   * - crossing_max_wires2 (ps)
+     - tt / ss / ff
+     - 2.166 / 3.468 / 2.503
+     - 1.834 / 0.532 / 1.497
+     - 2.003 / 3.413 / 2.214
+     - 1.997 / 0.587 / 1.786
+     - +0.163 / +0.055 / +0.289
+     - met
+   * - crossing_monotone_wires2 (ps)
+     - tt / ss / ff
+     - 1.102 / 2.462 / 1.605
+     - 1.102 / 2.462 / 1.605
+     - 0.961 / 2.376 / 1.499
+     - 0.961 / 2.376 / 1.499
+     - -0.141 / -0.086 / -0.106
+     - met
+
+Fourteen of the fifteen stretch figures are met. ``dco_overlap_wires2`` is missed at ss: the fine
+ratio is 1.120 against the row's 1.2. Doubling the wires raises the coarse step by 7 to 9% (25.51 to
+27.89 ps at ss), because each inserted coarse cell drives twice the wire. It lowers the fine step by
+9 to 12% (1.156 to 1.012 ps at ss), because the fine bank's switched load is a smaller share of a tap
+node whose wire load has doubled. The failure notes (Oscillator) record the two design attempts on
+this row.
+
+``signoff run`` on this configuration ends SIGNOFF FAIL, so ``make wires2`` exits with status 2.
+That verdict does not come from the stretch rows. Its checks ``logic``, ``liberty``, ``arcs`` and
+``reference`` stop with "no [[corner]] has a lib (another sort of model needs models.no_liberty and a
+binding [[spec]] row)". The configuration has ``models.no_liberty``, but the locked doubled-wire limits
+hold stretch rows only, so none is binding. The spec check itself measured and printed all five rows
+at every corner. The report above stands in for the verdict, and ``signoff/pending`` lists the
+verdict under a reason that starts with "tool:".
 
 Crossed corners
 ~~~~~~~~~~~~~~~

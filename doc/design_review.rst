@@ -231,8 +231,8 @@ architectural. No requirement was eased.
      - Fine loads of two fins and fine-node drivers of three fins at 28 nm, so that a load's gate
        outweighs its wire. The ratio at tt is 1.48. With doubled wires at ss it is 1.11, still under
        the stretch row.
-     - Row ``dco_overlap`` at every corner. The doubled-wire configuration is not built yet
-       (``signoff/pending``: ``make_wires2``).
+     - Row ``dco_overlap`` at every corner. ``make wires2`` on 546d583 gave 1.120 at ss with doubled
+       wires, missed (``signoff/pending``: ``wires2_overlap``).
    * - L8
      - Stack nodes in ``dco`` carried no wire load.
      - serious
@@ -459,7 +459,7 @@ architectural, and no requirement was eased.
      - moderate
      - Figures stated with the stretch rows in the datasheet; cutting the ring's fixed delay was
        tried and is recorded in the failure notes.
-     - ``signoff/pending``: ``make_wires2``.
+     - ``signoff/pending``: ``wires2_overlap``.
    * - M5
      - ``model_agreement`` forces the first error equal, so at ss a fine-step error up to 0.44 passes.
      - moderate
@@ -585,9 +585,17 @@ below. No requirement was eased.
        transistor run that ``model_agreement`` compares it with, while the model that signs
        ``relock`` applies each word about 270 ps later.
      - serious
-     - The twin's parameters from block decks of the loop bench, and one logic output delay, the
-       constraints' bus bound, in every run.
-     - ``signoff/pending``: ``twin_block_decks``, ``model_parameters``.
+     - The twin's parameters from block decks of the loop bench (``TwinBlocks``): the tail deck's
+       periods and request latencies, a delay deck, the divider trials, and a detector offset trace
+       with the transistor run's surroundings at its step. One logic output delay, the constraints'
+       bus bound, in the settling run and the transistor run (their Verilog wrappers), the twin and the
+       ``model`` bench. The transistor run's own figures are printed beside the twin's.
+     - Bench ``loop`` at every corner: ``model_error_pct`` (6.69%, 0.80% and 0.31% at tt, ss and ff
+       in the loop bench runs of this landing, schematic), ``capture_latency_difference_periods``,
+       ``logic_delay_difference_ps``, ``divider_limit_margin_ps``, ``pd_offset_difference_ps``. Unit
+       tests: ``test_the_twin_takes_nothing_from_the_transistor_run``,
+       ``test_twin_parameters_run_the_model_step``, ``test_beside_prints_the_run_less_the_twin``.
+       Typed parameters that remain: ``signoff/pending``: ``model_parameters``.
    * - C3
      - The ``model`` bench places its capture deck's crossing one fine code below the calibration's
        Step at every corner, and the loop bench has a rule of its own.

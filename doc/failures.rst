@@ -305,8 +305,37 @@ The twin on block decks, first attempt
    bench runs on 0eec6b8 with the change). Compare 4 at ff fell at -0.0 ps, where the transistor run
    decided down and the twin, 0.6 ps away, decided up, because the detector offset that it takes from
    the settling run was -1.36 ps, and that run's detector steps at 20 ps and a charge tolerance of
-   1e-18. The next attempt takes the offset from a detector deck at the transistor run's step. The
-   change is kept on the branch ``twin_block_decks`` and is not in the product.
+   1e-18. The next attempt takes the offset from a detector deck at the transistor run's step. That
+   change was not landed, and its branch is not in this repository; the second attempt rebuilt it.
+
+The twin on block decks, second attempt
+   The twin took refrx's and the detector's delays from a delay deck, the divider's limit, high times
+   and release window from the divider trials, its capture latency from the tail deck's load requests
+   (counted from the request, as the transistor run's are), and the detector's offset from one paused
+   trace of the detector bench's deck, run at the transistor run's step (2 ps ceiling) and
+   tolerances (charge 1e-15, ``trtol = 1``). Both runs' Verilog wrappers delay the code bus and its
+   request by the constraints' 500 ps, and the twin takes the same 500 ps. ``model_agreement`` came to
+   6.69% at tt and 0.80% at ss but 38.65% at ff (``signoff sim signoff/adpll.toml loop`` at each
+   corner on this landing before the third attempt, schematic). The offset deck gave -0.62 ps at ff
+   and the settling run -1.36 ps, while the transistor run's own decisions put its offset between 0.24
+   and 3.56 ps: at compare 4 it lowered the code at +0.2 ps, and the twin raised it at +0.1 ps. At ss
+   the deck's 0.21 ps also lay outside the run's 1.12 to 5.87 ps, though no compare fell between. The
+   deck's stand-ins differ from the loop: a 2-fin inverter drives ``fb`` with 1 fF on it and on
+   ``early``, where the loop has the divider's own output stage and 0.5 fF.
+
+The twin on block decks, third attempt
+   The twin's offset deck now holds the detector as the transistor run has it: the reference through
+   its 1 kohm and 0.15 fF wire into refrx with 2 fF on ``ref``, ``fb`` from the divider's own output
+   stage (``mmd_out`` at N = 16, its selected input driven through an ideal inversion of the source),
+   0.5 fF on ``fb``, ``early`` and ``early_b``, and the replica's divider held low. Run alone, it gave
+   offsets of 1.48, 2.88 and 0.28 ps at tt, ss and ff, each inside the bounds that the second
+   attempt's transistor runs put on their own offsets (-9.07 to 15.77, 1.12 to 5.87 and 0.24 to 3.56
+   ps). With it ``model_agreement`` came to 6.69%, 0.80% and 0.31% at tt, ss and ff, and the twin
+   made every decision that the transistor run made (``signoff sim signoff/adpll.toml loop`` at each
+   corner on this landing, schematic). The transistor run's own figures, printed beside the twin's:
+   its shortest capture latency was 0.24, 0.10 and 0.43 periods longer than the tail deck's, its code
+   bus left 17 to 19 ps after the constraints' 500 ps, and its shortest counted period lay 120, 75
+   and 150 ps above the clock at which the divider trials counted.
 
 The tt transistor run no longer crosses the crossing
    With 2 fF taps and 4-fin tap buffers the ring at tt is slower, and the settled loop sits at words

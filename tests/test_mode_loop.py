@@ -1,3 +1,6 @@
+import dataclasses
+import inspect
+import re
 import sys
 from pathlib import Path
 
@@ -526,19 +529,35 @@ def test_model_error_fails_a_twin_with_a_fifth_of_gain_error(start, drift):
         assert percent > 20
 
 
-def test_model_parameters_run_the_model_step(tmp_path):
+DIVIDER = {"fmax_ghz": 5.1, "high": 4, "high_16": 8, "release": (10e-12, 30e-12), "reset_high": False}
+
+
+def twin_blocks(table, fit, **changes):
+    values = dict(ends=fit, table=table, band=27, start=81e-12, divider_delay=92e-12, refrx=31e-12, pd_delay=70e-12,
+                  offset=0.4e-12, divider=DIVIDER, latency=2.6, logic=(500e-12, 480e-12), replica_band=20)
+    return mode_loop.TwinBlocks(**(values | changes))
+
+
+def test_twin_parameters_run_the_model_step(tmp_path):
     table, _ = binary_bank(range(9, 17), bottom=258e-12)
     fit = {26: (277e-12, 252.2e-12), 27: (258e-12, 233.5e-12), 28: (239e-12, 214.2e-12)}
     table |= {(26, 31): 252.2e-12, (27, 0): 258e-12}
-    values, residual = mode_loop.model_parameters(fit, table, 27, 81e-12, 92e-12, 31e-12, 70e-12, 0.4e-12, 20,
-                                                  1 / 245e-12, 21e-12)
+    values, residual = mode_loop.twin_parameters(twin_blocks(table, fit))
     assert residual < 5e-15
     assert values["dco_c27_f00_ps"] == pytest.approx(258.0, abs=1e-9)
     assert values["dco_c27_f31_ps"] == pytest.approx(233.5, abs=1e-9)
     assert values["dco_c27_f12_ps"] == pytest.approx(table[(27, 12)] * 1e12, abs=1e-9)
     assert "dco_c27_f00_ps" in values and "dco_c26_f31_ps" in values and "dco_c27_f17_ps" not in values
-    assert values["mmd_fmax_ghz"] == pytest.approx(1e3 / 245, abs=1e-9)
-    assert values["logic_delay_ps"] == pytest.approx(21.0, abs=1e-9)
+    # the divider's figures from its trials, the logic's two bounds and the latency from their decks, in order
+    assert values["mmd_fmax_ghz"] == pytest.approx(5.1, abs=1e-9)
+    assert (values["mmd_high_cycles"], values["mmd_high_cycles_16"], values["div16_high_cycles"]) == (4, 8, 8)
+    assert values["mmd_release_ps"] == pytest.approx(30.0, abs=1e-9)
+    assert values["logic_delay_ps"] == pytest.approx(500.0, abs=1e-9)
+    assert values["logic_fall_delay_ps"] == pytest.approx(480.0, abs=1e-9)
+    assert values["capture_latency_periods"] == pytest.approx(2.6, abs=1e-12)
+    assert values["pd_offset_normal_ps"] == pytest.approx(0.4, abs=1e-9)
+    assert values["refrx_delay_ps"] == pytest.approx(31.0, abs=1e-9)
+    assert values["pd_delay_ps"] == pytest.approx(70.0, abs=1e-9)
     ctx = type("Context", (), {"dir": tmp_path})()
     errors, up, states = mode_loop.model_step(ctx, values, (27, 11, 5), 60e-12, 6, 9)
     assert abs(errors[0] - 60e-12) < 1e-15
@@ -697,3 +716,47 @@ def test_tail_schedule_holds_each_code_for_its_settling_and_a_divider_cycle():
     for request, (begin, end), guess in zip(requests, windows[1:], [250e-12, 249e-12]):
         assert abs(begin - (request + 1.5e-9)) < 1e-18 and abs(end - begin - 17.5 * guess) < 1e-18
     assert stop > windows[-1][1]
+
+
+def test_the_twin_takes_nothing_from_the_transistor_run():
+    # the builder takes one TwinBlocks and nothing else, and no field of it is a figure of the transistor run
+    assert list(inspect.signature(mode_loop.twin_parameters).parameters) == ["blocks"]
+    fields = {field.name for field in dataclasses.fields(mode_loop.TwinBlocks)}
+    assert fields == {"ends", "table", "band", "start", "divider_delay", "refrx", "pd_delay", "offset", "divider",
+                      "latency", "logic", "replica_band"}
+    tran = {field.name for field in dataclasses.fields(mode_loop.TransistorRun)}
+    assert not fields & (tran | {"request_delays", "logic_delay", "shortest", "decisions", "up", "words"})
+    # the run builds it from the block decks' results and its own tables, after the run's figures are printed
+    source = inspect.getsource(mode_loop.run)
+    call = source[source.index("blocks = TwinBlocks("):]
+    call = call[:call.index(")\n") + 1]
+    for name in ("request_delays", "logic_delay_s", "shortest", "errors", "up", "counts"):
+        assert re.search(rf"\b{name}\b", call) is None, name
+
+
+def test_beside_prints_the_run_less_the_twin(capsys):
+    table, _ = binary_bank(range(9, 17), bottom=258e-12)
+    fit = {27: (258e-12, 233.5e-12)}
+    blocks = twin_blocks(table, fit, latency=2.5, logic=(500e-12, 500e-12), offset=-1.0e-12)
+    errors = np.array([60e-12, 45e-12, 30e-12, 15e-12, 0.5e-12, -12e-12, 2e-12])
+    up = np.array([1, 1, 1, 1, 0, 1, 0])
+    mode_loop.beside(errors, up, blocks, np.array([3.4, 3.2, 3.9]), 517e-12, 240e-12)
+    out = dict(line.split(" = ") for line in capsys.readouterr().out.strip().splitlines())
+    assert out["tran_capture_latency_periods"] == "3.200"
+    assert out["capture_latency_difference_periods"] == "0.700"
+    assert out["logic_delay_difference_ps"] == "17.00"
+    assert out["model_divider_limit_ps"] == f"{1e3 / 5.1:.2f}"
+    assert out["divider_limit_margin_ps"] == f"{240 - 1e3 / 5.1:.2f}"
+    # a lowering decision at 2 ps lies above a raising one at -12 ps, so the run bounds no offset
+    assert out["tran_pd_offset_ps"] == "none"
+    # nor where every decision raises
+    mode_loop.beside(errors, np.ones(7, dtype=int), blocks, np.array([3.4]), 517e-12, 240e-12)
+    out = dict(line.split(" = ") for line in capsys.readouterr().out.strip().splitlines())
+    assert out["tran_pd_offset_ps"] == "none"
+    up = np.array([1, 1, 1, 1, 0, 0, 0])
+    errors = np.array([60e-12, 45e-12, 30e-12, 15e-12, -2e-12, -12e-12, -6e-12])
+    mode_loop.beside(errors, up, blocks, np.array([3.4]), 517e-12, 240e-12)
+    out = dict(line.split(" = ") for line in capsys.readouterr().out.strip().splitlines())
+    # raising down to 15 ps, lowering up to -2 ps: the gap's middle is 6.5 ps, 7.5 ps above the twin's -1 ps
+    assert out["tran_pd_offset_ps"] == "6.500"
+    assert out["pd_offset_difference_ps"] == "7.500"

@@ -56,7 +56,7 @@ module loop_settle (
     real t31 [0:31];
     real simulated [0:1023];
     integer code_index;
-    real t_start, t_div, hold_cycles;
+    real t_start, t_div, hold_cycles, t_bus;
     integer file, status, band_index;
     reg [8*16-1:0] key;
     real value;
@@ -71,6 +71,7 @@ module loop_settle (
         t_start = -1.0;
         t_div = -1.0;
         hold_cycles = -1.0;
+        t_bus = -1.0;
         file = $fopen("loop_settle.par", "r");
         if (file == 0) begin
             $display("loop_settle: loop_settle.par is missing");
@@ -93,6 +94,7 @@ module loop_settle (
                 "start":  t_start = value;
                 "div":    t_div = value;
                 "hold":   hold_cycles = value;
+                "bus":    t_bus = value;
                 default: begin
                     $display("loop_settle: unknown key in loop_settle.par");
                     $finish;
@@ -100,8 +102,8 @@ module loop_settle (
             endcase
         end
         $fclose(file);
-        if (t_start < 0 || t_div < 0 || hold_cycles < 1) begin
-            $display("loop_settle: loop_settle.par lacks start, div or hold");
+        if (t_start < 0 || t_div < 0 || hold_cycles < 1 || t_bus < 0) begin
+            $display("loop_settle: loop_settle.par lacks start, div, hold or bus");
             $finish;
         end
     end
@@ -119,6 +121,14 @@ module loop_settle (
         end
     endfunction
 
+    // the code bus lands the constraints' bound on it (key bus, the latest settling that the flow's output delay
+    // allows) after the falling edge of ref that launches it, as in the transistor run, the model and its twin;
+    // the cosimulation's delay stands for the divider's and takes none of it. Transport delays: every change lands.
+    reg [30:0] coarse_bus = 31'd0;
+    reg [4:0]  fine_bus = 5'd0;
+    always @(coarse_t) coarse_bus <= #(t_bus) coarse_t;
+    always @(fine) fine_bus <= #(t_bus) fine;
+
     // oscillator: starts one start delay after dco_en rises, period taken at each rising edge
     reg dco = 1'b0;
     real period;
@@ -131,15 +141,15 @@ module loop_settle (
         wait (dco_en === 1'b1);
         #(t_start);
         while (dco_en === 1'b1) begin
-            band = popcount31(coarse_t);
+            band = popcount31(coarse_bus);
             if (t0[band] <= 0.0 || t31[band] <= 0.0) begin
                 $display("loop_settle: band %0d was not fitted at this corner", band);
                 $finish;
             end
-            if (simulated[band * 32 + fine] > 0.0)
-                period = simulated[band * 32 + fine];
+            if (simulated[band * 32 + fine_bus] > 0.0)
+                period = simulated[band * 32 + fine_bus];
             else
-                period = t0[band] + (t31[band] - t0[band]) * fine / 31.0;
+                period = t0[band] + (t31[band] - t0[band]) * fine_bus / 31.0;
             dco = 1'b1;
             #(period / 2.0);
             dco = 1'b0;

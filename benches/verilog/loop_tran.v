@@ -91,43 +91,70 @@ module loop_tran (
         .logic_clk(logic_clk), .rst_n(rst_n), .reg_we(reg_we), .reg_addr(reg_addr), .reg_wdata(reg_wdata)
     );
 
-    assign coarse_t0_o = coarse_t[0];
-    assign coarse_t1_o = coarse_t[1];
-    assign coarse_t2_o = coarse_t[2];
-    assign coarse_t3_o = coarse_t[3];
-    assign coarse_t4_o = coarse_t[4];
-    assign coarse_t5_o = coarse_t[5];
-    assign coarse_t6_o = coarse_t[6];
-    assign coarse_t7_o = coarse_t[7];
-    assign coarse_t8_o = coarse_t[8];
-    assign coarse_t9_o = coarse_t[9];
-    assign coarse_t10_o = coarse_t[10];
-    assign coarse_t11_o = coarse_t[11];
-    assign coarse_t12_o = coarse_t[12];
-    assign coarse_t13_o = coarse_t[13];
-    assign coarse_t14_o = coarse_t[14];
-    assign coarse_t15_o = coarse_t[15];
-    assign coarse_t16_o = coarse_t[16];
-    assign coarse_t17_o = coarse_t[17];
-    assign coarse_t18_o = coarse_t[18];
-    assign coarse_t19_o = coarse_t[19];
-    assign coarse_t20_o = coarse_t[20];
-    assign coarse_t21_o = coarse_t[21];
-    assign coarse_t22_o = coarse_t[22];
-    assign coarse_t23_o = coarse_t[23];
-    assign coarse_t24_o = coarse_t[24];
-    assign coarse_t25_o = coarse_t[25];
-    assign coarse_t26_o = coarse_t[26];
-    assign coarse_t27_o = coarse_t[27];
-    assign coarse_t28_o = coarse_t[28];
-    assign coarse_t29_o = coarse_t[29];
-    assign coarse_t30_o = coarse_t[30];
-    assign fine0_o = fine[0];
-    assign fine1_o = fine[1];
-    assign fine2_o = fine[2];
-    assign fine3_o = fine[3];
-    assign fine4_o = fine[4];
-    assign code_load_o = code_load;
+    // The code bus and its load request land the constraints' bound on them (the latest settling that the
+    // flow's output delay allows) after the falling edge of ref that launches them, as in the model and its
+    // twin. bus.par in the run folder holds that bound in ps; the cosimulation's own delay stands for none of it.
+    real bus_delay;
+    integer bus_file, bus_status;
+    initial begin
+        bus_delay = -1.0;
+        bus_file = $fopen("bus.par", "r");
+        if (bus_file == 0) begin
+            $display("loop_tran: bus.par is missing");
+            $finish;
+        end
+        bus_status = $fscanf(bus_file, "%f\n", bus_delay);
+        $fclose(bus_file);
+        if (bus_status != 1 || bus_delay < 0.0) begin
+            $display("loop_tran: bus.par holds no delay");
+            $finish;
+        end
+    end
+    reg [30:0] coarse_t_bus = 31'd0;
+    reg [4:0]  fine_bus = 5'd0;
+    reg        code_load_bus = 1'b0;
+    // transport delays: every change lands, however close the next
+    always @(coarse_t) coarse_t_bus <= #(bus_delay) coarse_t;
+    always @(fine) fine_bus <= #(bus_delay) fine;
+    always @(code_load) code_load_bus <= #(bus_delay) code_load;
+
+    assign coarse_t0_o = coarse_t_bus[0];
+    assign coarse_t1_o = coarse_t_bus[1];
+    assign coarse_t2_o = coarse_t_bus[2];
+    assign coarse_t3_o = coarse_t_bus[3];
+    assign coarse_t4_o = coarse_t_bus[4];
+    assign coarse_t5_o = coarse_t_bus[5];
+    assign coarse_t6_o = coarse_t_bus[6];
+    assign coarse_t7_o = coarse_t_bus[7];
+    assign coarse_t8_o = coarse_t_bus[8];
+    assign coarse_t9_o = coarse_t_bus[9];
+    assign coarse_t10_o = coarse_t_bus[10];
+    assign coarse_t11_o = coarse_t_bus[11];
+    assign coarse_t12_o = coarse_t_bus[12];
+    assign coarse_t13_o = coarse_t_bus[13];
+    assign coarse_t14_o = coarse_t_bus[14];
+    assign coarse_t15_o = coarse_t_bus[15];
+    assign coarse_t16_o = coarse_t_bus[16];
+    assign coarse_t17_o = coarse_t_bus[17];
+    assign coarse_t18_o = coarse_t_bus[18];
+    assign coarse_t19_o = coarse_t_bus[19];
+    assign coarse_t20_o = coarse_t_bus[20];
+    assign coarse_t21_o = coarse_t_bus[21];
+    assign coarse_t22_o = coarse_t_bus[22];
+    assign coarse_t23_o = coarse_t_bus[23];
+    assign coarse_t24_o = coarse_t_bus[24];
+    assign coarse_t25_o = coarse_t_bus[25];
+    assign coarse_t26_o = coarse_t_bus[26];
+    assign coarse_t27_o = coarse_t_bus[27];
+    assign coarse_t28_o = coarse_t_bus[28];
+    assign coarse_t29_o = coarse_t_bus[29];
+    assign coarse_t30_o = coarse_t_bus[30];
+    assign fine0_o = fine_bus[0];
+    assign fine1_o = fine_bus[1];
+    assign fine2_o = fine_bus[2];
+    assign fine3_o = fine_bus[3];
+    assign fine4_o = fine_bus[4];
+    assign code_load_o = code_load_bus;
     assign n_sel0_o = n_sel[0];
     assign n_sel1_o = n_sel[1];
     assign n_sel2_o = n_sel[2];

@@ -93,4 +93,4 @@ Tests (the unit tests, then `signoff run` whole, then the open items):
 
 Two checks run outside CI, because each repeats benches at extra corners: `make wires2` reruns the
 `dco` bench with every wire load doubled and reports each DCO row's margin against the nominal run,
-and `make crossings` runs the `pd`, `spine` and `model` benches at the crossed corners.
+and `make crossings` runs the `pd`, `spine` and `model` benches at the crossed corners. `make wires2` exits with status 2: `signoff` ends its configuration SIGNOFF FAIL because that configuration holds no binding row, and the target's margin report stands in (`signoff/pending`: `wires2_verdict`).
