@@ -197,7 +197,7 @@ own deck of ``dco_capture`` and ``dco``, with four requests at the crossing and 
 passes and the margin give on the model's own periods at the replica's band. The bench prints that
 Step beside the Step of the model's own calibration in a cold start without noise, and the
 shortest-period row fails where the two differ. They agree at every corner (14 at tt, 12 at ss and 14
-at ff in the sign-off run of eb0c84b, model), and at every corner the model's shortest period is
+at ff in the sign-off runs of eb0c84b and 6622720, model), and at every corner the model's shortest period is
 a locked period. On transistors the switching sweep meets both switching rows at every corner.
 The latency run and the ten transistor cycles run ``dco_capture`` on the logic's ``code_load``. The
 preset decks give one period a code with ``dco_clk`` loaded by its next stage, and the latency run
@@ -354,17 +354,17 @@ a 2 fs grid. This stays an open item.
 .. figure:: tuning.png
 
    DCO tuning from the ``dco`` bench's tables (schematic), sign-off run of 2026-12-23 on a clean clone
-   of commit eb0c84b. The shaded band is the 2.0 to 4.0 GHz output range.
+   of commit 6622720. The shaded band is the 2.0 to 4.0 GHz output range.
 
 .. figure:: lock.png
 
-   Phase error at the detector at tt, sign-off run of 2026-12-23 on a clean clone of commit eb0c84b:
+   Phase error at the detector at tt, sign-off run of 2026-12-23 on a clean clone of commit 6622720:
    the settling run (behavioural DCO and dividers fitted at tt, transistor ``refrx`` and ``bbpd``,
    logic in ``d_cosim``, gear shift from the preset start) and the ten cycles with every block on
    transistors at Kp = 1 and Ki = 2^-4. The settled loop holds words 553 to 555, above the crossing
    word 552 of band 27. The transistor run starts from its last state, (27, 14) with the integral at
-   8879 sixteenths, whose period drifts 1.73 ps a cycle at N = 16. Four raising decisions take the
-   error from 60 ps to -9.5 ps, the first reversal comes at compare 4, and the words run from 553 to
+   8877 sixteenths, whose period drifts 1.73 ps a cycle at N = 16. Five raising decisions take the
+   error from 60 ps to -9.1 ps, the first reversal comes at compare 5, and the words run from 553 to
    556. The three-cycle case from the crossing word runs on words 552, 551 and 553.
 
 Random jitter and phase noise are not estimated yet. The noise bench is an open item.
@@ -410,6 +410,13 @@ CPU-minutes and on 4 cores 480, which leaves no room for the critical path.
      - the kit's stock OpenROAD flow on the logic
 
 .. include:: cpu.rst
+
+The benches whose decks did not change since the run of eb0c84b (``dco``, ``model``, ``mismatch``,
+``pd``, ``spine`` and ``flow``) gave the same figures there and took 35 to 85% more CPU time here,
+so the budgets moved with the machine. The whole run came to 460.2 CPU-minutes and 71.8 minutes,
+against 319.6 and 50.2 in the run of eb0c84b, inside the plan's 480 and 80 with the noise bench and
+three fault runs still to come. Each bench over its row is listed in ``signoff/pending`` under
+``cpu_table``.
 
 Open items
 ----------
